@@ -1,0 +1,34 @@
+* moat-watch {{ kind }} deck: {{ cell }} {{ latch }} {{ node }} held {{ held }} clock {{ clock }} corner {{ corner }}
+* card {{ card }} sha256 {{ provenance.card_sha }}
+* netlist {{ cell }} sha256 {{ provenance.netlist_sha }}
+* osdi {{ osdi }} sha256 {{ provenance.osdi_sha }}
+* {{ provenance.ngspice }}
+* expect vdd={{ vdd }} judged={{ judged | join(",") }} levels={{ expected | join(",") }}
+{%- if kind == "playback" %}
+.control
+pre_osdi {{ osdi }}
+.endc
+{%- endif %}
+.include {{ card }}
+.option reltol={{ options.reltol }} abstol={{ options.abstol }} method={{ options.method }}
+.temp {{ temp }}
+
+{{ subckt }}
+Xcell {{ ports | join(" ") }} {{ cell }}
+
+* Supplies and stimulus
+Vdd VDD 0 {{ vdd }}
+Vss VSS 0 0
+{%- for source in sources %}
+V{{ source.node }} {{ source.node }} 0 PWL({% for point in source.points %}{{ point[0] }}p {{ point[1] }}{% if not loop.last %} {% endif %}{% endfor %})
+{%- endfor %}
+
+{% include "pulse.sp.j2" %}
+
+.tran 1p {{ stop }}p 0 {{ options.maxstep_ps }}p
+{%- for probe in judged %}
+.measure tran pre_{{ loop.index0 }} find v({{ probe }}) at={{ pre }}p
+.measure tran end_{{ loop.index0 }} find v({{ probe }}) at={{ stop }}p
+{%- endfor %}
+.measure tran qdel find v(qint) at={{ stop }}p
+.end

@@ -1,0 +1,356 @@
+//! Run configuration
+
+use anyhow::{bail, Context, Result};
+use serde::de::DeserializeOwned;
+use serde::{Deserialize, Serialize};
+use std::path::Path;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
+#[serde(rename_all = "lowercase")]
+pub enum Method {
+    Trap,
+    Gear,
+}
+
+impl Method {
+    fn as_str(&self) -> &'static str {
+        match self {
+            Method::Trap => "trap",
+            Method::Gear => "gear",
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Options {
+    pub reltol: f64,
+    pub abstol: f64,
+    pub method: Method,
+    pub maxstep_ps: f64,
+}
+
+impl Options {
+    pub fn summary(&self) -> String {
+        format!(
+            "reltol={:e} abstol={:e} method={} maxstep={}ps",
+            self.reltol,
+            self.abstol,
+            self.method.as_str(),
+            self.maxstep_ps
+        )
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Pulse {
+    pub tau_rise_ps: f64,
+    pub tau_fall_ps: f64,
+    pub ceiling_fc: f64,
+    pub time_scale: f64,
+}
+
+impl Pulse {
+    pub fn summary(&self) -> String {
+        format!(
+            "tau_rise={}ps tau_fall={}ps ceiling={}fC time_scale={}",
+            self.tau_rise_ps, self.tau_fall_ps, self.ceiling_fc, self.time_scale
+        )
+    }
+
+    /// Scale factor of the double exponential in mA per fC of charge.
+    ///
+    /// The pulse is Q / (tau_fall - tau_rise) * (exp(-t/tau_fall) - exp(-t/tau_rise)), and one fC
+    /// per ps is one mA. The true peak of the pulse lies below this factor.
+    pub fn peak_current_per_fc(&self) -> f64 {
+        1.0 / (self.tau_fall_ps - self.tau_rise_ps)
+    }
+}
+
+// File layouts
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct OptionsFile {
+    reltol: f64,
+    abstol: f64,
+    method: String,
+    maxstep_ps: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PulseFile {
+    tau_rise_ps: f64,
+    tau_fall_ps: f64,
+    ceiling_fc: f64,
+    time_scale: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CellsFile {
+    cells: Vec<String>,
+}
+
+/// Read the list of cells to characterise.
+pub fn read_cells(path: &Path) -> Result<Vec<String>> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("{}: cannot read the cell list", path.display()))?;
+    let name = path.display().to_string();
+    let file: CellsFile = deserialize(&text, &name)?;
+    if file.cells.is_empty() {
+        bail!("{name}:{}: the cell list is empty", key_line(&text, "cells"));
+    }
+    Ok(file.cells)
+}
+
+pub fn read_options(path: &Path) -> Result<Options> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("{}: cannot read the simulator options", path.display()))?;
+    parse_options(&text, &path.display().to_string())
+}
+
+pub fn read_pulse(path: &Path) -> Result<Pulse> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("{}: cannot read the pulse shape", path.display()))?;
+    parse_pulse(&text, &path.display().to_string())
+}
+
+pub fn parse_options(text: &str, name: &str) -> Result<Options> {
+    let file: OptionsFile = deserialize(text, name)?;
+
+    for (key, value) in
+        [("reltol", file.reltol), ("abstol", file.abstol), ("maxstep_ps", file.maxstep_ps)]
+    {
+        check_positive(text, name, key, value)?;
+    }
+
+    let method = match file.method.as_str() {
+        "trap" => Method::Trap,
+        "gear" => Method::Gear,
+        other => bail!(
+            "{name}:{}: method \"{other}\" is neither \"trap\" nor \"gear\"",
+            key_line(text, "method")
+        ),
+    };
+
+    Ok(Options { reltol: file.reltol, abstol: file.abstol, method, maxstep_ps: file.maxstep_ps })
+}
+
+pub fn parse_pulse(text: &str, name: &str) -> Result<Pulse> {
+    let file: PulseFile = deserialize(text, name)?;
+
+    for (key, value) in [
+        ("tau_rise_ps", file.tau_rise_ps),
+        ("tau_fall_ps", file.tau_fall_ps),
+        ("ceiling_fc", file.ceiling_fc),
+        ("time_scale", file.time_scale),
+    ] {
+        check_positive(text, name, key, value)?;
+    }
+
+    if file.tau_fall_ps <= file.tau_rise_ps {
+        bail!(
+            "{name}:{}: tau_fall_ps ({}) must be greater than tau_rise_ps ({})",
+            key_line(text, "tau_fall_ps"),
+            file.tau_fall_ps,
+            file.tau_rise_ps
+        );
+    }
+
+    Ok(Pulse {
+        tau_rise_ps: file.tau_rise_ps,
+        tau_fall_ps: file.tau_fall_ps,
+        ceiling_fc: file.ceiling_fc,
+        time_scale: file.time_scale,
+    })
+}
+
+/// Deserialize a whole file, turning the toml span into a file:line:column prefix.
+fn deserialize<T: DeserializeOwned>(text: &str, name: &str) -> Result<T> {
+    toml::from_str(text).map_err(|err| {
+        let (line, column) = match err.span() {
+            Some(span) => line_and_column(text, span.start),
+            None => (1, 1),
+        };
+        anyhow::anyhow!("{name}:{line}:{column}: {}", err.message())
+    })
+}
+
+fn check_positive(text: &str, name: &str, key: &str, value: f64) -> Result<()> {
+    if !value.is_finite() {
+        bail!("{name}:{}: {key} ({value}) must be a finite number", key_line(text, key));
+    }
+    if value <= 0.0 {
+        bail!("{name}:{}: {key} ({value}) must be greater than zero", key_line(text, key));
+    }
+    Ok(())
+}
+
+/// Find the 1-based line that assigns a top-level key; 0 when the key is not written plainly.
+fn key_line(text: &str, key: &str) -> usize {
+    text.lines()
+        .position(|line| {
+            line.trim_start()
+                .strip_prefix(key)
+                .is_some_and(|rest| rest.trim_start().starts_with('='))
+        })
+        .map_or(0, |index| index + 1)
+}
+
+fn line_and_column(text: &str, offset: usize) -> (usize, usize) {
+    let before = &text[..offset.min(text.len())];
+    let line = before.matches('\n').count() + 1;
+    let line_start = before.rfind('\n').map_or(0, |i| i + 1);
+    let column = before[line_start..].chars().count() + 1;
+    (line, column)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::PathBuf;
+
+    fn project_file(relative: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join(relative)
+    }
+
+    fn case(file: &str) -> PathBuf {
+        project_file("tests/cases/config").join(file)
+    }
+
+    #[test]
+    fn project_options_parse() {
+        let path = project_file("config/options.toml");
+        eprintln!("reading {}", path.display());
+        let options = read_options(&path).unwrap();
+        assert_eq!(
+            options,
+            Options { reltol: 1e-4, abstol: 1e-12, method: Method::Gear, maxstep_ps: 1.0 }
+        );
+        assert_eq!(options.summary(), "reltol=1e-4 abstol=1e-12 method=gear maxstep=1ps");
+    }
+
+    #[test]
+    fn project_pulse_parses() {
+        let path = project_file("config/pulse.toml");
+        eprintln!("reading {}", path.display());
+        let pulse = read_pulse(&path).unwrap();
+        assert_eq!(
+            pulse,
+            Pulse { tau_rise_ps: 2.0, tau_fall_ps: 20.0, ceiling_fc: 10.0, time_scale: 1.0 }
+        );
+        assert_eq!(pulse.summary(), "tau_rise=2ps tau_fall=20ps ceiling=10fC time_scale=1");
+        assert!((pulse.peak_current_per_fc() - 1.0 / 18.0).abs() < 1e-15);
+    }
+
+    #[test]
+    fn small_abstol_set_parses() {
+        let path = case("options_abstol_1e-15.toml");
+        eprintln!("reading {}", path.display());
+        let options = read_options(&path).unwrap();
+        assert_eq!(options.abstol, 1e-15);
+        assert_eq!(options.method, Method::Gear);
+    }
+
+    #[test]
+    fn integers_count_as_numbers() {
+        let text = "tau_rise_ps = 2\ntau_fall_ps = 20\nceiling_fc = 10\ntime_scale = 1\n";
+        let pulse = parse_pulse(text, "inline.toml").unwrap();
+        assert_eq!(pulse.tau_fall_ps, 20.0);
+        assert_eq!(pulse.time_scale, 1.0);
+    }
+
+    #[test]
+    fn trap_method_parses() {
+        let text = "reltol = 1e-3\nabstol = 1e-12\nmethod = \"trap\"\nmaxstep_ps = 0.5\n";
+        let options = parse_options(text, "inline.toml").unwrap();
+        assert_eq!(options.method, Method::Trap);
+        assert_eq!(options.summary(), "reltol=1e-3 abstol=1e-12 method=trap maxstep=0.5ps");
+    }
+
+    #[test]
+    fn broken_cases_name_file_and_line() {
+        // Case file, reader, expected line, expected words
+        let cases: [(&str, bool, usize, &str); 9] = [
+            (
+                "pulse_tau_fall_equal.toml",
+                false,
+                3,
+                "tau_fall_ps (2) must be greater than tau_rise_ps (2)",
+            ),
+            (
+                "pulse_tau_fall_below.toml",
+                false,
+                3,
+                "tau_fall_ps (1.5) must be greater than tau_rise_ps (2)",
+            ),
+            (
+                "pulse_tau_rise_negative.toml",
+                false,
+                2,
+                "tau_rise_ps (-2) must be greater than zero",
+            ),
+            ("pulse_tau_fall_missing.toml", false, 1, "missing field `tau_fall_ps`"),
+            ("pulse_garbled_line.toml", false, 3, "expected"),
+            ("options_method_euler.toml", true, 4, "method \"euler\" is neither"),
+            ("options_reltol_negative.toml", true, 2, "reltol (-0.0001) must be greater than zero"),
+            ("options_maxstep_missing.toml", true, 1, "missing field `maxstep_ps`"),
+            ("options_unknown_key.toml", true, 6, "unknown field `itl4`"),
+        ];
+
+        let mut misses = Vec::new();
+        for (file, is_options, line, words) in cases {
+            let path = case(file);
+            let result = if is_options {
+                read_options(&path).map(|_| ())
+            } else {
+                read_pulse(&path).map(|_| ())
+            };
+            let message = match result {
+                Ok(()) => {
+                    misses.push(format!("{file}: parsed without error"));
+                    continue;
+                }
+                Err(err) => format!("{err:#}"),
+            };
+            let place = format!("{}:{line}:", path.display());
+            let good = message.starts_with(&place) && message.contains(words);
+            eprintln!("{} {message}", if good { "ok  " } else { "MISS" });
+            if !good {
+                misses.push(format!("{file}: expected {place} ... {words}, got {message}"));
+            }
+        }
+        assert!(misses.is_empty(), "{}", misses.join("\n"));
+    }
+
+    #[test]
+    fn toml_location_is_kept() {
+        let text = "# garbled\ntau_rise_ps = 2.0\ntau_fall_ps = = 20.0\nceiling_fc = 10.0\ntime_scale = 1.0\n";
+        let err = parse_pulse(text, "inline.toml").unwrap_err().to_string();
+        let toml_err = toml::from_str::<PulseFile>(text).err().unwrap().to_string();
+        assert!(toml_err.contains("line 3, column 15"), "{toml_err}");
+        assert!(err.starts_with("inline.toml:3:15: "), "{err}");
+    }
+
+    #[test]
+    fn wrong_type_names_line() {
+        let text = "reltol = \"small\"\nabstol = 1e-12\nmethod = \"gear\"\nmaxstep_ps = 1.0\n";
+        let err = parse_options(text, "inline.toml").unwrap_err().to_string();
+        assert!(err.starts_with("inline.toml:1:10: invalid type"), "{err}");
+    }
+
+    #[test]
+    fn infinite_value_fails() {
+        let text = "tau_rise_ps = 2.0\ntau_fall_ps = 20.0\nceiling_fc = inf\ntime_scale = 1.0\n";
+        let err = parse_pulse(text, "inline.toml").unwrap_err().to_string();
+        assert_eq!(err, "inline.toml:3: ceiling_fc (inf) must be a finite number");
+    }
+
+    #[test]
+    fn missing_file_is_named() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("absent.toml");
+        let err = read_pulse(&path).unwrap_err().to_string();
+        assert!(err.contains(&path.display().to_string()), "{err}");
+    }
+}

@@ -1,0 +1,289 @@
+//! Deck generator
+
+use crate::config::{Options, Pulse};
+use crate::search::Polarity;
+use anyhow::{Context, Result};
+use minijinja::Environment;
+use serde::Serialize;
+use sha2::{Digest, Sha256};
+use std::path::Path;
+use std::sync::OnceLock;
+
+/// Edge spacing and ramp of the stimulus, before the time scale
+pub const EDGE_PS: f64 = 200.0;
+pub const RAMP_PS: f64 = 10.0;
+
+/// Share of the swing that a settled node must reach
+pub const SETTLED_SHARE: f64 = 0.8;
+
+fn templates() -> &'static Environment<'static> {
+    static ENV: OnceLock<Environment<'static>> = OnceLock::new();
+    ENV.get_or_init(|| {
+        let mut env = Environment::new();
+        for (name, text) in [
+            ("pulse.sp.j2", include_str!("../decks/pulse.sp.j2")),
+            ("strike.sp.j2", include_str!("../decks/strike.sp.j2")),
+            ("capacitor.sp.j2", include_str!("../decks/capacitor.sp.j2")),
+        ] {
+            env.add_template(name, text).expect("deck templates parse");
+        }
+        env
+    })
+}
+
+pub fn sha256_hex(bytes: &[u8]) -> String {
+    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
+}
+
+pub fn file_sha(path: &Path) -> Result<String> {
+    let bytes = std::fs::read(path).with_context(|| format!("{}: cannot read", path.display()))?;
+    Ok(sha256_hex(&bytes))
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Provenance {
+    pub card_sha: String,
+    pub netlist_sha: String,
+    pub osdi_sha: String,
+    pub ngspice: String,
+}
+
+/// One piecewise-linear input, as (time in ps, volts) points.
+#[derive(Clone, Debug, Serialize, PartialEq)]
+pub struct Source {
+    pub node: String,
+    pub points: Vec<(f64, f64)>,
+}
+
+impl Source {
+    /// Build a source from its start level and the edges that follow.
+    pub fn from_edges(node: &str, start: bool, edges: &[(f64, bool)], ramp: f64, vdd: f64) -> Source {
+        let volts = |bit: bool| if bit { vdd } else { 0.0 };
+        let mut points = vec![(0.0, volts(start))];
+        let mut level = start;
+        for &(time, next) in edges {
+            if next == level {
+                continue;
+            }
+            points.push((time, volts(level)));
+            points.push((time + ramp, volts(next)));
+            level = next;
+        }
+        Source { node: node.to_string(), points }
+    }
+
+    pub fn constant(node: &str, bit: bool, vdd: f64) -> Source {
+        Source::from_edges(node, bit, &[], 0.0, vdd)
+    }
+}
+
+/// Times of one entry's stimulus, in ps.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct Timing {
+    /// Clock level at time zero and its edges
+    pub clock_start: bool,
+    pub clock_edges: Vec<(f64, bool)>,
+    /// Time at which the data input takes the inverse of the held bit
+    pub data_flip: f64,
+    pub strike: f64,
+    pub stop: f64,
+    pub ramp: f64,
+}
+
+/// Walk the data through `depth` latches ahead of the one under test, then close it.
+pub fn timing(depth: usize, storing_clock: bool, pulse: &Pulse, window: u32) -> Timing {
+    let scale = pulse.time_scale;
+    let edge = EDGE_PS * scale;
+
+    // Alternate levels so that the last edge closes the latch under test
+    let mut level = if depth % 2 == 0 { !storing_clock } else { storing_clock };
+    let clock_start = level;
+    let mut clock_edges = Vec::new();
+    for k in 0..=depth {
+        level = !level;
+        clock_edges.push((edge * (k + 1) as f64, level));
+    }
+    let data_flip = edge * (depth + 2) as f64;
+    let strike = edge * (depth + 3) as f64;
+    let span = (500.0 * scale).max(7.0 * pulse.tau_fall_ps + 300.0 * scale);
+    Timing {
+        clock_start,
+        clock_edges,
+        data_flip,
+        strike,
+        stop: strike + span * window as f64,
+        ramp: RAMP_PS * scale,
+    }
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct Strike {
+    pub node: String,
+    pub polarity: &'static str,
+    pub charge: f64,
+    pub scale: f64,
+    pub tau_rise: f64,
+    pub tau_fall: f64,
+    pub time: f64,
+}
+
+impl Strike {
+    pub fn new(node: &str, polarity: Polarity, charge: f64, pulse: &Pulse, time: f64) -> Strike {
+        Strike {
+            node: node.to_string(),
+            polarity: polarity.name(),
+            charge,
+            scale: 1.0,
+            tau_rise: pulse.tau_rise_ps,
+            tau_fall: pulse.tau_fall_ps,
+            time,
+        }
+    }
+}
+
+/// A rendered deck and the measures it declares.
+#[derive(Clone, Debug)]
+pub struct Deck {
+    pub label: String,
+    pub text: String,
+    pub measures: Vec<String>,
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct CellDeck<'a> {
+    pub kind: &'static str,
+    pub cell: &'a str,
+    pub latch: &'a str,
+    pub node: &'a str,
+    pub held: u8,
+    pub clock: u8,
+    pub corner: &'a str,
+    pub card: String,
+    pub osdi: String,
+    pub provenance: &'a Provenance,
+    pub options: &'a Options,
+    pub temp: f64,
+    pub vdd: f64,
+    pub subckt: &'a str,
+    pub ports: Vec<String>,
+    pub sources: Vec<Source>,
+    pub strike: Strike,
+    pub unit_coulombs: f64,
+    pub pre: f64,
+    pub stop: f64,
+    pub judged: Vec<String>,
+    pub expected: Vec<u8>,
+}
+
+pub fn measure_names(judged: usize) -> Vec<String> {
+    let mut names = Vec::new();
+    for k in 0..judged {
+        names.push(format!("pre_{k}"));
+        names.push(format!("end_{k}"));
+    }
+    names.push("qdel".into());
+    names
+}
+
+pub fn render_cell(label: String, deck: &CellDeck) -> Result<Deck> {
+    let text = templates()
+        .get_template("strike.sp.j2")?
+        .render(minijinja::value::Serde(deck))
+        .with_context(|| format!("rendering deck {label}"))?
+        + "\n";
+    Ok(Deck { label, text, measures: measure_names(deck.judged.len()) })
+}
+
+#[derive(Clone, Debug, Serialize)]
+pub struct CapacitorDeck<'a> {
+    pub capacitance_ff: f64,
+    pub vdd: f64,
+    pub options: &'a Options,
+    pub strike: Strike,
+    pub unit_coulombs: f64,
+    pub stop: f64,
+}
+
+pub fn render_capacitor(deck: &CapacitorDeck) -> Result<Deck> {
+    let text = templates().get_template("capacitor.sp.j2")?.render(minijinja::value::Serde(deck))? + "\n";
+    Ok(Deck {
+        label: format!("capacitor {} fC {}", deck.strike.charge, deck.strike.polarity),
+        text,
+        measures: vec!["end_0".into(), "qdel".into()],
+    })
+}
+
+/// Replace the charge scale of a written playback deck.
+pub fn with_scale(text: &str, scale: f64) -> Result<String> {
+    let mut found = 0;
+    let lines: Vec<String> = text
+        .lines()
+        .map(|line| {
+            if line.starts_with(".param scale=") {
+                found += 1;
+                format!(".param scale={scale}")
+            } else {
+                line.to_string()
+            }
+        })
+        .collect();
+    anyhow::ensure!(found == 1, "the deck has {found} '.param scale=' lines, not one");
+    Ok(lines.join("\n") + "\n")
+}
+
+/// Read the measure names that a written deck declares.
+pub fn declared_measures(text: &str) -> Vec<String> {
+    text.lines()
+        .filter_map(|line| {
+            let mut words = line.split_whitespace();
+            (words.next()? == ".measure").then(|| words.nth(1).map(str::to_lowercase))?
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pulse() -> Pulse {
+        Pulse { tau_rise_ps: 2.0, tau_fall_ps: 20.0, ceiling_fc: 10.0, time_scale: 1.0 }
+    }
+
+    #[test]
+    fn master_timing_closes_at_200ps() {
+        let t = timing(0, true, &pulse(), 1);
+        assert!(!t.clock_start);
+        assert_eq!(t.clock_edges, vec![(200.0, true)]);
+        assert_eq!((t.data_flip, t.strike, t.stop), (400.0, 600.0, 1100.0));
+    }
+
+    #[test]
+    fn slave_timing_captures_then_closes() {
+        let t = timing(1, false, &pulse(), 2);
+        assert!(!t.clock_start);
+        assert_eq!(t.clock_edges, vec![(200.0, true), (400.0, false)]);
+        assert_eq!((t.data_flip, t.strike), (600.0, 800.0));
+        assert_eq!(t.stop, 800.0 + 1000.0);
+    }
+
+    #[test]
+    fn long_fall_time_sets_the_window() {
+        let mut p = pulse();
+        p.tau_fall_ps = 200.0;
+        let t = timing(0, true, &p, 1);
+        assert_eq!(t.stop - t.strike, 1700.0);
+    }
+
+    #[test]
+    fn source_points_ramp_each_edge() {
+        let s = Source::from_edges("CLK", false, &[(200.0, true), (400.0, false)], 10.0, 0.7);
+        assert_eq!(s.points, vec![(0.0, 0.0), (200.0, 0.0), (210.0, 0.7), (400.0, 0.7), (410.0, 0.0)]);
+    }
+
+    #[test]
+    fn scale_line_is_replaced_once() {
+        let text = "* t\n.param q=1\n.param scale=1\n.end\n";
+        assert!(with_scale(text, 1.05).unwrap().contains(".param scale=1.05\n"));
+        assert!(with_scale("* t\n.end\n", 1.05).is_err());
+    }
+}

@@ -1,0 +1,495 @@
+//! Storage finder
+
+use crate::netlist::{Channel, Device, Subckt};
+use anyhow::{bail, Result};
+use std::collections::{BTreeMap, BTreeSet};
+
+pub const SUPPLY: &str = "VDD";
+pub const GROUND: &str = "VSS";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Level {
+    Low,
+    High,
+    Unknown,
+}
+
+impl Level {
+    pub fn from_bit(bit: bool) -> Level {
+        if bit {
+            Level::High
+        } else {
+            Level::Low
+        }
+    }
+
+    pub fn bit(self) -> Option<bool> {
+        match self {
+            Level::Low => Some(false),
+            Level::High => Some(true),
+            Level::Unknown => None,
+        }
+    }
+}
+
+/// One series chain of devices from a node to a rail.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PullPath {
+    pub rail: String,
+    pub devices: Vec<String>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Latch {
+    pub name: String,
+    /// Node that holds the keeper
+    pub keeper_node: String,
+    /// Node driven by the plain inverter
+    pub partner: String,
+    pub keeper_devices: Vec<String>,
+    pub data_devices: Vec<String>,
+    /// Clock level at which the latch stores
+    pub storing_clock: bool,
+    /// Latches ahead of this one on the data path
+    pub depth: usize,
+}
+
+impl Latch {
+    pub fn pair(&self) -> [&str; 2] {
+        [&self.keeper_node, &self.partner]
+    }
+}
+
+/// Transistor graph of one cell.
+pub struct Graph<'a> {
+    pub subckt: &'a Subckt,
+    pub internal: BTreeSet<String>,
+    pub signals: BTreeSet<String>,
+    pub paths: BTreeMap<String, Vec<PullPath>>,
+    /// Devices whose channel joins two signal nodes
+    pub switches: Vec<String>,
+}
+
+fn is_rail(node: &str) -> bool {
+    node == SUPPLY || node == GROUND
+}
+
+impl<'a> Graph<'a> {
+    pub fn new(subckt: &'a Subckt) -> Result<Graph<'a>> {
+        for rail in [SUPPLY, GROUND] {
+            if !subckt.pins.iter().any(|p| p == rail) {
+                bail!("{}: no port named {rail}", subckt.name);
+            }
+        }
+
+        // Sort nodes into internal stack nodes and signal nodes
+        let mut gates = BTreeSet::new();
+        let mut channels = BTreeSet::new();
+        for d in &subckt.devices {
+            gates.insert(d.gate.clone());
+            for n in d.channel_nodes() {
+                channels.insert(n.to_string());
+            }
+        }
+        let ports: BTreeSet<String> = subckt.pins.iter().cloned().collect();
+        let mut internal = BTreeSet::new();
+        let mut signals = BTreeSet::new();
+        for n in channels.iter().chain(gates.iter()) {
+            if is_rail(n) {
+                continue;
+            }
+            if !gates.contains(n) && !ports.contains(n) {
+                internal.insert(n.clone());
+            } else {
+                signals.insert(n.clone());
+            }
+        }
+
+        let switches = subckt
+            .devices
+            .iter()
+            .filter(|d| d.channel_nodes().iter().all(|n| signals.contains(*n)))
+            .map(|d| d.name.clone())
+            .collect();
+
+        let mut graph = Graph { subckt, internal, signals, paths: BTreeMap::new(), switches };
+        let mut paths = BTreeMap::new();
+        for node in &graph.signals {
+            let mut found = Vec::new();
+            graph.walk(node, &mut Vec::new(), &mut found);
+            paths.insert(node.clone(), found);
+        }
+        graph.paths = paths;
+        Ok(graph)
+    }
+
+    /// Collect pull paths from a node through internal nodes only.
+    fn walk(&self, node: &str, chain: &mut Vec<String>, found: &mut Vec<PullPath>) {
+        for d in &self.subckt.devices {
+            if chain.contains(&d.name) {
+                continue;
+            }
+            let [a, b] = d.channel_nodes();
+            let other = if a == node {
+                b
+            } else if b == node {
+                a
+            } else {
+                continue;
+            };
+            chain.push(d.name.clone());
+            if is_rail(other) {
+                found.push(PullPath { rail: other.to_string(), devices: chain.clone() });
+            } else if self.internal.contains(other) {
+                self.walk(other, chain, found);
+            }
+            chain.pop();
+        }
+    }
+
+    pub fn device(&self, name: &str) -> &Device {
+        self.subckt.device(name).expect("device of this graph")
+    }
+
+    fn path_gates(&self, path: &PullPath) -> BTreeSet<String> {
+        path.devices.iter().map(|d| self.device(d).gate.clone()).collect()
+    }
+
+    /// True when a pull path of `to` holds a device gated by `from`.
+    pub fn drives(&self, from: &str, to: &str) -> bool {
+        self.paths[to].iter().any(|p| self.path_gates(p).contains(from))
+    }
+
+    /// Nodes driven only through the inverter chain from the clock pin.
+    pub fn clock_nodes(&self, clock: &str) -> BTreeSet<String> {
+        let mut set = BTreeSet::from([clock.to_string()]);
+        loop {
+            let mut grown = false;
+            for node in &self.signals {
+                if set.contains(node) || self.paths[node].is_empty() {
+                    continue;
+                }
+                if self.paths[node].iter().all(|p| self.path_gates(p).iter().all(|g| set.contains(g))) {
+                    set.insert(node.clone());
+                    grown = true;
+                }
+            }
+            if !grown {
+                return set;
+            }
+        }
+    }
+
+    /// Return whether a device conducts for the given gate level.
+    fn conducts(&self, device: &str, levels: &BTreeMap<String, Level>) -> Level {
+        let d = self.device(device);
+        let gate = levels.get(&d.gate).copied().unwrap_or(Level::Unknown);
+        match (d.channel, gate) {
+            (Channel::N, Level::High) | (Channel::P, Level::Low) => Level::High,
+            (Channel::N, Level::Low) | (Channel::P, Level::High) => Level::Low,
+            _ => Level::Unknown,
+        }
+    }
+
+    /// Return High when every device of the path conducts, Low when one is off.
+    fn path_conducts(&self, path: &PullPath, levels: &BTreeMap<String, Level>) -> Level {
+        let mut all_on = true;
+        for d in &path.devices {
+            match self.conducts(d, levels) {
+                Level::Low => return Level::Low,
+                Level::Unknown => all_on = false,
+                Level::High => {}
+            }
+        }
+        if all_on {
+            Level::High
+        } else {
+            Level::Unknown
+        }
+    }
+
+    /// Settle node levels for fixed inputs, starting from the levels held before.
+    ///
+    /// A node whose pull paths are all off keeps its charge, or takes the level
+    /// of a conducting switch.
+    pub fn settle(&self, inputs: &BTreeMap<String, bool>, levels: &mut BTreeMap<String, Level>) {
+        for (pin, bit) in inputs {
+            levels.insert(pin.clone(), Level::from_bit(*bit));
+        }
+        levels.insert(SUPPLY.into(), Level::High);
+        levels.insert(GROUND.into(), Level::Low);
+
+        for _ in 0..4 * self.signals.len() + 4 {
+            let mut changed = false;
+            for node in &self.signals {
+                if inputs.contains_key(node) {
+                    continue;
+                }
+                let next = self.next_level(node, levels);
+                if levels.get(node).copied().unwrap_or(Level::Unknown) != next {
+                    levels.insert(node.clone(), next);
+                    changed = true;
+                }
+            }
+            if !changed {
+                return;
+            }
+        }
+    }
+
+    fn next_level(&self, node: &str, levels: &BTreeMap<String, Level>) -> Level {
+        let mut up = Level::Low;
+        let mut down = Level::Low;
+        for path in &self.paths[node] {
+            let on = self.path_conducts(path, levels);
+            let side = if path.rail == SUPPLY { &mut up } else { &mut down };
+            *side = match (*side, on) {
+                (Level::High, _) | (_, Level::High) => Level::High,
+                (Level::Unknown, _) | (_, Level::Unknown) => Level::Unknown,
+                _ => Level::Low,
+            };
+        }
+        match (up, down) {
+            (Level::High, Level::Low) => return Level::High,
+            (Level::Low, Level::High) => return Level::Low,
+            (Level::Low, Level::Low) => {}
+            _ => return Level::Unknown,
+        }
+
+        // Take the level through conducting switches, else keep the charge
+        let mut through = None;
+        for name in &self.switches {
+            let d = self.device(name);
+            let [a, b] = d.channel_nodes();
+            let other = if a == node {
+                b
+            } else if b == node {
+                a
+            } else {
+                continue;
+            };
+            match self.conducts(name, levels) {
+                Level::High => {
+                    let level = levels.get(other).copied().unwrap_or(Level::Unknown);
+                    if through.is_some_and(|t| t != level) {
+                        return Level::Unknown;
+                    }
+                    through = Some(level);
+                }
+                Level::Unknown => return Level::Unknown,
+                Level::Low => {}
+            }
+        }
+        through.unwrap_or_else(|| levels.get(node).copied().unwrap_or(Level::Unknown))
+    }
+}
+
+/// Find the latches of a cell, with their storage pairs, keepers and storing levels.
+pub fn find_latches(subckt: &Subckt, clock: &str) -> Result<Vec<Latch>> {
+    let graph = Graph::new(subckt)?;
+    if !subckt.pins.iter().any(|p| p == clock) {
+        bail!("{}: no clock port {clock}", subckt.name);
+    }
+    let clocked = graph.clock_nodes(clock);
+
+    // Evaluate the clock nodes at both levels
+    let mut clock_levels = Vec::new();
+    for bit in [false, true] {
+        let mut levels = BTreeMap::new();
+        graph.settle(&BTreeMap::from([(clock.to_string(), bit)]), &mut levels);
+        clock_levels.push(levels);
+    }
+
+    // Pair nodes that drive each other
+    let mut latches = Vec::new();
+    let nodes: Vec<&String> = graph.signals.iter().filter(|n| !clocked.contains(*n)).collect();
+    for (i, a) in nodes.iter().enumerate() {
+        for b in &nodes[i + 1..] {
+            if graph.drives(a, b) && graph.drives(b, a) {
+                latches.push(pair_latch(&graph, &clocked, &clock_levels, a, b)?);
+            }
+        }
+    }
+    if latches.is_empty() {
+        bail!("{}: no storage pair found", subckt.name);
+    }
+
+    // Order latches along the data path
+    let pair_nodes: Vec<[String; 2]> =
+        latches.iter().map(|l| [l.keeper_node.clone(), l.partner.clone()]).collect();
+    for _ in 0..latches.len() {
+        for i in 0..latches.len() {
+            let ahead = latches[i]
+                .data_devices
+                .iter()
+                .flat_map(|d| {
+                    let dev = graph.device(d);
+                    [dev.gate.clone(), dev.drain.clone(), dev.source.clone()]
+                })
+                .filter_map(|n| pair_nodes.iter().position(|p| p.contains(&n)))
+                .filter(|&j| j != i)
+                .map(|j| latches[j].depth + 1)
+                .max()
+                .unwrap_or(0);
+            latches[i].depth = ahead;
+        }
+    }
+    latches.sort_by_key(|l| l.depth);
+    let count = latches.len();
+    for l in &mut latches {
+        l.name = match (count, l.depth) {
+            (1, _) => "latch".into(),
+            (2, 0) => "master".into(),
+            (2, 1) => "slave".into(),
+            (_, k) => format!("stage{k}"),
+        };
+    }
+    Ok(latches)
+}
+
+fn pair_latch(
+    graph: &Graph,
+    clocked: &BTreeSet<String>,
+    clock_levels: &[BTreeMap<String, Level>],
+    a: &str,
+    b: &str,
+) -> Result<Latch> {
+    let cell = &graph.subckt.name;
+    let is_clocked = |d: &String| clocked.contains(&graph.device(d).gate);
+
+    // Split each node's pull paths into feedback and data paths
+    let keeper_of = |node: &str, partner: &str| -> (Vec<&PullPath>, Vec<&PullPath>) {
+        graph.paths[node].iter().partition(|p| graph.path_gates(p).contains(partner))
+    };
+    let (feedback_a, data_a) = keeper_of(a, b);
+    let (feedback_b, data_b) = keeper_of(b, a);
+    let clocked_a = feedback_a.iter().any(|p| p.devices.iter().any(is_clocked));
+    let clocked_b = feedback_b.iter().any(|p| p.devices.iter().any(is_clocked));
+    let (keeper_node, partner, feedback, data) = match (clocked_a, clocked_b) {
+        (true, false) => (a, b, feedback_a, data_a),
+        (false, true) => (b, a, feedback_b, data_b),
+        _ => bail!("{cell}: pair {a}, {b} has no single clocked keeper"),
+    };
+
+    let keeper_devices: Vec<String> = feedback.iter().flat_map(|p| p.devices.clone()).collect();
+    let switches: Vec<&String> = graph
+        .switches
+        .iter()
+        .filter(|s| graph.device(s).channel_nodes().contains(&keeper_node))
+        .collect();
+    let mut data_devices: Vec<String> = data.iter().flat_map(|p| p.devices.clone()).collect();
+    data_devices.extend(switches.iter().map(|s| s.to_string()));
+    if data_devices.is_empty() {
+        bail!("{cell}: pair {keeper_node}, {partner} has no data path");
+    }
+
+    // Store where the keeper's clocked devices conduct and no data path does
+    let mut storing = Vec::new();
+    for (bit, levels) in [false, true].iter().zip(clock_levels) {
+        let keeper_on = keeper_devices
+            .iter()
+            .filter(|d| is_clocked(d))
+            .all(|d| graph.conducts(d, levels) == Level::High);
+        let paths_cut = data.iter().all(|p| {
+            p.devices.iter().any(|d| is_clocked(d) && graph.conducts(d, levels) == Level::Low)
+        });
+        let switches_off = switches.iter().all(|s| graph.conducts(s, levels) == Level::Low);
+        if keeper_on && paths_cut && switches_off {
+            storing.push(*bit);
+        }
+    }
+    let storing_clock = match storing.as_slice() {
+        [bit] => *bit,
+        _ => bail!("{cell}: no single clock level stores the pair {keeper_node}, {partner}"),
+    };
+
+    let mut keeper_devices = keeper_devices;
+    keeper_devices.sort();
+    keeper_devices.dedup();
+    data_devices.sort();
+    data_devices.dedup();
+    Ok(Latch {
+        name: String::new(),
+        keeper_node: keeper_node.to_string(),
+        partner: partner.to_string(),
+        keeper_devices,
+        data_devices,
+        storing_clock,
+        depth: 0,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::parse_subckt;
+
+    const DHL: &str = "\
+.SUBCKT DHLx1_ASAP7_75t_R CLK D Q VDD VSS
+MM5 pd1 D VSS VSS nmos_rvt w=81.0n l=20n nfin=3
+MM4 MH clkb pd1 VSS nmos_rvt w=81.0n l=20n nfin=3
+MM2 clkb clkn VSS VSS nmos_rvt w=54.0n l=20n nfin=2
+MM0 clkn CLK VSS VSS nmos_rvt w=54.0n l=20n nfin=2
+MM24 Q MH VSS VSS nmos_rvt w=81.0n l=20n nfin=3
+MM6 net088 MH VSS VSS nmos_rvt w=27.0n l=20n nfin=1
+MM9 MH clkn pd3 VSS nmos_rvt w=27.0n l=20n nfin=1
+MM8 pd3 net088 VSS VSS nmos_rvt w=27.0n l=20n nfin=1
+MM1 MH clkn pu1 VDD pmos_rvt w=81.0n l=20n nfin=3
+MM3 pu1 D VDD VDD pmos_rvt w=81.0n l=20n nfin=3
+MM13 clkb clkn VDD VDD pmos_rvt w=54.0n l=20n nfin=2
+MM25 Q MH VDD VDD pmos_rvt w=81.0n l=20n nfin=3
+MM12 clkn CLK VDD VDD pmos_rvt w=54.0n l=20n nfin=2
+MM7 net088 MH VDD VDD pmos_rvt w=27.0n l=20n nfin=1
+MM11 pd2 net088 VDD VDD pmos_rvt w=27.0n l=20n nfin=1
+MM10 MH clkb pd2 VDD pmos_rvt w=27n l=20n nfin=1
+.ENDS
+";
+
+    #[test]
+    fn internal_nodes_and_paths() {
+        let s = parse_subckt(DHL, "DHLx1_ASAP7_75t_R").unwrap();
+        let g = Graph::new(&s).unwrap();
+        assert!(g.internal.contains("pd1") && g.internal.contains("pu1"));
+        assert!(!g.internal.contains("MH"));
+        assert_eq!(g.paths["MH"].len(), 4);
+        assert!(g.drives("net088", "MH") && g.drives("MH", "net088"));
+        assert!(!g.drives("MH", "clkn"));
+    }
+
+    #[test]
+    fn clock_chain_levels() {
+        let s = parse_subckt(DHL, "DHLx1_ASAP7_75t_R").unwrap();
+        let g = Graph::new(&s).unwrap();
+        let nodes = g.clock_nodes("CLK");
+        assert!(nodes.contains("clkn") && nodes.contains("clkb") && !nodes.contains("MH"));
+        let mut levels = BTreeMap::new();
+        g.settle(&BTreeMap::from([("CLK".to_string(), true)]), &mut levels);
+        assert_eq!(levels["clkn"], Level::Low);
+        assert_eq!(levels["clkb"], Level::High);
+    }
+
+    #[test]
+    fn latch_stores_at_low_clock() {
+        let s = parse_subckt(DHL, "DHLx1_ASAP7_75t_R").unwrap();
+        let latches = find_latches(&s, "CLK").unwrap();
+        assert_eq!(latches.len(), 1);
+        assert_eq!(latches[0].pair(), ["MH", "net088"]);
+        assert!(!latches[0].storing_clock);
+    }
+
+    #[test]
+    fn unclocked_keeper_fails() {
+        // Tie the keeper's clocked devices to D: no level stores the pair
+        let bad = DHL.replace("MM9 MH clkn", "MM9 MH D").replace("MM10 MH clkb", "MM10 MH D");
+        let s = parse_subckt(&bad, "DHLx1_ASAP7_75t_R").unwrap();
+        let err = find_latches(&s, "CLK").unwrap_err().to_string();
+        assert!(err.contains("MH") && err.contains("net088"), "{err}");
+    }
+
+    #[test]
+    fn missing_rail_fails() {
+        let bad = DHL.replace("CLK D Q VDD VSS", "CLK D Q VDD GND");
+        let s = parse_subckt(&bad, "DHLx1_ASAP7_75t_R").unwrap();
+        assert!(find_latches(&s, "CLK").is_err());
+    }
+}

@@ -1,0 +1,930 @@
+//! Kit reader
+
+use anyhow::{anyhow, bail, Context, Result};
+use std::io::{BufRead, BufReader};
+use std::path::{Path, PathBuf};
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Unit {
+    pub text: String,
+    pub value: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct ChargeUnit {
+    pub name: String,
+    pub coulombs: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct LibertyHeader {
+    pub path: PathBuf,
+    pub vdd: f64,
+    pub temperature: f64,
+    pub time_unit: Unit,
+    pub current_unit: Unit,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum CellKind {
+    Flop,
+    Latch,
+    ClockGate,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct PinRoles {
+    pub cell: String,
+    pub kind: CellKind,
+    pub clock: String,
+    pub data: String,
+    pub output: String,
+    pub scan_enable: Option<String>,
+    pub scan_in: Option<String>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct SpiceHeader {
+    pub path: PathBuf,
+    pub card: PathBuf,
+    pub temperature: f64,
+    pub vdd: f64,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct KitCorner {
+    pub name: String,
+    pub card: PathBuf,
+    pub liberty: PathBuf,
+}
+
+const CHARGE_NAMES: [(&str, f64); 4] = [("aC", 1e-18), ("fC", 1e-15), ("pC", 1e-12), ("nC", 1e-9)];
+
+impl LibertyHeader {
+    /// Name the charge of one current unit flowing for one time unit.
+    pub fn charge_unit(&self) -> Result<ChargeUnit> {
+        let coulombs = self.current_unit.value * self.time_unit.value;
+        CHARGE_NAMES
+            .iter()
+            .find(|(_, size)| ((coulombs - size) / size).abs() < 1e-9)
+            .map(|(name, size)| ChargeUnit { name: name.to_string(), coulombs: *size })
+            .with_context(|| {
+                format!(
+                    "{}: current unit {} times time unit {} is {coulombs:e} C, which has no SI name",
+                    self.path.display(),
+                    self.current_unit.text,
+                    self.time_unit.text
+                )
+            })
+    }
+}
+
+// Liberty tokens
+#[derive(Clone, Copy, Debug, PartialEq)]
+enum Token<'a> {
+    Word(&'a str),
+    Text(&'a str),
+    Mark(char),
+}
+
+impl<'a> Token<'a> {
+    fn text(&self) -> &'a str {
+        match self {
+            Token::Word(s) | Token::Text(s) => s,
+            Token::Mark(_) => "",
+        }
+    }
+}
+
+#[derive(Clone, Copy, Debug)]
+struct Lexeme<'a> {
+    token: Token<'a>,
+    line: usize,
+}
+
+struct Lexer<'a> {
+    text: &'a str,
+    position: usize,
+    line: usize,
+}
+
+impl<'a> Lexer<'a> {
+    fn new(text: &'a str) -> Self {
+        Lexer { text, position: 0, line: 1 }
+    }
+
+    fn next_lexeme(&mut self) -> Result<Option<Lexeme<'a>>> {
+        let bytes = self.text.as_bytes();
+
+        // Skip blanks, comments and line continuations
+        loop {
+            match bytes.get(self.position) {
+                None => return Ok(None),
+                Some(b'\n') => {
+                    self.line += 1;
+                    self.position += 1;
+                }
+                Some(b) if b.is_ascii_whitespace() || *b == b'\\' => self.position += 1,
+                Some(b'/') if bytes.get(self.position + 1) == Some(&b'*') => {
+                    let start = self.line;
+                    let end = self.text[self.position + 2..]
+                        .find("*/")
+                        .ok_or_else(|| anyhow!("line {start}: comment never closes"))?;
+                    let comment = &self.text[self.position..self.position + 2 + end + 2];
+                    self.line += comment.matches('\n').count();
+                    self.position += comment.len();
+                }
+                Some(_) => break,
+            }
+        }
+
+        let line = self.line;
+        let start = self.position;
+        let token = match bytes[start] {
+            b'"' => {
+                let end = self.text[start + 1..]
+                    .find('"')
+                    .ok_or_else(|| anyhow!("line {line}: string never closes"))?;
+                let body = &self.text[start + 1..start + 1 + end];
+                self.line += body.matches('\n').count();
+                self.position = start + end + 2;
+                Token::Text(body)
+            }
+            b @ (b'(' | b')' | b'{' | b'}' | b':' | b';' | b',') => {
+                self.position += 1;
+                Token::Mark(b as char)
+            }
+            _ => {
+                let length = self.text[start..]
+                    .find(|c: char| c.is_ascii_whitespace() || "(){}:;,\"\\".contains(c))
+                    .unwrap_or(self.text.len() - start);
+                let length = length.max(1);
+                self.position += length;
+                Token::Word(&self.text[start..start + length])
+            }
+        };
+        Ok(Some(Lexeme { token, line }))
+    }
+}
+
+// Liberty statements
+enum Form<'a> {
+    Simple(String),
+    Complex(Vec<&'a str>),
+    Group(Vec<&'a str>),
+}
+
+struct Head<'a> {
+    name: &'a str,
+    line: usize,
+    form: Form<'a>,
+}
+
+struct Statement<'a> {
+    head: Head<'a>,
+    body: Vec<Statement<'a>>,
+}
+
+impl<'a> Statement<'a> {
+    fn simple(&self, name: &str) -> Option<&str> {
+        self.body.iter().find_map(|s| match &s.head.form {
+            Form::Simple(value) if s.head.name == name => Some(value.as_str()),
+            _ => None,
+        })
+    }
+
+    fn flag(&self, name: &str) -> bool {
+        self.simple(name).is_some_and(|value| value.eq_ignore_ascii_case("true"))
+    }
+
+    fn groups<'s>(&'s self, name: &'s str) -> impl Iterator<Item = &'s Statement<'a>> + 's {
+        self.body
+            .iter()
+            .filter(move |s| s.head.name == name && matches!(s.head.form, Form::Group(_)))
+    }
+}
+
+struct Parser<'a> {
+    lexer: Lexer<'a>,
+    peeked: Option<Lexeme<'a>>,
+}
+
+impl<'a> Parser<'a> {
+    fn new(text: &'a str) -> Self {
+        Parser { lexer: Lexer::new(text), peeked: None }
+    }
+
+    fn peek(&mut self) -> Result<Option<Lexeme<'a>>> {
+        if self.peeked.is_none() {
+            self.peeked = self.lexer.next_lexeme()?;
+        }
+        Ok(self.peeked)
+    }
+
+    fn next(&mut self) -> Result<Option<Lexeme<'a>>> {
+        let lexeme = self.peek()?;
+        self.peeked = None;
+        Ok(lexeme)
+    }
+
+    fn expect(&mut self, mark: char, after: &str, line: usize) -> Result<()> {
+        match self.next()? {
+            Some(Lexeme { token: Token::Mark(m), .. }) if m == mark => Ok(()),
+            Some(other) => bail!("line {}: expected '{mark}' after {after}", other.line),
+            None => bail!("line {line}: file ends after {after}"),
+        }
+    }
+
+    /// Read the head of the next statement, or None at a closing brace or the end of the text.
+    fn head(&mut self) -> Result<Option<Head<'a>>> {
+        let (name, line) = match self.peek()? {
+            None | Some(Lexeme { token: Token::Mark('}'), .. }) => return Ok(None),
+            Some(Lexeme { token: Token::Word(word), line }) => (word, line),
+            Some(Lexeme { token, line }) => bail!("line {line}: unexpected {token:?}"),
+        };
+        self.next()?;
+
+        match self.next()? {
+            Some(Lexeme { token: Token::Mark(':'), .. }) => {
+                // Take the value up to ';', a brace or the end of the line, which Liberty also allows
+                let mut words = Vec::new();
+                let mut last_line = line;
+                while let Some(lexeme) = self.peek()? {
+                    match lexeme.token {
+                        Token::Mark(';') => {
+                            self.next()?;
+                            break;
+                        }
+                        Token::Mark('}') => break,
+                        _ if lexeme.line > last_line && !words.is_empty() => break,
+                        token => {
+                            words.push(token.text());
+                            last_line = lexeme.line;
+                            self.next()?;
+                        }
+                    }
+                }
+                Ok(Some(Head { name, line, form: Form::Simple(words.join(" ")) }))
+            }
+            Some(Lexeme { token: Token::Mark('('), .. }) => {
+                let mut arguments = Vec::new();
+                loop {
+                    match self.next()? {
+                        Some(Lexeme { token: Token::Mark(')'), .. }) => break,
+                        Some(Lexeme { token: Token::Mark(','), .. }) => {}
+                        Some(Lexeme { token: Token::Word(s) | Token::Text(s), .. }) => {
+                            arguments.push(s)
+                        }
+                        Some(other) => {
+                            bail!("line {}: unexpected {:?} in {name} (", other.line, other.token)
+                        }
+                        None => bail!("line {line}: {name} ( never closes"),
+                    }
+                }
+                match self.peek()? {
+                    Some(Lexeme { token: Token::Mark('{'), .. }) => {
+                        self.next()?;
+                        Ok(Some(Head { name, line, form: Form::Group(arguments) }))
+                    }
+                    Some(Lexeme { token: Token::Mark(';'), .. }) => {
+                        self.next()?;
+                        Ok(Some(Head { name, line, form: Form::Complex(arguments) }))
+                    }
+                    _ => Ok(Some(Head { name, line, form: Form::Complex(arguments) })),
+                }
+            }
+            Some(other) => bail!("line {}: expected ':' or '(' after {name}", other.line),
+            None => bail!("line {line}: file ends after {name}"),
+        }
+    }
+
+    /// Read statements up to the closing brace of the current group and consume it.
+    fn body(&mut self, group: &str, line: usize) -> Result<Vec<Statement<'a>>> {
+        let mut statements = Vec::new();
+        while let Some(head) = self.head()? {
+            let body = match head.form {
+                Form::Group(_) => self.body(head.name, head.line)?,
+                _ => Vec::new(),
+            };
+            statements.push(Statement { head, body });
+        }
+        self.expect('}', &format!("group {group} from line {line}"), line)?;
+        Ok(statements)
+    }
+
+    /// Pass over the rest of the current group without keeping it.
+    fn skip_body(&mut self, line: usize) -> Result<()> {
+        let mut depth = 1usize;
+        while depth > 0 {
+            match self.next()? {
+                Some(Lexeme { token: Token::Mark('{'), .. }) => depth += 1,
+                Some(Lexeme { token: Token::Mark('}'), .. }) => depth -= 1,
+                Some(_) => {}
+                None => bail!("line {line}: group never closes"),
+            }
+        }
+        Ok(())
+    }
+
+    fn open_library(&mut self) -> Result<()> {
+        match self.head()? {
+            Some(Head { name: "library", form: Form::Group(_), .. }) => Ok(()),
+            Some(head) => {
+                bail!("line {}: expected library ( ... ) {{ but found {}", head.line, head.name)
+            }
+            None => bail!("no library group"),
+        }
+    }
+}
+
+pub fn read_liberty_header(path: &Path) -> Result<LibertyHeader> {
+    let file = std::fs::File::open(path)
+        .with_context(|| format!("{}: cannot read the Liberty file", path.display()))?;
+
+    // Read up to the first cell group only; the kit files hold megabytes of tables
+    let mut text = String::new();
+    for line in BufReader::new(file).lines() {
+        let line =
+            line.with_context(|| format!("{}: cannot read the Liberty file", path.display()))?;
+        if starts_cell_group(&line) {
+            break;
+        }
+        text.push_str(&line);
+        text.push('\n');
+    }
+
+    parse_liberty_header(&text, path)
+}
+
+fn starts_cell_group(line: &str) -> bool {
+    line.trim_start().strip_prefix("cell").is_some_and(|rest| rest.trim_start().starts_with('('))
+}
+
+fn parse_liberty_header(text: &str, path: &Path) -> Result<LibertyHeader> {
+    let file = path.display();
+    let mut parser = Parser::new(text);
+    parser.open_library().map_err(|e| anyhow!("{file}: {e}"))?;
+
+    // Collect the library attributes
+    let mut vdd = None;
+    let mut temperature = None;
+    let mut time_unit = None;
+    let mut current_unit = None;
+    loop {
+        let head = match parser.head().map_err(|e| anyhow!("{file}: {e}"))? {
+            Some(head) => head,
+            None => break,
+        };
+        let line = head.line;
+        match (head.name, head.form) {
+            ("voltage_map", Form::Complex(arguments)) if arguments.first() == Some(&"VDD") => {
+                let value = arguments
+                    .get(1)
+                    .and_then(|v| v.parse::<f64>().ok())
+                    .filter(|_| arguments.len() == 2);
+                let value = value.with_context(|| {
+                    format!("{file}:{line}: voltage_map ({}) has no number", arguments.join(", "))
+                })?;
+                vdd = Some(value);
+            }
+            ("nom_temperature", Form::Simple(value)) => {
+                let number = value.parse::<f64>().map_err(|_| {
+                    anyhow!("{file}:{line}: nom_temperature : {value} has no number")
+                })?;
+                temperature = Some(number);
+            }
+            ("time_unit", Form::Simple(value)) => {
+                time_unit = Some(
+                    parse_unit(&value, 's').map_err(|e| anyhow!("{file}:{line}: time_unit {e}"))?,
+                );
+            }
+            ("current_unit", Form::Simple(value)) => {
+                current_unit = Some(
+                    parse_unit(&value, 'A')
+                        .map_err(|e| anyhow!("{file}:{line}: current_unit {e}"))?,
+                );
+            }
+            (_, Form::Group(_)) => parser.skip_body(line).map_err(|e| anyhow!("{file}: {e}"))?,
+            _ => {}
+        }
+    }
+
+    let missing = |what: &str| anyhow!("{file}: the library header has no {what}");
+    Ok(LibertyHeader {
+        path: path.to_path_buf(),
+        vdd: vdd.ok_or_else(|| missing("voltage_map (VDD, ...)"))?,
+        temperature: temperature.ok_or_else(|| missing("nom_temperature"))?,
+        time_unit: time_unit.ok_or_else(|| missing("time_unit"))?,
+        current_unit: current_unit.ok_or_else(|| missing("current_unit"))?,
+    })
+}
+
+/// Parse a Liberty unit such as "1ps" or "100uA" whose last letter is `symbol`.
+fn parse_unit(text: &str, symbol: char) -> Result<Unit> {
+    let split = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(text.len());
+    let (number, suffix) = text.split_at(split);
+    let scale: f64 =
+        number.parse().map_err(|_| anyhow!("\"{text}\" does not start with a number"))?;
+    let prefix = suffix
+        .strip_suffix(symbol)
+        .ok_or_else(|| anyhow!("\"{text}\" does not end in {symbol}"))?;
+    let factor = match prefix {
+        "" => 1.0,
+        "m" => 1e-3,
+        "u" => 1e-6,
+        "n" => 1e-9,
+        "p" => 1e-12,
+        "f" => 1e-15,
+        other => bail!("\"{text}\" has unknown prefix {other}"),
+    };
+    Ok(Unit { text: text.to_string(), value: scale * factor })
+}
+
+pub fn read_pin_roles(path: &Path, cell: &str) -> Result<PinRoles> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("{}: cannot read the Liberty file", path.display()))?;
+    let file = path.display();
+
+    // Find the cell group and skip every other
+    let mut parser = Parser::new(&text);
+    parser.open_library().map_err(|e| anyhow!("{file}: {e}"))?;
+    let group = loop {
+        let head = match parser.head().map_err(|e| anyhow!("{file}: {e}"))? {
+            Some(head) => head,
+            None => bail!("{file}: no cell {cell}"),
+        };
+        match &head.form {
+            Form::Group(arguments) if head.name == "cell" && arguments.first() == Some(&cell) => {
+                let body = parser.body(head.name, head.line).map_err(|e| anyhow!("{file}: {e}"))?;
+                break Statement { head, body };
+            }
+            Form::Group(_) => parser.skip_body(head.line).map_err(|e| anyhow!("{file}: {e}"))?,
+            _ => {}
+        }
+    };
+
+    pin_roles(&group, cell).map_err(|e| anyhow!("{file}:{}: cell {cell} {e}", group.head.line))
+}
+
+struct Pin<'s, 'a> {
+    name: &'a str,
+    group: &'s Statement<'a>,
+}
+
+fn pin_roles(cell_group: &Statement, cell: &str) -> Result<PinRoles> {
+    let pins: Vec<Pin> = cell_group
+        .groups("pin")
+        .flat_map(|group| match &group.head.form {
+            Form::Group(names) => names.iter().map(|&name| Pin { name, group }).collect(),
+            _ => Vec::new(),
+        })
+        .collect();
+    let direction = |pin: &Pin, wanted: &str| pin.group.simple("direction") == Some(wanted);
+    let flagged = |flag: &str| -> Vec<&str> {
+        pins.iter().filter(|pin| pin.group.flag(flag)).map(|pin| pin.name).collect()
+    };
+    let single = |names: Vec<&str>, role: &str| -> Result<String> {
+        match names.as_slice() {
+            [name] => Ok(name.to_string()),
+            [] => bail!("has no {role} pin"),
+            _ => bail!("has several {role} pins ({})", names.join(", ")),
+        }
+    };
+
+    // Clock gates name every role with a pin attribute
+    if cell_group.simple("clock_gating_integrated_cell").is_some() {
+        let scan_enable = flagged("clock_gate_test_pin");
+        return Ok(PinRoles {
+            cell: cell.to_string(),
+            kind: CellKind::ClockGate,
+            clock: single(flagged("clock_gate_clock_pin"), "clock")?,
+            data: single(flagged("clock_gate_enable_pin"), "data")?,
+            output: single(flagged("clock_gate_out_pin"), "output")?,
+            scan_enable: if scan_enable.is_empty() {
+                None
+            } else {
+                Some(single(scan_enable, "scan enable")?)
+            },
+            scan_in: None,
+        });
+    }
+
+    // Take the state function from the ff or latch group
+    let (kind, function) = if let Some(ff) = cell_group.groups("ff").next() {
+        let next_state =
+            ff.simple("next_state").ok_or_else(|| anyhow!("has an ff group with no next_state"))?;
+        (CellKind::Flop, next_state)
+    } else if let Some(latch) = cell_group.groups("latch").next() {
+        let data_in =
+            latch.simple("data_in").ok_or_else(|| anyhow!("has a latch group with no data_in"))?;
+        (CellKind::Latch, data_in)
+    } else {
+        bail!("has no ff or latch group and is no clock gate");
+    };
+
+    let clock = single(flagged("clock"), "clock")?;
+    let named = signal_names(function);
+    let named_input = |name: &str| {
+        named.contains(&name) && pins.iter().any(|pin| pin.name == name && direction(pin, "input"))
+    };
+    let scan_enable = named_input("SE").then(|| "SE".to_string());
+    let scan_in = named_input("SI").then(|| "SI".to_string());
+    let data = named
+        .iter()
+        .copied()
+        .filter(|name| *name != "SE" && *name != "SI" && *name != clock && named_input(name))
+        .collect();
+    let outputs = pins.iter().filter(|pin| direction(pin, "output")).map(|pin| pin.name).collect();
+
+    Ok(PinRoles {
+        cell: cell.to_string(),
+        kind,
+        data: single(data, "data")?,
+        output: single(outputs, "output")?,
+        clock,
+        scan_enable,
+        scan_in,
+    })
+}
+
+/// List the signal names of a Liberty function, in order and without repeats.
+fn signal_names(function: &str) -> Vec<&str> {
+    let mut names = Vec::new();
+    for word in function.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')) {
+        let is_name = word.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_');
+        if is_name && !names.contains(&word) {
+            names.push(word);
+        }
+    }
+    names
+}
+
+pub fn read_spice_header(path: &Path) -> Result<SpiceHeader> {
+    let text = std::fs::read_to_string(path)
+        .with_context(|| format!("{}: cannot read the corner header", path.display()))?;
+    let file = path.display();
+
+    // Keep each setting with the line that gave it
+    let mut card: Option<(usize, PathBuf)> = None;
+    let mut temperature: Option<(usize, f64)> = None;
+    let mut vdd: Option<(usize, f64)> = None;
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        let trimmed = raw.trim();
+        let (directive, rest) = trimmed.split_once(char::is_whitespace).unwrap_or((trimmed, ""));
+        let rest = rest.trim();
+        match directive.to_ascii_lowercase().as_str() {
+            ".include" | ".inc" => {
+                let include = rest.trim_matches(|c| c == '"' || c == '\'');
+                if include.is_empty() {
+                    bail!("{file}:{line}: .include has no path");
+                }
+                once(&file, line, ".include", &card)?;
+                card = Some((line, PathBuf::from(include)));
+            }
+            ".temp" => {
+                let number = rest
+                    .parse::<f64>()
+                    .map_err(|_| anyhow!("{file}:{line}: .temp {rest} has no number"))?;
+                once(&file, line, ".temp", &temperature)?;
+                temperature = Some((line, number));
+            }
+            ".param" => {
+                // Join "vdd = 0.7" into "vdd=0.7" before splitting the assignments
+                let joined = rest.split('=').map(str::trim).collect::<Vec<_>>().join("=");
+                for assignment in joined.split_whitespace() {
+                    let (name, value) = assignment.split_once('=').unwrap_or((assignment, ""));
+                    if !name.eq_ignore_ascii_case("vdd") {
+                        continue;
+                    }
+                    let number = value
+                        .parse::<f64>()
+                        .map_err(|_| anyhow!("{file}:{line}: .param vdd={value} has no number"))?;
+                    once(&file, line, ".param vdd", &vdd)?;
+                    vdd = Some((line, number));
+                }
+            }
+            _ => {}
+        }
+    }
+
+    Ok(SpiceHeader {
+        path: path.to_path_buf(),
+        card: card.with_context(|| format!("{file}: no .include line"))?.1,
+        temperature: temperature.with_context(|| format!("{file}: no .temp line"))?.1,
+        vdd: vdd.with_context(|| format!("{file}: no .param vdd="))?.1,
+    })
+}
+
+fn once<T>(
+    file: &impl std::fmt::Display,
+    line: usize,
+    what: &str,
+    earlier: &Option<(usize, T)>,
+) -> Result<()> {
+    match earlier {
+        Some((first, _)) => bail!("{file}:{line}: second {what}, the first is on line {first}"),
+        None => Ok(()),
+    }
+}
+
+pub fn kit_corners(pdk_root: &Path, flow_home: &Path) -> Vec<KitCorner> {
+    ["TT", "FF", "SS"]
+        .iter()
+        .map(|corner| KitCorner {
+            name: corner.to_ascii_lowercase(),
+            card: pdk_root.join(format!("asap7/models/ngspice/7nm_{corner}.pm")),
+            liberty: flow_home.join(format!(
+                "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{corner}_nldm_220123.lib"
+            )),
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn flow_home() -> PathBuf {
+        let home =
+            std::env::var_os("FLOW_HOME").expect("FLOW_HOME must name the OpenROAD flow directory");
+        PathBuf::from(home)
+    }
+
+    fn kit_liberty(corner: &str) -> PathBuf {
+        let corners = kit_corners(Path::new("/pdk"), &flow_home());
+        corners.into_iter().find(|c| c.name == corner).unwrap().liberty
+    }
+
+    fn unit(text: &str, symbol: char) -> Unit {
+        parse_unit(text, symbol).unwrap()
+    }
+
+    fn header(current: &str, time: &str) -> LibertyHeader {
+        LibertyHeader {
+            path: PathBuf::from("units.lib"),
+            vdd: 0.7,
+            temperature: 25.0,
+            time_unit: unit(time, 's'),
+            current_unit: unit(current, 'A'),
+        }
+    }
+
+    /// Find the 1-based line of the first occurrence of a snippet.
+    fn line_of(text: &str, snippet: &str) -> usize {
+        text[..text.find(snippet).unwrap()].matches('\n').count() + 1
+    }
+
+    #[test]
+    fn units_scale_to_seconds_and_amperes() {
+        assert_eq!(unit("1ps", 's').value, 1e-12);
+        assert_eq!(unit("1mA", 'A').value, 1e-3);
+        assert_eq!(unit("1ns", 's').value, 1e-9);
+        assert_eq!(unit("1uA", 'A').value, 1e-6);
+        assert!((unit("100ps", 's').value - 1e-10).abs() < 1e-22);
+        assert!(parse_unit("1xA", 'A').is_err());
+        assert!(parse_unit("ps", 's').is_err());
+        assert!(parse_unit("1pA", 's').is_err());
+    }
+
+    #[test]
+    fn charge_units_are_named() {
+        let charge = header("1mA", "1ps").charge_unit().unwrap();
+        assert_eq!(charge, ChargeUnit { name: "fC".to_string(), coulombs: 1e-15 });
+        let charge = header("1uA", "1ns").charge_unit().unwrap();
+        assert_eq!(charge, ChargeUnit { name: "fC".to_string(), coulombs: 1e-15 });
+        let charge = header("1mA", "1ns").charge_unit().unwrap();
+        assert_eq!(charge, ChargeUnit { name: "pC".to_string(), coulombs: 1e-12 });
+        let charge = header("1uA", "1ps").charge_unit().unwrap();
+        assert_eq!(charge.name, "aC");
+        let err = header("10uA", "1ps").charge_unit().unwrap_err().to_string();
+        assert!(err.starts_with("units.lib: current unit 10uA times time unit 1ps"), "{err}");
+    }
+
+    #[test]
+    fn kit_headers_match_the_corners() {
+        for (corner, vdd, temperature) in
+            [("tt", 0.7, 25.0), ("ff", 0.77, 0.0), ("ss", 0.63, 100.0)]
+        {
+            let path = kit_liberty(corner);
+            eprintln!("reading the header of {}", path.display());
+            let header = read_liberty_header(&path).unwrap();
+            assert_eq!(header.vdd, vdd, "{corner}");
+            assert_eq!(header.temperature, temperature, "{corner}");
+            assert_eq!(header.time_unit, Unit { text: "1ps".to_string(), value: 1e-12 });
+            assert_eq!(header.current_unit, Unit { text: "1mA".to_string(), value: 1e-3 });
+            assert_eq!(header.charge_unit().unwrap().name, "fC");
+        }
+    }
+
+    #[test]
+    fn garbled_headers_name_the_line() {
+        let original = std::fs::read_to_string(kit_liberty("tt")).unwrap();
+        let dir = tempfile::tempdir().unwrap();
+        let cases = [
+            (
+                "bad_vdd.lib",
+                "voltage_map (VDD, 0.7);",
+                "voltage_map (VDD, abc);",
+                "voltage_map (VDD, abc) has no number",
+            ),
+            (
+                "bad_current.lib",
+                "current_unit : \"1mA\";",
+                "current_unit : \"1xA\";",
+                "current_unit \"1xA\" has unknown prefix x",
+            ),
+            (
+                "bad_temperature.lib",
+                "nom_temperature : 25;",
+                "nom_temperature : hot;",
+                "nom_temperature : hot has no number",
+            ),
+        ];
+        for (name, good, bad, words) in cases {
+            let path = dir.path().join(name);
+            eprintln!("writing {} with {bad}", path.display());
+            std::fs::write(&path, original.replacen(good, bad, 1)).unwrap();
+            let err = read_liberty_header(&path).unwrap_err().to_string();
+            let place = format!("{}:{}: ", path.display(), line_of(&original, good));
+            assert!(err.starts_with(&place) && err.contains(words), "{err}");
+        }
+
+        // Drop time_unit, which leaves no line to name
+        let path = dir.path().join("no_time_unit.lib");
+        eprintln!("writing {} without time_unit", path.display());
+        std::fs::write(&path, original.replacen("time_unit : \"1ps\";", "", 1)).unwrap();
+        let err = read_liberty_header(&path).unwrap_err().to_string();
+        assert_eq!(err, format!("{}: the library header has no time_unit", path.display()));
+    }
+
+    #[test]
+    fn missing_liberty_is_named() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("absent.lib");
+        let err = read_liberty_header(&path).unwrap_err().to_string();
+        assert!(err.contains(&path.display().to_string()), "{err}");
+        let err = read_pin_roles(&path, "DHLx1_ASAP7_75t_R").unwrap_err().to_string();
+        assert!(err.contains(&path.display().to_string()), "{err}");
+    }
+
+    fn roles(cell: &str, kind: CellKind, pins: [&str; 3], scan: [Option<&str>; 2]) -> PinRoles {
+        PinRoles {
+            cell: cell.to_string(),
+            kind,
+            clock: pins[0].to_string(),
+            data: pins[1].to_string(),
+            output: pins[2].to_string(),
+            scan_enable: scan[0].map(str::to_string),
+            scan_in: scan[1].map(str::to_string),
+        }
+    }
+
+    #[test]
+    fn kit_cells_have_expected_roles() {
+        use CellKind::*;
+        let expected = [
+            roles("DFFHQNx1_ASAP7_75t_R", Flop, ["CLK", "D", "QN"], [None, None]),
+            roles("DFFLQx4_ASAP7_75t_R", Flop, ["CLK", "D", "Q"], [None, None]),
+            roles("SDFHx1_ASAP7_75t_R", Flop, ["CLK", "D", "QN"], [Some("SE"), Some("SI")]),
+            roles("DHLx1_ASAP7_75t_R", Latch, ["CLK", "D", "Q"], [None, None]),
+            roles("DLLx2_ASAP7_75t_R", Latch, ["CLK", "D", "Q"], [None, None]),
+            roles("ICGx3_ASAP7_75t_R", ClockGate, ["CLK", "ENA", "GCLK"], [Some("SE"), None]),
+        ];
+        for corner in ["tt", "ff", "ss"] {
+            let path = kit_liberty(corner);
+            for want in &expected {
+                eprintln!("reading {} from {}", want.cell, path.display());
+                assert_eq!(&read_pin_roles(&path, &want.cell).unwrap(), want, "{corner}");
+            }
+        }
+    }
+
+    const SMALL_LIBRARY: &str = "library (small) {
+  time_unit : \"1ps\";
+  cell (GOOD) {
+    pin (Q) { direction : output; }
+    pin (CLK) { clock : true; direction : input; }
+    pin (D) { direction : input; }
+    ff (IQ, IQN) { clocked_on : \"CLK\"; next_state : \"D\"; }
+  }
+  cell (NOCLOCK) {
+    pin (Q) { direction : output; }
+    pin (CLK) { direction : input; }
+    pin (D) { direction : input; }
+    ff (IQ, IQN) { clocked_on : \"CLK\"; next_state : \"D\"; }
+  }
+  cell (NODATA) {
+    pin (Q) { direction : output; }
+    pin (CLK) { clock : true; direction : input; }
+    latch (IQ, IQN) { enable : \"CLK\"; data_in : \"1\"; }
+  }
+}
+";
+
+    #[test]
+    fn broken_cells_name_file_cell_and_line() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("small.lib");
+        eprintln!("writing {}", path.display());
+        std::fs::write(&path, SMALL_LIBRARY).unwrap();
+        let file = path.display();
+
+        assert_eq!(read_pin_roles(&path, "GOOD").unwrap().data, "D");
+        let cases = [
+            ("NOCLOCK", format!("{file}:9: cell NOCLOCK has no clock pin")),
+            ("NODATA", format!("{file}:15: cell NODATA has no data pin")),
+            ("ABSENT", format!("{file}: no cell ABSENT")),
+        ];
+        for (cell, want) in cases {
+            let err = read_pin_roles(&path, cell).unwrap_err().to_string();
+            eprintln!("{cell}: {err}");
+            assert_eq!(err, want);
+        }
+    }
+
+    fn write_header(dir: &Path, name: &str, text: &str) -> PathBuf {
+        let path = dir.join(name);
+        eprintln!("writing {}", path.display());
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    const SIGNOFF_HEADER: &str = "* tt
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.option seed=1 
+.temp 25
+.param vdd=0.7
+";
+
+    #[test]
+    fn signoff_header_parses() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = write_header(dir.path(), "tt.sp", SIGNOFF_HEADER);
+        let header = read_spice_header(&path).unwrap();
+        assert_eq!(
+            header,
+            SpiceHeader {
+                path: path.clone(),
+                card: PathBuf::from("/opt/pdk/asap7/models/ngspice/7nm_TT.pm"),
+                temperature: 25.0,
+                vdd: 0.7,
+            }
+        );
+    }
+
+    #[test]
+    fn broken_signoff_headers_fail() {
+        let dir = tempfile::tempdir().unwrap();
+        let cases = [
+            (
+                "two_temps.sp",
+                format!("{SIGNOFF_HEADER}.temp 100\n"),
+                ":6: second .temp, the first is on line 4",
+            ),
+            (
+                "no_include.sp",
+                SIGNOFF_HEADER.replace(".include", "*.include"),
+                ": no .include line",
+            ),
+            ("no_vdd.sp", SIGNOFF_HEADER.replace("vdd=0.7", "vss=0"), ": no .param vdd="),
+            (
+                "bad_temp.sp",
+                SIGNOFF_HEADER.replace(".temp 25", ".temp hot"),
+                ":4: .temp hot has no number",
+            ),
+            (
+                "bad_vdd.sp",
+                SIGNOFF_HEADER.replace("vdd=0.7", "vdd=high"),
+                ":5: .param vdd=high has no number",
+            ),
+            (
+                "two_vdds.sp",
+                format!("{SIGNOFF_HEADER}.param vdd = 0.77\n"),
+                ":6: second .param vdd, the first is on line 5",
+            ),
+        ];
+        for (name, text, words) in cases {
+            let path = write_header(dir.path(), name, &text);
+            let err = read_spice_header(&path).unwrap_err().to_string();
+            assert_eq!(err, format!("{}{words}", path.display()));
+        }
+
+        let err = read_spice_header(&dir.path().join("absent.sp")).unwrap_err().to_string();
+        assert!(err.contains("absent.sp"), "{err}");
+    }
+
+    #[test]
+    fn corners_follow_the_kit_layout() {
+        let corners = kit_corners(Path::new("/opt/pdk"), Path::new("/opt/orfs/flow"));
+        let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["tt", "ff", "ss"]);
+        assert_eq!(corners[1].card, PathBuf::from("/opt/pdk/asap7/models/ngspice/7nm_FF.pm"));
+        assert_eq!(
+            corners[2].liberty,
+            PathBuf::from(
+                "/opt/orfs/flow/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib"
+            )
+        );
+    }
+}

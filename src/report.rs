@@ -1,0 +1,185 @@
+//! Figures and written results
+
+use crate::config::{Options, Pulse};
+use crate::deck::Provenance;
+use crate::run::{Corner, EntryResult};
+use crate::table::{self, Least, Miss, Row};
+use anyhow::Result;
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+/// The printed figures of one run.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Figures {
+    pub unconverged: u32,
+    pub worst_resolution_pct: Option<f64>,
+    pub playback_misses: u32,
+    pub charge_error_pct: f64,
+    pub failed: u32,
+    pub entries: BTreeMap<String, u32>,
+    pub least_fc: BTreeMap<String, f64>,
+}
+
+impl Figures {
+    /// Lines of `name = value`, the only text a command prints on standard output.
+    pub fn lines(&self) -> Vec<String> {
+        let mut lines = vec![format!("unconverged = {}", self.unconverged)];
+        if let Some(w) = self.worst_resolution_pct {
+            lines.push(format!("worst_resolution_pct = {w:.4}"));
+        }
+        lines.push(format!("playback_misses = {}", self.playback_misses));
+        lines.push(format!("charge_error_pct = {:.4}", self.charge_error_pct));
+        for (cell, n) in &self.entries {
+            lines.push(format!("entries_{cell} = {n}"));
+        }
+        for (cell, q) in &self.least_fc {
+            lines.push(format!("least_fc_{cell} = {q:.5}"));
+        }
+        lines
+    }
+
+    /// True when the run left nothing unconverged, missed or failed.
+    pub fn clean(&self) -> bool {
+        self.unconverged == 0 && self.playback_misses == 0 && self.failed == 0
+    }
+}
+
+fn short(cell: &str) -> String {
+    cell.split("_ASAP7").next().unwrap_or(cell).to_string()
+}
+
+/// Sort results into written rows and misses.
+pub fn sort_results(
+    results: &[EntryResult],
+    corners: &[Corner],
+    provenance: &BTreeMap<String, Provenance>,
+    options: &Options,
+    pulse: &Pulse,
+) -> (Vec<Row>, Vec<Miss>) {
+    let mut rows = Vec::new();
+    let mut misses = Vec::new();
+    for r in results {
+        let e = &r.entry;
+        let miss = |kind: &str, measured: String| Miss {
+            cell: short(&e.cell),
+            latch: e.latch.clone(),
+            node: e.node.clone(),
+            held: e.held as u8,
+            clock: e.clock as u8,
+            corner: r.corner.clone(),
+            kind: kind.to_string(),
+            measured,
+        };
+        if let Some(why) = &r.failure {
+            misses.push(miss("failed", why.clone()));
+            continue;
+        }
+        let Some(s) = &r.search else { continue };
+        if !s.converged {
+            misses.push(miss("unconverged", s.reason.clone().unwrap_or_default()));
+            continue;
+        }
+        let Some(p) = &r.playback else { continue };
+        if !p.passed() {
+            misses.push(miss("playback", format!("Qcrit {:.5}: {}", s.estimate, p.describe())));
+            continue;
+        }
+        let Some(corner) = corners.iter().find(|c| c.name == r.corner) else { continue };
+        let Some(prov) = provenance.get(&e.cell) else { continue };
+        rows.push(Row {
+            cell: short(&e.cell),
+            latch: e.latch.clone(),
+            node: e.node.clone(),
+            held: e.held as u8,
+            node_level: e.node_level as u8,
+            clock: e.clock as u8,
+            corner: corner.name.clone(),
+            card: corner.card.file_name().map(|f| f.to_string_lossy().into_owned()).unwrap_or_default(),
+            vdd: corner.vdd,
+            temp: corner.temp,
+            extrapolated: corner.extrapolated(),
+            age: "fresh".into(),
+            dvth_mv: 0.0,
+            qcrit: s.estimate,
+            lo: s.lo,
+            hi: s.hi,
+            resolution_pct: s.resolution_pct,
+            polarity: s.polarity.map(|p| p.name().to_string()).unwrap_or_default(),
+            runs: s.runs,
+            converged: s.converged,
+            card_sha: prov.card_sha.clone(),
+            osdi_sha: prov.osdi_sha.clone(),
+            ngspice: prov.ngspice.clone(),
+            options: options.summary(),
+            netlist_sha: prov.netlist_sha.clone(),
+            pulse: pulse.summary(),
+            deck: r.deck.as_ref().map(|d| d.display().to_string()).unwrap_or_default(),
+        });
+    }
+    (rows, misses)
+}
+
+/// Compute the figures from the results and the written rows.
+pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[String]) -> Figures {
+    let mut f = Figures::default();
+    for cell in cells {
+        f.entries.insert(short(cell), 0);
+    }
+    for r in results {
+        f.charge_error_pct = f.charge_error_pct.max(r.charge_error_pct);
+        if r.failure.is_some() {
+            f.failed += 1;
+        }
+        if let Some(s) = &r.search {
+            if !s.converged {
+                f.unconverged += 1;
+            }
+        }
+        if let Some(p) = &r.playback {
+            f.playback_misses += p.misses();
+        }
+    }
+    for row in rows {
+        *f.entries.entry(row.cell.clone()).or_default() += 1;
+        let worst = f.worst_resolution_pct.unwrap_or(0.0).max(row.resolution_pct);
+        f.worst_resolution_pct = Some(worst);
+    }
+    for l in least.iter().filter(|l| l.age == "fresh") {
+        let q = f.least_fc.entry(l.cell.clone()).or_insert(f64::INFINITY);
+        *q = q.min(l.qcrit);
+    }
+    f
+}
+
+/// Write table.csv, least.csv and misses.csv into the output folder.
+pub fn write(out: &Path, unit: &str, rows: &[Row], misses: &[Miss]) -> Result<Vec<Least>> {
+    let withheld: BTreeSet<(String, String)> = misses.iter().map(|m| (m.cell.clone(), m.corner.clone())).collect();
+    let least = table::least(rows, &withheld);
+    table::write_table(&out.join("table.csv"), unit, rows)?;
+    table::write_least(&out.join("least.csv"), unit, &least)?;
+    table::write_misses(&out.join("misses.csv"), misses)?;
+    Ok(least)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn figures_print_as_name_value_lines() {
+        let mut f = Figures { worst_resolution_pct: Some(0.81234), ..Figures::default() };
+        f.entries.insert("DHLx1".into(), 4);
+        f.least_fc.insert("DHLx1".into(), 0.61234567);
+        let lines = f.lines();
+        assert!(lines.contains(&"worst_resolution_pct = 0.8123".to_string()));
+        assert!(lines.contains(&"entries_DHLx1 = 4".to_string()));
+        assert!(lines.contains(&"least_fc_DHLx1 = 0.61235".to_string()));
+        assert!(lines.iter().all(|l| l.split(" = ").count() == 2));
+    }
+
+    #[test]
+    fn no_written_entry_prints_no_resolution() {
+        let f = Figures::default();
+        assert!(!f.lines().iter().any(|l| l.starts_with("worst_resolution_pct")));
+    }
+}

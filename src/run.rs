@@ -1,0 +1,395 @@
+//! Characterisation run
+
+use crate::config::{Options, Pulse};
+use crate::deck::{self, CellDeck, Provenance, Source, Strike, Timing};
+use crate::finder::{find_latches, Graph, Latch, Level};
+use crate::kit::{CellKind, ChargeUnit, PinRoles};
+use crate::netlist::Subckt;
+use crate::playback::{self, classify, Playback};
+use crate::pool::Pool;
+use crate::search::{search, Oracle, Outcome, Polarity, SearchResult, Settings};
+use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+/// Delivered charge may differ from the asked charge by this share
+pub const CHARGE_TOLERANCE_PCT: f64 = 1.0;
+/// Delivered charge of the zero-charge reference run must stay below this
+pub const REFERENCE_CHARGE_LIMIT: f64 = 1e-6;
+
+/// One corner as simulated: card, supply, temperature and units.
+#[derive(Clone, Debug)]
+pub struct Corner {
+    pub name: String,
+    pub card: PathBuf,
+    pub vdd: f64,
+    pub temp: f64,
+    pub unit: ChargeUnit,
+}
+
+impl Corner {
+    /// Mark a temperature outside -40 to 125 C.
+    pub fn extrapolated(&self) -> bool {
+        !(-40.0..=125.0).contains(&self.temp)
+    }
+}
+
+/// One cell ready to simulate.
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub subckt: Subckt,
+    pub roles: PinRoles,
+    pub latches: Vec<Latch>,
+    pub probes: Vec<String>,
+}
+
+impl Cell {
+    pub fn new(subckt: Subckt, roles: PinRoles) -> Result<Cell> {
+        for pin in [&roles.clock, &roles.data, &roles.output] {
+            if !subckt.pins.contains(pin) {
+                bail!("{}: Liberty pin {pin} is not a port of the netlist", subckt.name);
+            }
+        }
+        let mut latches = find_latches(&subckt, &roles.clock)?;
+        if roles.kind == CellKind::ClockGate && latches.len() == 1 {
+            latches[0].name = "enable latch".into();
+        }
+        let mut probes: Vec<String> =
+            latches.iter().flat_map(|l| l.pair().map(str::to_string)).collect();
+        probes.sort();
+        probes.dedup();
+        Ok(Cell { subckt, roles, latches, probes })
+    }
+
+    /// Short cell name without the library suffix.
+    pub fn short(&self) -> &str {
+        self.subckt.name.split("_ASAP7").next().unwrap_or(&self.subckt.name)
+    }
+
+    /// Build the four entries of every latch.
+    pub fn entries(&self, pulse: &Pulse) -> Result<Vec<Entry>> {
+        let graph = Graph::new(&self.subckt)?;
+        let mut entries = Vec::new();
+        for latch in &self.latches {
+            for node in latch.pair() {
+                for held in [false, true] {
+                    let timing = deck::timing(latch.depth, latch.storing_clock, pulse, 1);
+                    let levels = self.settle(&graph, &timing, held);
+                    let judged: Vec<String> = latch
+                        .pair()
+                        .iter()
+                        .map(|n| n.to_string())
+                        .chain([self.roles.output.clone()])
+                        .collect();
+                    let mut expected = Vec::new();
+                    for n in &judged {
+                        match levels.get(n).and_then(|l| l.bit()) {
+                            Some(bit) => expected.push(bit),
+                            None => bail!(
+                                "{}: the stimulus leaves {n} unknown for the {} held at {}",
+                                self.subckt.name,
+                                latch.name,
+                                held as u8
+                            ),
+                        }
+                    }
+                    entries.push(Entry {
+                        cell: self.subckt.name.clone(),
+                        latch: latch.name.clone(),
+                        node: node.to_string(),
+                        held,
+                        node_level: expected[judged.iter().position(|n| n == node).unwrap_or(0)],
+                        clock: latch.storing_clock,
+                        depth: latch.depth,
+                        judged,
+                        expected,
+                    });
+                }
+            }
+        }
+        Ok(entries)
+    }
+
+    /// Input levels in time order: clock edges and the data flip.
+    fn input_phases(&self, timing: &Timing, held: bool) -> Vec<BTreeMap<String, bool>> {
+        let mut events: Vec<(f64, Option<bool>, Option<bool>)> =
+            timing.clock_edges.iter().map(|&(t, level)| (t, Some(level), None)).collect();
+        events.push((timing.data_flip, None, Some(!held)));
+        events.sort_by(|a, b| a.0.total_cmp(&b.0));
+
+        let (mut clock, mut data) = (timing.clock_start, held);
+        let mut phases = vec![self.inputs(clock, data)];
+        for (_, c, d) in events {
+            clock = c.unwrap_or(clock);
+            data = d.unwrap_or(data);
+            phases.push(self.inputs(clock, data));
+        }
+        phases
+    }
+
+    fn inputs(&self, clock: bool, data: bool) -> BTreeMap<String, bool> {
+        let mut inputs = BTreeMap::from([(self.roles.clock.clone(), clock), (self.roles.data.clone(), data)]);
+        if let Some(se) = &self.roles.scan_enable {
+            inputs.insert(se.clone(), false);
+        }
+        if let Some(si) = &self.roles.scan_in {
+            inputs.insert(si.clone(), !data);
+        }
+        inputs
+    }
+
+    /// Settle the switch-level model through the stimulus up to the strike.
+    fn settle(&self, graph: &Graph, timing: &Timing, held: bool) -> BTreeMap<String, Level> {
+        let mut levels = BTreeMap::new();
+        for phase in self.input_phases(timing, held) {
+            graph.settle(&phase, &mut levels);
+        }
+        levels
+    }
+
+    /// Sources of the stimulus for one entry.
+    fn sources(&self, timing: &Timing, held: bool, vdd: f64) -> Vec<Source> {
+        let data_edges = [(timing.data_flip, !held)];
+        let mut sources = vec![
+            Source::from_edges(&self.roles.clock, timing.clock_start, &timing.clock_edges, timing.ramp, vdd),
+            Source::from_edges(&self.roles.data, held, &data_edges, timing.ramp, vdd),
+        ];
+        if let Some(se) = &self.roles.scan_enable {
+            sources.push(Source::constant(se, false, vdd));
+        }
+        if let Some(si) = &self.roles.scan_in {
+            sources.push(Source::from_edges(si, !held, &[(timing.data_flip, held)], timing.ramp, vdd));
+        }
+        sources
+    }
+}
+
+/// One storage node, held state and storing clock level.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Entry {
+    pub cell: String,
+    pub latch: String,
+    pub node: String,
+    pub held: bool,
+    pub node_level: bool,
+    pub clock: bool,
+    pub depth: usize,
+    /// Pair nodes and the cell output, with their held levels
+    pub judged: Vec<String>,
+    pub expected: Vec<bool>,
+}
+
+impl Entry {
+    pub fn label(&self, corner: &str) -> String {
+        format!("{} {} {} held {} clock {} {corner}", self.cell, self.latch, self.node, self.held as u8, self.clock as u8)
+    }
+
+    pub fn file_stem(&self, corner: &str) -> String {
+        let cell = self.cell.split("_ASAP7").next().unwrap_or(&self.cell);
+        format!("{corner}_{cell}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8)
+    }
+}
+
+/// Everything one corner's simulations share.
+pub struct CornerRun<'a> {
+    pub corner: &'a Corner,
+    pub options: &'a Options,
+    pub pulse: &'a Pulse,
+    pub osdi: &'a Path,
+    pub provenance: BTreeMap<String, Provenance>,
+    pub pool: &'a Pool,
+    pub deck_dir: PathBuf,
+}
+
+/// The outcome of one entry.
+#[derive(Clone, Debug)]
+pub struct EntryResult {
+    pub entry: Entry,
+    pub corner: String,
+    pub search: Option<SearchResult>,
+    pub playback: Option<Playback>,
+    /// Playback deck, relative to the output folder
+    pub deck: Option<PathBuf>,
+    pub charge_error_pct: f64,
+    pub failure: Option<String>,
+}
+
+impl EntryResult {
+    /// Written to the table: converged and both playback points behaved.
+    pub fn written(&self) -> bool {
+        self.failure.is_none()
+            && self.search.as_ref().is_some_and(|s| s.converged)
+            && self.playback.as_ref().is_some_and(|p| p.passed())
+    }
+}
+
+struct EntryOracle<'a> {
+    context: &'a CornerRun<'a>,
+    cell: &'a Cell,
+    entry: &'a Entry,
+    charge_error_pct: f64,
+    widest_window: u32,
+}
+
+impl EntryOracle<'_> {
+    fn render(&self, kind: &'static str, charge: f64, polarity: Polarity, window: u32) -> Result<deck::Deck> {
+        let c = self.context;
+        let timing = deck::timing(self.entry.depth, self.entry.clock, c.pulse, window);
+        let mut ports = self.cell.subckt.pins.clone();
+        ports.extend(self.cell.probes.iter().cloned());
+        let subckt = self.cell.subckt.text_with_ports(&self.cell.probes);
+        let deck = CellDeck {
+            kind,
+            cell: &self.cell.subckt.name,
+            latch: &self.entry.latch,
+            node: &self.entry.node,
+            held: self.entry.held as u8,
+            clock: self.entry.clock as u8,
+            corner: &c.corner.name,
+            card: c.corner.card.display().to_string(),
+            osdi: c.osdi.display().to_string(),
+            provenance: &c.provenance[&self.cell.subckt.name],
+            options: c.options,
+            temp: c.corner.temp,
+            vdd: c.corner.vdd,
+            subckt: subckt.trim_end(),
+            ports,
+            sources: self.cell.sources(&timing, self.entry.held, c.corner.vdd),
+            strike: Strike::new(&self.entry.node, polarity, charge, c.pulse, timing.strike),
+            unit_coulombs: c.corner.unit.coulombs,
+            pre: timing.strike - 1.0,
+            stop: timing.stop,
+            judged: self.entry.judged.clone(),
+            expected: self.entry.expected.iter().map(|&b| b as u8).collect(),
+        };
+        let label = format!("{} q={charge:.5} {} window x{window}", self.entry.label(&c.corner.name), polarity.name());
+        deck::render_cell(label, &deck)
+    }
+
+    /// Run one search deck and judge it.
+    fn judge(&mut self, charge: f64, polarity: Polarity, window: u32) -> Result<(Outcome, BTreeMap<String, f64>)> {
+        let deck = self.render("search", charge, polarity, window)?;
+        let values = self.context.pool.simulate(&deck)?;
+        let vdd = self.context.corner.vdd;
+
+        // Check the delivered charge
+        let delivered = values["qdel"];
+        if charge > 0.0 {
+            let error = 100.0 * (delivered - charge).abs() / charge;
+            self.charge_error_pct = self.charge_error_pct.max(error);
+            if error > CHARGE_TOLERANCE_PCT {
+                bail!(
+                    "deck {}: delivered {delivered:.5} for {charge:.5} ({error:.2}% off); the window is too short or maxstep too coarse",
+                    deck.label
+                );
+            }
+        } else if delivered.abs() >= REFERENCE_CHARGE_LIMIT {
+            bail!("deck {}: the zero-charge run delivered {delivered:e}", deck.label);
+        }
+
+        // Check that the stimulus set the held state
+        if classify(&values, "pre", &self.entry.expected, vdd)? != Outcome::Intact {
+            bail!(
+                "deck {}: the stimulus did not set the held state before the strike ({})",
+                deck.label,
+                playback::levels_text(&values, "pre", &self.entry.judged)
+            );
+        }
+        self.widest_window = self.widest_window.max(window);
+        Ok((classify(&values, "end", &self.entry.expected, vdd)?, values))
+    }
+}
+
+impl Oracle for EntryOracle<'_> {
+    fn run(&mut self, charge: f64, polarity: Polarity, window: u32) -> Result<Outcome> {
+        Ok(self.judge(charge, polarity, window)?.0)
+    }
+}
+
+/// Characterise one entry: reference run, search, playback deck and playback.
+pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry) -> EntryResult {
+    let mut result = EntryResult {
+        entry: entry.clone(),
+        corner: context.corner.name.clone(),
+        search: None,
+        playback: None,
+        deck: None,
+        charge_error_pct: 0.0,
+        failure: None,
+    };
+    let mut oracle = EntryOracle { context, cell, entry, charge_error_pct: 0.0, widest_window: 1 };
+    let outcome = characterise(&mut oracle, &mut result);
+    result.charge_error_pct = oracle.charge_error_pct;
+    if let Err(e) = outcome {
+        result.failure = Some(format!("{e:#}"));
+    }
+    result
+}
+
+fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult) -> Result<()> {
+    let context = oracle.context;
+
+    // Reference run at zero charge
+    let (outcome, values) = oracle.judge(0.0, Polarity::Sink, 1)?;
+    if outcome != Outcome::Intact {
+        bail!("{}: the zero-charge reference run is {outcome:?}", oracle.entry.label(&context.corner.name));
+    }
+    let index = oracle.entry.judged.iter().position(|n| *n == oracle.entry.node).context("struck node is judged")?;
+    let node_high = values[&format!("pre_{index}")] > context.corner.vdd / 2.0;
+    let first = Polarity::towards_other_rail(node_high);
+
+    let found = search(oracle, first, &Settings::new(context.pulse.ceiling_fc))?;
+    let converged = found.converged;
+    result.search = Some(found.clone());
+    if !converged {
+        return Ok(());
+    }
+    let polarity = found.polarity.context("a converged search names its polarity")?;
+
+    // Write the playback deck and play it at both points
+    let deck = oracle.render("playback", found.estimate, polarity, oracle.widest_window)?;
+    let file = format!("{}.sp", oracle.entry.file_stem(&context.corner.name));
+    let path = context.deck_dir.join(&file);
+    std::fs::write(&path, &deck.text).with_context(|| format!("{}: cannot write", path.display()))?;
+    result.deck = Some(PathBuf::from("decks").join(&context.corner.name).join(file));
+    result.playback = Some(playback::play_entry(context.pool, &path, &found)?);
+    Ok(())
+}
+
+/// Characterise every entry of every cell at one or more corners.
+pub fn run_all(contexts: &[CornerRun], cells: &[Cell]) -> Result<Vec<EntryResult>> {
+    let mut jobs = Vec::new();
+    for (k, context) in contexts.iter().enumerate() {
+        std::fs::create_dir_all(&context.deck_dir)
+            .with_context(|| format!("{}: cannot make the deck folder", context.deck_dir.display()))?;
+        for cell in cells {
+            for entry in cell.entries(context.pulse)? {
+                jobs.push((k, cell, entry));
+            }
+        }
+    }
+    let pool = contexts.first().map(|c| c.pool).context("no corner to run")?;
+    let results = Mutex::new(Vec::new());
+    let thread_pool = rayon::ThreadPoolBuilder::new().num_threads(pool.workers).build()?;
+    thread_pool.install(|| {
+        jobs.par_iter().for_each(|(k, cell, entry)| {
+            let context = &contexts[*k];
+            let result = run_entry(context, cell, entry);
+            pool.entry_done(&entry.label(&context.corner.name));
+            if let Some(why) = &result.failure {
+                eprintln!("failed {}: {why}", entry.label(&context.corner.name));
+            }
+            results.lock().expect("result list").push(result);
+        })
+    });
+    pool.finish();
+    let mut results = results.into_inner().expect("result list");
+    let order: Vec<(usize, String)> = jobs.iter().map(|(k, _, e)| (*k, e.label(""))).collect();
+    results.sort_by_key(|r| {
+        let k = contexts.iter().position(|c| c.corner.name == r.corner).unwrap_or(0);
+        order.iter().position(|o| *o == (k, r.entry.label(""))).unwrap_or(usize::MAX)
+    });
+    Ok(results)
+}

@@ -1,0 +1,5 @@
+# reltol is negative
+reltol = -1e-4
+abstol = 1e-12
+method = "gear"
+maxstep_ps = 1.0
