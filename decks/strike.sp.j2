@@ -24,6 +24,11 @@ V{{ source.node }} {{ source.node }} 0 PWL({% for point in source.points %}{{ po
 {%- endfor %}
 
 {% include "pulse.sp.j2" %}
+{%- if nodeset %}
+
+* Start the operating point from the levels the stimulus sets at time zero
+.nodeset{% for pair in nodeset %} v({{ pair[0] }})={{ pair[1] }}{% endfor %}
+{%- endif %}
 
 .tran 1p {{ stop }}p 0 {{ options.maxstep_ps }}p
 {%- for probe in judged %}

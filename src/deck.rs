@@ -172,6 +172,7 @@ pub struct CellDeck<'a> {
     pub pre: f64,
     pub stop: f64,
     pub judged: Vec<String>,
+    pub nodeset: Vec<(String, f64)>,
     pub expected: Vec<u8>,
 }
 

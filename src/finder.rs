@@ -284,6 +284,31 @@ impl<'a> Graph<'a> {
     }
 }
 
+/// Nodes joined to a latch's pair by a switch that conducts while the latch stores.
+///
+/// A strike on such a node pulls the storing latch through the switch, so it gets
+/// entries of its own at that clock level.
+pub fn joined_nodes(subckt: &Subckt, clock: &str, latch: &Latch) -> Result<Vec<String>> {
+    let graph = Graph::new(subckt)?;
+    let mut levels = BTreeMap::new();
+    graph.settle(&BTreeMap::from([(clock.to_string(), latch.storing_clock)]), &mut levels);
+    let pair = latch.pair();
+    let mut joined = Vec::new();
+    for name in &graph.switches {
+        let [a, b] = graph.device(name).channel_nodes();
+        let other = match (pair.contains(&a), pair.contains(&b)) {
+            (true, false) => b,
+            (false, true) => a,
+            _ => continue,
+        };
+        if graph.conducts(name, &levels) == Level::High && !joined.iter().any(|j| j == other) {
+            joined.push(other.to_string());
+        }
+    }
+    joined.sort();
+    Ok(joined)
+}
+
 /// Find the latches of a cell, with their storage pairs, keepers and storing levels.
 pub fn find_latches(subckt: &Subckt, clock: &str) -> Result<Vec<Latch>> {
     let graph = Graph::new(subckt)?;

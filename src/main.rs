@@ -190,7 +190,10 @@ impl Setup {
     /// Simulate every entry, write the outputs and print the figures.
     fn execute(&self, run_dir: &Path, out: &Path, jobs: Option<usize>) -> Result<report::Figures> {
         let workers = pool_size(jobs)?;
-        let entries: usize = self.cells.iter().map(|c| 4 * c.latches.len()).sum::<usize>() * self.corners.len();
+        let mut entries = 0;
+        for cell in &self.cells {
+            entries += cell.entries(&self.pulse)?.len() * self.corners.len();
+        }
         if run_dir.exists() {
             std::fs::remove_dir_all(run_dir).with_context(|| format!("{}: cannot clear", run_dir.display()))?;
         }
@@ -253,7 +256,9 @@ impl Command {
         match self {
             Command::Run { jobs, config, options, out } => {
                 let setup = Setup::for_run(&config, options.as_deref())?;
-                let figures = setup.execute(Path::new("build/runs/run"), &out, jobs)?;
+                let name = out.file_name().context("--out must name a folder")?;
+                let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join(name);
+                let figures = setup.execute(&runs, &out, jobs)?;
                 Ok(if figures.clean() { ExitCode::SUCCESS } else { ExitCode::FAILURE })
             }
             Command::Check { header, netlist, corner, jobs, config, out } => {

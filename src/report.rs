@@ -44,6 +44,11 @@ impl Figures {
     }
 }
 
+/// Round a charge to 1e-6 of its unit, far below the search resolution.
+fn round_charge(q: f64) -> f64 {
+    (q * 1e6).round() / 1e6
+}
+
 fn short(cell: &str) -> String {
     cell.split("_ASAP7").next().unwrap_or(cell).to_string()
 }
@@ -76,7 +81,8 @@ pub fn sort_results(
         }
         let Some(s) = &r.search else { continue };
         if !s.converged {
-            misses.push(miss("unconverged", s.reason.clone().unwrap_or_default()));
+            let reason = s.reason.clone().unwrap_or_else(|| "no reason given".to_string());
+            misses.push(miss("unconverged", reason));
             continue;
         }
         let Some(p) = &r.playback else { continue };
@@ -94,17 +100,17 @@ pub fn sort_results(
             node_level: e.node_level as u8,
             clock: e.clock as u8,
             corner: corner.name.clone(),
-            card: corner.card.file_name().map(|f| f.to_string_lossy().into_owned()).unwrap_or_default(),
+            card: corner.card.display().to_string(),
             vdd: corner.vdd,
             temp: corner.temp,
             extrapolated: corner.extrapolated(),
             age: "fresh".into(),
             dvth_mv: 0.0,
-            qcrit: s.estimate,
-            lo: s.lo,
-            hi: s.hi,
-            resolution_pct: s.resolution_pct,
-            polarity: s.polarity.map(|p| p.name().to_string()).unwrap_or_default(),
+            qcrit: round_charge(s.estimate),
+            lo: round_charge(s.lo),
+            hi: round_charge(s.hi),
+            resolution_pct: (s.resolution_pct * 1e4).round() / 1e4,
+            polarity: s.polarity.map_or("none", |p| p.name()).to_string(),
             runs: s.runs,
             converged: s.converged,
             card_sha: prov.card_sha.clone(),
@@ -113,7 +119,7 @@ pub fn sort_results(
             options: options.summary(),
             netlist_sha: prov.netlist_sha.clone(),
             pulse: pulse.summary(),
-            deck: r.deck.as_ref().map(|d| d.display().to_string()).unwrap_or_default(),
+            deck: r.deck.as_ref().map_or(String::new(), |d| d.display().to_string()),
         });
     }
     (rows, misses)
@@ -141,7 +147,7 @@ pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[
     }
     for row in rows {
         *f.entries.entry(row.cell.clone()).or_default() += 1;
-        let worst = f.worst_resolution_pct.unwrap_or(0.0).max(row.resolution_pct);
+        let worst = f.worst_resolution_pct.map_or(row.resolution_pct, |w| w.max(row.resolution_pct));
         f.worst_resolution_pct = Some(worst);
     }
     for l in least.iter().filter(|l| l.age == "fresh") {

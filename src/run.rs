@@ -2,7 +2,7 @@
 
 use crate::config::{Options, Pulse};
 use crate::deck::{self, CellDeck, Provenance, Source, Strike, Timing};
-use crate::finder::{find_latches, Graph, Latch, Level};
+use crate::finder::{find_latches, joined_nodes, Graph, Latch, Level};
 use crate::kit::{CellKind, ChargeUnit, PinRoles};
 use crate::netlist::Subckt;
 use crate::playback::{self, classify, Playback};
@@ -42,6 +42,8 @@ pub struct Cell {
     pub subckt: Subckt,
     pub roles: PinRoles,
     pub latches: Vec<Latch>,
+    /// Nodes joined to each latch by a switch that conducts while it stores
+    pub joined: Vec<Vec<String>>,
     pub probes: Vec<String>,
 }
 
@@ -56,11 +58,18 @@ impl Cell {
         if roles.kind == CellKind::ClockGate && latches.len() == 1 {
             latches[0].name = "enable latch".into();
         }
-        let mut probes: Vec<String> =
-            latches.iter().flat_map(|l| l.pair().map(str::to_string)).collect();
+        let joined = latches
+            .iter()
+            .map(|l| joined_nodes(&subckt, &roles.clock, l))
+            .collect::<Result<Vec<_>>>()?;
+        let mut probes: Vec<String> = latches
+            .iter()
+            .flat_map(|l| l.pair().map(str::to_string))
+            .chain(joined.iter().flatten().cloned())
+            .collect();
         probes.sort();
         probes.dedup();
-        Ok(Cell { subckt, roles, latches, probes })
+        Ok(Cell { subckt, roles, latches, joined, probes })
     }
 
     /// Short cell name without the library suffix.
@@ -72,17 +81,23 @@ impl Cell {
     pub fn entries(&self, pulse: &Pulse) -> Result<Vec<Entry>> {
         let graph = Graph::new(&self.subckt)?;
         let mut entries = Vec::new();
-        for latch in &self.latches {
-            for node in latch.pair() {
+        for (latch, joined) in self.latches.iter().zip(&self.joined) {
+            // Judge the pair and output; a strike through a switch is judged on every latch
+            let pair: Vec<String> = latch.pair().iter().map(|n| n.to_string()).collect();
+            let everything: Vec<String> = self.latches.iter().flat_map(|l| l.pair().map(str::to_string)).collect();
+            let mut struck: Vec<(String, Vec<String>)> =
+                pair.iter().map(|n| (n.clone(), pair.clone())).collect();
+            struck.extend(joined.iter().map(|n| (n.clone(), everything.clone())));
+            for (node, nodes) in &struck {
                 for held in [false, true] {
                     let timing = deck::timing(latch.depth, latch.storing_clock, pulse, 1);
                     let levels = self.settle(&graph, &timing, held);
-                    let judged: Vec<String> = latch
-                        .pair()
-                        .iter()
-                        .map(|n| n.to_string())
-                        .chain([self.roles.output.clone()])
-                        .collect();
+                    let initial = self.initial_levels(&graph, &timing, held);
+                    let mut judged = nodes.clone();
+                    if !judged.contains(node) {
+                        judged.push(node.clone());
+                    }
+                    judged.push(self.roles.output.clone());
                     let mut expected = Vec::new();
                     for n in &judged {
                         match levels.get(n).and_then(|l| l.bit()) {
@@ -100,11 +115,12 @@ impl Cell {
                         latch: latch.name.clone(),
                         node: node.to_string(),
                         held,
-                        node_level: expected[judged.iter().position(|n| n == node).unwrap_or(0)],
+                        node_level: expected[judged.iter().position(|n| n == node).context("struck node is judged")?],
                         clock: latch.storing_clock,
                         depth: latch.depth,
                         judged,
                         expected,
+                        nodeset: initial,
                     });
                 }
             }
@@ -149,6 +165,28 @@ impl Cell {
         levels
     }
 
+    /// Levels of the pair nodes and output at time zero, where the switch-level model knows them.
+    fn initial_levels(&self, graph: &Graph, timing: &Timing, held: bool) -> Vec<(String, bool)> {
+        let mut levels = BTreeMap::new();
+        let phases = self.input_phases(timing, held);
+        let Some(first) = phases.first() else { return Vec::new() };
+        graph.settle(first, &mut levels);
+
+        // Seed a latch that nothing has written yet, as at power-up; the stimulus writes it later
+        for latch in &self.latches {
+            if latch.pair().iter().all(|n| levels.get(*n).copied().unwrap_or(Level::Unknown) == Level::Unknown) {
+                levels.insert(latch.keeper_node.clone(), Level::Low);
+                levels.insert(latch.partner.clone(), Level::High);
+            }
+        }
+        graph.settle(first, &mut levels);
+        self.probes
+            .iter()
+            .chain([&self.roles.output])
+            .filter_map(|n| levels.get(n).and_then(|l| l.bit()).map(|bit| (n.clone(), bit)))
+            .collect()
+    }
+
     /// Sources of the stimulus for one entry.
     fn sources(&self, timing: &Timing, held: bool, vdd: f64) -> Vec<Source> {
         let data_edges = [(timing.data_flip, !held)];
@@ -179,6 +217,8 @@ pub struct Entry {
     /// Pair nodes and the cell output, with their held levels
     pub judged: Vec<String>,
     pub expected: Vec<bool>,
+    /// Known levels at time zero, given to the operating point as a start
+    pub nodeset: Vec<(String, bool)>,
 }
 
 impl Entry {
@@ -262,6 +302,12 @@ impl EntryOracle<'_> {
             pre: timing.strike - 1.0,
             stop: timing.stop,
             judged: self.entry.judged.clone(),
+            nodeset: self
+                .entry
+                .nodeset
+                .iter()
+                .map(|(n, bit)| (n.clone(), if *bit { c.corner.vdd } else { 0.0 }))
+                .collect(),
             expected: self.entry.expected.iter().map(|&b| b as u8).collect(),
         };
         let label = format!("{} q={charge:.5} {} window x{window}", self.entry.label(&c.corner.name), polarity.name());
@@ -374,22 +420,20 @@ pub fn run_all(contexts: &[CornerRun], cells: &[Cell]) -> Result<Vec<EntryResult
     let results = Mutex::new(Vec::new());
     let thread_pool = rayon::ThreadPoolBuilder::new().num_threads(pool.workers).build()?;
     thread_pool.install(|| {
-        jobs.par_iter().for_each(|(k, cell, entry)| {
+        jobs.par_iter().enumerate().for_each(|(index, (k, cell, entry))| {
             let context = &contexts[*k];
             let result = run_entry(context, cell, entry);
             pool.entry_done(&entry.label(&context.corner.name));
             if let Some(why) = &result.failure {
                 eprintln!("failed {}: {why}", entry.label(&context.corner.name));
             }
-            results.lock().expect("result list").push(result);
+            results.lock().expect("result list").push((index, result));
         })
     });
     pool.finish();
+
+    // Keep the order of the jobs, whatever order they finished in
     let mut results = results.into_inner().expect("result list");
-    let order: Vec<(usize, String)> = jobs.iter().map(|(k, _, e)| (*k, e.label(""))).collect();
-    results.sort_by_key(|r| {
-        let k = contexts.iter().position(|c| c.corner.name == r.corner).unwrap_or(0);
-        order.iter().position(|o| *o == (k, r.entry.label(""))).unwrap_or(usize::MAX)
-    });
-    Ok(results)
+    results.sort_by_key(|(index, _)| *index);
+    Ok(results.into_iter().map(|(_, r)| r).collect())
 }

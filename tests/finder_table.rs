@@ -1,6 +1,6 @@
 //! Finder table of the six cells
 
-use moat_watch::finder::find_latches;
+use moat_watch::finder::{find_latches, joined_nodes};
 use moat_watch::netlist::{read_subckt, Subckt};
 use std::path::PathBuf;
 
@@ -39,6 +39,26 @@ fn finder_matches_the_table() {
             assert_eq!(latch.keeper_devices, row.4, "{name} {}", row.1);
             assert_eq!(latch.storing_clock, row.5, "{name} {}", row.1);
         }
+    }
+}
+
+#[test]
+fn switch_joined_nodes_of_storing_latches() {
+    // The pass gate conducts while the master stores, joining MS to SH
+    let expected: &[(&str, &[&[&str]])] = &[
+        ("DFFHQNx1", &[&["SH"], &[]]),
+        ("DFFLQx4", &[&["SH"], &[]]),
+        ("SDFHx1", &[&["SH"], &[]]),
+        ("DHLx1", &[&[]]),
+        ("DLLx2", &[&[]]),
+        ("ICGx3", &[&[]]),
+    ];
+    for (name, rows) in expected {
+        eprintln!("joined nodes: {name}");
+        let subckt = cell(name);
+        let latches = find_latches(&subckt, "CLK").unwrap();
+        let joined: Vec<Vec<String>> = latches.iter().map(|l| joined_nodes(&subckt, "CLK", l).unwrap()).collect();
+        assert_eq!(joined, rows.iter().map(|r| r.iter().map(|s| s.to_string()).collect::<Vec<_>>()).collect::<Vec<_>>(), "{name}");
     }
 }
 
