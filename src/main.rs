@@ -82,6 +82,33 @@ fn osdi_path() -> Result<PathBuf> {
     Ok(path)
 }
 
+/// Inputs that every command reads first.
+struct Common {
+    options: Options,
+    pulse: Pulse,
+    pdk: PathBuf,
+    flow: PathBuf,
+    osdi: PathBuf,
+    osdi_sha: String,
+    ngspice: String,
+}
+
+impl Common {
+    fn read(config: &Path, options: Option<&Path>) -> Result<Common> {
+        let options_file = options.map_or(config.join("options.toml"), Path::to_path_buf);
+        let osdi = osdi_path()?;
+        Ok(Common {
+            options: read_options(&options_file)?,
+            pulse: read_pulse(&config.join("pulse.toml"))?,
+            pdk: env_path("PDK_ROOT")?,
+            flow: env_path("FLOW_HOME")?,
+            osdi_sha: file_sha(&osdi)?,
+            osdi,
+            ngspice: ngspice_version()?,
+        })
+    }
+}
+
 /// Inputs read and checked before any simulation.
 struct Setup {
     options: Options,
@@ -97,8 +124,7 @@ fn cells_and_provenance(
     names: &[String],
     liberty: &Path,
     corners: &[Corner],
-    osdi_sha: &str,
-    ngspice: &str,
+    common: &Common,
 ) -> Result<(Vec<Cell>, Vec<BTreeMap<String, Provenance>>)> {
     let mut cells = Vec::new();
     for name in names {
@@ -117,8 +143,8 @@ fn cells_and_provenance(
                     Provenance {
                         card_sha: card_sha.clone(),
                         netlist_sha: sha256_hex(c.subckt.canonical_text().as_bytes()),
-                        osdi_sha: osdi_sha.to_string(),
-                        ngspice: ngspice.to_string(),
+                        osdi_sha: common.osdi_sha.clone(),
+                        ngspice: common.ngspice.clone(),
                     },
                 )
             })
@@ -130,16 +156,12 @@ fn cells_and_provenance(
 
 impl Setup {
     fn for_run(config: &Path, options: Option<&Path>) -> Result<Setup> {
-        let options = read_options(&options.map(Path::to_path_buf).unwrap_or(config.join("options.toml")))?;
-        let pulse = read_pulse(&config.join("pulse.toml"))?;
+        let common = Common::read(config, options)?;
         let names = read_cells(&config.join("cells.toml"))?;
-        let pdk = env_path("PDK_ROOT")?;
-        let flow = env_path("FLOW_HOME")?;
-        let osdi = osdi_path()?;
-        let ngspice = ngspice_version()?;
+        let (pdk, flow) = (&common.pdk, &common.flow);
 
         let mut corners = Vec::new();
-        for kit in kit_corners(&pdk, &flow) {
+        for kit in kit_corners(pdk, flow) {
             let header = read_liberty_header(&kit.liberty)?;
             anyhow::ensure!(kit.card.is_file(), "{}: the model card is missing", kit.card.display());
             corners.push(Corner {
@@ -151,22 +173,15 @@ impl Setup {
             });
         }
         let netlist = pdk.join("asap7/netlist/asap7sc7p5t_28_R.cdl");
-        let liberty = kit_corners(&pdk, &flow).remove(0).liberty;
-        let (cells, provenance) =
-            cells_and_provenance(&netlist, &names, &liberty, &corners, &file_sha(&osdi)?, &ngspice)?;
-        Ok(Setup { options, pulse, osdi, corners, cells, provenance })
+        let liberty = kit_corners(pdk, flow).remove(0).liberty;
+        let (cells, provenance) = cells_and_provenance(&netlist, &names, &liberty, &corners, &common)?;
+        Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners, cells, provenance })
     }
 
     fn for_check(header: &Path, netlist: &Path, corner: &str, config: &Path) -> Result<Setup> {
-        let options = read_options(&config.join("options.toml"))?;
-        let pulse = read_pulse(&config.join("pulse.toml"))?;
-        let pdk = env_path("PDK_ROOT")?;
-        let flow = env_path("FLOW_HOME")?;
-        let osdi = osdi_path()?;
-        let ngspice = ngspice_version()?;
-
+        let common = Common::read(config, None)?;
         let spice = read_spice_header(header)?;
-        let kit = kit_corners(&pdk, &flow)
+        let kit = kit_corners(&common.pdk, &common.flow)
             .into_iter()
             .find(|k| k.name == corner)
             .with_context(|| format!("corner {corner} is not a kit corner (tt, ff, ss)"))?;
@@ -182,9 +197,8 @@ impl Setup {
         if names.is_empty() {
             bail!("{}: no subcircuit", netlist.display());
         }
-        let (cells, provenance) =
-            cells_and_provenance(netlist, &names, &kit.liberty, &corners, &file_sha(&osdi)?, &ngspice)?;
-        Ok(Setup { options, pulse, osdi, corners, cells, provenance })
+        let (cells, provenance) = cells_and_provenance(netlist, &names, &kit.liberty, &corners, &common)?;
+        Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners, cells, provenance })
     }
 
     /// Simulate every entry, write the outputs and print the figures.

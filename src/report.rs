@@ -170,6 +170,9 @@ pub fn write(out: &Path, unit: &str, rows: &[Row], misses: &[Miss]) -> Result<Ve
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::playback::{Playback, Point};
+    use crate::run::Entry;
+    use crate::search::{Outcome, Polarity, SearchResult};
 
     #[test]
     fn figures_print_as_name_value_lines() {
@@ -181,6 +184,84 @@ mod tests {
         assert!(lines.contains(&"entries_DHLx1 = 4".to_string()));
         assert!(lines.contains(&"least_fc_DHLx1 = 0.61235".to_string()));
         assert!(lines.iter().all(|l| l.split(" = ").count() == 2));
+    }
+
+    fn result(qcrit: f64, playback: [Outcome; 2], converged: bool) -> EntryResult {
+        let entry = Entry {
+            cell: "DHLx1_ASAP7_75t_R".into(),
+            latch: "latch".into(),
+            node: "MH".into(),
+            held: false,
+            node_level: true,
+            clock: false,
+            depth: 0,
+            judged: vec!["MH".into(), "net088".into(), "Q".into()],
+            expected: vec![true, false, false],
+            nodeset: Vec::new(),
+        };
+        let search = SearchResult {
+            polarity: Some(Polarity::Sink),
+            lo: qcrit * 0.996,
+            hi: qcrit * 1.004,
+            estimate: qcrit,
+            resolution_pct: 0.8,
+            runs: 11,
+            evaluated: Vec::new(),
+            converged,
+            reason: (!converged).then(|| "steps ran out".to_string()),
+            sides: Vec::new(),
+            extra_steps: 0,
+        };
+        let points = [0.95, 1.05]
+            .iter()
+            .zip(playback)
+            .map(|(&scale, outcome)| Point { scale, charge: scale * qcrit, outcome: Some(outcome) })
+            .collect();
+        EntryResult {
+            entry,
+            corner: "tt".into(),
+            search: Some(search),
+            playback: converged.then_some(Playback { points }),
+            deck: None,
+            charge_error_pct: 0.1,
+            failure: None,
+        }
+    }
+
+    fn sort(results: &[EntryResult]) -> (Vec<Row>, Vec<Miss>) {
+        let corner = Corner {
+            name: "tt".into(),
+            card: "7nm_TT.pm".into(),
+            vdd: 0.7,
+            temp: 25.0,
+            unit: crate::kit::ChargeUnit { name: "fC".into(), coulombs: 1e-15 },
+        };
+        let prov = Provenance { card_sha: "c".into(), netlist_sha: "n".into(), osdi_sha: "o".into(), ngspice: "ngspice-45".into() };
+        let provenance = BTreeMap::from([("DHLx1_ASAP7_75t_R".to_string(), prov)]);
+        let options = Options { reltol: 1e-4, abstol: 1e-12, method: crate::config::Method::Gear, maxstep_ps: 1.0 };
+        let pulse = Pulse { tau_rise_ps: 2.0, tau_fall_ps: 20.0, ceiling_fc: 10.0, time_scale: 1.0 };
+        sort_results(results, &[corner], &provenance, &options, &pulse)
+    }
+
+    #[test]
+    fn playback_miss_and_unconverged_are_left_out_of_the_table() {
+        let good = result(0.9, [Outcome::Intact, Outcome::Flipped], true);
+        let missed = result(0.5, [Outcome::Intact, Outcome::Intact], true);
+        let unconverged = result(f64::NAN, [Outcome::Intact, Outcome::Flipped], false);
+        let (rows, misses) = sort(&[good.clone(), missed.clone(), unconverged.clone()]);
+        assert_eq!(rows.len(), 1);
+        assert_eq!(rows[0].qcrit, 0.9);
+        assert_eq!(misses.iter().map(|m| m.kind.as_str()).collect::<Vec<_>>(), ["playback", "unconverged"]);
+        assert!(misses[0].measured.contains("1.05 qcrit intact"), "{}", misses[0].measured);
+
+        // The cell with a miss gets no least value, although its good entry is lower
+        let dir = tempfile::tempdir().unwrap();
+        let least = write(dir.path(), "fC", &rows, &misses).unwrap();
+        assert!(least.is_empty());
+        let f = figures(&[good, missed, unconverged], &rows, &least, &["DHLx1_ASAP7_75t_R".to_string()]);
+        assert_eq!((f.unconverged, f.playback_misses, f.entries["DHLx1"]), (1, 1, 1));
+        assert!(f.least_fc.is_empty());
+        assert!(!f.clean());
     }
 
     #[test]

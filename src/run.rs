@@ -19,6 +19,21 @@ pub const CHARGE_TOLERANCE_PCT: f64 = 1.0;
 /// Delivered charge of the zero-charge reference run must stay below this
 pub const REFERENCE_CHARGE_LIMIT: f64 = 1e-6;
 
+/// Check the delivered charge and return its error in percent.
+pub fn charge_error_pct(asked: f64, delivered: f64) -> Result<f64> {
+    if asked == 0.0 {
+        if delivered.abs() >= REFERENCE_CHARGE_LIMIT {
+            bail!("the zero-charge run delivered {delivered:e}");
+        }
+        return Ok(0.0);
+    }
+    let error = 100.0 * (delivered - asked).abs() / asked;
+    if !(error <= CHARGE_TOLERANCE_PCT) {
+        bail!("delivered {delivered:.5} for {asked:.5} ({error:.2}% off); the window is too short or maxstep too coarse");
+    }
+    Ok(error)
+}
+
 /// One corner as simulated: card, supply, temperature and units.
 #[derive(Clone, Debug)]
 pub struct Corner {
@@ -320,20 +335,8 @@ impl EntryOracle<'_> {
         let values = self.context.pool.simulate(&deck)?;
         let vdd = self.context.corner.vdd;
 
-        // Check the delivered charge
-        let delivered = values["qdel"];
-        if charge > 0.0 {
-            let error = 100.0 * (delivered - charge).abs() / charge;
-            self.charge_error_pct = self.charge_error_pct.max(error);
-            if error > CHARGE_TOLERANCE_PCT {
-                bail!(
-                    "deck {}: delivered {delivered:.5} for {charge:.5} ({error:.2}% off); the window is too short or maxstep too coarse",
-                    deck.label
-                );
-            }
-        } else if delivered.abs() >= REFERENCE_CHARGE_LIMIT {
-            bail!("deck {}: the zero-charge run delivered {delivered:e}", deck.label);
-        }
+        let error = charge_error_pct(charge, values["qdel"]).with_context(|| format!("deck {}", deck.label))?;
+        self.charge_error_pct = self.charge_error_pct.max(error);
 
         // Check that the stimulus set the held state
         if classify(&values, "pre", &self.entry.expected, vdd)? != Outcome::Intact {
@@ -374,14 +377,23 @@ pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry) -> EntryResult
     result
 }
 
-fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult) -> Result<()> {
-    let context = oracle.context;
+/// Run the zero-charge reference of an entry, which must hold the state to the window end.
+pub fn reference_run(context: &CornerRun, cell: &Cell, entry: &Entry) -> Result<BTreeMap<String, f64>> {
+    let mut oracle = EntryOracle { context, cell, entry, charge_error_pct: 0.0, widest_window: 1 };
+    reference(&mut oracle)
+}
 
-    // Reference run at zero charge
+fn reference(oracle: &mut EntryOracle) -> Result<BTreeMap<String, f64>> {
     let (outcome, values) = oracle.judge(0.0, Polarity::Sink, 1)?;
     if outcome != Outcome::Intact {
-        bail!("{}: the zero-charge reference run is {outcome:?}", oracle.entry.label(&context.corner.name));
+        bail!("{}: the zero-charge reference run is {outcome:?}", oracle.entry.label(&oracle.context.corner.name));
     }
+    Ok(values)
+}
+
+fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult) -> Result<()> {
+    let context = oracle.context;
+    let values = reference(oracle)?;
     let index = oracle.entry.judged.iter().position(|n| *n == oracle.entry.node).context("struck node is judged")?;
     let node_high = values[&format!("pre_{index}")] > context.corner.vdd / 2.0;
     let first = Polarity::towards_other_rail(node_high);
@@ -436,4 +448,25 @@ pub fn run_all(contexts: &[CornerRun], cells: &[Cell]) -> Result<Vec<EntryResult
     let mut results = results.into_inner().expect("result list");
     results.sort_by_key(|(index, _)| *index);
     Ok(results.into_iter().map(|(_, r)| r).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn charge_error_just_inside_and_past_one_percent() {
+        assert!((charge_error_pct(1.0, 1.0099).unwrap() - 0.99).abs() < 1e-9);
+        assert!((charge_error_pct(1.0, 0.9901).unwrap() - 0.99).abs() < 1e-9);
+        assert!(charge_error_pct(1.0, 1.0101).is_err());
+        assert!(charge_error_pct(1.0, 0.9899).is_err());
+        assert!(charge_error_pct(1.0, f64::NAN).is_err());
+    }
+
+    #[test]
+    fn reference_charge_just_inside_and_past_its_limit() {
+        assert_eq!(charge_error_pct(0.0, 0.9e-6).unwrap(), 0.0);
+        assert!(charge_error_pct(0.0, 1.1e-6).is_err());
+        assert!(charge_error_pct(0.0, -1.1e-6).is_err());
+    }
 }

@@ -109,10 +109,14 @@ pub struct SearchResult {
     pub extra_steps: u32,
 }
 
+/// Return true when a charge lies within the collision band of any evaluated one.
+fn collides_with(evaluated: &[(Polarity, f64)], charge: f64, band: f64) -> bool {
+    evaluated.iter().any(|(_, q)| (charge - q).abs() <= band * q.abs().max(charge.abs()))
+}
+
 impl SearchResult {
-    /// Return true when the charge lies within the collision band of an evaluated one.
     pub fn collides(&self, charge: f64, band: f64) -> bool {
-        self.evaluated.iter().any(|(_, q)| (charge - q).abs() <= band * q.abs().max(charge.abs()))
+        collides_with(&self.evaluated, charge, band)
     }
 }
 
@@ -244,10 +248,7 @@ impl<O: Oracle> Driver<'_, O> {
     fn playback_collides(&self, lo: f64, hi: f64) -> bool {
         let estimate = (lo + hi) / 2.0;
         let band = self.settings.collision;
-        self.settings.playback.iter().any(|k| {
-            let point = k * estimate;
-            self.evaluated.iter().any(|(_, q)| (point - q).abs() <= band * q.abs())
-        })
+        self.settings.playback.iter().any(|k| collides_with(&self.evaluated, k * estimate, band))
     }
 
     /// Search one polarity to a bracket at the resolution.
@@ -526,6 +527,25 @@ mod tests {
         for k in s.playback {
             assert!(!r.collides(k * r.estimate, s.collision), "{k}: {r:?}");
         }
+    }
+
+    #[test]
+    fn collision_band_just_inside_and_past() {
+        let r = SearchResult {
+            polarity: None,
+            lo: 0.0,
+            hi: 0.0,
+            estimate: 0.0,
+            resolution_pct: 0.0,
+            runs: 1,
+            evaluated: vec![(Polarity::Sink, 1.0)],
+            converged: false,
+            reason: None,
+            sides: Vec::new(),
+            extra_steps: 0,
+        };
+        assert!(r.collides(1.00099, 0.001) && r.collides(0.99901, 0.001));
+        assert!(!r.collides(1.00101, 0.001) && !r.collides(0.99899, 0.001));
     }
 
     #[test]

@@ -55,7 +55,14 @@ impl Oracle for Capacitor {
             "delivered {delivered} for {charge}"
         );
         let v = values["end_0"];
-        eprintln!("  capacitor {charge:.5} {}: {v:.4} V", polarity.name());
+        eprintln!("  capacitor {charge:.5} {}: {v:.4} V, delivered {delivered:.5}", polarity.name());
+
+        // Compare the delivered-charge measure with C times the voltage step
+        let moved = CAPACITANCE_FF * 1e-15 * (v - VDD).abs() / UNIT_COULOMBS;
+        anyhow::ensure!(
+            charge == 0.0 || (moved - delivered).abs() <= 0.005 * charge,
+            "delivered {delivered} but C dV is {moved}"
+        );
         Ok(if v < VDD / 2.0 { Outcome::Flipped } else { Outcome::Intact })
     }
 }

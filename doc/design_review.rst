@@ -1,0 +1,104 @@
+Design review
+=============
+
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. A finding whose part is not built yet stays open and says so.
+
+.. list-table:: First review
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - No clock level made every clocked device of DHLx1's MH stage conduct, so no storing level existed.
+     - serious
+     - Pull paths through internal stack nodes, feedback and data paths, switches end a path, and the latch stores where the keeper conducts and no data path does.
+     - ``tests/finder_table.rs`` (``finder_matches_the_table``, all six cells), ``finder::tests::unclocked_keeper_fails``
+   * - F2
+     - The slave of DFFHQNx1 could not be loaded when the clock settled at its own transparent level.
+     - serious
+     - The clock walks the data through every latch ahead of the one under test.
+     - ``tests/reference.rs`` (the zero-charge reference run of all 14 entries at tt must hold the state), ``deck::tests::slave_timing_captures_then_closes``
+   * - F3
+     - Playback points could sit within 0.1% of a bisection midpoint (true Qcrit 0.99 b and 1.115 b from 0.88 b to 1.12 b).
+     - serious
+     - Up to three extra bisection steps move the estimate off every evaluated charge, and playback refuses a point that still collides.
+     - ``search::tests::playback_collision_at_099b_is_stepped_off``, ``..._at_1115b_...``, ``playback::tests::misses_count_each_point``
+   * - F4
+     - The wrong-node fault drove the node further from flipping, expanded to tens of pC and ended unconverged.
+     - serious
+     - Polarity from the reference run, a 10 fC ceiling that settles a polarity as "no flip", then the other polarity. ``check`` exits 0 when every simulation ran. The fault entry itself is not written yet and stands in ``signoff/pending``.
+     - ``tests/hand_check.rs`` (``wrong_first_polarity_settles_at_the_ceiling``, real ngspice), ``search::tests::ceiling_settles_a_polarity_and_the_other_is_searched``
+   * - F5
+     - A least row recomputed from entries hides the least-reduction fault.
+     - serious
+     - ``least.csv`` is written with its stored values and the entry that gave each. The diff that reads it is not built yet.
+     - ``table::tests::least_takes_the_smaller_in_both_orders``; the diff stands in ``signoff/pending``
+   * - F6
+     - The CI budget did not fit 2 cores.
+     - serious
+     - One pass of the matrix in ``moat-watch run`` and one in the sign-off bench, with times recorded. The cache that would let the bench reuse runs is not built yet.
+     - ``doc/budget.md``, from the clean-clone CI pass named there
+   * - F7
+     - A rebuilt OSDI model or new ageing parameters read as a bench change.
+     - serious
+     - The table carries ``osdi_sha`` and the ngspice version. The diff and ageing are not built yet.
+     - open: stands in ``signoff/pending`` (baseline diff)
+   * - F8
+     - A 25 tau_fall window made slow pulses five times longer than budgeted.
+     - minor
+     - The window ends ``max(500 ps, 7 tau_fall + 300 ps)`` after the strike.
+     - ``deck::tests::long_fall_time_sets_the_window``
+   * - F9
+     - NBTI overdrive used ``Vgs - Vth`` with a negative PMOS threshold.
+     - minor
+     - ``|Vgs| - |Vth|``. The NBTI shifter is not built yet.
+     - open: stands in ``signoff/pending`` (nbti_shifter)
+   * - F10
+     - The charge check divided by zero on the reference run.
+     - minor
+     - The reference run must deliver less than 1e-6 fC.
+     - every reference run of ``moat-watch run`` (``run::characterise``)
+   * - F11
+     - Playback decks did not load the device model on their own.
+     - minor
+     - ``pre_osdi`` in a ``.control`` block and absolute includes, run from a folder whose ``.spiceinit`` loads nothing.
+     - every playback run of ``moat-watch run``
+   * - F12
+     - Two undecided rules disagreed, and a baseline could hold failed runs.
+     - minor
+     - One rule (undecided after two window doublings is unconverged). The baseline command is not built yet.
+     - ``search::tests::undecided_run_resolves_on_a_longer_window``, ``..._that_stays_so_is_unconverged``
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - DFFHQNx1 at CLK = 1 had no entry for SH, which the storing master drives through the pass gate. The case held: a strike on SH flips the master at 1.28 fC (held 1) and 1.58 fC (held 0) at tt.
+     - serious
+     - Nodes joined to a storing latch by a conducting switch get entries at that level, judged on both latches and the output. DFFHQNx1 now has 10 entries per corner.
+     - ``tests/finder_table.rs`` (``switch_joined_nodes_of_storing_latches``), the SH entries of the master in ``moat-watch run``
+   * - S2
+     - An entry with no flip in either polarity below the ceiling counted as converged with no Qcrit. Found by reading; no simulation was made.
+     - serious
+     - Such an entry is unconverged, counts in ``unconverged``, and makes ``run`` exit 1.
+     - ``search::tests::no_flip_in_either_polarity_is_unconverged``
+   * - S3
+     - An entry that missed playback stayed in the table unmarked and could set the least value. Found by reading; no simulation was made.
+     - serious
+     - Tables are written after playback. Missed, unconverged and failed entries go to ``misses.csv`` with what was measured, the cell's least value is withheld at that corner, and ``run`` exits 1.
+     - ``report::tests::playback_miss_and_unconverged_are_left_out_of_the_table``, ``table::tests::least_is_withheld_for_a_cell_with_a_miss``, ``tests/cli.rs`` (``abstol_1e15_fails_naming_the_deck_and_writes_no_value``)
+   * - S4
+     - A bench change read as a model change when a card comment changed too. Found by reading; the diff is not built.
+     - serious
+     - The rule is written in the user guide (section "Not built yet"): hash the program, templates and stimulus settings, and name every candidate cause when several differ.
+     - open: stands in ``signoff/pending`` (baseline diff)
