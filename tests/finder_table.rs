@@ -14,6 +14,8 @@ fn cell(name: &str) -> Subckt {
 }
 
 /// Cell, latch, keeper node, partner, keeper devices, storing clock level
+///
+/// The finder names a lone latch "latch"; a clock gate's is renamed "enable latch" by the cell.
 const TABLE: &[(&str, &str, &str, &str, &[&str], bool)] = &[
     ("DFFHQNx1", "master", "MH", "MS", &["NMM10", "NMM11", "NMM8", "NMM9"], true),
     ("DFFHQNx1", "slave", "SH", "SS", &["NMM16", "NMM17", "NMM18", "NMM19"], false),
@@ -85,4 +87,14 @@ fn garbled_netlist_fails() {
     let message = format!("{err:#}");
     eprintln!("garbled netlist: {message}");
     assert!(message.contains("garbled.cdl") && message.contains("line"), "{message}");
+}
+
+#[test]
+fn clock_gate_latch_is_named_enable_latch() {
+    let flow = std::env::var("FLOW_HOME").expect("FLOW_HOME must name the flow folder");
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
+    let liberty = moat_watch::kit::kit_corners(pdk.as_ref(), flow.as_ref()).remove(0).liberty;
+    let roles = moat_watch::kit::read_pin_roles(&liberty, "ICGx3_ASAP7_75t_R").unwrap();
+    let gate = moat_watch::run::Cell::new(cell("ICGx3"), roles).unwrap();
+    assert_eq!(gate.latches[0].name, "enable latch");
 }
