@@ -96,7 +96,7 @@ pub fn timing(depth: usize, storing_clock: bool, pulse: &Pulse, window: u32) -> 
     let edge = EDGE_PS * scale;
 
     // Alternate levels so that the last edge closes the latch under test
-    let mut level = if depth % 2 == 0 { !storing_clock } else { storing_clock };
+    let mut level = if depth.is_multiple_of(2) { !storing_clock } else { storing_clock };
     let clock_start = level;
     let mut clock_edges = Vec::new();
     for k in 0..=depth {

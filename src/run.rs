@@ -28,7 +28,7 @@ pub fn charge_error_pct(asked: f64, delivered: f64) -> Result<f64> {
         return Ok(0.0);
     }
     let error = 100.0 * (delivered - asked).abs() / asked;
-    if !(error <= CHARGE_TOLERANCE_PCT) {
+    if error.is_nan() || error > CHARGE_TOLERANCE_PCT {
         bail!("delivered {delivered:.5} for {asked:.5} ({error:.2}% off); the window is too short or maxstep too coarse");
     }
     Ok(error)
@@ -87,12 +87,7 @@ impl Cell {
         Ok(Cell { subckt, roles, latches, joined, probes })
     }
 
-    /// Short cell name without the library suffix.
-    pub fn short(&self) -> &str {
-        self.subckt.name.split("_ASAP7").next().unwrap_or(&self.subckt.name)
-    }
-
-    /// Build the four entries of every latch.
+    /// Build the four entries of every latch, and two for each switch-joined node.
     pub fn entries(&self, pulse: &Pulse) -> Result<Vec<Entry>> {
         let graph = Graph::new(&self.subckt)?;
         let mut entries = Vec::new();
