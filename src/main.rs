@@ -160,8 +160,9 @@ impl Setup {
         let names = read_cells(&config.join("cells.toml"))?;
         let (pdk, flow) = (&common.pdk, &common.flow);
 
+        let kits = kit_corners(pdk, flow);
         let mut corners = Vec::new();
-        for kit in kit_corners(pdk, flow) {
+        for kit in &kits {
             let header = read_liberty_header(&kit.liberty)?;
             anyhow::ensure!(kit.card.is_file(), "{}: the model card is missing", kit.card.display());
             corners.push(Corner {
@@ -173,8 +174,7 @@ impl Setup {
             });
         }
         let netlist = pdk.join("asap7/netlist/asap7sc7p5t_28_R.cdl");
-        let liberty = kit_corners(pdk, flow).remove(0).liberty;
-        let (cells, provenance) = cells_and_provenance(&netlist, &names, &liberty, &corners, &common)?;
+        let (cells, provenance) = cells_and_provenance(&netlist, &names, &kits[0].liberty, &corners, &common)?;
         Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners, cells, provenance })
     }
 
@@ -203,6 +203,7 @@ impl Setup {
 
     /// Simulate every entry, write the outputs and print the figures.
     fn execute(&self, run_dir: &Path, out: &Path, jobs: Option<usize>) -> Result<report::Figures> {
+        let unit = &report::table_unit(&self.corners)?;
         let workers = pool_size(jobs)?;
         let mut entries = 0;
         for cell in &self.cells {
@@ -242,7 +243,6 @@ impl Setup {
         let provenance: BTreeMap<String, Provenance> =
             self.provenance.iter().flat_map(|m| m.clone()).collect();
         let (rows, misses) = report::sort_results(&results, &self.corners, &provenance, &self.options, &self.pulse);
-        let unit = &self.corners[0].unit.name;
         let least = report::write(&staging, unit, &rows, &misses)?;
         if out.exists() {
             std::fs::remove_dir_all(out).with_context(|| format!("{}: cannot replace", out.display()))?;

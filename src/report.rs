@@ -4,7 +4,7 @@ use crate::config::{Options, Pulse};
 use crate::deck::Provenance;
 use crate::run::{Corner, EntryResult};
 use crate::table::{self, Least, Miss, Row};
-use anyhow::Result;
+use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
@@ -42,6 +42,16 @@ impl Figures {
     pub fn clean(&self) -> bool {
         self.unconverged == 0 && self.playback_misses == 0 && self.failed == 0
     }
+}
+
+/// Name the charge unit of the table, which every corner must share.
+pub fn table_unit(corners: &[Corner]) -> Result<String> {
+    let first = corners.first().context("no corner to run")?;
+    let unit = &first.unit.name;
+    if let Some(other) = corners.iter().find(|c| c.unit.name != *unit) {
+        bail!("corner {} gives charge unit {}, corner {} gives {unit}", other.name, other.unit.name, first.name);
+    }
+    Ok(unit.clone())
 }
 
 /// Round a charge to 1e-6 of its unit, far below the search resolution.
@@ -228,14 +238,29 @@ mod tests {
         }
     }
 
-    fn sort(results: &[EntryResult]) -> (Vec<Row>, Vec<Miss>) {
-        let corner = Corner {
-            name: "tt".into(),
+    fn corner(name: &str, unit: &str, coulombs: f64) -> Corner {
+        Corner {
+            name: name.into(),
             card: "7nm_TT.pm".into(),
             vdd: 0.7,
             temp: 25.0,
-            unit: crate::kit::ChargeUnit { name: "fC".into(), coulombs: 1e-15 },
-        };
+            unit: crate::kit::ChargeUnit { name: unit.into(), coulombs },
+        }
+    }
+
+    #[test]
+    fn corners_must_share_the_charge_unit() {
+        let tt = corner("tt", "fC", 1e-15);
+        let ss = corner("ss", "pC", 1e-12);
+        assert_eq!(table_unit(&[tt.clone(), tt.clone()]).unwrap(), "fC");
+        for pair in [[tt.clone(), ss.clone()], [ss, tt]] {
+            assert!(table_unit(&pair).is_err());
+        }
+        assert!(table_unit(&[]).is_err());
+    }
+
+    fn sort(results: &[EntryResult]) -> (Vec<Row>, Vec<Miss>) {
+        let corner = corner("tt", "fC", 1e-15);
         let prov = Provenance { card_sha: "c".into(), netlist_sha: "n".into(), osdi_sha: "o".into(), ngspice: "ngspice-45".into() };
         let provenance = BTreeMap::from([("DHLx1_ASAP7_75t_R".to_string(), prov)]);
         let options = Options { reltol: 1e-4, abstol: 1e-12, method: crate::config::Method::Gear, maxstep_ps: 1.0 };
