@@ -10,7 +10,8 @@ pre_osdi {{ osdi }}
 .endc
 {%- endif %}
 .include {{ card }}
-.option reltol={{ options.reltol }} abstol={{ options.abstol }} method={{ options.method }}
+{#- Allow 400 Newton iterations for the operating point, not ngspice's 100: at 100 SDFHx1 held 0 at ff found none, at 200 every deck did #}
+.option reltol={{ options.reltol }} abstol={{ options.abstol }} method={{ options.method }} itl1=400
 .temp {{ temp }}
 
 {{ subckt }}

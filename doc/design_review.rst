@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), and the fourth the faults found while the cells were built (B1 onwards). A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -16,12 +16,12 @@ The first table holds the findings of the review made before any design work (F1
      - No clock level made every clocked device of DHLx1's MH stage conduct, so no storing level existed.
      - serious
      - Pull paths through internal stack nodes, feedback and data paths, switches end a path, and the latch stores where the keeper conducts and no data path does.
-     - ``tests/finder_table.rs`` (``finder_matches_the_table``, all six cells), ``finder::tests::unclocked_keeper_fails``
+     - ``tests/finder_table.rs`` (``finder_matches_the_table``, all six cells), ``finder::tests::unclocked_keeper_fails``, and the 42 entries per corner that ``moat-watch run`` writes
    * - F2
      - The slave of DFFHQNx1 could not be loaded when the clock settled at its own transparent level.
      - serious
      - The clock walks the data through every latch ahead of the one under test.
-     - ``tests/reference.rs`` (the zero-charge reference run of all 14 entries at tt must hold the state), ``deck::tests::slave_timing_captures_then_closes``
+     - ``tests/reference.rs`` (the zero-charge reference run of all 42 entries at tt, ff and ss must hold the state), ``deck::tests::slave_timing_captures_then_closes``
    * - F3
      - Playback points could sit within 0.1% of a bisection midpoint (true Qcrit 0.99 b and 1.115 b from 0.88 b to 1.12 b).
      - serious
@@ -40,8 +40,8 @@ The first table holds the findings of the review made before any design work (F1
    * - F6
      - The CI budget did not fit 2 cores.
      - serious
-     - One pass of the matrix in ``moat-watch run`` and one in the sign-off bench, with times recorded. The cache that would let the bench reuse runs is not built yet.
-     - ``doc/budget.md``, from the clean-clone CI pass named there
+     - The result cache keys each reference and search run by the SHA-256 of its deck text, and ``check`` renders the same decks as ``run``, so the sign-off bench after ``moat-watch run`` simulates only playback runs. The fault passes are not built yet.
+     - ``doc/budget.md``, from the clean-clone CI pass named there; ``tests/cache.rs`` (``check_renders_the_decks_that_run_renders``), ``tests/cli.rs`` (``second_run_takes_every_search_run_from_the_cache``)
    * - F7
      - A rebuilt OSDI model or new ageing parameters read as a bench change.
      - serious
@@ -102,3 +102,73 @@ The first table holds the findings of the review made before any design work (F1
      - serious
      - The rule is written in the user guide (section "Not built yet"): hash the program, templates and stimulus settings, and name every candidate cause when several differ.
      - open: stands in ``signoff/pending`` (baseline diff)
+
+.. list-table:: Review of the changed plan
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A stale ``bench_sha`` in the baseline turned a real card move into "undetermined: model, bench", and a code-only bug matched no cause.
+     - serious
+     - ``bench_sha`` hashes the program's sources at build time, each setting belongs to one cause, several candidates are rerun one at a time, and stale fields are counted. The baseline diff is not built yet.
+     - open: stands in ``signoff/pending`` (baseline diff)
+   * - C2
+     - A corner list that points tt at a revised card was judged by the sign-off bench against the kit's tt card.
+     - serious
+     - tt, ff and ss are reserved for the kit's card, supply and temperature, and a revised card gets a corner name of its own. The corner list is not read yet.
+     - open: stands in ``signoff/pending`` (corner list)
+   * - C3
+     - A baseline taken after a partial run shrank the baseline and hid real moves.
+     - serious
+     - ``moat-watch baseline`` replaces only the rows that were run and prints what it replaced. The baseline command is not built yet; ``--cells`` and ``--corners`` of ``run`` are.
+     - open: stands in ``signoff/pending`` (baseline diff)
+   * - C4
+     - A warm-start point can equal a playback point of a moved entry, and a warm entry costs 11 to 12 runs, not 9.
+     - minor
+     - The driver's collision step moves the estimate off any evaluated charge. Warm starts come with the baseline, which is not built yet.
+     - ``search::tests::playback_collision_at_1115b_is_stepped_off``; the warm-start budget stays open with the baseline diff
+   * - C5
+     - A flop has 10 entries per age, but the locked minimum was 16.
+     - minor
+     - The locked minimum is 20 for the three flops.
+     - the locked rows ``entries_DFFHQNx1``, ``entries_DFFLQx4`` and ``entries_SDFHx1`` of ``signoff/moat-watch.limits.toml``, which ``signoff run`` judges
+   * - C6
+     - One age gives a different NBTI shift at each corner, because the PMOS ``eot`` of the kit cards differs.
+     - minor
+     - Cox and Vth come from the simulated corner's card, and the table records each entry's shift. The NBTI shifter is not built yet.
+     - open: stands in ``signoff/pending`` (nbti_shifter)
+   * - C7
+     - Fault commands run on one worker under signoff, so a fault of one flop at one corner costs about 4 minutes.
+     - minor
+     - The budget counts it. The faults are not built yet.
+     - open: stands in ``signoff/pending`` (the fault rows)
+
+.. list-table:: Found while building the cells
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - At ff, ngspice found no operating point ("Transient op failed", at nodes Q, net0166 and gclkn) for 22 of the 28 entries of DFFLQx4, SDFHx1, DLLx2 and ICGx3 when only the pair and output levels were given as a start. With every signal node given, 7 entries of SDFHx1 and ICGx3 still failed, and with the stack nodes too, 5 entries of SDFHx1 held 0.
+     - serious
+     - The operating point starts from the switch-level level of every signal node and every stack node, a stack node cut off on every side taking the rail of its stack, and may take 400 Newton iterations instead of 100. At 200 iterations every failing deck found its operating point. The four new cells' rows of the cell table held as the netlists give them, so no row changed.
+     - ``tests/reference.rs`` (all 126 reference runs at tt, ff and ss), ``finder::tests::stack_nodes_follow_conducting_devices_else_their_rail``, and the clean-clone CI pass in ``doc/budget.md``
+   * - B2
+     - A Liberty attribute given twice in a header silently kept the last value.
+     - minor
+     - Two different values of ``voltage_map (VDD, ...)``, ``nom_temperature``, ``time_unit`` or ``current_unit`` stop the run, naming the file and both lines. The same value twice is accepted.
+     - ``kit::tests::repeated_attributes_that_differ_name_both_lines``, ``kit::tests::repeated_attribute_with_the_same_value_parses``, with the cases in ``tests/cases/liberty/``
+   * - B3
+     - The reading of ``--jobs``, ``RAYON_NUM_THREADS`` and ``OMP_NUM_THREADS`` had no test, because setting variables in parallel tests races.
+     - minor
+     - A test runs the program as a child process with each setting and reads the pool size from ``--dry-run``.
+     - ``tests/cli.rs`` (``pool_size_takes_jobs_then_rayon_then_omp_then_the_cores``)

@@ -237,6 +237,63 @@ impl<'a> Graph<'a> {
         }
     }
 
+    /// Levels of the internal stack nodes, given settled signal levels.
+    ///
+    /// A stack node takes the level of a neighbour that a conducting device joins it to.
+    /// One cut off on every side takes the rail of its stack (low for NMOS, high for PMOS),
+    /// which is only a start for the operating point: ngspice found none at ff for ICGx3
+    /// while such nodes had no start level.
+    pub fn stack_levels(&self, levels: &BTreeMap<String, Level>) -> BTreeMap<String, Level> {
+        let mut found: BTreeMap<String, Level> = BTreeMap::new();
+        let level_of = |node: &str, found: &BTreeMap<String, Level>| match node {
+            SUPPLY => Level::High,
+            GROUND => Level::Low,
+            _ => found.get(node).or(levels.get(node)).copied().unwrap_or(Level::Unknown),
+        };
+
+        // Spread levels through conducting devices
+        for _ in 0..self.internal.len() + 1 {
+            let mut changed = false;
+            for node in &self.internal {
+                let mut seen = Vec::new();
+                for d in self.subckt.devices.iter().filter(|d| d.channel_nodes().contains(&node.as_str())) {
+                    if self.conducts(&d.name, levels) != Level::High {
+                        continue;
+                    }
+                    let [a, b] = d.channel_nodes();
+                    let other = if a == node { b } else { a };
+                    let level = level_of(other, &found);
+                    if level != Level::Unknown && !seen.contains(&level) {
+                        seen.push(level);
+                    }
+                }
+                if let [level] = seen.as_slice() {
+                    if found.insert(node.clone(), *level) != Some(*level) {
+                        changed = true;
+                    }
+                }
+            }
+            if !changed {
+                break;
+            }
+        }
+
+        // Take the stack's rail where every device is off
+        for node in &self.internal {
+            if found.contains_key(node) {
+                continue;
+            }
+            let devices: Vec<&Device> =
+                self.subckt.devices.iter().filter(|d| d.channel_nodes().contains(&node.as_str())).collect();
+            let all_off = devices.iter().all(|d| self.conducts(&d.name, levels) == Level::Low);
+            let channel = devices.first().map(|d| d.channel);
+            if all_off && devices.iter().all(|d| Some(d.channel) == channel) {
+                found.insert(node.clone(), if channel == Some(Channel::P) { Level::High } else { Level::Low });
+            }
+        }
+        found
+    }
+
     fn next_level(&self, node: &str, levels: &BTreeMap<String, Level>) -> Level {
         let mut up = Level::Low;
         let mut down = Level::Low;
@@ -500,6 +557,28 @@ MM10 MH clkb pd2 VDD pmos_rvt w=27n l=20n nfin=1
         assert_eq!(latches.len(), 1);
         assert_eq!(latches[0].pair(), ["MH", "net088"]);
         assert!(!latches[0].storing_clock);
+    }
+
+    #[test]
+    fn stack_nodes_follow_conducting_devices_else_their_rail() {
+        let s = parse_subckt(DHL, "DHLx1_ASAP7_75t_R").unwrap();
+        let g = Graph::new(&s).unwrap();
+        let (low, high) = (Level::Low, Level::High);
+
+        // Transparent with D = 1 and D = 0: MH takes the inverse of D
+        for (d, expected) in [(true, [low, low, high, low]), (false, [high, high, high, low])] {
+            let mut levels = BTreeMap::new();
+            g.settle(&BTreeMap::from([("CLK".to_string(), true), ("D".to_string(), d)]), &mut levels);
+            let stacks = g.stack_levels(&levels);
+            let got: Vec<Level> = ["pd1", "pu1", "pd2", "pd3"].iter().map(|n| stacks[*n]).collect();
+            assert_eq!(got, expected, "D = {d}");
+        }
+
+        // A stack node joined to both rails through conducting devices gets no level
+        let mut levels = BTreeMap::new();
+        g.settle(&BTreeMap::from([("CLK".to_string(), true), ("D".to_string(), true)]), &mut levels);
+        levels.insert("MH".into(), Level::High);
+        assert!(!g.stack_levels(&levels).contains_key("pd1"));
     }
 
     #[test]

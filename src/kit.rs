@@ -385,24 +385,31 @@ fn parse_liberty_header(text: &str, path: &Path) -> Result<LibertyHeader> {
                 let value = value.with_context(|| {
                     format!("{file}:{line}: voltage_map ({}) has no number", arguments.join(", "))
                 })?;
-                vdd = Some(value);
+                let statement = format!("voltage_map ({})", arguments.join(", "));
+                let setting = Setting { line, statement, value };
+                settle(&file, &mut vdd, setting, f64::eq)?;
             }
             ("nom_temperature", Form::Simple(value)) => {
                 let number = value.parse::<f64>().map_err(|_| {
                     anyhow!("{file}:{line}: nom_temperature : {value} has no number")
                 })?;
-                temperature = Some(number);
+                let statement = format!("nom_temperature : {value}");
+                let setting = Setting { line, statement, value: number };
+                settle(&file, &mut temperature, setting, f64::eq)?;
             }
             ("time_unit", Form::Simple(value)) => {
-                time_unit = Some(
-                    parse_unit(&value, 's').map_err(|e| anyhow!("{file}:{line}: time_unit {e}"))?,
-                );
+                let unit =
+                    parse_unit(&value, 's').map_err(|e| anyhow!("{file}:{line}: time_unit {e}"))?;
+                let statement = format!("time_unit : \"{value}\"");
+                let setting = Setting { line, statement, value: unit };
+                settle(&file, &mut time_unit, setting, same_unit)?;
             }
             ("current_unit", Form::Simple(value)) => {
-                current_unit = Some(
-                    parse_unit(&value, 'A')
-                        .map_err(|e| anyhow!("{file}:{line}: current_unit {e}"))?,
-                );
+                let unit = parse_unit(&value, 'A')
+                    .map_err(|e| anyhow!("{file}:{line}: current_unit {e}"))?;
+                let statement = format!("current_unit : \"{value}\"");
+                let setting = Setting { line, statement, value: unit };
+                settle(&file, &mut current_unit, setting, same_unit)?;
             }
             (_, Form::Group(_)) => parser.skip_body(line).map_err(|e| anyhow!("{file}: {e}"))?,
             _ => {}
@@ -412,11 +419,49 @@ fn parse_liberty_header(text: &str, path: &Path) -> Result<LibertyHeader> {
     let missing = |what: &str| anyhow!("{file}: the library header has no {what}");
     Ok(LibertyHeader {
         path: path.to_path_buf(),
-        vdd: vdd.ok_or_else(|| missing("voltage_map (VDD, ...)"))?,
-        temperature: temperature.ok_or_else(|| missing("nom_temperature"))?,
-        time_unit: time_unit.ok_or_else(|| missing("time_unit"))?,
-        current_unit: current_unit.ok_or_else(|| missing("current_unit"))?,
+        vdd: vdd.ok_or_else(|| missing("voltage_map (VDD, ...)"))?.value,
+        temperature: temperature.ok_or_else(|| missing("nom_temperature"))?.value,
+        time_unit: time_unit.ok_or_else(|| missing("time_unit"))?.value,
+        current_unit: current_unit.ok_or_else(|| missing("current_unit"))?.value,
     })
+}
+
+// Library attribute settings
+struct Setting<T> {
+    line: usize,
+    statement: String,
+    value: T,
+}
+
+/// Keep the first setting of a library attribute and refuse a later one with another value.
+fn settle<T>(
+    file: &impl std::fmt::Display,
+    slot: &mut Option<Setting<T>>,
+    setting: Setting<T>,
+    same: impl Fn(&T, &T) -> bool,
+) -> Result<()> {
+    match slot {
+        Some(first) if !same(&first.value, &setting.value) => bail!(
+            "{file}:{}: {} differs from {} on line {}",
+            setting.line,
+            setting.statement,
+            first.statement,
+            first.line
+        ),
+        Some(_) => Ok(()),
+        None => {
+            *slot = Some(setting);
+            Ok(())
+        }
+    }
+}
+
+/// Compare units by their scaled value, within a relative 1e-9.
+///
+/// An exact match would refuse "100uA" against "0.1mA", because the prefix product rounds
+/// differently in the last bit.
+fn same_unit(a: &Unit, b: &Unit) -> bool {
+    (a.value - b.value).abs() <= 1e-9 * a.value.abs().max(b.value.abs())
 }
 
 /// Parse a Liberty unit such as "1ps" or "100uA" whose last letter is `symbol`.
@@ -756,6 +801,59 @@ mod tests {
         std::fs::write(&path, original.replacen("time_unit : \"1ps\";", "", 1)).unwrap();
         let err = read_liberty_header(&path).unwrap_err().to_string();
         assert_eq!(err, format!("{}: the library header has no time_unit", path.display()));
+    }
+
+    fn liberty_case(name: &str) -> PathBuf {
+        Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/liberty")).join(name)
+    }
+
+    #[test]
+    fn repeated_attributes_that_differ_name_both_lines() {
+        let cases = [
+            (
+                "nom_temperature_twice_differs.lib",
+                "nom_temperature",
+                "nom_temperature : 25;",
+                "nom_temperature : 30;",
+            ),
+            (
+                "voltage_map_twice_differs.lib",
+                "voltage_map",
+                "voltage_map (VDD, 0.7);",
+                "voltage_map (VDD, 0.77);",
+            ),
+            (
+                "time_unit_twice_differs.lib",
+                "time_unit",
+                "time_unit : \"1ps\";",
+                "time_unit : \"1ns\";",
+            ),
+        ];
+        for (name, attribute, first, second) in cases {
+            let path = liberty_case(name);
+            eprintln!("reading {} with {attribute} given twice", path.display());
+            let text = std::fs::read_to_string(&path).unwrap();
+            let (first, second) = (line_of(&text, first), line_of(&text, second));
+            let err = read_liberty_header(&path).unwrap_err().to_string();
+            eprintln!("{name}: {err}");
+            assert!(err.starts_with(&format!("{}:{second}: ", path.display())), "{err}");
+            assert!(err.contains(attribute) && err.contains(&format!("line {first}")), "{err}");
+        }
+    }
+
+    #[test]
+    fn repeated_attribute_with_the_same_value_parses() {
+        let path = liberty_case("nom_temperature_twice_same.lib");
+        eprintln!("reading {} with nom_temperature given twice alike", path.display());
+        let header = read_liberty_header(&path).unwrap();
+        assert_eq!(header.temperature, 25.0);
+        assert_eq!(header.vdd, 0.7);
+        assert_eq!(header.time_unit, unit("1ps", 's'));
+        assert_eq!(header.current_unit, unit("1mA", 'A'));
+
+        eprintln!("comparing units written with different prefixes");
+        assert!(same_unit(&unit("100uA", 'A'), &unit("0.1mA", 'A')));
+        assert!(!same_unit(&unit("1ps", 's'), &unit("1ns", 's')));
     }
 
     #[test]

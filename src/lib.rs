@@ -1,5 +1,6 @@
 //! moat-watch: critical charge of ASAP7 storage cells
 
+pub mod cache;
 pub mod config;
 pub mod deck;
 pub mod finder;
@@ -11,4 +12,5 @@ pub mod report;
 pub mod pool;
 pub mod run;
 pub mod search;
+pub mod setup;
 pub mod table;

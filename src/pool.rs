@@ -1,5 +1,6 @@
 //! Job pool
 
+use crate::cache::Cache;
 use crate::deck::Deck;
 use crate::measure::parse_log;
 use anyhow::{bail, Context, Result};
@@ -43,18 +44,24 @@ pub fn ngspice_version() -> Result<String> {
 
 #[derive(Default)]
 pub struct Counts {
-    pub runs: AtomicU64,
+    /// Reference and search runs that ngspice simulated
+    pub simulated: AtomicU64,
+    /// Reference and search runs answered by the cache
     pub cached: AtomicU64,
+    /// Playback runs, never cached
+    pub playback: AtomicU64,
     pub failed: AtomicU64,
 }
 
-/// Worker folders and the progress of one run.
+/// Worker folders, the cache and the progress of one run.
 pub struct Pool {
     pub root: PathBuf,
     pub workers: usize,
     pub counts: Counts,
+    cache: Option<Cache>,
     progress: Progress,
     failures: Mutex<Vec<String>>,
+    stop: Mutex<Option<String>>,
 }
 
 enum Progress {
@@ -65,6 +72,12 @@ enum Progress {
 impl Pool {
     /// Make one run folder per worker, each with a .spiceinit that loads the model.
     pub fn new(root: &Path, workers: usize, osdi: &Path, entries: u64) -> Result<Pool> {
+        Pool::with_cache(root, workers, osdi, entries, None)
+    }
+
+    /// Make the pool with a result cache for reference and search runs.
+    pub fn with_cache(root: &Path, workers: usize, osdi: &Path, entries: u64, cache: Option<&Path>) -> Result<Pool> {
+        let cache = cache.map(Cache::open).transpose()?;
         for k in 0..workers {
             let dir = root.join(format!("w{k}"));
             let playback = dir.join("playback");
@@ -91,8 +104,10 @@ impl Pool {
             root: root.to_path_buf(),
             workers,
             counts: Counts::default(),
+            cache,
             progress,
             failures: Mutex::new(Vec::new()),
+            stop: Mutex::new(None),
         })
     }
 
@@ -102,12 +117,19 @@ impl Pool {
     }
 
     pub fn summary(&self) -> String {
+        let count = |c: &AtomicU64| c.load(Ordering::Relaxed);
         format!(
-            "runs {}, cached {}, failed {}",
-            self.counts.runs.load(Ordering::Relaxed),
-            self.counts.cached.load(Ordering::Relaxed),
-            self.counts.failed.load(Ordering::Relaxed)
+            "simulated {}, cached {}, playback {}, failed {}",
+            count(&self.counts.simulated),
+            count(&self.counts.cached),
+            count(&self.counts.playback),
+            count(&self.counts.failed)
         )
+    }
+
+    /// The reason the run was stopped, if a worker stopped it.
+    pub fn stopped(&self) -> Option<String> {
+        self.stop.lock().expect("stop reason").clone()
     }
 
     /// Report one finished entry.
@@ -131,13 +153,41 @@ impl Pool {
         self.failures.lock().expect("failure list").clone()
     }
 
-    /// Run a deck in this worker's folder and parse its measures.
+    /// Answer a reference or search deck from the cache, else run it in this worker's folder.
+    ///
+    /// A cache entry that can't be read stops the whole run: it is never taken as a miss.
     pub fn simulate(&self, deck: &Deck) -> Result<BTreeMap<String, f64>> {
-        self.run_in(&self.worker_dir(), deck)
+        if let Some(reason) = self.stopped() {
+            bail!("the run was stopped: {reason}");
+        }
+        let Some(cache) = &self.cache else {
+            self.counts.simulated.fetch_add(1, Ordering::Relaxed);
+            return self.run_in(&self.worker_dir(), deck);
+        };
+        match cache.get(deck) {
+            Ok(Some(values)) => {
+                self.counts.cached.fetch_add(1, Ordering::Relaxed);
+                return Ok(values);
+            }
+            Ok(None) => {}
+            Err(e) => {
+                let reason = format!("{e:#}");
+                self.stop.lock().expect("stop reason").get_or_insert(reason.clone());
+                bail!(reason);
+            }
+        }
+        self.counts.simulated.fetch_add(1, Ordering::Relaxed);
+        let values = self.run_in(&self.worker_dir(), deck)?;
+        cache.put(deck, &values)?;
+        Ok(values)
     }
 
-    /// Run a playback deck in the worker's folder that does not preload the model.
+    /// Run a playback deck, uncached, in the worker's folder that does not preload the model.
     pub fn simulate_playback(&self, deck: &Deck) -> Result<BTreeMap<String, f64>> {
+        if let Some(reason) = self.stopped() {
+            bail!("the run was stopped: {reason}");
+        }
+        self.counts.playback.fetch_add(1, Ordering::Relaxed);
         self.run_in(&self.worker_dir().join("playback"), deck)
     }
 
@@ -150,7 +200,6 @@ impl Pool {
             .current_dir(dir)
             .output()
             .context("cannot start ngspice")?;
-        self.counts.runs.fetch_add(1, Ordering::Relaxed);
         let mut log = String::from_utf8_lossy(&out.stdout).into_owned();
         log.push_str(&String::from_utf8_lossy(&out.stderr));
         std::fs::write(dir.join("deck.log"), &log)?;

@@ -175,7 +175,11 @@ impl Cell {
         levels
     }
 
-    /// Levels of the pair nodes and output at time zero, where the switch-level model knows them.
+    /// Levels of every signal node at time zero, where the switch-level model knows them.
+    ///
+    /// Every known node is given, stack nodes too, not just the judged ones: with
+    /// only the pair and output set, ngspice found no operating point at ff for
+    /// DFFLQx4 (node QN), SDFHx1 (the scan multiplexer) and ICGx3 (gclkn).
     fn initial_levels(&self, graph: &Graph, timing: &Timing, held: bool) -> Vec<(String, bool)> {
         let mut levels = BTreeMap::new();
         let phases = self.input_phases(timing, held);
@@ -190,10 +194,13 @@ impl Cell {
             }
         }
         graph.settle(first, &mut levels);
-        self.probes
+        let stacks = graph.stack_levels(&levels);
+        graph
+            .signals
             .iter()
-            .chain([&self.roles.output])
+            .filter(|n| !first.contains_key(*n))
             .filter_map(|n| levels.get(n).and_then(|l| l.bit()).map(|bit| (n.clone(), bit)))
+            .chain(stacks.into_iter().filter_map(|(n, l)| l.bit().map(|bit| (n, bit))))
             .collect()
     }
 
@@ -283,45 +290,65 @@ struct EntryOracle<'a> {
     widest_window: u32,
 }
 
-impl EntryOracle<'_> {
-    fn render(&self, kind: &'static str, charge: f64, polarity: Polarity, window: u32) -> Result<deck::Deck> {
-        let c = self.context;
-        let timing = deck::timing(self.entry.depth, self.entry.clock, c.pulse, window);
-        let mut ports = self.cell.subckt.pins.clone();
-        ports.extend(self.cell.probes.iter().cloned());
-        let subckt = self.cell.subckt.text_with_ports(&self.cell.probes);
+impl CornerRun<'_> {
+    /// Render one deck of an entry: a search deck, or the playback deck that is written out.
+    pub fn render(
+        &self,
+        cell: &Cell,
+        entry: &Entry,
+        kind: &'static str,
+        charge: f64,
+        polarity: Polarity,
+        window: u32,
+    ) -> Result<deck::Deck> {
+        let c = self;
+        let timing = deck::timing(entry.depth, entry.clock, c.pulse, window);
+        let mut ports = cell.subckt.pins.clone();
+        ports.extend(cell.probes.iter().cloned());
+        let subckt = cell.subckt.text_with_ports(&cell.probes);
+
+        // Name inner nodes through the instance
+        let nodeset = entry
+            .nodeset
+            .iter()
+            .map(|(n, bit)| {
+                let name = if ports.contains(n) { n.clone() } else { format!("xcell.{n}") };
+                (name, if *bit { c.corner.vdd } else { 0.0 })
+            })
+            .collect();
         let deck = CellDeck {
             kind,
-            cell: &self.cell.subckt.name,
-            latch: &self.entry.latch,
-            node: &self.entry.node,
-            held: self.entry.held as u8,
-            clock: self.entry.clock as u8,
+            cell: &cell.subckt.name,
+            latch: &entry.latch,
+            node: &entry.node,
+            held: entry.held as u8,
+            clock: entry.clock as u8,
             corner: &c.corner.name,
             card: c.corner.card.display().to_string(),
             osdi: c.osdi.display().to_string(),
-            provenance: &c.provenance[&self.cell.subckt.name],
+            provenance: &c.provenance[&cell.subckt.name],
             options: c.options,
             temp: c.corner.temp,
             vdd: c.corner.vdd,
             subckt: subckt.trim_end(),
             ports,
-            sources: self.cell.sources(&timing, self.entry.held, c.corner.vdd),
-            strike: Strike::new(&self.entry.node, polarity, charge, c.pulse, timing.strike),
+            sources: cell.sources(&timing, entry.held, c.corner.vdd),
+            strike: Strike::new(&entry.node, polarity, charge, c.pulse, timing.strike),
             unit_coulombs: c.corner.unit.coulombs,
             pre: timing.strike - 1.0,
             stop: timing.stop,
-            judged: self.entry.judged.clone(),
-            nodeset: self
-                .entry
-                .nodeset
-                .iter()
-                .map(|(n, bit)| (n.clone(), if *bit { c.corner.vdd } else { 0.0 }))
-                .collect(),
-            expected: self.entry.expected.iter().map(|&b| b as u8).collect(),
+            judged: entry.judged.clone(),
+            nodeset,
+            expected: entry.expected.iter().map(|&b| b as u8).collect(),
         };
-        let label = format!("{} q={charge:.5} {} window x{window}", self.entry.label(&c.corner.name), polarity.name());
+        let label = format!("{} q={charge:.5} {} window x{window}", entry.label(&c.corner.name), polarity.name());
         deck::render_cell(label, &deck)
+    }
+}
+
+impl EntryOracle<'_> {
+    fn render(&self, kind: &'static str, charge: f64, polarity: Polarity, window: u32) -> Result<deck::Deck> {
+        self.context.render(self.cell, self.entry, kind, charge, polarity, window)
     }
 
     /// Run one search deck and judge it.
@@ -438,6 +465,9 @@ pub fn run_all(contexts: &[CornerRun], cells: &[Cell]) -> Result<Vec<EntryResult
         })
     });
     pool.finish();
+    if let Some(reason) = pool.stopped() {
+        bail!("the run stopped: {reason}");
+    }
 
     // Keep the order of the jobs, whatever order they finished in
     let mut results = results.into_inner().expect("result list");

@@ -67,7 +67,8 @@ fn switch_joined_nodes_of_storing_latches() {
 #[test]
 fn signoff_copy_gives_the_same_text() {
     let copy = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/signoff_cells.spice");
-    for name in ["DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"] {
+    for short in ["DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx1", "DLLx2", "ICGx3"] {
+        let name = &format!("{short}_ASAP7_75t_R");
         eprintln!("canonical text: {name}");
         let kit = read_subckt(&kit_netlist(), name).unwrap();
         let signoff = read_subckt(&copy, name).unwrap();

@@ -6,11 +6,13 @@ moat-watch is one Rust program that drives `ngspice -b` through a rayon pool. A 
 
 | Part | Source | Reads | Gives |
 |---|---|---|---|
+| Setup | `src/setup.rs` | configuration, selection of cells and corners | cells, corners and provenance, checked before any run |
 | Kit reader | `src/kit.rs` | Liberty header and cell groups, signoff's corner header | supply, temperature, units, pin roles |
 | Netlist reader | `src/netlist.rs` | `.cdl` or signoff's copy | devices in one canonical ngspice form |
 | Storage finder | `src/finder.rs` | devices | latches, storage pairs, keepers, storing clock level, switch-joined nodes |
 | Deck generator | `src/deck.rs`, `decks/*.sp.j2` | entry, pulse, options | deck text with `.measure` lines |
 | Job pool | `src/pool.rs` | deck text | ngspice log, one run folder per worker |
+| Result cache | `src/cache.rs` | deck text | measures of an earlier identical run |
 | Measure parser | `src/measure.rs` | ngspice log | the declared measures, or an error |
 | Bisection driver | `src/search.rs` | outcomes | bracket, estimate, converged flag, evaluated charges |
 | Playback | `src/playback.rs` | written deck | intact at 0.95 Qcrit, flipped at 1.05 Qcrit |
@@ -22,13 +24,21 @@ The charge unit is the Liberty current unit times its time unit, 1 mA times 1 ps
 
 The finder works on the transistor graph alone. A node that touches only device channels is an internal stack node. Every other node has pull paths, each a chain of devices to VDD or VSS through internal nodes only, and a device whose channel joins two other nodes is a switch. Two nodes that drive each other through their pull paths are a storage pair. The node whose feedback path holds clocked devices carries the keeper, and the latch stores at the clock level where the keeper conducts and every data path is cut.
 
-| Cell | Latch | Pair | Stores at | Entries per corner |
-|---|---|---|---|---|
-| DFFHQNx1 | master | MH, MS | CLK = 1 | 4, and 2 on SH through the pass gate |
-| DFFHQNx1 | slave | SH, SS | CLK = 0 | 4 |
-| DHLx1 | latch | MH, net088 | CLK = 0 | 4 |
+| Cell | Latch | Pair | Stores at | Entries per corner | Output judged |
+|---|---|---|---|---|---|
+| DFFHQNx1 | master | MH, MS | CLK = 1 | 4, and 2 on SH through the pass gate | QN |
+| DFFHQNx1 | slave | SH, SS | CLK = 0 | 4 | QN |
+| DFFLQx4 | master | MH, MS | CLK = 0 | 4, and 2 on SH through the pass gate | Q |
+| DFFLQx4 | slave | SH, SS | CLK = 1 | 4 | Q |
+| SDFHx1 | master | MH, MS | CLK = 1 | 4, and 2 on SH through the pass gate | QN |
+| SDFHx1 | slave | SH, SS | CLK = 0 | 4 | QN |
+| DHLx1 | latch | MH, net088 | CLK = 0 | 4 | Q |
+| DLLx2 | latch | MH, net085 | CLK = 1 | 4 | Q |
+| ICGx3 | enable latch | MH, MS | CLK = 1 | 4 | GCLK |
 
-An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test also holds DFFLQx4, SDFHx1, DLLx2 and ICGx3 to their table, although they are not simulated yet.
+That is 42 entries per corner. An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test holds all six cells to this table.
+
+The pin roles come from the kit Liberty cell groups. The scan enable of SDFHx1 and ICGx3 is held low. The scan input of SDFHx1 holds the inverse of the data input, so a capture through the wrong path of the multiplexer shows as a wrong held state. ICGx3 stores the clock enable ENA, and its gated clock GCLK is judged as the output.
 
 ## Stimulus
 
@@ -39,7 +49,9 @@ The clock walks the data through every latch ahead of the one under test, closes
 | single latch, or master | transparent, closes at 200 ps | held bit until 400 ps, then its inverse | 600 ps |
 | slave | master transparent, slave opens at 200 ps and closes at 400 ps | held bit until 600 ps, then its inverse | 800 ps |
 
-A switch-level model of the cell gives the held level of every judged node. The operating point starts from the levels that this model knows at time zero (`.nodeset`). A latch that nothing has written yet is seeded low on its keeper node, as at power-up, and the stimulus writes it before the strike. Without this start, ngspice found no operating point for DFFHQNx1 and DHLx1 at ff in some held states.
+A switch-level model of the cell gives the held level of every judged node. The operating point starts from the levels that this model knows at time zero (`.nodeset`), for every signal node of the cell and every stack node between series devices. A stack node takes the level of a neighbour that a conducting device joins it to, and one that is cut off on every side takes the rail of its stack. A latch that nothing has written yet is seeded low on its keeper node, as at power-up, and the stimulus writes it before the strike. The operating point may take 400 Newton iterations (`itl1`), where ngspice's default is 100.
+
+Without these starts, ngspice found no operating point at ff for some held states. With only the pair and output levels given, DFFLQx4, SDFHx1 and ICGx3 failed there. With every node given but 100 iterations, five SDFHx1 decks held 0 still failed, and 200 iterations were enough for each of them.
 
 ## Pulse
 
@@ -69,6 +81,14 @@ Every search starts with a reference run at zero charge, which must be intact. T
 4. Try the other polarity once at the upper bracket end, and search it only if that run flips. Qcrit is the least over both polarities.
 
 A search that runs out of expansions, steps or extra steps, meets a run that stays undecided, or sees no flip in either polarity below the ceiling is unconverged. No value is ever filled in for it.
+
+## Result cache
+
+A reference or search run is cached by the SHA-256 of its deck text. The cache holds one small JSON file of the parsed measures per deck in `build/cache/`, and nothing else. Each deck names the SHA-256 of the card, netlist and device model it includes and the ngspice version, so a changed card or netlist gives another key, and a hit is the same simulation. A file is written under a temporary name and renamed, only after a clean parse, so a killed run leaves no half-written entry and a failed run leaves none at all. Playback runs are never cached.
+
+A cache file that can't be read, or that holds another key or other measures than its deck declares, stops the run with exit code 2 and a message that names the file. It is never taken as a miss. Delete the file, or run with `--no-cache`, which neither reads nor writes the cache.
+
+`moat-watch check` renders exactly the decks that `moat-watch run` renders for the same entry, from signoff's corner header and its copy of the netlist. So the sign-off bench that follows `moat-watch run` simulates only the playback runs.
 
 ## Playback
 
@@ -100,8 +120,23 @@ These figures are printed by `run` and `check`.
 | `entries_CELL` | entries written for the cell |
 | `least_fc_CELL` | least fresh Qcrit of the cell, printed only when none of its entries missed |
 
-`run` exits 1 when any entry failed, did not converge or missed playback. `check` exits 0 when every simulation ran and leaves the rest to the figures, and exits 1 when a simulation could not run. Both exit 2 on a wrong input. A failed deck is kept with its log under `failed/` of the run folder, and the message names it.
+`run` exits 1 when any entry failed, did not converge or missed playback. `check` exits 0 when every simulation ran and leaves the rest to the figures, and exits 1 when a simulation could not run. Both exit 2 on a wrong input or an unreadable cache file. A failed deck is kept with its log under `failed/` of the run folder, and the message names it.
+
+Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far.
+
+The least fresh Qcrit of each cell, in fC, from the clean-clone CI pass named in `doc/budget.md`:
+
+| Cell | tt | ff | ss | Entry that gives it |
+|---|---|---|---|---|
+| DFFHQNx1 | 0.564 | 0.859 | 0.358 | master MH, held 0 |
+| DFFLQx4 | 0.577 | 0.878 | 0.367 | master MH, held 0 |
+| SDFHx1 | 0.564 | 0.859 | 0.358 | master MH, held 0 |
+| DHLx1 | 0.703 | 1.045 | 0.455 | latch MH, held 0 |
+| DLLx2 | 0.866 | 1.256 | 0.552 | latch MH held 0 at tt and ff, net085 held 1 at ss |
+| ICGx3 | 0.759 | 1.147 | 0.489 | enable latch MH, held 1 |
+
+SDFHx1 gives the same values as DFFHQNx1, to every digit of the bisection. Its master has the same keeper and inverter as DFFHQNx1's, and the scan multiplexer ahead of MH is cut off while the master stores.
 
 ## Not built yet
 
-The result cache, the baseline diff, the supply rule, the corner list, ageing and the other four cells stand in `signoff/pending`. When the diff is built, its provenance must also hold a hash of the program, the deck templates and the stimulus settings, so that a bench change is never named a model change because a card comment changed too. Where more than one provenance field differs, the diff must name every candidate cause as undetermined rather than pick one.
+The baseline diff, the supply rule, the corner list and ageing stand in `signoff/pending`. When the diff is built, its provenance must also hold a hash of the program, the deck templates and the stimulus settings, so that a bench change is never named a model change because a card comment changed too. Where more than one provenance field differs, the diff must name every candidate cause as undetermined rather than pick one.
