@@ -25,6 +25,15 @@ fn moat_watch(args: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_moat-watch")).args(args).output().unwrap()
 }
 
+/// Run on a config folder with the output and cache in `dir`.
+fn run_config(config: &Path, dir: &Path, extra: &[&str]) -> Output {
+    let (out, cache) = (dir.join("qcrit"), dir.join("cache"));
+    let mut args = vec!["run", "--config", config.to_str().unwrap(), "--out", out.to_str().unwrap()];
+    args.extend(["--cache", cache.to_str().unwrap()]);
+    args.extend(extra);
+    moat_watch(&args)
+}
+
 #[test]
 fn broken_inputs_stop_before_any_simulation() {
     let cases = std::fs::read_dir(project("tests/cases/config")).unwrap();
@@ -42,15 +51,7 @@ fn broken_inputs_stop_before_any_simulation() {
         let config = config_dir(dir.path(), &[(target, case.clone())]);
         let out = dir.path().join("qcrit");
         let cache = dir.path().join("cache");
-        let result = moat_watch(&[
-            "run",
-            "--config",
-            config.to_str().unwrap(),
-            "--out",
-            out.to_str().unwrap(),
-            "--cache",
-            cache.to_str().unwrap(),
-        ]);
+        let result = run_config(&config, dir.path(), &[]);
         let stderr = String::from_utf8_lossy(&result.stderr);
         assert_eq!(result.status.code(), Some(2), "{file}: {stderr}");
         assert!(stderr.contains(&format!("{target}:")), "{file}: message names no file and line: {stderr}");
@@ -67,17 +68,7 @@ fn abstol_1e15_fails_naming_the_deck_and_writes_no_value() {
     let config = config_dir(dir.path(), &[("options.toml", project("tests/cases/config/options_abstol_1e-15.toml"))]);
     let out = dir.path().join("qcrit");
     let cache = dir.path().join("cache");
-    let result = moat_watch(&[
-        "run",
-        "--config",
-        config.to_str().unwrap(),
-        "--out",
-        out.to_str().unwrap(),
-        "--jobs",
-        "2",
-        "--cache",
-        cache.to_str().unwrap(),
-    ]);
+    let result = run_config(&config, dir.path(), &["--jobs", "2"]);
     let stderr = String::from_utf8_lossy(&result.stderr);
     let stdout = String::from_utf8_lossy(&result.stdout);
     assert_eq!(result.status.code(), Some(1), "{stderr}");

@@ -1,26 +1,54 @@
 # Budget
 
-These are the measured times of two whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`. The machine has 8 cores, so the passes ran with the same core count as a 2-core CI machine. The second pass, of commit f9654e6, also had a read-only copy of the shared lock folder beside the clone, as CI has. When a later change moves a time by more than 50%, update this file.
+These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
-| Step | f7808f5 | f9654e6 | Notes |
-|---|---|---|---|
-| install | 1 s | 1 s | checks cargo, ngspice, signoff and the kit |
-| build | 84 s | 115 s | `cargo build --release --locked`, crates from crates.io |
-| tests | 20 s | 34 s | `cargo test --release --locked` |
-| characterise | 162 s | 196 s | `moat-watch run`, 42 entries on 2 workers, 648 ngspice runs |
-| signoff | 209 s | 233 s | `signoff run`, the bench `qcrit` at three corners, one worker each |
-| whole pass | 476 s | 579 s | well inside the 60 minutes |
+## Six cells with the result cache
 
-The two passes ran the same 648 ngspice runs, so the spread between them is the machine's load.
+The pass of commit 679fa62 characterised the six cells, 42 entries per corner, from an empty cache.
 
-## Runs per entry
+| Step | Time | Notes |
+|---|---|---|
+| install | 1 s | checks cargo, ngspice, signoff and the kit |
+| build | 94 s | `cargo build --release --locked`, crates from crates.io |
+| tests | 67 s | `cargo test --release --locked`, with the 126 reference runs and the cache runs |
+| characterise | 545 s | `moat-watch run`, 126 entries on 2 workers, 1,937 ngspice runs |
+| signoff | 119 s | `signoff run`, the bench `qcrit` at three corners, one worker each, from the cache |
+| whole pass | 826 s | well inside the 60 minutes |
 
-Both runs of `moat-watch run` wrote the same 42 entries (14 per corner), all converged with no playback miss. Each entry costs one reference run, its search runs and two playback runs.
+That is 0.56 s of one core per ngspice run (545 s on 2 workers for 1,937 runs).
+
+### Runs per entry
+
+All 126 entries converged and passed playback. Each entry costs one reference run, its search runs and two playback runs.
 
 | Corner | Search runs per entry (least, median, most) | All runs |
 |---|---|---|
-| tt | 11, 12.5, 13 | 172 search, 14 reference, 28 playback |
-| ff | 12, 13, 15 | 184 search, 14 reference, 28 playback |
-| ss | 10, 12, 13 | 166 search, 14 reference, 28 playback |
+| tt | 11, 13, 14 | 520 search, 42 reference, 84 playback |
+| ff | 12, 13, 15 | 544 search, 42 reference, 84 playback |
+| ss | 10, 12, 13 | 495 search, 42 reference, 84 playback |
 
-That is 15.4 ngspice runs per converged entry on average, from a cold start at 0.1 fC, and 0.50 to 0.60 s of one core per run (162 s and 196 s on 2 workers for 648 runs). The sign-off bench repeats every run, because the result cache is not built yet.
+That is 15.4 ngspice runs per entry on average, from a cold start at 0.1 fC.
+
+### Cache hits of the sign-off bench
+
+The bench renders the same decks as `moat-watch run`, so every reference and search run is a cache hit and only the playback runs simulate. These counts are the last progress line of each corner's `moat-watch check` in that pass.
+
+| Corner | Simulated | Cached | Playback | Failed |
+|---|---|---|---|---|
+| tt | 0 | 562 | 84 | 0 |
+| ff | 0 | 586 | 84 | 0 |
+| ss | 0 | 537 | 84 | 0 |
+
+A second `moat-watch run --cells DHLx1 --corners tt --jobs 1` from a filled cache took 0.126 of the wall time of the same run with `--no-cache` (median of three pairs, 2.16 s against 17.2 s, whole process, pinned to one core while the pass above ran on two others). The cached run makes the 8 playback runs and the cold one 62 runs.
+
+## Two cells, before the cache
+
+The passes of commits f7808f5 and f9654e6 characterised DFFHQNx1 and DHLx1, 14 entries per corner, and the sign-off bench repeated every run.
+
+| Step | f7808f5 | f9654e6 |
+|---|---|---|
+| build | 84 s | 115 s |
+| tests | 20 s | 34 s |
+| characterise | 162 s | 196 s |
+| signoff | 209 s | 233 s |
+| whole pass | 476 s | 579 s |
