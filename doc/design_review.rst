@@ -172,3 +172,8 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - A test runs the program as a child process with each setting and reads the pool size from ``--dry-run``.
      - ``tests/cli.rs`` (``pool_size_takes_jobs_then_rayon_then_omp_then_the_cores``)
+   * - B4
+     - A stack node took the level of one neighbour before its other neighbour, a stack node too, resolved to the opposite level, and kept it although its stack fought between the rails. Found by reading the code. No deck of the six cells changed with the fix: a run over the filled cache simulated nothing and wrote the same table.
+     - minor
+     - The stack nodes joined by conducting devices are taken as one group, which gets a level only when every rail or signal node it conducts to agrees.
+     - ``finder::tests::stack_nodes_follow_conducting_devices_else_their_rail`` (the three-device chain case)

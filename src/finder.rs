@@ -239,52 +239,63 @@ impl<'a> Graph<'a> {
 
     /// Levels of the internal stack nodes, given settled signal levels.
     ///
-    /// A stack node takes the level of a neighbour that a conducting device joins it to.
-    /// One cut off on every side takes the rail of its stack (low for NMOS, high for PMOS),
-    /// which is only a start for the operating point: ngspice found none at ff for ICGx3
-    /// while such nodes had no start level.
+    /// Stack nodes joined by conducting devices form a group, which takes the level of
+    /// the rails and signal nodes that conducting devices join it to, and none when
+    /// those levels differ. A node cut off on every side takes the rail of its stack
+    /// (low for NMOS, high for PMOS), which is only a start for the operating point:
+    /// ngspice found none at ff for ICGx3 while such nodes had no start level.
     pub fn stack_levels(&self, levels: &BTreeMap<String, Level>) -> BTreeMap<String, Level> {
         let mut found: BTreeMap<String, Level> = BTreeMap::new();
-        let level_of = |node: &str, found: &BTreeMap<String, Level>| match node {
-            SUPPLY => Level::High,
-            GROUND => Level::Low,
-            _ => found.get(node).or(levels.get(node)).copied().unwrap_or(Level::Unknown),
+        let touching = |node: &str| -> Vec<&Device> {
+            self.subckt.devices.iter().filter(|d| d.channel_nodes().contains(&node)).collect()
         };
 
-        // Spread levels through conducting devices
-        for _ in 0..self.internal.len() + 1 {
-            let mut changed = false;
-            for node in &self.internal {
-                let mut seen = Vec::new();
-                for d in self.subckt.devices.iter().filter(|d| d.channel_nodes().contains(&node.as_str())) {
+        // Walk each group through conducting devices and collect the levels at its edge
+        let mut done: BTreeSet<&String> = BTreeSet::new();
+        for start in &self.internal {
+            if done.contains(start) {
+                continue;
+            }
+            let mut group = vec![start];
+            let mut edge = Vec::new();
+            let mut k = 0;
+            done.insert(start);
+            while k < group.len() {
+                let node = group[k];
+                k += 1;
+                for d in touching(node) {
                     if self.conducts(&d.name, levels) != Level::High {
                         continue;
                     }
                     let [a, b] = d.channel_nodes();
                     let other = if a == node { b } else { a };
-                    let level = level_of(other, &found);
-                    if level != Level::Unknown && !seen.contains(&level) {
-                        seen.push(level);
+                    if let Some(inner) = self.internal.get(other) {
+                        if done.insert(inner) {
+                            group.push(inner);
+                        }
+                        continue;
                     }
-                }
-                if let [level] = seen.as_slice() {
-                    if found.insert(node.clone(), *level) != Some(*level) {
-                        changed = true;
+                    let level = match other {
+                        SUPPLY => Level::High,
+                        GROUND => Level::Low,
+                        _ => levels.get(other).copied().unwrap_or(Level::Unknown),
+                    };
+                    if level != Level::Unknown && !edge.contains(&level) {
+                        edge.push(level);
                     }
                 }
             }
-            if !changed {
-                break;
+            if let [level] = edge.as_slice() {
+                found.extend(group.iter().map(|n| ((*n).clone(), *level)));
             }
         }
 
-        // Take the stack's rail where every device is off
+        // Take the stack's rail where every device is off; a group in a fight has a conducting one
         for node in &self.internal {
             if found.contains_key(node) {
                 continue;
             }
-            let devices: Vec<&Device> =
-                self.subckt.devices.iter().filter(|d| d.channel_nodes().contains(&node.as_str())).collect();
+            let devices = touching(node);
             let all_off = devices.iter().all(|d| self.conducts(&d.name, levels) == Level::Low);
             let channel = devices.first().map(|d| d.channel);
             if all_off && devices.iter().all(|d| Some(d.channel) == channel) {
@@ -579,6 +590,21 @@ MM10 MH clkb pd2 VDD pmos_rvt w=27n l=20n nfin=1
         g.settle(&BTreeMap::from([("CLK".to_string(), true), ("D".to_string(), true)]), &mut levels);
         levels.insert("MH".into(), Level::High);
         assert!(!g.stack_levels(&levels).contains_key("pd1"));
+
+        // A fight seen only once a neighbouring stack node resolves also drops the level
+        let chain = "\
+.SUBCKT CHAIN A Y VDD VSS
+MM1 Y A s1 VSS nmos_rvt w=27n l=20n nfin=1
+MM2 s1 A s2 VSS nmos_rvt w=27n l=20n nfin=1
+MM3 s2 A VSS VSS nmos_rvt w=27n l=20n nfin=1
+MM4 Y A VDD VDD pmos_rvt w=27n l=20n nfin=1
+.ENDS
+";
+        let s = parse_subckt(chain, "CHAIN").unwrap();
+        let g = Graph::new(&s).unwrap();
+        let levels = BTreeMap::from([("A".to_string(), Level::High), ("Y".to_string(), Level::High)]);
+        let stacks = g.stack_levels(&levels);
+        assert!(!stacks.contains_key("s1") && !stacks.contains_key("s2"), "{stacks:?}");
     }
 
     #[test]

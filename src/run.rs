@@ -439,13 +439,16 @@ fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult) -> Result<()
 }
 
 /// Characterise every entry of every cell at one or more corners.
-pub fn run_all(contexts: &[CornerRun], cells: &[Cell]) -> Result<Vec<EntryResult>> {
+///
+/// `entries` holds each cell's entries, which are the same at every corner.
+pub fn run_all(contexts: &[CornerRun], cells: &[Cell], entries: &[Vec<Entry>]) -> Result<Vec<EntryResult>> {
+    anyhow::ensure!(cells.len() == entries.len(), "{} cells but {} entry lists", cells.len(), entries.len());
     let mut jobs = Vec::new();
     for (k, context) in contexts.iter().enumerate() {
         std::fs::create_dir_all(&context.deck_dir)
             .with_context(|| format!("{}: cannot make the deck folder", context.deck_dir.display()))?;
-        for cell in cells {
-            for entry in cell.entries(context.pulse)? {
+        for (cell, list) in cells.iter().zip(entries) {
+            for entry in list {
                 jobs.push((k, cell, entry));
             }
         }

@@ -6,7 +6,7 @@ use crate::kit::{kit_corners, read_liberty_header, read_pin_roles, read_spice_he
 use crate::netlist::{read_subckt, subckt_names};
 use crate::pool::{ngspice_version, pool_size, Pool};
 use crate::report;
-use crate::run::{run_all, Cell, Corner, CornerRun};
+use crate::run::{run_all, Cell, Corner, CornerRun, Entry};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -165,13 +165,9 @@ impl Setup {
         Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners, cells, provenance })
     }
 
-    /// Count the entries of every cell at one corner.
-    pub fn entries_per_corner(&self) -> Result<BTreeMap<String, usize>> {
-        let mut counts = BTreeMap::new();
-        for cell in &self.cells {
-            counts.insert(short_name(&cell.subckt.name).to_string(), cell.entries(&self.pulse)?.len());
-        }
-        Ok(counts)
+    /// Build the entries of every cell, in cell order; they are the same at every corner.
+    pub fn entries(&self) -> Result<Vec<Vec<Entry>>> {
+        self.cells.iter().map(|cell| cell.entries(&self.pulse)).collect()
     }
 
     /// One context per corner, sharing the pool, with decks written below `deck_root`.
@@ -194,13 +190,13 @@ impl Setup {
     /// Print what a run would simulate, and simulate nothing.
     pub fn plan(&self, jobs: Option<usize>) -> Result<()> {
         let workers = pool_size(jobs)?;
-        let counts = self.entries_per_corner()?;
+        let entries = self.entries()?;
         let corners: Vec<&str> = self.corners.iter().map(|c| c.name.as_str()).collect();
-        for (cell, n) in &counts {
-            eprintln!("plan {cell}: {n} entries at each of {}", corners.join(", "));
+        for (cell, list) in self.cells.iter().zip(&entries) {
+            eprintln!("plan {}: {} entries at each of {}", short_name(&cell.subckt.name), list.len(), corners.join(", "));
         }
         println!("workers = {workers}");
-        println!("entries = {}", counts.values().sum::<usize>() * self.corners.len());
+        println!("entries = {}", entries.iter().map(Vec::len).sum::<usize>() * self.corners.len());
         Ok(())
     }
 
@@ -208,7 +204,8 @@ impl Setup {
     pub fn execute(&self, run_dir: &Path, out: &Path, jobs: Option<usize>, cache: Option<&Path>) -> Result<report::Figures> {
         let unit = &report::table_unit(&self.corners)?;
         let workers = pool_size(jobs)?;
-        let entries: usize = self.entries_per_corner()?.values().sum::<usize>() * self.corners.len();
+        let lists = self.entries()?;
+        let entries = lists.iter().map(Vec::len).sum::<usize>() * self.corners.len();
         if run_dir.exists() {
             std::fs::remove_dir_all(run_dir).with_context(|| format!("{}: cannot clear", run_dir.display()))?;
         }
@@ -226,7 +223,7 @@ impl Setup {
             std::fs::remove_dir_all(&staging)?;
         }
         let contexts = self.contexts(&pool, &staging.join("decks"));
-        let results = match run_all(&contexts, &self.cells) {
+        let results = match run_all(&contexts, &self.cells, &lists) {
             Ok(results) => results,
             Err(e) => {
                 let _ = std::fs::remove_dir_all(&staging);
