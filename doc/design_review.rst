@@ -35,8 +35,8 @@ The first table holds the findings of the review made before any design work (F1
    * - F5
      - A least row recomputed from entries hides the least-reduction fault.
      - serious
-     - ``least.csv`` is written with its stored values and the entry that gave each. The diff that reads it is not built yet.
-     - ``table::tests::least_takes_the_smaller_in_both_orders``; the diff stands in ``signoff/pending``
+     - ``least.csv`` is written with its stored values and the entry that gave each, and the diff compares the stored least values of both sides, never values recomputed from the entries. The fault entry itself is not written yet and stands in ``signoff/pending``.
+     - ``table::tests::least_takes_the_smaller_in_both_orders``, ``diff::tests::least_values_are_diffed_as_stored`` (a greatest-for-least table on either side moves one least row)
    * - F6
      - The CI budget did not fit 2 cores.
      - serious
@@ -45,8 +45,8 @@ The first table holds the findings of the review made before any design work (F1
    * - F7
      - A rebuilt OSDI model or new ageing parameters read as a bench change.
      - serious
-     - The table carries ``osdi_sha`` and the ngspice version. The diff and ageing are not built yet.
-     - open: stands in ``signoff/pending`` (baseline diff)
+     - The table carries ``osdi_sha``, the ngspice version and ``ageing_sha``. An OSDI change is ``model``, an ageing change ``age``, a new ngspice ``bench``. Fresh rows record ``ageing_sha`` as ``none``; ageing itself is not built yet.
+     - ``diff::tests::each_field_belongs_to_one_cause``, ``tests/diff_causes.rs`` (one real-run case per cause except age, which waits for ageing)
    * - F8
      - A 25 tau_fall window made slow pulses five times longer than budgeted.
      - minor
@@ -70,8 +70,8 @@ The first table holds the findings of the review made before any design work (F1
    * - F12
      - Two undecided rules disagreed, and a baseline could hold failed runs.
      - minor
-     - One rule (undecided after two window doublings is unconverged). The baseline command is not built yet.
-     - ``search::tests::undecided_run_resolves_on_a_longer_window``, ``..._that_stays_so_is_unconverged``
+     - One rule (undecided after two window doublings is unconverged). ``moat-watch baseline`` refuses a run with any failed, unconverged or missed entry. Added and removed rows count in ``moved``.
+     - ``search::tests::undecided_run_resolves_on_a_longer_window``, ``..._that_stays_so_is_unconverged``, ``baseline::tests::a_run_with_a_miss_is_refused``, ``diff::tests::added_removed_and_missed_entries_are_named``
 
 .. list-table:: Second review
    :header-rows: 1
@@ -100,8 +100,8 @@ The first table holds the findings of the review made before any design work (F1
    * - S4
      - A bench change read as a model change when a card comment changed too. Found by reading; the diff is not built.
      - serious
-     - The rule is written in the user guide (section "Not built yet"): hash the program, templates and stimulus settings, and name every candidate cause when several differ.
-     - open: stands in ``signoff/pending`` (baseline diff)
+     - ``bench_sha`` hashes ``src/``, ``decks/`` and ``Cargo.lock`` at build time with ``time_scale`` and the ceiling. A card change and a template edit together are settled by rerunning with the old card restored.
+     - ``tests/diff_causes.rs`` (``card_edit_with_template_edit_restores_the_card``, ``template_comment_leaves_bench_sha_stale``, ``template_load_names_bench``)
 
 .. list-table:: Review of the changed plan
    :header-rows: 1
@@ -115,23 +115,23 @@ The first table holds the findings of the review made before any design work (F1
    * - C1
      - A stale ``bench_sha`` in the baseline turned a real card move into "undetermined: model, bench", and a code-only bug matched no cause.
      - serious
-     - ``bench_sha`` hashes the program's sources at build time, each setting belongs to one cause, several candidates are rerun one at a time, and stale fields are counted. The baseline diff is not built yet.
-     - open: stands in ``signoff/pending`` (baseline diff)
+     - ``bench_sha`` hashes the program's sources at build time, each setting belongs to one cause, several candidates are rerun one at a time with only that input restored, and stale fields are counted by field. A candidate that can't be restored, such as the bench, does not block a restore that alone brings the entry back.
+     - ``tests/diff_causes.rs`` (one real-run case per cause, ``pulse_and_supply_together_are_undetermined``, ``card_edit_with_template_edit_restores_the_card`` with the old card kept and gone, ``template_comment_leaves_bench_sha_stale``, ``edited_baseline_value_is_unexplained``), ``diff::tests::several_candidates_are_settled_by_the_one_restore_that_brings_it_back``, ``diff::tests::stale_fields_are_counted_and_cause_nothing``
    * - C2
      - A corner list that points tt at a revised card was judged by the sign-off bench against the kit's tt card.
      - serious
-     - tt, ff and ss are reserved for the kit's card, supply and temperature, and a revised card gets a corner name of its own. The corner list is not read yet.
-     - open: stands in ``signoff/pending`` (corner list)
+     - tt, ff and ss are reserved for the kit's card, supply and temperature, and a revised card gets a corner name of its own, compared with ``moat-watch diff --pair NEW=OLD``.
+     - ``corners::tests::broken_lists_name_file_and_line`` (the reserved-name cases), ``tests/baseline_cli.rs`` (``a_reserved_corner_name_with_other_values_stops_the_run``), ``diff::tests::a_pair_compares_a_corner_of_its_own_name``, and the paired real runs of ``tests/diff_causes.rs``
    * - C3
      - A baseline taken after a partial run shrank the baseline and hid real moves.
      - serious
-     - ``moat-watch baseline`` replaces only the rows that were run and prints what it replaced. The baseline command is not built yet; ``--cells`` and ``--corners`` of ``run`` are.
-     - open: stands in ``signoff/pending`` (baseline diff)
+     - ``moat-watch baseline`` replaces only the groups of cell, corner and age that the run covered, as its ``run.toml`` records, replaces a least value only where its group was run in full, and prints what it replaced.
+     - ``tests/baseline_cli.rs`` (``a_partial_run_keeps_every_other_row_of_the_committed_baseline``), ``baseline::tests::a_partial_run_replaces_only_its_groups``, ``..._a_group_short_of_entries_is_refused``
    * - C4
      - A warm-start point can equal a playback point of a moved entry, and a warm entry costs 11 to 12 runs, not 9.
      - minor
-     - The driver's collision step moves the estimate off any evaluated charge. Warm starts come with the baseline, which is not built yet.
-     - ``search::tests::playback_collision_at_1115b_is_stepped_off``; the warm-start budget stays open with the baseline diff
+     - The driver's collision step moves the estimate off any evaluated charge. Searches start warm from the baseline value.
+     - ``search::tests::playback_collision_at_1115b_is_stepped_off``; the warm runs per entry of the CI pass in ``doc/budget.md``
    * - C5
      - A flop has 10 entries per age, but the locked minimum was 16.
      - minor
@@ -177,3 +177,13 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - The stack nodes joined by conducting devices are taken as one group, which gets a level only when every rail or signal node it conducts to agrees.
      - ``finder::tests::stack_nodes_follow_conducting_devices_else_their_rail`` (the three-device chain case)
+   * - B5
+     - Every row of a run over several corners carried the card hash of the last corner, because the provenance of each corner was merged into one map by cell name. Tables written before the diff existed had tt and ff rows with the ss card hash. Found by reading the code while the diff was built.
+     - serious
+     - The table takes each row's provenance by corner and cell.
+     - ``tests/baseline_cli.rs`` (``the_committed_baseline_records_each_corners_own_files``: every row's card and OSDI hash is that of the file it names, and the three corners differ)
+   * - B6
+     - A header error in a table that starts with a ``#`` line was reported on line 1, because the CSV reader gives the line where the skipped comment began.
+     - minor
+     - The header's line is counted from the comment lines.
+     - ``table::reading::a_wrong_header_or_repeated_key_fails``

@@ -30,6 +30,27 @@ pub struct Options {
 }
 
 impl Options {
+    /// Read back an option summary as written in the table.
+    pub fn from_summary(text: &str) -> Result<Options> {
+        let method = text
+            .split_whitespace()
+            .find_map(|word| word.strip_prefix("method="))
+            .with_context(|| format!("options \"{text}\": no method"))?;
+        let method = match method {
+            "trap" => Method::Trap,
+            "gear" => Method::Gear,
+            other => bail!("options \"{text}\": method {other} is neither trap nor gear"),
+        };
+        let values = summary_values(
+            &text.replace(&format!("method={}", method.as_str()), ""),
+            &[("reltol", ""), ("abstol", ""), ("maxstep", "ps")],
+        )?;
+        if values.iter().any(|v| *v <= 0.0) {
+            bail!("options \"{text}\": every tolerance and step must be positive");
+        }
+        Ok(Options { reltol: values[0], abstol: values[1], method, maxstep_ps: values[2] })
+    }
+
     pub fn summary(&self) -> String {
         format!(
             "reltol={:e} abstol={:e} method={} maxstep={}ps",
@@ -50,11 +71,24 @@ pub struct Pulse {
 }
 
 impl Pulse {
+    /// The two time constants, the pulse's part of the provenance.
     pub fn summary(&self) -> String {
-        format!(
-            "tau_rise={}ps tau_fall={}ps ceiling={}fC time_scale={}",
-            self.tau_rise_ps, self.tau_fall_ps, self.ceiling_fc, self.time_scale
-        )
+        format!("tau_rise={}ps tau_fall={}ps", self.tau_rise_ps, self.tau_fall_ps)
+    }
+
+    /// The stimulus and search settings, which belong to the bench.
+    pub fn settings(&self) -> String {
+        format!("time_scale={} ceiling={}fC", self.time_scale, self.ceiling_fc)
+    }
+
+    /// Take the time constants from a summary, keeping the settings.
+    pub fn with_summary(&self, text: &str) -> Result<Pulse> {
+        let values = summary_values(text, &[("tau_rise", "ps"), ("tau_fall", "ps")])?;
+        let pulse = Pulse { tau_rise_ps: values[0], tau_fall_ps: values[1], ..self.clone() };
+        if !(pulse.tau_rise_ps > 0.0 && pulse.tau_fall_ps > pulse.tau_rise_ps) {
+            bail!("pulse \"{text}\": tau_fall must exceed tau_rise and both must be positive");
+        }
+        Ok(pulse)
     }
 
     /// Scale factor of the double exponential in mA per fC of charge.
@@ -64,6 +98,26 @@ impl Pulse {
     pub fn peak_current_per_fc(&self) -> f64 {
         1.0 / (self.tau_fall_ps - self.tau_rise_ps)
     }
+}
+
+/// Read `key=value` words in the given order, each value a finite number with its suffix.
+fn summary_values(text: &str, keys: &[(&str, &str)]) -> Result<Vec<f64>> {
+    let words: Vec<&str> = text.split_whitespace().collect();
+    if words.len() != keys.len() {
+        bail!("\"{text}\": expected {} values, found {}", keys.len(), words.len());
+    }
+    let mut values = Vec::new();
+    for (word, (key, suffix)) in words.iter().zip(keys) {
+        let value = word
+            .strip_prefix(key)
+            .and_then(|rest| rest.strip_prefix('='))
+            .and_then(|rest| rest.strip_suffix(suffix))
+            .and_then(|number| number.parse::<f64>().ok())
+            .filter(|v| v.is_finite())
+            .with_context(|| format!("\"{text}\": {word} is not {key}=NUMBER{suffix}"))?;
+        values.push(value);
+    }
+    Ok(values)
 }
 
 // File layouts
@@ -197,7 +251,7 @@ fn key_line(text: &str, key: &str) -> usize {
         .map_or(0, |index| index + 1)
 }
 
-fn line_and_column(text: &str, offset: usize) -> (usize, usize) {
+pub(crate) fn line_and_column(text: &str, offset: usize) -> (usize, usize) {
     let before = &text[..offset.min(text.len())];
     let line = before.matches('\n').count() + 1;
     let line_start = before.rfind('\n').map_or(0, |i| i + 1);
@@ -239,7 +293,8 @@ mod tests {
             pulse,
             Pulse { tau_rise_ps: 2.0, tau_fall_ps: 20.0, ceiling_fc: 10.0, time_scale: 1.0 }
         );
-        assert_eq!(pulse.summary(), "tau_rise=2ps tau_fall=20ps ceiling=10fC time_scale=1");
+        assert_eq!(pulse.summary(), "tau_rise=2ps tau_fall=20ps");
+        assert_eq!(pulse.settings(), "time_scale=1 ceiling=10fC");
         assert!((pulse.peak_current_per_fc() - 1.0 / 18.0).abs() < 1e-15);
     }
 
@@ -250,6 +305,38 @@ mod tests {
         let options = read_options(&path).unwrap();
         assert_eq!(options.abstol, 1e-15);
         assert_eq!(options.method, Method::Gear);
+    }
+
+    #[test]
+    fn summaries_read_back() {
+        for text in ["reltol=1e-4 abstol=1e-12 method=gear maxstep=1ps", "reltol=1e-3 abstol=1e-15 method=trap maxstep=0.5ps"] {
+            eprintln!("reading back {text}");
+            assert_eq!(Options::from_summary(text).unwrap().summary(), text);
+        }
+        let pulse = Pulse { tau_rise_ps: 2.0, tau_fall_ps: 20.0, ceiling_fc: 10.0, time_scale: 1.5 };
+        let restored = pulse.with_summary("tau_rise=3ps tau_fall=40ps").unwrap();
+        assert_eq!((restored.tau_rise_ps, restored.tau_fall_ps, restored.time_scale), (3.0, 40.0, 1.5));
+    }
+
+    #[test]
+    fn garbled_summaries_fail() {
+        for text in [
+            "",
+            "reltol=1e-4 abstol=1e-12 method=gear",
+            "reltol=1e-4 abstol=1e-12 method=euler maxstep=1ps",
+            "reltol=x abstol=1e-12 method=gear maxstep=1ps",
+            "reltol=1e-4 abstol=1e-12 method=gear maxstep=1",
+            "reltol=-1e-4 abstol=1e-12 method=gear maxstep=1ps",
+            "abstol=1e-12 reltol=1e-4 method=gear maxstep=1ps",
+        ] {
+            eprintln!("garbled options {text:?}");
+            assert!(Options::from_summary(text).is_err(), "{text}");
+        }
+        let pulse = Pulse { tau_rise_ps: 2.0, tau_fall_ps: 20.0, ceiling_fc: 10.0, time_scale: 1.0 };
+        for text in ["tau_rise=2ps", "tau_rise=2ps tau_fall=inf", "tau_rise=20ps tau_fall=2ps", "tau_fall=20ps tau_rise=2ps"] {
+            eprintln!("garbled pulse {text:?}");
+            assert!(pulse.with_summary(text).is_err(), "{text}");
+        }
     }
 
     #[test]

@@ -35,6 +35,14 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
     Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
 }
 
+/// Hash of src/, decks/ and Cargo.lock, taken when the program was built
+pub const SOURCE_SHA: &str = env!("MOAT_SOURCE_SHA");
+
+/// Hash the program's sources with the stimulus and search settings.
+pub fn bench_sha(pulse: &Pulse) -> String {
+    sha256_hex(format!("source={SOURCE_SHA} {}", pulse.settings()).as_bytes())
+}
+
 pub fn file_sha(path: &Path) -> Result<String> {
     let bytes = std::fs::read(path).with_context(|| format!("{}: cannot read", path.display()))?;
     Ok(sha256_hex(&bytes))
@@ -43,6 +51,8 @@ pub fn file_sha(path: &Path) -> Result<String> {
 #[derive(Clone, Debug, Serialize)]
 pub struct Provenance {
     pub card_sha: String,
+    /// Path of the netlist file that holds the cell
+    pub netlist: String,
     pub netlist_sha: String,
     pub osdi_sha: String,
     pub ngspice: String,

@@ -60,6 +60,17 @@ pub struct KitCorner {
 
 const CHARGE_NAMES: [(&str, f64); 4] = [("aC", 1e-18), ("fC", 1e-15), ("pC", 1e-12), ("nC", 1e-9)];
 
+impl ChargeUnit {
+    /// Look up a charge unit by its SI name, as a table header gives it.
+    pub fn named(name: &str) -> Result<ChargeUnit> {
+        CHARGE_NAMES
+            .iter()
+            .find(|(n, _)| *n == name)
+            .map(|(n, size)| ChargeUnit { name: n.to_string(), coulombs: *size })
+            .with_context(|| format!("charge unit {name} is none of aC, fC, pC and nC"))
+    }
+}
+
 impl LibertyHeader {
     /// Name the charge of one current unit flowing for one time unit.
     pub fn charge_unit(&self) -> Result<ChargeUnit> {

@@ -1,15 +1,19 @@
 //! moat-watch: critical charge of ASAP7 storage cells
 
+pub mod baseline;
 pub mod cache;
 pub mod config;
+pub mod corners;
 pub mod deck;
+pub mod diff;
 pub mod finder;
 pub mod kit;
 pub mod measure;
 pub mod netlist;
 pub mod playback;
-pub mod report;
 pub mod pool;
+pub mod report;
+pub mod rerun;
 pub mod run;
 pub mod search;
 pub mod setup;

@@ -2,9 +2,10 @@
 
 use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
+use moat_watch::baseline::{self, Baseline};
 use moat_watch::playback::play_file;
 use moat_watch::pool::Pool;
-use moat_watch::setup::{osdi_path, Setup};
+use moat_watch::setup::{diff_tables, osdi_path, Setup};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -55,6 +56,12 @@ enum Command {
         /// Print the entries and workers of the run, and simulate nothing
         #[arg(long)]
         dry_run: bool,
+        /// Folder of the committed baseline (qcrit.csv and least.csv)
+        #[arg(long, default_value = "baseline")]
+        baseline: PathBuf,
+        /// Start every search cold at 0.1 fC and diff nothing
+        #[arg(long)]
+        no_baseline: bool,
         #[command(flatten)]
         cache: CacheArgs,
     },
@@ -74,8 +81,39 @@ enum Command {
         /// Output folder (default: $SIGNOFF_DIR/qcrit, else build/check/CORNER)
         #[arg(long)]
         out: Option<PathBuf>,
+        /// Folder of the committed baseline (qcrit.csv and least.csv)
+        #[arg(long, default_value = "baseline")]
+        baseline: PathBuf,
         #[command(flatten)]
         cache: CacheArgs,
+    },
+    /// Diff two tables and name the cause of every moved row
+    Diff {
+        /// New table (table.csv or qcrit.csv) or its folder; least.csv sits beside it
+        new: PathBuf,
+        /// Old table or its folder
+        old: PathBuf,
+        /// Compare corner NEW of the new table with corner OLD of the old one
+        #[arg(long, value_name = "NEW=OLD")]
+        pair: Vec<String>,
+        #[arg(long, default_value = "build/qcrit/diff.txt")]
+        out: PathBuf,
+        /// Folder with pulse.toml, whose stimulus settings the reruns use
+        #[arg(long, default_value = "config")]
+        config: PathBuf,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[command(flatten)]
+        cache: CacheArgs,
+    },
+    /// Copy the last run's table and least values into the baseline
+    Baseline {
+        /// Output folder of the run
+        #[arg(long, default_value = "build/qcrit")]
+        from: PathBuf,
+        /// Baseline folder
+        #[arg(long, default_value = "baseline")]
+        to: PathBuf,
     },
     /// Run one playback deck at a scaled charge
     Playback {
@@ -83,6 +121,15 @@ enum Command {
         #[arg(long, default_value_t = 1.0)]
         scale: f64,
     },
+}
+
+/// Read the baseline before any simulation, saying so when there is none.
+fn read_baseline(dir: &Path) -> Result<Option<Baseline>> {
+    let stored = Baseline::read(dir)?;
+    if stored.is_none() {
+        eprintln!("moat-watch: no baseline in {}; searches start cold and nothing is diffed", dir.display());
+    }
+    Ok(stored)
 }
 
 fn main() -> ExitCode {
@@ -98,18 +145,35 @@ fn main() -> ExitCode {
 impl Command {
     fn execute(self) -> Result<ExitCode> {
         match self {
-            Command::Run { jobs, config, options, out, cells, corners, dry_run, cache } => {
+            Command::Run { jobs, config, options, out, cells, corners, dry_run, baseline, no_baseline, cache } => {
                 let setup = Setup::for_run(&config, options.as_deref(), &cells, &corners)?;
                 if dry_run {
                     setup.plan(jobs)?;
                     return Ok(ExitCode::SUCCESS);
                 }
+                let stored = if no_baseline {
+                    eprintln!("moat-watch: searches start cold and nothing is diffed (--no-baseline)");
+                    None
+                } else {
+                    read_baseline(&baseline)?
+                };
                 let name = out.file_name().context("--out must name a folder")?;
                 let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join(name);
-                let figures = setup.execute(&runs, &out, jobs, cache.folder())?;
-                Ok(if figures.clean() { ExitCode::SUCCESS } else { ExitCode::FAILURE })
+                let warm = stored.as_ref().map(Baseline::warm_starts).unwrap_or_default();
+                let done = setup.execute(&runs, &out, jobs, cache.folder(), &warm)?;
+                let moved = match &stored {
+                    Some(b) => setup.compare(&done, b, &out, &runs, jobs, cache.folder())?,
+                    None => 0,
+                };
+                Ok(if moved > 0 {
+                    ExitCode::from(3)
+                } else if done.figures.clean() {
+                    ExitCode::SUCCESS
+                } else {
+                    ExitCode::FAILURE
+                })
             }
-            Command::Check { header, netlist, corner, jobs, config, out, cache } => {
+            Command::Check { header, netlist, corner, jobs, config, out, baseline, cache } => {
                 let corner = match corner {
                     Some(c) => c,
                     None => std::env::var("SIGNOFF_CORNER").context("give --corner or set SIGNOFF_CORNER")?,
@@ -120,9 +184,25 @@ impl Command {
                     None => PathBuf::from("build/check").join(&corner),
                 };
                 let out = out.unwrap_or(base.join("qcrit"));
-                let figures = setup.execute(&base.join("runs"), &out, jobs, cache.folder())?;
-                // Unconverged searches and misses are judged by their figures
-                Ok(if figures.failed == 0 { ExitCode::SUCCESS } else { ExitCode::FAILURE })
+                let stored = read_baseline(&baseline)?;
+                let warm = stored.as_ref().map(Baseline::warm_starts).unwrap_or_default();
+                let runs = base.join("runs");
+                let done = setup.execute(&runs, &out, jobs, cache.folder(), &warm)?;
+                if let Some(b) = &stored {
+                    setup.compare(&done, b, &out, &runs, jobs, cache.folder())?;
+                }
+                // Unconverged searches, misses and moved entries are judged by their figures
+                Ok(if done.figures.failed == 0 { ExitCode::SUCCESS } else { ExitCode::FAILURE })
+            }
+            Command::Diff { new, old, pair, out, config, jobs, cache } => {
+                let moved = diff_tables(&new, &old, &pair, &out, &config, jobs, cache.folder())?;
+                Ok(if moved > 0 { ExitCode::from(3) } else { ExitCode::SUCCESS })
+            }
+            Command::Baseline { from, to } => {
+                for line in baseline::update(&from, &to)? {
+                    eprintln!("baseline: {line}");
+                }
+                Ok(ExitCode::SUCCESS)
             }
             Command::Playback { deck, scale } => {
                 let pool = Pool::new(Path::new("build/runs/playback"), 1, &osdi_path()?, 1)?;

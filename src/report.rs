@@ -1,7 +1,7 @@
 //! Figures and written results
 
 use crate::config::{Options, Pulse};
-use crate::deck::Provenance;
+use crate::deck::{self, Provenance};
 use crate::run::{Corner, EntryResult};
 use crate::table::{self, Least, Miss, Row};
 use anyhow::{bail, Context, Result};
@@ -67,10 +67,12 @@ fn short(cell: &str) -> String {
 pub fn sort_results(
     results: &[EntryResult],
     corners: &[Corner],
-    provenance: &BTreeMap<String, Provenance>,
+    provenance: &BTreeMap<(String, String), Provenance>,
     options: &Options,
     pulse: &Pulse,
+    osdi: &Path,
 ) -> (Vec<Row>, Vec<Miss>) {
+    let bench_sha = deck::bench_sha(pulse);
     let mut rows = Vec::new();
     let mut misses = Vec::new();
     for r in results {
@@ -101,7 +103,7 @@ pub fn sort_results(
             continue;
         }
         let Some(corner) = corners.iter().find(|c| c.name == r.corner) else { continue };
-        let Some(prov) = provenance.get(&e.cell) else { continue };
+        let Some(prov) = provenance.get(&(corner.name.clone(), e.cell.clone())) else { continue };
         rows.push(Row {
             cell: short(&e.cell),
             latch: e.latch.clone(),
@@ -124,11 +126,16 @@ pub fn sort_results(
             runs: s.runs,
             converged: s.converged,
             card_sha: prov.card_sha.clone(),
+            osdi: osdi.display().to_string(),
             osdi_sha: prov.osdi_sha.clone(),
             ngspice: prov.ngspice.clone(),
             options: options.summary(),
+            netlist: prov.netlist.clone(),
             netlist_sha: prov.netlist_sha.clone(),
             pulse: pulse.summary(),
+            // Fresh entries depend on no ageing parameter
+            ageing_sha: "none".into(),
+            bench_sha: bench_sha.clone(),
             deck: r.deck.as_ref().map_or(String::new(), |d| d.display().to_string()),
         });
     }
@@ -261,11 +268,17 @@ mod tests {
 
     fn sort(results: &[EntryResult]) -> (Vec<Row>, Vec<Miss>) {
         let corner = corner("tt", "fC", 1e-15);
-        let prov = Provenance { card_sha: "c".into(), netlist_sha: "n".into(), osdi_sha: "o".into(), ngspice: "ngspice-45".into() };
-        let provenance = BTreeMap::from([("DHLx1_ASAP7_75t_R".to_string(), prov)]);
+        let prov = Provenance {
+            card_sha: "c".into(),
+            netlist: "cells.cdl".into(),
+            netlist_sha: "n".into(),
+            osdi_sha: "o".into(),
+            ngspice: "ngspice-45".into(),
+        };
+        let provenance = BTreeMap::from([(("tt".to_string(), "DHLx1_ASAP7_75t_R".to_string()), prov)]);
         let options = Options { reltol: 1e-4, abstol: 1e-12, method: crate::config::Method::Gear, maxstep_ps: 1.0 };
         let pulse = Pulse { tau_rise_ps: 2.0, tau_fall_ps: 20.0, ceiling_fc: 10.0, time_scale: 1.0 };
-        sort_results(results, &[corner], &provenance, &options, &pulse)
+        sort_results(results, &[corner], &provenance, &options, &pulse, Path::new("bsimcmg.osdi"))
     }
 
     #[test]

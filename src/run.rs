@@ -8,6 +8,7 @@ use crate::netlist::Subckt;
 use crate::playback::{self, classify, Playback};
 use crate::pool::Pool;
 use crate::search::{search, Oracle, Outcome, Polarity, SearchResult, Settings};
+use crate::table::Key;
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
@@ -47,7 +48,7 @@ pub struct Corner {
 impl Corner {
     /// Mark a temperature outside -40 to 125 C.
     pub fn extrapolated(&self) -> bool {
-        !(-40.0..=125.0).contains(&self.temp)
+        crate::corners::extrapolated(self.temp)
     }
 }
 
@@ -243,6 +244,12 @@ impl Entry {
         format!("{} {} {} held {} clock {} {corner}", self.cell, self.latch, self.node, self.held as u8, self.clock as u8)
     }
 
+    /// Key of the entry at a corner, as the table and the diff name it.
+    pub fn key(&self, corner: &str) -> Key {
+        let cell = self.cell.split("_ASAP7").next().unwrap_or(&self.cell);
+        Key::new(cell, &self.latch, &self.node, self.held as u8, self.clock as u8, corner, "fresh")
+    }
+
     pub fn file_stem(&self, corner: &str) -> String {
         let cell = self.cell.split("_ASAP7").next().unwrap_or(&self.cell);
         format!("{corner}_{cell}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8)
@@ -380,7 +387,9 @@ impl Oracle for EntryOracle<'_> {
 }
 
 /// Characterise one entry: reference run, search, playback deck and playback.
-pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry) -> EntryResult {
+///
+/// The search starts warm from `warm`, the entry's baseline value, where there is one.
+pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry, warm: Option<f64>) -> EntryResult {
     let mut result = EntryResult {
         entry: entry.clone(),
         corner: context.corner.name.clone(),
@@ -391,7 +400,7 @@ pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry) -> EntryResult
         failure: None,
     };
     let mut oracle = EntryOracle { context, cell, entry, charge_error_pct: 0.0, widest_window: 1 };
-    let outcome = characterise(&mut oracle, &mut result);
+    let outcome = characterise(&mut oracle, &mut result, warm);
     result.charge_error_pct = oracle.charge_error_pct;
     if let Err(e) = outcome {
         result.failure = Some(format!("{e:#}"));
@@ -413,14 +422,26 @@ fn reference(oracle: &mut EntryOracle) -> Result<BTreeMap<String, f64>> {
     Ok(values)
 }
 
-fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult) -> Result<()> {
+/// Search an entry's Qcrit after its reference run, with no playback.
+pub fn search_entry(context: &CornerRun, cell: &Cell, entry: &Entry, warm: Option<f64>) -> Result<SearchResult> {
+    let mut oracle = EntryOracle { context, cell, entry, charge_error_pct: 0.0, widest_window: 1 };
+    reference_and_search(&mut oracle, warm)
+}
+
+fn reference_and_search(oracle: &mut EntryOracle, warm: Option<f64>) -> Result<SearchResult> {
     let context = oracle.context;
     let values = reference(oracle)?;
     let index = oracle.entry.judged.iter().position(|n| *n == oracle.entry.node).context("struck node is judged")?;
     let node_high = values[&format!("pre_{index}")] > context.corner.vdd / 2.0;
     let first = Polarity::towards_other_rail(node_high);
+    let mut settings = Settings::new(context.pulse.ceiling_fc);
+    settings.warm = warm;
+    search(oracle, first, &settings)
+}
 
-    let found = search(oracle, first, &Settings::new(context.pulse.ceiling_fc))?;
+fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult, warm: Option<f64>) -> Result<()> {
+    let context = oracle.context;
+    let found = reference_and_search(oracle, warm)?;
     let converged = found.converged;
     result.search = Some(found.clone());
     if !converged {
@@ -440,8 +461,14 @@ fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult) -> Result<()
 
 /// Characterise every entry of every cell at one or more corners.
 ///
-/// `entries` holds each cell's entries, which are the same at every corner.
-pub fn run_all(contexts: &[CornerRun], cells: &[Cell], entries: &[Vec<Entry>]) -> Result<Vec<EntryResult>> {
+/// `entries` holds each cell's entries, which are the same at every corner, and
+/// `warm` the baseline values that searches start from.
+pub fn run_all(
+    contexts: &[CornerRun],
+    cells: &[Cell],
+    entries: &[Vec<Entry>],
+    warm: &BTreeMap<Key, f64>,
+) -> Result<Vec<EntryResult>> {
     anyhow::ensure!(cells.len() == entries.len(), "{} cells but {} entry lists", cells.len(), entries.len());
     let mut jobs = Vec::new();
     for (k, context) in contexts.iter().enumerate() {
@@ -459,7 +486,8 @@ pub fn run_all(contexts: &[CornerRun], cells: &[Cell], entries: &[Vec<Entry>]) -
     thread_pool.install(|| {
         jobs.par_iter().enumerate().for_each(|(index, (k, cell, entry))| {
             let context = &contexts[*k];
-            let result = run_entry(context, cell, entry);
+            let start = warm.get(&entry.key(&context.corner.name)).copied();
+            let result = run_entry(context, cell, entry, start);
             pool.entry_done(&entry.label(&context.corner.name));
             if let Some(why) = &result.failure {
                 eprintln!("failed {}: {why}", entry.label(&context.corner.name));

@@ -1,6 +1,12 @@
 //! Run setup
 
+use crate::baseline::{Baseline, Coverage};
 use crate::config::{read_cells, read_options, read_pulse, Options, Pulse};
+use crate::corners::{read_corner_list, KitValues};
+use crate::diff::{self, KitCards, Scope};
+use crate::kit::ChargeUnit;
+use crate::rerun::BenchRerunner;
+use crate::table::{self, Key, Least, Miss, Row};
 use crate::deck::{file_sha, sha256_hex, Provenance};
 use crate::kit::{kit_corners, read_liberty_header, read_pin_roles, read_spice_header};
 use crate::netlist::{read_subckt, subckt_names};
@@ -48,6 +54,11 @@ impl Common {
     }
 }
 
+/// Kit card paths by kit corner name.
+pub fn kit_cards() -> Result<KitCards> {
+    Ok(kit_corners(&env_path("PDK_ROOT")?, &env_path("FLOW_HOME")?).into_iter().map(|k| (k.card, k.name)).collect())
+}
+
 /// Short cell name, without the kit suffix.
 pub fn short_name(cell: &str) -> &str {
     cell.split("_ASAP7").next().unwrap_or(cell)
@@ -75,6 +86,47 @@ pub struct Setup {
     pub corners: Vec<Corner>,
     pub cells: Vec<Cell>,
     pub provenance: Vec<BTreeMap<String, Provenance>>,
+    /// Kit Liberty that gives pin roles and units
+    pub liberty: PathBuf,
+}
+
+/// What one run wrote.
+pub struct Done {
+    pub figures: report::Figures,
+    pub unit: String,
+    pub rows: Vec<Row>,
+    pub least: Vec<Least>,
+    pub misses: Vec<Miss>,
+}
+
+/// Read the corners of a run: the corner list where there is one, else the kit corners.
+fn run_corners(config: &Path, common: &Common) -> Result<Vec<Corner>> {
+    let kits = kit_corners(&common.pdk, &common.flow);
+    let mut values = Vec::new();
+    let mut units = Vec::new();
+    for kit in &kits {
+        let header = read_liberty_header(&kit.liberty)?;
+        values.push(KitValues { name: kit.name.clone(), card: kit.card.clone(), vdd: header.vdd, temp: header.temperature });
+        units.push(header.charge_unit()?);
+    }
+    let list = config.join("corners.toml");
+    if !list.exists() {
+        return Ok(values
+            .into_iter()
+            .zip(units)
+            .map(|(k, unit)| Corner { name: k.name, card: k.card, vdd: k.vdd, temp: k.temp, unit })
+            .collect());
+    }
+
+    // Take the charge unit of the card's kit corner, else of the first
+    let listed = read_corner_list(&list, &values)?;
+    Ok(listed
+        .into_iter()
+        .map(|c| {
+            let index = kits.iter().position(|k| Some(&k.name) == c.card_name.as_ref()).unwrap_or(0);
+            Corner { name: c.name, card: c.card, vdd: c.vdd, temp: c.temp, unit: units[index].clone() }
+        })
+        .collect())
 }
 
 fn cells_and_provenance(
@@ -100,6 +152,7 @@ fn cells_and_provenance(
                     c.subckt.name.clone(),
                     Provenance {
                         card_sha: card_sha.clone(),
+                        netlist: netlist.display().to_string(),
                         netlist_sha: sha256_hex(c.subckt.canonical_text().as_bytes()),
                         osdi_sha: common.osdi_sha.clone(),
                         ngspice: common.ngspice.clone(),
@@ -121,23 +174,18 @@ impl Setup {
         let (pdk, flow) = (&common.pdk, &common.flow);
 
         let kits = kit_corners(pdk, flow);
-        let kit_names: Vec<String> = kits.iter().map(|k| k.name.clone()).collect();
-        let chosen = select(&kit_names, corners, "corner")?;
+        let listed = run_corners(config, &common)?;
+        let listed_names: Vec<String> = listed.iter().map(|c| c.name.clone()).collect();
+        let chosen = select(&listed_names, corners, "corner")?;
         let mut selected = Vec::new();
-        for kit in kits.iter().filter(|k| chosen.contains(&&k.name)) {
-            let header = read_liberty_header(&kit.liberty)?;
-            anyhow::ensure!(kit.card.is_file(), "{}: the model card is missing", kit.card.display());
-            selected.push(Corner {
-                name: kit.name.clone(),
-                card: kit.card.clone(),
-                vdd: header.vdd,
-                temp: header.temperature,
-                unit: header.charge_unit()?,
-            });
+        for corner in listed.into_iter().filter(|c| chosen.contains(&&c.name)) {
+            anyhow::ensure!(corner.card.is_file(), "{}: the model card is missing", corner.card.display());
+            selected.push(corner);
         }
         let netlist = pdk.join("asap7/netlist/asap7sc7p5t_28_R.cdl");
-        let (cells, provenance) = cells_and_provenance(&netlist, &names, &kits[0].liberty, &selected, &common)?;
-        Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners: selected, cells, provenance })
+        let liberty = kits[0].liberty.clone();
+        let (cells, provenance) = cells_and_provenance(&netlist, &names, &liberty, &selected, &common)?;
+        Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners: selected, cells, provenance, liberty })
     }
 
     /// Read one corner from a signoff header and every cell of its netlist.
@@ -162,7 +210,16 @@ impl Setup {
         }
         let names: Vec<&String> = names.iter().collect();
         let (cells, provenance) = cells_and_provenance(netlist, &names, &kit.liberty, &corners, &common)?;
-        Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners, cells, provenance })
+        Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners, cells, provenance, liberty: kit.liberty })
+    }
+
+    /// Provenance of every cell at every corner, by corner and cell name.
+    pub fn provenance_by_corner(&self) -> BTreeMap<(String, String), Provenance> {
+        self.corners
+            .iter()
+            .zip(&self.provenance)
+            .flat_map(|(corner, map)| map.iter().map(|(cell, p)| ((corner.name.clone(), cell.clone()), p.clone())))
+            .collect()
     }
 
     /// Build the entries of every cell, in cell order; they are the same at every corner.
@@ -201,7 +258,16 @@ impl Setup {
     }
 
     /// Simulate every entry, write the outputs and print the figures.
-    pub fn execute(&self, run_dir: &Path, out: &Path, jobs: Option<usize>, cache: Option<&Path>) -> Result<report::Figures> {
+    ///
+    /// Searches start warm from `warm`, the baseline values by entry key.
+    pub fn execute(
+        &self,
+        run_dir: &Path,
+        out: &Path,
+        jobs: Option<usize>,
+        cache: Option<&Path>,
+        warm: &BTreeMap<Key, f64>,
+    ) -> Result<Done> {
         let unit = &report::table_unit(&self.corners)?;
         let workers = pool_size(jobs)?;
         let lists = self.entries()?;
@@ -211,11 +277,23 @@ impl Setup {
         }
         let pool = Pool::with_cache(run_dir, workers, &self.osdi, entries as u64, cache)?;
         let cache_text = cache.map_or("no cache".to_string(), |c| format!("cache {}", c.display()));
+        let starts = lists
+            .iter()
+            .flatten()
+            .flat_map(|e| self.corners.iter().map(|c| e.key(&c.name)))
+            .filter(|k| warm.contains_key(k))
+            .count();
         eprintln!(
-            "moat-watch: {} cells, {} corners, {entries} entries on {workers} workers, {cache_text}",
+            "moat-watch: {} cells, {} corners, {entries} entries on {workers} workers, {cache_text}, {starts} warm starts from the baseline",
             self.cells.len(),
             self.corners.len()
         );
+        for corner in self.corners.iter().filter(|c| c.extrapolated()) {
+            eprintln!(
+                "moat-watch: corner {} at {} C lies outside -40 to 125 C; its entries are marked extrapolated",
+                corner.name, corner.temp
+            );
+        }
 
         // Write into a fresh folder and move it in place at the end
         let staging = out.with_extension("partial");
@@ -223,7 +301,7 @@ impl Setup {
             std::fs::remove_dir_all(&staging)?;
         }
         let contexts = self.contexts(&pool, &staging.join("decks"));
-        let results = match run_all(&contexts, &self.cells, &lists) {
+        let results = match run_all(&contexts, &self.cells, &lists, warm) {
             Ok(results) => results,
             Err(e) => {
                 let _ = std::fs::remove_dir_all(&staging);
@@ -232,9 +310,11 @@ impl Setup {
             }
         };
 
-        let provenance: BTreeMap<String, Provenance> = self.provenance.iter().flat_map(|m| m.clone()).collect();
-        let (rows, misses) = report::sort_results(&results, &self.corners, &provenance, &self.options, &self.pulse);
+        let provenance = self.provenance_by_corner();
+        let (rows, misses) =
+            report::sort_results(&results, &self.corners, &provenance, &self.options, &self.pulse, &self.osdi);
         let least = report::write(&staging, unit, &rows, &misses)?;
+        self.coverage(&lists).write(&staging)?;
         if out.exists() {
             std::fs::remove_dir_all(out).with_context(|| format!("{}: cannot replace", out.display()))?;
         }
@@ -252,8 +332,163 @@ impl Setup {
         for line in figures.lines() {
             println!("{line}");
         }
-        Ok(figures)
+        Ok(Done { figures, unit: unit.clone(), rows, least, misses })
     }
+
+    fn coverage(&self, lists: &[Vec<Entry>]) -> Coverage {
+        let args: Vec<String> = std::env::args().collect();
+        let program = args.first().map_or("moat-watch".to_string(), |a| {
+            Path::new(a).file_name().map_or(a.clone(), |n| n.to_string_lossy().into_owned())
+        });
+        let command = std::iter::once(program).chain(args.iter().skip(1).cloned()).collect::<Vec<_>>().join(" ");
+        Coverage {
+            command,
+            cells: self.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect(),
+            corners: self.corners.iter().map(|c| c.name.clone()).collect(),
+            ages: vec!["fresh".to_string()],
+            entries: self
+                .cells
+                .iter()
+                .zip(lists)
+                .map(|(c, list)| (short_name(&c.subckt.name).to_string(), list.len()))
+                .collect(),
+        }
+    }
+
+    /// Diff the run against the baseline, write diff.txt and print `moved`.
+    pub fn compare(
+        &self,
+        done: &Done,
+        baseline: &Baseline,
+        out: &Path,
+        run_dir: &Path,
+        jobs: Option<usize>,
+        cache: Option<&Path>,
+    ) -> Result<usize> {
+        if baseline.unit != done.unit {
+            bail!("{}: the baseline is in {}, the run in {}", baseline.dir.display(), baseline.unit, done.unit);
+        }
+        let scope = Scope {
+            corners: self.corners.iter().map(|c| c.name.clone()).collect(),
+            cells: self.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect(),
+            pairs: BTreeMap::new(),
+            missed: done.misses.iter().map(Miss::key).collect(),
+        };
+        let rerunner = BenchRerunner {
+            pulse: self.pulse.clone(),
+            liberty: self.liberty.clone(),
+            run_dir: run_dir.join("rerun"),
+            workers: pool_size(jobs)?,
+            cache: cache.map(Path::to_path_buf),
+            unit: ChargeUnit::named(&done.unit)?,
+        };
+        let title = format!("{} against {}", out.join("table.csv").display(), Baseline::table_path(&baseline.dir).display());
+        let tables = ((&done.rows[..], &done.least[..]), (&baseline.rows[..], &baseline.least[..]));
+        diff_and_report(tables, &scope, &rerunner, &title, &out.join("diff.txt"))
+    }
+}
+
+/// Find a table file and its least values: a file, or a folder holding table.csv or qcrit.csv.
+fn table_files(path: &Path) -> Result<(PathBuf, PathBuf)> {
+    let table = if path.is_dir() {
+        ["table.csv", "qcrit.csv"]
+            .iter()
+            .map(|name| path.join(name))
+            .find(|p| p.is_file())
+            .with_context(|| format!("{}: holds neither table.csv nor qcrit.csv", path.display()))?
+    } else {
+        path.to_path_buf()
+    };
+    let least = table.with_file_name("least.csv");
+    Ok((table, least))
+}
+
+/// Read `NEW=OLD` corner pairs.
+fn read_pairs(pairs: &[String]) -> Result<BTreeMap<String, String>> {
+    let mut map = BTreeMap::new();
+    for pair in pairs {
+        let (new, old) = pair
+            .split_once('=')
+            .filter(|(a, b)| !a.is_empty() && !b.is_empty())
+            .with_context(|| format!("--pair {pair}: give NEW=OLD, two corner names"))?;
+        if map.insert(new.to_string(), old.to_string()).is_some() {
+            bail!("--pair {pair}: corner {new} is paired twice");
+        }
+    }
+    Ok(map)
+}
+
+/// Diff two written tables, write the diff and print `moved`.
+pub fn diff_tables(
+    new: &Path,
+    old: &Path,
+    pairs: &[String],
+    out: &Path,
+    config: &Path,
+    jobs: Option<usize>,
+    cache: Option<&Path>,
+) -> Result<usize> {
+    let pairs = read_pairs(pairs)?;
+    let (new_table, new_least) = table_files(new)?;
+    let (old_table, old_least) = table_files(old)?;
+    let (unit, new_rows) = table::read_table(&new_table)?;
+    let (_, new_least) = table::read_least(&new_least)?;
+    let (old_unit, old_rows) = table::read_table(&old_table)?;
+    let (_, old_least) = table::read_least(&old_least)?;
+    if unit != old_unit {
+        bail!("{} is in {unit}, {} in {old_unit}", new_table.display(), old_table.display());
+    }
+    for (a, b) in &pairs {
+        if !new_rows.iter().any(|r| r.corner == *a) {
+            bail!("--pair {a}={b}: {} has no corner {a}", new_table.display());
+        }
+        if !old_rows.iter().any(|r| r.corner == *b) {
+            bail!("--pair {a}={b}: {} has no corner {b}", old_table.display());
+        }
+    }
+
+    // Entries the new run left out, where its misses sit beside it
+    let misses = new_table.with_file_name("misses.csv");
+    let missed = if misses.is_file() { table::read_misses(&misses)?.iter().map(Miss::key).collect() } else { Default::default() };
+    // Compare the cells and corners that the new run covered, else those its table holds
+    let coverage = Coverage::path(new_table.parent().unwrap_or(Path::new(".")));
+    let (cells, corners) = if coverage.is_file() {
+        let c = Coverage::read(new_table.parent().unwrap_or(Path::new(".")))?;
+        (c.cells.into_iter().collect(), c.corners.into_iter().collect())
+    } else {
+        (new_rows.iter().map(|r| r.cell.clone()).collect(), new_rows.iter().map(|r| r.corner.clone()).collect())
+    };
+    let scope = Scope { corners, cells, pairs, missed };
+
+    let kits = kit_corners(&env_path("PDK_ROOT")?, &env_path("FLOW_HOME")?);
+    let run_dir = out.parent().unwrap_or(Path::new(".")).join("runs").join("diff");
+    let rerunner = BenchRerunner {
+        pulse: read_pulse(&config.join("pulse.toml"))?,
+        liberty: kits[0].liberty.clone(),
+        run_dir,
+        workers: pool_size(jobs)?,
+        cache: cache.map(Path::to_path_buf),
+        unit: ChargeUnit::named(&unit)?,
+    };
+    let title = format!("{} against {}", new_table.display(), old_table.display());
+    diff_and_report(((&new_rows, &new_least), (&old_rows, &old_least)), &scope, &rerunner, &title, out)
+}
+
+type Tables<'a> = ((&'a [Row], &'a [Least]), (&'a [Row], &'a [Least]));
+
+/// Diff new against old, write the readable diff and print `moved`.
+fn diff_and_report(tables: Tables, scope: &Scope, rerunner: &BenchRerunner, title: &str, out: &Path) -> Result<usize> {
+    let (new, old) = tables;
+    let result = diff::diff(new, old, scope, &kit_cards()?, rerunner)?;
+    let text = diff::render(&result, title, &rerunner.unit.name);
+    if let Some(folder) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
+        std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot make the folder", folder.display()))?;
+    }
+    std::fs::write(out, &text).with_context(|| format!("{}: cannot write", out.display()))?;
+    eprint!("{text}");
+    eprintln!("moat-watch: diff written to {}", out.display());
+    println!("moved = {}", result.count());
+    Ok(result.count())
 }
 
 #[cfg(test)]

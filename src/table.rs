@@ -1,12 +1,13 @@
 //! Table and least values
 
-use anyhow::{Context, Result};
-use serde::Serialize;
+use anyhow::{bail, Context, Result};
+use serde::de::DeserializeOwned;
+use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 /// One written entry.
-#[derive(Clone, Debug, PartialEq, Serialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Row {
     pub cell: String,
     pub latch: String,
@@ -29,16 +30,63 @@ pub struct Row {
     pub runs: u32,
     pub converged: bool,
     pub card_sha: String,
+    pub osdi: String,
     pub osdi_sha: String,
     pub ngspice: String,
     pub options: String,
+    pub netlist: String,
     pub netlist_sha: String,
     pub pulse: String,
+    pub ageing_sha: String,
+    pub bench_sha: String,
     pub deck: String,
 }
 
+/// Cell, latch, node, held, clock, corner and age: what the diff keys an entry by.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Key {
+    pub cell: String,
+    pub latch: String,
+    pub node: String,
+    pub held: u8,
+    pub clock: u8,
+    pub corner: String,
+    pub age: String,
+}
+
+impl std::fmt::Display for Key {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{} {} {} held {} clock {} {} {}", self.cell, self.latch, self.node, self.held, self.clock, self.corner, self.age)
+    }
+}
+
+impl Key {
+    pub fn new(cell: &str, latch: &str, node: &str, held: u8, clock: u8, corner: &str, age: &str) -> Key {
+        Key {
+            cell: cell.to_string(),
+            latch: latch.to_string(),
+            node: node.to_string(),
+            held,
+            clock,
+            corner: corner.to_string(),
+            age: age.to_string(),
+        }
+    }
+}
+
+impl Row {
+    pub fn key(&self) -> Key {
+        Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
+    }
+
+    /// Cell, corner and age: the group that one least value covers.
+    pub fn group(&self) -> (String, String, String) {
+        (self.cell.clone(), self.corner.clone(), self.age.clone())
+    }
+}
+
 /// Least Qcrit of one cell at one corner and age, with the entry that gave it.
-#[derive(Clone, Debug, PartialEq, Serialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Least {
     pub cell: String,
     pub corner: String,
@@ -50,8 +98,19 @@ pub struct Least {
     pub clock: u8,
 }
 
+impl Least {
+    pub fn group(&self) -> (String, String, String) {
+        (self.cell.clone(), self.corner.clone(), self.age.clone())
+    }
+
+    /// Key of the entry that gave the least value.
+    pub fn entry_key(&self) -> Key {
+        Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
+    }
+}
+
 /// An entry left out of the table, with what was measured.
-#[derive(Clone, Debug, PartialEq, Serialize)]
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Miss {
     pub cell: String,
     pub latch: String,
@@ -61,6 +120,13 @@ pub struct Miss {
     pub corner: String,
     pub kind: String,
     pub measured: String,
+}
+
+impl Miss {
+    /// Key of the missed entry; misses are fresh until ageing is built.
+    pub fn key(&self) -> Key {
+        Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, "fresh")
+    }
 }
 
 /// Take the least Qcrit over the entries of each cell, corner and age.
@@ -107,12 +173,19 @@ fn header_with_unit(fields: &[&str], unit: &str) -> Vec<String> {
 }
 
 fn write_csv<T: Serialize>(path: &Path, fields: &[&str], unit: &str, rows: &[T]) -> Result<()> {
+    write_csv_after(path, None, fields, unit, rows)
+}
+
+/// Write a CSV file through a temporary name, with an optional `# ` first line.
+fn write_csv_after<T: Serialize>(path: &Path, first: Option<&str>, fields: &[&str], unit: &str, rows: &[T]) -> Result<()> {
     let tmp = path.with_extension("csv.tmp");
     {
-        let mut writer = csv::WriterBuilder::new()
-            .has_headers(false)
-            .from_path(&tmp)
-            .with_context(|| format!("{}: cannot write", tmp.display()))?;
+        let mut file = std::fs::File::create(&tmp).with_context(|| format!("{}: cannot write", tmp.display()))?;
+        if let Some(line) = first {
+            use std::io::Write;
+            writeln!(file, "# {line}")?;
+        }
+        let mut writer = csv::WriterBuilder::new().has_headers(false).from_writer(file);
         writer.write_record(header_with_unit(fields, unit))?;
         for row in rows {
             writer.serialize(row)?;
@@ -125,8 +198,8 @@ fn write_csv<T: Serialize>(path: &Path, fields: &[&str], unit: &str, rows: &[T])
 
 pub const ROW_FIELDS: &[&str] = &[
     "cell", "latch", "node", "held", "node_level", "clock", "corner", "card", "vdd", "temp", "extrapolated", "age",
-    "dvth_mv", "qcrit", "lo", "hi", "resolution_pct", "polarity", "runs", "converged", "card_sha", "osdi_sha",
-    "ngspice", "options", "netlist_sha", "pulse", "deck",
+    "dvth_mv", "qcrit", "lo", "hi", "resolution_pct", "polarity", "runs", "converged", "card_sha", "osdi",
+    "osdi_sha", "ngspice", "options", "netlist", "netlist_sha", "pulse", "ageing_sha", "bench_sha", "deck",
 ];
 pub const LEAST_FIELDS: &[&str] = &["cell", "corner", "age", "qcrit", "latch", "node", "held", "clock"];
 pub const MISS_FIELDS: &[&str] = &["cell", "latch", "node", "held", "clock", "corner", "kind", "measured"];
@@ -143,11 +216,121 @@ pub fn write_misses(path: &Path, misses: &[Miss]) -> Result<()> {
     write_csv(path, MISS_FIELDS, "", misses)
 }
 
+/// Write a baseline file whose first line says what wrote it.
+pub fn write_table_noted(path: &Path, note: &str, unit: &str, rows: &[Row]) -> Result<()> {
+    let first = format!("{note}, {} rows", rows.len());
+    write_csv_after(path, Some(&first), ROW_FIELDS, unit, rows)
+}
+
+pub fn write_least_noted(path: &Path, note: &str, unit: &str, least: &[Least]) -> Result<()> {
+    let first = format!("{note}, {} rows", least.len());
+    write_csv_after(path, Some(&first), LEAST_FIELDS, unit, least)
+}
+
+/// Read a written CSV file: `#` lines first, then the header, then one record a line.
+///
+/// Returns the charge unit named by the header (empty for a file without charges).
+fn read_csv<T: DeserializeOwned>(path: &Path, fields: &[&str]) -> Result<(String, Vec<(usize, T)>)> {
+    let name = path.display();
+    let text = std::fs::read_to_string(path).with_context(|| format!("{name}: cannot read"))?;
+    if text.trim().is_empty() {
+        bail!("{name}:1: the file is empty");
+    }
+    if !text.ends_with('\n') {
+        bail!("{name}:{}: the last line has no line end; the file looks truncated", text.lines().count());
+    }
+    let mut reader = csv::ReaderBuilder::new().has_headers(false).comment(Some(b'#')).from_reader(text.as_bytes());
+    let mut records = reader.records();
+
+    // Check the header and take the unit from the charge columns
+    let header = match records.next() {
+        Some(record) => record.with_context(|| format!("{name}: unreadable header"))?,
+        None => bail!("{name}: no header line"),
+    };
+    // Count the header's line here: csv gives the line where the skipped comments began
+    let line = text.lines().take_while(|l| l.starts_with('#')).count() + 1;
+    let unit = header_unit(&header, fields).with_context(|| format!("{name}:{line}: the header is not {}", fields.join(",")))?;
+    let expected = header_with_unit(fields, &unit);
+    if header.iter().ne(expected.iter().map(String::as_str)) {
+        bail!("{name}:{line}: the header is not {}", expected.join(","));
+    }
+
+    let mut rows = Vec::new();
+    let noted = noted_rows(&text);
+    for record in records {
+        let record = record.map_err(|e| {
+            let line = e.position().map_or(0, |p| p.line());
+            anyhow::anyhow!("{name}:{line}: {e}")
+        })?;
+        let line = record.position().map_or(0, |p| p.line());
+        if record.len() != fields.len() {
+            bail!("{name}:{line}: {} fields, the header has {}", record.len(), fields.len());
+        }
+        let row: T = record.deserialize(None).map_err(|e| anyhow::anyhow!("{name}:{line}: {e}"))?;
+        rows.push((line as usize, row));
+    }
+    if let Some(count) = noted {
+        if count != rows.len() {
+            bail!("{name}:1: the first line counts {count} rows, the file holds {}", rows.len());
+        }
+    }
+    Ok((unit, rows))
+}
+
+/// Read the row count that a noted first line ends with (`..., 126 rows`).
+fn noted_rows(text: &str) -> Option<usize> {
+    let first = text.lines().next()?.strip_prefix('#')?;
+    let words: Vec<&str> = first.split_whitespace().collect();
+    match words.as_slice() {
+        [.., count, "rows"] => count.parse().ok(),
+        _ => None,
+    }
+}
+
+/// Find the unit in a header whose charge columns read `qcrit_UNIT`.
+fn header_unit(header: &csv::StringRecord, fields: &[&str]) -> Option<String> {
+    if !fields.contains(&"qcrit") {
+        return Some(String::new());
+    }
+    header.iter().find_map(|h| h.strip_prefix("qcrit_")).map(str::to_string)
+}
+
+/// Check that no two rows share a key, naming the line of the second.
+fn check_unique<T, K: Ord + std::fmt::Display>(path: &Path, rows: Vec<(usize, T)>, key: impl Fn(&T) -> K) -> Result<Vec<T>> {
+    let mut seen = BTreeMap::new();
+    for (line, row) in &rows {
+        if let Some(first) = seen.insert(key(row), *line) {
+            bail!("{}:{line}: repeats {}, first on line {first}", path.display(), key(row));
+        }
+    }
+    Ok(rows.into_iter().map(|(_, row)| row).collect())
+}
+
+/// Read a table of entries, which may start with `#` lines.
+pub fn read_table(path: &Path) -> Result<(String, Vec<Row>)> {
+    let (unit, rows) = read_csv(path, ROW_FIELDS)?;
+    Ok((unit, check_unique(path, rows, Row::key)?))
+}
+
+/// Read a table of least values.
+pub fn read_least(path: &Path) -> Result<(String, Vec<Least>)> {
+    let (unit, least) = read_csv(path, LEAST_FIELDS)?;
+    let group = |l: &Least| {
+        let (cell, corner, age) = l.group();
+        format!("{cell} {corner} {age}")
+    };
+    Ok((unit, check_unique(path, least, group)?))
+}
+
+pub fn read_misses(path: &Path) -> Result<Vec<Miss>> {
+    Ok(read_csv::<Miss>(path, MISS_FIELDS)?.1.into_iter().map(|(_, m)| m).collect())
+}
+
 #[cfg(test)]
-mod tests {
+pub mod tests {
     use super::*;
 
-    fn row(cell: &str, node: &str, qcrit: f64) -> Row {
+    pub fn row(cell: &str, node: &str, qcrit: f64) -> Row {
         Row {
             cell: cell.into(),
             latch: "master".into(),
@@ -169,13 +352,17 @@ mod tests {
             polarity: "sink".into(),
             runs: 12,
             converged: true,
-            card_sha: String::new(),
-            osdi_sha: String::new(),
-            ngspice: String::new(),
-            options: String::new(),
-            netlist_sha: String::new(),
-            pulse: String::new(),
-            deck: String::new(),
+            card_sha: "c".into(),
+            osdi: "/kit/bsimcmg.osdi".into(),
+            osdi_sha: "o".into(),
+            ngspice: "ngspice-45".into(),
+            options: "reltol=1e-4 abstol=1e-12 method=gear maxstep=1ps".into(),
+            netlist: "/kit/cells.cdl".into(),
+            netlist_sha: "n".into(),
+            pulse: "tau_rise=2ps tau_fall=20ps".into(),
+            ageing_sha: "none".into(),
+            bench_sha: "b".into(),
+            deck: "decks/tt/x.sp".into(),
         }
     }
 
@@ -210,5 +397,96 @@ mod tests {
         let text = std::fs::read_to_string(&path).unwrap();
         assert!(text.lines().next().unwrap().contains(",qcrit_fC,lo_fC,hi_fC,"), "{text}");
         assert_eq!(text.lines().count(), 2);
+    }
+}
+
+#[cfg(test)]
+mod reading {
+    use super::tests::row;
+    use super::*;
+
+    /// Write a noted table of three rows and return its path and text.
+    fn written(dir: &Path) -> (std::path::PathBuf, String) {
+        let path = dir.join("qcrit.csv");
+        let rows = [row("DHLx1", "MH", 0.7), row("DHLx1", "MS", 0.9), row("DLLx2", "MH", 0.8)];
+        write_table_noted(&path, "written by a test", "fC", &rows).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        (path, text)
+    }
+
+    fn fails(path: &Path, text: &str, words: &str) {
+        std::fs::write(path, text).unwrap();
+        let message = format!("{:#}", read_table(path).unwrap_err());
+        eprintln!("{message}");
+        assert!(message.starts_with(&path.display().to_string()) && message.contains(words), "{message}");
+    }
+
+    #[test]
+    fn a_noted_table_reads_back() {
+        let dir = tempfile::tempdir().unwrap();
+        let (path, text) = written(dir.path());
+        assert!(text.starts_with("# written by a test, 3 rows\n"), "{text}");
+        let (unit, rows) = read_table(&path).unwrap();
+        assert_eq!(unit, "fC");
+        assert_eq!(rows, [row("DHLx1", "MH", 0.7), row("DHLx1", "MS", 0.9), row("DLLx2", "MH", 0.8)]);
+    }
+
+    #[test]
+    fn a_garbled_value_names_its_line() {
+        let dir = tempfile::tempdir().unwrap();
+        let (path, text) = written(dir.path());
+        let lines: Vec<&str> = text.lines().collect();
+        let garbled = lines[3].replacen(",0.9,", ",0.9x,", 1);
+        assert_ne!(garbled, lines[3]);
+        let edited = [lines[0], lines[1], lines[2], &garbled, lines[4]].join("\n") + "\n";
+        fails(&path, &edited, ":4:");
+    }
+
+    #[test]
+    fn a_truncated_file_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let (path, text) = written(dir.path());
+
+        // Cut inside the last line
+        fails(&path, &text[..text.len() - 20], ":5: the last line has no line end");
+
+        // Cut at a line end: the noted count no longer matches
+        let cut: String = text.lines().take(4).map(|l| format!("{l}\n")).collect();
+        fails(&path, &cut, ":1: the first line counts 3 rows, the file holds 2");
+
+        // Cut inside a field of a row that still ends its line
+        let lines: Vec<&str> = text.lines().collect();
+        let short = format!("{}\n{}\n{}\n", lines[0], lines[1], &lines[2][..40]);
+        fails(&path, &short, ":3:");
+    }
+
+    #[test]
+    fn an_empty_file_or_header_only_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let (path, text) = written(dir.path());
+        fails(&path, "", ":1: the file is empty");
+        fails(&path, "# written by a test, 0 rows\n", "no header");
+        let header_only: String = text.lines().skip(1).take(1).map(|l| format!("{l}\n")).collect();
+        std::fs::write(&path, &header_only).unwrap();
+        assert!(read_table(&path).unwrap().1.is_empty(), "a header with no rows is an empty table");
+    }
+
+    #[test]
+    fn a_wrong_header_or_repeated_key_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let (path, text) = written(dir.path());
+        fails(&path, &text.replacen("qcrit_fC", "qcrit", 1), ":2: the header is not");
+        fails(&path, &text.replacen(",bench_sha,", ",bench,", 1), ":2: the header is not");
+        let lines: Vec<&str> = text.lines().collect();
+        let repeated = [lines[1], lines[2], lines[2]].join("\n") + "\n";
+        fails(&path, &repeated, ":3: repeats DHLx1 master MH held 0 clock 1 tt fresh, first on line 2");
+    }
+
+    #[test]
+    fn a_missing_file_is_named() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("qcrit.csv");
+        let message = format!("{:#}", read_table(&path).unwrap_err());
+        assert!(message.contains(&path.display().to_string()), "{message}");
     }
 }

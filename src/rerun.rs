@@ -1,0 +1,233 @@
+//! Reruns with one input restored
+
+use crate::config::{Options, Pulse};
+use crate::deck::{bench_sha, file_sha, sha256_hex, Provenance};
+use crate::diff::{Cause, Rerun, RerunJob, Rerunner};
+use crate::kit::{read_pin_roles, ChargeUnit};
+use crate::netlist::{read_subckt, subckt_names};
+use crate::pool::{ngspice_version, Pool};
+use crate::run::{search_entry, Cell, Corner, CornerRun};
+use crate::setup::short_name;
+use anyhow::{bail, Context, Result};
+use rayon::prelude::*;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+/// Reruns moved entries on this program, which must be the bench that wrote the new table.
+pub struct BenchRerunner {
+    pub pulse: Pulse,
+    pub liberty: PathBuf,
+    pub run_dir: PathBuf,
+    pub workers: usize,
+    pub cache: Option<PathBuf>,
+    pub unit: ChargeUnit,
+}
+
+/// Inputs of one rerun, taken from the new row with one candidate restored.
+#[derive(Clone, Debug, PartialEq)]
+struct Inputs {
+    card: PathBuf,
+    osdi: PathBuf,
+    options: Options,
+    pulse: Pulse,
+    vdd: f64,
+    temp: f64,
+    netlist: PathBuf,
+}
+
+/// Check that a recorded file still holds its recorded hash.
+fn recorded_file(path: &str, sha: &str, what: &str) -> Result<PathBuf> {
+    let path = PathBuf::from(path);
+    if !path.is_file() {
+        bail!("the recorded {what} {} is gone", path.display());
+    }
+    if file_sha(&path)? != sha {
+        bail!("the recorded {what} {} no longer holds the recorded hash", path.display());
+    }
+    Ok(path)
+}
+
+/// Find the full subcircuit name of a short cell name in a netlist file.
+fn full_name(netlist: &Path, cell: &str) -> Result<String> {
+    subckt_names(netlist)?
+        .into_iter()
+        .find(|n| short_name(n) == cell)
+        .with_context(|| format!("{}: no subcircuit for cell {cell}", netlist.display()))
+}
+
+impl BenchRerunner {
+    /// Take the new row's inputs and put one candidate back to its baseline value.
+    fn inputs(&self, job: &RerunJob, ngspice: &str) -> Result<Inputs> {
+        let (new, old) = (job.new, job.old);
+        let current = self.pulse.clone();
+        if bench_sha(&current) != new.bench_sha {
+            bail!("this program is not the bench that wrote the new table (bench_sha differs)");
+        }
+        if ngspice != new.ngspice {
+            bail!("ngspice here is {ngspice}, the new table was made with {}", new.ngspice);
+        }
+        let mut inputs = Inputs {
+            card: PathBuf::from(&new.card),
+            osdi: PathBuf::from(&new.osdi),
+            options: Options::from_summary(&new.options)?,
+            pulse: current.with_summary(&new.pulse)?,
+            vdd: new.vdd,
+            temp: new.temp,
+            netlist: PathBuf::from(&new.netlist),
+        };
+        match job.cause {
+            Cause::Model => {
+                if new.card_sha != old.card_sha {
+                    inputs.card = recorded_file(&old.card, &old.card_sha, "card")?;
+                }
+                if new.osdi_sha != old.osdi_sha {
+                    inputs.osdi = recorded_file(&old.osdi, &old.osdi_sha, "OSDI model")?;
+                }
+            }
+            Cause::Option => inputs.options = Options::from_summary(&old.options)?,
+            Cause::Pulse => inputs.pulse = current.with_summary(&old.pulse)?,
+            Cause::Corner => {
+                inputs.vdd = old.vdd;
+                inputs.temp = old.temp;
+                if new.card_sha != old.card_sha {
+                    inputs.card = recorded_file(&old.card, &old.card_sha, "card")?;
+                }
+            }
+            Cause::Netlist => {
+                let netlist = PathBuf::from(&old.netlist);
+                let subckt = read_subckt(&netlist, &full_name(&netlist, &old.cell)?)?;
+                if sha256_hex(subckt.canonical_text().as_bytes()) != old.netlist_sha {
+                    bail!("the recorded netlist {} no longer holds the recorded cell", netlist.display());
+                }
+                inputs.netlist = netlist;
+            }
+            Cause::Age => bail!("ageing parameters are not restored yet"),
+            Cause::Bench => bail!("the bench is the program that runs, and one ngspice is installed"),
+        }
+        Ok(inputs)
+    }
+
+    /// Search one entry with the given inputs, starting warm from the baseline value.
+    fn search(&self, job: &RerunJob, inputs: &Inputs, pool: &Pool) -> Result<Rerun> {
+        let (new, old) = (job.new, job.old);
+        let name = full_name(&inputs.netlist, &new.cell)?;
+        let subckt = read_subckt(&inputs.netlist, &name)?;
+        let cell = Cell::new(subckt, read_pin_roles(&self.liberty, &name)?)?;
+        let entry = cell
+            .entries(&inputs.pulse)?
+            .into_iter()
+            .find(|e| e.key(&new.corner) == new.key())
+            .with_context(|| format!("{name} has no entry {}", new.key()))?;
+        let corner = Corner {
+            name: new.corner.clone(),
+            card: inputs.card.clone(),
+            vdd: inputs.vdd,
+            temp: inputs.temp,
+            unit: self.unit.clone(),
+        };
+        let provenance = Provenance {
+            card_sha: file_sha(&inputs.card)?,
+            netlist: inputs.netlist.display().to_string(),
+            netlist_sha: sha256_hex(cell.subckt.canonical_text().as_bytes()),
+            osdi_sha: file_sha(&inputs.osdi)?,
+            ngspice: new.ngspice.clone(),
+        };
+        let context = CornerRun {
+            corner: &corner,
+            options: &inputs.options,
+            pulse: &inputs.pulse,
+            osdi: &inputs.osdi,
+            provenance: BTreeMap::from([(name, provenance)]),
+            pool,
+            deck_dir: self.run_dir.join("decks"),
+        };
+        let found = search_entry(&context, &cell, &entry, Some(old.qcrit))?;
+        Ok(if found.converged {
+            Rerun::Value { qcrit: found.estimate, lo: found.lo, hi: found.hi }
+        } else {
+            Rerun::Unconverged(found.reason.unwrap_or_default())
+        })
+    }
+}
+
+impl Rerunner for BenchRerunner {
+    fn rerun(&self, jobs: &[RerunJob]) -> Vec<Rerun> {
+        let ngspice = match ngspice_version() {
+            Ok(version) => version,
+            Err(e) => return jobs.iter().map(|_| Rerun::Failed(format!("{e:#}"))).collect(),
+        };
+        let inputs: Vec<Result<Inputs>> = jobs.iter().map(|job| self.inputs(job, &ngspice)).collect();
+        let mut answers: Vec<Option<Rerun>> = inputs
+            .iter()
+            .map(|i| i.as_ref().err().map(|e| Rerun::CannotRestore(format!("{e:#}"))))
+            .collect();
+
+        // One pool per OSDI file, because each worker's .spiceinit loads it
+        let mut by_osdi: BTreeMap<PathBuf, Vec<usize>> = BTreeMap::new();
+        for (k, i) in inputs.iter().enumerate() {
+            if let Ok(i) = i {
+                by_osdi.entry(i.osdi.clone()).or_default().push(k);
+            }
+        }
+        for (n, (osdi, list)) in by_osdi.iter().enumerate() {
+            eprintln!("rerun: {} searches with one input restored on {} workers", list.len(), self.workers);
+            let root = self.run_dir.join(format!("osdi{n}"));
+            let pool = match Pool::with_cache(&root, self.workers, osdi, list.len() as u64, self.cache.as_deref()) {
+                Ok(pool) => pool,
+                Err(e) => {
+                    for &k in list {
+                        answers[k] = Some(Rerun::Failed(format!("{e:#}")));
+                    }
+                    continue;
+                }
+            };
+            let thread_pool = match rayon::ThreadPoolBuilder::new().num_threads(self.workers).build() {
+                Ok(p) => p,
+                Err(e) => {
+                    for &k in list {
+                        answers[k] = Some(Rerun::Failed(e.to_string()));
+                    }
+                    continue;
+                }
+            };
+            let found: Vec<(usize, Rerun)> = thread_pool.install(|| {
+                list.par_iter()
+                    .map(|&k| {
+                        let Ok(i) = &inputs[k] else { unreachable!("only restorable jobs are run") };
+                        let answer = self.search(&jobs[k], i, &pool).unwrap_or_else(|e| Rerun::Failed(format!("{e:#}")));
+                        pool.entry_done(&format!("rerun {} {}", jobs[k].new.key(), jobs[k].cause.name()));
+                        (k, answer)
+                    })
+                    .collect()
+            });
+            pool.finish();
+            for (k, answer) in found {
+                answers[k] = Some(answer);
+            }
+        }
+        answers.into_iter().map(|a| a.unwrap_or_else(|| Rerun::Failed("not run".into()))).collect()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_gone_or_changed_file_cannot_be_restored() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("card.pm");
+        std::fs::write(&path, "* card\n").unwrap();
+        let sha = file_sha(&path).unwrap();
+        let text = path.display().to_string();
+        assert_eq!(recorded_file(&text, &sha, "card").unwrap(), path);
+
+        std::fs::write(&path, "* edited card\n").unwrap();
+        let message = recorded_file(&text, &sha, "card").unwrap_err().to_string();
+        assert!(message.contains("no longer holds"), "{message}");
+
+        std::fs::remove_file(&path).unwrap();
+        let message = recorded_file(&text, &sha, "card").unwrap_err().to_string();
+        assert!(message.contains("is gone"), "{message}");
+    }
+}

@@ -1,0 +1,212 @@
+//! Baseline, corner list and diff on the command line
+
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+
+fn project(relative: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(relative)
+}
+
+fn moat_watch(args: &[&str]) -> Output {
+    eprintln!("moat-watch {}", args.join(" "));
+    Command::new(env!("CARGO_BIN_EXE_moat-watch")).args(args).current_dir(project(".")).output().unwrap()
+}
+
+fn text(bytes: &[u8]) -> String {
+    String::from_utf8_lossy(bytes).into_owned()
+}
+
+/// Copy the committed baseline into a folder of its own.
+fn baseline_copy(dir: &Path) -> PathBuf {
+    let copy = dir.join("baseline");
+    std::fs::create_dir_all(&copy).unwrap();
+    for name in ["qcrit.csv", "least.csv"] {
+        std::fs::copy(project("baseline").join(name), copy.join(name)).unwrap();
+    }
+    copy
+}
+
+/// Make a config folder with the project's files and the given corner list.
+fn config_with_corners(dir: &Path, corners: &str) -> PathBuf {
+    let config = dir.join("config");
+    std::fs::create_dir_all(&config).unwrap();
+    for name in ["cells.toml", "options.toml", "pulse.toml"] {
+        std::fs::copy(project("config").join(name), config.join(name)).unwrap();
+    }
+    std::fs::write(config.join("corners.toml"), corners).unwrap();
+    config
+}
+
+fn lines_without<'a>(text: &'a str, cell: &str, corner: &str) -> Vec<&'a str> {
+    text.lines().skip(2).filter(|l| !(l.starts_with(&format!("{cell},")) && l.contains(&format!(",{corner},")))).collect()
+}
+
+#[test]
+fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
+    let dir = tempfile::tempdir().unwrap();
+    let base = baseline_copy(dir.path());
+    let out = dir.path().join("qcrit");
+    let (b, o) = (base.to_str().unwrap(), out.to_str().unwrap());
+    let run = moat_watch(&["run", "--cells", "DHLx1", "--corners", "tt", "--jobs", "2", "--baseline", b, "--out", o]);
+    assert_eq!(run.status.code(), Some(0), "{}", text(&run.stderr));
+    assert!(text(&run.stdout).contains("moved = 0"), "{}", text(&run.stdout));
+
+    let update = moat_watch(&["baseline", "--from", o, "--to", b]);
+    let said = text(&update.stderr);
+    eprint!("{said}");
+    assert!(update.status.success(), "{said}");
+    assert!(said.contains("replaced DHLx1 tt fresh: 4 rows by 4") && said.contains("kept 122 rows"), "{said}");
+
+    // Every other row and least value stays as committed
+    for name in ["qcrit.csv", "least.csv"] {
+        let committed = std::fs::read_to_string(project("baseline").join(name)).unwrap();
+        let updated = std::fs::read_to_string(base.join(name)).unwrap();
+        assert_eq!(committed.lines().count(), updated.lines().count(), "{name}");
+        assert_eq!(lines_without(&committed, "DHLx1", "tt"), lines_without(&updated, "DHLx1", "tt"), "{name}");
+        assert!(updated.starts_with("# written by moat-watch baseline from the run `moat-watch run --cells DHLx1"), "{updated}");
+    }
+}
+
+#[test]
+fn a_bad_baseline_stops_the_diff_and_the_run_naming_file_and_line() {
+    let committed = std::fs::read_to_string(project("baseline/qcrit.csv")).unwrap();
+    let lines: Vec<&str> = committed.lines().collect();
+    let garbled = {
+        let mut l: Vec<String> = lines.iter().map(|s| s.to_string()).collect();
+        l[5] = l[5].replacen(",fresh,", ",fresh,x", 1).replacen(",0.", ",O.", 1);
+        l.join("\n") + "\n"
+    };
+    let cases = [
+        ("garbled", garbled, "qcrit.csv:6:"),
+        ("truncated", committed[..committed.len() / 2].to_string(), "the last line has no line end"),
+        ("cut at a line end", lines[..20].join("\n") + "\n", "qcrit.csv:1: the first line counts 126 rows, the file holds 18"),
+        ("empty", String::new(), "qcrit.csv:1: the file is empty"),
+    ];
+    for (what, body, words) in cases {
+        eprintln!("{what} baseline");
+        let dir = tempfile::tempdir().unwrap();
+        let base = baseline_copy(dir.path());
+        std::fs::write(base.join("qcrit.csv"), body).unwrap();
+        let report = dir.path().join("diff.txt");
+
+        let diff = moat_watch(&["diff", "baseline", base.to_str().unwrap(), "--out", report.to_str().unwrap()]);
+        let stderr = text(&diff.stderr);
+        assert_eq!(diff.status.code(), Some(2), "{what}: {stderr}");
+        assert!(stderr.contains(&base.join("qcrit.csv").display().to_string()) && stderr.contains(words), "{what}: {stderr}");
+        assert!(!report.exists(), "{what}: a diff was written");
+
+        let out = dir.path().join("qcrit");
+        let args = ["run", "--cells", "DHLx1", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap()];
+        let run = moat_watch(&args);
+        let stderr = text(&run.stderr);
+        assert_eq!(run.status.code(), Some(2), "{what}: {stderr}");
+        assert!(stderr.contains(words), "{what}: {stderr}");
+        assert!(!out.exists(), "{what}: the run wrote its output");
+    }
+}
+
+#[test]
+fn the_committed_baseline_diffs_clean_against_itself() {
+    let dir = tempfile::tempdir().unwrap();
+    let report = dir.path().join("diff.txt");
+    let diff = moat_watch(&["diff", "baseline", "baseline", "--out", report.to_str().unwrap()]);
+    assert_eq!(diff.status.code(), Some(0), "{}", text(&diff.stderr));
+    assert_eq!(text(&diff.stdout), "moved = 0\n");
+    let written = std::fs::read_to_string(&report).unwrap();
+    assert!(written.contains("compared 126 entries and 18 least values"), "{written}");
+}
+
+#[test]
+fn a_reserved_corner_name_with_other_values_stops_the_run() {
+    let cases = [
+        ("[[corner]]\nname = \"tt\"\n\n[[corner]]\nname = \"ss\"\ncard = \"ss\"\nsupply = 0.70\ntemp = 100\n", "corners.toml:7:"),
+        ("[[corner]]\nname = \"ff\"\ntemp = 25\n", "corners.toml:3:"),
+        ("[[corner]]\nname = \"hot\"\ncard = \"/nokit/7nm_TT.pm\"\nsupply = 0.70\ntemp = 150\n", "corners.toml:3:"),
+        ("[[corner]]\nname = \"low\"\ncard = \"tt\"\nsupply = -0.6\ntemp = 25\n", "corners.toml:4:"),
+    ];
+    for (list, place) in cases {
+        let dir = tempfile::tempdir().unwrap();
+        let config = config_with_corners(dir.path(), list);
+        let out = dir.path().join("qcrit");
+        let run = moat_watch(&["run", "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--out", out.to_str().unwrap()]);
+        let stderr = text(&run.stderr);
+        eprint!("{stderr}");
+        assert_eq!(run.status.code(), Some(2), "{stderr}");
+        assert!(stderr.contains(place), "{place}: {stderr}");
+        assert!(!out.exists() && !dir.path().join("runs").exists(), "something was written");
+    }
+}
+
+#[test]
+fn an_extrapolated_corner_runs_and_is_marked() {
+    let dir = tempfile::tempdir().unwrap();
+    let list = "[[corner]]\nname = \"tt\"\n\n[[corner]]\nname = \"hot\"\ncard = \"tt\"\nsupply = 0.70\ntemp = 150\n";
+    let config = config_with_corners(dir.path(), list);
+    let out = dir.path().join("qcrit");
+    let (c, o) = (config.to_str().unwrap(), out.to_str().unwrap());
+    let run = moat_watch(&["run", "--config", c, "--cells", "DHLx1", "--corners", "tt,hot", "--jobs", "2", "--out", o]);
+    let stderr = text(&run.stderr);
+    assert_eq!(run.status.code(), Some(0), "{stderr}");
+    assert!(stderr.contains("corner hot at 150 C lies outside -40 to 125 C"), "{stderr}");
+    assert!(stderr.contains("DHLx1 hot fresh"), "the hot rows are listed as having no baseline: {stderr}");
+
+    // Report each entry at 150 C beside tt
+    let table = std::fs::read_to_string(out.join("table.csv")).unwrap();
+    let rows: Vec<Vec<&str>> = table.lines().skip(1).map(|l| l.split(',').collect()).collect();
+    let mut pairs = 0;
+    for hot in rows.iter().filter(|r| r[6] == "hot") {
+        assert_eq!(hot[10], "true", "hot rows are extrapolated");
+        let tt = rows.iter().find(|r| r[6] == "tt" && r[1..6] == hot[1..6]).unwrap();
+        assert_eq!(tt[10], "false");
+        let (q_hot, q_tt): (f64, f64) = (hot[13].parse().unwrap(), tt[13].parse().unwrap());
+        eprintln!("DHLx1 {} {} held {}: tt {q_tt:.5} fC, hot (150 C) {q_hot:.5} fC, {:+.2}%", hot[1], hot[2], hot[3], 100.0 * (q_hot - q_tt) / q_tt);
+        pairs += 1;
+    }
+    assert_eq!(pairs, 4);
+
+    // Diff the hot corner with tt: every shift is a corner change, marked extrapolated
+    let report = dir.path().join("diff.txt");
+    let diff = moat_watch(&["diff", o, "baseline", "--pair", "hot=tt", "--out", report.to_str().unwrap()]);
+    let written = std::fs::read_to_string(&report).unwrap();
+    eprint!("{written}");
+    assert!(written.contains("corner hot is extrapolated: 150 C lies outside -40 to 125 C"), "{written}");
+    let moved: Vec<&str> = written.lines().filter(|l| l.starts_with("DHLx1 ") || l.starts_with("least DHLx1 hot")).collect();
+    for line in &moved {
+        assert!(line.ends_with("corner (extrapolated)"), "{line}");
+    }
+    assert!(!written.contains("Removed"), "only DHLx1 was run: {written}");
+    let figure = format!("moved = {}\n", moved.len());
+    assert_eq!(text(&diff.stdout), figure);
+    assert_eq!(diff.status.code(), Some(if moved.is_empty() { 0 } else { 3 }));
+}
+
+#[test]
+fn the_committed_baseline_records_each_corners_own_files() {
+    let table = std::fs::read_to_string(project("baseline/qcrit.csv")).unwrap();
+    let mut lines = table.lines().skip(1);
+    let header: Vec<&str> = lines.next().unwrap().split(',').collect();
+    let column = |name: &str| header.iter().position(|h| *h == name).unwrap();
+    let (corner, card, card_sha, osdi, osdi_sha) = (column("corner"), column("card"), column("card_sha"), column("osdi"), column("osdi_sha"));
+
+    // Hash every recorded file once and compare it with every row that names it
+    let mut hashes = std::collections::BTreeMap::new();
+    let mut sha = |path: &str| -> String {
+        hashes
+            .entry(path.to_string())
+            .or_insert_with(|| {
+                let out = Command::new("sha256sum").arg(path).output().unwrap();
+                text(&out.stdout).split_whitespace().next().unwrap().to_string()
+            })
+            .clone()
+    };
+    let mut cards = std::collections::BTreeMap::new();
+    for line in lines {
+        let row: Vec<&str> = line.split(',').collect();
+        assert_eq!(row[card_sha], sha(row[card]), "{} {}", row[corner], row[card]);
+        assert_eq!(row[osdi_sha], sha(row[osdi]), "{}", row[osdi]);
+        cards.insert(row[corner].to_string(), row[card_sha].to_string());
+    }
+    eprintln!("card hashes by corner: {cards:?}");
+    let distinct: std::collections::BTreeSet<&String> = cards.values().collect();
+    assert_eq!((cards.len(), distinct.len()), (3, 3), "each corner records its own card");
+}

@@ -1,0 +1,6 @@
+# hot has no supply voltage
+[[corner]]
+name = "hot"
+card = "tt"
+supply = 0
+temp = 150

@@ -2,13 +2,15 @@
 
 moat-watch measures the single-event-upset critical charge (Qcrit) of ASAP7 storage cells with ngspice, so that you can tell whether a change of model card, ngspice option or corner moved it. It reads the kit's plain transistor netlists, finds every storage node of every latch, strikes it with a double-exponential current pulse and bisects the charge at which the stored bit flips. Every value in its tables comes from its own ngspice runs, and every value is played back at 0.95 and 1.05 of itself, at charges the search never tried, before it is written.
 
-This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh, at the kit corners tt, ff and ss, which is 42 entries per corner. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. The method is described in [doc/guide.md](doc/guide.md).
+This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh, at the kit corners tt, ff and ss, which is 42 entries per corner, and at any corner of your own. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, option, corner, netlist, pulse or bench. Searches start warm from the baseline values. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. The method is described in [doc/guide.md](doc/guide.md).
 
 ## Commands
 
 | Job | Command |
 |---|---|
-| Characterise and write `build/qcrit/` | `cargo build --release && ./target/release/moat-watch run` |
+| Characterise, write `build/qcrit/` and diff against `baseline/` | `cargo build --release && ./target/release/moat-watch run` |
+| Accept the last run into `baseline/` | `./target/release/moat-watch baseline` |
+| Diff two tables | `./target/release/moat-watch diff NEW OLD` |
 | Run the tests | `cargo test --release` |
 | Sign off | `signoff run signoff/moat-watch.toml` |
 | Whole CI pass | `bash .ci/run` |
@@ -19,15 +21,28 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 |---|---|
 | `--jobs N` | Runs N ngspice runs at once (default `RAYON_NUM_THREADS`, else `OMP_NUM_THREADS`, else the cores) |
 | `--cells A,B` | Runs only these cells, by short or full name |
-| `--corners tt,ff` | Runs only these kit corners |
-| `--config DIR` | Reads `cells.toml`, `options.toml` and `pulse.toml` from DIR (default `config`) |
+| `--corners tt,ff` | Runs only these corners of the corner list |
+| `--config DIR` | Reads `cells.toml`, `options.toml`, `pulse.toml` and `corners.toml` from DIR (default `config`) |
 | `--options FILE` | Takes the option set from FILE |
 | `--out DIR` | Writes the results to DIR (default `build/qcrit`) |
 | `--cache DIR` | Keeps the result cache in DIR (default `build/cache`) |
 | `--no-cache` | Neither reads nor writes the cache |
 | `--dry-run` | Prints the entries and workers of the run, and simulates nothing |
+| `--baseline DIR` | Diffs against and starts warm from the baseline in DIR (default `baseline`) |
+| `--no-baseline` | Starts every search cold at 0.1 fC and diffs nothing |
 
-`moat-watch check --header H --netlist N` is the sign-off bench: one corner, every cell of the netlist, figures on standard output. It takes `--jobs`, `--cache` and `--no-cache` too. `moat-watch playback DECK --scale 1.05` runs one written playback deck at a scaled charge.
+`moat-watch check --header H --netlist N` is the sign-off bench: one corner, every cell of the netlist, figures on standard output, the diff against its corner's baseline rows. It takes `--jobs`, `--baseline`, `--cache` and `--no-cache` too. `moat-watch playback DECK --scale 1.05` runs one written playback deck at a scaled charge.
+
+`moat-watch diff NEW OLD` takes a table file or its folder for each side, and these options.
+
+| Option | Does |
+|---|---|
+| `--pair NEW=OLD` | Compares corner NEW of the new table with corner OLD of the old one, for a corner of its own name; give it once per pair |
+| `--out FILE` | Writes the readable diff to FILE (default `build/qcrit/diff.txt`) |
+| `--config DIR` | Takes the stimulus settings of reruns from DIR/pulse.toml (default `config`) |
+| `--jobs N`, `--cache DIR`, `--no-cache` | As for `run`, for the reruns that settle a cause |
+
+`moat-watch baseline` takes `--from DIR` (default `build/qcrit`) and `--to DIR` (default `baseline`).
 
 ## Inputs
 
@@ -39,6 +54,8 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | Cell list | `config/cells.toml` |
 | ngspice option set | `config/options.toml` |
 | Pulse and stimulus time scale | `config/pulse.toml` |
+| Corner list | `config/corners.toml`; without it, the kit corners tt, ff and ss |
+| Baseline | `baseline/qcrit.csv` and `baseline/least.csv` |
 
 A missing, empty or garbled input stops the run with a message that names the file and the line, before any simulation starts, and nothing is written to the output folder.
 
@@ -49,11 +66,13 @@ A missing, empty or garbled input stops the run with a message that names the fi
 | `build/qcrit/table.csv` | One row per written entry, with the charge unit in the header |
 | `build/qcrit/least.csv` | Least Qcrit of each cell at each corner and age, with the entry that gave it |
 | `build/qcrit/misses.csv` | Entries left out of the table (failed, unconverged or missed playback), with what was measured |
+| `build/qcrit/diff.txt` | The diff against the baseline, with the cause of each moved row |
+| `build/qcrit/run.toml` | The cells, corners and ages the run covered, for `moat-watch baseline` |
 | `build/qcrit/decks/CORNER/*.sp` | One standalone playback deck per written entry |
 | `build/runs/qcrit/` | Worker folders, and every failed deck with its log under `failed/` |
 | `build/cache/` | One JSON file of parsed measures per simulated reference or search deck, named by the SHA-256 of the deck text |
 
-Figures go to standard output as `name = value` lines. Progress goes to standard error with the counts of runs simulated, answered by the cache, played back and failed. `moat-watch run` exits 0 only when every entry converged and passed playback, 1 when one did not, and 2 when an input or a cache file is wrong.
+Figures go to standard output as `name = value` lines. Progress goes to standard error with the counts of runs simulated, answered by the cache, played back and failed. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. `moat-watch diff` exits 3 when a row moved.
 
 ## Sign-off
 

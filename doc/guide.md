@@ -17,6 +17,9 @@ moat-watch is one Rust program that drives `ngspice -b` through a rayon pool. A 
 | Bisection driver | `src/search.rs` | outcomes | bracket, estimate, converged flag, evaluated charges |
 | Playback | `src/playback.rs` | written deck | intact at 0.95 Qcrit, flipped at 1.05 Qcrit |
 | Table | `src/table.rs`, `src/report.rs` | results | `table.csv`, `least.csv`, `misses.csv`, figures |
+| Corner list | `src/corners.rs` | `config/corners.toml`, kit corners | card, supply and temperature of each corner |
+| Baseline | `src/baseline.rs` | the last run's output, `baseline/` | `baseline/qcrit.csv`, `baseline/least.csv` |
+| Diff | `src/diff.rs`, `src/rerun.rs` | new table, baseline | moved rows with their causes, `diff.txt`, `moved` |
 
 The charge unit is the Liberty current unit times its time unit, 1 mA times 1 ps, which is 1 fC.
 
@@ -71,11 +74,26 @@ Each deck measures both pair nodes and the cell output 1 ps before the strike an
 
 The pre-strike values must show the held state, or the run stops. An undecided run is repeated with the window doubled, at most twice.
 
+## Corners
+
+Without a corner list, a run takes the kit's three corners from the Liberty headers: tt at 0.70 V and 25 C, ff at 0.77 V and 0 C, ss at 0.63 V and 100 C, each on its own card. `config/corners.toml` lists the corners you want instead, one `[[corner]]` table each.
+
+| Key | Meaning |
+|---|---|
+| `name` | Corner name, of letters, digits, `_` and `-` |
+| `card` | A kit corner name (tt, ff or ss) or the path of a model card, taken from the folder of `corners.toml` when relative |
+| `supply` | Supply in V, greater than zero |
+| `temp` | Temperature in C |
+
+The names tt, ff and ss are reserved for the kit's card, supply and temperature, because the sign-off bench runs them from its own header. Give such an entry its name alone. An entry of those names with any other card, supply or temperature stops the run, naming the file and line. A revised card or supply gets a corner of its own name, and `moat-watch diff --pair NEW=OLD` compares it with a kit corner. A missing, negative or garbled supply, a card path that does not exist and an unknown key stop the run the same way.
+
+A temperature outside -40 to 125 C lies outside the range the kit's cards are given for. Such a corner still runs, and its rows, its diff lines and the run's summary say `extrapolated`. In the test `an_extrapolated_corner_runs_and_is_marked`, a corner on the tt card and supply at 150 C gave DHLx1 a Qcrit 7.7% to 11.8% below tt's, entry by entry.
+
 ## Search
 
 Every search starts with a reference run at zero charge, which must be intact. The struck node's level in that run picks the first polarity, the one that moves the node towards the other rail.
 
-1. Start at 0.1 fC. Double the upper end or halve the lower end until the bracket holds, at most 16 times, up to the ceiling. No flip at the ceiling settles the polarity as "no flip below the ceiling".
+1. Start from the baseline value b of the same entry with the bracket 0.88 b to 1.12 b, or at 0.1 fC where the baseline has no such entry. Double the upper end or halve the lower end until the bracket holds, at most 16 times, up to the ceiling. No flip at the ceiling settles the polarity as "no flip below the ceiling".
 2. Bisect until the bracket is at most 1% of its midpoint, at most 40 steps.
 3. If 0.95 or 1.05 of the estimate lies within 0.1% of an evaluated charge, bisect once more, at most three times.
 4. Try the other polarity once at the upper bracket end, and search it only if that run flips. Qcrit is the least over both polarities.
@@ -88,7 +106,7 @@ A reference or search run is cached by the SHA-256 of its deck text. The cache h
 
 A cache file that can't be read, or that holds another key or other measures than its deck declares, stops the run with exit code 2 and a message that names the file. It is never taken as a miss. Delete the file, or run with `--no-cache`, which neither reads nor writes the cache.
 
-`moat-watch check` renders exactly the decks that `moat-watch run` renders for the same entry, from signoff's corner header and its copy of the netlist. So the sign-off bench that follows `moat-watch run` simulates only the playback runs.
+`moat-watch check` renders exactly the decks that `moat-watch run` renders for the same entry, from signoff's corner header and its copy of the netlist, and both start warm from the same baseline. So the sign-off bench that follows `moat-watch run` simulates only the playback runs.
 
 ## Playback
 
@@ -106,7 +124,7 @@ For every converged entry the program writes a standalone playback deck in `deck
 | age, dvth_mv | `fresh` and 0 in this release |
 | qcrit, lo, hi, resolution_pct | estimate and bracket, in the unit named in the header |
 | polarity, runs, converged | polarity that set Qcrit, runs used, convergence |
-| card_sha, osdi_sha, ngspice, options, netlist_sha, pulse | provenance |
+| card_sha, osdi, osdi_sha, ngspice, options, netlist, netlist_sha, pulse, ageing_sha, bench_sha | provenance, see the diff below |
 | deck | playback deck, relative to the output folder |
 
 These figures are printed by `run` and `check`.
@@ -119,12 +137,13 @@ These figures are printed by `run` and `check`.
 | `charge_error_pct` | largest error of the delivered charge over all runs |
 | `entries_CELL` | entries written for the cell |
 | `least_fc_CELL` | least fresh Qcrit of the cell, printed only when none of its entries missed |
+| `moved` | rows that moved against the baseline, added or removed, entries and least values together |
 
-`run` exits 1 when any entry failed, did not converge or missed playback. `check` exits 0 when every simulation ran and leaves the rest to the figures, and exits 1 when a simulation could not run. Both exit 2 on a wrong input or an unreadable cache file. A failed deck is kept with its log under `failed/` of the run folder, and the message names it.
+`run` exits 3 when a row moved against the baseline, else 1 when any entry failed, did not converge or missed playback. `check` exits 0 when every simulation ran and leaves the rest to the figures, and exits 1 when a simulation could not run. Both exit 2 on a wrong input or an unreadable cache file. A failed deck is kept with its log under `failed/` of the run folder, and the message names it.
 
 Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far.
 
-The least fresh Qcrit of each cell, in fC, from the clean-clone CI pass named in `doc/budget.md`:
+The least fresh Qcrit of each cell, in fC, as the committed baseline holds it. The baseline was written from a cold run, `moat-watch run --no-baseline`, which gave the same values as the clean-clone CI pass of 679fa62 named in `doc/budget.md`. A run that starts warm from the baseline lands within the 1% resolution of these values, so its printed least values can differ in the third digit.
 
 | Cell | tt | ff | ss | Entry that gives it |
 |---|---|---|---|---|
@@ -137,6 +156,80 @@ The least fresh Qcrit of each cell, in fC, from the clean-clone CI pass named in
 
 SDFHx1 gives the same values as DFFHQNx1, to every digit of the bisection. Its master has the same keeper and inverter as DFFHQNx1's, and the scan multiplexer ahead of MH is cut off while the master stores.
 
+## Baseline
+
+The baseline is the table you accepted last, committed as `baseline/qcrit.csv` and `baseline/least.csv`. Each file's first line says which run wrote it and how many rows it holds, so a file cut at a line end is caught. After a run, `moat-watch baseline` copies the run's rows into the baseline.
+
+- It refuses a run that left any entry out of its table (failed, unconverged or missed playback), and lists those entries.
+- It replaces only the rows of the cells, corners and ages that the run covered, which `run.toml` in the output folder records, and keeps every other row. A least value is replaced only where its cell was run in full at that corner and age.
+- It prints what it replaced, group by group, with the old and new least value.
+
+A run with `--cells DHLx1 --corners tt` followed by `moat-watch baseline` therefore changes the 4 DHLx1 rows at tt and keeps the other 122. Re-baseline after every change you accept. A difference you leave in the baseline becomes a false candidate at the next real move.
+
+## Diff
+
+`moat-watch run` diffs the entries it ran against `baseline/`, writes `diff.txt` beside the table, prints it on standard error and prints `moved = N` on standard output. `moat-watch check` does the same for its corner. `moat-watch diff NEW OLD` diffs two written tables. Each of NEW and OLD is a table file or its folder, and `least.csv` sits beside it.
+
+An entry is keyed by cell, latch, node, held, clock, corner and age. It has moved when it differs from the baseline by more than 5% of the baseline value, or by more than the wider of its two brackets where that is larger. Least values are diffed against the stored `least.csv` by the same rule, with the brackets of the entries that gave them, and are never recomputed from the entries. An entry or least value that appears or vanishes is named as added or removed. All of these count in `moved`. An entry that the new run missed is listed apart and not counted, because `unconverged` and `playback_misses` count it already. A cell, corner and age with no baseline row at all, such as a corner you just added, is listed as not compared.
+
+Each moved row names one cause from its provenance.
+
+| Cause | Provenance that differs |
+|---|---|
+| model | `card_sha` (an edited or copied card) or `osdi_sha` |
+| age | `ageing_sha` |
+| option | `options` |
+| corner | `vdd`, `temp`, or a switch from one kit card to another |
+| netlist | `netlist_sha` |
+| pulse | `pulse`, the two time constants |
+| bench | `ngspice`, or `bench_sha` |
+
+`bench_sha` is the SHA-256 of the program's sources, templates and `Cargo.lock`, taken when the program was built, and of the stimulus and search settings `time_scale` and `ceiling_fc`. Every setting belongs to one cause only.
+
+When one cause matches, the row names it. When several match, the entry is run again once per candidate, with only that input put back to its baseline value: the option set, the pulse, the supply and temperature, or the card, netlist or device model file, where its recorded path still holds the recorded hash. The cause is the one candidate whose rerun alone comes back within the moved limit. When none or more than one comes back, the row reads `undetermined` with every candidate, and the diff lists what each rerun gave. The bench, the ngspice version and a file that is gone can't be put back. Reruns need the program that wrote the new table, because its `bench_sha` is part of what is compared. When no provenance differs, the row is `unexplained`: the same inputs gave another value, which points at a nondeterministic run.
+
+Rows whose provenance differs without having moved are counted by field under "Stale provenance".
+
+### Reading a diff
+
+Suppose you want to know what a 50 mV higher PMOS threshold does to DFFHQNx1 and DHLx1. The run below was made for this guide, with the program of the commit that added this section. It copies the tt card with `dvtshift` of `pmos_rvt` set to 0.05, gives the copy a corner of its own, `tt_dvt`, on the tt supply and temperature, runs DFFHQNx1 and DHLx1 there, and compares the result with the baseline's tt rows.
+
+```
+moat-watch run --config config --cells DHLx1,DFFHQNx1 --corners tt_dvt
+moat-watch diff build/qcrit baseline --pair tt_dvt=tt
+```
+
+The run itself reports nothing moved, because the baseline holds no `tt_dvt` row, and lists the two groups as not compared. The paired diff writes this `diff.txt`.
+
+```
+moat-watch diff: build/qcrit/table.csv against baseline/qcrit.csv
+compared 14 entries and 2 least values; moved 8, added 0, removed 0; moved = 8
+
+Moved rows
+
+entry                                                    old fC     new fC  shift %  limit %  cause
+DFFHQNx1 master MH held 0 clock 1 tt_dvt fresh          0.56406    0.51406    -8.86     5.00  model
+DFFHQNx1 master SH held 1 clock 1 tt_dvt fresh          1.28125    1.20938    -5.61     5.00  model
+DFFHQNx1 slave SH held 1 clock 0 tt_dvt fresh           0.67812    0.62813    -7.37     5.00  model
+DFFHQNx1 slave SS held 0 clock 0 tt_dvt fresh           0.88438    0.81563    -7.77     5.00  model
+DHLx1 latch MH held 0 clock 0 tt_dvt fresh              0.70312    0.65312    -7.11     5.00  model
+DHLx1 latch net088 held 1 clock 0 tt_dvt fresh          0.87813    0.80312    -8.54     5.00  model
+least DFFHQNx1 tt_dvt fresh                             0.56406    0.51406    -8.86     5.00  model
+    from master MH held 0 clock 1 (baseline master MH held 0 clock 1)
+least DHLx1 tt_dvt fresh                                0.70312    0.65312    -7.11     5.00  model
+    from latch MH held 0 clock 0 (baseline latch MH held 0 clock 0)
+
+Stale provenance: rows that differ from the baseline without having moved
+
+card_sha     8 rows
+
+Re-baseline once you accept the change, or a later move will list these as candidates.
+```
+
+Read it from the top. The second line gives the count of compared entries and least values and the figure `moved`. Each moved row gives the baseline value, the new value, the shift and the limit in percent of the baseline, and the cause. Here only the card differs, so every moved row names `model` without a rerun. The least values moved with the entries that give them, and the line under each names that entry on both sides. The 8 entries whose shift stayed within the limit differ in `card_sha` alone, so they count as stale. Had you meant the card to replace the kit's, you would now re-baseline. As a revised card it keeps its own corner name, so the sign-off bench still judges tt on the kit's card.
+
+Where a row reads `undetermined`, the section "Candidates of undetermined rows" follows, with one line per candidate and what its rerun gave. A tau_fall of 40 ps together with a supply of 0.65 V, in the test `pulse_and_supply_together_are_undetermined`, gives both lines "still moved", because each change alone moves every DHLx1 entry by more than 5%.
+
 ## Not built yet
 
-The baseline diff, the supply rule, the corner list and ageing stand in `signoff/pending`. When the diff is built, its provenance must also hold a hash of the program, the deck templates and the stimulus settings, so that a bench change is never named a model change because a card comment changed too. Where more than one provenance field differs, the diff must name every candidate cause as undetermined rather than pick one.
+The supply rule, ageing and the planted faults stand in `signoff/pending`, a row each, as do the parts of the next release.
