@@ -2,6 +2,25 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Baseline diff and warm starts
+
+The pass of commit 3db90ec characterised the six cells from an empty cache, starting every search warm from the committed baseline, and diffed the result against it: `moved = 0` in the run and at each corner of the sign-off bench.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 2 s | checks cargo, ngspice, signoff and the kit |
+| build | 134 s | `cargo build --release --locked`, crates from crates.io |
+| tests | 438 s | `cargo test --release --locked`; of this, 299 s are the real-run diff cases of `tests/diff_causes.rs` with the two patched builds, 41 s the 126 reference runs and 32 s the baseline and corner-list runs |
+| characterise | 352 s | `moat-watch run`, 126 entries on 2 workers, 1,386 ngspice runs |
+| signoff | 107 s | `signoff run`, the bench `qcrit` at three corners, one worker each, from the cache |
+| whole pass | 1,033 s | well inside the 60 minutes |
+
+That is 0.51 s of one core per ngspice run (352 s on 2 workers for 1,386 runs).
+
+### Runs per entry with a warm start
+
+Every entry made one reference run, 8 search runs and two playback runs, at each of the three corners: 2 runs for the warm bracket at 0.88 and 1.12 of the baseline value, 5 halvings to 1%, and 1 run at the other polarity. That is 11 runs per entry against 15.4 from a cold start at 0.1 fC, and 1,386 runs for the 126 entries against 1,937. The sign-off bench simulated 0 runs and took 378 from the cache and made 84 playback runs at each corner.
+
 ## Six cells with the result cache
 
 The pass of commit 679fa62 characterised the six cells, 42 entries per corner, from an empty cache.
