@@ -124,10 +124,11 @@ enum Command {
 }
 
 /// Read the baseline before any simulation, saying so when there is none.
-fn read_baseline(dir: &Path) -> Result<Option<Baseline>> {
+fn read_baseline(dir: &Path, setup: &Setup) -> Result<Option<Baseline>> {
     let stored = Baseline::read(dir)?;
-    if stored.is_none() {
-        eprintln!("moat-watch: no baseline in {}; searches start cold and nothing is diffed", dir.display());
+    match &stored {
+        Some(b) => setup.check_unit(b)?,
+        None => eprintln!("moat-watch: no baseline in {}; searches start cold and nothing is diffed", dir.display()),
     }
     Ok(stored)
 }
@@ -155,7 +156,7 @@ impl Command {
                     eprintln!("moat-watch: searches start cold and nothing is diffed (--no-baseline)");
                     None
                 } else {
-                    read_baseline(&baseline)?
+                    read_baseline(&baseline, &setup)?
                 };
                 let name = out.file_name().context("--out must name a folder")?;
                 let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join(name);
@@ -184,7 +185,7 @@ impl Command {
                     None => PathBuf::from("build/check").join(&corner),
                 };
                 let out = out.unwrap_or(base.join("qcrit"));
-                let stored = read_baseline(&baseline)?;
+                let stored = read_baseline(&baseline, &setup)?;
                 let warm = stored.as_ref().map(Baseline::warm_starts).unwrap_or_default();
                 let runs = base.join("runs");
                 let done = setup.execute(&runs, &out, jobs, cache.folder(), &warm)?;

@@ -355,6 +355,15 @@ impl Setup {
         }
     }
 
+    /// Check that the baseline holds charges in the unit of this run's table.
+    pub fn check_unit(&self, baseline: &Baseline) -> Result<()> {
+        let unit = report::table_unit(&self.corners)?;
+        if baseline.unit != unit {
+            bail!("{}: the baseline is in {}, the run in {unit}", Baseline::table_path(&baseline.dir).display(), baseline.unit);
+        }
+        Ok(())
+    }
+
     /// Diff the run against the baseline, write diff.txt and print `moved`.
     pub fn compare(
         &self,
@@ -365,9 +374,6 @@ impl Setup {
         jobs: Option<usize>,
         cache: Option<&Path>,
     ) -> Result<usize> {
-        if baseline.unit != done.unit {
-            bail!("{}: the baseline is in {}, the run in {}", baseline.dir.display(), baseline.unit, done.unit);
-        }
         let scope = Scope {
             corners: self.corners.iter().map(|c| c.name.clone()).collect(),
             cells: self.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect(),

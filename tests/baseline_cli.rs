@@ -106,6 +106,22 @@ fn a_bad_baseline_stops_the_diff_and_the_run_naming_file_and_line() {
 }
 
 #[test]
+fn a_baseline_in_another_unit_stops_the_run_before_any_simulation() {
+    let dir = tempfile::tempdir().unwrap();
+    let base = baseline_copy(dir.path());
+    for name in ["qcrit.csv", "least.csv"] {
+        let body = std::fs::read_to_string(base.join(name)).unwrap();
+        std::fs::write(base.join(name), body.replace("qcrit_fC", "qcrit_pC").replace("lo_fC,hi_fC", "lo_pC,hi_pC")).unwrap();
+    }
+    let out = dir.path().join("qcrit");
+    let run = moat_watch(&["run", "--cells", "DHLx1", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    let stderr = text(&run.stderr);
+    assert_eq!(run.status.code(), Some(2), "{stderr}");
+    assert!(stderr.contains("the baseline is in pC, the run in fC"), "{stderr}");
+    assert!(!out.exists() && !dir.path().join("runs").exists(), "something was written");
+}
+
+#[test]
 fn the_committed_baseline_diffs_clean_against_itself() {
     let dir = tempfile::tempdir().unwrap();
     let report = dir.path().join("diff.txt");
