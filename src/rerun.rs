@@ -145,7 +145,7 @@ impl BenchRerunner {
         Ok(if found.converged {
             Rerun::Value { qcrit: found.estimate, lo: found.lo, hi: found.hi }
         } else {
-            Rerun::Unconverged(found.reason.unwrap_or_default())
+            Rerun::Unconverged(found.reason.unwrap_or_else(|| "no reason given".to_string()))
         })
     }
 }

@@ -350,7 +350,7 @@ fn once<T>(cell: &'static OnceLock<Result<T, String>>, make: impl FnOnce() -> T)
                 .downcast_ref::<String>()
                 .cloned()
                 .or_else(|| panic.downcast_ref::<&str>().map(|s| s.to_string()))
-                .unwrap_or_default()
+                .unwrap_or_else(|| "a panic without a message".to_string())
         })
     });
     match made {

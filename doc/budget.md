@@ -15,7 +15,7 @@ The pass of commit 3db90ec characterised the six cells from an empty cache, star
 | signoff | 107 s | `signoff run`, the bench `qcrit` at three corners, one worker each, from the cache |
 | whole pass | 1,033 s | well inside the 60 minutes |
 
-That is 0.51 s of one core per ngspice run (352 s on 2 workers for 1,386 runs).
+That is 0.51 s of one core per ngspice run (352 s on 2 workers for 1,386 runs). The pass of commit 499bda0 made the same runs and took 130 s to build, 428 s for the tests, 431 s to characterise and 101 s to sign off, 1,092 s in all. The spread in the characterise step is the load of the machine.
 
 ### Runs per entry with a warm start
 
