@@ -32,12 +32,8 @@ impl Baseline {
             (false, true) => bail!("{}: missing beside {}", table_path.display(), least_path.display()),
             (true, true) => {}
         }
-        let (unit, rows) = table::read_table(&table_path)?;
-        let (least_unit, least) = table::read_least(&least_path)?;
-        if least_unit != unit {
-            bail!("{} is in {least_unit}, {} in {unit}", least_path.display(), table_path.display());
-        }
-        Ok(Some(Baseline { dir: dir.to_path_buf(), unit, rows, least }))
+        let written = table::read_written(&table_path)?;
+        Ok(Some(Baseline { dir: dir.to_path_buf(), unit: written.unit, rows: written.rows, least: written.least }))
     }
 
     /// Baseline values to start searches from, by entry key.

@@ -394,19 +394,16 @@ impl Setup {
     }
 }
 
-/// Find a table file and its least values: a file, or a folder holding table.csv or qcrit.csv.
-fn table_files(path: &Path) -> Result<(PathBuf, PathBuf)> {
-    let table = if path.is_dir() {
-        ["table.csv", "qcrit.csv"]
-            .iter()
-            .map(|name| path.join(name))
-            .find(|p| p.is_file())
-            .with_context(|| format!("{}: holds neither table.csv nor qcrit.csv", path.display()))?
-    } else {
-        path.to_path_buf()
-    };
-    let least = table.with_file_name("least.csv");
-    Ok((table, least))
+/// Find a table file: the file given, or the table.csv or qcrit.csv of a folder.
+fn table_file(path: &Path) -> Result<PathBuf> {
+    if !path.is_dir() {
+        return Ok(path.to_path_buf());
+    }
+    ["table.csv", "qcrit.csv"]
+        .iter()
+        .map(|name| path.join(name))
+        .find(|p| p.is_file())
+        .with_context(|| format!("{}: holds neither table.csv nor qcrit.csv", path.display()))
 }
 
 /// Read `NEW=OLD` corner pairs.
@@ -435,12 +432,9 @@ pub fn diff_tables(
     cache: Option<&Path>,
 ) -> Result<usize> {
     let pairs = read_pairs(pairs)?;
-    let (new_table, new_least) = table_files(new)?;
-    let (old_table, old_least) = table_files(old)?;
-    let (unit, new_rows) = table::read_table(&new_table)?;
-    let (_, new_least) = table::read_least(&new_least)?;
-    let (old_unit, old_rows) = table::read_table(&old_table)?;
-    let (_, old_least) = table::read_least(&old_least)?;
+    let (new_table, old_table) = (table_file(new)?, table_file(old)?);
+    let table::Written { unit, rows: new_rows, least: new_least } = table::read_written(&new_table)?;
+    let table::Written { unit: old_unit, rows: old_rows, least: old_least } = table::read_written(&old_table)?;
     if unit != old_unit {
         bail!("{} is in {unit}, {} in {old_unit}", new_table.display(), old_table.display());
     }

@@ -322,6 +322,24 @@ pub fn read_least(path: &Path) -> Result<(String, Vec<Least>)> {
     Ok((unit, check_unique(path, least, group)?))
 }
 
+/// A table of entries with the least values that sit beside it, both in one charge unit.
+pub struct Written {
+    pub unit: String,
+    pub rows: Vec<Row>,
+    pub least: Vec<Least>,
+}
+
+/// Read a table and the `least.csv` in its folder, which must name the same charge unit.
+pub fn read_written(table: &Path) -> Result<Written> {
+    let least_path = table.with_file_name("least.csv");
+    let (unit, rows) = read_table(table)?;
+    let (least_unit, least) = read_least(&least_path)?;
+    if least_unit != unit {
+        bail!("{} is in {least_unit}, {} in {unit}", least_path.display(), table.display());
+    }
+    Ok(Written { unit, rows, least })
+}
+
 pub fn read_misses(path: &Path) -> Result<Vec<Miss>> {
     Ok(read_csv::<Miss>(path, MISS_FIELDS)?.1.into_iter().map(|(_, m)| m).collect())
 }
@@ -480,6 +498,18 @@ mod reading {
         let lines: Vec<&str> = text.lines().collect();
         let repeated = [lines[1], lines[2], lines[2]].join("\n") + "\n";
         fails(&path, &repeated, ":3: repeats DHLx1 master MH held 0 clock 1 tt fresh, first on line 2");
+    }
+
+    #[test]
+    fn least_values_in_another_unit_fail() {
+        let dir = tempfile::tempdir().unwrap();
+        let (path, _) = written(dir.path());
+        write_least(&path.with_file_name("least.csv"), "pC", &least(&[row("DHLx1", "MH", 0.7)], &BTreeSet::new())).unwrap();
+        let message = format!("{:#}", read_written(&path).err().unwrap());
+        eprintln!("{message}");
+        assert!(message.contains("least.csv is in pC") && message.contains("qcrit.csv in fC"), "{message}");
+        write_least(&path.with_file_name("least.csv"), "fC", &[]).unwrap();
+        assert_eq!(read_written(&path).unwrap().rows.len(), 3);
     }
 
     #[test]
