@@ -30,13 +30,13 @@ The first table holds the findings of the review made before any design work (F1
    * - F4
      - The wrong-node fault drove the node further from flipping, expanded to tens of pC and ended unconverged.
      - serious
-     - Polarity from the reference run, a 10 fC ceiling that settles a polarity as "no flip", then the other polarity. ``check`` exits 0 when every simulation ran. The fault entry itself is not written yet and stands in ``signoff/pending``.
-     - ``tests/hand_check.rs`` (``wrong_first_polarity_settles_at_the_ceiling``, real ngspice), ``search::tests::ceiling_settles_a_polarity_and_the_other_is_searched``
+     - Polarity from the reference run, a 10 fC ceiling that settles a polarity as "no flip", then the other polarity. ``check`` exits 0 when every simulation ran. With the fault planted (``tests/faults/wrong_storage_node.patch``), DHLx1 at tt converged on all four entries, each at its partner's Qcrit and polarity: MH held 0 moved from 0.703 to 1.038 fC (+47.7%) and net088 held 0 from 1.041 to 0.699 fC (−32.8%), both named ``bench``. The held-1 entries took their partners' values too (0.876 and 0.855 fC) but stayed within 5%, because the two nodes differ by 2.2% there.
+     - ``tests/hand_check.rs`` (``wrong_first_polarity_settles_at_the_ceiling``, real ngspice), ``search::tests::ceiling_settles_a_polarity_and_the_other_is_searched``; the fault ``wrong_storage_node`` of ``signoff run`` and its run on a patched copy of commit FAULTCOMMIT, ``moat-watch run --cells DHLx1 --corners tt --jobs 1``
    * - F5
      - A least row recomputed from entries hides the least-reduction fault.
      - serious
-     - ``least.csv`` is written with its stored values and the entry that gave each, and the diff compares the stored least values of both sides, never values recomputed from the entries. The fault entry itself is not written yet and stands in ``signoff/pending``.
-     - ``table::tests::least_takes_the_smaller_in_both_orders``, ``diff::tests::least_values_are_diffed_as_stored`` (a greatest-for-least table on either side moves one least row)
+     - ``least.csv`` is written with its stored values and the entry that gave each, and the diff compares the stored least values of both sides, never values recomputed from the entries. With the fault planted (``tests/faults/least_reduction.patch``), all 18 least values moved, by +20.7% to +268%, each naming its cell's greatest entry, and no entry row moved. The cause named is ``bench``.
+     - ``table::tests::least_takes_the_smaller_in_both_orders``, ``diff::tests::least_values_are_diffed_as_stored`` (a greatest-for-least table on either side moves one least row); the fault ``least_reduction`` of ``signoff run`` (``moved`` is 6 at each corner) and its run on a patched copy of commit FAULTCOMMIT, ``moat-watch run --jobs 4``
    * - F6
      - The CI budget did not fit 2 cores.
      - serious
@@ -145,8 +145,8 @@ The first table holds the findings of the review made before any design work (F1
    * - C7
      - Fault commands run on one worker under signoff, so a fault of one flop at one corner costs about 4 minutes.
      - minor
-     - The budget counts it. The faults are not built yet.
-     - open: stands in ``signoff/pending`` (the fault rows)
+     - The two faults that change decks are judged on DHLx1 at tt, 4 entries, not on a flop. On one worker the wrong-node command made 62 search and reference runs and 8 playback runs, and the keeper command 41 and 8. The charge-unit and least faults run the sign-off bench from the cache. ``doc/budget.md`` records the two-core pass.
+     - the faults check of ``signoff run`` in the CI pass of ``doc/budget.md``
 
 .. list-table:: Found while building the cells
    :header-rows: 1
@@ -187,3 +187,8 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - The header's line is counted from the comment lines.
      - ``table::reading::a_wrong_header_or_repeated_key_fails``
+   * - B7
+     - With the keeper-length fault planted, the diff named ``undetermined: netlist, bench`` for every moved DHLx1 entry, though the kit netlist was the same. The row's ``netlist_sha`` was the hash of the subcircuit after the bench had built its cell from it, so a bench change to the devices read as a netlist change. Found by the first run of the fault.
+     - minor
+     - ``netlist_sha`` is the hash of the subcircuit as read from the netlist, taken before the bench uses it. The same run then named ``bench`` alone. No committed value changed: for the unpatched program both hashes are the same.
+     - the fault ``keeper_length`` of ``signoff run`` and its run on a patched copy of commit FAULTCOMMIT; ``tests/baseline_cli.rs`` (``the_committed_baseline_records_each_corners_own_files``: every row's netlist hash is that of its cell as read from the kit netlist)

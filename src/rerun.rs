@@ -128,7 +128,7 @@ impl BenchRerunner {
         let provenance = Provenance {
             card_sha: file_sha(&inputs.card)?,
             netlist: inputs.netlist.display().to_string(),
-            netlist_sha: sha256_hex(cell.subckt.canonical_text().as_bytes()),
+            netlist_sha: cell.netlist_sha.clone(),
             osdi_sha: file_sha(&inputs.osdi)?,
             ngspice: new.ngspice.clone(),
         };

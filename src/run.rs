@@ -61,10 +61,13 @@ pub struct Cell {
     /// Nodes joined to each latch by a switch that conducts while it stores
     pub joined: Vec<Vec<String>>,
     pub probes: Vec<String>,
+    /// SHA-256 of the subcircuit as read from the netlist, before the bench uses it
+    pub netlist_sha: String,
 }
 
 impl Cell {
     pub fn new(subckt: Subckt, roles: PinRoles) -> Result<Cell> {
+        let netlist_sha = crate::deck::sha256_hex(subckt.canonical_text().as_bytes());
         for pin in [&roles.clock, &roles.data, &roles.output] {
             if !subckt.pins.contains(pin) {
                 bail!("{}: Liberty pin {pin} is not a port of the netlist", subckt.name);
@@ -85,7 +88,7 @@ impl Cell {
             .collect();
         probes.sort();
         probes.dedup();
-        Ok(Cell { subckt, roles, latches, joined, probes })
+        Ok(Cell { subckt, roles, latches, joined, probes, netlist_sha })
     }
 
     /// Build the four entries of every latch, and two for each switch-joined node.

@@ -7,7 +7,7 @@ use crate::diff::{self, KitCards, Scope};
 use crate::kit::ChargeUnit;
 use crate::rerun::BenchRerunner;
 use crate::table::{self, Key, Least, Miss, Row};
-use crate::deck::{file_sha, sha256_hex, Provenance};
+use crate::deck::{file_sha, Provenance};
 use crate::kit::{kit_corners, read_liberty_header, read_pin_roles, read_spice_header};
 use crate::netlist::{read_subckt, subckt_names};
 use crate::pool::{ngspice_version, pool_size, Pool};
@@ -153,7 +153,7 @@ fn cells_and_provenance(
                     Provenance {
                         card_sha: card_sha.clone(),
                         netlist: netlist.display().to_string(),
-                        netlist_sha: sha256_hex(c.subckt.canonical_text().as_bytes()),
+                        netlist_sha: c.netlist_sha.clone(),
                         osdi_sha: common.osdi_sha.clone(),
                         ngspice: common.ngspice.clone(),
                     },

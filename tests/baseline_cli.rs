@@ -215,11 +215,23 @@ fn the_committed_baseline_records_each_corners_own_files() {
             })
             .clone()
     };
+    // Hash each cell's subcircuit as read from the kit netlist
+    let (cell, netlist, netlist_sha) = (column("cell"), column("netlist"), column("netlist_sha"));
+    let mut read = std::collections::BTreeMap::new();
+    let mut cell_sha = |path: &str, name: &str| -> String {
+        read.entry(name.to_string())
+            .or_insert_with(|| {
+                let subckt = moat_watch::netlist::read_subckt(Path::new(path), &format!("{name}_ASAP7_75t_R")).unwrap();
+                moat_watch::deck::sha256_hex(subckt.canonical_text().as_bytes())
+            })
+            .clone()
+    };
     let mut cards = std::collections::BTreeMap::new();
     for line in lines {
         let row: Vec<&str> = line.split(',').collect();
         assert_eq!(row[card_sha], sha(row[card]), "{} {}", row[corner], row[card]);
         assert_eq!(row[osdi_sha], sha(row[osdi]), "{}", row[osdi]);
+        assert_eq!(row[netlist_sha], cell_sha(row[netlist], row[cell]), "{} {}", row[cell], row[netlist]);
         cards.insert(row[corner].to_string(), row[card_sha].to_string());
     }
     eprintln!("card hashes by corner: {cards:?}");

@@ -76,7 +76,7 @@ Figures go to standard output as `name = value` lines. Progress goes to standard
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` includes the locked `signoff/moat-watch.limits.toml` and defines the bench `qcrit`, which runs `moat-watch check` at each corner. Run `moat-watch run` first: the bench then takes every reference and search run from its cache. What is not built yet stands in `signoff/pending`, a row each, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` includes the locked `signoff/moat-watch.limits.toml` and defines the bench `qcrit`, which runs `moat-watch check` at each corner. Run `moat-watch run` first: the bench then takes every reference and search run from its cache. The four planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet stands in `signoff/pending`, a row each, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 ## Requirements
 

@@ -230,6 +230,30 @@ Read it from the top. The second line gives the count of compared entries and le
 
 Where a row reads `undetermined`, the section "Candidates of undetermined rows" follows, with one line per candidate and what its rerun gave. A tau_fall of 40 ps together with a supply of 0.65 V, in the test `pulse_and_supply_together_are_undetermined`, gives both lines "still moved", because each change alone moves every DHLx1 entry by more than 5%.
 
+## Planted faults
+
+Four bugs are planted in copies of the project to show that a real bench bug moves Qcrit past the limit and that the diff says so. Each is a patch in `tests/faults/` whose first lines say it is a deliberate test bug, and `signoff run` applies it to a copy, rebuilds the program there with `cargo build --release --locked`, and judges it. Nothing in the product switches a fault on.
+
+| Fault | Patch | Judged by |
+|---|---|---|
+| Wrong storage node | `wrong_storage_node.patch`: the strike goes into the other node of the pair | `moat-watch run --cells DHLx1 --corners tt` exits 3 and prints `Moved rows` |
+| Keeper length | `keeper_length.patch`: every keeper device is written into the decks with twice its length | the same command |
+| Charge unit | `charge_unit.patch`: Qcrit and its bracket are written in pC under an fC header | the `moved` row of the sign-off bench, at every corner |
+| Least reduction | `least_reduction.patch`: `least.csv` keeps the greatest Qcrit of a cell instead of the least | the `moved` row of the sign-off bench, at every corner |
+
+The two faults that change decks are judged on one fixed cell and corner, DHLx1 at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The other two leave every deck alone, so the bench takes its searches from the cache.
+
+These are the moved rows of each fault, from runs of the program of commit FAULTCOMMIT with each patch applied, on copies of the project (`moat-watch run --cells DHLx1 --corners tt --jobs 1` for the first two, `moat-watch run --jobs 4` for the others). Every moved row names `bench`, because only the program differs from the baseline's.
+
+| Fault | Moved | Shift | What physics predicts |
+|---|---|---|---|
+| Wrong storage node | MH held 0 (0.703 to 1.038 fC) and net088 held 0 (1.041 to 0.699 fC) | +47.7%, −32.8% | Each entry gets its partner's Qcrit in the same held state: 1.041 and 0.703 fC in the baseline, within 0.6%. The held-1 entries swap too (0.876 and 0.855 fC), but the two nodes differ by only 2.2% there, within the limit. |
+| Keeper length | all four DHLx1 entries and the least value | MH −14.4% and −12.3%, net088 +9.4% and +15.1% | The keeper restores MH, so MH's Qcrit falls. net088's rises: the longer keeper's gates load it, and the weaker keeper pulls MH over more slowly once net088 has flipped. |
+| Charge unit | all 126 entries and 18 least values | −99.9% each | Each value is 1/1000 of the baseline's. |
+| Least reduction | all 18 least values, no entry | +20.7% to +268% | `least.csv` names each cell's greatest entry, for example DFFHQNx1 at tt master SH held 0 (1.575 fC) for master MH held 0 (0.564 fC). |
+
+`doc/design_review.rst` keeps these runs with the findings they answer (F4, F5, C7).
+
 ## Not built yet
 
-The supply rule, ageing and the planted faults stand in `signoff/pending`, a row each, as do the parts of the next release.
+The supply rule, ageing and the NBTI-sign fault stand in `signoff/pending`, a row each, as do the parts of the next release.
