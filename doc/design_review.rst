@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), and the fourth the faults found while the cells were built (B1 onwards). A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), and the fourth the faults found while the cells were built (B1 onwards). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -31,12 +31,12 @@ The first table holds the findings of the review made before any design work (F1
      - The wrong-node fault drove the node further from flipping, expanded to tens of pC and ended unconverged.
      - serious
      - Polarity from the reference run, a 10 fC ceiling that settles a polarity as "no flip", then the other polarity. ``check`` exits 0 when every simulation ran. With the fault planted (``tests/faults/wrong_storage_node.patch``), DHLx1 at tt converged on all four entries, each at its partner's Qcrit and polarity: MH held 0 moved from 0.703 to 1.038 fC (+47.7%) and net088 held 0 from 1.041 to 0.699 fC (−32.8%), both named ``bench``. The held-1 entries took their partners' values too (0.876 and 0.855 fC) but stayed within 5%, because the two nodes differ by 2.2% there.
-     - ``tests/hand_check.rs`` (``wrong_first_polarity_settles_at_the_ceiling``, real ngspice), ``search::tests::ceiling_settles_a_polarity_and_the_other_is_searched``; the fault ``wrong_storage_node`` of ``signoff run`` and its run on a patched copy of commit FAULTCOMMIT, ``moat-watch run --cells DHLx1 --corners tt --jobs 1``
+     - ``tests/hand_check.rs`` (``wrong_first_polarity_settles_at_the_ceiling``, real ngspice), ``search::tests::ceiling_settles_a_polarity_and_the_other_is_searched``; the fault ``wrong_storage_node`` of ``signoff run`` and its run on a patched copy of commit ecb8d79, ``moat-watch run --cells DHLx1 --corners tt --jobs 1``
    * - F5
      - A least row recomputed from entries hides the least-reduction fault.
      - serious
      - ``least.csv`` is written with its stored values and the entry that gave each, and the diff compares the stored least values of both sides, never values recomputed from the entries. With the fault planted (``tests/faults/least_reduction.patch``), all 18 least values moved, by +20.7% to +268%, each naming its cell's greatest entry, and no entry row moved. The cause named is ``bench``.
-     - ``table::tests::least_takes_the_smaller_in_both_orders``, ``diff::tests::least_values_are_diffed_as_stored`` (a greatest-for-least table on either side moves one least row); the fault ``least_reduction`` of ``signoff run`` (``moved`` is 6 at each corner) and its run on a patched copy of commit FAULTCOMMIT, ``moat-watch run --jobs 4``
+     - ``table::tests::least_takes_the_smaller_in_both_orders``, ``diff::tests::least_values_are_diffed_as_stored`` (a greatest-for-least table on either side moves one least row); the fault ``least_reduction`` of ``signoff run`` (``moved`` is 6 at each corner) and its run on a patched copy of commit ecb8d79, ``moat-watch run --jobs 4``
    * - F6
      - The CI budget did not fit 2 cores.
      - serious
@@ -145,7 +145,7 @@ The first table holds the findings of the review made before any design work (F1
    * - C7
      - Fault commands run on one worker under signoff, so a fault of one flop at one corner costs about 4 minutes.
      - minor
-     - The two faults that change decks are judged on DHLx1 at tt, 4 entries, not on a flop. On one worker the wrong-node command made 62 search and reference runs and 8 playback runs, and the keeper command 41 and 8. The charge-unit and least faults run the sign-off bench from the cache. ``doc/budget.md`` records the two-core pass.
+     - The two faults that change decks are judged on DHLx1 at tt, 4 entries, not on a flop. On one worker the wrong-node command made 62 reference and search runs and 8 playback runs in 26 s, and the keeper command 41 and 8 in 20 s, on copies of commit ecb8d79. The charge-unit and least faults run the sign-off bench from the cache. ``doc/budget.md`` records the two-core pass.
      - the faults check of ``signoff run`` in the CI pass of ``doc/budget.md``
 
 .. list-table:: Found while building the cells
@@ -191,4 +191,29 @@ The first table holds the findings of the review made before any design work (F1
      - With the keeper-length fault planted, the diff named ``undetermined: netlist, bench`` for every moved DHLx1 entry, though the kit netlist was the same. The row's ``netlist_sha`` was the hash of the subcircuit after the bench had built its cell from it, so a bench change to the devices read as a netlist change. Found by the first run of the fault.
      - minor
      - ``netlist_sha`` is the hash of the subcircuit as read from the netlist, taken before the bench uses it. The same run then named ``bench`` alone. No committed value changed: for the unpatched program both hashes are the same.
-     - the fault ``keeper_length`` of ``signoff run`` and its run on a patched copy of commit FAULTCOMMIT; ``tests/baseline_cli.rs`` (``the_committed_baseline_records_each_corners_own_files``: every row's netlist hash is that of its cell as read from the kit netlist)
+     - the fault ``keeper_length`` of ``signoff run`` and its run on a patched copy of commit ecb8d79; ``tests/baseline_cli.rs`` (``the_committed_baseline_records_each_corners_own_files``: every row's netlist hash is that of its cell as read from the kit netlist)
+
+.. list-table:: Planted faults, each run on a patched copy of commit ecb8d79
+   :header-rows: 1
+   :widths: 12 30 26 32
+
+   * - Fault
+     - Moved, with the cause the diff named
+     - Physics
+     - Run, and the check that judges it
+   * - wrong storage node
+     - DHLx1 at tt: MH held 0, 0.703 to 1.038 fC (+47.7%), and net088 held 0, 1.041 to 0.699 fC (−32.8%), both ``bench``. The held-1 entries stayed within 5%.
+     - Each entry takes its partner's Qcrit in the same held state (1.041, 0.703, 0.878 and 0.859 fC in the baseline), within 0.6%, with the partner's polarity. The held-1 pair differs by 2.2%, so those entries can't move.
+     - ``moat-watch run --cells DHLx1 --corners tt --jobs 1``, exit 3; judged by the fault's own command in ``signoff run``
+   * - keeper length
+     - DHLx1 at tt: MH held 0 −14.4%, MH held 1 −12.3%, net088 held 0 +9.4%, net088 held 1 +15.1%, and the least value −14.4%, all ``bench``.
+     - The keeper (MM8 to MM11) restores MH, so MH's Qcrit falls, as expected. net088's rises: the longer keeper gates load it, and the weaker keeper pulls MH over more slowly once net088 has flipped.
+     - ``moat-watch run --cells DHLx1 --corners tt --jobs 1``, exit 3; judged by the fault's own command in ``signoff run``
+   * - charge unit
+     - All 126 entries and 18 least values, −99.9% each, ``bench``.
+     - Each value is 1/1000 of the same entry's value in that unpatched run, to the table's rounding of 1e-6 of its unit (ratios 999.0 to 1001.3).
+     - ``moat-watch run --jobs 2``, exit 3; judged by ``spec:moved`` in ``signoff run`` (48 at each corner)
+   * - least reduction
+     - All 18 least values, +20.7% to +268%, ``bench``; no entry row.
+     - Each least value is its cell's greatest entry in the run's table, for all 18; all 126 entry rows equal those of an unpatched run of the same commit (``moat-watch run --jobs 4``, warm, with the same cache).
+     - ``moat-watch run --jobs 2``, exit 3; judged by ``spec:moved`` in ``signoff run`` (6 at each corner)

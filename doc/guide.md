@@ -243,14 +243,14 @@ Four bugs are planted in copies of the project to show that a real bench bug mov
 
 The two faults that change decks are judged on one fixed cell and corner, DHLx1 at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The other two leave every deck alone, so the bench takes its searches from the cache.
 
-These are the moved rows of each fault, from runs of the program of commit FAULTCOMMIT with each patch applied, on copies of the project (`moat-watch run --cells DHLx1 --corners tt --jobs 1` for the first two, `moat-watch run --jobs 4` for the others). Every moved row names `bench`, because only the program differs from the baseline's.
+These are the moved rows of each fault, from runs of the program of commit ecb8d79 with each patch applied, on copies of the project (`moat-watch run --cells DHLx1 --corners tt --jobs 1` for the first two, `moat-watch run --jobs 4` for the others). Every moved row names `bench`, because only the program differs from the baseline's.
 
 | Fault | Moved | Shift | What physics predicts |
 |---|---|---|---|
 | Wrong storage node | MH held 0 (0.703 to 1.038 fC) and net088 held 0 (1.041 to 0.699 fC) | +47.7%, −32.8% | Each entry gets its partner's Qcrit in the same held state: 1.041 and 0.703 fC in the baseline, within 0.6%. The held-1 entries swap too (0.876 and 0.855 fC), but the two nodes differ by only 2.2% there, within the limit. |
 | Keeper length | all four DHLx1 entries and the least value | MH −14.4% and −12.3%, net088 +9.4% and +15.1% | The keeper restores MH, so MH's Qcrit falls. net088's rises: the longer keeper's gates load it, and the weaker keeper pulls MH over more slowly once net088 has flipped. |
-| Charge unit | all 126 entries and 18 least values | −99.9% each | Each value is 1/1000 of the baseline's. |
-| Least reduction | all 18 least values, no entry | +20.7% to +268% | `least.csv` names each cell's greatest entry, for example DFFHQNx1 at tt master SH held 0 (1.575 fC) for master MH held 0 (0.564 fC). |
+| Charge unit | all 126 entries and 18 least values | −99.9% each | Each value is 1/1000 of the same program's value in fC: the ratios lie from 999.0 to 1001.3, the spread being the table's rounding to 1e-6 of its unit. |
+| Least reduction | all 18 least values, no entry | +20.7% to +268% | `least.csv` names each cell's greatest entry, checked against the run's table for all 18, for example DFFHQNx1 at tt master SH held 0 (1.575 fC) for master MH held 0 (0.564 fC). |
 
 `doc/design_review.rst` keeps these runs with the findings they answer (F4, F5, C7).
 
