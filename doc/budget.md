@@ -2,6 +2,23 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Planted faults
+
+The pass of commit 827259a ran the four planted faults in `signoff run` for the first time.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 1 s | checks cargo, ngspice, signoff and the kit |
+| build | 121 s | `cargo build --release --locked`, crates from crates.io |
+| tests | 469 s | `cargo test --release --locked` |
+| characterise | 630 s | `moat-watch run`, 126 entries on 2 workers, warm from the baseline, `moved = 0` |
+| signoff | 543 s | `signoff run`: the bench `qcrit` at three corners in 104 s, then the faults check in 437 s |
+| whole pass | 1,764 s | 29.4 minutes, inside the 60 |
+
+Signoff runs two faults at a time on the two cores. Each copy rebuilds the program in 70 to 80 s. The wrong-node command then took 37 s on one worker (62 reference and search runs, 8 playback runs, DHLx1 at tt, no cache hit since every deck changed), and the keeper command 27 s (41 and 8). The charge-unit and least faults each ran the sign-off bench at three corners on their copies, both in about 240 s together: every search was a cache hit, and only the 84 playback runs of each corner simulated. The rest of the 437 s is the clean copies, on which each fault's check must pass.
+
+The characterise step made the same 1,386 runs as in the passes of commits 3db90ec (352 s), 499bda0 (431 s) and 11d5283 (494 s), but took 630 s. No deck or run count changed, and the cause of the longer time was not found.
+
 ## Baseline diff and warm starts
 
 The pass of commit 3db90ec characterised the six cells from an empty cache, starting every search warm from the committed baseline, and diffed the result against it: `moved = 0` in the run and at each corner of the sign-off bench.
