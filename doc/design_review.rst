@@ -216,4 +216,4 @@ The first table holds the findings of the review made before any design work (F1
    * - least reduction
      - All 18 least values, +20.7% to +268%, ``bench``; no entry row.
      - Each least value is its cell's greatest entry in the run's table, for all 18; all 126 entry rows equal those of an unpatched run of the same commit (``moat-watch run --jobs 4``, warm, with the same cache).
-     - ``moat-watch run --jobs 2``, exit 3; judged by ``spec:moved`` in ``signoff run`` (6 at each corner)
+     - ``moat-watch run --jobs 2``, exit 3; judged by ``spec:moved`` in ``signoff run`` (6 at each corner). On the patched copy, ``cargo test --release --lib least`` fails ``table::tests::least_takes_the_smaller_in_both_orders``, ``table::tests::least_is_kept_per_cell`` and ``diff::tests::least_values_are_diffed_as_stored``.
