@@ -61,6 +61,11 @@ impl Subckt {
         text
     }
 
+    /// SHA-256 of the canonical text: the netlist hash that the table records.
+    pub fn sha256(&self) -> String {
+        crate::deck::sha256_hex(self.canonical_text().as_bytes())
+    }
+
     pub fn device(&self, name: &str) -> Option<&Device> {
         self.devices.iter().find(|d| d.name == name)
     }

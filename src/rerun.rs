@@ -1,7 +1,7 @@
 //! Reruns with one input restored
 
 use crate::config::{Options, Pulse};
-use crate::deck::{bench_sha, file_sha, sha256_hex, Provenance};
+use crate::deck::{bench_sha, file_sha, Provenance};
 use crate::diff::{Cause, Rerun, RerunJob, Rerunner};
 use crate::kit::{read_pin_roles, ChargeUnit};
 use crate::netlist::{read_subckt, subckt_names};
@@ -96,7 +96,7 @@ impl BenchRerunner {
             Cause::Netlist => {
                 let netlist = PathBuf::from(&old.netlist);
                 let subckt = read_subckt(&netlist, &full_name(&netlist, &old.cell)?)?;
-                if sha256_hex(subckt.canonical_text().as_bytes()) != old.netlist_sha {
+                if subckt.sha256() != old.netlist_sha {
                     bail!("the recorded netlist {} no longer holds the recorded cell", netlist.display());
                 }
                 inputs.netlist = netlist;

@@ -67,7 +67,7 @@ pub struct Cell {
 
 impl Cell {
     pub fn new(subckt: Subckt, roles: PinRoles) -> Result<Cell> {
-        let netlist_sha = crate::deck::sha256_hex(subckt.canonical_text().as_bytes());
+        let netlist_sha = subckt.sha256();
         for pin in [&roles.clock, &roles.data, &roles.output] {
             if !subckt.pins.contains(pin) {
                 bail!("{}: Liberty pin {pin} is not a port of the netlist", subckt.name);

@@ -221,8 +221,7 @@ fn the_committed_baseline_records_each_corners_own_files() {
     let mut cell_sha = |path: &str, name: &str| -> String {
         read.entry(name.to_string())
             .or_insert_with(|| {
-                let subckt = moat_watch::netlist::read_subckt(Path::new(path), &format!("{name}_ASAP7_75t_R")).unwrap();
-                moat_watch::deck::sha256_hex(subckt.canonical_text().as_bytes())
+                moat_watch::netlist::read_subckt(Path::new(path), &format!("{name}_ASAP7_75t_R")).unwrap().sha256()
             })
             .clone()
     };
