@@ -71,6 +71,11 @@ impl Subckt {
     }
 }
 
+/// Short cell name, without the kit suffix.
+pub fn short_name(cell: &str) -> &str {
+    cell.split("_ASAP7").next().unwrap_or(cell)
+}
+
 /// Read one cell subcircuit from a .cdl or ngspice netlist.
 pub fn read_subckt(path: &Path, cell: &str) -> Result<Subckt> {
     let text = std::fs::read_to_string(path)

@@ -60,7 +60,7 @@ fn round_charge(q: f64) -> f64 {
 }
 
 fn short(cell: &str) -> String {
-    crate::setup::short_name(cell).to_string()
+    crate::netlist::short_name(cell).to_string()
 }
 
 /// Sort results into written rows and misses.

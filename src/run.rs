@@ -249,12 +249,12 @@ impl Entry {
 
     /// Key of the entry at a corner, as the table and the diff name it.
     pub fn key(&self, corner: &str) -> Key {
-        let cell = crate::setup::short_name(&self.cell);
+        let cell = crate::netlist::short_name(&self.cell);
         Key::new(cell, &self.latch, &self.node, self.held as u8, self.clock as u8, corner, "fresh")
     }
 
     pub fn file_stem(&self, corner: &str) -> String {
-        let cell = crate::setup::short_name(&self.cell);
+        let cell = crate::netlist::short_name(&self.cell);
         format!("{corner}_{cell}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8)
     }
 }

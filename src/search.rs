@@ -432,6 +432,22 @@ mod tests {
     }
 
     #[test]
+    fn ceiling_reached_on_the_last_expansion_settles_the_polarity() {
+        // From 0.1 fC, the seventh expansion lands on the 10 fC ceiling
+        for expansions in [7, 8] {
+            let mut s = Settings::new(10.0);
+            s.max_expansions = expansions;
+            let mut o = Threshold::new(f64::INFINITY, 2.5);
+            let r = search(&mut o, Polarity::Sink, &s).unwrap();
+            assert!(r.converged, "{expansions} expansions: {r:?}");
+            assert_eq!(r.sides[0], (Polarity::Sink, Side::NoFlip), "{expansions} expansions");
+            assert_eq!(r.polarity, Some(Polarity::Source));
+            let at_ceiling = o.calls.iter().filter(|c| c.0 == 10.0 && c.1 == Polarity::Sink).count();
+            assert_eq!(at_ceiling, 1, "{expansions} expansions: the ceiling is run once");
+        }
+    }
+
+    #[test]
     fn no_flip_in_either_polarity_is_unconverged() {
         let mut o = Threshold::new(f64::INFINITY, f64::INFINITY);
         let r = search(&mut o, Polarity::Sink, &Settings::new(10.0)).unwrap();
@@ -546,6 +562,10 @@ mod tests {
         };
         assert!(r.collides(1.00099, 0.001) && r.collides(0.99901, 0.001));
         assert!(!r.collides(1.00101, 0.001) && !r.collides(0.99899, 0.001));
+
+        // Measure the band against the larger charge: exactly at its edge, and just beyond
+        assert!(r.collides(1.0010005, 0.001));
+        assert!(!r.collides(1.0010015, 0.001));
     }
 
     #[test]

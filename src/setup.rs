@@ -9,7 +9,7 @@ use crate::rerun::BenchRerunner;
 use crate::table::{self, Key, Least, Miss, Row};
 use crate::deck::{file_sha, Provenance};
 use crate::kit::{kit_corners, read_liberty_header, read_pin_roles, read_spice_header};
-use crate::netlist::{read_subckt, subckt_names};
+use crate::netlist::{read_subckt, short_name, subckt_names};
 use crate::pool::{ngspice_version, pool_size, Pool};
 use crate::report;
 use crate::run::{run_all, Cell, Corner, CornerRun, Entry};
@@ -57,11 +57,6 @@ impl Common {
 /// Kit card paths by kit corner name.
 pub fn kit_cards() -> Result<KitCards> {
     Ok(kit_corners(&env_path("PDK_ROOT")?, &env_path("FLOW_HOME")?).into_iter().map(|k| (k.card, k.name)).collect())
-}
-
-/// Short cell name, without the kit suffix.
-pub fn short_name(cell: &str) -> &str {
-    cell.split("_ASAP7").next().unwrap_or(cell)
 }
 
 /// Keep the configured names that a selection names, by full or short name, in configured order.

@@ -80,4 +80,4 @@ The project needs the machine's `signoff` command, which judges what the project
 
 ## Requirements
 
-ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`, and a Rust toolchain. The crates (rayon, minijinja, serde, toml, csv, sha2, clap, indicatif, anyhow, serde_json, tempfile) all come from crates.io as named.
+ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`, and a Rust toolchain. The crates (rayon, minijinja, serde, toml, csv, sha2, clap, indicatif, anyhow, serde_json, tempfile) all come from the Rust package registry as named, fetched through cargo.

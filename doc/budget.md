@@ -9,7 +9,7 @@ The pass of commit 827259a ran the four planted faults in `signoff run` for the 
 | Step | Time | Notes |
 |---|---|---|
 | install | 1 s | checks cargo, ngspice, signoff and the kit |
-| build | 121 s | `cargo build --release --locked`, crates from crates.io |
+| build | 121 s | `cargo build --release --locked`, crates fetched through cargo |
 | tests | 469 s | `cargo test --release --locked` |
 | characterise | 630 s | `moat-watch run`, 126 entries on 2 workers, warm from the baseline, `moved = 0` |
 | signoff | 543 s | `signoff run`: the bench `qcrit` at three corners in 104 s, then the faults check in 437 s |
@@ -26,7 +26,7 @@ The pass of commit 3db90ec characterised the six cells from an empty cache, star
 | Step | Time | Notes |
 |---|---|---|
 | install | 2 s | checks cargo, ngspice, signoff and the kit |
-| build | 134 s | `cargo build --release --locked`, crates from crates.io |
+| build | 134 s | `cargo build --release --locked`, crates fetched through cargo |
 | tests | 438 s | `cargo test --release --locked`; of this, 299 s are the real-run diff cases of `tests/diff_causes.rs` with the two patched builds, 41 s the 126 reference runs and 32 s the baseline and corner-list runs |
 | characterise | 352 s | `moat-watch run`, 126 entries on 2 workers, 1,386 ngspice runs |
 | signoff | 107 s | `signoff run`, the bench `qcrit` at three corners, one worker each, from the cache |
@@ -45,7 +45,7 @@ The pass of commit 679fa62 characterised the six cells, 42 entries per corner, f
 | Step | Time | Notes |
 |---|---|---|
 | install | 1 s | checks cargo, ngspice, signoff and the kit |
-| build | 94 s | `cargo build --release --locked`, crates from crates.io |
+| build | 94 s | `cargo build --release --locked`, crates fetched through cargo |
 | tests | 67 s | `cargo test --release --locked`, with the 126 reference runs and the cache runs |
 | characterise | 545 s | `moat-watch run`, 126 entries on 2 workers, 1,937 ngspice runs |
 | signoff | 119 s | `signoff run`, the bench `qcrit` at three corners, one worker each, from the cache |
