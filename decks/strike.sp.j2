@@ -10,8 +10,13 @@ pre_osdi {{ osdi }}
 .endc
 {%- endif %}
 .include {{ card }}
-{#- Allow 400 Newton iterations for the operating point, not ngspice's 100: at 100 SDFHx1 held 0 at ff found none, at 200 every deck did #}
-.option reltol={{ options.reltol }} abstol={{ options.abstol }} method={{ options.method }} itl1=400
+{%- if aged %}
+
+* NBTI age {{ aged.age }}: {{ aged.model.name }} is {{ aged.base }} with dvtshift raised by {{ aged.dvth_mv }} mV
+* stressed {{ aged.stressed | join(" ") }}
+{% include "model.sp.j2" %}
+{%- endif %}
+.option reltol={{ options.reltol }} abstol={{ options.abstol }} method={{ options.method }}
 .temp {{ temp }}
 
 {{ subckt }}
@@ -25,10 +30,11 @@ V{{ source.node }} {{ source.node }} 0 PWL({% for point in source.points %}{{ po
 {%- endfor %}
 
 {% include "pulse.sp.j2" %}
+{#- Hold the known nodes in the operating point, not just start from them: with .nodeset, Newton ran into NaN for some aged decks #}
 {%- if nodeset %}
 
-* Start the operating point from the levels the stimulus sets at time zero
-.nodeset{% for pair in nodeset %} v({{ pair[0] }})={{ pair[1] }}{% endfor %}
+* Solve the operating point with the levels the stimulus sets at time zero held
+.ic{% for pair in nodeset %} v({{ pair[0] }})={{ pair[1] }}{% endfor %}
 {%- endif %}
 
 .tran 1p {{ stop }}p 0 {{ options.maxstep_ps }}p
@@ -37,4 +43,7 @@ V{{ source.node }} {{ source.node }} 0 PWL({% for point in source.points %}{{ po
 .measure tran end_{{ loop.index0 }} find v({{ probe }}) at={{ stop }}p
 {%- endfor %}
 .measure tran qdel find v(qint) at={{ stop }}p
+{%- for node in nodes %}
+.measure tran node_{{ loop.index0 }} find v({{ node }}) at={{ pre }}p
+{%- endfor %}
 .end

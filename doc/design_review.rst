@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), and the fourth the faults found while the cells were built (B1 onwards). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), and the fourth the faults found while the cells, the diff and ageing were built (B1 onwards), with the repairs of the third review. The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -45,8 +45,8 @@ The first table holds the findings of the review made before any design work (F1
    * - F7
      - A rebuilt OSDI model or new ageing parameters read as a bench change.
      - serious
-     - The table carries ``osdi_sha``, the ngspice version and ``ageing_sha``. An OSDI change is ``model``, an ageing change ``age``, a new ngspice ``bench``. Fresh rows record ``ageing_sha`` as ``none``; ageing itself is not built yet.
-     - ``diff::tests::each_field_belongs_to_one_cause``, ``tests/diff_causes.rs`` (one real-run case per cause except age, which waits for ageing)
+     - The table carries ``osdi_sha``, the ngspice version and ``ageing_sha``. An OSDI change is ``model``, an ageing change ``age``, a new ngspice ``bench``. Fresh rows record ``ageing_sha`` as ``none``, and an aged row the hash of the NBTI constants and its age. A rerun restores an age by the baseline's threshold shift.
+     - ``diff::tests::each_field_belongs_to_one_cause``, ``tests/diff_causes.rs`` (one real-run case per cause; ``ageing_change_with_card_comment_restores_the_age`` doubles A together with a card comment edit, and the rerun with the baseline's shift names ``age``)
    * - F8
      - A 25 tau_fall window made slow pulses five times longer than budgeted.
      - minor
@@ -55,8 +55,8 @@ The first table holds the findings of the review made before any design work (F1
    * - F9
      - NBTI overdrive used ``Vgs - Vth`` with a negative PMOS threshold.
      - minor
-     - ``|Vgs| - |Vth|``. The NBTI shifter is not built yet.
-     - open: stands in ``signoff/pending`` (nbti_shifter)
+     - ``|Vgs| - |Vth|``, with the magnitudes of both, so a PMOS threshold of either sign gives the same shift. ``dvth_mv`` at 10 years, 0.77 V and 125 C on the tt oxide matches a hand calculation written out in the test, 50.6735 mV at a threshold of 0.243 V.
+     - ``nbti::tests::pmos_threshold_sign_does_not_matter``, ``nbti::tests::overdrive_must_be_positive``, ``nbti::tests::ten_year_tt_shift_matches_hand_calculation``
    * - F10
      - The charge check divided by zero on the reference run.
      - minor
@@ -140,8 +140,8 @@ The first table holds the findings of the review made before any design work (F1
    * - C6
      - One age gives a different NBTI shift at each corner, because the PMOS ``eot`` of the kit cards differs.
      - minor
-     - Cox and Vth come from the simulated corner's card, and the table records each entry's shift. The NBTI shifter is not built yet.
-     - open: stands in ``signoff/pending`` (nbti_shifter)
+     - Cox and Vth come from the simulated corner's card, Vth from one ngspice run each, and the table records each entry's shift. The age ``10y`` shifts tt by 50.67 mV, ff by 84.05 mV and ss by 38.17 mV, and the ratios to tt match a hand calculation from the cards' ``eot`` and the measured thresholds to 1e-5.
+     - ``tests/ageing.rs`` (``one_age_shifts_each_kit_corner_by_its_own_oxide``, ``threshold_current_matches_a_second_simulation``), ``nbti::tests::corner_oxides_scale_the_shift``
    * - C7
      - Fault commands run on one worker under signoff, so a fault of one flop at one corner costs about 4 minutes.
      - minor
@@ -160,7 +160,7 @@ The first table holds the findings of the review made before any design work (F1
    * - B1
      - At ff, ngspice found no operating point ("Transient op failed", at nodes Q, net0166 and gclkn) for 22 of the 28 entries of DFFLQx4, SDFHx1, DLLx2 and ICGx3 when only the pair and output levels were given as a start. With every signal node given, 7 entries of SDFHx1 and ICGx3 still failed, and with the stack nodes too, 5 entries of SDFHx1 held 0.
      - serious
-     - The operating point starts from the switch-level level of every signal node and every stack node, a stack node cut off on every side taking the rail of its stack, and may take 400 Newton iterations instead of 100. At 200 iterations every failing deck found its operating point. The four new cells' rows of the cell table held as the netlists give them, so no row changed.
+     - The operating point starts from the switch-level level of every signal node and every stack node, a stack node cut off on every side taking the rail of its stack, and may take 400 Newton iterations instead of 100. At 200 iterations every failing deck found its operating point. The four new cells' rows of the cell table held as the netlists give them, so no row changed. B8 replaced the start and the iteration limit by held levels.
      - ``tests/reference.rs`` (all 126 reference runs at tt, ff and ss), ``finder::tests::stack_nodes_follow_conducting_devices_else_their_rail``, and the clean-clone CI pass in ``doc/budget.md``
    * - B2
      - A Liberty attribute given twice in a header silently kept the last value.
@@ -192,6 +192,41 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - ``netlist_sha`` is the hash of the subcircuit as read from the netlist, taken before the bench uses it. The same run then named ``bench`` alone. No committed value changed: for the unpatched program both hashes are the same.
      - the fault ``keeper_length`` of ``signoff run`` and its run on a patched copy of commit ecb8d79; ``tests/baseline_cli.rs`` (``the_committed_baseline_records_each_corners_own_files``: every row's netlist hash is that of its cell as read from the kit netlist)
+   * - B8
+     - With ageing built, the first full run had 16 failed ngspice runs when it was stopped about halfway, every one an aged deck with no operating point: ngspice's Newton iteration ran into NaN at every node, through gmin and source stepping, although every fresh deck passed and each aged device alone converged. Of the first four failed decks, ``noopiter`` ran three and the KLU solver two. Whether a deck failed turned on digits: DFFLQx4 slave SH held 1 at tt, aged, failed with ``dvtshift`` 0.0506666 and passed with 0.05 and 0.051. More Newton iterations (800, 1000) and gmin steps did not help. Starting the transient from the switch-level levels without an operating point (``uic``) ran every deck, but moved fresh Qcrit by up to +4.1% (DFFHQNx1 master MS held 1), because nodes that the switch-level model leaves floating started at a guessed level instead of their leakage level.
+     - serious
+     - The operating point is solved with the switch-level levels held (``.ic`` without ``uic``), and every other node, floating ones too, is solved by it. ``itl1=400`` went, since it is no longer needed. The six failing decks passed, the full run of 252 entries at three corners had no failed run, and all 126 fresh values stayed within their bracket of the earlier baseline (−0.375% to +0.375%).
+     - the full runs of ``moat-watch run`` in ``doc/budget.md``; ``tests/reference.rs`` (all 126 fresh reference runs)
+   * - B9
+     - A baseline recorded its card, netlist and OSDI paths absolute, under the kit root of the machine that wrote it. With the kit under another root a run still gave ``moved = 0``, but a restore rerun could not find the recorded file, so a two-cause move read undetermined.
+     - minor
+     - A path under ``$PDK_ROOT`` or ``$FLOW_HOME`` is written in that form and expanded on reading, the longer root winning; other paths stay absolute. The baseline was rewritten by ``moat-watch baseline``.
+     - ``table::tests::paths_under_a_root_are_written_in_its_name``, ``tests/diff_causes.rs`` (``card_edit_with_template_edit_restores_the_card``: the kit card recorded under one link to the kit is restored under another, and names ``model``), ``tests/baseline_cli.rs`` (``the_committed_baseline_records_each_corners_own_files`` reads every kit path in ``$PDK_ROOT`` form)
+   * - B10
+     - Two one-line mutations of ``src/search.rs`` passed every test: ``l >= s.ceiling`` as ``l > s.ceiling``, because no test let the last allowed expansion land on the ceiling, and the collision band measured against the smaller charge, because the edge test stood 1e-5 from the band edge.
+     - minor
+     - Cases at both edges. Each of the three mutations (either ceiling comparison, and ``min`` for ``max``) was applied to a copy of the file, and each failed its new test.
+     - ``search::tests::ceiling_reached_on_the_last_expansion_settles_the_polarity``, ``search::tests::collision_band_just_inside_and_past``
+   * - B11
+     - ``tests/baseline_cli.rs`` ran ``moat-watch run`` with the default cache, so a test run left cache entries in the project's ``build/cache`` that a later run of the same checkout read.
+     - minor
+     - Every test that runs the binary gives it a cache folder of its own, and the tests that stop before any simulation check that none was made.
+     - ``tests/baseline_cli.rs``
+   * - B12
+     - ``src/setup.rs`` imported from ``run.rs``, ``report.rs`` and ``rerun.rs``, and each of them imported the cell-name helper back from ``setup.rs``.
+     - minor
+     - The helper moved to the netlist reader, which owns cell names. No source file imports from one that imports it back, read from every ``crate::`` path outside the test modules.
+     - none; the change is the moved function ``netlist::short_name``
+   * - B13
+     - A run of fresh entries alone against a baseline with aged rows listed every aged row as removed, so ``moved`` counted them. Found by ``an_extrapolated_corner_runs_and_is_marked`` once the baseline held aged rows.
+     - minor
+     - The diff compares only the ages that the run covered, as it does for cells and corners; ``moat-watch diff`` takes them from ``run.toml`` beside the new table.
+     - ``diff::tests::ages_outside_the_scope_are_not_compared``, ``tests/baseline_cli.rs`` (``an_extrapolated_corner_runs_and_is_marked``)
+   * - B14
+     - ``signoff/pending`` had no row for spread studies on Slurm, which is not built. Found by comparing it with the locked pending list.
+     - minor
+     - The row ``unbuilt:next:spread_shards`` stands there.
+     - the pending list that ``signoff lock`` and ``signoff run`` read
 
 .. list-table:: Planted faults, each run on a patched copy of commit ecb8d79
    :header-rows: 1

@@ -241,6 +241,7 @@ mod tests {
             held: 1,
             clock: 0,
             corner: "tt".into(),
+            age: "fresh".into(),
             kind: "playback".into(),
             measured: "Qcrit 0.9: 1.05 qcrit intact".into(),
         };

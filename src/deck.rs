@@ -24,6 +24,8 @@ fn templates() -> &'static Environment<'static> {
             ("pulse.sp.j2", include_str!("../decks/pulse.sp.j2")),
             ("strike.sp.j2", include_str!("../decks/strike.sp.j2")),
             ("capacitor.sp.j2", include_str!("../decks/capacitor.sp.j2")),
+            ("model.sp.j2", include_str!("../decks/model.sp.j2")),
+            ("vth.sp.j2", include_str!("../decks/vth.sp.j2")),
         ] {
             env.add_template(name, text).expect("deck templates parse");
         }
@@ -159,6 +161,37 @@ pub struct Deck {
     pub measures: Vec<String>,
 }
 
+/// A model copy, written into a deck as its own `.model`.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct ModelCopy {
+    pub name: String,
+    pub kind: String,
+    pub params: Vec<(String, String)>,
+}
+
+impl From<&crate::card::ModelCard> for ModelCopy {
+    fn from(model: &crate::card::ModelCard) -> ModelCopy {
+        ModelCopy { name: model.name.clone(), kind: model.kind.clone(), params: model.params.clone() }
+    }
+}
+
+/// The aged PMOS model of an entry and the devices that use it.
+#[derive(Clone, Debug, PartialEq, Serialize)]
+pub struct AgedDeck {
+    pub age: String,
+    pub dvth_mv: f64,
+    /// Model the copy was made from
+    pub base: String,
+    pub model: ModelCopy,
+    pub stressed: Vec<String>,
+}
+
+/// Render the `.model` lines of an aged copy on their own.
+pub fn render_model(aged: &AgedDeck) -> Result<String> {
+    let text = templates().get_template("model.sp.j2")?.render(minijinja::context! { aged => minijinja::value::Serde(aged) })?;
+    Ok(text + "\n")
+}
+
 #[derive(Clone, Debug, Serialize)]
 pub struct CellDeck<'a> {
     pub kind: &'static str,
@@ -184,15 +217,19 @@ pub struct CellDeck<'a> {
     pub judged: Vec<String>,
     pub nodeset: Vec<(String, f64)>,
     pub expected: Vec<u8>,
+    pub aged: Option<AgedDeck>,
+    /// Nodes measured before the strike, in the zero-charge reference deck only
+    pub nodes: Vec<String>,
 }
 
-pub fn measure_names(judged: usize) -> Vec<String> {
+pub fn measure_names(judged: usize, nodes: usize) -> Vec<String> {
     let mut names = Vec::new();
     for k in 0..judged {
         names.push(format!("pre_{k}"));
         names.push(format!("end_{k}"));
     }
     names.push("qdel".into());
+    names.extend((0..nodes).map(|k| format!("node_{k}")));
     names
 }
 
@@ -202,7 +239,33 @@ pub fn render_cell(label: String, deck: &CellDeck) -> Result<Deck> {
         .render(minijinja::value::Serde(deck))
         .with_context(|| format!("rendering deck {label}"))?
         + "\n";
-    Ok(Deck { label, text, measures: measure_names(deck.judged.len()) })
+    Ok(Deck { label, text, measures: measure_names(deck.judged.len(), deck.nodes.len()) })
+}
+
+/// Constant-current threshold of one PMOS model.
+#[derive(Clone, Debug, Serialize)]
+pub struct VthDeck {
+    pub model: String,
+    pub card: String,
+    pub card_sha: String,
+    pub osdi: String,
+    pub osdi_sha: String,
+    pub ngspice: String,
+    pub temp: f64,
+    pub vdd: f64,
+    pub drain: f64,
+    pub vds: f64,
+    pub current: f64,
+    pub length_nm: f64,
+}
+
+pub fn render_vth(deck: &VthDeck) -> Result<Deck> {
+    let text = templates().get_template("vth.sp.j2")?.render(minijinja::value::Serde(deck))? + "\n";
+    Ok(Deck {
+        label: format!("threshold of {} in {} at {} C", deck.model, deck.card, deck.temp),
+        text,
+        measures: vec!["vg".into()],
+    })
 }
 
 #[derive(Clone, Debug, Serialize)]

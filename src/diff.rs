@@ -159,6 +159,8 @@ pub struct Scope {
     pub corners: BTreeSet<String>,
     /// Cells to compare, by short name; empty means every cell of either table
     pub cells: BTreeSet<String>,
+    /// Ages to compare; empty means every age of either table
+    pub ages: BTreeSet<String>,
     /// New corner to baseline corner, for corners of their own names
     pub pairs: BTreeMap<String, String>,
     /// Entries of the new run that were left out of its table
@@ -201,8 +203,10 @@ fn old_corner<'a>(scope: &'a Scope, corner: &'a str) -> &'a str {
     scope.pairs.get(corner).map_or(corner, String::as_str)
 }
 
-fn in_scope(scope: &Scope, cell: &str, corner: &str, new_corners: &BTreeSet<String>) -> bool {
-    (scope.cells.is_empty() || scope.cells.contains(cell)) && new_corners.contains(corner)
+fn in_scope(scope: &Scope, (cell, corner, age): (&str, &str, &str), new_corners: &BTreeSet<String>) -> bool {
+    (scope.cells.is_empty() || scope.cells.contains(cell))
+        && (scope.ages.is_empty() || scope.ages.contains(age))
+        && new_corners.contains(corner)
 }
 
 /// Compare a new table with the baseline, naming a cause for every moved row.
@@ -232,7 +236,7 @@ pub fn diff(
         for row in old_rows.iter().filter(|r| r.corner == old_corner(scope, corner)) {
             let mut key = row.key();
             key.corner = corner.clone();
-            if in_scope(scope, &key.cell, &key.corner, &new_corners) {
+            if in_scope(scope, (&key.cell, &key.corner, &key.age), &new_corners) {
                 old_by_key.insert(key, row);
             }
         }
@@ -241,7 +245,7 @@ pub fn diff(
         old_by_key.keys().map(|k| (k.cell.clone(), k.corner.clone(), k.age.clone())).collect();
     let new_by_key: BTreeMap<Key, &Row> = new_rows
         .iter()
-        .filter(|r| in_scope(scope, &r.cell, &r.corner, &new_corners))
+        .filter(|r| in_scope(scope, (&r.cell, &r.corner, &r.age), &new_corners))
         .map(|r| (r.key(), r))
         .collect();
 
@@ -344,14 +348,14 @@ fn diff_least(
     let mut old_by_group = BTreeMap::new();
     for corner in new_corners {
         for least in old_least.iter().filter(|l| l.corner == old_corner(scope, corner)) {
-            if in_scope(scope, &least.cell, corner, new_corners) {
+            if in_scope(scope, (&least.cell, corner, &least.age), new_corners) {
                 old_by_group.insert((least.cell.clone(), corner.clone(), least.age.clone()), least);
             }
         }
     }
     let new_by_group: BTreeMap<_, _> = new_least
         .iter()
-        .filter(|l| in_scope(scope, &l.cell, &l.corner, new_corners))
+        .filter(|l| in_scope(scope, (&l.cell, &l.corner, &l.age), new_corners))
         .map(|l| (l.group(), l))
         .collect();
     let unbaselined: BTreeSet<_> = out.unbaselined.iter().cloned().collect();
@@ -775,6 +779,21 @@ mod tests {
         let scope = Scope { corners: BTreeSet::from(["tt".to_string()]), cells: BTreeSet::from(["DHLx1".to_string()]), ..Scope::default() };
         let d = diff((&new, &least_of(&new)), (&old, &least_of(&old)), &scope, &KitCards::new(), &Fake::new(&[])).unwrap();
         assert_eq!((d.compared, d.count()), (1, 0));
+    }
+
+    #[test]
+    fn ages_outside_the_scope_are_not_compared() {
+        let mut aged = row("DHLx1", "MH", 0.6);
+        aged.age = "10y".into();
+        let old = vec![row("DHLx1", "MH", 0.7), aged.clone()];
+        let new = vec![row("DHLx1", "MH", 0.7)];
+        let fresh_only = Scope { ages: BTreeSet::from(["fresh".to_string()]), ..Scope::default() };
+        let d = diff((&new, &least_of(&new)), (&old, &least_of(&old)), &fresh_only, &KitCards::new(), &Fake::new(&[])).unwrap();
+        assert_eq!((d.compared, d.count()), (1, 0));
+
+        // Every age in scope: the aged row and its least value are removed
+        let d = diff((&new, &least_of(&new)), (&old, &least_of(&old)), &Scope::default(), &KitCards::new(), &Fake::new(&[])).unwrap();
+        assert_eq!((d.removed.len(), d.least_removed.len()), (1, 1));
     }
 
     #[test]

@@ -2,6 +2,7 @@
 
 pub mod baseline;
 pub mod cache;
+pub mod card;
 pub mod config;
 pub mod corners;
 pub mod deck;
@@ -9,6 +10,7 @@ pub mod diff;
 pub mod finder;
 pub mod kit;
 pub mod measure;
+pub mod nbti;
 pub mod netlist;
 pub mod playback;
 pub mod pool;

@@ -5,7 +5,7 @@ use clap::{Parser, Subcommand};
 use moat_watch::baseline::{self, Baseline};
 use moat_watch::playback::play_file;
 use moat_watch::pool::Pool;
-use moat_watch::setup::{diff_tables, osdi_path, Setup};
+use moat_watch::setup::{diff_tables, osdi_path, write_unbaselined, Setup};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -50,9 +50,12 @@ enum Command {
         /// Cells to run, by short or full name (default: every configured cell)
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
-        /// Corners to run (default: tt, ff and ss)
+        /// Corners to run (default: every corner of the corner list)
         #[arg(long, value_delimiter = ',')]
         corners: Vec<String>,
+        /// Ages to run, fresh or those of ageing.toml (default: fresh and every age)
+        #[arg(long, value_delimiter = ',')]
+        ages: Vec<String>,
         /// Print the entries and workers of the run, and simulate nothing
         #[arg(long)]
         dry_run: bool,
@@ -146,8 +149,8 @@ fn main() -> ExitCode {
 impl Command {
     fn execute(self) -> Result<ExitCode> {
         match self {
-            Command::Run { jobs, config, options, out, cells, corners, dry_run, baseline, no_baseline, cache } => {
-                let setup = Setup::for_run(&config, options.as_deref(), &cells, &corners)?;
+            Command::Run { jobs, config, options, out, cells, corners, ages, dry_run, baseline, no_baseline, cache } => {
+                let setup = Setup::for_run(&config, options.as_deref(), &cells, &corners, &ages)?;
                 if dry_run {
                     setup.plan(jobs)?;
                     return Ok(ExitCode::SUCCESS);
@@ -164,7 +167,10 @@ impl Command {
                 let done = setup.execute(&runs, &out, jobs, cache.folder(), &warm)?;
                 let moved = match &stored {
                     Some(b) => setup.compare(&done, b, &out, &runs, jobs, cache.folder())?,
-                    None => 0,
+                    None => {
+                        write_unbaselined(&done, &out)?;
+                        0
+                    }
                 };
                 Ok(if moved > 0 {
                     ExitCode::from(3)
@@ -189,8 +195,9 @@ impl Command {
                 let warm = stored.as_ref().map(Baseline::warm_starts).unwrap_or_default();
                 let runs = base.join("runs");
                 let done = setup.execute(&runs, &out, jobs, cache.folder(), &warm)?;
-                if let Some(b) = &stored {
-                    setup.compare(&done, b, &out, &runs, jobs, cache.folder())?;
+                match &stored {
+                    Some(b) => setup.compare(&done, b, &out, &runs, jobs, cache.folder()).map(|_| ())?,
+                    None => write_unbaselined(&done, &out)?,
                 }
                 // Unconverged searches, misses and moved entries are judged by their figures
                 Ok(if done.figures.failed == 0 { ExitCode::SUCCESS } else { ExitCode::FAILURE })

@@ -46,6 +46,11 @@ impl Subckt {
 
     /// Write the subcircuit with extra inner nodes appended to its ports.
     pub fn text_with_ports(&self, extra: &[String]) -> String {
+        self.text_with_models(extra, &std::collections::BTreeMap::new())
+    }
+
+    /// Write the subcircuit with extra ports, pointing the named devices at other models.
+    pub fn text_with_models(&self, extra: &[String], models: &std::collections::BTreeMap<String, String>) -> String {
         let mut text = String::new();
         let mut ports = self.pins.clone();
         ports.extend(extra.iter().cloned());
@@ -54,7 +59,14 @@ impl Subckt {
             let _ = writeln!(
                 text,
                 "{} {} {} {} {} {} l={} nfin={}",
-                d.name, d.drain, d.gate, d.source, d.bulk, d.model, d.length, d.nfin
+                d.name,
+                d.drain,
+                d.gate,
+                d.source,
+                d.bulk,
+                models.get(&d.name).unwrap_or(&d.model),
+                d.length,
+                d.nfin
             );
         }
         let _ = writeln!(text, ".ends {}", self.name);

@@ -2,8 +2,8 @@
 
 use crate::config::{Options, Pulse};
 use crate::deck::{self, Provenance};
-use crate::run::{Corner, EntryResult};
-use crate::table::{self, Least, Miss, Row};
+use crate::run::{Corner, EntryResult, SupplyCheck};
+use crate::table::{self, Least, Miss, Row, SupplyRow};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
@@ -15,6 +15,7 @@ pub struct Figures {
     pub worst_resolution_pct: Option<f64>,
     pub playback_misses: u32,
     pub charge_error_pct: f64,
+    pub supply_deviations: u32,
     pub failed: u32,
     pub entries: BTreeMap<String, u32>,
     pub least_fc: BTreeMap<String, f64>,
@@ -29,6 +30,7 @@ impl Figures {
         }
         lines.push(format!("playback_misses = {}", self.playback_misses));
         lines.push(format!("charge_error_pct = {:.4}", self.charge_error_pct));
+        lines.push(format!("supply_deviations = {}", self.supply_deviations));
         for (cell, n) in &self.entries {
             lines.push(format!("entries_{cell} = {n}"));
         }
@@ -84,6 +86,7 @@ pub fn sort_results(
             held: e.held as u8,
             clock: e.clock as u8,
             corner: r.corner.clone(),
+            age: r.age.clone(),
             kind: kind.to_string(),
             measured,
         };
@@ -116,8 +119,8 @@ pub fn sort_results(
             vdd: corner.vdd,
             temp: corner.temp,
             extrapolated: corner.extrapolated(),
-            age: "fresh".into(),
-            dvth_mv: 0.0,
+            age: r.age.clone(),
+            dvth_mv: r.dvth_mv,
             qcrit: round_charge(s.estimate),
             lo: round_charge(s.lo),
             hi: round_charge(s.hi),
@@ -133,8 +136,7 @@ pub fn sort_results(
             netlist: prov.netlist.clone(),
             netlist_sha: prov.netlist_sha.clone(),
             pulse: pulse.summary(),
-            // Fresh entries depend on no ageing parameter
-            ageing_sha: "none".into(),
+            ageing_sha: r.ageing_sha.clone(),
             bench_sha: bench_sha.clone(),
             deck: r.deck.as_ref().map_or(String::new(), |d| d.display().to_string()),
         });
@@ -161,6 +163,9 @@ pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[
         if let Some(p) = &r.playback {
             f.playback_misses += p.misses();
         }
+        if r.supply.as_ref().is_some_and(SupplyCheck::counts) {
+            f.supply_deviations += 1;
+        }
     }
     for row in rows {
         *f.entries.entry(row.cell.clone()).or_default() += 1;
@@ -174,14 +179,78 @@ pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[
     f
 }
 
-/// Write table.csv, least.csv and misses.csv into the output folder.
-pub fn write(out: &Path, unit: &str, rows: &[Row], misses: &[Miss]) -> Result<Vec<Least>> {
-    let withheld: BTreeSet<(String, String)> = misses.iter().map(|m| (m.cell.clone(), m.corner.clone())).collect();
+/// Write table.csv, least.csv, misses.csv and supply.csv into the output folder.
+pub fn write(out: &Path, unit: &str, rows: &[Row], misses: &[Miss], results: &[EntryResult]) -> Result<Vec<Least>> {
+    let withheld: BTreeSet<(String, String, String)> = misses.iter().map(|m| m.group()).collect();
     let least = table::least(rows, &withheld);
     table::write_table(&out.join("table.csv"), unit, rows)?;
     table::write_least(&out.join("least.csv"), unit, &least)?;
     table::write_misses(&out.join("misses.csv"), misses)?;
+    table::write_supply(&out.join("supply.csv"), unit, &supply_rows(results))?;
     Ok(least)
+}
+
+/// One row of supply.csv per entry whose search converged.
+fn supply_rows(results: &[EntryResult]) -> Vec<SupplyRow> {
+    results
+        .iter()
+        .filter_map(|r| {
+            let check = r.supply.as_ref()?;
+            let e = &r.entry;
+            let search = check.search.as_ref();
+            let bracket = |f: fn(&crate::search::SearchResult) -> f64| search.filter(|s| s.converged).map_or(f64::NAN, |s| round_charge(f(s)));
+            let verdict = if check.deviation() {
+                "deviation".to_string()
+            } else if let Some(why) = check.undecided() {
+                format!("undecided: {why}")
+            } else if search.is_some() {
+                "searched, no deviation".to_string()
+            } else {
+                "holds".to_string()
+            };
+            Some(SupplyRow {
+                cell: short(&e.cell),
+                latch: e.latch.clone(),
+                node: e.node.clone(),
+                held: e.held as u8,
+                clock: e.clock as u8,
+                corner: r.corner.clone(),
+                age: r.age.clone(),
+                vdd: check.vdd,
+                lo: round_charge(check.lo),
+                hi: round_charge(check.hi),
+                outcome: format!("{:?}", check.outcome).to_lowercase(),
+                raised_lo: bracket(|s| s.lo),
+                raised_hi: bracket(|s| s.hi),
+                verdict,
+            })
+        })
+        .collect()
+}
+
+/// The supply rule's section of diff.txt: every deviation and undecided check, with both brackets.
+pub fn supply_text(results: &[EntryResult]) -> String {
+    let checks: Vec<(&EntryResult, &SupplyCheck)> = results.iter().filter_map(|r| r.supply.as_ref().map(|c| (r, c))).collect();
+    let searched = checks.iter().filter(|(_, c)| c.search.is_some()).count();
+    let counted: Vec<&(&EntryResult, &SupplyCheck)> = checks.iter().filter(|(_, c)| c.counts()).collect();
+    let mut text = format!(
+        "\nSupply rule\n\n{} entries run once at {}x their supply at the nominal lower bracket end; {searched} flipped and were searched there; supply_deviations = {}\n",
+        checks.len(),
+        crate::run::SUPPLY_RISE,
+        counted.len()
+    );
+    for (r, c) in counted {
+        let label = format!("{} {}", r.entry.label(&r.corner), r.age);
+        match (c.undecided(), &c.search) {
+            (Some(why), _) => text.push_str(&format!("{label}: undecided at {} V ({why})\n", c.vdd)),
+            (None, Some(s)) => text.push_str(&format!(
+                "{label}: Qcrit fell with the supply, {:.5} to {:.5} at nominal, {:.5} to {:.5} at {} V\n",
+                c.lo, c.hi, s.lo, s.hi, c.vdd
+            )),
+            (None, None) => {}
+        }
+    }
+    text
 }
 
 #[cfg(test)]
@@ -237,6 +306,12 @@ mod tests {
         EntryResult {
             entry,
             corner: "tt".into(),
+            age: "fresh".into(),
+            dvth_mv: 0.0,
+            ageing_sha: "none".into(),
+            stressed: Vec::new(),
+            reference: None,
+            supply: None,
             search: Some(search),
             playback: converged.then_some(Playback { points }),
             deck: None,
@@ -294,7 +369,7 @@ mod tests {
 
         // The cell with a miss gets no least value, although its good entry is lower
         let dir = tempfile::tempdir().unwrap();
-        let least = write(dir.path(), "fC", &rows, &misses).unwrap();
+        let least = write(dir.path(), "fC", &rows, &misses, &[]).unwrap();
         assert!(least.is_empty());
         let f = figures(&[good, missed, unconverged], &rows, &least, &["DHLx1_ASAP7_75t_R".to_string()]);
         assert_eq!((f.unconverged, f.playback_misses, f.entries["DHLx1"]), (1, 1, 1));

@@ -6,7 +6,8 @@ use crate::diff::{Cause, Rerun, RerunJob, Rerunner};
 use crate::kit::{read_pin_roles, ChargeUnit};
 use crate::netlist::{read_subckt, short_name, subckt_names};
 use crate::pool::{ngspice_version, Pool};
-use crate::run::{search_entry, Cell, Corner, CornerRun};
+use crate::card::read_model;
+use crate::run::{node_voltages, pmos_model, reference_run, search_entry, AgeShift, Aged, Cell, Corner, CornerRun, FRESH};
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::collections::BTreeMap;
@@ -100,7 +101,8 @@ impl BenchRerunner {
                 }
                 inputs.netlist = netlist;
             }
-            Cause::Age => bail!("ageing parameters are not restored yet"),
+            // Put back the baseline's threshold shift, which is all an age changes in a deck
+            Cause::Age => {}
             Cause::Bench => bail!("the bench is the program that runs, and one ngspice is installed"),
         }
         Ok(inputs)
@@ -115,7 +117,7 @@ impl BenchRerunner {
         let entry = cell
             .entries(&inputs.pulse)?
             .into_iter()
-            .find(|e| e.key(&new.corner) == new.key())
+            .find(|e| e.key(&new.corner, &new.age) == new.key())
             .with_context(|| format!("{name} has no entry {}", new.key()))?;
         let corner = Corner {
             name: new.corner.clone(),
@@ -139,8 +141,19 @@ impl BenchRerunner {
             provenance: BTreeMap::from([(name, provenance)]),
             pool,
             deck_dir: self.run_dir.join("decks"),
+            ages: Vec::new(),
         };
-        let found = search_entry(&context, &cell, &entry, Some(old.qcrit))?;
+        let found = if new.age == FRESH {
+            search_entry(&context, &cell, &entry, None, Some(old.qcrit))?
+        } else {
+            // Take the stress set from the fresh reference run of the rerun's own inputs
+            let values = reference_run(&context, &cell, &entry, None)?;
+            let stressed = cell.stressed_devices(&node_voltages(&cell, &values)?, corner.vdd)?;
+            let dvth_mv = if job.cause == Cause::Age { old.dvth_mv } else { new.dvth_mv };
+            let base = read_model(&inputs.card, &pmos_model(std::slice::from_ref(&cell))?)?;
+            let shift = AgeShift::new(&new.age, dvth_mv, &new.ageing_sha, &base)?;
+            search_entry(&context, &cell, &entry, Some(&Aged { shift: &shift, stressed }), Some(old.qcrit))?
+        };
         Ok(if found.converged {
             Rerun::Value { qcrit: found.estimate, lo: found.lo, hi: found.hi }
         } else {

@@ -1,10 +1,11 @@
 //! Characterisation run
 
+use crate::card::ModelCard;
 use crate::config::{Options, Pulse};
-use crate::deck::{self, CellDeck, Provenance, Source, Strike, Timing};
+use crate::deck::{self, AgedDeck, CellDeck, ModelCopy, Provenance, Source, Strike, Timing, SETTLED_SHARE};
 use crate::finder::{find_latches, joined_nodes, Graph, Latch, Level};
 use crate::kit::{CellKind, ChargeUnit, PinRoles};
-use crate::netlist::Subckt;
+use crate::netlist::{Channel, Subckt};
 use crate::playback::{self, classify, Playback};
 use crate::pool::Pool;
 use crate::search::{search, Oracle, Outcome, Polarity, SearchResult, Settings};
@@ -208,6 +209,41 @@ impl Cell {
             .collect()
     }
 
+    /// Nodes that a PMOS gate or channel touches, measured in every reference run for the stress set.
+    pub fn pmos_nodes(&self) -> Vec<String> {
+        let mut nodes: Vec<String> = self
+            .subckt
+            .devices
+            .iter()
+            .filter(|d| d.channel == Channel::P)
+            .flat_map(|d| [d.gate.clone(), d.drain.clone(), d.source.clone()])
+            .collect();
+        nodes.sort();
+        nodes.dedup();
+        nodes
+    }
+
+    /// Name the PMOS under NBTI stress: gate low and the higher channel terminal high.
+    ///
+    /// Low and high are the outcome rule's 80% of the swing, read on the node voltages that
+    /// the reference run measured before the strike.
+    pub fn stressed_devices(&self, voltages: &BTreeMap<String, f64>, vdd: f64) -> Result<Vec<String>> {
+        let volts = |node: &str| -> Result<f64> {
+            let v = *voltages.get(node).with_context(|| format!("{}: no voltage of node {node} before the strike", self.subckt.name))?;
+            anyhow::ensure!(v.is_finite(), "{}: node {node} reads {v} before the strike", self.subckt.name);
+            Ok(v)
+        };
+        let mut stressed = Vec::new();
+        for device in self.subckt.devices.iter().filter(|d| d.channel == Channel::P) {
+            let gate_low = volts(&device.gate)? <= (1.0 - SETTLED_SHARE) * vdd;
+            let source_high = volts(&device.drain)?.max(volts(&device.source)?) >= SETTLED_SHARE * vdd;
+            if gate_low && source_high {
+                stressed.push(device.name.clone());
+            }
+        }
+        Ok(stressed)
+    }
+
     /// Sources of the stimulus for one entry.
     fn sources(&self, timing: &Timing, held: bool, vdd: f64) -> Vec<Source> {
         let data_edges = [(timing.data_flip, !held)];
@@ -247,19 +283,85 @@ impl Entry {
         format!("{} {} {} held {} clock {} {corner}", self.cell, self.latch, self.node, self.held as u8, self.clock as u8)
     }
 
-    /// Key of the entry at a corner, as the table and the diff name it.
-    pub fn key(&self, corner: &str) -> Key {
+    /// Key of the entry at a corner and age, as the table and the diff name it.
+    pub fn key(&self, corner: &str, age: &str) -> Key {
         let cell = crate::netlist::short_name(&self.cell);
-        Key::new(cell, &self.latch, &self.node, self.held as u8, self.clock as u8, corner, "fresh")
+        Key::new(cell, &self.latch, &self.node, self.held as u8, self.clock as u8, corner, age)
     }
 
-    pub fn file_stem(&self, corner: &str) -> String {
+    pub fn file_stem(&self, corner: &str, age: &str) -> String {
         let cell = crate::netlist::short_name(&self.cell);
-        format!("{corner}_{cell}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8)
+        let stem = format!("{corner}_{cell}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8);
+        if age == FRESH {
+            stem
+        } else {
+            format!("{stem}_{age}")
+        }
     }
 }
 
+/// Name of the unaged entries
+pub const FRESH: &str = "fresh";
+
+/// Factor on the corner supply of the supply rule's run
+pub const SUPPLY_RISE: f64 = 1.05;
+
+/// One age at one corner: the threshold shift and the PMOS model copy that stressed devices use.
+#[derive(Clone, Debug, PartialEq)]
+pub struct AgeShift {
+    pub name: String,
+    pub dvth_mv: f64,
+    pub ageing_sha: String,
+    /// PMOS model of the cells, which the copy was made from
+    pub base: String,
+    pub copy: ModelCopy,
+}
+
+impl AgeShift {
+    /// Copy the cells' PMOS model of a card with `dvtshift` raised by the shift.
+    ///
+    /// A positive `dvtshift` raises the magnitude of the PMOS threshold in BSIM-CMG.
+    pub fn new(name: &str, dvth_mv: f64, ageing_sha: &str, base: &ModelCard) -> Result<AgeShift> {
+        // Round as the table does, so that a rerun from the table's value writes the same deck
+        let dvth_mv = (dvth_mv * 1e4).round() / 1e4;
+        let raised = base.value("dvtshift")? + dvth_mv * 1e-3;
+        let copy = base.copy_with(&format!("{}_nbti_{name}", base.name), "dvtshift", raised)?;
+        Ok(AgeShift {
+            name: name.to_string(),
+            dvth_mv,
+            ageing_sha: ageing_sha.to_string(),
+            base: base.name.clone(),
+            copy: ModelCopy::from(&copy),
+        })
+    }
+}
+
+/// Name the one PMOS model that the cells use, which ageing copies.
+pub fn pmos_model(cells: &[Cell]) -> Result<String> {
+    let mut models: Vec<&str> = cells
+        .iter()
+        .flat_map(|c| c.subckt.devices.iter())
+        .filter(|d| d.channel == Channel::P)
+        .map(|d| d.model.as_str())
+        .collect();
+    models.sort();
+    models.dedup();
+    match models.as_slice() {
+        [one] => Ok(one.to_string()),
+        [] => bail!("the cells have no PMOS to age"),
+        several => bail!("the cells use several PMOS models ({}); ageing copies one", several.join(", ")),
+    }
+}
+
+/// An aged entry: its age and the devices under stress in its fresh reference run.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Aged<'a> {
+    pub shift: &'a AgeShift,
+    pub stressed: Vec<String>,
+}
+
 /// Everything one corner's simulations share.
+#[derive(Clone)]
 pub struct CornerRun<'a> {
     pub corner: &'a Corner,
     pub options: &'a Options,
@@ -268,6 +370,42 @@ pub struct CornerRun<'a> {
     pub provenance: BTreeMap<String, Provenance>,
     pub pool: &'a Pool,
     pub deck_dir: PathBuf,
+    /// Ages run after each fresh entry; empty for a fresh run
+    pub ages: Vec<AgeShift>,
+}
+
+/// The supply rule of one entry: one run at the raised supply at the nominal lower bracket end.
+#[derive(Clone, Debug, PartialEq)]
+pub struct SupplyCheck {
+    /// Raised supply, V
+    pub vdd: f64,
+    /// Nominal bracket
+    pub lo: f64,
+    pub hi: f64,
+    /// Outcome of the run at `lo` on the raised supply
+    pub outcome: Outcome,
+    /// Search on the raised supply, made when that run did not stay intact
+    pub search: Option<SearchResult>,
+}
+
+impl SupplyCheck {
+    /// Qcrit fell with the supply: the raised supply's upper bracket end lies below the nominal lower end.
+    pub fn deviation(&self) -> bool {
+        self.search.as_ref().is_some_and(|s| s.converged && s.hi < self.lo)
+    }
+
+    /// Why the check could not decide, when its search did not converge.
+    pub fn undecided(&self) -> Option<String> {
+        match &self.search {
+            Some(s) if !s.converged => Some(s.reason.clone().unwrap_or_else(|| "no reason given".to_string())),
+            _ => None,
+        }
+    }
+
+    /// Counted in `supply_deviations`: a deviation, or a check that could not decide.
+    pub fn counts(&self) -> bool {
+        self.deviation() || self.undecided().is_some()
+    }
 }
 
 /// The outcome of one entry.
@@ -275,6 +413,15 @@ pub struct CornerRun<'a> {
 pub struct EntryResult {
     pub entry: Entry,
     pub corner: String,
+    /// Age name, `fresh` for the unaged entry
+    pub age: String,
+    pub dvth_mv: f64,
+    /// `none` for a fresh entry
+    pub ageing_sha: String,
+    pub stressed: Vec<String>,
+    /// Node voltages of the zero-charge reference run before the strike
+    pub reference: Option<BTreeMap<String, f64>>,
+    pub supply: Option<SupplyCheck>,
     pub search: Option<SearchResult>,
     pub playback: Option<Playback>,
     /// Playback deck, relative to the output folder
@@ -296,16 +443,19 @@ struct EntryOracle<'a> {
     context: &'a CornerRun<'a>,
     cell: &'a Cell,
     entry: &'a Entry,
+    aged: Option<&'a Aged<'a>>,
     charge_error_pct: f64,
     widest_window: u32,
 }
 
 impl CornerRun<'_> {
     /// Render one deck of an entry: a search deck, or the playback deck that is written out.
+    #[allow(clippy::too_many_arguments)]
     pub fn render(
         &self,
         cell: &Cell,
         entry: &Entry,
+        aged: Option<&Aged>,
         kind: &'static str,
         charge: f64,
         polarity: Polarity,
@@ -315,17 +465,24 @@ impl CornerRun<'_> {
         let timing = deck::timing(entry.depth, entry.clock, c.pulse, window);
         let mut ports = cell.subckt.pins.clone();
         ports.extend(cell.probes.iter().cloned());
-        let subckt = cell.subckt.text_with_ports(&cell.probes);
+
+        // Point the stressed devices at the aged copy
+        let models: BTreeMap<String, String> = aged
+            .map(|a| a.stressed.iter().map(|d| (d.clone(), a.shift.copy.name.clone())).collect())
+            .unwrap_or_default();
+        let subckt = cell.subckt.text_with_models(&cell.probes, &models);
 
         // Name inner nodes through the instance
-        let nodeset = entry
-            .nodeset
-            .iter()
-            .map(|(n, bit)| {
-                let name = if ports.contains(n) { n.clone() } else { format!("xcell.{n}") };
-                (name, if *bit { c.corner.vdd } else { 0.0 })
-            })
-            .collect();
+        let deck_name = |n: &String| if ports.contains(n) { n.clone() } else { format!("xcell.{n}") };
+        let nodeset = entry.nodeset.iter().map(|(n, bit)| (deck_name(n), if *bit { c.corner.vdd } else { 0.0 })).collect();
+        let nodes = if charge == 0.0 { cell.pmos_nodes().iter().map(deck_name).collect() } else { Vec::new() };
+        let aged_deck = aged.map(|a| AgedDeck {
+            age: a.shift.name.clone(),
+            dvth_mv: a.shift.dvth_mv,
+            base: a.shift.base.clone(),
+            model: a.shift.copy.clone(),
+            stressed: a.stressed.clone(),
+        });
         let deck = CellDeck {
             kind,
             cell: &cell.subckt.name,
@@ -350,15 +507,18 @@ impl CornerRun<'_> {
             judged: entry.judged.clone(),
             nodeset,
             expected: entry.expected.iter().map(|&b| b as u8).collect(),
+            aged: aged_deck,
+            nodes,
         };
-        let label = format!("{} q={charge:.5} {} window x{window}", entry.label(&c.corner.name), polarity.name());
+        let age = aged.map_or(FRESH, |a| a.shift.name.as_str());
+        let label = format!("{} {age} q={charge:.5} {} window x{window}", entry.label(&c.corner.name), polarity.name());
         deck::render_cell(label, &deck)
     }
 }
 
 impl EntryOracle<'_> {
     fn render(&self, kind: &'static str, charge: f64, polarity: Polarity, window: u32) -> Result<deck::Deck> {
-        self.context.render(self.cell, self.entry, kind, charge, polarity, window)
+        self.context.render(self.cell, self.entry, self.aged, kind, charge, polarity, window)
     }
 
     /// Run one search deck and judge it.
@@ -389,31 +549,90 @@ impl Oracle for EntryOracle<'_> {
     }
 }
 
-/// Characterise one entry: reference run, search, playback deck and playback.
+/// Characterise one entry: reference run, search, playback deck, playback and the supply rule.
 ///
 /// The search starts warm from `warm`, the entry's baseline value, where there is one.
-pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry, warm: Option<f64>) -> EntryResult {
+pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>, warm: Option<f64>) -> EntryResult {
     let mut result = EntryResult {
         entry: entry.clone(),
         corner: context.corner.name.clone(),
+        age: aged.map_or(FRESH.to_string(), |a| a.shift.name.clone()),
+        dvth_mv: aged.map_or(0.0, |a| a.shift.dvth_mv),
+        ageing_sha: aged.map_or("none".to_string(), |a| a.shift.ageing_sha.clone()),
+        stressed: aged.map_or(Vec::new(), |a| a.stressed.clone()),
+        reference: None,
+        supply: None,
         search: None,
         playback: None,
         deck: None,
         charge_error_pct: 0.0,
         failure: None,
     };
-    let mut oracle = EntryOracle { context, cell, entry, charge_error_pct: 0.0, widest_window: 1 };
+    let mut oracle = EntryOracle { context, cell, entry, aged, charge_error_pct: 0.0, widest_window: 1 };
     let outcome = characterise(&mut oracle, &mut result, warm);
-    result.charge_error_pct = oracle.charge_error_pct;
+    result.charge_error_pct = result.charge_error_pct.max(oracle.charge_error_pct);
     if let Err(e) = outcome {
         result.failure = Some(format!("{e:#}"));
     }
     result
 }
 
+/// Characterise a fresh entry, then the same entry at each age of its corner.
+///
+/// An aged entry takes its stress set from the fresh reference run, and its search starts
+/// warm from its own baseline value, else from the fresh Qcrit of this run.
+/// `done` is called with each result as it is made, for progress.
+pub fn run_ages(
+    context: &CornerRun,
+    cell: &Cell,
+    entry: &Entry,
+    warm: &BTreeMap<Key, f64>,
+    done: &dyn Fn(&EntryResult),
+) -> Vec<EntryResult> {
+    let corner = &context.corner.name;
+    let fresh = run_entry(context, cell, entry, None, warm.get(&entry.key(corner, FRESH)).copied());
+    done(&fresh);
+    let fresh_qcrit = fresh.search.as_ref().filter(|s| s.converged).map(|s| s.estimate);
+    let mut results = Vec::new();
+    for shift in &context.ages {
+        let start = warm.get(&entry.key(corner, &shift.name)).copied().or(fresh_qcrit);
+        let stressed = match &fresh.reference {
+            Some(voltages) => cell.stressed_devices(voltages, context.corner.vdd),
+            None => Err(anyhow::anyhow!("no stress set, because the fresh reference run gave no node voltages")),
+        };
+        let aged = match stressed {
+            Ok(stressed) => run_entry(context, cell, entry, Some(&Aged { shift, stressed }), start),
+            Err(e) => unrun_entry(context, entry, shift, format!("{e:#}")),
+        };
+        done(&aged);
+        results.push(aged);
+    }
+    results.insert(0, fresh);
+    results
+}
+
+/// An aged entry that could not be run, with the reason.
+fn unrun_entry(context: &CornerRun, entry: &Entry, shift: &AgeShift, why: String) -> EntryResult {
+    EntryResult {
+        entry: entry.clone(),
+        corner: context.corner.name.clone(),
+        age: shift.name.clone(),
+        dvth_mv: shift.dvth_mv,
+        ageing_sha: shift.ageing_sha.clone(),
+        stressed: Vec::new(),
+        reference: None,
+        supply: None,
+        search: None,
+        playback: None,
+        deck: None,
+        charge_error_pct: 0.0,
+        failure: Some(why),
+    }
+}
+
 /// Run the zero-charge reference of an entry, which must hold the state to the window end.
-pub fn reference_run(context: &CornerRun, cell: &Cell, entry: &Entry) -> Result<BTreeMap<String, f64>> {
-    let mut oracle = EntryOracle { context, cell, entry, charge_error_pct: 0.0, widest_window: 1 };
+pub fn reference_run(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>) -> Result<BTreeMap<String, f64>> {
+    let mut oracle = EntryOracle { context, cell, entry, aged, charge_error_pct: 0.0, widest_window: 1 };
     reference(&mut oracle)
 }
 
@@ -425,13 +644,25 @@ fn reference(oracle: &mut EntryOracle) -> Result<BTreeMap<String, f64>> {
     Ok(values)
 }
 
-/// Search an entry's Qcrit after its reference run, with no playback.
-pub fn search_entry(context: &CornerRun, cell: &Cell, entry: &Entry, warm: Option<f64>) -> Result<SearchResult> {
-    let mut oracle = EntryOracle { context, cell, entry, charge_error_pct: 0.0, widest_window: 1 };
-    reference_and_search(&mut oracle, warm)
+/// Read the node voltages of a reference run by node name.
+pub fn node_voltages(cell: &Cell, values: &BTreeMap<String, f64>) -> Result<BTreeMap<String, f64>> {
+    cell.pmos_nodes()
+        .into_iter()
+        .enumerate()
+        .map(|(k, node)| {
+            let v = values.get(&format!("node_{k}")).copied().with_context(|| format!("the reference run did not measure node {node}"))?;
+            Ok((node, v))
+        })
+        .collect()
 }
 
-fn reference_and_search(oracle: &mut EntryOracle, warm: Option<f64>) -> Result<SearchResult> {
+/// Search an entry's Qcrit after its reference run, with no playback.
+pub fn search_entry(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>, warm: Option<f64>) -> Result<SearchResult> {
+    let mut oracle = EntryOracle { context, cell, entry, aged, charge_error_pct: 0.0, widest_window: 1 };
+    Ok(reference_and_search(&mut oracle, warm)?.0)
+}
+
+fn reference_and_search(oracle: &mut EntryOracle, warm: Option<f64>) -> Result<(SearchResult, BTreeMap<String, f64>)> {
     let context = oracle.context;
     let values = reference(oracle)?;
     let index = oracle.entry.judged.iter().position(|n| *n == oracle.entry.node).context("struck node is judged")?;
@@ -439,12 +670,13 @@ fn reference_and_search(oracle: &mut EntryOracle, warm: Option<f64>) -> Result<S
     let first = Polarity::towards_other_rail(node_high);
     let mut settings = Settings::new(context.pulse.ceiling_fc);
     settings.warm = warm;
-    search(oracle, first, &settings)
+    Ok((search(oracle, first, &settings)?, values))
 }
 
 fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult, warm: Option<f64>) -> Result<()> {
     let context = oracle.context;
-    let found = reference_and_search(oracle, warm)?;
+    let (found, values) = reference_and_search(oracle, warm)?;
+    result.reference = Some(node_voltages(oracle.cell, &values)?);
     let converged = found.converged;
     result.search = Some(found.clone());
     if !converged {
@@ -454,12 +686,39 @@ fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult, warm: Option
 
     // Write the playback deck and play it at both points
     let deck = oracle.render("playback", found.estimate, polarity, oracle.widest_window)?;
-    let file = format!("{}.sp", oracle.entry.file_stem(&context.corner.name));
+    let file = format!("{}.sp", oracle.entry.file_stem(&context.corner.name, &result.age));
     let path = context.deck_dir.join(&file);
     std::fs::write(&path, &deck.text).with_context(|| format!("{}: cannot write", path.display()))?;
     result.deck = Some(PathBuf::from("decks").join(&context.corner.name).join(file));
     result.playback = Some(playback::play_entry(context.pool, &path, &found)?);
+
+    let (check, charge_error) = supply_check(oracle, &found, polarity)?;
+    result.supply = Some(check);
+    result.charge_error_pct = result.charge_error_pct.max(charge_error);
     Ok(())
+}
+
+/// Run the entry once at the raised supply at the nominal lower bracket end, and search it there if it flips.
+fn supply_check(nominal: &EntryOracle, found: &SearchResult, polarity: Polarity) -> Result<(SupplyCheck, f64)> {
+    let mut raised = nominal.context.corner.clone();
+    raised.vdd = (raised.vdd * SUPPLY_RISE * 1e6).round() / 1e6;
+    let context = CornerRun { corner: &raised, ..nominal.context.clone() };
+    let mut oracle = EntryOracle { context: &context, ..*nominal };
+    oracle.charge_error_pct = 0.0;
+
+    // Repeat an undecided run on a longer window, as the search does
+    let mut outcome = Outcome::Undecided;
+    let mut window = 1;
+    for _ in 0..=Settings::new(context.pulse.ceiling_fc).window_doublings {
+        outcome = oracle.run(found.lo, polarity, window)?;
+        if outcome != Outcome::Undecided {
+            break;
+        }
+        window *= 2;
+    }
+    let search = if outcome == Outcome::Intact { None } else { Some(reference_and_search(&mut oracle, Some(found.estimate))?.0) };
+    let check = SupplyCheck { vdd: raised.vdd, lo: found.lo, hi: found.hi, outcome, search };
+    Ok((check, oracle.charge_error_pct))
 }
 
 /// Characterise every entry of every cell at one or more corners.
@@ -489,13 +748,16 @@ pub fn run_all(
     thread_pool.install(|| {
         jobs.par_iter().enumerate().for_each(|(index, (k, cell, entry))| {
             let context = &contexts[*k];
-            let start = warm.get(&entry.key(&context.corner.name)).copied();
-            let result = run_entry(context, cell, entry, start);
-            pool.entry_done(&entry.label(&context.corner.name));
-            if let Some(why) = &result.failure {
-                eprintln!("failed {}: {why}", entry.label(&context.corner.name));
+            let done = |result: &EntryResult| {
+                let label = format!("{} {}", entry.label(&context.corner.name), result.age);
+                pool.entry_done(&label);
+                if let Some(why) = &result.failure {
+                    eprintln!("failed {label}: {why}");
+                }
+            };
+            for (age, result) in run_ages(context, cell, entry, warm, &done).into_iter().enumerate() {
+                results.lock().expect("result list").push(((index, age), result));
             }
-            results.lock().expect("result list").push((index, result));
         })
     });
     pool.finish();
@@ -520,6 +782,97 @@ mod tests {
         assert!(charge_error_pct(1.0, 1.0101).is_err());
         assert!(charge_error_pct(1.0, 0.9899).is_err());
         assert!(charge_error_pct(1.0, f64::NAN).is_err());
+    }
+
+    /// A cell of two PMOS: one from VDD to n1 gated by g1, one between n1 and n2 gated by g2.
+    fn two_pmos() -> Cell {
+        let text = ".SUBCKT TWO g1 g2 n2 VDD VSS\nMM1 n1 g1 VDD VDD pmos_rvt w=27n l=20n nfin=1\nMM2 n2 g2 n1 VDD pmos_rvt w=27n l=20n nfin=1\nMM3 n2 g2 VSS VSS nmos_rvt w=27n l=20n nfin=1\n.ENDS\n";
+        let subckt = crate::netlist::parse_subckt(text, "TWO").unwrap();
+        Cell { netlist_sha: subckt.sha256(), subckt, roles: roles(), latches: Vec::new(), joined: Vec::new(), probes: Vec::new() }
+    }
+
+    fn roles() -> PinRoles {
+        PinRoles {
+            cell: "TWO".into(),
+            kind: CellKind::Latch,
+            clock: "g1".into(),
+            data: "g2".into(),
+            output: "n2".into(),
+            scan_enable: None,
+            scan_in: None,
+        }
+    }
+
+    fn volts(pairs: &[(&str, f64)]) -> BTreeMap<String, f64> {
+        pairs.iter().map(|(n, v)| (n.to_string(), *v)).collect()
+    }
+
+    #[test]
+    fn pmos_nodes_are_gates_and_channels() {
+        assert_eq!(two_pmos().pmos_nodes(), ["VDD", "g1", "g2", "n1", "n2"]);
+    }
+
+    #[test]
+    fn stress_needs_the_gate_low_and_the_source_high() {
+        // At 0.7 V the gate is low at or below 0.14 V and a channel terminal high at or above 0.56 V
+        let cell = two_pmos();
+        let stressed = |g1: f64, n1: f64, n2: f64| {
+            let v = volts(&[("VDD", 0.7), ("g1", g1), ("g2", 0.0), ("n1", n1), ("n2", n2)]);
+            cell.stressed_devices(&v, 0.7).unwrap()
+        };
+        assert_eq!(stressed(0.1399, 0.7, 0.7), ["NMM1", "NMM2"]);
+        assert_eq!(stressed(0.1401, 0.7, 0.7), ["NMM2"], "gate just above the low limit");
+        assert_eq!(stressed(0.0, 0.5601, 0.0), ["NMM1", "NMM2"], "n1 high enough for MM2");
+        assert_eq!(stressed(0.0, 0.5599, 0.0), ["NMM1"], "n1 just below the high limit");
+
+        // The higher terminal counts, on either side of the channel
+        assert_eq!(stressed(0.0, 0.0, 0.7), ["NMM1", "NMM2"]);
+        assert_eq!(stressed(0.0, 0.7, 0.0), ["NMM1", "NMM2"]);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_voltage_fails() {
+        let cell = two_pmos();
+        let missing = volts(&[("VDD", 0.7), ("g1", 0.0), ("g2", 0.0), ("n1", 0.7)]);
+        let message = cell.stressed_devices(&missing, 0.7).unwrap_err().to_string();
+        assert!(message.contains("no voltage of node n2"), "{message}");
+        let garbled = volts(&[("VDD", 0.7), ("g1", f64::NAN), ("g2", 0.0), ("n1", 0.7), ("n2", 0.7)]);
+        assert!(cell.stressed_devices(&garbled, 0.7).unwrap_err().to_string().contains("node g1 reads NaN"));
+    }
+
+    fn check(lo: f64, raised: Option<(f64, f64, bool)>) -> SupplyCheck {
+        let search = raised.map(|(l, h, converged)| SearchResult {
+            polarity: Some(Polarity::Sink),
+            lo: l,
+            hi: h,
+            estimate: (l + h) / 2.0,
+            resolution_pct: 0.8,
+            runs: 9,
+            evaluated: Vec::new(),
+            converged,
+            reason: (!converged).then(|| "steps ran out".to_string()),
+            sides: Vec::new(),
+            extra_steps: 0,
+        });
+        let outcome = if search.is_some() { Outcome::Flipped } else { Outcome::Intact };
+        SupplyCheck { vdd: 0.735, lo, hi: lo * 1.008, outcome, search }
+    }
+
+    #[test]
+    fn supply_deviation_needs_the_raised_bracket_below_the_nominal_one() {
+        assert!(!check(0.70, None).counts(), "intact at the raised supply");
+        assert!(check(0.70, Some((0.690, 0.6999, true))).deviation(), "upper end just below lo");
+        assert!(!check(0.70, Some((0.695, 0.70, true))).deviation(), "upper end on lo");
+        assert!(!check(0.70, Some((0.698, 0.7050, true))).deviation(), "brackets overlap");
+
+        // Unequal values in both orders: only the raised bracket below lo counts
+        assert!(check(0.80, Some((0.60, 0.61, true))).deviation());
+        assert!(!check(0.60, Some((0.80, 0.81, true))).deviation());
+
+        // A raised search that did not converge is undecided, and counts
+        let undecided = check(0.70, Some((f64::NAN, f64::NAN, false)));
+        assert!(!undecided.deviation() && undecided.counts());
+        assert_eq!(undecided.undecided().as_deref(), Some("steps ran out"));
     }
 
     #[test]

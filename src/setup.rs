@@ -12,7 +12,10 @@ use crate::kit::{kit_corners, read_liberty_header, read_pin_roles, read_spice_he
 use crate::netlist::{read_subckt, short_name, subckt_names};
 use crate::pool::{ngspice_version, pool_size, Pool};
 use crate::report;
-use crate::run::{run_all, Cell, Corner, CornerRun, Entry};
+use crate::card::{read_model, ModelCard};
+use crate::deck::{render_vth, VthDeck};
+use crate::nbti::{self, Age, Ageing, Oxide};
+use crate::run::{pmos_model, run_all, AgeShift, Cell, Corner, CornerRun, Entry, FRESH};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -31,11 +34,25 @@ pub fn osdi_path() -> Result<PathBuf> {
 struct Common {
     options: Options,
     pulse: Pulse,
+    ageing: Option<Ageing>,
     pdk: PathBuf,
     flow: PathBuf,
     osdi: PathBuf,
     osdi_sha: String,
     ngspice: String,
+}
+
+/// Length of the threshold device, the cells' drawn length
+const VTH_LENGTH_NM: f64 = 20.0;
+
+/// Read the ageing file where there is one; without it every entry is fresh.
+fn read_ageing_file(config: &Path) -> Result<Option<Ageing>> {
+    let path = config.join("ageing.toml");
+    if !path.exists() {
+        eprintln!("moat-watch: no {}; every entry is fresh", path.display());
+        return Ok(None);
+    }
+    Ok(Some(nbti::read_ageing(&path)?))
 }
 
 impl Common {
@@ -45,6 +62,7 @@ impl Common {
         Ok(Common {
             options: read_options(&options_file)?,
             pulse: read_pulse(&config.join("pulse.toml"))?,
+            ageing: read_ageing_file(config)?,
             pdk: env_path("PDK_ROOT")?,
             flow: env_path("FLOW_HOME")?,
             osdi_sha: file_sha(&osdi)?,
@@ -83,6 +101,13 @@ pub struct Setup {
     pub provenance: Vec<BTreeMap<String, Provenance>>,
     /// Kit Liberty that gives pin roles and units
     pub liberty: PathBuf,
+    /// Ageing model and the ages run after each fresh entry
+    pub ageing: Option<nbti::Model>,
+    pub ages: Vec<Age>,
+    /// The cells' PMOS model in each corner's card, by corner
+    pub pmos: Vec<ModelCard>,
+    ngspice: String,
+    osdi_sha: String,
 }
 
 /// What one run wrote.
@@ -92,6 +117,8 @@ pub struct Done {
     pub rows: Vec<Row>,
     pub least: Vec<Least>,
     pub misses: Vec<Miss>,
+    /// The supply rule's section of diff.txt
+    pub supply: String,
 }
 
 /// Read the corners of a run: the corner list where there is one, else the kit corners.
@@ -161,8 +188,14 @@ fn cells_and_provenance(
 }
 
 impl Setup {
-    /// Read the configuration and the kit corners, keeping the cells and corners selected.
-    pub fn for_run(config: &Path, options: Option<&Path>, cells: &[String], corners: &[String]) -> Result<Setup> {
+    /// Read the configuration and the kit corners, keeping the cells, corners and ages selected.
+    pub fn for_run(
+        config: &Path,
+        options: Option<&Path>,
+        cells: &[String],
+        corners: &[String],
+        ages: &[String],
+    ) -> Result<Setup> {
         let common = Common::read(config, options)?;
         let configured = read_cells(&config.join("cells.toml"))?;
         let names = select(&configured, cells, "cell")?;
@@ -180,7 +213,113 @@ impl Setup {
         let netlist = pdk.join("asap7/netlist/asap7sc7p5t_28_R.cdl");
         let liberty = kits[0].liberty.clone();
         let (cells, provenance) = cells_and_provenance(&netlist, &names, &liberty, &selected, &common)?;
-        Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners: selected, cells, provenance, liberty })
+        Setup::assemble(common, selected, cells, provenance, liberty, ages)
+    }
+
+    /// Keep the ages selected, read each corner's PMOS model, and check that it can be aged.
+    fn assemble(
+        common: Common,
+        corners: Vec<Corner>,
+        cells: Vec<Cell>,
+        provenance: Vec<BTreeMap<String, Provenance>>,
+        liberty: PathBuf,
+        wanted: &[String],
+    ) -> Result<Setup> {
+        let (model, ages) = match common.ageing {
+            Some(a) => {
+                let mut names: Vec<String> = vec![FRESH.to_string()];
+                names.extend(a.ages.iter().map(|age| age.name.clone()));
+                let chosen = select(&names, wanted, "age")?;
+                let ages: Vec<Age> = a.ages.into_iter().filter(|age| chosen.contains(&&age.name)).collect();
+                (Some(a.model), ages)
+            }
+            None => {
+                if let Some(age) = wanted.iter().find(|w| *w != FRESH) {
+                    bail!("no age {age}: the configuration has no ageing.toml");
+                }
+                (None, Vec::new())
+            }
+        };
+
+        // Read the PMOS model once per corner; a card without dvtshift stops the run here
+        let mut pmos = Vec::new();
+        if !ages.is_empty() {
+            let base = pmos_model(&cells)?;
+            for corner in &corners {
+                let card = read_model(&corner.card, &base)?;
+                card.value("dvtshift").with_context(|| format!("{}: the card can't carry an NBTI shift", corner.card.display()))?;
+                for key in ["eot", "epsrox", "hfin", "tfin"] {
+                    card.value(key)?;
+                }
+                pmos.push(card);
+            }
+        }
+        Ok(Setup {
+            options: common.options,
+            pulse: common.pulse,
+            osdi: common.osdi,
+            corners,
+            cells,
+            provenance,
+            liberty,
+            ageing: model,
+            ages,
+            pmos,
+            ngspice: common.ngspice,
+            osdi_sha: common.osdi_sha,
+        })
+    }
+
+    /// Age names of the run, `fresh` first.
+    pub fn age_names(&self) -> Vec<String> {
+        std::iter::once(FRESH.to_string()).chain(self.ages.iter().map(|a| a.name.clone())).collect()
+    }
+
+    /// Measure each age's threshold shift at every corner: the threshold by ngspice, then the model.
+    pub fn age_shifts(&self, pool: &Pool) -> Result<Vec<Vec<AgeShift>>> {
+        let Some(model) = &self.ageing else { return Ok(vec![Vec::new(); self.corners.len()]) };
+        let mut shifts = Vec::new();
+        for (corner, card) in self.corners.iter().zip(&self.pmos) {
+            let mut list = Vec::new();
+            for age in &self.ages {
+                let vth = self.threshold(pool, card, model, age)?;
+                let oxide = Oxide { eot_m: card.value("eot")?, epsrox: card.value("epsrox")? };
+                let dvth_mv = 1e3 * nbti::dvth_v(model, oxide, vth, age).with_context(|| format!("age {} at {}", age.name, corner.name))?;
+                eprintln!(
+                    "moat-watch: age {} at {}: |Vth| of {} is {vth:.4} V at {} C, Cox {:.4} F/m2, dVth {dvth_mv:.2} mV",
+                    age.name,
+                    corner.name,
+                    card.name,
+                    age.stress_temp,
+                    oxide.cox()
+                );
+                list.push(AgeShift::new(&age.name, dvth_mv, &nbti::ageing_sha(model, age), card)?);
+            }
+            shifts.push(list);
+        }
+        Ok(shifts)
+    }
+
+    /// Measure |Vth| of one PMOS fin by the constant-current method at the age's stress temperature.
+    pub fn threshold(&self, pool: &Pool, card: &ModelCard, model: &nbti::Model, age: &Age) -> Result<f64> {
+        let width_m = 2.0 * card.value("hfin")? + card.value("tfin")?;
+        let current = model.vth_current_na * 1e-9 * width_m / (VTH_LENGTH_NM * 1e-9);
+        let deck = render_vth(&VthDeck {
+            model: card.name.clone(),
+            card: card.card.display().to_string(),
+            card_sha: file_sha(&card.card)?,
+            osdi: self.osdi.display().to_string(),
+            osdi_sha: self.osdi_sha.clone(),
+            ngspice: self.ngspice.clone(),
+            temp: age.stress_temp,
+            vdd: age.stress_vdd,
+            drain: ((age.stress_vdd - model.vth_vds) * 1e9).round() / 1e9,
+            vds: model.vth_vds,
+            current,
+            length_nm: VTH_LENGTH_NM,
+        })?;
+        let vg = pool.simulate(&deck)?["vg"];
+        Ok(age.stress_vdd - vg)
     }
 
     /// Read one corner from a signoff header and every cell of its netlist.
@@ -205,7 +344,7 @@ impl Setup {
         }
         let names: Vec<&String> = names.iter().collect();
         let (cells, provenance) = cells_and_provenance(netlist, &names, &kit.liberty, &corners, &common)?;
-        Ok(Setup { options: common.options, pulse: common.pulse, osdi: common.osdi, corners, cells, provenance, liberty: kit.liberty })
+        Setup::assemble(common, corners, cells, provenance, kit.liberty, &[])
     }
 
     /// Provenance of every cell at every corner, by corner and cell name.
@@ -235,6 +374,7 @@ impl Setup {
                 provenance: provenance.clone(),
                 pool,
                 deck_dir: deck_root.join(&corner.name),
+                ages: Vec::new(),
             })
             .collect()
     }
@@ -244,11 +384,18 @@ impl Setup {
         let workers = pool_size(jobs)?;
         let entries = self.entries()?;
         let corners: Vec<&str> = self.corners.iter().map(|c| c.name.as_str()).collect();
+        let ages = self.age_names();
         for (cell, list) in self.cells.iter().zip(&entries) {
-            eprintln!("plan {}: {} entries at each of {}", short_name(&cell.subckt.name), list.len(), corners.join(", "));
+            eprintln!(
+                "plan {}: {} entries at each of {}, for each of {}",
+                short_name(&cell.subckt.name),
+                list.len(),
+                corners.join(", "),
+                ages.join(", ")
+            );
         }
         println!("workers = {workers}");
-        println!("entries = {}", entries.iter().map(Vec::len).sum::<usize>() * self.corners.len());
+        println!("entries = {}", entries.iter().map(Vec::len).sum::<usize>() * self.corners.len() * ages.len());
         Ok(())
     }
 
@@ -266,7 +413,8 @@ impl Setup {
         let unit = &report::table_unit(&self.corners)?;
         let workers = pool_size(jobs)?;
         let lists = self.entries()?;
-        let entries = lists.iter().map(Vec::len).sum::<usize>() * self.corners.len();
+        let ages = self.age_names();
+        let entries = lists.iter().map(Vec::len).sum::<usize>() * self.corners.len() * ages.len();
         if run_dir.exists() {
             std::fs::remove_dir_all(run_dir).with_context(|| format!("{}: cannot clear", run_dir.display()))?;
         }
@@ -275,13 +423,14 @@ impl Setup {
         let starts = lists
             .iter()
             .flatten()
-            .flat_map(|e| self.corners.iter().map(|c| e.key(&c.name)))
+            .flat_map(|e| self.corners.iter().flat_map(|c| ages.iter().map(|a| e.key(&c.name, a))))
             .filter(|k| warm.contains_key(k))
             .count();
         eprintln!(
-            "moat-watch: {} cells, {} corners, {entries} entries on {workers} workers, {cache_text}, {starts} warm starts from the baseline",
+            "moat-watch: {} cells, {} corners, ages {}, {entries} entries on {workers} workers, {cache_text}, {starts} warm starts from the baseline",
             self.cells.len(),
-            self.corners.len()
+            self.corners.len(),
+            ages.join(", ")
         );
         for corner in self.corners.iter().filter(|c| c.extrapolated()) {
             eprintln!(
@@ -295,7 +444,11 @@ impl Setup {
         if staging.exists() {
             std::fs::remove_dir_all(&staging)?;
         }
-        let contexts = self.contexts(&pool, &staging.join("decks"));
+        let shifts = self.age_shifts(&pool)?;
+        let mut contexts = self.contexts(&pool, &staging.join("decks"));
+        for (context, list) in contexts.iter_mut().zip(shifts) {
+            context.ages = list;
+        }
         let results = match run_all(&contexts, &self.cells, &lists, warm) {
             Ok(results) => results,
             Err(e) => {
@@ -308,7 +461,7 @@ impl Setup {
         let provenance = self.provenance_by_corner();
         let (rows, misses) =
             report::sort_results(&results, &self.corners, &provenance, &self.options, &self.pulse, &self.osdi);
-        let least = report::write(&staging, unit, &rows, &misses)?;
+        let least = report::write(&staging, unit, &rows, &misses, &results)?;
         self.coverage(&lists).write(&staging)?;
         if out.exists() {
             std::fs::remove_dir_all(out).with_context(|| format!("{}: cannot replace", out.display()))?;
@@ -318,16 +471,14 @@ impl Setup {
         let names: Vec<String> = self.cells.iter().map(|c| c.subckt.name.clone()).collect();
         let figures = report::figures(&results, &rows, &least, &names);
         for miss in &misses {
-            eprintln!(
-                "miss {} {} {} held {} clock {} {}: {} {}",
-                miss.cell, miss.latch, miss.node, miss.held, miss.clock, miss.corner, miss.kind, miss.measured
-            );
+            eprintln!("miss {}: {} {}", miss.key(), miss.kind, miss.measured);
         }
+        let supply = report::supply_text(&results);
         eprintln!("moat-watch: {}; results in {}", pool.summary(), out.display());
         for line in figures.lines() {
             println!("{line}");
         }
-        Ok(Done { figures, unit: unit.clone(), rows, least, misses })
+        Ok(Done { figures, unit: unit.clone(), rows, least, misses, supply })
     }
 
     fn coverage(&self, lists: &[Vec<Entry>]) -> Coverage {
@@ -340,7 +491,7 @@ impl Setup {
             command,
             cells: self.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect(),
             corners: self.corners.iter().map(|c| c.name.clone()).collect(),
-            ages: vec!["fresh".to_string()],
+            ages: self.age_names(),
             entries: self
                 .cells
                 .iter()
@@ -372,6 +523,7 @@ impl Setup {
         let scope = Scope {
             corners: self.corners.iter().map(|c| c.name.clone()).collect(),
             cells: self.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect(),
+            ages: self.age_names().into_iter().collect(),
             pairs: BTreeMap::new(),
             missed: done.misses.iter().map(Miss::key).collect(),
         };
@@ -385,8 +537,16 @@ impl Setup {
         };
         let title = format!("{} against {}", out.join("table.csv").display(), Baseline::table_path(&baseline.dir).display());
         let tables = ((&done.rows[..], &done.least[..]), (&baseline.rows[..], &baseline.least[..]));
-        diff_and_report(tables, &scope, &rerunner, &title, &out.join("diff.txt"))
+        diff_and_report(tables, &scope, &rerunner, &title, &done.supply, &out.join("diff.txt"))
     }
+}
+
+/// Write diff.txt of a run that had no baseline: the supply rule alone.
+pub fn write_unbaselined(done: &Done, out: &Path) -> Result<()> {
+    let path = out.join("diff.txt");
+    let text = format!("moat-watch diff: no baseline, nothing compared\n{}", done.supply);
+    eprint!("{text}");
+    std::fs::write(&path, text).with_context(|| format!("{}: cannot write", path.display()))
 }
 
 /// Find a table file: the file given, or the table.csv or qcrit.csv of a folder.
@@ -445,15 +605,16 @@ pub fn diff_tables(
     // Entries the new run left out, where its misses sit beside it
     let misses = new_table.with_file_name("misses.csv");
     let missed = if misses.is_file() { table::read_misses(&misses)?.iter().map(Miss::key).collect() } else { Default::default() };
-    // Compare the cells and corners that the new run covered, else those its table holds
+    // Compare the cells, corners and ages that the new run covered, else those its table holds
     let coverage = Coverage::path(new_table.parent().unwrap_or(Path::new(".")));
-    let (cells, corners) = if coverage.is_file() {
+    let (cells, corners, ages) = if coverage.is_file() {
         let c = Coverage::read(new_table.parent().unwrap_or(Path::new(".")))?;
-        (c.cells.into_iter().collect(), c.corners.into_iter().collect())
+        (c.cells.into_iter().collect(), c.corners.into_iter().collect(), c.ages.into_iter().collect())
     } else {
-        (new_rows.iter().map(|r| r.cell.clone()).collect(), new_rows.iter().map(|r| r.corner.clone()).collect())
+        let column = |f: fn(&Row) -> &String| new_rows.iter().map(|r| f(r).clone()).collect();
+        (column(|r| &r.cell), column(|r| &r.corner), column(|r| &r.age))
     };
-    let scope = Scope { corners, cells, pairs, missed };
+    let scope = Scope { corners, cells, ages, pairs, missed };
 
     let kits = kit_corners(&env_path("PDK_ROOT")?, &env_path("FLOW_HOME")?);
     let run_dir = out.parent().unwrap_or(Path::new(".")).join("runs").join("diff");
@@ -466,16 +627,23 @@ pub fn diff_tables(
         unit: ChargeUnit::named(&unit)?,
     };
     let title = format!("{} against {}", new_table.display(), old_table.display());
-    diff_and_report(((&new_rows, &new_least), (&old_rows, &old_least)), &scope, &rerunner, &title, out)
+    diff_and_report(((&new_rows, &new_least), (&old_rows, &old_least)), &scope, &rerunner, &title, "", out)
 }
 
 type Tables<'a> = ((&'a [Row], &'a [Least]), (&'a [Row], &'a [Least]));
 
 /// Diff new against old, write the readable diff and print `moved`.
-fn diff_and_report(tables: Tables, scope: &Scope, rerunner: &BenchRerunner, title: &str, out: &Path) -> Result<usize> {
+fn diff_and_report(
+    tables: Tables,
+    scope: &Scope,
+    rerunner: &BenchRerunner,
+    title: &str,
+    supply: &str,
+    out: &Path,
+) -> Result<usize> {
     let (new, old) = tables;
     let result = diff::diff(new, old, scope, &kit_cards()?, rerunner)?;
-    let text = diff::render(&result, title, &rerunner.unit.name);
+    let text = diff::render(&result, title, &rerunner.unit.name) + supply;
     if let Some(folder) = out.parent().filter(|p| !p.as_os_str().is_empty()) {
         std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot make the folder", folder.display()))?;
     }

@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 use serde::de::DeserializeOwned;
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// One written entry.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -74,7 +74,40 @@ impl Key {
     }
 }
 
+/// Roots that a recorded path is written under, so that a table works under any kit root
+pub const ROOTS: [&str; 2] = ["PDK_ROOT", "FLOW_HOME"];
+
+/// Read each root from the environment, leaving out those that are not set.
+fn roots() -> Vec<(&'static str, PathBuf)> {
+    ROOTS.iter().filter_map(|name| std::env::var_os(name).map(|v| (*name, PathBuf::from(v)))).collect()
+}
+
+/// Write a path under one of the roots as `$ROOT/rest`, taking the longest root; keep others as they are.
+pub fn contract(path: &str, roots: &[(&str, PathBuf)]) -> String {
+    roots
+        .iter()
+        .filter_map(|(name, root)| Path::new(path).strip_prefix(root).ok().map(|rest| (root.as_os_str().len(), name, rest)))
+        .max_by_key(|(length, _, _)| *length)
+        .map_or(path.to_string(), |(_, name, rest)| format!("${name}/{}", rest.display()))
+}
+
+/// Expand a `$ROOT/rest` path with the root's value here.
+pub fn expand(path: &str, roots: &[(&str, PathBuf)]) -> Result<String> {
+    let Some(rest) = path.strip_prefix('$') else { return Ok(path.to_string()) };
+    let (name, tail) = rest.split_once('/').unwrap_or((rest, ""));
+    match roots.iter().find(|(n, _)| *n == name) {
+        Some((_, root)) => Ok(root.join(tail).display().to_string()),
+        None if ROOTS.contains(&name) => bail!("{path}: {name} is not set"),
+        None => bail!("{path}: ${name} is none of {}", ROOTS.map(|r| format!("${r}")).join(", ")),
+    }
+}
+
 impl Row {
+    /// Apply a path rewrite to the card, device model and netlist columns.
+    fn with_paths(&self, rewrite: impl Fn(&str) -> Result<String>) -> Result<Row> {
+        Ok(Row { card: rewrite(&self.card)?, osdi: rewrite(&self.osdi)?, netlist: rewrite(&self.netlist)?, ..self.clone() })
+    }
+
     pub fn key(&self) -> Key {
         Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }
@@ -118,25 +151,53 @@ pub struct Miss {
     pub held: u8,
     pub clock: u8,
     pub corner: String,
+    pub age: String,
     pub kind: String,
     pub measured: String,
 }
 
 impl Miss {
-    /// Key of the missed entry; misses are fresh until ageing is built.
     pub fn key(&self) -> Key {
-        Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, "fresh")
+        Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }
+
+    /// Cell, corner and age, whose least value the miss withholds.
+    pub fn group(&self) -> (String, String, String) {
+        (self.cell.clone(), self.corner.clone(), self.age.clone())
+    }
+}
+
+/// The supply rule of one entry, as supply.csv holds it.
+#[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
+pub struct SupplyRow {
+    pub cell: String,
+    pub latch: String,
+    pub node: String,
+    pub held: u8,
+    pub clock: u8,
+    pub corner: String,
+    pub age: String,
+    /// Raised supply, V
+    pub vdd: f64,
+    /// Nominal bracket
+    pub lo: f64,
+    pub hi: f64,
+    /// Outcome of the one run at `lo` on the raised supply
+    pub outcome: String,
+    /// Bracket of the search on the raised supply, empty when there was none
+    pub raised_lo: f64,
+    pub raised_hi: f64,
+    pub verdict: String,
 }
 
 /// Take the least Qcrit over the entries of each cell, corner and age.
 ///
-/// Cells named in `withheld` for a corner get no least value there, because an
+/// Cells named in `withheld` for a corner and age get no least value there, because an
 /// entry of theirs is missing from the table.
-pub fn least(rows: &[Row], withheld: &BTreeSet<(String, String)>) -> Vec<Least> {
+pub fn least(rows: &[Row], withheld: &BTreeSet<(String, String, String)>) -> Vec<Least> {
     let mut best: BTreeMap<(String, String, String), &Row> = BTreeMap::new();
     for row in rows {
-        if withheld.contains(&(row.cell.clone(), row.corner.clone())) {
+        if withheld.contains(&row.group()) {
             continue;
         }
         let key = (row.cell.clone(), row.corner.clone(), row.age.clone());
@@ -166,7 +227,7 @@ fn header_with_unit(fields: &[&str], unit: &str) -> Vec<String> {
     fields
         .iter()
         .map(|f| match *f {
-            "qcrit" | "lo" | "hi" => format!("{f}_{unit}"),
+            "qcrit" | "lo" | "hi" | "raised_lo" | "raised_hi" => format!("{f}_{unit}"),
             other => other.to_string(),
         })
         .collect()
@@ -202,10 +263,19 @@ pub const ROW_FIELDS: &[&str] = &[
     "osdi_sha", "ngspice", "options", "netlist", "netlist_sha", "pulse", "ageing_sha", "bench_sha", "deck",
 ];
 pub const LEAST_FIELDS: &[&str] = &["cell", "corner", "age", "qcrit", "latch", "node", "held", "clock"];
-pub const MISS_FIELDS: &[&str] = &["cell", "latch", "node", "held", "clock", "corner", "kind", "measured"];
+pub const MISS_FIELDS: &[&str] = &["cell", "latch", "node", "held", "clock", "corner", "age", "kind", "measured"];
+pub const SUPPLY_FIELDS: &[&str] = &[
+    "cell", "latch", "node", "held", "clock", "corner", "age", "vdd", "lo", "hi", "outcome", "raised_lo", "raised_hi", "verdict",
+];
+
+/// Rows as written, with recorded paths under a root in `$ROOT/` form.
+fn contracted(rows: &[Row]) -> Vec<Row> {
+    let roots = roots();
+    rows.iter().map(|r| r.with_paths(|p| Ok(contract(p, &roots))).expect("contracting never fails")).collect()
+}
 
 pub fn write_table(path: &Path, unit: &str, rows: &[Row]) -> Result<()> {
-    write_csv(path, ROW_FIELDS, unit, rows)
+    write_csv(path, ROW_FIELDS, unit, &contracted(rows))
 }
 
 pub fn write_least(path: &Path, unit: &str, least: &[Least]) -> Result<()> {
@@ -216,10 +286,14 @@ pub fn write_misses(path: &Path, misses: &[Miss]) -> Result<()> {
     write_csv(path, MISS_FIELDS, "", misses)
 }
 
+pub fn write_supply(path: &Path, unit: &str, rows: &[SupplyRow]) -> Result<()> {
+    write_csv(path, SUPPLY_FIELDS, unit, rows)
+}
+
 /// Write a baseline file whose first line says what wrote it.
 pub fn write_table_noted(path: &Path, note: &str, unit: &str, rows: &[Row]) -> Result<()> {
     let first = format!("{note}, {} rows", rows.len());
-    write_csv_after(path, Some(&first), ROW_FIELDS, unit, rows)
+    write_csv_after(path, Some(&first), ROW_FIELDS, unit, &contracted(rows))
 }
 
 pub fn write_least_noted(path: &Path, note: &str, unit: &str, least: &[Least]) -> Result<()> {
@@ -308,7 +382,12 @@ fn check_unique<T, K: Ord + std::fmt::Display>(path: &Path, rows: Vec<(usize, T)
 
 /// Read a table of entries, which may start with `#` lines.
 pub fn read_table(path: &Path) -> Result<(String, Vec<Row>)> {
-    let (unit, rows) = read_csv(path, ROW_FIELDS)?;
+    let (unit, rows) = read_csv::<Row>(path, ROW_FIELDS)?;
+    let roots = roots();
+    let rows = rows
+        .into_iter()
+        .map(|(line, row)| Ok((line, row.with_paths(|p| expand(p, &roots)).with_context(|| format!("{}:{line}", path.display()))?)))
+        .collect::<Result<Vec<_>>>()?;
     Ok((unit, check_unique(path, rows, Row::key)?))
 }
 
@@ -401,10 +480,27 @@ pub mod tests {
 
     #[test]
     fn least_is_withheld_for_a_cell_with_a_miss() {
-        let withheld = BTreeSet::from([("A".to_string(), "tt".to_string())]);
+        let withheld = BTreeSet::from([("A".to_string(), "tt".to_string(), "fresh".to_string())]);
         let l = least(&[row("A", "MH", 1.2), row("B", "MH", 0.5)], &withheld);
         assert_eq!(l.len(), 1);
         assert_eq!(l[0].cell, "B");
+    }
+
+    #[test]
+    fn paths_under_a_root_are_written_in_its_name() {
+        let roots = [("PDK_ROOT", PathBuf::from("/opt/pdk")), ("FLOW_HOME", PathBuf::from("/opt/pdk/orfs/flow"))];
+        let card = "/opt/pdk/asap7/models/ngspice/7nm_TT.pm";
+        assert_eq!(contract(card, &roots), "$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm");
+        assert_eq!(contract("/opt/pdk/orfs/flow/platforms/x.lib", &roots), "$FLOW_HOME/platforms/x.lib", "the longer root wins");
+        assert_eq!(contract("/opt/pdk2/asap7/x.pm", &roots), "/opt/pdk2/asap7/x.pm", "a root is matched by whole folders");
+        assert_eq!(contract("/tmp/old.pm", &roots), "/tmp/old.pm");
+
+        // Expand under another kit root
+        let elsewhere = [("PDK_ROOT", PathBuf::from("/srv/kits")), ("FLOW_HOME", PathBuf::from("/srv/flow"))];
+        assert_eq!(expand("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm", &elsewhere).unwrap(), "/srv/kits/asap7/models/ngspice/7nm_TT.pm");
+        assert_eq!(expand("/tmp/old.pm", &elsewhere).unwrap(), "/tmp/old.pm");
+        assert!(expand("$PDK_ROOT/asap7/x.pm", &elsewhere[1..]).unwrap_err().to_string().contains("PDK_ROOT is not set"));
+        assert!(expand("$HOME/x.pm", &elsewhere).unwrap_err().to_string().contains("$HOME is none of $PDK_ROOT, $FLOW_HOME"));
     }
 
     #[test]

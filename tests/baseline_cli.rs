@@ -12,6 +12,11 @@ fn moat_watch(args: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_moat-watch")).args(args).current_dir(project(".")).output().unwrap()
 }
 
+/// A result cache of the test's own, so that no test writes into the project's build/cache.
+fn cache_in(dir: &Path) -> String {
+    dir.join("cache").display().to_string()
+}
+
 fn text(bytes: &[u8]) -> String {
     String::from_utf8_lossy(bytes).into_owned()
 }
@@ -46,8 +51,8 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     let dir = tempfile::tempdir().unwrap();
     let base = baseline_copy(dir.path());
     let out = dir.path().join("qcrit");
-    let (b, o) = (base.to_str().unwrap(), out.to_str().unwrap());
-    let run = moat_watch(&["run", "--cells", "DHLx1", "--corners", "tt", "--jobs", "2", "--baseline", b, "--out", o]);
+    let (b, o, cache) = (base.to_str().unwrap(), out.to_str().unwrap(), cache_in(dir.path()));
+    let run = moat_watch(&["run", "--cells", "DHLx1", "--corners", "tt", "--jobs", "2", "--baseline", b, "--out", o, "--cache", &cache]);
     assert_eq!(run.status.code(), Some(0), "{}", text(&run.stderr));
     assert!(text(&run.stdout).contains("moved = 0"), "{}", text(&run.stdout));
 
@@ -55,7 +60,8 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     let said = text(&update.stderr);
     eprint!("{said}");
     assert!(update.status.success(), "{said}");
-    assert!(said.contains("replaced DHLx1 tt fresh: 4 rows by 4") && said.contains("kept 122 rows"), "{said}");
+    assert!(said.contains("replaced DHLx1 tt fresh: 4 rows by 4") && said.contains("replaced DHLx1 tt 10y: 4 rows by 4"), "{said}");
+    assert!(said.contains("kept 244 rows"), "{said}");
 
     // Every other row and least value stays as committed
     for name in ["qcrit.csv", "least.csv"] {
@@ -79,7 +85,7 @@ fn a_bad_baseline_stops_the_diff_and_the_run_naming_file_and_line() {
     let cases = [
         ("garbled", garbled, "qcrit.csv:6:"),
         ("truncated", committed[..committed.len() / 2].to_string(), "the last line has no line end"),
-        ("cut at a line end", lines[..20].join("\n") + "\n", "qcrit.csv:1: the first line counts 126 rows, the file holds 18"),
+        ("cut at a line end", lines[..20].join("\n") + "\n", "qcrit.csv:1: the first line counts 252 rows, the file holds 18"),
         ("empty", String::new(), "qcrit.csv:1: the file is empty"),
     ];
     for (what, body, words) in cases {
@@ -89,14 +95,15 @@ fn a_bad_baseline_stops_the_diff_and_the_run_naming_file_and_line() {
         std::fs::write(base.join("qcrit.csv"), body).unwrap();
         let report = dir.path().join("diff.txt");
 
-        let diff = moat_watch(&["diff", "baseline", base.to_str().unwrap(), "--out", report.to_str().unwrap()]);
+        let cache = cache_in(dir.path());
+        let diff = moat_watch(&["diff", "baseline", base.to_str().unwrap(), "--out", report.to_str().unwrap(), "--cache", &cache]);
         let stderr = text(&diff.stderr);
         assert_eq!(diff.status.code(), Some(2), "{what}: {stderr}");
         assert!(stderr.contains(&base.join("qcrit.csv").display().to_string()) && stderr.contains(words), "{what}: {stderr}");
         assert!(!report.exists(), "{what}: a diff was written");
 
         let out = dir.path().join("qcrit");
-        let args = ["run", "--cells", "DHLx1", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap()];
+        let args = ["run", "--cells", "DHLx1", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap(), "--cache", &cache];
         let run = moat_watch(&args);
         let stderr = text(&run.stderr);
         assert_eq!(run.status.code(), Some(2), "{what}: {stderr}");
@@ -114,22 +121,24 @@ fn a_baseline_in_another_unit_stops_the_run_before_any_simulation() {
         std::fs::write(base.join(name), body.replace("qcrit_fC", "qcrit_pC").replace("lo_fC,hi_fC", "lo_pC,hi_pC")).unwrap();
     }
     let out = dir.path().join("qcrit");
-    let run = moat_watch(&["run", "--cells", "DHLx1", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    let cache = cache_in(dir.path());
+    let run = moat_watch(&["run", "--cells", "DHLx1", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap(), "--cache", &cache]);
     let stderr = text(&run.stderr);
     assert_eq!(run.status.code(), Some(2), "{stderr}");
     assert!(stderr.contains("the baseline is in pC, the run in fC"), "{stderr}");
-    assert!(!out.exists() && !dir.path().join("runs").exists(), "something was written");
+    assert!(!out.exists() && !dir.path().join("runs").exists() && !dir.path().join("cache").exists(), "something was written");
 }
 
 #[test]
 fn the_committed_baseline_diffs_clean_against_itself() {
     let dir = tempfile::tempdir().unwrap();
     let report = dir.path().join("diff.txt");
-    let diff = moat_watch(&["diff", "baseline", "baseline", "--out", report.to_str().unwrap()]);
+    let cache = cache_in(dir.path());
+    let diff = moat_watch(&["diff", "baseline", "baseline", "--out", report.to_str().unwrap(), "--cache", &cache]);
     assert_eq!(diff.status.code(), Some(0), "{}", text(&diff.stderr));
     assert_eq!(text(&diff.stdout), "moved = 0\n");
     let written = std::fs::read_to_string(&report).unwrap();
-    assert!(written.contains("compared 126 entries and 18 least values"), "{written}");
+    assert!(written.contains("compared 252 entries and 36 least values"), "{written}");
 }
 
 #[test]
@@ -144,12 +153,13 @@ fn a_reserved_corner_name_with_other_values_stops_the_run() {
         let dir = tempfile::tempdir().unwrap();
         let config = config_with_corners(dir.path(), list);
         let out = dir.path().join("qcrit");
-        let run = moat_watch(&["run", "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--out", out.to_str().unwrap()]);
+        let cache = cache_in(dir.path());
+        let run = moat_watch(&["run", "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--out", out.to_str().unwrap(), "--cache", &cache]);
         let stderr = text(&run.stderr);
         eprint!("{stderr}");
         assert_eq!(run.status.code(), Some(2), "{stderr}");
         assert!(stderr.contains(place), "{place}: {stderr}");
-        assert!(!out.exists() && !dir.path().join("runs").exists(), "something was written");
+        assert!(!out.exists() && !dir.path().join("runs").exists() && !dir.path().join("cache").exists(), "something was written");
     }
 }
 
@@ -160,7 +170,8 @@ fn an_extrapolated_corner_runs_and_is_marked() {
     let config = config_with_corners(dir.path(), list);
     let out = dir.path().join("qcrit");
     let (c, o) = (config.to_str().unwrap(), out.to_str().unwrap());
-    let run = moat_watch(&["run", "--config", c, "--cells", "DHLx1", "--corners", "tt,hot", "--jobs", "2", "--out", o]);
+    let cache = cache_in(dir.path());
+    let run = moat_watch(&["run", "--config", c, "--cells", "DHLx1", "--corners", "tt,hot", "--jobs", "2", "--out", o, "--cache", &cache]);
     let stderr = text(&run.stderr);
     assert_eq!(run.status.code(), Some(0), "{stderr}");
     assert!(stderr.contains("corner hot at 150 C lies outside -40 to 125 C"), "{stderr}");
@@ -182,7 +193,7 @@ fn an_extrapolated_corner_runs_and_is_marked() {
 
     // Diff the hot corner with tt: every shift is a corner change, marked extrapolated
     let report = dir.path().join("diff.txt");
-    let diff = moat_watch(&["diff", o, "baseline", "--pair", "hot=tt", "--out", report.to_str().unwrap()]);
+    let diff = moat_watch(&["diff", o, "baseline", "--pair", "hot=tt", "--out", report.to_str().unwrap(), "--cache", &cache]);
     let written = std::fs::read_to_string(&report).unwrap();
     eprint!("{written}");
     assert!(written.contains("corner hot is extrapolated: 150 C lies outside -40 to 125 C"), "{written}");
@@ -225,12 +236,19 @@ fn the_committed_baseline_records_each_corners_own_files() {
             })
             .clone()
     };
+    // Read each kit path in its $PDK_ROOT form, so that the baseline holds under another kit root
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT is set");
+    let expand = |path: &str| -> String {
+        assert!(path.starts_with("$PDK_ROOT/"), "{path} is not written under $PDK_ROOT");
+        path.replacen("$PDK_ROOT", &pdk, 1)
+    };
     let mut cards = std::collections::BTreeMap::new();
     for line in lines {
         let row: Vec<&str> = line.split(',').collect();
-        assert_eq!(row[card_sha], sha(row[card]), "{} {}", row[corner], row[card]);
-        assert_eq!(row[osdi_sha], sha(row[osdi]), "{}", row[osdi]);
-        assert_eq!(row[netlist_sha], cell_sha(row[netlist], row[cell]), "{} {}", row[cell], row[netlist]);
+        let (card_path, osdi_path, netlist_path) = (expand(row[card]), expand(row[osdi]), expand(row[netlist]));
+        assert_eq!(row[card_sha], sha(&card_path), "{} {}", row[corner], row[card]);
+        assert_eq!(row[osdi_sha], sha(&osdi_path), "{}", row[osdi]);
+        assert_eq!(row[netlist_sha], cell_sha(&netlist_path, row[cell]), "{} {}", row[cell], row[netlist]);
         cards.insert(row[corner].to_string(), row[card_sha].to_string());
     }
     eprintln!("card hashes by corner: {cards:?}");

@@ -3,6 +3,7 @@
 use moat_watch::cache::Cache;
 use moat_watch::deck::Deck;
 use moat_watch::pool::Pool;
+use moat_watch::run::Aged;
 use moat_watch::search::Polarity;
 use moat_watch::setup::{osdi_path, Setup};
 use std::path::PathBuf;
@@ -23,11 +24,11 @@ fn reference_deck(setup: &Setup, cell: &str, entry: usize) -> Deck {
     let contexts = setup.contexts(&pool, dir.path());
     let cell = setup.cells.iter().find(|c| c.subckt.name == cell).unwrap();
     let entries = cell.entries(&setup.pulse).unwrap();
-    contexts[0].render(cell, &entries[entry], "search", 0.0, Polarity::Sink, 1).unwrap()
+    contexts[0].render(cell, &entries[entry], None, "search", 0.0, Polarity::Sink, 1).unwrap()
 }
 
 fn dhl_tt() -> Setup {
-    Setup::for_run(&project("config"), None, &["DHLx1".into()], &["tt".into()]).unwrap()
+    Setup::for_run(&project("config"), None, &["DHLx1".into()], &["tt".into()], &[]).unwrap()
 }
 
 #[test]
@@ -82,7 +83,7 @@ fn a_deck_one_byte_off_misses() {
 fn check_renders_the_decks_that_run_renders() {
     let config = project("config");
     for corner in ["tt", "ff", "ss"] {
-        let run = Setup::for_run(&config, None, &[], &[corner.into()]).unwrap();
+        let run = Setup::for_run(&config, None, &[], &[corner.into()], &[]).unwrap();
         let header = fixture(&format!("signoff_header_{corner}.spice"));
         let check = Setup::for_check(&header, &fixture("signoff_cells.spice"), corner, &config).unwrap();
         assert_eq!(check.cells.len(), run.cells.len(), "signoff's netlist holds every configured cell");
@@ -90,6 +91,11 @@ fn check_renders_the_decks_that_run_renders() {
         let dir = tempfile::tempdir().unwrap();
         let pool = Pool::new(dir.path(), 1, &run.osdi, 1).unwrap();
         let (run_context, check_context) = (&run.contexts(&pool, dir.path())[0], &check.contexts(&pool, dir.path())[0]);
+
+        // Both read the same ages and measure the same shift from the same card
+        let (run_shifts, check_shifts) = (run.age_shifts(&pool).unwrap(), check.age_shifts(&pool).unwrap());
+        assert_eq!(run_shifts, check_shifts, "{corner}");
+        let shift = &run_shifts[0][0];
         let mut compared = 0;
         for cell in &run.cells {
             let other = check.cells.iter().find(|c| c.subckt.name == cell.subckt.name).unwrap();
@@ -97,14 +103,23 @@ fn check_renders_the_decks_that_run_renders() {
             assert_eq!(entries, other_entries, "{}", cell.subckt.name);
             for entry in &entries {
                 for (kind, charge, polarity) in [("search", 0.0, Polarity::Sink), ("search", 0.84375, Polarity::Source)] {
-                    let a = run_context.render(cell, entry, kind, charge, polarity, 1).unwrap();
-                    let b = check_context.render(other, entry, kind, charge, polarity, 1).unwrap();
+                    let a = run_context.render(cell, entry, None, kind, charge, polarity, 1).unwrap();
+                    let b = check_context.render(other, entry, None, kind, charge, polarity, 1).unwrap();
                     assert_eq!(a.text, b.text, "{}", a.label);
                     compared += 1;
                 }
+
+                // An aged deck, with every PMOS of the cell under stress
+                let stressed: Vec<String> =
+                    cell.subckt.devices.iter().filter(|d| d.model.starts_with("pmos")).map(|d| d.name.clone()).collect();
+                let aged = Aged { shift, stressed };
+                let a = run_context.render(cell, entry, Some(&aged), "search", 0.84375, Polarity::Sink, 1).unwrap();
+                let b = check_context.render(other, entry, Some(&aged), "search", 0.84375, Polarity::Sink, 1).unwrap();
+                assert_eq!(a.text, b.text, "{}", a.label);
+                compared += 1;
             }
         }
         eprintln!("run and check: {compared} decks at {corner} are the same text");
-        assert_eq!(compared, 84, "42 entries, two decks each");
+        assert_eq!(compared, 126, "42 entries, two fresh decks and one aged deck each");
     }
 }

@@ -147,15 +147,15 @@ fn second_run_takes_every_search_run_from_the_cache() {
     assert_eq!(first.status.code(), Some(0), "{stderr}");
     let [simulated, cached, playback, failed] = counts(&stderr);
     assert!(simulated >= 4 * 5, "{stderr}");
-    assert_eq!((cached, playback, failed), (0, 8, 0), "{stderr}");
+    assert_eq!((cached, playback, failed), (0, 16, 0), "{stderr}");
 
     eprintln!("cache: second run, only playback simulates");
     let second = run_dhl_tt(dir.path(), "second");
     let stderr = String::from_utf8_lossy(&second.stderr);
     assert_eq!(second.status.code(), Some(0), "{stderr}");
-    assert_eq!(counts(&stderr), [0, simulated, 8, 0], "{stderr}");
+    assert_eq!(counts(&stderr), [0, simulated, 16, 0], "{stderr}");
     assert_eq!(first.stdout, second.stdout, "same figures");
-    for file in ["table.csv", "least.csv", "misses.csv"] {
+    for file in ["table.csv", "least.csv", "misses.csv", "supply.csv"] {
         let a = std::fs::read_to_string(dir.path().join("first").join(file)).unwrap();
         let b = std::fs::read_to_string(dir.path().join("second").join(file)).unwrap();
         assert_eq!(a, b, "{file}");

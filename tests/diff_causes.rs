@@ -85,10 +85,20 @@ impl Ran {
 }
 
 fn moat_watch(program: &Path, label: &str, args: &[&str]) -> Ran {
-    eprintln!("{label}: $ {} {}", program.display(), args.join(" "));
+    moat_watch_under(program, label, args, None)
+}
+
+/// Run moat-watch, with PDK_ROOT set to `pdk` where one is given.
+fn moat_watch_under(program: &Path, label: &str, args: &[&str], pdk: Option<&Path>) -> Ran {
+    let root = pdk.map_or(String::new(), |p| format!("PDK_ROOT={} ", p.display()));
+    eprintln!("{label}: $ {root}{} {}", program.display(), args.join(" "));
     let slot = Slot::take();
     let started = Instant::now();
-    let output = Command::new(program)
+    let mut command = Command::new(program);
+    if let Some(root) = pdk {
+        command.env("PDK_ROOT", root);
+    }
+    let output = command
         .args(args)
         .output()
         .unwrap_or_else(|e| panic!("{label}: cannot start {}: {e}", program.display()));
@@ -115,6 +125,19 @@ fn run(
     baseline: &Path,
     options: Option<&Path>,
 ) -> Ran {
+    run_under(program, label, (config, corner), out, baseline, options, None)
+}
+
+/// Run DHLx1 at one corner with the shared cache, with PDK_ROOT set to `pdk` where one is given.
+fn run_under(
+    program: &Path,
+    label: &str,
+    (config, corner): (&Path, &str),
+    out: &Path,
+    baseline: &Path,
+    options: Option<&Path>,
+    pdk: Option<&Path>,
+) -> Ran {
     let cache = text(&project("target/diff-causes-cache"));
     let (config, out, baseline) = (text(config), text(out), text(baseline));
     let mut args = vec!["run", "--config", &config, "--cells", CELL, "--corners", corner];
@@ -123,18 +146,31 @@ fn run(
     if let Some(file) = &options {
         args.extend(["--options", file.as_str()]);
     }
-    moat_watch(program, label, &args)
+    moat_watch_under(program, label, &args, pdk)
 }
 
 /// Diff two tables, writing the readable diff to `out`.
 fn diff(program: &Path, label: &str, new: &Path, old: &Path, pair: Option<&str>, config: &Path, out: &Path) -> Ran {
+    diff_under(program, label, (new, old), pair, config, out, None)
+}
+
+/// Diff two tables with PDK_ROOT set to `pdk` where one is given.
+fn diff_under(
+    program: &Path,
+    label: &str,
+    (new, old): (&Path, &Path),
+    pair: Option<&str>,
+    config: &Path,
+    out: &Path,
+    pdk: Option<&Path>,
+) -> Ran {
     let cache = text(&project("target/diff-causes-cache"));
     let (new, old, config, out) = (text(new), text(old), text(config), text(out));
     let mut args = vec!["diff", &new, &old, "--out", &out, "--config", &config, "--cache", &cache, "--jobs", "2"];
     if let Some(pair) = pair {
         args.extend(["--pair", pair]);
     }
-    moat_watch(program, label, &args)
+    moat_watch_under(program, label, &args, pdk)
 }
 
 // Reading diff.txt
@@ -176,6 +212,7 @@ fn heading(line: &str) -> Option<Section> {
         ("Missed entries", Section::Other),
         ("No baseline rows", Section::Other),
         ("Re-baseline", Section::Other),
+        ("Supply rule", Section::Other),
     ];
     headings.iter().find(|(start, _)| line.starts_with(start)).map(|(_, section)| *section)
 }
@@ -747,6 +784,14 @@ fn edited_baseline_value_is_unexplained() {
     elapsed(label, started);
 }
 
+/// Make a folder whose asap7 entry links to the kit, to stand for the kit under another root.
+fn kit_link(folder: &Path) -> PathBuf {
+    let pdk = PathBuf::from(std::env::var_os("PDK_ROOT").expect("PDK_ROOT is set"));
+    std::fs::create_dir_all(folder).unwrap();
+    std::os::unix::fs::symlink(pdk.join("asap7"), folder.join("asap7")).unwrap();
+    folder.to_path_buf()
+}
+
 #[test]
 fn card_edit_with_template_edit_restores_the_card() {
     let label = "card and template";
@@ -754,34 +799,37 @@ fn card_edit_with_template_edit_restores_the_card() {
     let started = Instant::now();
     let dir = tempfile::tempdir().unwrap();
 
-    // Copy the tt card unchanged and with the dvtshift edit
-    let (old_card, new_card) = (dir.path().join("old.pm"), dir.path().join("new.pm"));
-    std::fs::copy(kit_card(), &old_card).unwrap();
+    // Run the kit tt card under one kit root, and a copy with the dvtshift edit on the comment-patched program
+    let first_root = kit_link(&dir.path().join("kit_a"));
+    let new_card = dir.path().join("new.pm");
     shifted_card(&new_card);
-    let corners = corner_entry("tt_old", &text(&old_card), 0.70, 25.0)
-        + &corner_entry("tt_new", &text(&new_card), 0.70, 25.0);
+    let corners = corner_entry("tt_old", "tt", 0.70, 25.0) + &corner_entry("tt_new", &text(&new_card), 0.70, 25.0);
     let config = config_copy(dir.path(), &corners);
     let empty = dir.path().join("empty");
     std::fs::create_dir_all(&empty).unwrap();
-
-    // Run tt_old on this program and tt_new on the comment-patched one
     let (out_a, out_b) = (dir.path().join("qcrit_a"), dir.path().join("qcrit_b"));
-    run(&main_binary(), label, &config, "tt_old", &out_a, &empty, None).expect_code(label, 0);
-    run(program, label, &config, "tt_new", &out_b, &empty, None).expect_code(label, 0);
+    let root = Some(first_root.as_path());
+    run_under(&main_binary(), label, (&config, "tt_old"), &out_a, &empty, None, root).expect_code(label, 0);
+    run_under(program, label, (&config, "tt_new"), &out_b, &empty, None, root).expect_code(label, 0);
     print_shifts(label, &out_b.join("table.csv"), &out_a.join("table.csv"));
     let (new_table, old_table) = (out_b.join("table.csv"), out_a.join("table.csv"));
+    assert!(read(&old_table).contains(",$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm,"), "{label}: the kit card is recorded under $PDK_ROOT");
 
-    // Diff on the patched program: restoring old.pm must bring the rows back
+    // Move the kit to another root: restoring the recorded kit card must still bring the rows back
+    std::fs::remove_dir_all(&first_root).unwrap();
+    let second_root = kit_link(&dir.path().join("kit_b"));
     let file = dir.path().join("diff.txt");
-    let ran = diff(program, label, &new_table, &old_table, Some("tt_new=tt_old"), &config, &file);
+    let tables = (new_table.as_path(), old_table.as_path());
+    let ran = diff_under(program, label, tables, Some("tt_new=tt_old"), &config, &file, Some(&second_root));
     let report = read_report(label, &file);
     expect_moved(label, &ran, &report, "model");
 
-    // Delete old.pm and diff again: neither candidate can be restored
-    let step = format!("{label}, old.pm deleted");
-    std::fs::remove_file(&old_card).unwrap();
+    // Diff under a root without the kit: neither candidate can be restored
+    let step = format!("{label}, kit gone");
+    let bare = dir.path().join("kit_none");
+    std::fs::create_dir_all(&bare).unwrap();
     let file = dir.path().join("diff_gone.txt");
-    let ran = diff(program, &step, &new_table, &old_table, Some("tt_new=tt_old"), &config, &file);
+    let ran = diff_under(program, &step, tables, Some("tt_new=tt_old"), &config, &file, Some(&bare));
     let report = read_report(&step, &file);
     expect_moved(&step, &ran, &report, "undetermined: model, bench");
     for row in &report.moved {
@@ -789,5 +837,42 @@ fn card_edit_with_template_edit_restores_the_card() {
         let trials = trials.unwrap_or_else(|| panic!("{step}: no candidates for {}", row.entry));
         assert!(trials.iter().all(|(_, what)| what.contains("cannot be restored")), "{step}: {trials:?}");
     }
+    elapsed(label, started);
+}
+
+#[test]
+fn ageing_change_with_card_comment_restores_the_age() {
+    let label = "age and card";
+    let started = Instant::now();
+    let dir = tempfile::tempdir().unwrap();
+
+    // Copy the tt card as it is, and with a comment line that changes its hash alone
+    let (old_card, new_card) = (dir.path().join("old.pm"), dir.path().join("new.pm"));
+    std::fs::copy(kit_card(), &old_card).unwrap();
+    write(&new_card, &format!("* comment added by the age case\n{}", read(&old_card)));
+
+    // Age both runs, the second with twice the NBTI prefactor A
+    let config_a = config_copy(&dir.path().join("a"), &corner_entry("tt_a", &text(&old_card), 0.70, 25.0));
+    let config_b = config_copy(&dir.path().join("b"), &corner_entry("tt_b", &text(&new_card), 0.70, 25.0));
+    for config in [&config_a, &config_b] {
+        std::fs::copy(project("config/ageing.toml"), config.join("ageing.toml")).unwrap();
+    }
+    set_value(&config_b.join("ageing.toml"), "a", "2.2e21");
+    let empty = dir.path().join("empty");
+    std::fs::create_dir_all(&empty).unwrap();
+
+    let (out_a, out_b) = (dir.path().join("qcrit_a"), dir.path().join("qcrit_b"));
+    run(&main_binary(), label, &config_a, "tt_a", &out_a, &empty, None).expect_code(label, 0);
+    run(&main_binary(), label, &config_b, "tt_b", &out_b, &empty, None).expect_code(label, 0);
+    print_shifts(label, &out_b.join("table.csv"), &out_a.join("table.csv"));
+
+    // Restoring the card leaves the aged entries moved; restoring the age brings them back
+    let file = dir.path().join("diff.txt");
+    let ran = diff(&main_binary(), label, &out_b.join("table.csv"), &out_a.join("table.csv"), Some("tt_b=tt_a"), &config_b, &file);
+    let report = read_report(label, &file);
+    expect_moved(label, &ran, &report, "age");
+    assert!(report.moved.iter().all(|r| r.entry.ends_with(" 10y")), "{label}: only aged rows move: {:?}", report.moved);
+    let stale = report.stale.get("card_sha").copied().unwrap_or(0);
+    assert!(stale >= ENTRIES, "{label}: the fresh rows differ in the card hash without moving ({stale} stale)");
     elapsed(label, started);
 }

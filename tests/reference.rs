@@ -1,7 +1,7 @@
 //! Zero-charge reference runs of every entry
 
 use moat_watch::pool::{pool_size, Pool};
-use moat_watch::run::reference_run;
+use moat_watch::run::{node_voltages, reference_run};
 use moat_watch::setup::Setup;
 use rayon::prelude::*;
 use std::path::PathBuf;
@@ -9,7 +9,7 @@ use std::path::PathBuf;
 #[test]
 fn every_entry_holds_its_state_without_a_strike() {
     let config = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("config");
-    let setup = Setup::for_run(&config, None, &[], &[]).unwrap();
+    let setup = Setup::for_run(&config, None, &[], &[], &[]).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let workers = pool_size(None).unwrap();
     let pool = Pool::new(dir.path(), workers, &setup.osdi, 1).unwrap();
@@ -31,10 +31,20 @@ fn every_entry_holds_its_state_without_a_strike() {
         jobs.par_iter()
             .filter_map(|(context, cell, entry)| {
                 let label = entry.label(&context.corner.name);
-                match reference_run(context, cell, entry) {
+                match reference_run(context, cell, entry, None) {
                     Ok(values) if values["qdel"].abs() < 1e-6 => {
-                        eprintln!("reference: {label} holds");
-                        None
+                        // Read the stress set of the entry's ages from the same run
+                        let stressed = node_voltages(cell, &values)
+                            .and_then(|v| cell.stressed_devices(&v, context.corner.vdd))
+                            .map_err(|e| format!("{label}: {e:#}"));
+                        match stressed {
+                            Ok(list) if !list.is_empty() => {
+                                eprintln!("reference: {label} holds; {} PMOS under stress", list.len());
+                                None
+                            }
+                            Ok(_) => Some(format!("{label}: no PMOS under stress")),
+                            Err(e) => Some(e),
+                        }
                     }
                     Ok(values) => Some(format!("{label}: delivered {}", values["qdel"])),
                     Err(e) => Some(format!("{label}: {e:#}")),

@@ -2,7 +2,7 @@
 
 moat-watch measures the single-event-upset critical charge (Qcrit) of ASAP7 storage cells with ngspice, so that you can tell whether a change of model card, ngspice option or corner moved it. It reads the kit's plain transistor netlists, finds every storage node of every latch, strikes it with a double-exponential current pulse and bisects the charge at which the stored bit flips. Every value in its tables comes from its own ngspice runs, and every value is played back at 0.95 and 1.05 of itself, at charges the search never tried, before it is written.
 
-This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh, at the kit corners tt, ff and ss, which is 42 entries per corner, and at any corner of your own. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, option, corner, netlist, pulse or bench. Searches start warm from the baseline values. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. The method is described in [doc/guide.md](doc/guide.md).
+This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 42 entries per corner and age, and at any corner of your own. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, option, corner, netlist, pulse or bench. Searches start warm from the baseline values. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. The method is described in [doc/guide.md](doc/guide.md).
 
 ## Commands
 
@@ -22,7 +22,8 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | `--jobs N` | Runs N ngspice runs at once (default `RAYON_NUM_THREADS`, else `OMP_NUM_THREADS`, else the cores) |
 | `--cells A,B` | Runs only these cells, by short or full name |
 | `--corners tt,ff` | Runs only these corners of the corner list |
-| `--config DIR` | Reads `cells.toml`, `options.toml`, `pulse.toml` and `corners.toml` from DIR (default `config`) |
+| `--ages fresh` | Runs only these ages, by name; fresh entries always run, because an aged entry takes its stress set from the fresh one |
+| `--config DIR` | Reads `cells.toml`, `options.toml`, `pulse.toml`, `corners.toml` and `ageing.toml` from DIR (default `config`) |
 | `--options FILE` | Takes the option set from FILE |
 | `--out DIR` | Writes the results to DIR (default `build/qcrit`) |
 | `--cache DIR` | Keeps the result cache in DIR (default `build/cache`) |
@@ -55,6 +56,7 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | ngspice option set | `config/options.toml` |
 | Pulse and stimulus time scale | `config/pulse.toml` |
 | Corner list | `config/corners.toml`; without it, the kit corners tt, ff and ss |
+| NBTI model and ages | `config/ageing.toml`; without it, every entry is fresh |
 | Baseline | `baseline/qcrit.csv` and `baseline/least.csv` |
 
 A missing, empty or garbled input stops the run with a message that names the file and the line, before any simulation starts, and nothing is written to the output folder.
@@ -66,17 +68,18 @@ A missing, empty or garbled input stops the run with a message that names the fi
 | `build/qcrit/table.csv` | One row per written entry, with the charge unit in the header |
 | `build/qcrit/least.csv` | Least Qcrit of each cell at each corner and age, with the entry that gave it |
 | `build/qcrit/misses.csv` | Entries left out of the table (failed, unconverged or missed playback), with what was measured |
-| `build/qcrit/diff.txt` | The diff against the baseline, with the cause of each moved row |
+| `build/qcrit/supply.csv` | The supply rule of each entry: the run at 1.05 times the supply, and its search where it flipped |
+| `build/qcrit/diff.txt` | The diff against the baseline, with the cause of each moved row, and every supply deviation |
 | `build/qcrit/run.toml` | The cells, corners and ages the run covered, for `moat-watch baseline` |
 | `build/qcrit/decks/CORNER/*.sp` | One standalone playback deck per written entry |
 | `build/runs/qcrit/` | Worker folders, and every failed deck with its log under `failed/` |
-| `build/cache/` | One JSON file of parsed measures per simulated reference or search deck, named by the SHA-256 of the deck text |
+| `build/cache/` | One JSON file of parsed measures per simulated reference, search, supply or threshold deck, named by the SHA-256 of the deck text |
 
-Figures go to standard output as `name = value` lines. Progress goes to standard error with the counts of runs simulated, answered by the cache, played back and failed. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. `moat-watch diff` exits 3 when a row moved.
+Figures go to standard output as `name = value` lines. Progress goes to standard error with the counts of runs simulated, answered by the cache, played back and failed. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. A supply deviation leaves the exit code alone; the figure `supply_deviations` and the sign-off row `supply` judge it. `moat-watch diff` exits 3 when a row moved.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` includes the locked `signoff/moat-watch.limits.toml` and defines the bench `qcrit`, which runs `moat-watch check` at each corner. Run `moat-watch run` first: the bench then takes every reference and search run from its cache. The four planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet stands in `signoff/pending`, a row each, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` includes the locked `signoff/moat-watch.limits.toml` and defines the bench `qcrit`, which runs `moat-watch check` at each corner. Run `moat-watch run` first: the bench then takes every reference and search run from its cache. The five planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet stands in `signoff/pending`, a row each, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 ## Requirements
 

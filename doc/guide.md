@@ -8,6 +8,7 @@ moat-watch is one Rust program that drives `ngspice -b` through a rayon pool. A 
 |---|---|---|---|
 | Setup | `src/setup.rs` | configuration, selection of cells and corners | cells, corners and provenance, checked before any run |
 | Kit reader | `src/kit.rs` | Liberty header and cell groups, signoff's corner header | supply, temperature, units, pin roles |
+| Model card reader | `src/card.rs` | the corner's model card | parameters of the cells' PMOS model, and its aged copy |
 | Netlist reader | `src/netlist.rs` | `.cdl` or signoff's copy | devices in one canonical ngspice form |
 | Storage finder | `src/finder.rs` | devices | latches, storage pairs, keepers, storing clock level, switch-joined nodes |
 | Deck generator | `src/deck.rs`, `decks/*.sp.j2` | entry, pulse, options | deck text with `.measure` lines |
@@ -15,7 +16,9 @@ moat-watch is one Rust program that drives `ngspice -b` through a rayon pool. A 
 | Result cache | `src/cache.rs` | deck text | measures of an earlier identical run |
 | Measure parser | `src/measure.rs` | ngspice log | the declared measures, or an error |
 | Bisection driver | `src/search.rs` | outcomes | bracket, estimate, converged flag, evaluated charges |
+| NBTI shifter | `src/nbti.rs`, `decks/vth.sp.j2` | `config/ageing.toml`, card, one threshold run | threshold shift of each age at each corner |
 | Playback | `src/playback.rs` | written deck | intact at 0.95 Qcrit, flipped at 1.05 Qcrit |
+| Supply rule | `src/run.rs` | entry, nominal bracket | one run at 1.05 times the supply, and a search there when it flips |
 | Table | `src/table.rs`, `src/report.rs` | results | `table.csv`, `least.csv`, `misses.csv`, figures |
 | Corner list | `src/corners.rs` | `config/corners.toml`, kit corners | card, supply and temperature of each corner |
 | Baseline | `src/baseline.rs` | the last run's output, `baseline/` | `baseline/qcrit.csv`, `baseline/least.csv` |
@@ -39,7 +42,7 @@ The finder works on the transistor graph alone. A node that touches only device 
 | DLLx2 | latch | MH, net085 | CLK = 1 | 4 | Q |
 | ICGx3 | enable latch | MH, MS | CLK = 1 | 4 | GCLK |
 
-That is 42 entries per corner. An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test holds all six cells to this table.
+That is 42 entries per corner and age, 84 at each corner fresh and at the age `10y`. An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test holds all six cells to this table.
 
 The pin roles come from the kit Liberty cell groups. The scan enable of SDFHx1 and ICGx3 is held low. The scan input of SDFHx1 holds the inverse of the data input, so a capture through the wrong path of the multiplexer shows as a wrong held state. ICGx3 stores the clock enable ENA, and its gated clock GCLK is judged as the output.
 
@@ -52,9 +55,9 @@ The clock walks the data through every latch ahead of the one under test, closes
 | single latch, or master | transparent, closes at 200 ps | held bit until 400 ps, then its inverse | 600 ps |
 | slave | master transparent, slave opens at 200 ps and closes at 400 ps | held bit until 600 ps, then its inverse | 800 ps |
 
-A switch-level model of the cell gives the held level of every judged node. The operating point starts from the levels that this model knows at time zero (`.nodeset`), for every signal node of the cell and every stack node between series devices. A stack node takes the level of a neighbour that a conducting device joins it to, and one that is cut off on every side takes the rail of its stack. A latch that nothing has written yet is seeded low on its keeper node, as at power-up, and the stimulus writes it before the strike. The operating point may take 400 Newton iterations (`itl1`), where ngspice's default is 100.
+A switch-level model of the cell gives the held level of every judged node. The operating point is solved with the levels that this model knows at time zero held (`.ic`), for every signal node of the cell and every stack node between series devices, and the transient then starts from it with those nodes released. A stack node takes the level of a neighbour that a conducting device joins it to, and one that is cut off on every side takes the rail of its stack. A latch that nothing has written yet is seeded low on its keeper node, as at power-up, and the stimulus writes it before the strike. Every node that the model does not know, such as a stack node between two cut-off devices, is still solved by the operating point, so it sits at its leakage level when the clock starts.
 
-Without these starts, ngspice found no operating point at ff for some held states. With only the pair and output levels given, DFFLQx4, SDFHx1 and ICGx3 failed there. With every node given but 100 iterations, five SDFHx1 decks held 0 still failed, and 200 iterations were enough for each of them.
+Without held levels, ngspice found no operating point for some decks. With only the pair and output levels given as a start (`.nodeset`), DFFLQx4, SDFHx1 and ICGx3 failed at ff. With every node given as a start and 400 Newton iterations, every fresh deck passed, but 16 aged decks failed, their Newton iteration running into NaN. With the levels held, all of them pass, and every fresh Qcrit stayed within its bracket of the earlier value (see B1 and B8 in `doc/design_review.rst`).
 
 ## Pulse
 
@@ -100,9 +103,67 @@ Every search starts with a reference run at zero charge, which must be intact. T
 
 A search that runs out of expansions, steps or extra steps, meets a run that stays undecided, or sees no flip in either polarity below the ceiling is unconverged. No value is ever filled in for it.
 
+## Ageing
+
+An age shifts the threshold of the PMOS that hold the stored state under stress, and the entry is searched again on the aged cell. The shift follows the NBTI model of the variability talk, slides "Temporal Shift: NBTI" and "Time and Technology Dependence".
+
+| Quantity | Formula or source |
+|---|---|
+| Interface traps | `Nit = K t^n + delta` |
+| Threshold shift | `dVth = q Nit / Cox` |
+| Rate | `K = A sqrt(Cox (|Vgs| - |Vth|)) exp(Eox / E0) exp(-Ea / (k T))` |
+| Oxide field | `Eox = |Vgs| / eot` |
+| Cox | `epsrox eps0 / eot`, from the PMOS model of the corner's card |
+| Vth | measured by ngspice on one fin of the card's PMOS at the stress temperature, where the drain current reaches `vth_current_na` times W/L at `vth_vds` (W = 2 hfin + tfin, L = 20 nm) |
+| t, Vgs, T | the age's years, stress supply and stress temperature |
+
+The overdrive takes the magnitudes of both voltages, so the sign of a PMOS threshold can't enter it. `config/ageing.toml` holds the constants and the ages. The constants are the project's own choice, not kit data and not fitted to silicon. The exponent n = 0.16 is the talk's value for H2, and A was set so that the tt card gives about 50 mV after 10 years at 125 C and 0.77 V.
+
+| Key | Value | Meaning |
+|---|---|---|
+| `a` | 1.1e21 | A, in m^-2 s^-n (C m^-2)^-1/2 |
+| `n` | 0.16 | time exponent |
+| `e0_v_per_nm` | 0.4 | field constant E0, V/nm |
+| `ea_ev` | 0.5 | activation energy Ea, eV |
+| `delta_per_m2` | 0 | interface traps at t = 0, m^-2 |
+| `vth_current_na` | 100 | threshold current per square, nA |
+| `vth_vds` | 0.05 | drain voltage of the threshold run, V |
+| `[[age]]` | `10y`: 10 years, 0.77 V, 125 C | one stress state each; `fresh` is always run and never listed |
+
+Because Cox and Vth come from each corner's card, one age shifts each corner by its own amount. The kit's PMOS `eot` is 1.0 nm at tt, 0.75 nm at ff and 1.25 nm at ss, so the thin ff oxide shifts most. The run that wrote the committed baseline printed these.
+
+| Corner | eot | \|Vth\| at 125 C | Cox | dVth of `10y` |
+|---|---|---|---|---|
+| tt | 1.0 nm | 0.2431 V | 0.0345 F/m2 | 50.67 mV |
+| ff | 0.75 nm | 0.2343 V | 0.0460 F/m2 | 84.05 mV |
+| ss | 1.25 nm | 0.2535 V | 0.0276 F/m2 | 38.17 mV |
+
+A PMOS is under stress when, in the fresh entry's zero-charge reference run 1 ps before the strike, its gate lies at or below 20% of the supply and the higher of its two channel terminals at or above 80%. The reference deck measures every node that a PMOS gate or channel touches for this. The aged deck holds a copy of the cell's PMOS model, named for the age (`pmos_rvt_nbti_10y`), with `dvtshift` raised by dVth, and only the stressed devices use it. A positive `dvtshift` raises the magnitude of the PMOS threshold in BSIM-CMG, and the test `aged_pmos_carries_less_current_at_full_gate_drive` confirms it: at Vgs = Vds = -0.7 V on the tt card, one aged fin carried 26.7 uA against 31.9 uA fresh. The header of each aged playback deck names the stressed devices. In DHLx1 held 0, with MH high, they are MM12 on the clock input and the keeper's pull-up MM10 and MM11. Held 1, with MH low, they are MM12, MM25 and MM7 on MH, and MM3 on the data input.
+
+A card whose PMOS model lacks `dvtshift`, `eot`, `epsrox`, `hfin` or `tfin` stops the run before any simulation, naming the card. Without `config/ageing.toml` every entry is fresh. `--ages fresh` runs the fresh entries alone, and an aged entry always runs after its fresh one, whose reference run gives the stress set. An aged search starts warm from its own baseline value, else from the fresh Qcrit of the same run.
+
+In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner.
+
+| Cell | tt fresh, 10y | ff fresh, 10y | ss fresh, 10y |
+|---|---|---|---|
+| DFFHQNx1 | 0.566, 0.485 (−14.4%) | 0.863, 0.691 (−19.9%) | 0.356, 0.318 (−10.9%) |
+| DFFLQx4 | 0.579, 0.495 (−14.4%) | 0.875, 0.701 (−19.9%) | 0.366, 0.326 (−10.9%) |
+| SDFHx1 | 0.566, 0.485 (−14.4%) | 0.863, 0.691 (−19.9%) | 0.356, 0.318 (−10.9%) |
+| DHLx1 | 0.700, 0.619 (−11.6%) | 1.041, 0.877 (−15.8%) | 0.453, 0.414 (−8.6%) |
+| DLLx2 | 0.862, 0.765 (−11.3%) | 1.261, 1.071 (−15.1%) | 0.554, 0.481 (−13.0%) |
+| ICGx3 | 0.762, 0.685 (−10.1%) | 1.151, 0.985 (−14.4%) | 0.491, 0.452 (−7.9%) |
+
+Entry by entry, DHLx1 at tt shows which node each stressed device holds. Held 0, MH is high and held by the keeper pull-up MM10 and MM11, both stressed, and MH's Qcrit falls from 0.700 to 0.619 fC (−11.6%), while net088 held 0 stays at 1.037 to 1.041 fC. Held 1, net088 is high and held by MM7, which is stressed, and net088's Qcrit falls from 0.875 to 0.755 fC (−13.7%), while MH held 1 moves from 0.856 to 0.848 fC (−0.9%). Across the 126 aged entries the shift runs from −19.9% to +0.4%.
+
+## Supply rule
+
+Qcrit must not fall when the supply rises on the same card. After each search, the entry is run once more at 1.05 times the corner supply, at the nominal lower bracket end `lo` and in the polarity that set Qcrit. If that run stays intact, Qcrit at the higher supply exceeds `lo`, and nothing more is run. If it flips, or stays undecided after two window doublings, the entry is searched at the higher supply, warm from its nominal Qcrit. A deviation is counted when that search's upper bracket end lies below `lo`, so bisection resolution alone can't make one. A higher-supply search that does not converge counts too, because the check could not decide.
+
+Each entry's check is a row of `supply.csv`, and each deviation or undecided check is listed in the "Supply rule" section of `diff.txt` with both brackets. The figure `supply_deviations` counts them. In the run that wrote the committed baseline, none of the 252 runs at the higher supply flipped, so no entry was searched there and `supply_deviations` was 0. A deviation does not change the exit code of `run`, because it is a finding about the cell, which the sign-off row `supply` judges.
+
 ## Result cache
 
-A reference or search run is cached by the SHA-256 of its deck text. The cache holds one small JSON file of the parsed measures per deck in `build/cache/`, and nothing else. Each deck names the SHA-256 of the card, netlist and device model it includes and the ngspice version, so a changed card or netlist gives another key, and a hit is the same simulation. A file is written under a temporary name and renamed, only after a clean parse, so a killed run leaves no half-written entry and a failed run leaves none at all. Playback runs are never cached.
+A reference, search, supply or threshold run is cached by the SHA-256 of its deck text. The cache holds one small JSON file of the parsed measures per deck in `build/cache/`, and nothing else. Each deck names the SHA-256 of the card, netlist and device model it includes and the ngspice version, so a changed card or netlist gives another key, and a hit is the same simulation. A file is written under a temporary name and renamed, only after a clean parse, so a killed run leaves no half-written entry and a failed run leaves none at all. Playback runs are never cached.
 
 A cache file that can't be read, or that holds another key or other measures than its deck declares, stops the run with exit code 2 and a message that names the file. It is never taken as a miss. Delete the file, or run with `--no-cache`, which neither reads nor writes the cache.
 
@@ -121,10 +182,10 @@ For every converged entry the program writes a standalone playback deck in `deck
 | cell, latch, node | cell, latch, struck node |
 | held, node_level, clock | held bit, the node's own level, storing clock level |
 | corner, card, vdd, temp, extrapolated | corner, and whether its temperature lies outside -40 to 125 C |
-| age, dvth_mv | `fresh` and 0 in this release |
+| age, dvth_mv | `fresh` or the age's name, and the threshold shift in mV (0 when fresh) |
 | qcrit, lo, hi, resolution_pct | estimate and bracket, in the unit named in the header |
 | polarity, runs, converged | polarity that set Qcrit, runs used, convergence |
-| card_sha, osdi, osdi_sha, ngspice, options, netlist, netlist_sha, pulse, ageing_sha, bench_sha | provenance, see the diff below |
+| card_sha, osdi, osdi_sha, ngspice, options, netlist, netlist_sha, pulse, ageing_sha, bench_sha | provenance, see the diff below; a path under `$PDK_ROOT` or `$FLOW_HOME` is written in that form |
 | deck | playback deck, relative to the output folder |
 
 These figures are printed by `run` and `check`.
@@ -135,7 +196,8 @@ These figures are printed by `run` and `check`.
 | `worst_resolution_pct` | largest bracket width over its estimate among written entries |
 | `playback_misses` | playback points that did not stay intact or flip |
 | `charge_error_pct` | largest error of the delivered charge over all runs |
-| `entries_CELL` | entries written for the cell |
+| `supply_deviations` | entries whose Qcrit fell with the higher supply, or whose check could not decide |
+| `entries_CELL` | entries written for the cell, fresh and aged |
 | `least_fc_CELL` | least fresh Qcrit of the cell, printed only when none of its entries missed |
 | `moved` | rows that moved against the baseline, added or removed, entries and least values together |
 
@@ -143,16 +205,16 @@ These figures are printed by `run` and `check`.
 
 Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far.
 
-The least fresh Qcrit of each cell, in fC, as the committed baseline holds it. The baseline was written from a cold run, `moat-watch run --no-baseline`, which gave the same values as the clean-clone CI pass of 679fa62 named in `doc/budget.md`. A run that starts warm from the baseline lands within the 1% resolution of these values, so its printed least values can differ in the third digit.
+The least fresh Qcrit of each cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after a `moat-watch run` that started warm from the earlier baseline. A run that starts warm from the baseline lands within the 1% resolution of these values, so its printed least values can differ in the third digit. The aged values are in the section "Ageing".
 
 | Cell | tt | ff | ss | Entry that gives it |
 |---|---|---|---|---|
-| DFFHQNx1 | 0.564 | 0.859 | 0.358 | master MH, held 0 |
-| DFFLQx4 | 0.577 | 0.878 | 0.367 | master MH, held 0 |
-| SDFHx1 | 0.564 | 0.859 | 0.358 | master MH, held 0 |
-| DHLx1 | 0.703 | 1.045 | 0.455 | latch MH, held 0 |
-| DLLx2 | 0.866 | 1.256 | 0.552 | latch MH held 0 at tt and ff, net085 held 1 at ss |
-| ICGx3 | 0.759 | 1.147 | 0.489 | enable latch MH, held 1 |
+| DFFHQNx1 | 0.566 | 0.863 | 0.356 | master MH, held 0 |
+| DFFLQx4 | 0.579 | 0.875 | 0.366 | master MH, held 0 |
+| SDFHx1 | 0.566 | 0.863 | 0.356 | master MH, held 0 |
+| DHLx1 | 0.700 | 1.041 | 0.453 | latch MH, held 0 |
+| DLLx2 | 0.862 | 1.261 | 0.554 | latch MH held 0 at tt and ff, net085 held 1 at ss |
+| ICGx3 | 0.762 | 1.151 | 0.491 | enable latch MH, held 1 |
 
 SDFHx1 gives the same values as DFFHQNx1, to every digit of the bisection. Its master has the same keeper and inverter as DFFHQNx1's, and the scan multiplexer ahead of MH is cut off while the master stores.
 
@@ -164,7 +226,7 @@ The baseline is the table you accepted last, committed as `baseline/qcrit.csv` a
 - It replaces only the rows of the cells, corners and ages that the run covered, which `run.toml` in the output folder records, and keeps every other row. A least value is replaced only where its cell was run in full at that corner and age.
 - It prints what it replaced, group by group, with the old and new least value.
 
-A run with `--cells DHLx1 --corners tt` followed by `moat-watch baseline` therefore changes the 4 DHLx1 rows at tt and keeps the other 122. Re-baseline after every change you accept. A difference you leave in the baseline becomes a false candidate at the next real move.
+A run with `--cells DHLx1 --corners tt` followed by `moat-watch baseline` therefore changes the 8 DHLx1 rows at tt, fresh and aged, and keeps the other 244. Re-baseline after every change you accept. A difference you leave in the baseline becomes a false candidate at the next real move.
 
 ## Diff
 
@@ -186,7 +248,7 @@ Each moved row names one cause from its provenance.
 
 `bench_sha` is the SHA-256 of the program's sources, templates and `Cargo.lock`, taken when the program was built, and of the stimulus and search settings `time_scale` and `ceiling_fc`. Every setting belongs to one cause only.
 
-When one cause matches, the row names it. When several match, the entry is run again once per candidate, with only that input put back to its baseline value: the option set, the pulse, the supply and temperature, or the card, netlist or device model file, where its recorded path still holds the recorded hash. The cause is the one candidate whose rerun alone comes back within the moved limit. When none or more than one comes back, the row reads `undetermined` with every candidate, and the diff lists what each rerun gave. The bench, the ngspice version and a file that is gone can't be put back. Reruns need the program that wrote the new table, because its `bench_sha` is part of what is compared. When no provenance differs, the row is `unexplained`: the same inputs gave another value, which points at a nondeterministic run.
+When one cause matches, the row names it. When several match, the entry is run again once per candidate, with only that input put back to its baseline value: the option set, the pulse, the supply and temperature, the card, netlist or device model file where its recorded path still holds the recorded hash, or an aged entry's threshold shift. A path recorded under `$PDK_ROOT` or `$FLOW_HOME` is read under that variable's value here, so a baseline made with the kit under another root still restores its kit files. An aged rerun takes its stress set from a fresh reference run on the rerun's own inputs, and the shift that the new row records, or the baseline's when the age is the candidate. The cause is the one candidate whose rerun alone comes back within the moved limit. When none or more than one comes back, the row reads `undetermined` with every candidate, and the diff lists what each rerun gave. The bench, the ngspice version and a file that is gone can't be put back. Reruns need the program that wrote the new table, because its `bench_sha` is part of what is compared. When no provenance differs, the row is `unexplained`: the same inputs gave another value, which points at a nondeterministic run.
 
 Rows whose provenance differs without having moved are counted by field under "Stale provenance".
 
@@ -232,16 +294,17 @@ Where a row reads `undetermined`, the section "Candidates of undetermined rows" 
 
 ## Planted faults
 
-Four bugs are planted in copies of the project to show that a real bench bug moves Qcrit past the limit and that the diff says so. Each is a patch in `tests/faults/` whose first lines say it is a deliberate test bug, and `signoff run` applies it to a copy, rebuilds the program there with `cargo build --release --locked`, and judges it. Nothing in the product switches a fault on.
+Five bugs are planted in copies of the project to show that a real bench bug moves Qcrit past the limit and that the diff says so. Each is a patch in `tests/faults/` whose first lines say it is a deliberate test bug, and `signoff run` applies it to a copy, rebuilds the program there with `cargo build --release --locked`, and judges it. Nothing in the product switches a fault on.
 
 | Fault | Patch | Judged by |
 |---|---|---|
 | Wrong storage node | `wrong_storage_node.patch`: the strike goes into the other node of the pair | `moat-watch run --cells DHLx1 --corners tt` exits 3 and prints `Moved rows` |
 | Keeper length | `keeper_length.patch`: every keeper device is written into the decks with twice its length | the same command |
+| NBTI sign | `nbti_sign.patch`: the aged model copy lowers `dvtshift` by dVth instead of raising it | the same command, which runs DHLx1 fresh and aged |
 | Charge unit | `charge_unit.patch`: Qcrit and its bracket are written in pC under an fC header | the `moved` row of the sign-off bench, at every corner |
 | Least reduction | `least_reduction.patch`: `least.csv` keeps the greatest Qcrit of a cell instead of the least | the `moved` row of the sign-off bench, at every corner |
 
-The two faults that change decks are judged on one fixed cell and corner, DHLx1 at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The other two leave every deck alone, so the bench takes its searches from the cache.
+The three faults that change decks are judged on one fixed cell and corner, DHLx1 at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The other two leave every deck alone, so the bench takes its searches from the cache.
 
 These are the moved rows of each fault, from runs of the program of commit ecb8d79 with each patch applied, on copies of the project (`moat-watch run --cells DHLx1 --corners tt --jobs 1` for the first two, `moat-watch run --jobs 4` for the others). Every moved row names `bench`, because only the program differs from the baseline's.
 
@@ -256,4 +319,4 @@ These are the moved rows of each fault, from runs of the program of commit ecb8d
 
 ## Not built yet
 
-The supply rule, ageing and the NBTI-sign fault stand in `signoff/pending`, a row each, as do the parts of the next release.
+The parts of the next release stand in `signoff/pending`, a row each: the Monte Carlo spread, the libngspice engine, the L and SL flavours, and spread studies on Slurm.
