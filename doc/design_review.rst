@@ -228,7 +228,7 @@ The first table holds the findings of the review made before any design work (F1
      - The row ``unbuilt:next:spread_shards`` stands there.
      - the pending list that ``signoff lock`` and ``signoff run`` read
 
-.. list-table:: Planted faults, each run on a patched copy of commit ecb8d79
+.. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1
    :widths: 12 30 26 32
 
@@ -239,16 +239,20 @@ The first table holds the findings of the review made before any design work (F1
    * - wrong storage node
      - DHLx1 at tt: MH held 0, 0.703 to 1.038 fC (+47.7%), and net088 held 0, 1.041 to 0.699 fC (−32.8%), both ``bench``. The held-1 entries stayed within 5%.
      - Each entry takes its partner's Qcrit in the same held state (1.041, 0.703, 0.878 and 0.859 fC in the baseline), within 0.6%, with the partner's polarity. The held-1 pair differs by 2.2%, so those entries can't move.
-     - ``moat-watch run --cells DHLx1 --corners tt --jobs 1``, exit 3; judged by the fault's own command in ``signoff run``
+     - ``moat-watch run --cells DHLx1 --corners tt --jobs 1`` on commit ecb8d79, exit 3; judged by the fault's own command in ``signoff run``
    * - keeper length
      - DHLx1 at tt: MH held 0 −14.4%, MH held 1 −12.3%, net088 held 0 +9.4%, net088 held 1 +15.1%, and the least value −14.4%, all ``bench``.
      - The keeper (MM8 to MM11) restores MH, so MH's Qcrit falls, as expected. net088's rises: the longer keeper gates load it, and the weaker keeper pulls MH over more slowly once net088 has flipped.
-     - ``moat-watch run --cells DHLx1 --corners tt --jobs 1``, exit 3; judged by the fault's own command in ``signoff run``
+     - ``moat-watch run --cells DHLx1 --corners tt --jobs 1`` on commit ecb8d79, exit 3; judged by the fault's own command in ``signoff run``
+   * - NBTI sign
+     - DHLx1 at tt, aged: MH held 0, 0.619 to 0.777 fC (+25.6%), net088 held 1, 0.755 to 0.994 fC (+31.7%), and the aged least value +25.6%, all ``bench``. No fresh entry moved; the other two aged entries moved by +2.6% and −0.4%, within the limit.
+     - The patch lowers the stressed devices' threshold by 50.67 mV instead of raising it, so the keeper pull-up MM10 and MM11 (held 0) and MM7 (held 1) get stronger. Against the fresh values the two entries rise by 10.5% and 13.6%, close to the mirror of the correct aged shifts, −11.6% and −13.7%.
+     - ``moat-watch run --cells DHLx1 --corners tt --jobs 1`` on commit e560c44, exit 3, with the cache of an unpatched run, so that only the 46 aged decks simulated; judged by the fault's own command in ``signoff run``
    * - charge unit
      - All 126 entries and 18 least values, −99.9% each, ``bench``.
      - Each value is 1/1000 of the same entry's value in that unpatched run, to the table's rounding of 1e-6 of its unit (ratios 999.0 to 1001.3).
-     - ``moat-watch run --jobs 2``, exit 3; judged by ``spec:moved`` in ``signoff run`` (48 at each corner)
+     - ``moat-watch run --jobs 2`` on commit ecb8d79, exit 3; judged by ``spec:moved`` in ``signoff run`` (48 at each corner)
    * - least reduction
      - All 18 least values, +20.7% to +268%, ``bench``; no entry row.
      - Each least value is its cell's greatest entry in the run's table, for all 18; all 126 entry rows equal those of an unpatched run of the same commit (``moat-watch run --jobs 4``, warm, with the same cache).
-     - ``moat-watch run --jobs 2``, exit 3; judged by ``spec:moved`` in ``signoff run`` (6 at each corner). On the patched copy, ``cargo test --release --lib least`` fails ``table::tests::least_takes_the_smaller_in_both_orders``, ``table::tests::least_is_kept_per_cell`` and ``diff::tests::least_values_are_diffed_as_stored``.
+     - ``moat-watch run --jobs 2`` on commit ecb8d79, exit 3; judged by ``spec:moved`` in ``signoff run`` (6 at each corner). On the patched copy, ``cargo test --release --lib least`` fails ``table::tests::least_takes_the_smaller_in_both_orders``, ``table::tests::least_is_kept_per_cell`` and ``diff::tests::least_values_are_diffed_as_stored``.

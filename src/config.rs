@@ -221,12 +221,28 @@ pub fn parse_pulse(text: &str, name: &str) -> Result<Pulse> {
 
 /// Deserialize a whole file, turning the toml span into a file:line:column prefix.
 fn deserialize<T: DeserializeOwned>(text: &str, name: &str) -> Result<T> {
+    deserialize_keyed(text, name, &[])
+}
+
+/// Deserialize a whole file as `deserialize` does, naming the key when it is one of `keys`.
+pub(crate) fn deserialize_keyed<T: DeserializeOwned>(text: &str, name: &str, keys: &[&str]) -> Result<T> {
     toml::from_str(text).map_err(|err| {
         let (line, column) = match err.span() {
             Some(span) => line_and_column(text, span.start),
             None => (1, 1),
         };
-        anyhow::anyhow!("{name}:{line}:{column}: {}", err.message())
+
+        // Name the key when its value does not parse
+        let key = text
+            .lines()
+            .nth(line - 1)
+            .and_then(|line| line.split_once('='))
+            .map(|(key, _)| key.trim())
+            .filter(|key| keys.contains(key));
+        match key {
+            Some(key) => anyhow::anyhow!("{name}:{line}:{column}: cannot read {key}: {}", err.message()),
+            None => anyhow::anyhow!("{name}:{line}:{column}: {}", err.message()),
+        }
     })
 }
 

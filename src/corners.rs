@@ -1,8 +1,7 @@
 //! Corner list
 
-use crate::config::line_and_column;
+use crate::config::{deserialize_keyed, line_and_column};
 use anyhow::{anyhow, bail, Result};
-use serde::de::DeserializeOwned;
 use serde::Deserialize;
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
@@ -70,7 +69,7 @@ pub fn parse_corner_list(
     folder: &Path,
     kit: &[KitValues],
 ) -> Result<Vec<ListedCorner>> {
-    let file: ListFile = deserialize(text, name)?;
+    let file: ListFile = deserialize_keyed(text, name, &ENTRY_KEYS)?;
     if file.corner.is_empty() {
         let line =
             text.lines().position(|line| assigned_key(line) == Some("corner")).map_or(1, |i| i + 1);
@@ -283,27 +282,6 @@ fn plain_word(text: &str) -> bool {
 fn assigned_key(line: &str) -> Option<&str> {
     let key = line.split_once('=')?.0.trim();
     plain_word(key).then_some(key)
-}
-
-/// Deserialize a whole file, turning the toml span into a file:line:column prefix.
-fn deserialize<T: DeserializeOwned>(text: &str, name: &str) -> Result<T> {
-    toml::from_str(text).map_err(|err| {
-        let (line, column) = match err.span() {
-            Some(span) => line_and_column(text, span.start),
-            None => (1, 1),
-        };
-
-        // Name the key when its value does not parse
-        let key = text
-            .lines()
-            .nth(line - 1)
-            .and_then(assigned_key)
-            .filter(|key| ENTRY_KEYS.contains(key));
-        match key {
-            Some(key) => anyhow!("{name}:{line}:{column}: cannot read {key}: {}", err.message()),
-            None => anyhow!("{name}:{line}:{column}: {}", err.message()),
-        }
-    })
 }
 
 #[cfg(test)]

@@ -1,9 +1,8 @@
 //! NBTI shifter
 
-use crate::config::line_and_column;
+use crate::config::{deserialize_keyed, line_and_column};
 use crate::deck::sha256_hex;
-use anyhow::{anyhow, bail, Context, Result};
-use serde::de::DeserializeOwned;
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::HashMap;
 use std::path::Path;
@@ -229,7 +228,7 @@ pub fn read_ageing(path: &Path) -> Result<Ageing> {
 }
 
 pub fn parse_ageing(text: &str, name: &str) -> Result<Ageing> {
-    let file: AgeingFile = deserialize(text, name)?;
+    let file: AgeingFile = deserialize_keyed(text, name, &FILE_KEYS)?;
     let source = Source { text, name };
 
     // Check the model constants
@@ -344,28 +343,6 @@ impl Source<'_> {
         }
         Ok(number)
     }
-}
-
-/// Deserialize a whole file, turning the toml span into a file:line:column prefix.
-fn deserialize<T: DeserializeOwned>(text: &str, name: &str) -> Result<T> {
-    toml::from_str(text).map_err(|err| {
-        let (line, column) = match err.span() {
-            Some(span) => line_and_column(text, span.start),
-            None => (1, 1),
-        };
-
-        // Name the key when its value does not parse
-        let key = text
-            .lines()
-            .nth(line - 1)
-            .and_then(|line| line.split_once('='))
-            .map(|(key, _)| key.trim())
-            .filter(|key| FILE_KEYS.contains(key));
-        match key {
-            Some(key) => anyhow!("{name}:{line}:{column}: cannot read {key}: {}", err.message()),
-            None => anyhow!("{name}:{line}:{column}: {}", err.message()),
-        }
-    })
 }
 
 #[cfg(test)]

@@ -431,6 +431,25 @@ pub struct EntryResult {
 }
 
 impl EntryResult {
+    /// An entry at a corner and age, with nothing run yet.
+    fn unrun(context: &CornerRun, entry: &Entry, shift: Option<&AgeShift>) -> EntryResult {
+        EntryResult {
+            entry: entry.clone(),
+            corner: context.corner.name.clone(),
+            age: shift.map_or(FRESH.to_string(), |s| s.name.clone()),
+            dvth_mv: shift.map_or(0.0, |s| s.dvth_mv),
+            ageing_sha: shift.map_or("none".to_string(), |s| s.ageing_sha.clone()),
+            stressed: Vec::new(),
+            reference: None,
+            supply: None,
+            search: None,
+            playback: None,
+            deck: None,
+            charge_error_pct: 0.0,
+            failure: None,
+        }
+    }
+
     /// Written to the table: converged and both playback points behaved.
     pub fn written(&self) -> bool {
         self.failure.is_none()
@@ -553,21 +572,8 @@ impl Oracle for EntryOracle<'_> {
 ///
 /// The search starts warm from `warm`, the entry's baseline value, where there is one.
 pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>, warm: Option<f64>) -> EntryResult {
-    let mut result = EntryResult {
-        entry: entry.clone(),
-        corner: context.corner.name.clone(),
-        age: aged.map_or(FRESH.to_string(), |a| a.shift.name.clone()),
-        dvth_mv: aged.map_or(0.0, |a| a.shift.dvth_mv),
-        ageing_sha: aged.map_or("none".to_string(), |a| a.shift.ageing_sha.clone()),
-        stressed: aged.map_or(Vec::new(), |a| a.stressed.clone()),
-        reference: None,
-        supply: None,
-        search: None,
-        playback: None,
-        deck: None,
-        charge_error_pct: 0.0,
-        failure: None,
-    };
+    let mut result = EntryResult::unrun(context, entry, aged.map(|a| a.shift));
+    result.stressed = aged.map_or(Vec::new(), |a| a.stressed.clone());
     let mut oracle = EntryOracle { context, cell, entry, aged, charge_error_pct: 0.0, widest_window: 1 };
     let outcome = characterise(&mut oracle, &mut result, warm);
     result.charge_error_pct = result.charge_error_pct.max(oracle.charge_error_pct);
@@ -598,36 +604,17 @@ pub fn run_ages(
         let start = warm.get(&entry.key(corner, &shift.name)).copied().or(fresh_qcrit);
         let stressed = match &fresh.reference {
             Some(voltages) => cell.stressed_devices(voltages, context.corner.vdd),
-            None => Err(anyhow::anyhow!("no stress set, because the fresh reference run gave no node voltages")),
+            None => Err(anyhow::anyhow!("no stress set, because the fresh entry's reference run did not complete")),
         };
         let aged = match stressed {
             Ok(stressed) => run_entry(context, cell, entry, Some(&Aged { shift, stressed }), start),
-            Err(e) => unrun_entry(context, entry, shift, format!("{e:#}")),
+            Err(e) => EntryResult { failure: Some(format!("{e:#}")), ..EntryResult::unrun(context, entry, Some(shift)) },
         };
         done(&aged);
         results.push(aged);
     }
     results.insert(0, fresh);
     results
-}
-
-/// An aged entry that could not be run, with the reason.
-fn unrun_entry(context: &CornerRun, entry: &Entry, shift: &AgeShift, why: String) -> EntryResult {
-    EntryResult {
-        entry: entry.clone(),
-        corner: context.corner.name.clone(),
-        age: shift.name.clone(),
-        dvth_mv: shift.dvth_mv,
-        ageing_sha: shift.ageing_sha.clone(),
-        stressed: Vec::new(),
-        reference: None,
-        supply: None,
-        search: None,
-        playback: None,
-        deck: None,
-        charge_error_pct: 0.0,
-        failure: Some(why),
-    }
 }
 
 /// Run the zero-charge reference of an entry, which must hold the state to the window end.
@@ -659,24 +646,26 @@ pub fn node_voltages(cell: &Cell, values: &BTreeMap<String, f64>) -> Result<BTre
 /// Search an entry's Qcrit after its reference run, with no playback.
 pub fn search_entry(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>, warm: Option<f64>) -> Result<SearchResult> {
     let mut oracle = EntryOracle { context, cell, entry, aged, charge_error_pct: 0.0, widest_window: 1 };
-    Ok(reference_and_search(&mut oracle, warm)?.0)
+    let values = reference(&mut oracle)?;
+    search_after(&mut oracle, &values, warm)
 }
 
-fn reference_and_search(oracle: &mut EntryOracle, warm: Option<f64>) -> Result<(SearchResult, BTreeMap<String, f64>)> {
+/// Search from a reference run, first in the polarity that moves the struck node towards the other rail.
+fn search_after(oracle: &mut EntryOracle, reference: &BTreeMap<String, f64>, warm: Option<f64>) -> Result<SearchResult> {
     let context = oracle.context;
-    let values = reference(oracle)?;
     let index = oracle.entry.judged.iter().position(|n| *n == oracle.entry.node).context("struck node is judged")?;
-    let node_high = values[&format!("pre_{index}")] > context.corner.vdd / 2.0;
+    let node_high = reference[&format!("pre_{index}")] > context.corner.vdd / 2.0;
     let first = Polarity::towards_other_rail(node_high);
     let mut settings = Settings::new(context.pulse.ceiling_fc);
     settings.warm = warm;
-    Ok((search(oracle, first, &settings)?, values))
+    search(oracle, first, &settings)
 }
 
 fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult, warm: Option<f64>) -> Result<()> {
     let context = oracle.context;
-    let (found, values) = reference_and_search(oracle, warm)?;
+    let values = reference(oracle)?;
     result.reference = Some(node_voltages(oracle.cell, &values)?);
+    let found = search_after(oracle, &values, warm)?;
     let converged = found.converged;
     result.search = Some(found.clone());
     if !converged {
@@ -716,7 +705,12 @@ fn supply_check(nominal: &EntryOracle, found: &SearchResult, polarity: Polarity)
         }
         window *= 2;
     }
-    let search = if outcome == Outcome::Intact { None } else { Some(reference_and_search(&mut oracle, Some(found.estimate))?.0) };
+    let search = if outcome == Outcome::Intact {
+        None
+    } else {
+        let values = reference(&mut oracle)?;
+        Some(search_after(&mut oracle, &values, Some(found.estimate))?)
+    };
     let check = SupplyCheck { vdd: raised.vdd, lo: found.lo, hi: found.hi, outcome, search };
     Ok((check, oracle.charge_error_pct))
 }

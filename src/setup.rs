@@ -277,7 +277,9 @@ impl Setup {
 
     /// Measure each age's threshold shift at every corner: the threshold by ngspice, then the model.
     pub fn age_shifts(&self, pool: &Pool) -> Result<Vec<Vec<AgeShift>>> {
-        let Some(model) = &self.ageing else { return Ok(vec![Vec::new(); self.corners.len()]) };
+        let Some(model) = self.ageing.as_ref().filter(|_| !self.ages.is_empty()) else {
+            return Ok(vec![Vec::new(); self.corners.len()]);
+        };
         let mut shifts = Vec::new();
         for (corner, card) in self.corners.iter().zip(&self.pmos) {
             let mut list = Vec::new();

@@ -146,14 +146,14 @@ In the run that wrote the committed baseline, `10y` lowered the least Qcrit of e
 
 | Cell | tt fresh, 10y | ff fresh, 10y | ss fresh, 10y |
 |---|---|---|---|
-| DFFHQNx1 | 0.566, 0.485 (−14.4%) | 0.863, 0.691 (−19.9%) | 0.356, 0.318 (−10.9%) |
-| DFFLQx4 | 0.579, 0.495 (−14.4%) | 0.875, 0.701 (−19.9%) | 0.366, 0.326 (−10.9%) |
-| SDFHx1 | 0.566, 0.485 (−14.4%) | 0.863, 0.691 (−19.9%) | 0.356, 0.318 (−10.9%) |
-| DHLx1 | 0.700, 0.619 (−11.6%) | 1.041, 0.877 (−15.8%) | 0.453, 0.414 (−8.6%) |
-| DLLx2 | 0.862, 0.765 (−11.3%) | 1.261, 1.071 (−15.1%) | 0.554, 0.481 (−13.0%) |
-| ICGx3 | 0.762, 0.685 (−10.1%) | 1.151, 0.985 (−14.4%) | 0.491, 0.452 (−7.9%) |
+| DFFHQNx1 | 0.564, 0.486 (−13.8%) | 0.859, 0.693 (−19.3%) | 0.358, 0.317 (−11.5%) |
+| DFFLQx4 | 0.577, 0.497 (−13.8%) | 0.878, 0.703 (−19.9%) | 0.367, 0.325 (−11.5%) |
+| SDFHx1 | 0.564, 0.486 (−13.8%) | 0.859, 0.688 (−19.9%) | 0.358, 0.317 (−11.5%) |
+| DHLx1 | 0.703, 0.621 (−11.6%) | 1.045, 0.874 (−16.4%) | 0.455, 0.415 (−8.6%) |
+| DLLx2 | 0.866, 0.768 (−11.3%) | 1.266, 1.075 (−15.1%) | 0.552, 0.483 (−12.4%) |
+| ICGx3 | 0.759, 0.688 (−9.4%) | 1.147, 0.989 (−13.8%) | 0.489, 0.454 (−7.2%) |
 
-Entry by entry, DHLx1 at tt shows which node each stressed device holds. Held 0, MH is high and held by the keeper pull-up MM10 and MM11, both stressed, and MH's Qcrit falls from 0.700 to 0.619 fC (−11.6%), while net088 held 0 stays at 1.037 to 1.041 fC. Held 1, net088 is high and held by MM7, which is stressed, and net088's Qcrit falls from 0.875 to 0.755 fC (−13.7%), while MH held 1 moves from 0.856 to 0.848 fC (−0.9%). Across the 126 aged entries the shift runs from −19.9% to +0.4%.
+Entry by entry, DHLx1 at tt shows which node each stressed device holds. Held 0, MH is high and held by the keeper pull-up MM10 and MM11, both stressed, and MH's Qcrit falls from 0.703 to 0.621 fC (−11.6%), while net088 held 0 moves from 1.041 to 1.037 fC (−0.4%). Held 1, net088 is high and held by MM7, which is stressed, and net088's Qcrit falls from 0.878 to 0.758 fC (−13.7%), while MH held 1 moves from 0.859 to 0.851 fC (−0.9%). Across the 126 aged entries the shift runs from −19.9% to +1.1%. SDFHx1 and DFFHQNx1 give the same fresh values, but their aged least values at ff differ by 0.7%. Both searches ran MH held 0 at 0.6909 fC, where DFFHQNx1 stayed intact and SDFHx1 flipped, so their brackets meet at that charge and the two cells differ there by less than the 1% resolution.
 
 ## Supply rule
 
@@ -209,12 +209,12 @@ The least fresh Qcrit of each cell, in fC, as the committed baseline holds it. T
 
 | Cell | tt | ff | ss | Entry that gives it |
 |---|---|---|---|---|
-| DFFHQNx1 | 0.566 | 0.863 | 0.356 | master MH, held 0 |
-| DFFLQx4 | 0.579 | 0.875 | 0.366 | master MH, held 0 |
-| SDFHx1 | 0.566 | 0.863 | 0.356 | master MH, held 0 |
-| DHLx1 | 0.700 | 1.041 | 0.453 | latch MH, held 0 |
-| DLLx2 | 0.862 | 1.261 | 0.554 | latch MH held 0 at tt and ff, net085 held 1 at ss |
-| ICGx3 | 0.762 | 1.151 | 0.491 | enable latch MH, held 1 |
+| DFFHQNx1 | 0.564 | 0.859 | 0.358 | master MH, held 0 |
+| DFFLQx4 | 0.577 | 0.878 | 0.367 | master MH, held 0 |
+| SDFHx1 | 0.564 | 0.859 | 0.358 | master MH, held 0 |
+| DHLx1 | 0.703 | 1.045 | 0.455 | latch MH, held 0 |
+| DLLx2 | 0.866 | 1.266 | 0.552 | latch MH held 0 at tt and ff, net085 held 1 at ss |
+| ICGx3 | 0.759 | 1.147 | 0.489 | enable latch MH, held 1 |
 
 SDFHx1 gives the same values as DFFHQNx1, to every digit of the bisection. Its master has the same keeper and inverter as DFFHQNx1's, and the scan multiplexer ahead of MH is cut off while the master stores.
 
@@ -314,6 +314,12 @@ These are the moved rows of each fault, from runs of the program of commit ecb8d
 | Keeper length | all four DHLx1 entries and the least value | MH −14.4% and −12.3%, net088 +9.4% and +15.1% | The keeper restores MH, so MH's Qcrit falls. net088's rises: the longer keeper's gates load it, and the weaker keeper pulls MH over more slowly once net088 has flipped. |
 | Charge unit | all 126 entries and 18 least values | −99.9% each | Each value is 1/1000 of the same program's value in fC: the ratios lie from 999.0 to 1001.3, the spread being the table's rounding to 1e-6 of its unit. |
 | Least reduction | all 18 least values, no entry | +20.7% to +268% | `least.csv` names each cell's greatest entry, checked against the run's table for all 18, for example DFFHQNx1 at tt master SH held 0 (1.575 fC) for master MH held 0 (0.564 fC). |
+
+These runs were made before ageing, on 126 fresh entries. The NBTI-sign fault was run with `moat-watch run --cells DHLx1 --corners tt --jobs 1` on a patched copy of commit e560c44, with the cache of an unpatched run. It moved only aged entries.
+
+| Fault | Moved | Shift | What physics predicts |
+|---|---|---|---|
+| NBTI sign | aged MH held 0 (0.619 to 0.777 fC), aged net088 held 1 (0.755 to 0.994 fC), and the aged least value | +25.6%, +31.7% | The stressed keeper pull-up MM10 and MM11 (held 0) and MM7 (held 1) get stronger instead of weaker. Against the fresh values the two entries rise by 10.5% and 13.6%, close to the mirror of the correct shifts, −11.6% and −13.7%. The other two aged entries move by +2.6% and −0.4%, within the limit. |
 
 `doc/design_review.rst` keeps these runs with the findings they answer (F4, F5, C7).
 
