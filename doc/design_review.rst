@@ -46,7 +46,7 @@ The first table holds the findings of the review made before any design work (F1
      - A rebuilt OSDI model or new ageing parameters read as a bench change.
      - serious
      - The table carries ``osdi_sha``, the ngspice version and ``ageing_sha``. An OSDI change is ``model``, an ageing change ``age``, a new ngspice ``bench``. Fresh rows record ``ageing_sha`` as ``none``, and an aged row the hash of the NBTI constants and its age. A rerun restores an age by the baseline's threshold shift.
-     - ``diff::tests::each_field_belongs_to_one_cause``, ``tests/diff_causes.rs`` (one real-run case per cause; ``ageing_change_with_card_comment_restores_the_age`` doubles A together with a card comment edit, and the rerun with the baseline's shift names ``age``)
+     - ``diff::tests::each_field_belongs_to_one_cause``, ``tests/diff_causes.rs`` (one real-run case per cause; ``ageing_change_with_template_comment_restores_the_age`` doubles A and runs on a program with a template comment added, so both ``age`` and ``bench`` are candidates; the bench can't be restored, and the rerun with the baseline's shift names ``age``)
    * - F8
      - A 25 tau_fall window made slow pulses five times longer than budgeted.
      - minor

@@ -42,8 +42,18 @@ fn config_with_corners(dir: &Path, corners: &str) -> PathBuf {
     config
 }
 
-fn lines_without<'a>(text: &'a str, cell: &str, corner: &str) -> Vec<&'a str> {
-    text.lines().skip(2).filter(|l| !(l.starts_with(&format!("{cell},")) && l.contains(&format!(",{corner},")))).collect()
+/// Rows of a written table, leaving out those of one cell, corner and age.
+fn lines_without<'a>(text: &'a str, cell: &str, corner: &str, age: &str) -> Vec<&'a str> {
+    let mut lines = text.lines().skip(1);
+    let header: Vec<&str> = lines.next().unwrap().split(',').collect();
+    let at = |name: &str| header.iter().position(|h| *h == name).unwrap();
+    let (c, k, a) = (at("cell"), at("corner"), at("age"));
+    lines
+        .filter(|l| {
+            let fields: Vec<&str> = l.split(',').collect();
+            !(fields[c] == cell && fields[k] == corner && fields[a] == age)
+        })
+        .collect()
 }
 
 #[test]
@@ -52,7 +62,9 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     let base = baseline_copy(dir.path());
     let out = dir.path().join("qcrit");
     let (b, o, cache) = (base.to_str().unwrap(), out.to_str().unwrap(), cache_in(dir.path()));
-    let run = moat_watch(&["run", "--cells", "DHLx1", "--corners", "tt", "--jobs", "2", "--baseline", b, "--out", o, "--cache", &cache]);
+    // Run the fresh entries alone: the aged rows of the same cell and corner must stay too
+    let args = ["run", "--cells", "DHLx1", "--corners", "tt", "--ages", "fresh", "--jobs", "2", "--baseline", b, "--out", o];
+    let run = moat_watch(&[&args[..], &["--cache", &cache]].concat());
     assert_eq!(run.status.code(), Some(0), "{}", text(&run.stderr));
     assert!(text(&run.stdout).contains("moved = 0"), "{}", text(&run.stdout));
 
@@ -60,15 +72,17 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     let said = text(&update.stderr);
     eprint!("{said}");
     assert!(update.status.success(), "{said}");
-    assert!(said.contains("replaced DHLx1 tt fresh: 4 rows by 4") && said.contains("replaced DHLx1 tt 10y: 4 rows by 4"), "{said}");
-    assert!(said.contains("kept 244 rows"), "{said}");
+    assert!(said.contains("replaced DHLx1 tt fresh: 4 rows by 4") && !said.contains("replaced DHLx1 tt 10y"), "{said}");
+    assert!(said.contains("kept 248 rows"), "{said}");
 
     // Every other row and least value stays as committed
     for name in ["qcrit.csv", "least.csv"] {
         let committed = std::fs::read_to_string(project("baseline").join(name)).unwrap();
         let updated = std::fs::read_to_string(base.join(name)).unwrap();
         assert_eq!(committed.lines().count(), updated.lines().count(), "{name}");
-        assert_eq!(lines_without(&committed, "DHLx1", "tt"), lines_without(&updated, "DHLx1", "tt"), "{name}");
+        let (kept, now) = (lines_without(&committed, "DHLx1", "tt", "fresh"), lines_without(&updated, "DHLx1", "tt", "fresh"));
+        assert_eq!(kept.len() + if name == "qcrit.csv" { 4 } else { 1 }, committed.lines().count() - 2, "{name}");
+        assert_eq!(kept, now, "{name}");
         assert!(updated.starts_with("# written by moat-watch baseline from the run `moat-watch run --cells DHLx1"), "{updated}");
     }
 }

@@ -841,19 +841,14 @@ fn card_edit_with_template_edit_restores_the_card() {
 }
 
 #[test]
-fn ageing_change_with_card_comment_restores_the_age() {
-    let label = "age and card";
+fn ageing_change_with_template_comment_restores_the_age() {
+    let label = "age and template";
+    let program = comment_build();
     let started = Instant::now();
     let dir = tempfile::tempdir().unwrap();
 
-    // Copy the tt card as it is, and with a comment line that changes its hash alone
-    let (old_card, new_card) = (dir.path().join("old.pm"), dir.path().join("new.pm"));
-    std::fs::copy(kit_card(), &old_card).unwrap();
-    write(&new_card, &format!("* comment added by the age case\n{}", read(&old_card)));
-
-    // Age both runs, the second with twice the NBTI prefactor A
-    let config_a = config_copy(&dir.path().join("a"), &corner_entry("tt_a", &text(&old_card), 0.70, 25.0));
-    let config_b = config_copy(&dir.path().join("b"), &corner_entry("tt_b", &text(&new_card), 0.70, 25.0));
+    // Age the base configuration, the second time with twice the NBTI prefactor A
+    let (config_a, config_b) = (config_copy(&dir.path().join("a"), KIT_TT), config_copy(&dir.path().join("b"), KIT_TT));
     for config in [&config_a, &config_b] {
         std::fs::copy(project("config/ageing.toml"), config.join("ageing.toml")).unwrap();
     }
@@ -861,18 +856,19 @@ fn ageing_change_with_card_comment_restores_the_age() {
     let empty = dir.path().join("empty");
     std::fs::create_dir_all(&empty).unwrap();
 
+    // Run the second on the comment-patched program: its fresh decks are the base run's, from the cache
     let (out_a, out_b) = (dir.path().join("qcrit_a"), dir.path().join("qcrit_b"));
-    run(&main_binary(), label, &config_a, "tt_a", &out_a, &empty, None).expect_code(label, 0);
-    run(&main_binary(), label, &config_b, "tt_b", &out_b, &empty, None).expect_code(label, 0);
+    run(&main_binary(), label, &config_a, "tt", &out_a, &empty, None).expect_code(label, 0);
+    run(program, label, &config_b, "tt", &out_b, &empty, None).expect_code(label, 0);
     print_shifts(label, &out_b.join("table.csv"), &out_a.join("table.csv"));
 
-    // Restoring the card leaves the aged entries moved; restoring the age brings them back
+    // The bench can't be restored; restoring the age brings the aged entries back
     let file = dir.path().join("diff.txt");
-    let ran = diff(&main_binary(), label, &out_b.join("table.csv"), &out_a.join("table.csv"), Some("tt_b=tt_a"), &config_b, &file);
+    let ran = diff(program, label, &out_b.join("table.csv"), &out_a.join("table.csv"), None, &config_b, &file);
     let report = read_report(label, &file);
     expect_moved(label, &ran, &report, "age");
     assert!(report.moved.iter().all(|r| r.entry.ends_with(" 10y")), "{label}: only aged rows move: {:?}", report.moved);
-    let stale = report.stale.get("card_sha").copied().unwrap_or(0);
-    assert!(stale >= ENTRIES, "{label}: the fresh rows differ in the card hash without moving ({stale} stale)");
+    let stale = report.stale.get("bench_sha").copied().unwrap_or(0);
+    assert!(stale >= ENTRIES, "{label}: the fresh rows differ in the program alone ({stale} stale)");
     elapsed(label, started);
 }

@@ -2,6 +2,31 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Ageing and the supply rule
+
+The pass of commit ea76dff characterised the six cells fresh and at the age `10y`, 252 entries, ran the supply rule on each, and signed off with five planted faults.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 1 s | checks cargo, ngspice, signoff and the kit |
+| build | 150 s | `cargo build --release --locked`, crates fetched through cargo |
+| tests | 672 s | `cargo test --release --locked`; of this, 452 s are the real-run diff cases of `tests/diff_causes.rs` and 63 s `tests/baseline_cli.rs` |
+| characterise | 1,117 s | `moat-watch run`, 252 entries on 2 workers, warm from the baseline: 2,523 simulated runs and 504 playback runs, `moved = 0`, `supply_deviations = 0` |
+| signoff | 991 s | `signoff run`: the bench `qcrit` at three corners in 254 s, then the faults check in 736 s, 5 of 5 caught |
+| whole pass | 2,931 s | 48.9 minutes, inside the 60 |
+
+That is 0.74 s of one core per run (1,117 s on 2 workers for 3,027 runs). At the slowest rate measured so far, 0.91 s a run, the simulation steps grow by about a quarter and the pass would take about 57 minutes, so the margin is small. The tests step has since lost about a minute: the age case of `tests/diff_causes.rs` takes its fresh runs from the cache of the base run, and the partial-baseline case of `tests/baseline_cli.rs` runs the fresh entries alone.
+
+### Runs per aged entry
+
+With the baseline holding every entry, each of the 252 entries made one reference run, 8 search runs, one supply run at 1.05 times its supply and two playback runs: 12 runs, fresh or aged. The 2,523 simulated runs are 252 reference, 2,016 search, 252 supply and 3 threshold runs. No supply run flipped, so no entry was searched at the higher supply.
+
+Before the baseline held aged rows, each aged search started warm from the fresh Qcrit of the same run. In that first run (`moat-watch run --jobs 7`, outside CI, with the sources that were then committed as e560c44), aged entries took 8.38 search runs on average at tt, 8.62 at ff and 8.12 at ss, at most 9, against 8 for fresh entries starting from their baseline.
+
+### Sign-off
+
+The bench simulated no reference, search or supply run at any corner: each corner took 841 runs from the cache and made its 168 playback runs. Signoff ran two faults at a time. The rebuilds took 68 to 90 s. On one worker, the keeper command made 90 runs and 16 playback runs, the wrong-node command 134 and 16, and the NBTI-sign command 46 and 16, its 41 fresh decks coming from the cache. The charge-unit and least faults each ran the bench at three corners from the cache, 504 playback runs each.
+
 ## Planted faults
 
 The pass of commit 827259a ran the four planted faults in `signoff run` for the first time.

@@ -226,7 +226,7 @@ The baseline is the table you accepted last, committed as `baseline/qcrit.csv` a
 - It replaces only the rows of the cells, corners and ages that the run covered, which `run.toml` in the output folder records, and keeps every other row. A least value is replaced only where its cell was run in full at that corner and age.
 - It prints what it replaced, group by group, with the old and new least value.
 
-A run with `--cells DHLx1 --corners tt` followed by `moat-watch baseline` therefore changes the 8 DHLx1 rows at tt, fresh and aged, and keeps the other 244. Re-baseline after every change you accept. A difference you leave in the baseline becomes a false candidate at the next real move.
+A run with `--cells DHLx1 --corners tt` followed by `moat-watch baseline` therefore changes the 8 DHLx1 rows at tt, fresh and aged, and keeps the other 244. With `--ages fresh` as well it changes the 4 fresh rows and keeps the aged ones. Re-baseline after every change you accept. A difference you leave in the baseline becomes a false candidate at the next real move.
 
 ## Diff
 
