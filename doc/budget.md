@@ -21,7 +21,7 @@ That is 0.74 s of one core per run (1,117 s on 2 workers for 3,027 runs). At the
 
 With the baseline holding every entry, each of the 252 entries made one reference run, 8 search runs, one supply run at 1.05 times its supply and two playback runs: 12 runs, fresh or aged. The 2,523 simulated runs are 252 reference, 2,016 search, 252 supply and 3 threshold runs. No supply run flipped, so no entry was searched at the higher supply.
 
-Before the baseline held aged rows, each aged search started warm from the fresh Qcrit of the same run. In that first run (`moat-watch run --jobs 7`, outside CI, with the sources that were then committed as e560c44), aged entries took 8.38 search runs on average at tt, 8.62 at ff and 8.12 at ss, at most 9, against 8 for fresh entries starting from their baseline.
+Before the baseline held aged rows, each aged search started warm from the fresh Qcrit of the same run. In that first run (`moat-watch run --jobs 7`, outside CI, with the program as it stood just before commit e560c44 and the same deck templates), aged entries took 8.38 search runs on average at tt, 8.62 at ff and 8.12 at ss, at most 9, against 8 for fresh entries starting from their baseline.
 
 ### Sign-off
 
