@@ -16,6 +16,10 @@ pre_osdi {{ osdi }}
 * stressed {{ aged.stressed | join(" ") }}
 {% include "model.sp.j2" %}
 {%- endif %}
+{%- if variation %}
+
+* Threshold variation: {{ variation }}, written as delvtrand on each device line
+{%- endif %}
 .option reltol={{ options.reltol }} abstol={{ options.abstol }} method={{ options.method }}
 .temp {{ temp }}
 

@@ -60,18 +60,26 @@ impl Coverage {
     }
 
     pub fn write(&self, out: &Path) -> Result<()> {
-        let path = Coverage::path(out);
-        let text = format!("# Cells, corners and ages of the run, written by moat-watch run\n{}", toml::to_string(self)?);
-        std::fs::write(&path, text).with_context(|| format!("{}: cannot write", path.display()))
+        self.write_file(&Coverage::path(out), "moat-watch run")
+    }
+
+    /// Write the coverage to a file, naming the command that wrote it.
+    pub fn write_file(&self, path: &Path, writer: &str) -> Result<()> {
+        let text = format!("# Cells, corners and ages of the run, written by {writer}\n{}", toml::to_string(self)?);
+        std::fs::write(path, text).with_context(|| format!("{}: cannot write", path.display()))
     }
 
     pub fn read(out: &Path) -> Result<Coverage> {
-        let path = Coverage::path(out);
+        Coverage::read_file(&Coverage::path(out))
+    }
+
+    pub fn read_file(path: &Path) -> Result<Coverage> {
+        let path = path.to_path_buf();
         let text = std::fs::read_to_string(&path).with_context(|| format!("{}: cannot read", path.display()))?;
         toml::from_str(&text).map_err(|e| anyhow::anyhow!("{}: {}", path.display(), e.message()))
     }
 
-    fn groups(&self) -> BTreeSet<(String, String, String)> {
+    pub fn groups(&self) -> BTreeSet<(String, String, String)> {
         let mut groups = BTreeSet::new();
         for cell in &self.cells {
             for corner in &self.corners {

@@ -4,6 +4,7 @@ use anyhow::{bail, Context, Result};
 use serde::de::DeserializeOwned;
 use serde::{Deserialize, Serialize};
 use std::path::Path;
+use toml::Spanned;
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Serialize)]
 #[serde(rename_all = "lowercase")]
@@ -273,6 +274,39 @@ pub(crate) fn line_and_column(text: &str, offset: usize) -> (usize, usize) {
     let line_start = before.rfind('\n').map_or(0, |i| i + 1);
     let column = before[line_start..].chars().count() + 1;
     (line, column)
+}
+
+/// A keyed file's text and name, to give a value's FILE:LINE.
+pub(crate) struct Source<'a> {
+    pub text: &'a str,
+    pub name: &'a str,
+}
+
+impl Source<'_> {
+    pub fn line<T>(&self, spanned: &Spanned<T>) -> usize {
+        line_and_column(self.text, spanned.span().start).0
+    }
+
+    /// Give the FILE:LINE prefix of a value.
+    pub fn at<T>(&self, spanned: &Spanned<T>) -> String {
+        format!("{}:{}", self.name, self.line(spanned))
+    }
+
+    pub fn finite(&self, key: &str, value: &Spanned<f64>) -> Result<f64> {
+        let number = *value.get_ref();
+        if !number.is_finite() {
+            bail!("{}: {key} ({number}) must be a finite number", self.at(value));
+        }
+        Ok(number)
+    }
+
+    pub fn positive(&self, key: &str, value: &Spanned<f64>) -> Result<f64> {
+        let number = self.finite(key, value)?;
+        if number <= 0.0 {
+            bail!("{}: {key} ({number}) must be greater than zero", self.at(value));
+        }
+        Ok(number)
+    }
 }
 
 #[cfg(test)]

@@ -218,6 +218,8 @@ pub struct CellDeck<'a> {
     pub nodeset: Vec<(String, f64)>,
     pub expected: Vec<u8>,
     pub aged: Option<AgedDeck>,
+    /// Threshold shifts written as delvtrand on the device lines, by their label
+    pub variation: Option<String>,
     /// Nodes measured before the strike, in the zero-charge reference deck only
     pub nodes: Vec<String>,
 }

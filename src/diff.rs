@@ -18,6 +18,7 @@ pub enum Cause {
     Corner,
     Netlist,
     Pulse,
+    Variation,
     Bench,
 }
 
@@ -30,6 +31,7 @@ impl Cause {
             Cause::Corner => "corner",
             Cause::Netlist => "netlist",
             Cause::Pulse => "pulse",
+            Cause::Variation => "variation",
             Cause::Bench => "bench",
         }
     }
@@ -76,7 +78,7 @@ pub fn differing_fields(new: &Row, old: &Row, kit_cards: &KitCards) -> Vec<(&'st
     fields
 }
 
-fn candidates(fields: &[(&'static str, Cause)]) -> Vec<Cause> {
+pub fn candidates(fields: &[(&'static str, Cause)]) -> Vec<Cause> {
     let set: BTreeSet<Cause> = fields.iter().map(|(_, c)| *c).collect();
     set.into_iter().collect()
 }

@@ -2,10 +2,12 @@
 
 use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
-use moat_watch::baseline::{self, Baseline};
+use moat_watch::baseline::{self, Baseline, Coverage};
 use moat_watch::playback::play_file;
 use moat_watch::pool::Pool;
-use moat_watch::setup::{diff_tables, osdi_path, write_unbaselined, Setup};
+use moat_watch::setup::{diff_tables, kit_cards, osdi_path, write_unbaselined, Setup};
+use moat_watch::spread;
+use moat_watch::variation::{read_variation, Variation};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -32,6 +34,20 @@ impl CacheArgs {
     }
 }
 
+/// Cells, corners and ages to run.
+#[derive(clap::Args)]
+struct Selection {
+    /// Cells to run, by short or full name (default: every configured cell)
+    #[arg(long, value_delimiter = ',')]
+    cells: Vec<String>,
+    /// Corners to run (default: every corner of the corner list)
+    #[arg(long, value_delimiter = ',')]
+    corners: Vec<String>,
+    /// Ages to run, fresh or those of ageing.toml (default: fresh and every age)
+    #[arg(long, value_delimiter = ',')]
+    ages: Vec<String>,
+}
+
 #[derive(Subcommand)]
 enum Command {
     /// Characterise the configured cells at the kit corners and write build/qcrit/
@@ -47,15 +63,8 @@ enum Command {
         options: Option<PathBuf>,
         #[arg(long, default_value = "build/qcrit")]
         out: PathBuf,
-        /// Cells to run, by short or full name (default: every configured cell)
-        #[arg(long, value_delimiter = ',')]
-        cells: Vec<String>,
-        /// Corners to run (default: every corner of the corner list)
-        #[arg(long, value_delimiter = ',')]
-        corners: Vec<String>,
-        /// Ages to run, fresh or those of ageing.toml (default: fresh and every age)
-        #[arg(long, value_delimiter = ',')]
-        ages: Vec<String>,
+        #[command(flatten)]
+        select: Selection,
         /// Print the entries and workers of the run, and simulate nothing
         #[arg(long)]
         dry_run: bool,
@@ -65,6 +74,32 @@ enum Command {
         /// Start every search cold at 0.1 fC and diff nothing
         #[arg(long)]
         no_baseline: bool,
+        #[command(flatten)]
+        cache: CacheArgs,
+    },
+    /// Search every entry once per Monte Carlo sample of threshold variation and write spread.csv
+    Spread {
+        /// Samples per entry (default: samples of CONFIG/variation.toml)
+        #[arg(long)]
+        samples: Option<u32>,
+        /// Seed of the draw (default: seed of CONFIG/variation.toml)
+        #[arg(long)]
+        seed: Option<u64>,
+        #[command(flatten)]
+        select: Selection,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "config")]
+        config: PathBuf,
+        /// Output folder; spread.csv and plots/ go beside the run's table
+        #[arg(long, default_value = "build/qcrit")]
+        out: PathBuf,
+        /// Folder of the nominal table, whose Qcrit starts each search
+        #[arg(long, default_value = "build/qcrit")]
+        nominal: PathBuf,
+        /// Folder of the committed baseline, whose spread.csv the spread is diffed against
+        #[arg(long, default_value = "baseline")]
+        baseline: PathBuf,
         #[command(flatten)]
         cache: CacheArgs,
     },
@@ -87,6 +122,12 @@ enum Command {
         /// Folder of the committed baseline (qcrit.csv and least.csv)
         #[arg(long, default_value = "baseline")]
         baseline: PathBuf,
+        /// Run the spread of config/variation.toml in place of the Qcrit table
+        #[arg(long)]
+        spread: bool,
+        /// Folder of the nominal table for --spread
+        #[arg(long, default_value = "build/qcrit")]
+        nominal: PathBuf,
         #[command(flatten)]
         cache: CacheArgs,
     },
@@ -109,9 +150,9 @@ enum Command {
         #[command(flatten)]
         cache: CacheArgs,
     },
-    /// Copy the last run's table and least values into the baseline
+    /// Copy the last run's table, least values and spread into the baseline
     Baseline {
-        /// Output folder of the run
+        /// Output folder of the run and the spread
         #[arg(long, default_value = "build/qcrit")]
         from: PathBuf,
         /// Baseline folder
@@ -136,6 +177,49 @@ fn read_baseline(dir: &Path, setup: &Setup) -> Result<Option<Baseline>> {
     Ok(stored)
 }
 
+/// Read variation.toml, with the samples and seed of the command line in place of its own.
+fn read_study_variation(config: &Path, samples: Option<u32>, seed: Option<u64>) -> Result<Variation> {
+    let mut variation = read_variation(&config.join("variation.toml"))?;
+    if let Some(n) = samples {
+        anyhow::ensure!(n > 0, "--samples must be at least 1");
+        variation.samples = n;
+    }
+    if let Some(s) = seed {
+        variation.seed = s;
+    }
+    Ok(variation)
+}
+
+/// Run a spread, diff it against the baseline's spread and print the figures.
+///
+/// Exit 3 when a row moved, 1 when a sample missed or failed.
+#[allow(clippy::too_many_arguments)]
+fn spread_and_diff(
+    setup: &Setup,
+    variation: &Variation,
+    nominal: &Path,
+    runs: &Path,
+    out: &Path,
+    baseline: &Path,
+    jobs: Option<usize>,
+    cache: Option<&Path>,
+) -> Result<ExitCode> {
+    let nominal = spread::read_nominal(nominal)?;
+    let study = spread::Study { setup, variation, nominal: &nominal };
+    let mut done = study.execute(runs, out, jobs, cache)?;
+    done.figures.moved = spread::compare(&done, setup, baseline, out, &kit_cards()?)?;
+    for line in done.figures.lines() {
+        println!("{line}");
+    }
+    Ok(if done.figures.moved.is_some_and(|m| m > 0) {
+        ExitCode::from(3)
+    } else if done.figures.clean() {
+        ExitCode::SUCCESS
+    } else {
+        ExitCode::FAILURE
+    })
+}
+
 fn main() -> ExitCode {
     match Args::parse().command.execute() {
         Ok(code) => code,
@@ -149,8 +233,8 @@ fn main() -> ExitCode {
 impl Command {
     fn execute(self) -> Result<ExitCode> {
         match self {
-            Command::Run { jobs, config, options, out, cells, corners, ages, dry_run, baseline, no_baseline, cache } => {
-                let setup = Setup::for_run(&config, options.as_deref(), &cells, &corners, &ages)?;
+            Command::Run { jobs, config, options, out, select, dry_run, baseline, no_baseline, cache } => {
+                let setup = Setup::for_run(&config, options.as_deref(), &select.cells, &select.corners, &select.ages)?;
                 if dry_run {
                     setup.plan(jobs)?;
                     return Ok(ExitCode::SUCCESS);
@@ -180,7 +264,13 @@ impl Command {
                     ExitCode::FAILURE
                 })
             }
-            Command::Check { header, netlist, corner, jobs, config, out, baseline, cache } => {
+            Command::Spread { samples, seed, select, jobs, config, out, nominal, baseline, cache } => {
+                let setup = Setup::for_run(&config, None, &select.cells, &select.corners, &select.ages)?;
+                let variation = read_study_variation(&config, samples, seed)?;
+                let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join("spread");
+                spread_and_diff(&setup, &variation, &nominal, &runs, &out, &baseline, jobs, cache.folder())
+            }
+            Command::Check { header, netlist, corner, jobs, config, out, baseline, spread, nominal, cache } => {
                 let corner = match corner {
                     Some(c) => c,
                     None => std::env::var("SIGNOFF_CORNER").context("give --corner or set SIGNOFF_CORNER")?,
@@ -190,6 +280,11 @@ impl Command {
                     Some(dir) => PathBuf::from(dir),
                     None => PathBuf::from("build/check").join(&corner),
                 };
+                if spread {
+                    let variation = read_study_variation(&config, None, None)?;
+                    let out = out.unwrap_or(base.join("spread"));
+                    return spread_and_diff(&setup, &variation, &nominal, &base.join("runs"), &out, &baseline, jobs, cache.folder());
+                }
                 let out = out.unwrap_or(base.join("qcrit"));
                 let stored = read_baseline(&baseline, &setup)?;
                 let warm = stored.as_ref().map(Baseline::warm_starts).unwrap_or_default();
@@ -207,7 +302,18 @@ impl Command {
                 Ok(if moved > 0 { ExitCode::from(3) } else { ExitCode::SUCCESS })
             }
             Command::Baseline { from, to } => {
-                for line in baseline::update(&from, &to)? {
+                let (table, spread) = (Coverage::path(&from).is_file(), from.join(spread::SPREAD_COVERAGE).is_file());
+                if !table && !spread {
+                    anyhow::bail!("{} holds neither a run (run.toml) nor a spread (spread.toml)", from.display());
+                }
+                let mut lines = Vec::new();
+                if table {
+                    lines.extend(baseline::update(&from, &to)?);
+                }
+                if spread {
+                    lines.extend(spread::update_baseline(&from, &to)?);
+                }
+                for line in lines {
                     eprintln!("baseline: {line}");
                 }
                 Ok(ExitCode::SUCCESS)

@@ -1,6 +1,6 @@
 //! NBTI shifter
 
-use crate::config::{deserialize_keyed, line_and_column};
+use crate::config::{deserialize_keyed, Source};
 use crate::deck::sha256_hex;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
@@ -311,38 +311,6 @@ fn name_problem(label: &str) -> Option<String> {
         return Some(format!("is longer than {NAME_LIMIT} characters"));
     }
     None
-}
-
-struct Source<'a> {
-    text: &'a str,
-    name: &'a str,
-}
-
-impl Source<'_> {
-    fn line<T>(&self, spanned: &Spanned<T>) -> usize {
-        line_and_column(self.text, spanned.span().start).0
-    }
-
-    /// Give the FILE:LINE prefix of a value.
-    fn at<T>(&self, spanned: &Spanned<T>) -> String {
-        format!("{}:{}", self.name, self.line(spanned))
-    }
-
-    fn finite(&self, key: &str, value: &Spanned<f64>) -> Result<f64> {
-        let number = *value.get_ref();
-        if !number.is_finite() {
-            bail!("{}: {key} ({number}) must be a finite number", self.at(value));
-        }
-        Ok(number)
-    }
-
-    fn positive(&self, key: &str, value: &Spanned<f64>) -> Result<f64> {
-        let number = self.finite(key, value)?;
-        if number <= 0.0 {
-            bail!("{}: {key} ({number}) must be greater than zero", self.at(value));
-        }
-        Ok(number)
-    }
 }
 
 #[cfg(test)]

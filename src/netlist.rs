@@ -46,17 +46,24 @@ impl Subckt {
 
     /// Write the subcircuit with extra inner nodes appended to its ports.
     pub fn text_with_ports(&self, extra: &[String]) -> String {
-        self.text_with_models(extra, &std::collections::BTreeMap::new())
+        let none = std::collections::BTreeMap::new();
+        self.text_with_models(extra, &none, &none)
     }
 
-    /// Write the subcircuit with extra ports, pointing the named devices at other models.
-    pub fn text_with_models(&self, extra: &[String], models: &std::collections::BTreeMap<String, String>) -> String {
+    /// Write the subcircuit with extra ports, pointing the named devices at other models
+    /// and giving them extra instance parameters.
+    pub fn text_with_models(
+        &self,
+        extra: &[String],
+        models: &std::collections::BTreeMap<String, String>,
+        params: &std::collections::BTreeMap<String, String>,
+    ) -> String {
         let mut text = String::new();
         let mut ports = self.pins.clone();
         ports.extend(extra.iter().cloned());
         let _ = writeln!(text, ".subckt {} {}", self.name, ports.join(" "));
         for d in &self.devices {
-            let _ = writeln!(
+            let _ = write!(
                 text,
                 "{} {} {} {} {} {} l={} nfin={}",
                 d.name,
@@ -68,6 +75,10 @@ impl Subckt {
                 d.length,
                 d.nfin
             );
+            if let Some(more) = params.get(&d.name) {
+                let _ = write!(text, " {more}");
+            }
+            text.push('\n');
         }
         let _ = writeln!(text, ".ends {}", self.name);
         text

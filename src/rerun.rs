@@ -104,6 +104,7 @@ impl BenchRerunner {
             // Put back the baseline's threshold shift, which is all an age changes in a deck
             Cause::Age => {}
             Cause::Bench => bail!("the bench is the program that runs, and one ngspice is installed"),
+            Cause::Variation => bail!("a table of nominal entries has no threshold variation"),
         }
         Ok(inputs)
     }

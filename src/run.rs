@@ -360,6 +360,15 @@ pub struct Aged<'a> {
     pub stressed: Vec<String>,
 }
 
+/// Threshold shifts of one cell's devices: a Monte Carlo sample, or one device alone.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Varied {
+    /// Written in the deck header, such as `Monte Carlo sample 3 of seed 1`
+    pub label: String,
+    /// `delvtrand` by device name, V
+    pub delvtrand: BTreeMap<String, f64>,
+}
+
 /// Everything one corner's simulations share.
 #[derive(Clone)]
 pub struct CornerRun<'a> {
@@ -463,6 +472,7 @@ struct EntryOracle<'a> {
     cell: &'a Cell,
     entry: &'a Entry,
     aged: Option<&'a Aged<'a>>,
+    varied: Option<&'a Varied>,
     charge_error_pct: f64,
     widest_window: u32,
 }
@@ -480,6 +490,22 @@ impl CornerRun<'_> {
         polarity: Polarity,
         window: u32,
     ) -> Result<deck::Deck> {
+        self.render_varied(cell, entry, aged, None, kind, charge, polarity, window)
+    }
+
+    /// Render one deck of an entry with threshold shifts on its devices.
+    #[allow(clippy::too_many_arguments)]
+    pub fn render_varied(
+        &self,
+        cell: &Cell,
+        entry: &Entry,
+        aged: Option<&Aged>,
+        varied: Option<&Varied>,
+        kind: &'static str,
+        charge: f64,
+        polarity: Polarity,
+        window: u32,
+    ) -> Result<deck::Deck> {
         let c = self;
         let timing = deck::timing(entry.depth, entry.clock, c.pulse, window);
         let mut ports = cell.subckt.pins.clone();
@@ -489,7 +515,10 @@ impl CornerRun<'_> {
         let models: BTreeMap<String, String> = aged
             .map(|a| a.stressed.iter().map(|d| (d.clone(), a.shift.copy.name.clone())).collect())
             .unwrap_or_default();
-        let subckt = cell.subckt.text_with_models(&cell.probes, &models);
+        let params: BTreeMap<String, String> = varied
+            .map(|v| v.delvtrand.iter().map(|(d, shift)| (d.clone(), format!("delvtrand={shift:e}"))).collect())
+            .unwrap_or_default();
+        let subckt = cell.subckt.text_with_models(&cell.probes, &models, &params);
 
         // Name inner nodes through the instance
         let deck_name = |n: &String| if ports.contains(n) { n.clone() } else { format!("xcell.{n}") };
@@ -527,17 +556,21 @@ impl CornerRun<'_> {
             nodeset,
             expected: entry.expected.iter().map(|&b| b as u8).collect(),
             aged: aged_deck,
+            variation: varied.map(|v| v.label.clone()),
             nodes,
         };
         let age = aged.map_or(FRESH, |a| a.shift.name.as_str());
-        let label = format!("{} {age} q={charge:.5} {} window x{window}", entry.label(&c.corner.name), polarity.name());
+        let mut label = format!("{} {age} q={charge:.5} {} window x{window}", entry.label(&c.corner.name), polarity.name());
+        if let Some(v) = varied {
+            label.push_str(&format!(" {}", v.label));
+        }
         deck::render_cell(label, &deck)
     }
 }
 
 impl EntryOracle<'_> {
     fn render(&self, kind: &'static str, charge: f64, polarity: Polarity, window: u32) -> Result<deck::Deck> {
-        self.context.render(self.cell, self.entry, self.aged, kind, charge, polarity, window)
+        self.context.render_varied(self.cell, self.entry, self.aged, self.varied, kind, charge, polarity, window)
     }
 
     /// Run one search deck and judge it.
@@ -574,7 +607,7 @@ impl Oracle for EntryOracle<'_> {
 pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>, warm: Option<f64>) -> EntryResult {
     let mut result = EntryResult::unrun(context, entry, aged.map(|a| a.shift));
     result.stressed = aged.map_or(Vec::new(), |a| a.stressed.clone());
-    let mut oracle = EntryOracle { context, cell, entry, aged, charge_error_pct: 0.0, widest_window: 1 };
+    let mut oracle = EntryOracle { context, cell, entry, aged, varied: None, charge_error_pct: 0.0, widest_window: 1 };
     let outcome = characterise(&mut oracle, &mut result, warm);
     result.charge_error_pct = result.charge_error_pct.max(oracle.charge_error_pct);
     if let Err(e) = outcome {
@@ -619,7 +652,7 @@ pub fn run_ages(
 
 /// Run the zero-charge reference of an entry, which must hold the state to the window end.
 pub fn reference_run(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>) -> Result<BTreeMap<String, f64>> {
-    let mut oracle = EntryOracle { context, cell, entry, aged, charge_error_pct: 0.0, widest_window: 1 };
+    let mut oracle = EntryOracle { context, cell, entry, aged, varied: None, charge_error_pct: 0.0, widest_window: 1 };
     reference(&mut oracle)
 }
 
@@ -645,7 +678,7 @@ pub fn node_voltages(cell: &Cell, values: &BTreeMap<String, f64>) -> Result<BTre
 
 /// Search an entry's Qcrit after its reference run, with no playback.
 pub fn search_entry(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>, warm: Option<f64>) -> Result<SearchResult> {
-    let mut oracle = EntryOracle { context, cell, entry, aged, charge_error_pct: 0.0, widest_window: 1 };
+    let mut oracle = EntryOracle { context, cell, entry, aged, varied: None, charge_error_pct: 0.0, widest_window: 1 };
     let values = reference(&mut oracle)?;
     search_after(&mut oracle, &values, warm)
 }
@@ -674,17 +707,67 @@ fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult, warm: Option
     let polarity = found.polarity.context("a converged search names its polarity")?;
 
     // Write the playback deck and play it at both points
-    let deck = oracle.render("playback", found.estimate, polarity, oracle.widest_window)?;
     let file = format!("{}.sp", oracle.entry.file_stem(&context.corner.name, &result.age));
-    let path = context.deck_dir.join(&file);
-    std::fs::write(&path, &deck.text).with_context(|| format!("{}: cannot write", path.display()))?;
-    result.deck = Some(PathBuf::from("decks").join(&context.corner.name).join(file));
-    result.playback = Some(playback::play_entry(context.pool, &path, &found)?);
+    result.deck = Some(PathBuf::from("decks").join(&context.corner.name).join(&file));
+    result.playback = Some(write_and_play(oracle, &found, &context.deck_dir.join(&file))?);
 
     let (check, charge_error) = supply_check(oracle, &found, polarity)?;
     result.supply = Some(check);
     result.charge_error_pct = result.charge_error_pct.max(charge_error);
     Ok(())
+}
+
+/// Write an entry's playback deck at its Qcrit and play it at 0.95 and 1.05 of it.
+fn write_and_play(oracle: &EntryOracle, found: &SearchResult, path: &Path) -> Result<Playback> {
+    let polarity = found.polarity.context("a converged search names its polarity")?;
+    let deck = oracle.render("playback", found.estimate, polarity, oracle.widest_window)?;
+    std::fs::write(path, &deck.text).with_context(|| format!("{}: cannot write", path.display()))?;
+    playback::play_entry(oracle.context.pool, path, found)
+}
+
+/// What one search of a varied entry gave.
+#[derive(Clone, Debug)]
+pub struct Sampled {
+    pub search: SearchResult,
+    /// Node voltages of the sample's own reference run before the strike
+    pub reference: BTreeMap<String, f64>,
+    pub charge_error_pct: f64,
+    /// Widest window of the search, which its playback deck takes
+    pub window: u32,
+}
+
+/// Search an entry with threshold shifts on its devices, warm from `warm`, with no playback.
+pub fn search_varied(
+    context: &CornerRun,
+    cell: &Cell,
+    entry: &Entry,
+    aged: Option<&Aged>,
+    varied: &Varied,
+    warm: Option<f64>,
+) -> Result<Sampled> {
+    let mut oracle = EntryOracle { context, cell, entry, aged, varied: Some(varied), charge_error_pct: 0.0, widest_window: 1 };
+    let values = reference(&mut oracle)?;
+    let search = search_after(&mut oracle, &values, warm)?;
+    Ok(Sampled {
+        search,
+        reference: node_voltages(cell, &values)?,
+        charge_error_pct: oracle.charge_error_pct,
+        window: oracle.widest_window,
+    })
+}
+
+/// Write the playback deck of a varied entry at its Qcrit, and play it at both points.
+pub fn play_varied(
+    context: &CornerRun,
+    cell: &Cell,
+    entry: &Entry,
+    aged: Option<&Aged>,
+    varied: &Varied,
+    sampled: &Sampled,
+    path: &Path,
+) -> Result<Playback> {
+    let oracle = EntryOracle { context, cell, entry, aged, varied: Some(varied), charge_error_pct: 0.0, widest_window: sampled.window };
+    write_and_play(&oracle, &sampled.search, path)
 }
 
 /// Run the entry once at the raised supply at the nominal lower bracket end, and search it there if it flips.

@@ -163,11 +163,12 @@ impl<O: Oracle> Driver<'_, O> {
         let s = self.settings;
         let (mut lo, mut hi) = match (flipped_at, s.warm) {
             (Some(hi), _) => (None, Some(hi)),
+            // Hold both warm points to the ceiling: a warm start near it would otherwise run above it
             (None, Some(b)) => {
-                let lo = 0.88 * b;
+                let lo = (0.88 * b).min(s.ceiling);
                 let hi = (1.12 * b).min(s.ceiling);
                 let lo_flips = self.flips(lo, polarity)?;
-                let hi_flips = if lo_flips { true } else { self.flips(hi, polarity)? };
+                let hi_flips = if lo_flips || hi <= lo { lo_flips } else { self.flips(hi, polarity)? };
                 match (lo_flips, hi_flips) {
                     (true, _) => (None, Some(lo)),
                     (false, true) => (Some(lo), Some(hi)),
@@ -521,6 +522,21 @@ mod tests {
         s.warm = Some(1.0);
         let mut o = Threshold::new(truth, f64::INFINITY);
         (search(&mut o, Polarity::Sink, &s).unwrap(), s)
+    }
+
+    #[test]
+    fn a_warm_start_past_the_ceiling_never_runs_above_it() {
+        // Ceiling 1.0 and a warm start of 1.2: both warm points would lie above the ceiling
+        for (truth, converged) in [(0.95, true), (1.05, false)] {
+            let mut s = Settings::new(1.0);
+            s.warm = Some(1.2);
+            let mut o = Threshold::new(truth, f64::INFINITY);
+            let r = search(&mut o, Polarity::Sink, &s).unwrap();
+            let highest = o.calls.iter().map(|c| c.0).fold(0.0, f64::max);
+            eprintln!("truth {truth}: converged {}, highest charge run {highest}", r.converged);
+            assert_eq!(r.converged, converged, "{r:?}");
+            assert!(highest <= 1.0, "ran {highest} above the ceiling");
+        }
     }
 
     #[test]

@@ -483,7 +483,7 @@ impl Setup {
         Ok(Done { figures, unit: unit.clone(), rows, least, misses, supply })
     }
 
-    fn coverage(&self, lists: &[Vec<Entry>]) -> Coverage {
+    pub fn coverage(&self, lists: &[Vec<Entry>]) -> Coverage {
         let args: Vec<String> = std::env::args().collect();
         let program = args.first().map_or("moat-watch".to_string(), |a| {
             Path::new(a).file_name().map_or(a.clone(), |n| n.to_string_lossy().into_owned())
@@ -552,7 +552,7 @@ pub fn write_unbaselined(done: &Done, out: &Path) -> Result<()> {
 }
 
 /// Find a table file: the file given, or the table.csv or qcrit.csv of a folder.
-fn table_file(path: &Path) -> Result<PathBuf> {
+pub fn table_file(path: &Path) -> Result<PathBuf> {
     if !path.is_dir() {
         return Ok(path.to_path_buf());
     }

@@ -78,7 +78,7 @@ impl Key {
 pub const ROOTS: [&str; 2] = ["PDK_ROOT", "FLOW_HOME"];
 
 /// Read each root from the environment, leaving out those that are not set.
-fn roots() -> Vec<(&'static str, PathBuf)> {
+pub(crate) fn roots() -> Vec<(&'static str, PathBuf)> {
     ROOTS.iter().filter_map(|name| std::env::var_os(name).map(|v| (*name, PathBuf::from(v)))).collect()
 }
 
@@ -222,14 +222,15 @@ pub fn least(rows: &[Row], withheld: &BTreeSet<(String, String, String)>) -> Vec
         .collect()
 }
 
+/// Columns that hold a charge, whose header names the unit
+const CHARGE_COLUMNS: [&str; 12] =
+    ["qcrit", "lo", "hi", "raised_lo", "raised_hi", "nominal", "mean", "std", "least", "greatest", "least_lo", "least_hi"];
+
 /// Rename the charge columns so the header names the unit.
 fn header_with_unit(fields: &[&str], unit: &str) -> Vec<String> {
     fields
         .iter()
-        .map(|f| match *f {
-            "qcrit" | "lo" | "hi" | "raised_lo" | "raised_hi" => format!("{f}_{unit}"),
-            other => other.to_string(),
-        })
+        .map(|f| if CHARGE_COLUMNS.contains(f) { format!("{f}_{unit}") } else { f.to_string() })
         .collect()
 }
 
@@ -238,7 +239,7 @@ fn write_csv<T: Serialize>(path: &Path, fields: &[&str], unit: &str, rows: &[T])
 }
 
 /// Write a CSV file through a temporary name, with an optional `# ` first line.
-fn write_csv_after<T: Serialize>(path: &Path, first: Option<&str>, fields: &[&str], unit: &str, rows: &[T]) -> Result<()> {
+pub(crate) fn write_csv_after<T: Serialize>(path: &Path, first: Option<&str>, fields: &[&str], unit: &str, rows: &[T]) -> Result<()> {
     let tmp = path.with_extension("csv.tmp");
     {
         let mut file = std::fs::File::create(&tmp).with_context(|| format!("{}: cannot write", tmp.display()))?;
@@ -304,7 +305,7 @@ pub fn write_least_noted(path: &Path, note: &str, unit: &str, least: &[Least]) -
 /// Read a written CSV file: `#` lines first, then the header, then one record a line.
 ///
 /// Returns the charge unit named by the header (empty for a file without charges).
-fn read_csv<T: DeserializeOwned>(path: &Path, fields: &[&str]) -> Result<(String, Vec<(usize, T)>)> {
+pub(crate) fn read_csv<T: DeserializeOwned>(path: &Path, fields: &[&str]) -> Result<(String, Vec<(usize, T)>)> {
     let name = path.display();
     let text = std::fs::read_to_string(path).with_context(|| format!("{name}: cannot read"))?;
     if text.trim().is_empty() {
@@ -361,16 +362,16 @@ fn noted_rows(text: &str) -> Option<usize> {
     }
 }
 
-/// Find the unit in a header whose charge columns read `qcrit_UNIT`.
+/// Find the unit in a header whose first charge column reads `NAME_UNIT`.
 fn header_unit(header: &csv::StringRecord, fields: &[&str]) -> Option<String> {
-    if !fields.contains(&"qcrit") {
+    let Some(index) = fields.iter().position(|f| CHARGE_COLUMNS.contains(f)) else {
         return Some(String::new());
-    }
-    header.iter().find_map(|h| h.strip_prefix("qcrit_")).map(str::to_string)
+    };
+    header.get(index)?.strip_prefix(&format!("{}_", fields[index])).map(str::to_string)
 }
 
 /// Check that no two rows share a key, naming the line of the second.
-fn check_unique<T, K: Ord + std::fmt::Display>(path: &Path, rows: Vec<(usize, T)>, key: impl Fn(&T) -> K) -> Result<Vec<T>> {
+pub(crate) fn check_unique<T, K: Ord + std::fmt::Display>(path: &Path, rows: Vec<(usize, T)>, key: impl Fn(&T) -> K) -> Result<Vec<T>> {
     let mut seen = BTreeMap::new();
     for (line, row) in &rows {
         if let Some(first) = seen.insert(key(row), *line) {

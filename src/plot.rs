@@ -1,0 +1,301 @@
+//! Qcrit spread histograms
+
+use anyhow::{bail, Context, Result};
+use plotters::prelude::*;
+use std::path::Path;
+
+const WIDTH: u32 = 640;
+const HEIGHT: u32 = 400;
+const BAR: RGBColor = RGBColor(70, 110, 160);
+const NOMINAL: RGBColor = RED;
+
+/// One histogram: the sample values and the nominal value marked on it.
+#[derive(Clone, Debug)]
+pub struct Histogram<'a> {
+    pub title: &'a str,
+    pub unit: &'a str,
+    pub values: &'a [f64],
+    pub nominal: f64,
+}
+
+/// Bin edges and the number of samples in each bin.
+///
+/// Bin `i` holds the values `v` with `edges[i] <= v < edges[i + 1]`; the
+/// last bin also holds its upper edge.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Bins {
+    pub edges: Vec<f64>,
+    pub counts: Vec<usize>,
+}
+
+/// Bin the samples over a range that also covers the nominal value.
+pub fn bins(values: &[f64], nominal: f64) -> Result<Bins> {
+    // Check the inputs
+    if values.is_empty() {
+        bail!("no values to bin");
+    }
+    if let Some((i, v)) = values.iter().enumerate().find(|(_, v)| !v.is_finite()) {
+        bail!("sample {} of {} is {v}, not a finite number", i + 1, values.len());
+    }
+    if !nominal.is_finite() {
+        bail!("the nominal value is {nominal}, not a finite number");
+    }
+
+    // Span the values and the nominal
+    let low = values.iter().fold(nominal, |a, &v| a.min(v));
+    let high = values.iter().fold(nominal, |a, &v| a.max(v));
+    let (low, high) = if high > low {
+        let margin = 0.05 * (high - low);
+        (low - margin, high + margin)
+    } else {
+        let half = if low == 0.0 { 1e-3 } else { 0.01 * low.abs() };
+        (low - half, high + half)
+    };
+
+    // Reject spans that overflow or vanish at the ends of the f64 range
+    if !(high - low).is_finite() || high <= low {
+        bail!("cannot form a range from {low} to {high}");
+    }
+
+    // Place the edges
+    let n = values.len();
+    let count = ((n as f64).sqrt().ceil() as usize).clamp(5, 30);
+    let mut edges: Vec<f64> = (0..count).map(|i| low + (high - low) * i as f64 / count as f64).collect();
+    edges.push(high);
+
+    // Count against the stored edges, so a value on an edge goes where the edges say
+    let mut counts = vec![0; count];
+    for v in values {
+        let i = edges[1..count].partition_point(|e| *e <= *v);
+        counts[i] += 1;
+    }
+
+    Ok(Bins { edges, counts })
+}
+
+/// Write the histogram as SVG to `path`, making the folder when needed.
+///
+/// The picture is drawn in memory and written under a temporary name in the
+/// same folder, then renamed, so a reader never sees half a file.
+pub fn write_svg(path: &Path, histogram: &Histogram) -> Result<()> {
+    let bins = bins(histogram.values, histogram.nominal)
+        .with_context(|| format!("{}: cannot plot \"{}\"", path.display(), histogram.title))?;
+    let text = render(histogram, &bins).with_context(|| format!("{}: cannot draw the histogram", path.display()))?;
+
+    // Make the folder
+    let name = path.file_name().with_context(|| format!("{}: not a file name", path.display()))?;
+    let folder = path.parent().filter(|p| !p.as_os_str().is_empty());
+    if let Some(folder) = folder {
+        std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot make the folder", folder.display()))?;
+    }
+
+    // Write and rename into place
+    let temporary = path.with_file_name(format!(".{}.tmp.{}", name.to_string_lossy(), std::process::id()));
+    let written = std::fs::write(&temporary, text)
+        .with_context(|| format!("{}: cannot write", temporary.display()))
+        .and_then(|()| std::fs::rename(&temporary, path).with_context(|| format!("{}: cannot write", path.display())));
+    if written.is_err() {
+        let _ = std::fs::remove_file(&temporary);
+    }
+    written
+}
+
+/// Draw the bars, the nominal line and its legend into an SVG string.
+fn render(histogram: &Histogram, bins: &Bins) -> Result<String> {
+    let mut text = String::new();
+    {
+        let root = SVGBackend::with_string(&mut text, (WIDTH, HEIGHT)).into_drawing_area();
+        root.fill(&WHITE)?;
+
+        // Leave headroom above the tallest bar for the legend
+        let tallest = bins.counts.iter().copied().max().unwrap_or(0);
+        let top = tallest + tallest / 4 + 1;
+        let low = bins.edges[0];
+        let high = bins.edges[bins.edges.len() - 1];
+
+        let mut chart = ChartBuilder::on(&root)
+            .margin(12)
+            .caption(histogram.title, ("sans-serif", 20))
+            .x_label_area_size(50)
+            .y_label_area_size(60)
+            .build_cartesian_2d(low..high, 0usize..top)?;
+
+        chart
+            .configure_mesh()
+            .disable_x_mesh()
+            .label_style(("sans-serif", 13))
+            .axis_desc_style(("sans-serif", 15))
+            .x_desc(format!("least Qcrit ({})", histogram.unit))
+            .y_desc("samples")
+            .draw()?;
+
+        // Draw only the non-empty bins, one rectangle each
+        chart.draw_series(bins.counts.iter().enumerate().filter(|(_, &c)| c > 0).map(|(i, &c)| {
+            let mut bar = Rectangle::new([(bins.edges[i], 0), (bins.edges[i + 1], c)], BAR.filled());
+            bar.set_margin(0, 0, 1, 1);
+            bar
+        }))?;
+
+        // Mark the nominal value
+        let caption = format!("nominal {:.4} {}", histogram.nominal, histogram.unit);
+        chart
+            .draw_series(std::iter::once(PathElement::new(
+                vec![(histogram.nominal, 0), (histogram.nominal, top)],
+                NOMINAL.stroke_width(2),
+            )))?
+            .label(caption)
+            .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], NOMINAL.stroke_width(2)));
+
+        chart
+            .configure_series_labels()
+            .position(SeriesLabelPosition::UpperRight)
+            .background_style(WHITE.mix(0.8))
+            .border_style(BLACK)
+            .label_font(("sans-serif", 13))
+            .draw()?;
+
+        root.present()?;
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const SAMPLES: [f64; 8] = [0.912, 0.874, 0.935, 0.901, 0.868, 0.947, 0.889, 0.920];
+
+    fn histogram<'a>(values: &'a [f64], nominal: f64) -> Histogram<'a> {
+        Histogram { title: "DHLx1 tt fresh: least Qcrit over 8 samples, seed 1", unit: "fC", values, nominal }
+    }
+
+    /// Bars are the `<rect` elements filled with the bar colour. The background
+    /// is filled white and the legend box is white and black, so neither matches.
+    fn bar_count(svg: &str) -> usize {
+        let fill = format!("fill=\"#{:02X}{:02X}{:02X}\"", BAR.0, BAR.1, BAR.2);
+        svg.split("<rect").skip(1).filter(|element| element.split("/>").next().unwrap_or("").contains(&fill)).count()
+    }
+
+    fn assert_no_file(dir: &Path) {
+        let left: Vec<_> = std::fs::read_dir(dir).unwrap().map(|e| e.unwrap().file_name()).collect();
+        assert!(left.is_empty(), "files left behind: {left:?}");
+    }
+
+    #[test]
+    fn counts_sum_to_the_samples() {
+        eprintln!("bins: counts sum to n for n = 1, 8, 25, 1000");
+        for n in [1usize, 8, 25, 1000] {
+            let values: Vec<f64> = (0..n).map(|i| 0.8 + 0.001 * (i % 97) as f64).collect();
+            let b = bins(&values, 0.9).unwrap();
+            assert_eq!(b.counts.iter().sum::<usize>(), n, "n = {n}");
+            assert_eq!(b.edges.len(), b.counts.len() + 1);
+            assert!(b.edges.windows(2).all(|w| w[0] < w[1]), "edges rise");
+        }
+    }
+
+    #[test]
+    fn bin_count_follows_the_square_root() {
+        eprintln!("bins: ceil(sqrt(n)) clamped to 5..=30");
+        for (n, expected) in [(1usize, 5), (8, 5), (26, 6), (100, 10), (2000, 30)] {
+            let values: Vec<f64> = (0..n).map(|i| i as f64).collect();
+            assert_eq!(bins(&values, 0.0).unwrap().counts.len(), expected, "n = {n}");
+        }
+    }
+
+    #[test]
+    fn greatest_value_lands_in_the_last_bin() {
+        eprintln!("bins: the greatest value, and a repeat of it, land in the last bin");
+        let values = [1.0, 1.1, 1.2, 2.0];
+        let b = bins(&values, 1.0).unwrap();
+        assert_eq!(b.counts, vec![2, 1, 0, 0, 1]);
+
+        let b = bins(&[1.0, 1.1, 1.2, 2.0, 2.0], 1.0).unwrap();
+        assert_eq!(b.counts, vec![2, 1, 0, 0, 2]);
+    }
+
+    #[test]
+    fn nominal_outside_the_samples_lies_inside_the_edges() {
+        eprintln!("bins: a nominal below or above every sample lies inside the edges");
+        for nominal in [0.5, 1.4] {
+            let b = bins(&SAMPLES, nominal).unwrap();
+            assert!(b.edges[0] < nominal && nominal < *b.edges.last().unwrap(), "nominal {nominal}");
+            assert!(b.edges[0] < 0.868 && 0.947 < *b.edges.last().unwrap());
+        }
+    }
+
+    #[test]
+    fn order_of_the_samples_does_not_matter() {
+        eprintln!("bins: ascending and descending samples give the same bins");
+        let mut rising = SAMPLES.to_vec();
+        rising.sort_by(f64::total_cmp);
+        let falling: Vec<f64> = rising.iter().rev().copied().collect();
+        assert_eq!(bins(&rising, 0.9).unwrap(), bins(&falling, 0.9).unwrap());
+        assert_eq!(bins(&rising, 0.9).unwrap(), bins(&SAMPLES, 0.9).unwrap());
+    }
+
+    #[test]
+    fn zero_width_gets_a_range_and_one_bin() {
+        eprintln!("bins: equal values and nominal give +-1% (or +-1e-3 at zero) and one non-empty bin");
+        for (value, half) in [(0.9, 0.009), (-2.0, 0.02), (0.0, 1e-3)] {
+            let b = bins(&[value; 4], value).unwrap();
+            let (low, high) = (b.edges[0], *b.edges.last().unwrap());
+            assert!((low - (value - half)).abs() < 1e-12 && (high - (value + half)).abs() < 1e-12, "value {value}");
+            assert_eq!(b.counts.iter().filter(|&&c| c > 0).count(), 1, "value {value}");
+            assert_eq!(b.counts.iter().sum::<usize>(), 4);
+        }
+    }
+
+    #[test]
+    fn svg_holds_title_caption_and_bars() {
+        eprintln!("write_svg: the file is SVG with the title, the nominal caption and one bar per non-empty bin");
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("plots").join("DHLx1_tt_fresh.svg");
+        let h = histogram(&SAMPLES, 0.9037);
+        write_svg(&path, &h).unwrap();
+
+        let svg = std::fs::read_to_string(&path).unwrap();
+        assert!(svg.starts_with("<svg"), "starts with {:?}", &svg[..svg.len().min(40)]);
+        assert!(svg.contains(h.title));
+        assert!(svg.contains("nominal 0.9037 fC"));
+        assert!(svg.contains("least Qcrit (fC)") && svg.contains("samples"));
+        let filled = bins(&SAMPLES, 0.9037).unwrap().counts.iter().filter(|&&c| c > 0).count();
+        assert_eq!(bar_count(&svg), filled);
+
+        // Check that no temporary file is left
+        let names: Vec<_> =
+            std::fs::read_dir(path.parent().unwrap()).unwrap().map(|e| e.unwrap().file_name()).collect();
+        assert_eq!(names, vec![std::ffi::OsString::from("DHLx1_tt_fresh.svg")]);
+    }
+
+    #[test]
+    fn zero_width_svg_draws_one_bar() {
+        eprintln!("write_svg: equal values and nominal draw one bar");
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("flat.svg");
+        write_svg(&path, &histogram(&[0.75; 8], 0.75)).unwrap();
+        let svg = std::fs::read_to_string(&path).unwrap();
+        assert_eq!(bar_count(&svg), 1);
+        assert!(svg.contains("nominal 0.7500 fC"));
+    }
+
+    #[test]
+    fn bad_input_fails_and_writes_nothing() {
+        eprintln!("write_svg: no values, a NaN value and an infinite nominal each fail and leave no file");
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("bad.svg");
+        let nan = [0.9, f64::NAN, 0.8];
+        let cases: [(&str, Histogram, &str); 3] = [
+            ("no values", histogram(&[], 0.9), "no values"),
+            ("NaN value", histogram(&nan, 0.9), "sample 2 of 3 is NaN"),
+            ("infinite nominal", histogram(&SAMPLES, f64::INFINITY), "nominal value is inf"),
+        ];
+        for (case, h, problem) in cases {
+            let e = write_svg(&path, &h).expect_err(case);
+            let message = format!("{e:#}");
+            eprintln!("  {case}: {message}");
+            assert!(message.contains(&path.display().to_string()), "{case}: {message}");
+            assert!(message.contains(problem), "{case}: {message}");
+            assert_no_file(dir.path());
+        }
+    }
+}
