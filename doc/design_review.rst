@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), and the fourth the faults found while the cells, the diff and ageing were built (B1 onwards), with the repairs of the third review. The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing and the spread were built (B1 onwards), with the repairs of the third review, and the fifth the review of the next release's plan (D1 to D5). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -227,6 +227,53 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - The row ``unbuilt:next:spread_shards`` stands there.
      - the pending list that ``signoff lock`` and ``signoff run`` read
+
+   * - B15
+     - A warm start above the ceiling divided by 0.88 ran its lower warm point above the ceiling, and a search could then report a converged Qcrit above it. Found by the spread's miss test with a 0.75 fC ceiling: DHLx1 net088 held 1, warm from 0.878 fC, ran 0.773 fC and gave 0.758 fC.
+     - minor
+     - Both warm points are held to the ceiling, and when both sit on it the ceiling is run once. No baseline entry lies near the 10 fC ceiling, so no table value changed.
+     - ``search::tests::a_warm_start_past_the_ceiling_never_runs_above_it``, ``tests/variation.rs`` (``an_entry_with_an_unconverged_sample_is_a_miss_and_never_averaged``)
+
+   * - B16
+     - A numerical failure of ngspice at one charge fails the whole search of a sample. In a full spread warm from the baseline's values, SDFHx1 slave SS held 1 at tt, aged, sample 5 ran 2.32222 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike; runs of the same deck at 2.0 and 2.6 fC finish.
+     - minor
+     - No fix: a failed run is never given a value, and the entry goes to ``spread_misses.csv`` as failed with its cell's least row left out. The committed spread, warm from the run's table, did not meet the case. An entry whose search passes such a charge stays out until it runs clean.
+     - ``tests/variation.rs`` (``a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value`` keeps the deck and expects the failure)
+
+.. list-table:: Review of the next release's plan
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A sign-off spread row with ``samples = 8`` makes signoff write each sample's header with the kit's mismatch models, and for ASAP7 it stops with "this kit has no mismatch models", so no point runs. Its seeds would also miss every cached run of CI's spread.
+     - serious
+     - The bench ``spread`` is a plain command bench, ``moat-watch check --spread``, on DHLx1 at tt with the samples and seed of ``config/variation.toml``. CI's ``moat-watch spread --cells DHLx1 --corners tt`` runs the same decks first, so the bench takes every search run from the cache. The locked rows ``spread_*`` judge its figures.
+     - the ``spread_*`` rows of ``signoff run``; ``tests/variation.rs`` (``one_and_four_workers_write_the_same_spread``: the second spread simulates only its 8 playback runs)
+   * - D2
+     - One fin taken as the device width makes ``sigma_Vth`` of DHLx1's three-fin devices sqrt(3) too large in both the Monte Carlo and the linear estimate, so their ratio stays near 1 and the second method passes. The design's first figure of 70.5 nm per fin held only at tt.
+     - serious
+     - The fin width ``2 hfin + tfin`` is read from each corner's card, times ``nfin``. A hand calculation of ``sigma_Vth`` for one-fin and three-fin devices of DHLx1 at tt, ff and ss (70.5, 75 and 66 nm) must match the written ``delvtrand`` to 0.1%. The second method keeps checking the sampling and statistics, with 32 samples and a 40% bound.
+     - ``tests/variation.rs`` (``written_delvtrand_matches_the_hand_calculation_at_every_corner``), ``tests/second_method.rs``, ``variation::tests::sigma_is_the_area_term``
+   * - D3
+     - An engine outcome test that excludes only 0.2% around Qcrit would fail a correct engine about half the time over 14 entries.
+     - serious
+     - Open: the libngspice engine is not built. Its outcome test will compare outcomes outside both engines' final brackets, each widened by 0.2% of Qcrit.
+     - not built; ``unbuilt:next:libngspice`` in ``signoff/pending``
+   * - D4
+     - The budget of the next release took 0.51 to 0.56 s a run, but the two-core pass of commit 827259a made its runs at 0.91 s, so the budget had no margin.
+     - serious
+     - Every estimate takes 0.9 s a run, and the two-core pass of each issue is recorded in ``doc/budget.md``. The spread's CI sample adds its own step there.
+     - ``doc/budget.md``
+   * - D5
+     - A fork at the strike would return nothing from before it, but the pre-strike check and an aged entry's stress set need node voltages there.
+     - serious
+     - Open: the libngspice engine is not built. Its worker will read every node voltage at the pause and return them with the zero-charge result.
+     - not built; ``unbuilt:next:libngspice`` in ``signoff/pending``
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

@@ -2,14 +2,15 @@
 
 moat-watch measures the single-event-upset critical charge (Qcrit) of ASAP7 storage cells with ngspice, so that you can tell whether a change of model card, ngspice option or corner moved it. It reads the kit's plain transistor netlists, finds every storage node of every latch, strikes it with a double-exponential current pulse and bisects the charge at which the stored bit flips. Every value in its tables comes from its own ngspice runs, and every value is played back at 0.95 and 1.05 of itself, at charges the search never tried, before it is written.
 
-This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 42 entries per corner and age, and at any corner of your own. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, option, corner, netlist, pulse or bench. Searches start warm from the baseline values. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. The method is described in [doc/guide.md](doc/guide.md).
+This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 42 entries per corner and age, and at any corner of your own. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, age, option, corner, netlist, pulse or bench. Searches start warm from the baseline values. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. `moat-watch spread` adds a Monte Carlo spread: each device gets its own threshold shift per sample, with a sigma from the area term of the variability talk, and every entry is searched once per sample. It writes the mean, standard deviation and extremes of Qcrit per entry and per cell, a histogram of each cell's least Qcrit, and a diff against `baseline/spread.csv`. The method is described in [doc/guide.md](doc/guide.md).
 
 ## Commands
 
 | Job | Command |
 |---|---|
 | Characterise, write `build/qcrit/` and diff against `baseline/` | `cargo build --release && ./target/release/moat-watch run` |
-| Accept the last run into `baseline/` | `./target/release/moat-watch baseline` |
+| Spread Qcrit over Monte Carlo samples, after `run` | `./target/release/moat-watch spread` |
+| Accept the last run and spread into `baseline/` | `./target/release/moat-watch baseline` |
 | Diff two tables | `./target/release/moat-watch diff NEW OLD` |
 | Run the tests | `cargo test --release` |
 | Sign off | `signoff run signoff/moat-watch.toml` |
@@ -43,7 +44,9 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | `--config DIR` | Takes the stimulus settings of reruns from DIR/pulse.toml (default `config`) |
 | `--jobs N`, `--cache DIR`, `--no-cache` | As for `run`, for the reruns that settle a cause |
 
-`moat-watch baseline` takes `--from DIR` (default `build/qcrit`) and `--to DIR` (default `baseline`).
+`moat-watch spread` takes `--samples N` and `--seed S` in place of those of `config/variation.toml`, and `--cells`, `--corners`, `--ages`, `--jobs`, `--config`, `--out`, `--cache` and `--no-cache` as `run` does. It reads each entry's nominal Qcrit from the table of the last run (`--nominal DIR`, default `build/qcrit`) and diffs against `--baseline DIR` (default `baseline`). `moat-watch check --spread` runs the spread of `config/variation.toml` as a sign-off bench.
+
+`moat-watch baseline` takes `--from DIR` (default `build/qcrit`) and `--to DIR` (default `baseline`). It takes the run's table where `run.toml` lies in DIR, and the spread where `spread.toml` does.
 
 ## Inputs
 
@@ -57,7 +60,8 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | Pulse and stimulus time scale | `config/pulse.toml` |
 | Corner list | `config/corners.toml`; without it, the kit corners tt, ff and ss |
 | NBTI model and ages | `config/ageing.toml`; without it, every entry is fresh |
-| Baseline | `baseline/qcrit.csv` and `baseline/least.csv` |
+| Threshold variation: A_Vt, samples and seed | `config/variation.toml`, read by `spread` |
+| Baseline | `baseline/qcrit.csv` and `baseline/least.csv`; `baseline/spread.csv` for `spread` |
 
 A missing, empty or garbled input stops the run with a message that names the file and the line, before any simulation starts, and nothing is written to the output folder.
 
@@ -72,15 +76,20 @@ A missing, empty or garbled input stops the run with a message that names the fi
 | `build/qcrit/diff.txt` | The diff against the baseline, with the cause of each moved row, and every supply deviation |
 | `build/qcrit/run.toml` | The cells, corners and ages the run covered, for `moat-watch baseline` |
 | `build/qcrit/decks/CORNER/*.sp` | One standalone playback deck per written entry |
+| `build/qcrit/spread.csv`, `spread_misses.csv`, `spread_diff.txt`, `spread.toml` | The spread: one row per entry and per cell's least value, its misses, its diff and its coverage |
+| `build/qcrit/plots/CELL_CORNER_AGE.svg` | Histogram of a cell's least Qcrit over the samples, with the nominal value marked |
+| `build/qcrit/decks/spread/CORNER/*.sp` | The playback deck of each entry's least sample |
 | `build/runs/qcrit/` | Worker folders, and every failed deck with its log under `failed/` |
 | `build/cache/` | One JSON file of parsed measures per simulated reference, search, supply or threshold deck, named by the SHA-256 of the deck text |
 
-Figures go to standard output as `name = value` lines. Progress goes to standard error with the counts of runs simulated, answered by the cache, played back and failed. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. A supply deviation leaves the exit code alone; the figure `supply_deviations` and the sign-off row `supply` judge it. `moat-watch diff` exits 3 when a row moved.
+Figures go to standard output as `name = value` lines. Progress goes to standard error with the counts of runs simulated, answered by the cache, played back and failed. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. A supply deviation leaves the exit code alone; the figure `supply_deviations` and the sign-off row `supply` judge it. `moat-watch diff` exits 3 when a row moved. `moat-watch spread` exits 3 when a spread row moved, else 1 when a sample failed or did not converge or a least sample missed playback.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` includes the locked `signoff/moat-watch.limits.toml` and defines the bench `qcrit`, which runs `moat-watch check` at each corner. Run `moat-watch run` first: the bench then takes every reference and search run from its cache. The five planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet stands in `signoff/pending`, a row each, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` includes the locked `signoff/moat-watch.limits.toml` and `signoff/moat-watch-spread.limits.toml`. It defines the bench `qcrit`, which runs `moat-watch check` at each corner, and the bench `spread`, which runs `moat-watch check --spread` on DHLx1 at tt. Run `moat-watch run` and `moat-watch spread --cells DHLx1 --corners tt` first: the benches then take every reference and search run from the cache. The five planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet stands in `signoff/pending`, a row each, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+
+CI runs the spread on its sample only, DHLx1 at tt with the 8 samples of `config/variation.toml`. The spread is built for every cell and corner you can select, and the committed `baseline/spread.csv` holds all six cells at tt, ff and ss, fresh and aged, from the full run named in `doc/budget.md` and in the guide, section "Monte Carlo spread".
 
 ## Requirements
 
-ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`, and a Rust toolchain. The crates (rayon, minijinja, serde, toml, csv, sha2, clap, indicatif, anyhow, serde_json, tempfile) all come from the Rust package registry as named, fetched through cargo.
+ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`, and a Rust toolchain. The crates (rayon, minijinja, serde, toml, csv, sha2, clap, indicatif, anyhow, serde_json, rand_chacha, rand_distr, plotters, tempfile) all come from the Rust package registry as named, fetched through cargo. plotters is built with its SVG backend alone, so it needs no font library.

@@ -161,6 +161,132 @@ Qcrit must not fall when the supply rises on the same card. After each search, t
 
 Each entry's check is a row of `supply.csv`, and each deviation or undecided check is listed in the "Supply rule" section of `diff.txt` with both brackets. The figure `supply_deviations` counts them. In the run that wrote the committed baseline, none of the 252 runs at the higher supply flipped, so no entry was searched there and `supply_deviations` was 0. A deviation does not change the exit code of `run`, because it is a finding about the cell, which the sign-off row `supply` judges.
 
+## Monte Carlo spread
+
+`moat-watch spread` gives every device of a cell its own threshold shift in each sample and searches every entry again, so you see how far Qcrit spreads over the process. The shift of a device follows the area term of the variance model in the variability talk, slide "Predictive Modeling".
+
+| Quantity | Formula or source |
+|---|---|
+| Threshold sigma | `sigma_Vth = A_Vt / sqrt(W L)` |
+| W | `nfin (2 hfin + tfin)`, with `hfin` and `tfin` read from the device's model in the corner's card: 70.5 nm per fin at tt, 75 nm at ff and 66 nm at ss |
+| L | the device's `l` in the netlist, 20 nm |
+| A_Vt | `a_vt_nmos_mv_um` and `a_vt_pmos_mv_um` of `config/variation.toml`, both 1.2 mV um |
+| Draw | a standard normal `z` per device and sample, from a ChaCha generator seeded with the SHA-256 of seed, sample, cell and device |
+| Deck | `delvtrand = -sigma_Vth z` on the device line |
+
+The A_Vt values are the project's own setting, not kit data, because the ASAP7 kit has no mismatch models. At 1.2 mV um a one-fin device at tt has a sigma of 32.0 mV and a three-fin device 18.5 mV. The talk's second term, from the non-rectangular gate, does not scale with area and is not modelled. A device keeps its draw across the entries, corners and ages of one sample, and the order in which the workers run changes nothing. Its sigma still differs by corner, because the fin does.
+
+A positive `delvtrand` lowers the threshold magnitude in BSIM-CMG, so a threshold rise is written negated. The test `positive_delvtrand_raises_the_on_current_of_both_channels` confirms the sense: `delvtrand=0.05` raised the current of two fins at |Vgs| = |Vds| = 0.7 V on the tt card from 71.73 to 81.83 uA for `nmos_rvt` and from 63.72 to 73.16 uA for `pmos_rvt`. An aged sample carries both shifts, ageing through `dvtshift` on the stressed devices' model copy and variation through `delvtrand`, and its stress set comes from the sample's own fresh reference run.
+
+| `config/variation.toml` key | Default | Meaning |
+|---|---|---|
+| `a_vt_nmos_mv_um` | 1.2 | A_Vt of NMOS, mV um |
+| `a_vt_pmos_mv_um` | 1.2 | A_Vt of PMOS, mV um |
+| `samples` | 8 | samples per entry, the CI sample and the sign-off bench |
+| `seed` | 1 | seed of the draw, a whole number |
+
+A missing, empty or garbled file, an A_Vt that is not positive, zero samples and a seed that is not a whole number each stop the command with the file and line. A card whose device model lacks `hfin` or `tfin` stops it before any simulation, naming the card and the model.
+
+### Running a spread
+
+Run `moat-watch run` first. The spread reads its nominal Qcrit from the run's `build/qcrit/table.csv` and refuses an entry that the table lacks or that was made with another card, netlist, device model, option set, pulse or age. Each sample's search starts warm from that nominal value.
+
+```
+./target/release/moat-watch run --cells DHLx1 --corners tt
+./target/release/moat-watch spread --cells DHLx1 --corners tt
+```
+
+| Option | Does |
+|---|---|
+| `--samples N`, `--seed S` | Override `samples` and `seed` of `config/variation.toml` |
+| `--cells`, `--corners`, `--ages` | Select as for `run` |
+| `--jobs N`, `--cache DIR`, `--no-cache` | As for `run` |
+| `--out DIR` | Writes beside the run's table (default `build/qcrit`) |
+| `--nominal DIR` | Takes the nominal values from the table in DIR (default `build/qcrit`) |
+| `--baseline DIR` | Diffs against `DIR/spread.csv` (default `baseline`) |
+
+Every sample's search must converge. An entry with a sample that failed or did not converge is never averaged over its other samples. It goes to `spread_misses.csv` with each bad sample and why, its row and its cell's least row are left out, and the command exits 1. The sample that gave an entry its least Qcrit is played back at 0.95 and 1.05 of that value, and its playback deck is written to `decks/spread/CORNER/`, named with the sample. A playback miss leaves the entry out in the same way. The supply rule is not run on samples.
+
+### Spread results
+
+| File | Holds |
+|---|---|
+| `spread.csv` | One `entry` row per entry, corner and age, then one `least` row per cell, corner and age |
+| `spread_misses.csv` | Entries left out, with the samples that failed, did not converge or missed playback |
+| `spread_diff.txt` | The diff against `baseline/spread.csv` |
+| `spread.toml` | The cells, corners and ages the spread covered, for `moat-watch baseline` |
+| `plots/CELL_CORNER_AGE.svg` | A histogram of the cell's least Qcrit over the samples, with the nominal value marked in red |
+| `decks/spread/CORNER/*.sp` | The playback deck of each entry's least sample |
+
+| Column | Meaning |
+|---|---|
+| `kind` | `entry`, or `least` for a cell's least value over its entries |
+| `cell`, `latch`, `node`, `held`, `clock` | The entry; for a least row, the entry that gave the least sample value |
+| `corner`, `vdd`, `temp`, `age`, `dvth_mv` | As in the table |
+| `nominal` | Qcrit without variation, from the nominal table; for a least row, the cell's least nominal value |
+| `samples`, `seed` | The draw |
+| `mean`, `std` | Mean and sample standard deviation (n - 1) over the samples |
+| `least`, `greatest`, `least_sample` | Extremes over the samples, and the sample that gave the least |
+| `least_lo`, `least_hi` | The search bracket of the least sample |
+| `card` to `bench_sha` | Provenance as in the table, with `variation_sha`, the hash of the A_Vt values, samples and seed |
+| `deck` | The playback deck of the least sample |
+
+A least row takes, in each sample, the least Qcrit over the cell's entries, and then the statistics of those per-sample values. Its histogram shows the same values. The figures on standard output are `samples`, `unconverged`, `failed`, `worst_resolution_pct`, `playback_misses`, `charge_error_pct`, `moved` when there is a spread baseline, and `sigma_over_mean_CELL` for each fresh least row (with `_CORNER` added when the spread runs more than one corner).
+
+`moat-watch baseline` takes `spread.csv` into `baseline/spread.csv` when `spread.toml` lies beside it, replacing only the cells, corners and ages that the spread covered, and refuses a spread with a miss. The diff compares the mean and the least sample of each row with the table's moved rule, 5% of the baseline value or the wider bracket. The mean has no bracket, so its limit is 5%. It names the cause from the provenance that differs, as the table's diff does, and `variation` for a changed `variation_sha`. A spread row is never rerun, so a row with two candidate causes is reported as undetermined between them. A spread exits 3 when a row moved.
+
+The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the table of CI's `moat-watch run`. Its rows equal those of DHLx1 at tt in the committed `baseline/spread.csv`, which came from the full run below. These are its least rows.
+
+| Least row | Nominal | Mean | Std | Least (sample) | Greatest |
+|---|---|---|---|---|---|
+| DHLx1 tt fresh | 0.700 fC | 0.686 fC | 0.065 fC | 0.590 fC (4) | 0.761 fC |
+| DHLx1 tt 10y | 0.619 fC | 0.599 fC | 0.048 fC | 0.521 fC (4) | 0.662 fC |
+
+Entry by entry, the standard deviation runs from 0.071 to 0.103 fC, 8% to 14% of the mean. With 8 samples the least sample of a cell lies some 15% below its nominal value.
+
+The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 7`, after `moat-watch run --jobs 7` on the program of commit 8d27b4d: 2,016 searches, every one converged, every least sample passed playback, and the worst bracket was 0.995% of its estimate. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
+
+| Cell | tt fresh | ff fresh | ss fresh |
+|---|---|---|---|
+| DFFHQNx1 | 0.566, 0.572 ± 0.052, 0.513 | 0.863, 0.870 ± 0.067, 0.795 | 0.356, 0.361 ± 0.037, 0.318 |
+| DFFLQx4 | 0.579, 0.592 ± 0.051, 0.516 | 0.875, 0.896 ± 0.065, 0.799 | 0.366, 0.378 ± 0.036, 0.326 |
+| SDFHx1 | 0.566, 0.570 ± 0.035, 0.517 | 0.863, 0.867 ± 0.043, 0.801 | 0.356, 0.360 ± 0.025, 0.320 |
+| DHLx1 | 0.700, 0.686 ± 0.065, 0.590 | 1.041, 1.038 ± 0.093, 0.899 | 0.453, 0.426 ± 0.037, 0.369 |
+| DLLx2 | 0.862, 0.801 ± 0.056, 0.685 | 1.261, 1.213 ± 0.069, 1.053 | 0.554, 0.506 ± 0.050, 0.435 |
+| ICGx3 | 0.762, 0.752 ± 0.034, 0.702 | 1.151, 1.141 ± 0.055, 1.069 | 0.491, 0.477 ± 0.022, 0.445 |
+
+| Cell | tt 10y | ff 10y | ss 10y |
+|---|---|---|---|
+| DFFHQNx1 | 0.485, 0.493 ± 0.051, 0.436 | 0.691, 0.702 ± 0.066, 0.631 | 0.318, 0.322 ± 0.035, 0.281 |
+| DFFLQx4 | 0.495, 0.510 ± 0.050, 0.438 | 0.701, 0.719 ± 0.063, 0.624 | 0.326, 0.337 ± 0.035, 0.286 |
+| SDFHx1 | 0.485, 0.489 ± 0.033, 0.439 | 0.691, 0.696 ± 0.041, 0.631 | 0.318, 0.319 ± 0.025, 0.281 |
+| DHLx1 | 0.619, 0.599 ± 0.048, 0.521 | 0.877, 0.868 ± 0.069, 0.757 | 0.414, 0.376 ± 0.026, 0.334 |
+| DLLx2 | 0.771, 0.697 ± 0.059, 0.610 | 1.071, 1.007 ± 0.064, 0.894 | 0.481, 0.446 ± 0.047, 0.398 |
+| ICGx3 | 0.685, 0.673 ± 0.028, 0.631 | 0.985, 0.972 ± 0.038, 0.915 | 0.452, 0.432 ± 0.016, 0.410 |
+
+For the fresh least rows of that run, the figures `sigma_over_mean_*` run from 4.5% (ICGx3 at tt) to 10.2% (DFFHQNx1 at ss), and the clock gate ICGx3 spreads least at every corner. The nominal values come from the run's table, which was warm-started from the committed `baseline/qcrit.csv`, so they may differ from the baseline's values by up to the 1% search resolution.
+
+An earlier full spread of the same program, warm from the baseline's values instead of the run's, had one failed sample. In SDFHx1 slave SS held 1 at tt, aged, sample 5, the search ran 2.32222 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike, although runs at 2.0 and 2.6 fC of the same deck finish. The entry went to `spread_misses.csv` as failed, and its cell had no least row at tt and 10y. The test `a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value` keeps that deck. A failed run is never given a value, so such an entry stays out until its searches run clean.
+
+### Checks of the spread
+
+Two tests check the spread, because a second method that uses the same `sigma_Vth` shares its errors.
+
+The hand calculation, `written_delvtrand_matches_the_hand_calculation_at_every_corner`, takes the one-fin devices MM6 and MM7 and the three-fin devices MM4 and MM1 of DHLx1 at tt, ff and ss. It computes `A_Vt / sqrt(nfin W L)` from fin widths written into the test, and the `delvtrand` that the deck writes for sample 5 matches `-sigma_Vth z` to within 0.1%. A fin counted as the device width, or a variance written as a sigma, fails it.
+
+The second method, `monte_carlo_sigma_of_dhlx1_mh_matches_single_device_shifts`, checks the sampling and the statistics on DHLx1 MH held 0 at tt. Each of the 16 devices alone is shifted by one sigma up and the entry searched again, which gives `sigma_lin = sqrt(sum over devices of (Q_d - Q_0)^2)`. The Monte Carlo standard deviation over 32 samples must lie within 40% of `sigma_lin`, three standard errors of a 32-sample sigma, and the mean within 0.5 `sigma_lin` of the nominal Qcrit. The bounds catch a variance written as a sigma, a draw that is not standard normal, and one draw shared by every device.
+
+| Second method, DHLx1 MH held 0 at tt | Value |
+|---|---|
+| Nominal Qcrit Q_0 | 0.70048 fC |
+| sigma_lin from 16 single-device shifts | 0.07898 fC |
+| Monte Carlo mean over 32 samples | 0.70249 fC |
+| Monte Carlo standard deviation | 0.07149 fC |
+| Sigma over sigma_lin | 0.905, bound 0.6 to 1.4 |
+| Mean offset | 0.025 sigma_lin, bound 0.5 |
+
+These are the lines that `cargo test --release --test second_method` printed in the tests step of the CI pass named in `doc/budget.md`. Six devices carry nearly all of `sigma_lin`: the keeper pull-up MM10 and MM11, the inverter MM6 and MM7 that drives net088, and the output inverter MM24 and MM25, whose shifts move Qcrit by 0.013 to 0.050 fC. The other ten move it by one step of the search's bracket, 0.0026 fC, which adds about 0.008 fC to `sigma_lin` in quadrature.
+
 ## Result cache
 
 A reference, search, supply or threshold run is cached by the SHA-256 of its deck text. The cache holds one small JSON file of the parsed measures per deck in `build/cache/`, and nothing else. Each deck names the SHA-256 of the card, netlist and device model it includes and the ngspice version, so a changed card or netlist gives another key, and a hit is the same simulation. A file is written under a temporary name and renamed, only after a clean parse, so a killed run leaves no half-written entry and a failed run leaves none at all. Playback runs are never cached.
@@ -325,4 +451,4 @@ These runs were made before ageing, on 126 fresh entries. The NBTI-sign fault wa
 
 ## Not built yet
 
-The parts of the next release stand in `signoff/pending`, a row each: the Monte Carlo spread, the libngspice engine, the L and SL flavours, and spread studies on Slurm.
+The parts of the next release that are not built stand in `signoff/pending`, a row each: the libngspice engine, the L and SL flavours, and spread studies on Slurm.
