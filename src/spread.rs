@@ -432,6 +432,7 @@ impl Study<'_> {
         }
 
         // Play back each entry's least sample
+        eprintln!("moat-watch spread: playing back the least sample of {} entries at 0.95 and 1.05", summaries.len());
         let played: Vec<Result<(PathBuf, Playback)>> = thread_pool.install(|| {
             summaries
                 .par_iter()
@@ -639,6 +640,7 @@ impl Study<'_> {
         let stem = job.entry.file_stem(&context.corner.name, &group.key.age);
         let path = context.deck_dir.join(format!("{stem}_s{}.sp", stats.least_sample));
         let playback = play_varied(context, job.cell, job.entry, aged.as_ref(), &varied, sampled, &path)?;
+        eprintln!("played {} sample {}: {}", group.key, stats.least_sample, playback.describe());
         Ok((path, playback))
     }
 }
