@@ -2,6 +2,26 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Monte Carlo spread
+
+The pass of commit 48e64d9 added the spread of the CI sample and its sign-off bench, and the tests of the spread.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 2 s | checks cargo, ngspice, signoff and the kit |
+| build | 146 s | `cargo build --release --locked`, with rand_chacha, rand_distr and plotters added |
+| tests | 777 s | `cargo test --release --locked`; of this, 416 s are `tests/diff_causes.rs`, 121 s the second method of `tests/second_method.rs` (463 runs on 2 workers) and 48 s `tests/variation.rs` |
+| characterise | 1,040 s | `moat-watch run`, 252 entries on 2 workers: 2,523 simulated runs and 504 playback runs, `moved = 0`, `supply_deviations = 0` |
+| spread | 141 s | `moat-watch spread --cells DHLx1 --corners tt`: 64 searches in 618 simulated runs and 16 playback runs, `moved = 0` |
+| signoff | 899 s | `signoff run`: the benches `qcrit` at three corners and `spread` at tt in 228 s, then the faults check in 670 s, 5 of 5 caught |
+| whole pass | 3,005 s | 50.1 minutes, inside the 60 |
+
+The spread added 141 s in its own step, about 4 minutes with its tests (169 s), and the bench `spread` took every one of its 619 search and threshold runs from the cache and ran only its 16 playback runs. The spread's runs took 0.44 s of one core each (141 s on 2 workers for 634 runs), against 0.69 s for the characterise step, because DHLx1 is the smallest cell and its window the shortest. At 0.9 s a run, the rate that the budget of the next release takes for every estimate, the spread step would take about 290 s, and the simulation in the tests, characterise and signoff steps would grow by about 30%, which puts the whole pass past 60 minutes. The margin is gone, so the callback engine is needed before the flavours add their runs.
+
+### Full spread of the baseline
+
+The committed `baseline/spread.csv` comes from `moat-watch run --jobs 7` and then `moat-watch spread --jobs 7` on the program of commit 8d27b4d, on all 8 cores of this machine, outside CI. The run took 63 s, all its searches from the cache. The spread searched 252 entries at 8 samples each, 2,016 searches in 16,840 simulated runs, 2,019 cache hits and 504 playback runs, in 1,841 s: 0.74 s of one core per run on 7 workers.
+
 ## Ageing and the supply rule
 
 The pass of commit ea76dff characterised the six cells fresh and at the age `10y`, 252 entries, ran the supply rule on each, and signed off with five planted faults.

@@ -233,9 +233,9 @@ Every sample's search must converge. An entry with a sample that failed or did n
 
 A least row takes, in each sample, the least Qcrit over the cell's entries, and then the statistics of those per-sample values. Its histogram shows the same values. The figures on standard output are `samples`, `unconverged`, `failed`, `worst_resolution_pct`, `playback_misses`, `charge_error_pct`, `moved` when there is a spread baseline, and `sigma_over_mean_CELL` for each fresh least row (with `_CORNER` added when the spread runs more than one corner).
 
-`moat-watch baseline` takes `spread.csv` into `baseline/spread.csv` when `spread.toml` lies beside it, replacing only the cells, corners and ages that the spread covered, and refuses a spread with a miss. The diff compares the mean and the least sample of each row with the table's moved rule, 5% of the baseline value or the wider bracket. The mean has no bracket, so its limit is 5%. It names the cause from the provenance that differs, as the table's diff does, and `variation` for a changed `variation_sha`. A spread row is never rerun, so a row with two candidate causes is reported as undetermined between them. A spread exits 3 when a row moved.
+`moat-watch baseline` takes `spread.csv` into `baseline/spread.csv` when `spread.toml` lies beside it, replacing only the cells, corners and ages that the spread covered. An entry with a miss is left out of the baseline with its cell's least row, and the command lists it. A group short of an entry that is neither written nor a miss is refused. The diff compares the mean and the least sample of each row with the table's moved rule, 5% of the baseline value or the wider bracket. The mean has no bracket, so its limit is 5%. It names the cause from the provenance that differs, as the table's diff does, and `variation` for a changed `variation_sha`. A spread row is never rerun, so a row with two candidate causes is reported as undetermined between them. A spread exits 3 when a row moved.
 
-The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the table of CI's `moat-watch run`. Its rows equal those of DHLx1 at tt in the committed `baseline/spread.csv`, which came from the full run below. These are its least rows.
+The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the table of CI's `moat-watch run`. In the CI pass of commit 48e64d9 its 10 rows were equal, field by field, to those of DHLx1 at tt in the committed `baseline/spread.csv`, which came from the full run below. These are its least rows.
 
 | Least row | Nominal | Mean | Std | Least (sample) | Greatest |
 |---|---|---|---|---|---|
@@ -285,7 +285,7 @@ The second method, `monte_carlo_sigma_of_dhlx1_mh_matches_single_device_shifts`,
 | Sigma over sigma_lin | 0.905, bound 0.6 to 1.4 |
 | Mean offset | 0.025 sigma_lin, bound 0.5 |
 
-These are the lines that `cargo test --release --test second_method` printed in the tests step of the CI pass named in `doc/budget.md`. Six devices carry nearly all of `sigma_lin`: the keeper pull-up MM10 and MM11, the inverter MM6 and MM7 that drives net088, and the output inverter MM24 and MM25, whose shifts move Qcrit by 0.013 to 0.050 fC. The other ten move it by one step of the search's bracket, 0.0026 fC, which adds about 0.008 fC to `sigma_lin` in quadrature.
+These figures are the lines that `cargo test --release --test second_method -- --nocapture` printed on the program of commit f14b260, with 6 workers. CI runs the same test, which passes there, but cargo does not print a passing test's lines. Six devices carry nearly all of `sigma_lin`: the keeper pull-up MM10 and MM11, the inverter MM6 and MM7 that drives net088, and the output inverter MM24 and MM25, whose shifts move Qcrit by 0.013 to 0.050 fC. The other ten move it by one step of the search's bracket, 0.0026 fC, which adds about 0.008 fC to `sigma_lin` in quadrature.
 
 ## Result cache
 
