@@ -101,6 +101,20 @@ impl SpreadRow {
         (self.cell.clone(), self.corner.clone(), self.age.clone())
     }
 
+    /// The row with the statistics of its samples and its nominal value.
+    fn with_stats(&self, stats: &Stats, nominal: f64) -> SpreadRow {
+        SpreadRow {
+            nominal,
+            samples: stats.samples,
+            mean: round(stats.mean),
+            std: round(stats.std),
+            least: round(stats.least),
+            greatest: round(stats.greatest),
+            least_sample: stats.least_sample,
+            ..self.clone()
+        }
+    }
+
     /// The provenance as a table row, to name causes as the table's diff does.
     fn as_row(&self) -> Row {
         Row {
@@ -450,10 +464,9 @@ impl Study<'_> {
                     misses.push(miss(&group.key, "failed", format!("playback of sample {}: {e:#}", stats.least_sample)));
                     continue;
                 }
-                Ok((deck, playback)) if !playback.passed() => {
+                Ok((_, playback)) if !playback.passed() => {
                     figures.playback_misses += playback.misses();
                     misses.push(miss(&group.key, "playback", format!("sample {} Qcrit {:.5}: {}", stats.least_sample, stats.least, playback.describe())));
-                    let _ = deck;
                     continue;
                 }
                 Ok((deck, _)) => deck,
@@ -462,17 +475,10 @@ impl Study<'_> {
             let least = group.samples.iter().find(|o| o.sample == stats.least_sample).and_then(|o| o.result.as_ref().ok()).context("least sample")?;
             let nominal_value = nominal[&(group.key.clone(), group.age)];
             rows.push(SpreadRow {
-                nominal: nominal_value,
-                samples: stats.samples,
-                mean: round(stats.mean),
-                std: round(stats.std),
-                least: round(stats.least),
-                greatest: round(stats.greatest),
-                least_sample: stats.least_sample,
                 least_lo: round(least.search.lo),
                 least_hi: round(least.search.hi),
                 deck: deck.strip_prefix(&staging).unwrap_or(&deck).display().to_string(),
-                ..stamp
+                ..stamp.with_stats(stats, nominal_value)
             });
             let values: Vec<(u32, f64)> = group.samples.iter().filter_map(|o| o.result.as_ref().ok().map(|s| (o.sample, s.search.estimate))).collect();
             let g = (short_name(&group.job.cell.subckt.name).to_string(), setup.corners[group.job.corner].name.clone(), ages[group.age].clone());
@@ -491,17 +497,7 @@ impl Study<'_> {
             let stats = variation::summarise(&per_sample.iter().map(|(s, v, _)| (*s, *v)).collect::<Vec<_>>())?;
             let giver = &rows[per_sample[stats.least_sample as usize].2];
             let nominal_least = entries.iter().map(|(row, _)| rows[*row].nominal).fold(f64::INFINITY, f64::min);
-            least_rows.push(SpreadRow {
-                kind: LEAST.to_string(),
-                nominal: nominal_least,
-                samples: stats.samples,
-                mean: round(stats.mean),
-                std: round(stats.std),
-                least: round(stats.least),
-                greatest: round(stats.greatest),
-                least_sample: stats.least_sample,
-                ..giver.clone()
-            });
+            least_rows.push(SpreadRow { kind: LEAST.to_string(), ..giver.with_stats(&stats, nominal_least) });
             plots.push((g.clone(), per_sample.iter().map(|(_, v, _)| *v).collect::<Vec<f64>>(), nominal_least));
             if g.2 == crate::run::FRESH && stats.mean > 0.0 {
                 let name = if setup.corners.len() > 1 { format!("{}_{}", g.0, g.1) } else { g.0.clone() };
