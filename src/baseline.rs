@@ -74,8 +74,7 @@ impl Coverage {
     }
 
     pub fn read_file(path: &Path) -> Result<Coverage> {
-        let path = path.to_path_buf();
-        let text = std::fs::read_to_string(&path).with_context(|| format!("{}: cannot read", path.display()))?;
+        let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read", path.display()))?;
         toml::from_str(&text).map_err(|e| anyhow::anyhow!("{}: {}", path.display(), e.message()))
     }
 

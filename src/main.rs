@@ -306,15 +306,13 @@ impl Command {
                 if !table && !spread {
                     anyhow::bail!("{} holds neither a run (run.toml) nor a spread (spread.toml)", from.display());
                 }
-                let mut lines = Vec::new();
+                // Say what each part wrote before the next can refuse
+                let say = |lines: Vec<String>| lines.iter().for_each(|line| eprintln!("baseline: {line}"));
                 if table {
-                    lines.extend(baseline::update(&from, &to)?);
+                    say(baseline::update(&from, &to)?);
                 }
                 if spread {
-                    lines.extend(spread::update_baseline(&from, &to)?);
-                }
-                for line in lines {
-                    eprintln!("baseline: {line}");
+                    say(spread::update_baseline(&from, &to)?);
                 }
                 Ok(ExitCode::SUCCESS)
             }

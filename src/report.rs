@@ -57,7 +57,7 @@ pub fn table_unit(corners: &[Corner]) -> Result<String> {
 }
 
 /// Round a charge to 1e-6 of its unit, far below the search resolution.
-fn round_charge(q: f64) -> f64 {
+pub(crate) fn round_charge(q: f64) -> f64 {
     (q * 1e6).round() / 1e6
 }
 
@@ -79,17 +79,7 @@ pub fn sort_results(
     let mut misses = Vec::new();
     for r in results {
         let e = &r.entry;
-        let miss = |kind: &str, measured: String| Miss {
-            cell: short(&e.cell),
-            latch: e.latch.clone(),
-            node: e.node.clone(),
-            held: e.held as u8,
-            clock: e.clock as u8,
-            corner: r.corner.clone(),
-            age: r.age.clone(),
-            kind: kind.to_string(),
-            measured,
-        };
+        let miss = |kind: &str, measured: String| Miss::new(&e.key(&r.corner, &r.age), kind, measured);
         if let Some(why) = &r.failure {
             misses.push(miss("failed", why.clone()));
             continue;

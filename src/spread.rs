@@ -8,7 +8,7 @@ use crate::netlist::short_name;
 use crate::playback::Playback;
 use crate::plot::{self, Histogram};
 use crate::pool::{pool_size, Pool};
-use crate::report;
+use crate::report::{self, round_charge};
 use crate::run::{play_varied, search_varied, Aged, AgeShift, Cell, CornerRun, Entry, Sampled, Varied};
 use crate::setup::Setup;
 use crate::table::{self, Key, Miss, Row};
@@ -106,10 +106,10 @@ impl SpreadRow {
         SpreadRow {
             nominal,
             samples: stats.samples,
-            mean: round(stats.mean),
-            std: round(stats.std),
-            least: round(stats.least),
-            greatest: round(stats.greatest),
+            mean: round_charge(stats.mean),
+            std: round_charge(stats.std),
+            least: round_charge(stats.least),
+            greatest: round_charge(stats.greatest),
             least_sample: stats.least_sample,
             ..self.clone()
         }
@@ -301,20 +301,14 @@ pub struct Study<'a> {
 }
 
 impl Study<'_> {
-    /// Find the nominal Qcrit of an entry, made with the same deck inputs as this spread.
+    /// Find the nominal Qcrit of an entry, made with the same inputs as this spread but for the program.
     fn nominal_of(&self, key: &Key, expected: &SpreadRow) -> Result<f64> {
         let row = self.nominal.get(key).with_context(|| format!("the nominal table has no entry {key}; run `moat-watch run` on it first"))?;
-        let pairs = [
-            ("card_sha", row.card_sha == expected.card_sha),
-            ("osdi_sha", row.osdi_sha == expected.osdi_sha),
-            ("netlist_sha", row.netlist_sha == expected.netlist_sha),
-            ("options", row.options == expected.options),
-            ("pulse", row.pulse == expected.pulse),
-            ("ageing_sha", row.ageing_sha == expected.ageing_sha),
-            ("vdd", (row.vdd - expected.vdd).abs() < 1e-9),
-            ("temp", (row.temp - expected.temp).abs() < 1e-9),
-        ];
-        let differ: Vec<&str> = pairs.iter().filter(|(_, same)| !same).map(|(name, _)| *name).collect();
+        let differ: Vec<&str> = diff::differing_fields(&expected.as_row(), row, &KitCards::new())
+            .into_iter()
+            .map(|(name, _)| name)
+            .filter(|name| *name != "bench_sha")
+            .collect();
         if !differ.is_empty() {
             bail!("the nominal entry {key} was made with other inputs ({} differ); run `moat-watch run` again", differ.join(", "));
         }
@@ -359,12 +353,13 @@ impl Study<'_> {
         // Check every nominal value before any search
         let shifts = setup.age_shifts(&pool)?;
         let provenance = setup.provenance_by_corner();
-        let mut nominal = BTreeMap::new();
+        let mut stamps = BTreeMap::new();
         for job in &work {
             for (age, name) in ages.iter().enumerate() {
                 let stamp = self.stamp(job, age, &shifts, &provenance)?;
                 let key = job.entry.key(&setup.corners[job.corner].name, name);
-                nominal.insert((key.clone(), age), self.nominal_of(&key, &stamp)?);
+                let nominal = self.nominal_of(&key, &stamp)?;
+                stamps.insert((key, age), SpreadRow { nominal, ..stamp });
             }
         }
 
@@ -385,7 +380,7 @@ impl Study<'_> {
         let units: Vec<(usize, u32)> = (0..work.len()).flat_map(|j| (0..samples).map(move |s| (j, s))).collect();
         thread_pool.install(|| {
             units.par_iter().for_each(|&(j, s)| {
-                let outcomes = self.sample_job(&contexts, &work, j, s, &sigmas, &nominal, &ages);
+                let outcomes = self.sample_job(&contexts, &work, j, s, &sigmas, &stamps, &ages);
                 found.lock().expect("outcomes").extend(outcomes);
             })
         });
@@ -439,7 +434,7 @@ impl Study<'_> {
                 }
             }
             if !problems.is_empty() {
-                misses.push(miss(&group.key, if failed { "failed" } else { "unconverged" }, problems.join("; ")));
+                misses.push(Miss::new(&group.key, if failed { "failed" } else { "unconverged" }, problems.join("; ")));
                 continue;
             }
             summaries.push((group, variation::summarise(&values)?));
@@ -461,24 +456,23 @@ impl Study<'_> {
             let deck = match played {
                 Err(e) => {
                     figures.failed += 1;
-                    misses.push(miss(&group.key, "failed", format!("playback of sample {}: {e:#}", stats.least_sample)));
+                    misses.push(Miss::new(&group.key, "failed", format!("playback of sample {}: {e:#}", stats.least_sample)));
                     continue;
                 }
                 Ok((_, playback)) if !playback.passed() => {
                     figures.playback_misses += playback.misses();
-                    misses.push(miss(&group.key, "playback", format!("sample {} Qcrit {:.5}: {}", stats.least_sample, stats.least, playback.describe())));
+                    misses.push(Miss::new(&group.key, "playback", format!("sample {} Qcrit {:.5}: {}", stats.least_sample, stats.least, playback.describe())));
                     continue;
                 }
                 Ok((deck, _)) => deck,
             };
-            let stamp = self.stamp(group.job, group.age, &shifts, &provenance)?;
+            let stamp = &stamps[&(group.key.clone(), group.age)];
             let least = group.samples.iter().find(|o| o.sample == stats.least_sample).and_then(|o| o.result.as_ref().ok()).context("least sample")?;
-            let nominal_value = nominal[&(group.key.clone(), group.age)];
             rows.push(SpreadRow {
-                least_lo: round(least.search.lo),
-                least_hi: round(least.search.hi),
+                least_lo: round_charge(least.search.lo),
+                least_hi: round_charge(least.search.hi),
                 deck: deck.strip_prefix(&staging).unwrap_or(&deck).display().to_string(),
-                ..stamp.with_stats(stats, nominal_value)
+                ..stamp.with_stats(stats, stamp.nominal)
             });
             let values: Vec<(u32, f64)> = group.samples.iter().filter_map(|o| o.result.as_ref().ok().map(|s| (o.sample, s.search.estimate))).collect();
             let g = (short_name(&group.job.cell.subckt.name).to_string(), setup.corners[group.job.corner].name.clone(), ages[group.age].clone());
@@ -587,13 +581,13 @@ impl Study<'_> {
         j: usize,
         sample: u32,
         sigmas: &[Vec<BTreeMap<String, f64>>],
-        nominal: &BTreeMap<(Key, usize), f64>,
+        stamps: &BTreeMap<(Key, usize), SpreadRow>,
         ages: &[String],
     ) -> Vec<Outcome> {
         let job = &work[j];
         let context = &contexts[job.corner];
         let varied = sample_of(job.cell, &sigmas[job.corner][job.cell_index], self.variation, sample);
-        let warm = |age: usize| nominal.get(&(job.entry.key(&context.corner.name, &ages[age]), age)).copied();
+        let warm = |age: usize| stamps.get(&(job.entry.key(&context.corner.name, &ages[age]), age)).map(|stamp| stamp.nominal);
         let done = |outcome: &Outcome| {
             let label = format!("{} {} sample {sample}", job.entry.label(&context.corner.name), ages[outcome.age]);
             context.pool.entry_done(&label);
@@ -658,24 +652,6 @@ pub fn least_by_sample(entries: &[EntrySamples], samples: u32) -> Result<Vec<(u3
         least.push(best.context("no entry to take the least of")?);
     }
     Ok(least)
-}
-
-fn round(q: f64) -> f64 {
-    (q * 1e6).round() / 1e6
-}
-
-fn miss(key: &Key, kind: &str, measured: String) -> Miss {
-    Miss {
-        cell: key.cell.clone(),
-        latch: key.latch.clone(),
-        node: key.node.clone(),
-        held: key.held,
-        clock: key.clock,
-        corner: key.corner.clone(),
-        age: key.age.clone(),
-        kind: kind.to_string(),
-        measured,
-    }
 }
 
 /// Move the staged spread outputs into the output folder, replacing an earlier spread's.
@@ -785,8 +761,7 @@ pub fn diff_spread(new: &[SpreadRow], old: &[SpreadRow], scope: &SpreadScope, ki
         let (fields, cause) = spread_cause(row, base, kit_cards);
         out.moved.push(SpreadMoved { label: row.label(), what, fields, cause });
     }
-    for (id, row) in old_by_id.iter().filter(|(id, _)| !new_by_id.contains_key(*id)) {
-        let _ = id;
+    for (_, row) in old_by_id.iter().filter(|(id, _)| !new_by_id.contains_key(*id)) {
         if scope.missed.contains(&row.group()) {
             out.missed.push(row.label());
         } else {

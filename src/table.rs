@@ -157,6 +157,21 @@ pub struct Miss {
 }
 
 impl Miss {
+    /// An entry left out, by its key, with the kind of miss and what was measured.
+    pub fn new(key: &Key, kind: &str, measured: String) -> Miss {
+        Miss {
+            cell: key.cell.clone(),
+            latch: key.latch.clone(),
+            node: key.node.clone(),
+            held: key.held,
+            clock: key.clock,
+            corner: key.corner.clone(),
+            age: key.age.clone(),
+            kind: kind.to_string(),
+            measured,
+        }
+    }
+
     pub fn key(&self) -> Key {
         Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }

@@ -264,3 +264,21 @@ fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
     assert!(message.contains("q=2.32223") && message.contains("Timestep too small"), "{message}");
     assert!(dir.path().join("failed").read_dir().unwrap().count() == 2, "the failed deck and its log are kept");
 }
+
+#[test]
+fn a_nominal_entry_made_with_other_options_stops_the_spread() {
+    let dir = tempfile::tempdir().unwrap();
+    let nominal = dir.path().join("nominal");
+    std::fs::create_dir_all(&nominal).unwrap();
+    let table = std::fs::read_to_string(project("baseline/qcrit.csv")).unwrap().replace("reltol=1e-4", "reltol=1e-3");
+    std::fs::write(nominal.join("qcrit.csv"), table).unwrap();
+    std::fs::copy(project("baseline/least.csv"), nominal.join("least.csv")).unwrap();
+
+    let out = dir.path().join("qcrit");
+    let args = ["--cells", "DHLx1", "--corners", "tt", "--ages", "fresh", "--nominal", nominal.to_str().unwrap(), "--out", out.to_str().unwrap()];
+    let (code, _, stderr) = spread(&args, dir.path());
+    eprint!("{stderr}");
+    assert_eq!(code, Some(2));
+    assert!(stderr.contains("was made with other inputs (options differ)"), "{stderr}");
+    assert!(!out.join("spread.csv").exists());
+}

@@ -189,7 +189,7 @@ A missing, empty or garbled file, an A_Vt that is not positive, zero samples and
 
 ### Running a spread
 
-Run `moat-watch run` first. The spread reads its nominal Qcrit from the run's `build/qcrit/table.csv` and refuses an entry that the table lacks or that was made with another card, netlist, device model, option set, pulse or age. Each sample's search starts warm from that nominal value.
+Run `moat-watch run` first. The spread reads its nominal Qcrit from the run's `build/qcrit/table.csv` and refuses an entry that the table lacks or that was made with another card, netlist, device model, ngspice, option set, pulse, supply, temperature or age. Each sample's search starts warm from that nominal value.
 
 ```
 ./target/release/moat-watch run --cells DHLx1 --corners tt
