@@ -3,6 +3,7 @@
 * netlist {{ cell }} sha256 {{ provenance.netlist_sha }}
 * osdi {{ osdi }} sha256 {{ provenance.osdi_sha }}
 * {{ provenance.ngspice }}
+* engine {{ engine }}
 * expect vdd={{ vdd }} judged={{ judged | join(",") }} levels={{ expected | join(",") }}
 {%- if kind == "playback" %}
 .control

@@ -88,7 +88,7 @@ mod tests {
     use super::*;
 
     fn deck(text: &str) -> Deck {
-        Deck { label: "test deck".into(), text: text.into(), measures: vec!["end_0".into(), "qdel".into()] }
+        Deck::new("test deck", text, vec!["end_0".into(), "qdel".into()])
     }
 
     fn measures() -> BTreeMap<String, f64> {

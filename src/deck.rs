@@ -40,9 +40,9 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
 /// Hash of src/, decks/ and Cargo.lock, taken when the program was built
 pub const SOURCE_SHA: &str = env!("MOAT_SOURCE_SHA");
 
-/// Hash the program's sources with the stimulus and search settings.
-pub fn bench_sha(pulse: &Pulse) -> String {
-    sha256_hex(format!("source={SOURCE_SHA} {}", pulse.settings()).as_bytes())
+/// Hash the program's sources with the stimulus and search settings and the engine.
+pub fn bench_sha(pulse: &Pulse, engine: &str) -> String {
+    sha256_hex(format!("source={SOURCE_SHA} engine={engine} {}", pulse.settings()).as_bytes())
 }
 
 pub fn file_sha(path: &Path) -> Result<String> {
@@ -159,6 +159,15 @@ pub struct Deck {
     pub label: String,
     pub text: String,
     pub measures: Vec<String>,
+    /// How the shared engine runs this deck as a fork; None for a whole run
+    pub fork: Option<crate::engine::Fork>,
+}
+
+impl Deck {
+    /// A deck that every engine runs whole.
+    pub fn new(label: impl Into<String>, text: impl Into<String>, measures: Vec<String>) -> Deck {
+        Deck { label: label.into(), text: text.into(), measures, fork: None }
+    }
 }
 
 /// A model copy, written into a deck as its own `.model`.
@@ -195,6 +204,8 @@ pub fn render_model(aged: &AgedDeck) -> Result<String> {
 #[derive(Clone, Debug, Serialize)]
 pub struct CellDeck<'a> {
     pub kind: &'static str,
+    /// Engine that runs the search decks, named in the header
+    pub engine: &'static str,
     pub cell: &'a str,
     pub latch: &'a str,
     pub node: &'a str,
@@ -241,7 +252,7 @@ pub fn render_cell(label: String, deck: &CellDeck) -> Result<Deck> {
         .render(minijinja::value::Serde(deck))
         .with_context(|| format!("rendering deck {label}"))?
         + "\n";
-    Ok(Deck { label, text, measures: measure_names(deck.judged.len(), deck.nodes.len()) })
+    Ok(Deck::new(label, text, measure_names(deck.judged.len(), deck.nodes.len())))
 }
 
 /// Constant-current threshold of one PMOS model.
@@ -263,11 +274,7 @@ pub struct VthDeck {
 
 pub fn render_vth(deck: &VthDeck) -> Result<Deck> {
     let text = templates().get_template("vth.sp.j2")?.render(minijinja::value::Serde(deck))? + "\n";
-    Ok(Deck {
-        label: format!("threshold of {} in {} at {} C", deck.model, deck.card, deck.temp),
-        text,
-        measures: vec!["vg".into()],
-    })
+    Ok(Deck::new(format!("threshold of {} in {} at {} C", deck.model, deck.card, deck.temp), text, vec!["vg".into()]))
 }
 
 #[derive(Clone, Debug, Serialize)]
@@ -282,11 +289,7 @@ pub struct CapacitorDeck<'a> {
 
 pub fn render_capacitor(deck: &CapacitorDeck) -> Result<Deck> {
     let text = templates().get_template("capacitor.sp.j2")?.render(minijinja::value::Serde(deck))? + "\n";
-    Ok(Deck {
-        label: format!("capacitor {} fC {}", deck.strike.charge, deck.strike.polarity),
-        text,
-        measures: vec!["end_0".into(), "qdel".into()],
-    })
+    Ok(Deck::new(format!("capacitor {} fC {}", deck.strike.charge, deck.strike.polarity), text, vec!["end_0".into(), "qdel".into()]))
 }
 
 /// Replace the charge scale of a written playback deck.

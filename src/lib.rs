@@ -1,5 +1,6 @@
 //! moat-watch: critical charge of ASAP7 storage cells
 
+pub mod agreement;
 pub mod baseline;
 pub mod cache;
 pub mod card;
@@ -7,6 +8,7 @@ pub mod config;
 pub mod corners;
 pub mod deck;
 pub mod diff;
+pub mod engine;
 pub mod finder;
 pub mod kit;
 pub mod measure;
@@ -23,3 +25,4 @@ pub mod setup;
 pub mod spread;
 pub mod table;
 pub mod variation;
+pub mod worker;

@@ -3,6 +3,7 @@
 use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use moat_watch::baseline::{self, Baseline, Coverage};
+use moat_watch::engine::{self, Engine};
 use moat_watch::playback::play_file;
 use moat_watch::pool::Pool;
 use moat_watch::setup::{diff_tables, kit_cards, osdi_path, write_unbaselined, Setup};
@@ -31,6 +32,24 @@ struct CacheArgs {
 impl CacheArgs {
     fn folder(&self) -> Option<&Path> {
         (!self.no_cache).then_some(self.cache.as_path())
+    }
+}
+
+/// Engine of the reference and search runs.
+#[derive(clap::Args)]
+struct EngineArgs {
+    /// batch runs `ngspice -b` per deck; shared runs libngspice and forks each search run at the strike
+    #[arg(long, default_value = engine::DEFAULT, value_parser = ["batch", "shared"])]
+    engine: String,
+    /// libngspice.so of the shared engine (default: the one the system loader finds)
+    #[arg(long)]
+    ngspice_library: Option<PathBuf>,
+}
+
+impl EngineArgs {
+    fn engine(&self) -> Result<Engine> {
+        let program = std::env::current_exe().context("cannot find the moat-watch program for its workers")?;
+        Engine::from_args(&self.engine, self.ngspice_library.clone(), program)
     }
 }
 
@@ -76,6 +95,8 @@ enum Command {
         no_baseline: bool,
         #[command(flatten)]
         cache: CacheArgs,
+        #[command(flatten)]
+        engine: EngineArgs,
     },
     /// Search every entry once per Monte Carlo sample of threshold variation and write spread.csv
     Spread {
@@ -102,6 +123,8 @@ enum Command {
         baseline: PathBuf,
         #[command(flatten)]
         cache: CacheArgs,
+        #[command(flatten)]
+        engine: EngineArgs,
     },
     /// Sign-off bench: one corner from a signoff header, every cell of the netlist
     Check {
@@ -130,6 +153,8 @@ enum Command {
         nominal: PathBuf,
         #[command(flatten)]
         cache: CacheArgs,
+        #[command(flatten)]
+        engine: EngineArgs,
     },
     /// Diff two tables and name the cause of every moved row
     Diff {
@@ -149,6 +174,8 @@ enum Command {
         jobs: Option<usize>,
         #[command(flatten)]
         cache: CacheArgs,
+        #[command(flatten)]
+        engine: EngineArgs,
     },
     /// Copy the last run's table, least values and spread into the baseline
     Baseline {
@@ -164,6 +191,11 @@ enum Command {
         deck: PathBuf,
         #[arg(long, default_value_t = 1.0)]
         scale: f64,
+    },
+    /// One libngspice worker of the shared engine, started by the pool, never by hand
+    Worker {
+        #[arg(long)]
+        ngspice_library: Option<PathBuf>,
     },
 }
 
@@ -233,8 +265,9 @@ fn main() -> ExitCode {
 impl Command {
     fn execute(self) -> Result<ExitCode> {
         match self {
-            Command::Run { jobs, config, options, out, select, dry_run, baseline, no_baseline, cache } => {
-                let setup = Setup::for_run(&config, options.as_deref(), &select.cells, &select.corners, &select.ages)?;
+            Command::Run { jobs, config, options, out, select, dry_run, baseline, no_baseline, cache, engine } => {
+                let mut setup = Setup::for_run(&config, options.as_deref(), &select.cells, &select.corners, &select.ages)?;
+                setup.engine = engine.engine()?;
                 if dry_run {
                     setup.plan(jobs)?;
                     return Ok(ExitCode::SUCCESS);
@@ -264,18 +297,20 @@ impl Command {
                     ExitCode::FAILURE
                 })
             }
-            Command::Spread { samples, seed, select, jobs, config, out, nominal, baseline, cache } => {
-                let setup = Setup::for_run(&config, None, &select.cells, &select.corners, &select.ages)?;
+            Command::Spread { samples, seed, select, jobs, config, out, nominal, baseline, cache, engine } => {
+                let mut setup = Setup::for_run(&config, None, &select.cells, &select.corners, &select.ages)?;
+                setup.engine = engine.engine()?;
                 let variation = read_study_variation(&config, samples, seed)?;
                 let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join("spread");
                 spread_and_diff(&setup, &variation, &nominal, &runs, &out, &baseline, jobs, cache.folder())
             }
-            Command::Check { header, netlist, corner, jobs, config, out, baseline, spread, nominal, cache } => {
+            Command::Check { header, netlist, corner, jobs, config, out, baseline, spread, nominal, cache, engine } => {
                 let corner = match corner {
                     Some(c) => c,
                     None => std::env::var("SIGNOFF_CORNER").context("give --corner or set SIGNOFF_CORNER")?,
                 };
-                let setup = Setup::for_check(&header, &netlist, &corner, &config)?;
+                let mut setup = Setup::for_check(&header, &netlist, &corner, &config)?;
+                setup.engine = engine.engine()?;
                 let base = match std::env::var_os("SIGNOFF_DIR") {
                     Some(dir) => PathBuf::from(dir),
                     None => PathBuf::from("build/check").join(&corner),
@@ -297,8 +332,8 @@ impl Command {
                 // Unconverged searches, misses and moved entries are judged by their figures
                 Ok(if done.figures.failed == 0 { ExitCode::SUCCESS } else { ExitCode::FAILURE })
             }
-            Command::Diff { new, old, pair, out, config, jobs, cache } => {
-                let moved = diff_tables(&new, &old, &pair, &out, &config, jobs, cache.folder())?;
+            Command::Diff { new, old, pair, out, config, jobs, cache, engine } => {
+                let moved = diff_tables(&new, &old, &pair, &out, &config, jobs, cache.folder(), &engine.engine()?)?;
                 Ok(if moved > 0 { ExitCode::from(3) } else { ExitCode::SUCCESS })
             }
             Command::Baseline { from, to } => {
@@ -323,6 +358,10 @@ impl Command {
                     eprintln!("{name} = {value:e}");
                 }
                 println!("outcome = {}", format!("{outcome:?}").to_lowercase());
+                Ok(ExitCode::SUCCESS)
+            }
+            Command::Worker { ngspice_library } => {
+                moat_watch::worker::main(ngspice_library.as_deref())?;
                 Ok(ExitCode::SUCCESS)
             }
         }

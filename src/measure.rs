@@ -79,6 +79,11 @@ pub fn parse_log(
     Ok(values)
 }
 
+/// Tell whether one line of ngspice output shows an error or a failed measure.
+pub fn is_problem(line: &str) -> bool {
+    line.split('\r').map(str::trim).any(|text| failed_measure(text).is_some() || is_error_line(text))
+}
+
 /// Split `name = value` when the whole line is one identifier, `=` and one token.
 fn measure_line(text: &str) -> Option<(&str, &str)> {
     let (left, right) = text.split_once('=')?;

@@ -81,11 +81,11 @@ pub fn read_expectation(text: &str) -> Result<Expectation> {
 pub fn play_file(pool: &Pool, path: &Path, scale: f64) -> Result<(Outcome, BTreeMap<String, f64>)> {
     let text = std::fs::read_to_string(path).with_context(|| format!("{}: cannot read", path.display()))?;
     let expect = read_expectation(&text).with_context(|| format!("{}", path.display()))?;
-    let deck = Deck {
-        label: format!("{} at {scale}", path.display()),
-        text: deck::with_scale(&text, scale).with_context(|| format!("{}", path.display()))?,
-        measures: deck::declared_measures(&text),
-    };
+    let deck = Deck::new(
+        format!("{} at {scale}", path.display()),
+        deck::with_scale(&text, scale).with_context(|| format!("{}", path.display()))?,
+        deck::declared_measures(&text),
+    );
     let values = pool.simulate_playback(&deck)?;
     if classify(&values, "pre", &expect.levels, expect.vdd)? != Outcome::Intact {
         bail!("{}: the held state was not set before the strike", path.display());

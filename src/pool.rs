@@ -1,7 +1,8 @@
 //! Job pool
 
 use crate::cache::Cache;
-use crate::deck::Deck;
+use crate::deck::{sha256_hex, Deck};
+use crate::engine::{Answer, Death, Engine, Fork, Request, Shared, Worker};
 use crate::measure::parse_log;
 use anyhow::{bail, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
@@ -51,6 +52,17 @@ pub struct Counts {
     /// Playback runs, never cached
     pub playback: AtomicU64,
     pub failed: AtomicU64,
+    /// Shared engine: base decks run to their pause, forks made, and workers restarted
+    pub paused: AtomicU64,
+    pub forked: AtomicU64,
+    pub restarted: AtomicU64,
+}
+
+/// A worker of the shared engine and the base deck it holds paused.
+#[derive(Default)]
+struct Slot {
+    worker: Option<Worker>,
+    key: Option<String>,
 }
 
 /// Worker folders, the cache and the progress of one run.
@@ -58,6 +70,8 @@ pub struct Pool {
     pub root: PathBuf,
     pub workers: usize,
     pub counts: Counts,
+    pub engine: Engine,
+    slots: Vec<Mutex<Slot>>,
     cache: Option<Cache>,
     progress: Progress,
     failures: Mutex<Vec<String>>,
@@ -77,6 +91,18 @@ impl Pool {
 
     /// Make the pool with a result cache for reference and search runs.
     pub fn with_cache(root: &Path, workers: usize, osdi: &Path, entries: u64, cache: Option<&Path>) -> Result<Pool> {
+        Pool::with_engine(root, workers, osdi, entries, cache, &Engine::Batch)
+    }
+
+    /// Make the pool for an engine; the shared engine starts its first worker here, before any simulation.
+    pub fn with_engine(
+        root: &Path,
+        workers: usize,
+        osdi: &Path,
+        entries: u64,
+        cache: Option<&Path>,
+        engine: &Engine,
+    ) -> Result<Pool> {
         let cache = cache.map(Cache::open).transpose()?;
         for k in 0..workers {
             let dir = root.join(format!("w{k}"));
@@ -100,10 +126,16 @@ impl Pool {
         } else {
             Progress::Lines
         };
+        let slots: Vec<Mutex<Slot>> = (0..workers).map(|_| Mutex::new(Slot::default())).collect();
+        if let (Engine::Shared(shared), Some(first)) = (engine, slots.first()) {
+            first.lock().expect("worker slot").worker = Some(Worker::start(shared, &root.join("w0"))?);
+        }
         Ok(Pool {
             root: root.to_path_buf(),
             workers,
             counts: Counts::default(),
+            engine: engine.clone(),
+            slots,
             cache,
             progress,
             failures: Mutex::new(Vec::new()),
@@ -111,20 +143,40 @@ impl Pool {
         })
     }
 
+    fn worker_index(&self) -> usize {
+        rayon::current_thread_index().unwrap_or(0) % self.workers.max(1)
+    }
+
     fn worker_dir(&self) -> PathBuf {
-        let k = rayon::current_thread_index().unwrap_or(0) % self.workers.max(1);
-        self.root.join(format!("w{k}"))
+        self.root.join(format!("w{}", self.worker_index()))
     }
 
     pub fn summary(&self) -> String {
         let count = |c: &AtomicU64| c.load(Ordering::Relaxed);
-        format!(
+        let mut text = format!(
             "simulated {}, cached {}, playback {}, failed {}",
             count(&self.counts.simulated),
             count(&self.counts.cached),
             count(&self.counts.playback),
             count(&self.counts.failed)
-        )
+        );
+        if let Engine::Shared(_) = self.engine {
+            text.push_str(&format!(
+                ", paused {}, forked {}, restarted {}",
+                count(&self.counts.paused),
+                count(&self.counts.forked),
+                count(&self.counts.restarted)
+            ));
+        }
+        text
+    }
+
+    /// Process ids of the running workers of the shared engine.
+    pub fn worker_pids(&self) -> Vec<u32> {
+        self.slots
+            .iter()
+            .filter_map(|s| s.lock().ok().and_then(|s| s.worker.as_ref().map(Worker::pid)))
+            .collect()
     }
 
     /// The reason the run was stopped, if a worker stopped it.
@@ -162,7 +214,7 @@ impl Pool {
         }
         let Some(cache) = &self.cache else {
             self.counts.simulated.fetch_add(1, Ordering::Relaxed);
-            return self.run_in(&self.worker_dir(), deck);
+            return self.run_deck(deck);
         };
         match cache.get(deck) {
             Ok(Some(values)) => {
@@ -177,9 +229,91 @@ impl Pool {
             }
         }
         self.counts.simulated.fetch_add(1, Ordering::Relaxed);
-        let values = self.run_in(&self.worker_dir(), deck)?;
+        let values = self.run_deck(deck)?;
         cache.put(deck, &values)?;
         Ok(values)
+    }
+
+    /// Run a deck with the pool's engine: a fork where the deck has one, else a whole run.
+    fn run_deck(&self, deck: &Deck) -> Result<BTreeMap<String, f64>> {
+        match (&self.engine, &deck.fork) {
+            (Engine::Shared(shared), Some(fork)) => self.run_forked(shared, deck, fork),
+            _ => self.run_in(&self.worker_dir(), deck),
+        }
+    }
+
+    /// Run one charge as a fork of the paused base deck in this worker.
+    ///
+    /// A worker that dies is restarted once for the request; a request that kills
+    /// two workers fails with its deck kept.
+    fn run_forked(&self, shared: &Shared, deck: &Deck, fork: &Fork) -> Result<BTreeMap<String, f64>> {
+        let k = self.worker_index();
+        let dir = self.root.join(format!("w{k}"));
+        let (_, measures) = crate::worker::split_measures(&deck.text);
+        let request = Request {
+            label: deck.label.clone(),
+            key: sha256_hex(fork.base.as_bytes()),
+            deck: fork.base.clone(),
+            pause_ps: fork.pause_ps,
+            strike_ps: fork.strike_ps,
+            commands: vec![fork.alter.clone()],
+            measures,
+        };
+        let mut slot = self.slots[k].lock().expect("worker slot");
+        let mut deaths = Vec::new();
+        let (log, error) = loop {
+            if slot.worker.is_none() {
+                slot.worker = Some(Worker::start(shared, &dir)?);
+                slot.key = None;
+            }
+            if slot.key.as_ref() != Some(&request.key) {
+                self.counts.paused.fetch_add(1, Ordering::Relaxed);
+            }
+            let worker = slot.worker.as_mut().expect("a started worker");
+            match worker.ask(&request) {
+                Ok(Answer::Ready { .. }) => deaths.push("the worker answered ready out of turn".to_string()),
+                Ok(Answer::Done { log, .. }) => break (log, None),
+                Ok(Answer::Failed { error, log }) => break (log, Some(error)),
+                Err(Death(why)) => deaths.push(why),
+            }
+            let log = std::fs::read_to_string(worker.log()).unwrap_or_default();
+            *slot = Slot::default();
+            if deaths.len() == 2 {
+                self.counts.failed.fetch_add(1, Ordering::Relaxed);
+                let text = format!("{}\n* Base deck of the fork:\n{}", deck.text, fork.base);
+                let kept = self.keep_failed(&Deck { text, ..deck.clone() }, &log)?;
+                self.failures.lock().expect("failure list").push(deck.label.clone());
+                bail!("deck {} killed two workers ({}): {}", deck.label, kept.display(), deaths.join("; then "));
+            }
+            self.counts.restarted.fetch_add(1, Ordering::Relaxed);
+            eprintln!("moat-watch: worker {k} died on {} ({}); restarting it once", deck.label, deaths[0]);
+        };
+        slot.key = error.is_none().then(|| request.key.clone());
+        drop(slot);
+        if error.is_none() {
+            self.counts.forked.fetch_add(1, Ordering::Relaxed);
+        }
+        std::fs::write(dir.join("fork.log"), &log)?;
+        let parsed = match error {
+            None => parse_log(&log, &deck.measures, Some(0)),
+            Some(e) => Err(anyhow::anyhow!(e)),
+        };
+        match parsed {
+            Ok(mut values) => {
+                if fork.negate_charge {
+                    if let Some(q) = values.get_mut("qdel") {
+                        *q = -*q;
+                    }
+                }
+                Ok(values)
+            }
+            Err(e) => {
+                self.counts.failed.fetch_add(1, Ordering::Relaxed);
+                let kept = self.keep_failed(deck, &log)?;
+                self.failures.lock().expect("failure list").push(deck.label.clone());
+                bail!("deck {} failed ({}): {e:#}", deck.label, kept.display())
+            }
+        }
     }
 
     /// Run a playback deck, uncached, in the worker's folder that does not preload the model.

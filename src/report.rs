@@ -73,8 +73,9 @@ pub fn sort_results(
     options: &Options,
     pulse: &Pulse,
     osdi: &Path,
+    engine: &str,
 ) -> (Vec<Row>, Vec<Miss>) {
-    let bench_sha = deck::bench_sha(pulse);
+    let bench_sha = deck::bench_sha(pulse, engine);
     let mut rows = Vec::new();
     let mut misses = Vec::new();
     for r in results {
@@ -343,7 +344,7 @@ mod tests {
         let provenance = BTreeMap::from([(("tt".to_string(), "DHLx1_ASAP7_75t_R".to_string()), prov)]);
         let options = Options { reltol: 1e-4, abstol: 1e-12, method: crate::config::Method::Gear, maxstep_ps: 1.0 };
         let pulse = Pulse { tau_rise_ps: 2.0, tau_fall_ps: 20.0, ceiling_fc: 10.0, time_scale: 1.0 };
-        sort_results(results, &[corner], &provenance, &options, &pulse, Path::new("bsimcmg.osdi"))
+        sort_results(results, &[corner], &provenance, &options, &pulse, Path::new("bsimcmg.osdi"), "batch")
     }
 
     #[test]

@@ -3,6 +3,7 @@
 use crate::config::{Options, Pulse};
 use crate::deck::{bench_sha, file_sha, Provenance};
 use crate::diff::{Cause, Rerun, RerunJob, Rerunner};
+use crate::engine::Engine;
 use crate::kit::{read_pin_roles, ChargeUnit};
 use crate::netlist::{read_subckt, short_name, subckt_names};
 use crate::pool::{ngspice_version, Pool};
@@ -21,6 +22,7 @@ pub struct BenchRerunner {
     pub workers: usize,
     pub cache: Option<PathBuf>,
     pub unit: ChargeUnit,
+    pub engine: Engine,
 }
 
 /// Inputs of one rerun, taken from the new row with one candidate restored.
@@ -60,7 +62,7 @@ impl BenchRerunner {
     fn inputs(&self, job: &RerunJob, ngspice: &str) -> Result<Inputs> {
         let (new, old) = (job.new, job.old);
         let current = self.pulse.clone();
-        if bench_sha(&current) != new.bench_sha {
+        if bench_sha(&current, self.engine.name()) != new.bench_sha {
             bail!("this program is not the bench that wrote the new table (bench_sha differs)");
         }
         if ngspice != new.ngspice {
@@ -185,7 +187,7 @@ impl Rerunner for BenchRerunner {
         for (n, (osdi, list)) in by_osdi.iter().enumerate() {
             eprintln!("rerun: {} searches with one input restored on {} workers", list.len(), self.workers);
             let root = self.run_dir.join(format!("osdi{n}"));
-            let pool = match Pool::with_cache(&root, self.workers, osdi, list.len() as u64, self.cache.as_deref()) {
+            let pool = match Pool::with_engine(&root, self.workers, osdi, list.len() as u64, self.cache.as_deref(), &self.engine) {
                 Ok(pool) => pool,
                 Err(e) => {
                     for &k in list {

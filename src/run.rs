@@ -3,6 +3,7 @@
 use crate::card::ModelCard;
 use crate::config::{Options, Pulse};
 use crate::deck::{self, AgedDeck, CellDeck, ModelCopy, Provenance, Source, Strike, Timing, SETTLED_SHARE};
+use crate::engine::{Engine, Fork, BASE_CHARGE, PAUSE_BEFORE_PS};
 use crate::finder::{find_latches, joined_nodes, Graph, Latch, Level};
 use crate::kit::{CellKind, ChargeUnit, PinRoles};
 use crate::netlist::{Channel, Subckt};
@@ -533,6 +534,7 @@ impl CornerRun<'_> {
         });
         let deck = CellDeck {
             kind,
+            engine: c.pool.engine.name(),
             cell: &cell.subckt.name,
             latch: &entry.latch,
             node: &entry.node,
@@ -564,7 +566,32 @@ impl CornerRun<'_> {
         if let Some(v) = varied {
             label.push_str(&format!(" {}", v.label));
         }
-        deck::render_cell(label, &deck)
+        let mut rendered = deck::render_cell(label, &deck)?;
+
+        // Run a search charge in the first window as a fork of the entry's base deck
+        if matches!(c.pool.engine, Engine::Shared(_)) && kind == "search" && window == 1 {
+            let base = CellDeck {
+                strike: Strike::new(&entry.node, Polarity::Sink, BASE_CHARGE, c.pulse, timing.strike),
+                nodes: Vec::new(),
+                ..deck.clone()
+            };
+            rendered.fork = Some(fork(deck::render_cell(String::new(), &base)?.text, charge, polarity, c, &timing));
+        }
+        Ok(rendered)
+    }
+}
+
+/// Describe one charge as a fork of the base deck: the amplitude the deck's `i0` gives it, signed by polarity.
+fn fork(base: String, charge: f64, polarity: Polarity, c: &CornerRun, timing: &Timing) -> Fork {
+    let (pulse, t) = (c.pulse, timing.strike);
+    let sign = if polarity == Polarity::Sink { 1.0 } else { -1.0 };
+    let amplitude = sign * charge * c.corner.unit.coulombs / (pulse.tau_fall_ps * 1e-12 - pulse.tau_rise_ps * 1e-12);
+    Fork {
+        base,
+        pause_ps: t - PAUSE_BEFORE_PS,
+        strike_ps: t,
+        alter: format!("alter @istrike[exp] = [ 0 {amplitude:e} {t}p {}p {t}p {}p ]", pulse.tau_rise_ps, pulse.tau_fall_ps),
+        negate_charge: polarity == Polarity::Source,
     }
 }
 
@@ -662,6 +689,20 @@ fn reference(oracle: &mut EntryOracle) -> Result<BTreeMap<String, f64>> {
         bail!("{}: the zero-charge reference run is {outcome:?}", oracle.entry.label(&oracle.context.corner.name));
     }
     Ok(values)
+}
+
+/// Run one charge of an entry in the first window and judge it as a search run; return its outcome and delivered charge.
+pub fn judge_charge(
+    context: &CornerRun,
+    cell: &Cell,
+    entry: &Entry,
+    aged: Option<&Aged>,
+    charge: f64,
+    polarity: Polarity,
+) -> Result<(Outcome, f64)> {
+    let mut oracle = EntryOracle { context, cell, entry, aged, varied: None, charge_error_pct: 0.0, widest_window: 1 };
+    let (outcome, values) = oracle.judge(charge, polarity, 1)?;
+    Ok((outcome, values["qdel"]))
 }
 
 /// Read the node voltages of a reference run by node name.

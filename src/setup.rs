@@ -4,6 +4,7 @@ use crate::baseline::{Baseline, Coverage};
 use crate::config::{read_cells, read_options, read_pulse, Options, Pulse};
 use crate::corners::{read_corner_list, KitValues};
 use crate::diff::{self, KitCards, Scope};
+use crate::engine::Engine;
 use crate::kit::ChargeUnit;
 use crate::rerun::BenchRerunner;
 use crate::table::{self, Key, Least, Miss, Row};
@@ -106,6 +107,8 @@ pub struct Setup {
     pub ages: Vec<Age>,
     /// The cells' PMOS model in each corner's card, by corner
     pub pmos: Vec<ModelCard>,
+    /// Engine of the reference and search runs; batch unless the command line sets it
+    pub engine: Engine,
     ngspice: String,
     osdi_sha: String,
 }
@@ -265,6 +268,7 @@ impl Setup {
             ageing: model,
             ages,
             pmos,
+            engine: Engine::Batch,
             ngspice: common.ngspice,
             osdi_sha: common.osdi_sha,
         })
@@ -420,7 +424,7 @@ impl Setup {
         if run_dir.exists() {
             std::fs::remove_dir_all(run_dir).with_context(|| format!("{}: cannot clear", run_dir.display()))?;
         }
-        let pool = Pool::with_cache(run_dir, workers, &self.osdi, entries as u64, cache)?;
+        let pool = Pool::with_engine(run_dir, workers, &self.osdi, entries as u64, cache, &self.engine)?;
         let cache_text = cache.map_or("no cache".to_string(), |c| format!("cache {}", c.display()));
         let starts = lists
             .iter()
@@ -462,7 +466,7 @@ impl Setup {
 
         let provenance = self.provenance_by_corner();
         let (rows, misses) =
-            report::sort_results(&results, &self.corners, &provenance, &self.options, &self.pulse, &self.osdi);
+            report::sort_results(&results, &self.corners, &provenance, &self.options, &self.pulse, &self.osdi, self.engine.name());
         let least = report::write(&staging, unit, &rows, &misses, &results)?;
         self.coverage(&lists).write(&staging)?;
         if out.exists() {
@@ -536,6 +540,7 @@ impl Setup {
             workers: pool_size(jobs)?,
             cache: cache.map(Path::to_path_buf),
             unit: ChargeUnit::named(&done.unit)?,
+            engine: self.engine.clone(),
         };
         let title = format!("{} against {}", out.join("table.csv").display(), Baseline::table_path(&baseline.dir).display());
         let tables = ((&done.rows[..], &done.least[..]), (&baseline.rows[..], &baseline.least[..]));
@@ -579,6 +584,7 @@ fn read_pairs(pairs: &[String]) -> Result<BTreeMap<String, String>> {
 }
 
 /// Diff two written tables, write the diff and print `moved`.
+#[allow(clippy::too_many_arguments)]
 pub fn diff_tables(
     new: &Path,
     old: &Path,
@@ -587,6 +593,7 @@ pub fn diff_tables(
     config: &Path,
     jobs: Option<usize>,
     cache: Option<&Path>,
+    engine: &Engine,
 ) -> Result<usize> {
     let pairs = read_pairs(pairs)?;
     let (new_table, old_table) = (table_file(new)?, table_file(old)?);
@@ -627,6 +634,7 @@ pub fn diff_tables(
         workers: pool_size(jobs)?,
         cache: cache.map(Path::to_path_buf),
         unit: ChargeUnit::named(&unit)?,
+        engine: engine.clone(),
     };
     let title = format!("{} against {}", new_table.display(), old_table.display());
     diff_and_report(((&new_rows, &new_least), (&old_rows, &old_least)), &scope, &rerunner, &title, "", out)

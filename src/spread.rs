@@ -339,7 +339,7 @@ impl Study<'_> {
         if run_dir.exists() {
             std::fs::remove_dir_all(run_dir).with_context(|| format!("{}: cannot clear", run_dir.display()))?;
         }
-        let pool = Pool::with_cache(run_dir, workers, &setup.osdi, searches as u64, cache)?;
+        let pool = Pool::with_engine(run_dir, workers, &setup.osdi, searches as u64, cache, &setup.engine)?;
         let cache_text = cache.map_or("no cache".to_string(), |c| format!("cache {}", c.display()));
         eprintln!(
             "moat-watch spread: {} cells, {} corners, ages {}, {} entries, {samples} samples of seed {}, {searches} searches on {workers} workers, {cache_text}",
@@ -567,7 +567,7 @@ impl Study<'_> {
             pulse: setup.pulse.summary(),
             ageing_sha: shift.map_or("none".to_string(), |s| s.ageing_sha.clone()),
             variation_sha: self.variation.sha(),
-            bench_sha: bench_sha(&setup.pulse),
+            bench_sha: bench_sha(&setup.pulse, setup.engine.name()),
             deck: String::new(),
         })
     }

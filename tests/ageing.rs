@@ -45,7 +45,7 @@ fn drive_currents(setup: &Setup, pool: &Pool, card: &Path, models: &str, temp: f
         .unwrap()
         + "\n";
     let measures: Vec<String> = (0..devices.len()).map(|k| format!("i_{k}")).collect();
-    let values = pool.simulate(&Deck { label: "drive".into(), text, measures: measures.clone() }).unwrap();
+    let values = pool.simulate(&Deck::new("drive", text, measures.clone())).unwrap();
     measures.iter().map(|m| values[m].abs()).collect()
 }
 

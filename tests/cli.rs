@@ -135,9 +135,12 @@ fn run_dhl_tt(dir: &Path, out: &str) -> Output {
         out.to_str().unwrap(),
         "--cache",
         cache.to_str().unwrap(),
+        "--engine",
+        "shared",
     ])
 }
 
+/// With the shared engine, whose search runs are forks, as with the batch engine.
 #[test]
 fn second_run_takes_every_search_run_from_the_cache() {
     let dir = tempfile::tempdir().unwrap();
@@ -180,6 +183,20 @@ fn second_run_takes_every_search_run_from_the_cache() {
         assert!(!out.exists() && !out.with_extension("partial").exists(), "{kind}: an output was written");
         assert!(result.stdout.is_empty(), "{kind}: figures were printed");
     }
+}
+
+#[test]
+fn missing_ngspice_library_stops_before_any_simulation() {
+    let dir = tempfile::tempdir().unwrap();
+    let (out, missing) = (dir.path().join("qcrit"), dir.path().join("nokit/libngspice.so"));
+    let args = ["run", "--cells", "DHLx1", "--corners", "tt", "--no-cache", "--engine", "shared"];
+    let result = moat_watch(&[&args[..], &["--out", out.to_str().unwrap(), "--ngspice-library", missing.to_str().unwrap()]].concat());
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    eprintln!("missing library: {}", stderr.trim());
+    assert_eq!(result.status.code(), Some(2), "{stderr}");
+    assert!(stderr.contains(&format!("tried {} (--ngspice-library)", missing.display())), "{stderr}");
+    assert!(!stderr.contains("simulated") && !out.exists() && !out.with_extension("partial").exists(), "{stderr}");
+    assert!(!dir.path().join("runs/qcrit/w0/deck.sp").exists(), "a deck was run");
 }
 
 #[test]

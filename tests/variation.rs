@@ -58,7 +58,7 @@ fn positive_delvtrand_raises_the_on_current_of_both_channels() {
         .unwrap()
         + "\n";
     let measures: Vec<String> = (0..devices.len()).map(|k| format!("i_{k}")).collect();
-    let values = pool.simulate(&Deck { label: "channel".into(), text, measures: measures.clone() }).unwrap();
+    let values = pool.simulate(&Deck::new("channel", text, measures.clone())).unwrap();
     let current: Vec<f64> = measures.iter().map(|m| values[m].abs()).collect();
     for (name, plain, shifted) in [("nmos_rvt", current[0], current[1]), ("pmos_rvt", current[2], current[3])] {
         eprintln!(
