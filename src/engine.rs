@@ -11,7 +11,7 @@ use std::path::{Path, PathBuf};
 use std::process::{Child, ChildStdin, ChildStdout, Command, Stdio};
 
 /// Engine of the command line when none is given
-pub const DEFAULT: &str = "batch";
+pub const DEFAULT: &str = "shared";
 
 /// Name the system loader is asked for when no library is given
 pub const SYSTEM_LIBRARY: &str = "libngspice.so";
