@@ -128,6 +128,7 @@ fn is_error_line(text: &str) -> bool {
         "timestep too small",
         "simulation interrupted",
         "no such vector",
+        "no such command",
     ];
     if phrases.iter().any(|p| lower.contains(p)) {
         return true;
@@ -290,5 +291,12 @@ Stack = 0 bytes.
         let values = parse_log(log, &[], Some(0)).unwrap();
         println!("measures found: {}", values.len());
         assert!(values.is_empty());
+    }
+
+    #[test]
+    fn an_unknown_command_is_a_problem() {
+        assert!(is_problem("nokitcommand: no such command available in ngspice"));
+        assert!(is_problem("Error: no such device or model name inokit"));
+        assert!(!is_problem("qdel                =  3.001930e-01"));
     }
 }

@@ -321,12 +321,21 @@ fn fork(ngspice: &Ngspice, request: &Request) -> Result<String> {
 fn finish(ngspice: &Ngspice, request: &Request, pipe: OwnedFd) -> c_int {
     take_log();
     let commands = request.commands.iter().map(String::as_str).chain(["delete all", "resume"]);
+    let mut refused = None;
     for command in commands.chain(request.measures.iter().map(String::as_str)) {
-        if ngspice.run(command).is_err() && EXITED.load(Ordering::SeqCst) {
-            return DEAD_STATUS;
+        if let Err(e) = ngspice.run(command) {
+            if EXITED.load(Ordering::SeqCst) {
+                return DEAD_STATUS;
+            }
+            refused = Some(e);
+            break;
         }
     }
-    let log = take_log();
+    // Hazard: ngspice prints no error for some refused commands, so say it in the log, which the pool checks
+    let mut log = take_log();
+    if let Some(e) = refused {
+        log.push_str(&format!("Error: moat-watch worker: {e}\n"));
+    }
     let mut pipe = std::fs::File::from(pipe);
     match pipe.write_all(log.as_bytes()) {
         Ok(()) => 0,

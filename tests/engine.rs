@@ -75,9 +75,11 @@ fn compare_entry(
         }
     }
     let found = agreement(&bb, &sb, &pairs);
+    let apart = pairs.iter().filter(|p| p.charge > 0.0).map(|p| (p.batch.1 - p.shared.1).abs() / p.charge).fold(0.0, f64::max);
     eprintln!(
-        "engine: {label}: {} charges, batch {:.6} to {:.6}, shared {:.6} to {:.6}, {} failures, {} listed",
+        "engine: {label}: {} charges, delivered charges apart by {:.4}% at most, batch {:.6} to {:.6}, shared {:.6} to {:.6}, {} failures, {} listed",
         pairs.len(),
+        100.0 * apart,
         bb.lo,
         bb.hi,
         sb.lo,
