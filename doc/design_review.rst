@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing and the spread were built (B1 onwards), with the repairs of the third review, and the fifth the review of the next release's plan (D1 to D5). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, and the fifth the review of the next release's plan (D1 to D5). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -239,6 +239,16 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - No fix: a failed run is never given a value, and the entry goes to ``spread_misses.csv`` as failed with its cell's least row left out. The committed spread, warm from the run's table, did not meet the case. An entry whose search passes such a charge stays out until it runs clean.
      - ``tests/variation.rs`` (``a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value`` keeps the deck and expects the failure)
+   * - B17
+     - ``ngSpice_nospiceinit``, called before ``ngSpice_Init`` as the header of the shared-library interface says, crashed ngspice 45 with a segmentation fault, so the first worker died as it started.
+     - serious
+     - The worker does not call it. It starts in its pool worker's run folder, whose ``.spiceinit`` loads the device model and sets one thread, as for ``ngspice -b``.
+     - every test of ``tests/engine.rs``, whose decks need the model that ``.spiceinit`` loads
+   * - B18
+     - A paused run evaluates the deck's ``.measure`` lines when ``run`` returns at the pause, where each fails out of its interval, and ``resume`` does not evaluate them again, so a fork returned no measures.
+     - serious
+     - The worker loads the base deck without its ``.measure`` lines, and each fork runs the search deck's measures as ``meas`` commands after it resumes to the window end. ngspice prints them as it prints ``.measure`` results, so the pool parses the fork's text with the parser of ``ngspice -b`` logs.
+     - ``worker::tests::measures_leave_the_deck_as_commands``; ``tests/engine.rs`` (``engines_agree_outside_the_final_brackets``)
 
 .. list-table:: Review of the next release's plan
    :header-rows: 1
@@ -262,8 +272,8 @@ The first table holds the findings of the review made before any design work (F1
    * - D3
      - An engine outcome test that excludes only 0.2% around Qcrit would fail a correct engine about half the time over 14 entries.
      - serious
-     - Open: the libngspice engine is not built. Its outcome test will compare outcomes outside both engines' final brackets, each widened by 0.2% of Qcrit.
-     - not built; ``unbuilt:next:libngspice`` in ``signoff/pending``
+     - Outcomes are compared outside both engines' final brackets, each widened by 0.2% of Qcrit; the brackets must overlap and the delivered charges agree within 0.1%. A charge inside a bracket that falls differently is listed, not failed. The rules are ``src/agreement.rs``, with a case just past each limit.
+     - ``tests/engine.rs`` (``engines_agree_outside_the_final_brackets``: the 14 entries of DHLx1 and DFFHQNx1 at tt, fresh and at 10y), ``agreement::tests``
    * - D4
      - The budget of the next release took 0.51 to 0.56 s a run, but the two-core pass of commit 827259a made its runs at 0.91 s, so the budget had no margin.
      - serious
@@ -272,8 +282,8 @@ The first table holds the findings of the review made before any design work (F1
    * - D5
      - A fork at the strike would return nothing from before it, but the pre-strike check and an aged entry's stress set need node voltages there.
      - serious
-     - Open: the libngspice engine is not built. Its worker will read every node voltage at the pause and return them with the zero-charge result.
-     - not built; ``unbuilt:next:libngspice`` in ``signoff/pending``
+     - The fork at zero charge takes the reference deck's own measures, which include every node that a PMOS gate or channel touches and the judged nodes, 1 ps before the strike, and the cache keeps them with the result; the pre-strike check and the stress set read them, as under the batch engine. They are read in the fork at the deck's measure time, 1 ps after the pause, not in the paused parent: the source gives no current there in any fork, and the two engines then share one set of measure lines and one parser.
+     - ``tests/engine.rs`` (``engines_agree_outside_the_final_brackets`` requires the same stress set from both engines for every aged entry; ``pre_strike_check_fails_a_stimulus_that_sets_the_other_state`` under both engines)
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

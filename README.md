@@ -2,7 +2,7 @@
 
 moat-watch measures the single-event-upset critical charge (Qcrit) of ASAP7 storage cells with ngspice, so that you can tell whether a change of model card, ngspice option or corner moved it. It reads the kit's plain transistor netlists, finds every storage node of every latch, strikes it with a double-exponential current pulse and bisects the charge at which the stored bit flips. Every value in its tables comes from its own ngspice runs, and every value is played back at 0.95 and 1.05 of itself, at charges the search never tried, before it is written.
 
-This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 42 entries per corner and age, and at any corner of your own. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, age, option, corner, netlist, pulse or bench. Searches start warm from the baseline values. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. `moat-watch spread` adds a Monte Carlo spread: each device gets its own threshold shift per sample, with a sigma from the area term of the variability talk, and every entry is searched once per sample. It writes the mean, standard deviation and extremes of Qcrit per entry and per cell, a histogram of each cell's least Qcrit, and a diff against `baseline/spread.csv`. The method is described in [doc/guide.md](doc/guide.md).
+This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 42 entries per corner and age, and at any corner of your own. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, age, option, corner, netlist, pulse or bench. Searches start warm from the baseline values. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. By default each search run is a fork of the entry's run paused just before the strike, in a worker that holds `libngspice.so`; `--engine batch` runs every deck with `ngspice -b` instead. `moat-watch spread` adds a Monte Carlo spread: each device gets its own threshold shift per sample, with a sigma from the area term of the variability talk, and every entry is searched once per sample. It writes the mean, standard deviation and extremes of Qcrit per entry and per cell, a histogram of each cell's least Qcrit, and a diff against `baseline/spread.csv`. The method is described in [doc/guide.md](doc/guide.md).
 
 ## Commands
 
@@ -32,8 +32,10 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | `--dry-run` | Prints the entries and workers of the run, and simulates nothing |
 | `--baseline DIR` | Diffs against and starts warm from the baseline in DIR (default `baseline`) |
 | `--no-baseline` | Starts every search cold at 0.1 fC and diffs nothing |
+| `--engine shared` or `batch` | Forks each search run at the strike in a libngspice worker (default), or runs every deck with `ngspice -b` |
+| `--ngspice-library FILE` | Loads FILE as `libngspice.so` for the shared engine (default: the one the system loader finds) |
 
-`moat-watch check --header H --netlist N` is the sign-off bench: one corner, every cell of the netlist, figures on standard output, the diff against its corner's baseline rows. It takes `--jobs`, `--baseline`, `--cache` and `--no-cache` too. `moat-watch playback DECK --scale 1.05` runs one written playback deck at a scaled charge.
+`moat-watch check --header H --netlist N` is the sign-off bench: one corner, every cell of the netlist, figures on standard output, the diff against its corner's baseline rows. It takes `--jobs`, `--baseline`, `--cache`, `--no-cache`, `--engine` and `--ngspice-library` too. `moat-watch playback DECK --scale 1.05` runs one written playback deck at a scaled charge.
 
 `moat-watch diff NEW OLD` takes a table file or its folder for each side, and these options.
 
@@ -42,9 +44,9 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | `--pair NEW=OLD` | Compares corner NEW of the new table with corner OLD of the old one, for a corner of its own name; give it once per pair |
 | `--out FILE` | Writes the readable diff to FILE (default `build/qcrit/diff.txt`) |
 | `--config DIR` | Takes the stimulus settings of reruns from DIR/pulse.toml (default `config`) |
-| `--jobs N`, `--cache DIR`, `--no-cache` | As for `run`, for the reruns that settle a cause |
+| `--jobs N`, `--cache DIR`, `--no-cache`, `--engine`, `--ngspice-library` | As for `run`, for the reruns that settle a cause |
 
-`moat-watch spread` takes `--samples N` and `--seed S` in place of those of `config/variation.toml`, and `--cells`, `--corners`, `--ages`, `--jobs`, `--config`, `--out`, `--cache` and `--no-cache` as `run` does. It reads each entry's nominal Qcrit from the table of the last run (`--nominal DIR`, default `build/qcrit`) and diffs against `--baseline DIR` (default `baseline`). `moat-watch check --spread` runs the spread of `config/variation.toml` as a sign-off bench.
+`moat-watch spread` takes `--samples N` and `--seed S` in place of those of `config/variation.toml`, and `--cells`, `--corners`, `--ages`, `--jobs`, `--config`, `--out`, `--cache`, `--no-cache`, `--engine` and `--ngspice-library` as `run` does. It reads each entry's nominal Qcrit from the table of the last run (`--nominal DIR`, default `build/qcrit`) and diffs against `--baseline DIR` (default `baseline`). `moat-watch check --spread` runs the spread of `config/variation.toml` as a sign-off bench.
 
 `moat-watch baseline` takes `--from DIR` (default `build/qcrit`) and `--to DIR` (default `baseline`). It takes the run's table where `run.toml` lies in DIR, and the spread where `spread.toml` does.
 
@@ -79,7 +81,7 @@ A missing, empty or garbled input stops the run with a message that names the fi
 | `build/qcrit/spread.csv`, `spread_misses.csv`, `spread_diff.txt`, `spread.toml` | The spread: one row per entry and per cell's least value, its misses, its diff and its coverage |
 | `build/qcrit/plots/CELL_CORNER_AGE.svg` | Histogram of a cell's least Qcrit over the samples, with the nominal value marked |
 | `build/qcrit/decks/spread/CORNER/*.sp` | The playback deck of each entry's least sample |
-| `build/runs/qcrit/` | Worker folders, and every failed deck with its log under `failed/` |
+| `build/runs/qcrit/` | Worker folders, each with the log of its libngspice worker, and every failed deck with its log under `failed/` |
 | `build/cache/` | One JSON file of parsed measures per simulated reference, search, supply or threshold deck, named by the SHA-256 of the deck text |
 
 Figures go to standard output as `name = value` lines. Progress goes to standard error with the counts of runs simulated, answered by the cache, played back and failed. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. A supply deviation leaves the exit code alone; the figure `supply_deviations` and the sign-off row `supply` judge it. `moat-watch diff` exits 3 when a row moved. `moat-watch spread` exits 3 when a spread row moved, else 1 when a sample failed or did not converge or a least sample missed playback.
@@ -92,4 +94,4 @@ CI runs the spread on its sample only, DHLx1 at tt with the 8 samples of `config
 
 ## Requirements
 
-ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`, and a Rust toolchain. The crates (rayon, minijinja, serde, toml, csv, sha2, clap, indicatif, anyhow, serde_json, rand_chacha, rand_distr, plotters, tempfile) all come from the Rust package registry as named, fetched through cargo. plotters is built with its SVG backend alone, so it needs no font library.
+ngspice 45 with OSDI and its shared library `libngspice.so`, which the system loader must find for the default engine (or name it with `--ngspice-library`), the ASAP7 kit in `$PDK_ROOT`, OpenROAD-flow-scripts in `$FLOW_HOME`, and a Rust toolchain. The crates (rayon, minijinja, serde, toml, csv, sha2, clap, indicatif, anyhow, serde_json, rand_chacha, rand_distr, plotters, libloading, libc, tempfile) all come from the Rust package registry as named, fetched through cargo. plotters is built with its SVG backend alone, so it needs no font library.

@@ -2,6 +2,44 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Shared engine
+
+CI_PASS
+
+### The two engines on the same entries
+
+Outside CI, on the program of commit abbb69d, `moat-watch run --cells DHLx1,DFFHQNx1 --corners tt --no-cache --jobs 2` ran with `--engine shared` and with `--engine batch` in turn, three pairs, each process pinned to the same two cores while the other six stood idle. These are whole-process figures, the median of the three pairs.
+
+| Figure | shared | batch | shared / batch |
+|---|---|---|---|
+| Wall time | 49.3 s | 81.7 s | 0.622 |
+| CPU time, user and system | 88.4 s | 149.3 s | 0.612 |
+
+Both engines ran the same 28 entries (14 fresh and 14 at 10y) to the same 28 written rows, `moved = 0` against the baseline.
+
+| Runs of the 28 entries | shared | batch |
+|---|---|---|
+| Base decks run to their pause | 56, one for the search and one for the supply run of each entry | none |
+| Search, reference and supply runs | 280 forks | 280 whole runs |
+| Threshold runs, whole | 1 | 1 |
+| Playback runs, whole | 56 | 56 |
+| Run-equivalents per entry, from the CPU time | 7.1 | 12.0 |
+
+A run-equivalent is the batch engine's CPU time per run in that comparison, 0.443 s (149.3 s for 337 runs). Each entry makes 10 runs and 2 playback runs under either engine. A fork costs the part of a run after the strike, so the saving is largest where the strike comes late: DFFHQNx1's slave entries strike at 800 ps of 1,300. The supply run gains nothing, because its base deck is run to the pause for one fork.
+
+### Baseline of the shared engine
+
+`baseline/qcrit.csv`, `least.csv` and `spread.csv` were made again with the shared engine, because `bench_sha` covers the engine. These runs used all 8 cores, outside CI.
+
+| Run | Program | Time | Runs |
+|---|---|---|---|
+| `moat-watch run --jobs 7`, no shared-engine result in the cache | d202aba | 186 s | 504 pauses, 2,520 forks, 504 playback runs, 3 threshold runs from the cache; `moved = 0` against the batch engine's baseline |
+| `moat-watch run --jobs 7`, warm from that table, then `moat-watch baseline` | 8cbdd0f | 38 s | every search run from the cache of the run above; `moved = 0` |
+| `moat-watch run --jobs 7`, warm from the new baseline | 8cbdd0f | 164 s | 504 pauses, 2,268 forks, 255 runs from the cache, 504 playback runs; `moved = 0` |
+| `moat-watch spread --jobs 7` on that run's table, then `moat-watch baseline` with the spread alone | 8cbdd0f | 793 s | 2,016 searches: 2,016 pauses, 18,276 forks, 586 runs from the cache, 504 playback runs; `moved = 0` against the batch engine's spread |
+
+The first two runs wrote values one step of the bisection apart, each entry within 0.375% of the other: a search warm from one of them lands on the other's grid. So `baseline/qcrit.csv` holds the values of the run warm from the batch engine's baseline. They equal that baseline's within 0.002% for 247 entries, and lie one step (0.75%) above it for 5, where a charge at a bracket end fell the other way under the shared engine. CI's run, warm from them, writes the other set. The spread was made from the table of that CI-like run, so CI's spread of DHLx1 at tt can repeat its rows. The spread of the batch engine (commit 8d27b4d) took 1,841 s for the same 2,016 searches, with more of its runs in the cache.
+
 ## Monte Carlo spread
 
 The pass of commit 48e64d9 added the spread of the CI sample and its sign-off bench, and the tests of the spread.

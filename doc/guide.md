@@ -2,7 +2,7 @@
 
 ## Design
 
-moat-watch is one Rust program that drives `ngspice -b` through a rayon pool. A run passes through these parts in order.
+moat-watch is one Rust program that drives ngspice through a rayon pool, as `ngspice -b` runs or as forks of libngspice workers (see "Engines"). A run passes through these parts in order.
 
 | Part | Source | Reads | Gives |
 |---|---|---|---|
@@ -13,6 +13,7 @@ moat-watch is one Rust program that drives `ngspice -b` through a rayon pool. A 
 | Storage finder | `src/finder.rs` | devices | latches, storage pairs, keepers, storing clock level, switch-joined nodes |
 | Deck generator | `src/deck.rs`, `decks/*.sp.j2` | entry, pulse, options | deck text with `.measure` lines |
 | Job pool | `src/pool.rs` | deck text | ngspice log, one run folder per worker |
+| Shared engine | `src/engine.rs`, `src/worker.rs` | base deck, charge | the measures of one fork of the paused run |
 | Result cache | `src/cache.rs` | deck text | measures of an earlier identical run |
 | Measure parser | `src/measure.rs` | ngspice log | the declared measures, or an error |
 | Bisection driver | `src/search.rs` | outcomes | bracket, estimate, converged flag, evaluated charges |
@@ -103,6 +104,62 @@ Every search starts with a reference run at zero charge, which must be intact. T
 
 A search that runs out of expansions, steps or extra steps, meets a run that stays undecided, or sees no flip in either polarity below the ceiling is unconverged. No value is ever filled in for it.
 
+## Engines
+
+An engine runs the reference, search and supply runs. Playback runs and threshold runs are always whole runs of `ngspice -b`, whatever the engine.
+
+| Engine | How it runs a search charge |
+|---|---|
+| `shared` (default) | Forks the entry's run, paused 2 ps before the strike, in a `moat-watch worker` that holds `libngspice.so` |
+| `batch` | Runs `ngspice -b` on the whole deck |
+
+Every search run of an entry repeats the same history up to the strike, because the strike source gives no current before it whatever its charge. The shared engine runs that history once per entry:
+
+1. The pool starts one worker per pool worker, in that worker's run folder. The worker loads `libngspice.so` once, and ngspice reads the folder's `.spiceinit`, which loads the device model, as for `ngspice -b`. It runs ngspice synchronously, with `num_threads=1` and `OMP_NUM_THREADS=1`, so it has one thread when it forks.
+2. For an entry, the worker loads the base deck: the search deck at 1 fC in the sink polarity, without its `.measure` lines. It sets `stop when time > T` with T 2 ps before the strike and runs the transient, which pauses there. A pause that does not land between T and the strike fails the deck.
+3. For each charge, the worker forks. The child sets the strike amplitude with `alter @istrike[exp]`, negative for the source polarity, deletes the stop, resumes to the window end, takes the search deck's own measures with `meas` and hands their text back through a pipe. The parent keeps the paused run for the next charge of the same base deck.
+4. The pool parses the child's text as it parses an `ngspice -b` log, with the same checks, and negates the delivered charge of the source polarity.
+
+The zero-charge reference run is the fork at zero charge. Its measures include the voltages of the judged nodes and of every node that a PMOS gate or channel touches, 1 ps before the strike, which the pre-strike check and the stress set of an aged entry read, as under the batch engine. A charge that the search repeats on a longer window runs whole, as do all playback runs, so playback still proves each written entry against an independent simulation of its deck.
+
+### Choosing the engine
+
+| Option | Does |
+|---|---|
+| `--engine shared` | Forks each search run at the strike (default) |
+| `--engine batch` | Runs every deck with `ngspice -b` |
+| `--ngspice-library FILE` | Loads FILE as `libngspice.so`; without it the system loader finds `libngspice.so` |
+
+`run`, `check`, `spread` and `diff` take these options. With `--engine shared`, the pool starts its first worker before any simulation, so a library that can't be loaded stops the command with exit code 2, naming the file tried. Each worker's run folder keeps `worker.log`, what the worker said about itself, and `fork.log`, the output of its last fork.
+
+A worker that dies in a request is started again and given the same request, once. A request that kills two workers fails: its deck and the base deck are kept under `failed/` beside the worker folders, with the worker log, and nothing is cached. A deck that ngspice can't finish fails as it does under the batch engine.
+
+### What the engine changes
+
+Each deck names its engine in its header, so the cache keeps the two engines apart, and `bench_sha` covers the engine: a table made with one engine lists every row of a table made with the other as stale `bench_sha` provenance. The two engines do not agree digit for digit, because the time steps after the pause differ. They are held to the same outcomes by the test `engines_agree_outside_the_final_brackets` of `tests/engine.rs`.
+
+| Rule of the outcome test | Limit |
+|---|---|
+| Charges compared | every search charge of either engine, for the 14 entries of DHLx1 and DFFHQNx1 at tt, fresh and at 10y |
+| Outcomes | equal outside both engines' final brackets, each widened by 0.2% of Qcrit; a charge inside one that falls differently is listed |
+| Brackets | the two engines' final brackets overlap |
+| Delivered charge | within 0.1% of the charge |
+| Stress set | equal under both engines for every aged entry |
+
+On the program of commit 8cbdd0f (`cargo test --release --test engine engines_agree -- --nocapture`, 6 workers) the test ran 28 searches in each engine, fresh and aged, and every charge of either through the other.
+
+| Result | Value |
+|---|---|
+| Brackets equal to the last digit | 27 of 28 |
+| Brackets one bisection step apart | DFFHQNx1 slave SH held 1 at tt, fresh: batch 0.673029 to 0.678115 fC, shared 0.678115 to 0.683201 fC |
+| Charges that fell differently | one, listed: 0.678115 fC on that entry flipped under batch and stayed intact under shared |
+| Delivered charges, largest difference | 0.039% of the charge |
+| Stress sets | equal for all 14 aged entries |
+
+On these entries the engine moved one value by one step of the bisection, 0.75% of Qcrit, at a charge that lies within the engines' small difference of the threshold.
+
+The progress line of the shared engine adds three counts: base decks run to their pause, forks, and workers restarted.
+
 ## Ageing
 
 An age shifts the threshold of the PMOS that hold the stored state under stress, and the entry is searched again on the aged cell. The shift follows the NBTI model of the variability talk, slides "Temporal Shift: NBTI" and "Time and Technology Dependence".
@@ -142,7 +199,7 @@ A PMOS is under stress when, in the fresh entry's zero-charge reference run 1 ps
 
 A card whose PMOS model lacks `dvtshift`, `eot`, `epsrox`, `hfin` or `tfin` stops the run before any simulation, naming the card. Without `config/ageing.toml` every entry is fresh. `--ages fresh` runs the fresh entries alone, and an aged entry always runs after its fresh one, whose reference run gives the stress set. An aged search starts warm from its own baseline value, else from the fresh Qcrit of the same run.
 
-In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner.
+In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner. That run is `moat-watch run --jobs 7` on the program of commit 8cbdd0f with the shared engine, warm from the baseline before it.
 
 | Cell | tt fresh, 10y | ff fresh, 10y | ss fresh, 10y |
 |---|---|---|---|
@@ -235,36 +292,36 @@ A least row takes, in each sample, the least Qcrit over the cell's entries, and 
 
 `moat-watch baseline` takes `spread.csv` into `baseline/spread.csv` when `spread.toml` lies beside it, replacing only the cells, corners and ages that the spread covered. An entry with a miss is left out of the baseline with its cell's least row, and the command lists it. A group short of an entry that is neither written nor a miss is refused. The diff compares the mean and the least sample of each row with the table's moved rule, 5% of the baseline value or the wider bracket. The mean has no bracket, so its limit is 5%. It names the cause from the provenance that differs, as the table's diff does, and `variation` for a changed `variation_sha`. A spread row is never rerun, so a row with two candidate causes is reported as undetermined between them. A spread exits 3 when a row moved.
 
-The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the table of CI's `moat-watch run`. In the CI pass of commit 48e64d9 its 10 rows were equal, field by field, to those of DHLx1 at tt in the committed `baseline/spread.csv`, which came from the full run below. These are its least rows.
+The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the table of CI's `moat-watch run`. CI_SPREAD_SENTENCE These are its least rows in the committed `baseline/spread.csv`, which came from the full run below.
 
 | Least row | Nominal | Mean | Std | Least (sample) | Greatest |
 |---|---|---|---|---|---|
-| DHLx1 tt fresh | 0.700 fC | 0.686 fC | 0.065 fC | 0.590 fC (4) | 0.761 fC |
-| DHLx1 tt 10y | 0.619 fC | 0.599 fC | 0.048 fC | 0.521 fC (4) | 0.662 fC |
+| DHLx1 tt fresh | 0.700 fC | 0.687 fC | 0.066 fC | 0.590 fC (4) | 0.761 fC |
+| DHLx1 tt 10y | 0.619 fC | 0.600 fC | 0.048 fC | 0.521 fC (4) | 0.662 fC |
 
-Entry by entry, the standard deviation runs from 0.071 to 0.103 fC, 8% to 14% of the mean. With 8 samples the least sample of a cell lies some 15% below its nominal value.
+Entry by entry, the standard deviation runs from 0.070 to 0.103 fC, 8% to 14% of the mean. With 8 samples the least sample of a cell lies some 15% below its nominal value.
 
-The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 7`, after `moat-watch run --jobs 7` on the program of commit 8d27b4d: 2,016 searches, every one converged, every least sample passed playback, and the worst bracket was 0.995% of its estimate. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
+The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 7`, after `moat-watch run --jobs 7` on the program of commit 8cbdd0f with the shared engine: 2,016 searches, every one converged, every least sample passed playback, and the worst bracket was 0.995% of its estimate. Against the spread of the batch engine that the baseline held before (commit 8d27b4d), no row moved and no mean shifted by more than 0.25%. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
 
 | Cell | tt fresh | ff fresh | ss fresh |
 |---|---|---|---|
-| DFFHQNx1 | 0.566, 0.572 ± 0.052, 0.513 | 0.863, 0.870 ± 0.067, 0.795 | 0.356, 0.361 ± 0.037, 0.318 |
-| DFFLQx4 | 0.579, 0.592 ± 0.051, 0.516 | 0.875, 0.896 ± 0.065, 0.799 | 0.366, 0.378 ± 0.036, 0.326 |
+| DFFHQNx1 | 0.566, 0.572 ± 0.052, 0.513 | 0.863, 0.870 ± 0.067, 0.795 | 0.356, 0.362 ± 0.037, 0.320 |
+| DFFLQx4 | 0.579, 0.592 ± 0.051, 0.516 | 0.875, 0.896 ± 0.065, 0.799 | 0.366, 0.379 ± 0.036, 0.326 |
 | SDFHx1 | 0.566, 0.570 ± 0.035, 0.517 | 0.863, 0.867 ± 0.043, 0.801 | 0.356, 0.360 ± 0.025, 0.320 |
-| DHLx1 | 0.700, 0.686 ± 0.065, 0.590 | 1.041, 1.038 ± 0.093, 0.899 | 0.453, 0.426 ± 0.037, 0.369 |
-| DLLx2 | 0.862, 0.801 ± 0.056, 0.685 | 1.261, 1.213 ± 0.069, 1.053 | 0.554, 0.506 ± 0.050, 0.435 |
-| ICGx3 | 0.762, 0.752 ± 0.034, 0.702 | 1.151, 1.141 ± 0.055, 1.069 | 0.491, 0.477 ± 0.022, 0.445 |
+| DHLx1 | 0.700, 0.687 ± 0.066, 0.590 | 1.041, 1.038 ± 0.093, 0.899 | 0.456, 0.425 ± 0.037, 0.369 |
+| DLLx2 | 0.862, 0.801 ± 0.056, 0.685 | 1.261, 1.214 ± 0.069, 1.053 | 0.554, 0.506 ± 0.050, 0.435 |
+| ICGx3 | 0.762, 0.752 ± 0.033, 0.702 | 1.151, 1.141 ± 0.055, 1.069 | 0.491, 0.477 ± 0.022, 0.445 |
 
 | Cell | tt 10y | ff 10y | ss 10y |
 |---|---|---|---|
 | DFFHQNx1 | 0.485, 0.493 ± 0.051, 0.436 | 0.691, 0.702 ± 0.066, 0.631 | 0.318, 0.322 ± 0.035, 0.281 |
 | DFFLQx4 | 0.495, 0.510 ± 0.050, 0.438 | 0.701, 0.719 ± 0.063, 0.624 | 0.326, 0.337 ± 0.035, 0.286 |
 | SDFHx1 | 0.485, 0.489 ± 0.033, 0.439 | 0.691, 0.696 ± 0.041, 0.631 | 0.318, 0.319 ± 0.025, 0.281 |
-| DHLx1 | 0.619, 0.599 ± 0.048, 0.521 | 0.877, 0.868 ± 0.069, 0.757 | 0.414, 0.376 ± 0.026, 0.334 |
-| DLLx2 | 0.771, 0.697 ± 0.059, 0.610 | 1.071, 1.007 ± 0.064, 0.894 | 0.481, 0.446 ± 0.047, 0.398 |
-| ICGx3 | 0.685, 0.673 ± 0.028, 0.631 | 0.985, 0.972 ± 0.038, 0.915 | 0.452, 0.432 ± 0.016, 0.410 |
+| DHLx1 | 0.619, 0.600 ± 0.048, 0.521 | 0.877, 0.868 ± 0.069, 0.757 | 0.414, 0.377 ± 0.027, 0.334 |
+| DLLx2 | 0.771, 0.697 ± 0.059, 0.610 | 1.071, 1.008 ± 0.065, 0.894 | 0.481, 0.446 ± 0.047, 0.398 |
+| ICGx3 | 0.685, 0.673 ± 0.030, 0.631 | 0.985, 0.973 ± 0.038, 0.915 | 0.452, 0.432 ± 0.016, 0.410 |
 
-For the fresh least rows of that run, the figures `sigma_over_mean_*` run from 4.5% (ICGx3 at tt) to 10.2% (DFFHQNx1 at ss), and the clock gate ICGx3 spreads least at every corner. The nominal values come from the run's table, which was warm-started from the committed `baseline/qcrit.csv`, so they may differ from the baseline's values by up to the 1% search resolution.
+For the fresh least rows of that run, the figures `sigma_over_mean_*` run from 4.4% (ICGx3 at tt) to 10.1% (DFFHQNx1 at ss), and the clock gate ICGx3 spreads least at every corner. The nominal values come from the run's table, which was warm-started from the committed `baseline/qcrit.csv`, so they may differ from the baseline's values by up to the 1% search resolution.
 
 An earlier full spread of the same program, warm from the baseline's values instead of the run's, had one failed sample. In SDFHx1 slave SS held 1 at tt, aged, sample 5, the search ran 2.32222 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike, although runs at 2.0 and 2.6 fC of the same deck finish. The entry went to `spread_misses.csv` as failed, and its cell had no least row at tt and 10y. The test `a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value` keeps that deck. A failed run is never given a value, so such an entry stays out until its searches run clean.
 
@@ -289,7 +346,7 @@ These figures are the lines that `cargo test --release --test second_method -- -
 
 ## Result cache
 
-A reference, search, supply or threshold run is cached by the SHA-256 of its deck text. The cache holds one small JSON file of the parsed measures per deck in `build/cache/`, and nothing else. Each deck names the SHA-256 of the card, netlist and device model it includes and the ngspice version, so a changed card or netlist gives another key, and a hit is the same simulation. A file is written under a temporary name and renamed, only after a clean parse, so a killed run leaves no half-written entry and a failed run leaves none at all. Playback runs are never cached.
+A reference, search, supply or threshold run is cached by the SHA-256 of its deck text. The cache holds one small JSON file of the parsed measures per deck in `build/cache/`, and nothing else. Each deck names the SHA-256 of the card, netlist and device model it includes, the ngspice version and the engine, so a changed card or netlist or the other engine gives another key, and a hit is the same simulation. A file is written under a temporary name and renamed, only after a clean parse, so a killed run leaves no half-written entry and a failed run leaves none at all. Playback runs are never cached.
 
 A cache file that can't be read, or that holds another key or other measures than its deck declares, stops the run with exit code 2 and a message that names the file. It is never taken as a miss. Delete the file, or run with `--no-cache`, which neither reads nor writes the cache.
 
@@ -297,7 +354,7 @@ A cache file that can't be read, or that holds another key or other measures tha
 
 ## Playback
 
-For every converged entry the program writes a standalone playback deck in `decks/CORNER/`. It loads the device model with `pre_osdi` in a `.control` block and includes every file by absolute path. Its first lines give the SHA-256 of the card, netlist and device model, the ngspice version, and the levels it expects. Playback copies the deck with its `.param scale=` line set to 0.95 and then 1.05, and runs each copy uncached. The run at 0.95 must stay intact and the one at 1.05 must flip. A point that lies within 0.1% of an evaluated charge is not run and counts as a miss.
+For every converged entry the program writes a standalone playback deck in `decks/CORNER/`. It loads the device model with `pre_osdi` in a `.control` block and includes every file by absolute path. Its first lines give the SHA-256 of the card, netlist and device model, the ngspice version, the engine that searched it, and the levels it expects. Playback copies the deck with its `.param scale=` line set to 0.95 and then 1.05, and runs each copy uncached. The run at 0.95 must stay intact and the one at 1.05 must flip. A point that lies within 0.1% of an evaluated charge is not run and counts as a miss.
 
 ## Results
 
@@ -329,9 +386,9 @@ These figures are printed by `run` and `check`.
 
 `run` exits 3 when a row moved against the baseline, else 1 when any entry failed, did not converge or missed playback. `check` exits 0 when every simulation ran and leaves the rest to the figures, and exits 1 when a simulation could not run. Both exit 2 on a wrong input or an unreadable cache file. A failed deck is kept with its log under `failed/` of the run folder, and the message names it.
 
-Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far.
+Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far, and under the shared engine the base decks run to their pause, the forks and the restarted workers.
 
-The least fresh Qcrit of each cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after a `moat-watch run` that started warm from the earlier baseline. A run that starts warm from the baseline lands within the 1% resolution of these values, so its printed least values can differ in the third digit. The aged values are in the section "Ageing".
+The least fresh Qcrit of each cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after a `moat-watch run` that started warm from the earlier baseline (the run named in "Ageing"). A run that starts warm from the baseline lands within the 1% resolution of these values, so its printed least values can differ in the third digit. The aged values are in the section "Ageing".
 
 | Cell | tt | ff | ss | Entry that gives it |
 |---|---|---|---|---|
@@ -451,4 +508,4 @@ These runs were made before ageing, on 126 fresh entries. The NBTI-sign fault wa
 
 ## Not built yet
 
-The parts of the next release that are not built stand in `signoff/pending`, a row each: the libngspice engine, the L and SL flavours, and spread studies on Slurm.
+The parts of the next release that are not built stand in `signoff/pending`, a row each: the L and SL flavours, and spread studies on Slurm.
