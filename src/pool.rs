@@ -276,13 +276,12 @@ impl Pool {
                 Ok(Answer::Failed { error, log }) => break (log, Some(error)),
                 Err(Death(why)) => deaths.push(why),
             }
-            let log = std::fs::read_to_string(worker.log()).unwrap_or_default();
+            let log = std::fs::read_to_string(worker.log())
+                .unwrap_or_else(|e| format!("cannot read {}: {e}", worker.log().display()));
             *slot = Slot::default();
             if deaths.len() == 2 {
-                self.counts.failed.fetch_add(1, Ordering::Relaxed);
                 let text = format!("{}\n* Base deck of the fork:\n{}", deck.text, fork.base);
-                let kept = self.keep_failed(&Deck { text, ..deck.clone() }, &log)?;
-                self.failures.lock().expect("failure list").push(deck.label.clone());
+                let kept = self.fail(&Deck { text, ..deck.clone() }, &log)?;
                 bail!("deck {} killed two workers ({}): {}", deck.label, kept.display(), deaths.join("; then "));
             }
             self.counts.restarted.fetch_add(1, Ordering::Relaxed);
@@ -308,12 +307,18 @@ impl Pool {
                 Ok(values)
             }
             Err(e) => {
-                self.counts.failed.fetch_add(1, Ordering::Relaxed);
-                let kept = self.keep_failed(deck, &log)?;
-                self.failures.lock().expect("failure list").push(deck.label.clone());
+                let kept = self.fail(deck, &log)?;
                 bail!("deck {} failed ({}): {e:#}", deck.label, kept.display())
             }
         }
+    }
+
+    /// Count a failed deck, list it and keep it with its log.
+    fn fail(&self, deck: &Deck, log: &str) -> Result<PathBuf> {
+        self.counts.failed.fetch_add(1, Ordering::Relaxed);
+        let kept = self.keep_failed(deck, log)?;
+        self.failures.lock().expect("failure list").push(deck.label.clone());
+        Ok(kept)
     }
 
     /// Run a playback deck, uncached, in the worker's folder that does not preload the model.
@@ -341,9 +346,7 @@ impl Pool {
         match parse_log(&log, &deck.measures, out.status.code()) {
             Ok(values) => Ok(values),
             Err(e) => {
-                self.counts.failed.fetch_add(1, Ordering::Relaxed);
-                let kept = self.keep_failed(deck, &log)?;
-                self.failures.lock().expect("failure list").push(deck.label.clone());
+                let kept = self.fail(deck, &log)?;
                 bail!("deck {} failed ({}): {e:#}", deck.label, kept.display())
             }
         }

@@ -104,7 +104,7 @@ fn engines_agree_outside_the_final_brackets() {
     let shifts = setup.age_shifts(&batch_pool).unwrap();
     let batch = contexts(&setup, &batch_pool, &dir.path().join("db"), &shifts);
     let shared = contexts(&setup, &shared_pool, &dir.path().join("ds"), &shifts);
-    let warm = Baseline::read(&project("baseline")).unwrap().map(|b| b.warm_starts()).unwrap_or_default();
+    let warm = Baseline::read(&project("baseline")).unwrap().expect("the committed baseline, whose values start the searches").warm_starts();
 
     let jobs: Vec<(&Cell, Entry)> =
         setup.cells.iter().flat_map(|c| c.entries(&setup.pulse).unwrap().into_iter().map(move |e| (c, e))).collect();
