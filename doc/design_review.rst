@@ -249,6 +249,11 @@ The first table holds the findings of the review made before any design work (F1
      - serious
      - The worker loads the base deck without its ``.measure`` lines, and each fork runs the search deck's measures as ``meas`` commands after it resumes to the window end. ngspice prints them as it prints ``.measure`` results, so the pool parses the fork's text with the parser of ``ngspice -b`` logs.
      - ``worker::tests::measures_leave_the_deck_as_commands``; ``tests/engine.rs`` (``engines_agree_outside_the_final_brackets``)
+   * - B19
+     - The base deck of a fork took its struck node from the entry, not from the search deck's own strike. With the planted wrong-node fault the search decks, and so the cache keys and the playback decks, struck the partner node while every fork struck the entry's own node: the CI pass of commit 83ad34f found the correct values (MH held 0 at tt, 0.70047 fC), all 8 entries then missed playback, and the fault's command printed no moved row, so ``signoff run`` failed the faults check.
+     - serious
+     - The base deck and the strike amplitude are made from the search deck's own strike (node, time, rise and fall times, charge and polarity), so a fork runs the deck that keys the cache, with only the charge and polarity changed.
+     - ``tests/engine.rs`` (``a_fork_runs_the_search_deck_at_its_own_charge``: the base equals the search deck rendered at the base charge in the sink polarity, for both polarities of all four entries of DHLx1); the ``wrong_storage_node`` fault in ``signoff run``
 
 .. list-table:: Review of the next release's plan
    :header-rows: 1

@@ -570,29 +570,35 @@ impl CornerRun<'_> {
 
         // Run a search charge in the first window as a fork of the entry's base deck
         if matches!(c.pool.engine, Engine::Shared(_)) && kind == "search" && window == 1 {
-            let base = CellDeck {
-                strike: Strike::new(&entry.node, Polarity::Sink, BASE_CHARGE, c.pulse, timing.strike),
-                nodes: Vec::new(),
-                ..deck.clone()
-            };
-            rendered.fork = Some(fork(deck::render_cell(String::new(), &base)?.text, charge, polarity, c, &timing));
+            rendered.fork = Some(fork(&deck)?);
         }
         Ok(rendered)
     }
 }
 
-/// Describe one charge as a fork of the base deck: the amplitude the deck's `i0` gives it, signed by polarity.
-fn fork(base: String, charge: f64, polarity: Polarity, c: &CornerRun, timing: &Timing) -> Fork {
-    let (pulse, t) = (c.pulse, timing.strike);
-    let sign = if polarity == Polarity::Sink { 1.0 } else { -1.0 };
-    let amplitude = sign * charge * c.corner.unit.coulombs / (pulse.tau_fall_ps * 1e-12 - pulse.tau_rise_ps * 1e-12);
-    Fork {
-        base,
+/// Describe a search deck as a fork: its base deck, the same deck at the base charge in the
+/// sink polarity, and the strike amplitude that the deck's `i0` gives its own charge.
+///
+/// Both come from the deck's own strike, never from the entry, so the fork strikes what the
+/// deck, its cache key, strikes.
+fn fork(deck: &CellDeck) -> Result<Fork> {
+    let strike = &deck.strike;
+    let base = CellDeck {
+        strike: Strike { polarity: Polarity::Sink.name(), charge: BASE_CHARGE, ..strike.clone() },
+        nodes: Vec::new(),
+        ..deck.clone()
+    };
+    let source = strike.polarity == Polarity::Source.name();
+    let sign = if source { -1.0 } else { 1.0 };
+    let amplitude = sign * strike.charge * strike.scale * deck.unit_coulombs / (strike.tau_fall * 1e-12 - strike.tau_rise * 1e-12);
+    let t = strike.time;
+    Ok(Fork {
+        base: deck::render_cell(String::new(), &base)?.text,
         pause_ps: t - PAUSE_BEFORE_PS,
         strike_ps: t,
-        alter: format!("alter @istrike[exp] = [ 0 {amplitude:e} {t}p {}p {t}p {}p ]", pulse.tau_rise_ps, pulse.tau_fall_ps),
-        negate_charge: polarity == Polarity::Source,
-    }
+        alter: format!("alter @istrike[exp] = [ 0 {amplitude:e} {t}p {}p {t}p {}p ]", strike.tau_rise, strike.tau_fall),
+        negate_charge: source,
+    })
 }
 
 impl EntryOracle<'_> {

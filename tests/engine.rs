@@ -180,6 +180,30 @@ fn forked_deck(setup: &Setup, pool: &Pool, dir: &Path, charge: f64) -> Deck {
     deck
 }
 
+/// The fork must run the deck that keys the cache: its base is the same search deck at the base charge in the sink polarity.
+#[test]
+fn a_fork_runs_the_search_deck_at_its_own_charge() {
+    let setup = setup(&["DHLx1"]);
+    let dir = tempfile::tempdir().unwrap();
+    let pool = Pool::with_engine(dir.path(), 1, &setup.osdi, 1, None, &shared(None)).unwrap();
+    let contexts = setup.contexts(&pool, dir.path());
+    let cell = &setup.cells[0];
+    for entry in cell.entries(&setup.pulse).unwrap() {
+        let render = |charge, polarity| contexts[0].render(cell, &entry, None, "search", charge, polarity, 1).unwrap();
+        let base = render(moat_watch::engine::BASE_CHARGE, Polarity::Sink).text;
+        for (polarity, sign) in [(Polarity::Sink, 1.0), (Polarity::Source, -1.0)] {
+            let fork = render(0.5, polarity).fork.unwrap();
+            assert_eq!(fork.base, base, "{}", entry.label("tt"));
+            assert_eq!(fork.negate_charge, polarity == Polarity::Source);
+            // 0.5 fC over tau_fall - tau_rise = 18 ps is 27.78 uA, struck at 600 ps for DHLx1
+            let amplitude: f64 = fork.alter.split_whitespace().nth(5).unwrap().parse().unwrap();
+            assert!((amplitude - sign * 0.5e-15 / 18e-12).abs() < 1e-12, "{}", fork.alter);
+            assert_eq!((fork.pause_ps, fork.strike_ps), (598.0, 600.0));
+        }
+        assert!(render(0.5, Polarity::Sink).fork.is_some() && contexts[0].render(cell, &entry, None, "search", 0.5, Polarity::Sink, 2).unwrap().fork.is_none(), "a longer window runs whole");
+    }
+}
+
 #[test]
 fn a_worker_killed_in_a_request_is_restarted_and_the_request_answered() {
     let setup = setup(&["DHLx1"]);

@@ -29,16 +29,16 @@ A run-equivalent is the batch engine's CPU time per run in that comparison, 0.44
 
 ### Baseline of the shared engine
 
-`baseline/qcrit.csv`, `least.csv` and `spread.csv` were made again with the shared engine, because `bench_sha` covers the engine. These runs used all 8 cores, outside CI.
+`baseline/qcrit.csv`, `least.csv` and `spread.csv` were made again with the shared engine, because `bench_sha` covers the engine and the program. These runs used 6 or 7 of the 8 cores, outside CI.
 
 | Run | Program | Time | Runs |
 |---|---|---|---|
-| `moat-watch run --jobs 7`, no shared-engine result in the cache | d202aba | 186 s | 504 pauses, 2,520 forks, 504 playback runs, 3 threshold runs from the cache; `moved = 0` against the batch engine's baseline |
-| `moat-watch run --jobs 7`, warm from that table, then `moat-watch baseline` | 8cbdd0f | 38 s | every search run from the cache of the run above; `moved = 0` |
-| `moat-watch run --jobs 7`, warm from the new baseline | 8cbdd0f | 164 s | 504 pauses, 2,268 forks, 255 runs from the cache, 504 playback runs; `moved = 0` |
-| `moat-watch spread --jobs 7` on that run's table, then `moat-watch baseline` with the spread alone | 8cbdd0f | 793 s | 2,016 searches: 2,016 pauses, 18,276 forks, 586 runs from the cache, 504 playback runs; `moved = 0` against the batch engine's spread |
+| `moat-watch run --jobs 7` from the batch engine's baseline, no shared-engine result in the cache | d202aba | 186 s | 504 pauses, 2,520 forks, 504 playback runs, 3 threshold runs from the cache; `moved = 0` |
+| `moat-watch run --jobs 6 --baseline DIR`, warm from the table of an earlier shared-engine run (commit 8cbdd0f) whose values lie one step from the batch engine's baseline, then `moat-watch baseline` | 0127f37 | 191 s | 504 pauses, 2,268 forks, 255 runs from the cache, 504 playback runs; `moved = 0` |
+| `moat-watch run --jobs 6`, warm from the new baseline, as CI runs it | 0127f37 | 184 s | 504 pauses, 2,268 forks, 255 runs from the cache, 504 playback runs; `moved = 0` |
+| `moat-watch spread --jobs 6` on that run's table, then `moat-watch baseline` with the spread alone | 0127f37 | 955 s | 2,016 searches: 2,016 pauses, 16,842 forks, 2,019 runs from the cache, 504 playback runs; `moved = 0` against the batch engine's spread |
 
-The first two runs wrote values one step of the bisection apart, each entry within 0.375% of the other: a search warm from one of them lands on the other's grid. So `baseline/qcrit.csv` holds the values of the run warm from the batch engine's baseline. They equal that baseline's within 0.002% for 247 entries, and lie one step (0.75%) above it for 5, where a charge at a bracket end fell the other way under the shared engine. CI's run, warm from them, writes the other set. The spread was made from the table of that CI-like run, so CI's spread of DHLx1 at tt can repeat its rows. The spread of the batch engine (commit 8d27b4d) took 1,841 s for the same 2,016 searches, with more of its runs in the cache.
+A search warm from one set of values lands on a grid one step of the bisection away, within 0.375% of each entry, so runs warm from each other's tables alternate between two sets. `baseline/qcrit.csv` holds the set that a run warm from the batch engine's baseline gives: it equals that baseline within 0.004% for 247 entries and lies one step (0.75%) above it for 5, where a charge at a bracket end fell the other way under the shared engine. CI's run, warm from it, writes the other set, and the spread was made from that set, so CI's spread of DHLx1 at tt repeats its rows. The spread of the batch engine (commit 8d27b4d) took 1,841 s on 7 workers for the same 2,016 searches, with as many runs from the cache.
 
 ## Monte Carlo spread
 

@@ -199,7 +199,7 @@ A PMOS is under stress when, in the fresh entry's zero-charge reference run 1 ps
 
 A card whose PMOS model lacks `dvtshift`, `eot`, `epsrox`, `hfin` or `tfin` stops the run before any simulation, naming the card. Without `config/ageing.toml` every entry is fresh. `--ages fresh` runs the fresh entries alone, and an aged entry always runs after its fresh one, whose reference run gives the stress set. An aged search starts warm from its own baseline value, else from the fresh Qcrit of the same run.
 
-In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner. That run is `moat-watch run --jobs 7` on the program of commit 8cbdd0f with the shared engine, warm from the baseline before it.
+In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner. That run is `moat-watch run --jobs 6` on the program of commit 0127f37 with the shared engine (see `doc/budget.md`, "Baseline of the shared engine").
 
 | Cell | tt fresh, 10y | ff fresh, 10y | ss fresh, 10y |
 |---|---|---|---|
@@ -292,7 +292,7 @@ A least row takes, in each sample, the least Qcrit over the cell's entries, and 
 
 `moat-watch baseline` takes `spread.csv` into `baseline/spread.csv` when `spread.toml` lies beside it, replacing only the cells, corners and ages that the spread covered. An entry with a miss is left out of the baseline with its cell's least row, and the command lists it. A group short of an entry that is neither written nor a miss is refused. The diff compares the mean and the least sample of each row with the table's moved rule, 5% of the baseline value or the wider bracket. The mean has no bracket, so its limit is 5%. It names the cause from the provenance that differs, as the table's diff does, and `variation` for a changed `variation_sha`. A spread row is never rerun, so a row with two candidate causes is reported as undetermined between them. A spread exits 3 when a row moved.
 
-The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the table of CI's `moat-watch run`. CI_SPREAD_SENTENCE These are its least rows in the committed `baseline/spread.csv`, which came from the full run below.
+The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the table of CI's `moat-watch run`. In the CI pass of commit 83ad34f its 10 rows were equal, field by field, to those of DHLx1 at tt in that commit's `baseline/spread.csv`. These are the least rows of DHLx1 at tt in the committed `baseline/spread.csv`, which came from the full run below.
 
 | Least row | Nominal | Mean | Std | Least (sample) | Greatest |
 |---|---|---|---|---|---|
@@ -301,14 +301,14 @@ The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches,
 
 Entry by entry, the standard deviation runs from 0.070 to 0.103 fC, 8% to 14% of the mean. With 8 samples the least sample of a cell lies some 15% below its nominal value.
 
-The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 7`, after `moat-watch run --jobs 7` on the program of commit 8cbdd0f with the shared engine: 2,016 searches, every one converged, every least sample passed playback, and the worst bracket was 0.995% of its estimate. Against the spread of the batch engine that the baseline held before (commit 8d27b4d), no row moved and no mean shifted by more than 0.25%. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
+The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 7`, after `moat-watch run --jobs 6` on the program of commit 0127f37 with the shared engine: 2,016 searches, every one converged, every least sample passed playback, and the worst bracket was 0.995% of its estimate. Against the spread of the batch engine that the baseline held before (commit 8d27b4d), no row moved and no mean shifted by more than 0.25%. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
 
 | Cell | tt fresh | ff fresh | ss fresh |
 |---|---|---|---|
 | DFFHQNx1 | 0.566, 0.572 ± 0.052, 0.513 | 0.863, 0.870 ± 0.067, 0.795 | 0.356, 0.362 ± 0.037, 0.320 |
 | DFFLQx4 | 0.579, 0.592 ± 0.051, 0.516 | 0.875, 0.896 ± 0.065, 0.799 | 0.366, 0.379 ± 0.036, 0.326 |
 | SDFHx1 | 0.566, 0.570 ± 0.035, 0.517 | 0.863, 0.867 ± 0.043, 0.801 | 0.356, 0.360 ± 0.025, 0.320 |
-| DHLx1 | 0.700, 0.687 ± 0.066, 0.590 | 1.041, 1.038 ± 0.093, 0.899 | 0.456, 0.425 ± 0.037, 0.369 |
+| DHLx1 | 0.700, 0.687 ± 0.066, 0.590 | 1.041, 1.038 ± 0.093, 0.898 | 0.456, 0.425 ± 0.037, 0.369 |
 | DLLx2 | 0.862, 0.801 ± 0.056, 0.685 | 1.261, 1.214 ± 0.069, 1.053 | 0.554, 0.506 ± 0.050, 0.435 |
 | ICGx3 | 0.762, 0.752 ± 0.033, 0.702 | 1.151, 1.141 ± 0.055, 1.069 | 0.491, 0.477 ± 0.022, 0.445 |
 
@@ -318,7 +318,7 @@ The committed `baseline/spread.csv` comes from one full spread, `moat-watch spre
 | DFFLQx4 | 0.495, 0.510 ± 0.050, 0.438 | 0.701, 0.719 ± 0.063, 0.624 | 0.326, 0.337 ± 0.035, 0.286 |
 | SDFHx1 | 0.485, 0.489 ± 0.033, 0.439 | 0.691, 0.696 ± 0.041, 0.631 | 0.318, 0.319 ± 0.025, 0.281 |
 | DHLx1 | 0.619, 0.600 ± 0.048, 0.521 | 0.877, 0.868 ± 0.069, 0.757 | 0.414, 0.377 ± 0.027, 0.334 |
-| DLLx2 | 0.771, 0.697 ± 0.059, 0.610 | 1.071, 1.008 ± 0.065, 0.894 | 0.481, 0.446 ± 0.047, 0.398 |
+| DLLx2 | 0.771, 0.697 ± 0.059, 0.610 | 1.071, 1.008 ± 0.065, 0.894 | 0.481, 0.445 ± 0.047, 0.398 |
 | ICGx3 | 0.685, 0.673 ± 0.030, 0.631 | 0.985, 0.973 ± 0.038, 0.915 | 0.452, 0.432 ± 0.016, 0.410 |
 
 For the fresh least rows of that run, the figures `sigma_over_mean_*` run from 4.4% (ICGx3 at tt) to 10.1% (DFFHQNx1 at ss), and the clock gate ICGx3 spreads least at every corner. The nominal values come from the run's table, which was warm-started from the committed `baseline/qcrit.csv`, so they may differ from the baseline's values by up to the 1% search resolution.
