@@ -15,7 +15,7 @@ Outside CI, on the program of commit abbb69d, `moat-watch run --cells DHLx1,DFFH
 | Wall time | 49.3 s | 81.7 s | 0.622 |
 | CPU time, user and system | 88.4 s | 149.3 s | 0.612 |
 
-Both engines ran the same 28 entries (14 fresh and 14 at 10y) to the same 28 written rows, `moved = 0` against the baseline.
+Both engines wrote all 28 entries (14 fresh and 14 at 10y), `moved = 0` against the baseline.
 
 | Runs of the 28 entries | shared | batch |
 |---|---|---|
@@ -25,7 +25,7 @@ Both engines ran the same 28 entries (14 fresh and 14 at 10y) to the same 28 wri
 | Playback runs, whole | 56 | 56 |
 | Run-equivalents per entry, from the CPU time | 7.1 | 12.0 |
 
-A run-equivalent is the batch engine's CPU time per run in that comparison, 0.443 s (149.3 s for 337 runs). Each entry makes 10 runs and 2 playback runs under either engine. A fork costs the part of a run after the strike, so the saving is largest where the strike comes late: DFFHQNx1's slave entries strike at 800 ps of 1,300. The supply run gains nothing, because its base deck is run to the pause for one fork.
+A run-equivalent is the batch engine's CPU time per run in that comparison, 0.443 s (149.3 s for 337 runs). Each entry makes 10 runs and 2 playback runs under either engine. A fork pays only for the part of a run after the strike, so the saving is largest where the strike comes late: DFFHQNx1's slave entries strike at 800 ps of 1,300. The supply run gains nothing, because its base deck is run to the pause for one fork.
 
 ### Baseline of the shared engine
 
@@ -38,7 +38,7 @@ A run-equivalent is the batch engine's CPU time per run in that comparison, 0.44
 | `moat-watch run --jobs 6`, warm from the new baseline, as CI runs it | 0127f37 | 184 s | 504 pauses, 2,268 forks, 255 runs from the cache, 504 playback runs; `moved = 0` |
 | `moat-watch spread --jobs 6` on that run's table, then `moat-watch baseline` with the spread alone | 0127f37 | 955 s | 2,016 searches: 2,016 pauses, 16,842 forks, 2,019 runs from the cache, 504 playback runs; `moved = 0` against the batch engine's spread |
 
-After the fix of B19 (commit 9f30921), which changes no deck, the same three runs and the spread ran again from the cache, each in under a minute with only their playback runs simulated, and wrote the same values under the new `bench_sha`; the committed files are theirs.
+After the fix of B19 (commit 9f30921), which changes no deck, the same two runs and the spread ran again from the cache, each in under a minute with only their playback runs simulated, and wrote the same values under the new `bench_sha`; the committed files are theirs.
 
 A search warm from one set of values lands on a grid one step of the bisection away, within 0.375% of each entry, so runs warm from each other's tables alternate between two sets. `baseline/qcrit.csv` holds the set that a run warm from the batch engine's baseline gives: it equals that baseline within 0.004% for 247 entries and lies one step (0.75%) above it for 5, where a charge at a bracket end fell the other way under the shared engine. CI's run, warm from it, writes the other set, and the spread was made from that set, so CI's spread of DHLx1 at tt repeats its rows. The spread of the batch engine (commit 8d27b4d) took 1,841 s on 7 workers for the same 2,016 searches, with as many runs from the cache.
 
