@@ -4,7 +4,19 @@ These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone
 
 ## Shared engine
 
-CI_PASS
+The pass of commit df10f63 ran every reference, search and supply run with the shared engine, the default.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 3 s | checks cargo, ngspice, signoff, the kit, and that the system loader finds `libngspice.so` |
+| build | 190 s | `cargo build --release --locked`, with libloading and libc added |
+| tests | 827 s | `cargo test --release --locked`; of this, 342 s are `tests/diff_causes.rs`, 138 s `tests/engine.rs` (the outcome test runs 28 searches in each engine on 2 workers), 106 s `tests/second_method.rs` and 51 s `tests/reference.rs` |
+| characterise | 528 s | `moat-watch run`, 252 entries on 2 workers: 504 base decks run to their pause, 2,520 forks, 3 threshold runs and 504 playback runs, `moved = 0`, `supply_deviations = 0` |
+| spread | 46 s | `moat-watch spread --cells DHLx1 --corners tt`: 64 searches in 64 pauses and 616 forks, and 16 playback runs; `moved = 0`, and its 10 rows equal those of `baseline/spread.csv` field by field |
+| signoff | 713 s | `signoff run`: the benches `qcrit` at three corners and `spread` at tt in 186 s, then the faults check in 526 s, 5 of 5 caught |
+| whole pass | 2,307 s | 38.5 minutes, inside the 60 |
+
+The characterise step made the same entries as the batch engine's pass of commit 48e64d9 in 0.51 of its 1,040 s. Taken in that pass's CPU time per run, 0.69 s, the step cost 6.1 run-equivalents per entry, against 12 whole runs under the batch engine: 2 pauses, 10 forks and 2 playback runs. The pass of commit 83ad34f, which failed its faults check (B19 in `doc/design_review.rst`), took 558 s to characterise and 78 s for the spread while other runs used the remaining six cores.
 
 ### The two engines on the same entries
 
