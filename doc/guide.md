@@ -146,13 +146,13 @@ Each deck names its engine in its header, so the cache keeps the two engines apa
 | Delivered charge | within 0.1% of the charge |
 | Stress set | equal under both engines for every aged entry |
 
-On the program of commit 8cbdd0f (`cargo test --release --test engine engines_agree -- --nocapture`, 6 workers) the test ran 28 searches in each engine, fresh and aged, and every charge of either through the other.
+On the program of commit ce70b39 (`cargo test --release --test engine engines_agree -- --nocapture`, 6 workers, warm from the committed baseline) the test ran 28 searches in each engine, fresh and aged, and every charge of either through the other.
 
 | Result | Value |
 |---|---|
 | Brackets equal to the last digit | 27 of 28 |
-| Brackets one bisection step apart | DFFHQNx1 slave SH held 1 at tt, fresh: batch 0.673029 to 0.678115 fC, shared 0.678115 to 0.683201 fC |
-| Charges that fell differently | one, listed: 0.678115 fC on that entry flipped under batch and stayed intact under shared |
+| Brackets one bisection step apart | DFFHQNx1 slave SH held 1 at tt, fresh: batch 0.673011 to 0.678097 fC, shared 0.678097 to 0.683183 fC |
+| Charges that fell differently | one, listed: 0.678097 fC on that entry flipped under batch and stayed intact under shared |
 | Delivered charges, largest difference | 0.039% of the charge |
 | Stress sets | equal for all 14 aged entries |
 
