@@ -254,6 +254,11 @@ The first table holds the findings of the review made before any design work (F1
      - serious
      - The base deck and the strike amplitude are made from the search deck's own strike (node, time, rise and fall times, charge and polarity), so a fork runs the deck that keys the cache, with only the charge and polarity changed.
      - ``tests/engine.rs`` (``a_fork_runs_the_search_deck_at_its_own_charge``: the base equals the search deck rendered at the base charge in the sink polarity, for both polarities of all four entries of DHLx1); the ``wrong_storage_node`` fault in ``signoff run``
+   * - B20
+     - CI's check for ``libngspice.so`` piped ``ldconfig -p`` into ``grep -q`` under ``pipefail``. grep stops at the first match, ldconfig then dies on the cut pipe, and the check failed a clean pass of commit d8e6710 although the library is there. The version lines of the install step had the same pattern with shorter output.
+     - minor
+     - ``.ci/run`` reads each command's whole output into a variable first, then searches it.
+     - the CI pass of commit 4f7132f
 
 .. list-table:: Review of the next release's plan
    :header-rows: 1
