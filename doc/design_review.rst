@@ -258,7 +258,7 @@ The first table holds the findings of the review made before any design work (F1
      - CI's check for ``libngspice.so`` piped ``ldconfig -p`` into ``grep -q`` under ``pipefail``. grep stops at the first match, ldconfig then dies on the cut pipe, and the check failed a clean pass of commit d8e6710 although the library is there. The version lines of the install step had the same pattern with shorter output.
      - minor
      - ``.ci/run`` reads each command's whole output into a variable first, then searches it.
-     - the CI pass of commit 4f7132f
+     - every CI pass from commit 4f7132f on, which runs the check from the install step
 
 .. list-table:: Review of the next release's plan
    :header-rows: 1
