@@ -98,8 +98,8 @@ pub struct Request {
 #[derive(Clone, Debug, Serialize, Deserialize)]
 #[serde(tag = "answer", rename_all = "lowercase")]
 pub enum Answer {
-    Ready { library: String },
-    Done { log: String, paused_ps: f64 },
+    Ready { library: String, version: String },
+    Done { log: String },
     Failed { error: String, log: String },
 }
 
@@ -118,8 +118,9 @@ pub struct Worker {
 impl Worker {
     /// Start a worker in `dir` and wait for it to load the library.
     ///
-    /// The folder's .spiceinit loads the model, as for the batch engine.
-    pub fn start(shared: &Shared, dir: &Path) -> Result<Worker> {
+    /// The folder's .spiceinit loads the model, as for the batch engine. The library must be
+    /// the version of `ngspice` on PATH, `ngspice`, which every deck and table records.
+    pub fn start(shared: &Shared, dir: &Path, ngspice: &str) -> Result<Worker> {
         let log = dir.join("worker.log");
         let stderr = std::fs::OpenOptions::new()
             .create(true)
@@ -144,7 +145,11 @@ impl Worker {
         };
         let mut worker = Worker { child, stdin, stdout: BufReader::new(stdout), log };
         match worker.read() {
-            Ok(Answer::Ready { .. }) => Ok(worker),
+            Ok(Answer::Ready { version, .. }) if version == ngspice => Ok(worker),
+            Ok(Answer::Ready { version, .. }) => bail!(
+                "the shared engine loaded {version} from {}, but ngspice on PATH, which the decks and tables record, is {ngspice}",
+                shared.tried()
+            ),
             Ok(Answer::Failed { error, .. }) => bail!("the shared engine cannot load libngspice, tried {}: {error}", shared.tried()),
             Ok(other) => bail!("the worker answered {other:?} when it started"),
             Err(Death(why)) => bail!("the worker died as it started ({why}); see {}", worker.log.display()),
@@ -206,9 +211,9 @@ mod tests {
 
     #[test]
     fn answers_round_trip_as_one_line() {
-        let answer = Answer::Done { log: "end_0 = 1\nqdel = 2\n".into(), paused_ps: 598.5 };
+        let answer = Answer::Done { log: "end_0 = 1\nqdel = 2\n".into() };
         let line = serde_json::to_string(&answer).unwrap();
         assert!(!line.contains('\n'));
-        assert!(matches!(serde_json::from_str(&line).unwrap(), Answer::Done { paused_ps, .. } if paused_ps == 598.5));
+        assert!(matches!(serde_json::from_str(&line).unwrap(), Answer::Done { log } if log == "end_0 = 1\nqdel = 2\n"));
     }
 }

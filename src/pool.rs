@@ -35,12 +35,15 @@ pub fn ngspice_version() -> Result<String> {
         .arg("--version")
         .output()
         .context("cannot start ngspice; is it on PATH?")?;
-    let text = String::from_utf8_lossy(&out.stdout);
+    version_line(&String::from_utf8_lossy(&out.stdout)).context("ngspice --version printed no version line")
+}
+
+/// Find the version, such as `ngspice-45`, in what `ngspice --version` or the library's `version -s` prints.
+pub fn version_line(text: &str) -> Option<String> {
     text.lines()
         .map(|l| l.trim_matches(|c: char| c == '*' || c.is_whitespace()))
         .find(|l| l.starts_with("ngspice-"))
         .map(|l| l.split(':').next().unwrap_or(l).trim().to_string())
-        .context("ngspice --version printed no version line")
 }
 
 #[derive(Default)]
@@ -71,6 +74,8 @@ pub struct Pool {
     pub workers: usize,
     pub counts: Counts,
     pub engine: Engine,
+    /// Version of `ngspice` on PATH, which the decks and tables record; the shared engine's library must match it
+    ngspice: String,
     slots: Vec<Mutex<Slot>>,
     cache: Option<Cache>,
     progress: Progress,
@@ -127,14 +132,19 @@ impl Pool {
             Progress::Lines
         };
         let slots: Vec<Mutex<Slot>> = (0..workers).map(|_| Mutex::new(Slot::default())).collect();
+        let ngspice = match engine {
+            Engine::Shared(_) => ngspice_version()?,
+            Engine::Batch => String::new(),
+        };
         if let (Engine::Shared(shared), Some(first)) = (engine, slots.first()) {
-            first.lock().expect("worker slot").worker = Some(Worker::start(shared, &root.join("w0"))?);
+            first.lock().expect("worker slot").worker = Some(Worker::start(shared, &root.join("w0"), &ngspice)?);
         }
         Ok(Pool {
             root: root.to_path_buf(),
             workers,
             counts: Counts::default(),
             engine: engine.clone(),
+            ngspice,
             slots,
             cache,
             progress,
@@ -263,7 +273,7 @@ impl Pool {
         let mut deaths = Vec::new();
         let (log, error) = loop {
             if slot.worker.is_none() {
-                slot.worker = Some(Worker::start(shared, &dir)?);
+                slot.worker = Some(Worker::start(shared, &dir, &self.ngspice)?);
                 slot.key = None;
             }
             if slot.key.as_ref() != Some(&request.key) {
@@ -372,6 +382,13 @@ impl Pool {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn version_line_of_the_program_and_the_library() {
+        assert_eq!(version_line("******\n** ngspice-45 : Circuit level simulation program\n").as_deref(), Some("ngspice-45"));
+        assert_eq!(version_line("stdout ******\n** ngspice-45\n** Creation Date\n").as_deref(), Some("ngspice-45"));
+        assert_eq!(version_line("** Please get your ngspice manual\n"), None);
+    }
 
     #[test]
     fn jobs_flag_wins_and_zero_fails() {

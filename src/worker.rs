@@ -143,6 +143,7 @@ impl Ngspice {
             bail!("ngspice started with: {line}");
         }
         ngspice.run("set num_threads=1")?;
+        take_log();
         Ok(ngspice)
     }
 
@@ -206,10 +207,6 @@ pub fn split_measures(deck: &str) -> (Vec<&str>, Vec<String>) {
 /// What ngspice prints when `stop when` pauses a run; not an error
 const PAUSE_NOTICE: [&str; 2] = ["doAnalyses: pause requested", "run simulation interrupted"];
 
-struct Paused {
-    key: String,
-    time_ps: f64,
-}
 
 /// Serve requests on standard input until it closes.
 pub fn serve(library: &str) -> Result<()> {
@@ -233,19 +230,26 @@ pub fn serve(library: &str) -> Result<()> {
             return Err(e);
         }
     };
-    say(&Answer::Ready { library: library.to_string() })?;
+    // Say which ngspice the library is, for the pool to hold against the one the tables record
+    ngspice.run("version -s")?;
+    let printed = take_log();
+    let Some(version) = crate::pool::version_line(&printed) else {
+        bail!("{library} printed no version for `version -s`: {printed}");
+    };
+    say(&Answer::Ready { library: library.to_string(), version })?;
 
-    let mut paused: Option<Paused> = None;
+    // Key of the base deck that the library holds paused
+    let mut paused: Option<String> = None;
     for line in std::io::stdin().lock().lines() {
         let request: Request = serde_json::from_str(&line?).context("garbled request")?;
-        if paused.as_ref().is_none_or(|p| p.key != request.key) {
+        if paused.as_ref() != Some(&request.key) {
             if paused.take().is_some() {
                 // Free the last entry's circuit and its plot
                 ngspice.run("remcirc")?;
                 ngspice.run("destroy all")?;
             }
             match pause(&ngspice, &request) {
-                Ok(time_ps) => paused = Some(Paused { key: request.key.clone(), time_ps }),
+                Ok(()) => paused = Some(request.key.clone()),
                 Err(e) if EXITED.load(Ordering::SeqCst) => return Err(e),
                 Err(e) => {
                     say(&Answer::Failed { error: format!("{e:#}"), log: take_log() })?;
@@ -256,15 +260,14 @@ pub fn serve(library: &str) -> Result<()> {
                 }
             }
         }
-        let time_ps = paused.as_ref().map_or(f64::NAN, |p| p.time_ps);
         let log = fork(&ngspice, &request)?;
-        say(&Answer::Done { log, paused_ps: time_ps })?;
+        say(&Answer::Done { log })?;
     }
     Ok(())
 }
 
-/// Load the base deck and run it to the pause; return the time it paused at, ps.
-fn pause(ngspice: &Ngspice, request: &Request) -> Result<f64> {
+/// Load the base deck and run it to the pause, which must land between the pause time and the strike.
+fn pause(ngspice: &Ngspice, request: &Request) -> Result<()> {
     take_log();
     let (lines, _) = split_measures(&request.deck);
     ngspice.load_circuit(&lines)?;
@@ -283,7 +286,7 @@ fn pause(ngspice: &Ngspice, request: &Request) -> Result<f64> {
             request.strike_ps
         );
     }
-    Ok(time_ps)
+    Ok(())
 }
 
 /// Fork the paused run, finish it in the child with the request's commands, and return the child's log.

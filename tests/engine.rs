@@ -3,7 +3,7 @@
 use moat_watch::agreement::{agreement, Bracket, Pair};
 use moat_watch::baseline::Baseline;
 use moat_watch::deck::Deck;
-use moat_watch::engine::{Engine, Shared};
+use moat_watch::engine::{Engine, Shared, Worker};
 use moat_watch::pool::{pool_size, Pool};
 use moat_watch::run::{judge_charge, node_voltages, reference_run, search_entry, Aged, Cell, CornerRun, Entry};
 use moat_watch::search::{Polarity, SearchResult};
@@ -255,4 +255,15 @@ fn a_missing_library_fails_before_any_run_naming_the_path() {
     let message = format!("{:#}", Pool::with_engine(dir.path(), 1, &setup.osdi, 1, None, &shared(Some(&missing))).err().unwrap());
     eprintln!("engine: {message}");
     assert!(message.contains(&missing.display().to_string()) && message.contains("--ngspice-library"), "{message}");
+}
+
+#[test]
+fn a_library_of_another_version_than_the_recorded_ngspice_fails() {
+    let dir = tempfile::tempdir().unwrap();
+    let engine = Shared { library: None, program: env!("CARGO_BIN_EXE_moat-watch").into() };
+    std::fs::write(dir.path().join(".spiceinit"), "set num_threads=1\n").unwrap();
+    let message = format!("{:#}", Worker::start(&engine, dir.path(), "ngspice-nokit").err().unwrap());
+    eprintln!("engine: {message}");
+    assert!(message.contains("loaded ngspice-") && message.contains("is ngspice-nokit"), "{message}");
+    assert!(Worker::start(&engine, dir.path(), &moat_watch::pool::ngspice_version().unwrap()).is_ok());
 }
