@@ -50,7 +50,7 @@ A run-equivalent is the batch engine's CPU time per run in that comparison, 0.44
 | `moat-watch run --jobs 6`, warm from the new baseline, as CI runs it | 0127f37 | 184 s | 504 pauses, 2,268 forks, 255 runs from the cache, 504 playback runs; `moved = 0` |
 | `moat-watch spread --jobs 6` on that run's table, then `moat-watch baseline` with the spread alone | 0127f37 | 955 s | 2,016 searches: 2,016 pauses, 16,842 forks, 2,019 runs from the cache, 504 playback runs; `moved = 0` against the batch engine's spread |
 
-After the fix of B19 (commit 9f30921), which changes no deck, the same two runs and the spread ran again from the cache, each in under a minute with only their playback runs simulated, and wrote the same values under the new `bench_sha`; the committed files are theirs.
+After the fix of B19 (commit 9f30921), and again after that of B21 (commit 73e2aa6), neither of which changes a deck, the same two runs and the spread ran again from the cache, each in under a minute with only their playback runs simulated, and wrote the same values under the new `bench_sha`; the committed files are those of commit 73e2aa6.
 
 A search warm from one set of values lands on a grid one step of the bisection away, within 0.375% of each entry, so runs warm from each other's tables alternate between two sets. `baseline/qcrit.csv` holds the set that a run warm from the batch engine's baseline gives: it equals that baseline within 0.004% for 247 entries and lies one step (0.75%) above it for 5, where a charge at a bracket end fell the other way under the shared engine. CI's run, warm from it, writes the other set, and the spread was made from that set, so CI's spread of DHLx1 at tt repeats its rows. The spread of the batch engine (commit 8d27b4d) took 1,841 s on 7 workers for the same 2,016 searches, with as many runs from the cache.
 

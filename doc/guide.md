@@ -199,7 +199,7 @@ A PMOS is under stress when, in the fresh entry's zero-charge reference run 1 ps
 
 A card whose PMOS model lacks `dvtshift`, `eot`, `epsrox`, `hfin` or `tfin` stops the run before any simulation, naming the card. Without `config/ageing.toml` every entry is fresh. `--ages fresh` runs the fresh entries alone, and an aged entry always runs after its fresh one, whose reference run gives the stress set. An aged search starts warm from its own baseline value, else from the fresh Qcrit of the same run.
 
-In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner. That run is `moat-watch run` with the shared engine on the program of commit 0127f37, written again from the cache on commit 9f30921 (see `doc/budget.md`, "Baseline of the shared engine").
+In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner. That run is `moat-watch run` with the shared engine on the program of commit 0127f37, written again from the cache on commit 73e2aa6 (see `doc/budget.md`, "Baseline of the shared engine").
 
 | Cell | tt fresh, 10y | ff fresh, 10y | ss fresh, 10y |
 |---|---|---|---|
@@ -301,7 +301,7 @@ The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches,
 
 Entry by entry, the standard deviation runs from 0.070 to 0.103 fC, 8% to 14% of the mean. With 8 samples the least sample of a cell lies some 15% below its nominal value.
 
-The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 7`, after `moat-watch run --jobs 6` on the program of commit 0127f37 with the shared engine, written again from the cache on commit 9f30921: 2,016 searches, every one converged, every least sample passed playback, and the worst bracket was 0.995% of its estimate. Against the spread of the batch engine that the baseline held before (commit 8d27b4d), no row moved and no mean shifted by more than 0.25%. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
+The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 7`, after `moat-watch run --jobs 6` on the program of commit 0127f37 with the shared engine, written again from the cache on commit 73e2aa6: 2,016 searches, every one converged, every least sample passed playback, and the worst bracket was 0.995% of its estimate. Against the spread of the batch engine that the baseline held before (commit 8d27b4d), no row moved and no mean shifted by more than 0.25%. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
 
 | Cell | tt fresh | ff fresh | ss fresh |
 |---|---|---|---|
