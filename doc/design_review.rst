@@ -263,7 +263,7 @@ The first table holds the findings of the review made before any design work (F1
      - Under the shared engine the decks and tables recorded the version of ``ngspice`` on PATH, but the runs were made by ``libngspice.so``, which ``--ngspice-library`` or the system loader may give in another version. The diff would then name no ``ngspice`` cause for a move that the library made.
      - serious
      - Each worker prints the library's version with ``version -s`` when it starts, and the pool stops before any simulation unless it equals the version of ``ngspice`` on PATH. Found on a last read of the change, not by a run.
-     - ``tests/engine.rs`` (``a_library_of_another_version_than_the_recorded_ngspice_fails``), ``pool::tests::version_line_of_the_program_and_the_library``
+     - ``tests/engine.rs`` (``a_library_of_another_version_than_the_recorded_ngspice_fails``), ``measure::tests::version_line_of_the_program_and_the_library``
 
 .. list-table:: Review of the next release's plan
    :header-rows: 1

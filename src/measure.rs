@@ -79,6 +79,27 @@ pub fn parse_log(
     Ok(values)
 }
 
+/// Find the version, such as `ngspice-45`, in what `ngspice --version` or the library's `version -s` prints.
+pub fn version_line(text: &str) -> Option<String> {
+    text.lines()
+        .map(|l| l.trim_matches(|c: char| c == '*' || c.is_whitespace()))
+        .find(|l| l.starts_with("ngspice-"))
+        .map(|l| l.split(':').next().unwrap_or(l).trim().to_string())
+}
+
+/// Split a deck into the lines ngspice loads and its measures as commands.
+pub fn split_measures(deck: &str) -> (Vec<&str>, Vec<String>) {
+    let mut lines = Vec::new();
+    let mut measures = Vec::new();
+    for line in deck.lines() {
+        match line.strip_prefix(".measure ") {
+            Some(rest) => measures.push(format!("meas {rest}")),
+            None => lines.push(line),
+        }
+    }
+    (lines, measures)
+}
+
 /// Tell whether one line of ngspice output shows an error or a failed measure.
 pub fn is_problem(line: &str) -> bool {
     line.split('\r').map(str::trim).any(|text| failed_measure(text).is_some() || is_error_line(text))
@@ -185,6 +206,20 @@ mod tests {
             .to_string();
         println!("rejected: {message}");
         message
+    }
+
+    #[test]
+    fn version_line_of_the_program_and_the_library() {
+        assert_eq!(version_line("******\n** ngspice-45 : Circuit level simulation program\n").as_deref(), Some("ngspice-45"));
+        assert_eq!(version_line("stdout ******\n** ngspice-45\n** Creation Date\n").as_deref(), Some("ngspice-45"));
+        assert_eq!(version_line("** Please get your ngspice manual\n"), None);
+    }
+
+    #[test]
+    fn measures_leave_the_deck_as_commands() {
+        let (lines, measures) = split_measures("* t\nR1 a 0 1\n.measure tran end_0 find v(a) at=1p\n.end\n");
+        assert_eq!(lines, ["* t", "R1 a 0 1", ".end"]);
+        assert_eq!(measures, ["meas tran end_0 find v(a) at=1p"]);
     }
 
     #[test]

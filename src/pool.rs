@@ -3,7 +3,7 @@
 use crate::cache::Cache;
 use crate::deck::{sha256_hex, Deck};
 use crate::engine::{Answer, Death, Engine, Fork, Request, Shared, Worker};
-use crate::measure::parse_log;
+use crate::measure::{parse_log, split_measures, version_line};
 use anyhow::{bail, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
 use std::collections::BTreeMap;
@@ -36,14 +36,6 @@ pub fn ngspice_version() -> Result<String> {
         .output()
         .context("cannot start ngspice; is it on PATH?")?;
     version_line(&String::from_utf8_lossy(&out.stdout)).context("ngspice --version printed no version line")
-}
-
-/// Find the version, such as `ngspice-45`, in what `ngspice --version` or the library's `version -s` prints.
-pub fn version_line(text: &str) -> Option<String> {
-    text.lines()
-        .map(|l| l.trim_matches(|c: char| c == '*' || c.is_whitespace()))
-        .find(|l| l.starts_with("ngspice-"))
-        .map(|l| l.split(':').next().unwrap_or(l).trim().to_string())
 }
 
 #[derive(Default)]
@@ -259,7 +251,7 @@ impl Pool {
     fn run_forked(&self, shared: &Shared, deck: &Deck, fork: &Fork) -> Result<BTreeMap<String, f64>> {
         let k = self.worker_index();
         let dir = self.root.join(format!("w{k}"));
-        let (_, measures) = crate::worker::split_measures(&deck.text);
+        let (_, measures) = split_measures(&deck.text);
         let request = Request {
             label: deck.label.clone(),
             key: sha256_hex(fork.base.as_bytes()),
@@ -382,13 +374,6 @@ impl Pool {
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn version_line_of_the_program_and_the_library() {
-        assert_eq!(version_line("******\n** ngspice-45 : Circuit level simulation program\n").as_deref(), Some("ngspice-45"));
-        assert_eq!(version_line("stdout ******\n** ngspice-45\n** Creation Date\n").as_deref(), Some("ngspice-45"));
-        assert_eq!(version_line("** Please get your ngspice manual\n"), None);
-    }
 
     #[test]
     fn jobs_flag_wins_and_zero_fails() {

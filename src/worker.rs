@@ -10,6 +10,7 @@
 //! worker with `OMP_NUM_THREADS=1`.
 
 use crate::engine::{Answer, Request};
+use crate::measure::{split_measures, version_line};
 use anyhow::{bail, Context, Result};
 use libloading::Library;
 use std::ffi::{c_char, c_int, c_void, CStr, CString};
@@ -191,19 +192,6 @@ impl Ngspice {
     }
 }
 
-/// Split a deck into the lines ngspice loads and its measures as commands.
-pub fn split_measures(deck: &str) -> (Vec<&str>, Vec<String>) {
-    let mut lines = Vec::new();
-    let mut measures = Vec::new();
-    for line in deck.lines() {
-        match line.strip_prefix(".measure ") {
-            Some(rest) => measures.push(format!("meas {rest}")),
-            None => lines.push(line),
-        }
-    }
-    (lines, measures)
-}
-
 /// What ngspice prints when `stop when` pauses a run; not an error
 const PAUSE_NOTICE: [&str; 2] = ["doAnalyses: pause requested", "run simulation interrupted"];
 
@@ -233,7 +221,7 @@ pub fn serve(library: &str) -> Result<()> {
     // Say which ngspice the library is, for the pool to hold against the one the tables record
     ngspice.run("version -s")?;
     let printed = take_log();
-    let Some(version) = crate::pool::version_line(&printed) else {
+    let Some(version) = version_line(&printed) else {
         bail!("{library} printed no version for `version -s`: {printed}");
     };
     say(&Answer::Ready { library: library.to_string(), version })?;
@@ -350,16 +338,4 @@ fn finish(ngspice: &Ngspice, request: &Request, pipe: OwnedFd) -> c_int {
 pub fn main(library: Option<&Path>) -> Result<()> {
     let name = library.map_or(crate::engine::SYSTEM_LIBRARY.to_string(), |p| p.display().to_string());
     serve(&name)
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn measures_leave_the_deck_as_commands() {
-        let (lines, measures) = split_measures("* t\nR1 a 0 1\n.measure tran end_0 find v(a) at=1p\n.end\n");
-        assert_eq!(lines, ["* t", "R1 a 0 1", ".end"]);
-        assert_eq!(measures, ["meas tran end_0 find v(a) at=1p"]);
-    }
 }
