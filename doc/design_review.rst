@@ -248,7 +248,7 @@ The first table holds the findings of the review made before any design work (F1
      - A paused run evaluates the deck's ``.measure`` lines when ``run`` returns at the pause, where each fails out of its interval, and ``resume`` does not evaluate them again, so a fork returned no measures.
      - serious
      - The worker loads the base deck without its ``.measure`` lines, and each fork runs the search deck's measures as ``meas`` commands after it resumes to the window end. ngspice prints them as it prints ``.measure`` results, so the pool parses the fork's text with the parser of ``ngspice -b`` logs.
-     - ``worker::tests::measures_leave_the_deck_as_commands``; ``tests/engine.rs`` (``engines_agree_outside_the_final_brackets``)
+     - ``measure::tests::measures_leave_the_deck_as_commands``; ``tests/engine.rs`` (``engines_agree_outside_the_final_brackets``)
    * - B19
      - The base deck of a fork took its struck node from the entry, not from the search deck's own strike. With the planted wrong-node fault the search decks, and so the cache keys and the playback decks, struck the partner node while every fork struck the entry's own node: the CI pass of commit 83ad34f found the correct values (MH held 0 at tt, 0.70047 fC), all 8 entries then missed playback, and the fault's command printed no moved row, so ``signoff run`` failed the faults check.
      - serious

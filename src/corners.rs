@@ -1,6 +1,7 @@
 //! Corner list
 
 use crate::config::{deserialize_keyed, line_and_column};
+use crate::kit::ChargeUnit;
 use anyhow::{anyhow, bail, Result};
 use serde::Deserialize;
 use std::collections::HashMap;
@@ -24,6 +25,23 @@ pub struct ListedCorner {
     pub card_name: Option<String>,
     pub vdd: f64,
     pub temp: f64,
+}
+
+/// One corner as simulated: card, supply, temperature and units.
+#[derive(Clone, Debug)]
+pub struct Corner {
+    pub name: String,
+    pub card: PathBuf,
+    pub vdd: f64,
+    pub temp: f64,
+    pub unit: ChargeUnit,
+}
+
+impl Corner {
+    /// Mark a temperature outside -40 to 125 C.
+    pub fn extrapolated(&self) -> bool {
+        extrapolated(self.temp)
+    }
 }
 
 const RESERVED_NAMES: [&str; 3] = ["tt", "ff", "ss"];

@@ -14,7 +14,8 @@ const EPS0: f64 = 8.8541878128e-12;
 const ZERO_CELSIUS: f64 = 273.15;
 const SECONDS_PER_YEAR: f64 = 365.25 * 86400.0;
 const METRES_PER_NM: f64 = 1e-9;
-const FRESH: &str = "fresh";
+/// Name of the unaged entries
+pub const FRESH: &str = "fresh";
 const NAME_LIMIT: usize = 16;
 const FIT_POINTS: usize = 3;
 const FILE_KEYS: [&str; 11] = [

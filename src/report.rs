@@ -2,7 +2,9 @@
 
 use crate::config::{Options, Pulse};
 use crate::deck::{self, Provenance};
-use crate::run::{Corner, EntryResult, SupplyCheck};
+use crate::corners::Corner;
+use crate::run::EntryResult;
+use crate::supply::SupplyCheck;
 use crate::table::{self, Least, Miss, Row, SupplyRow};
 use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
@@ -227,7 +229,7 @@ pub fn supply_text(results: &[EntryResult]) -> String {
     let mut text = format!(
         "\nSupply rule\n\n{} entries run once at {}x their supply at the nominal lower bracket end; {searched} flipped and were searched there; supply_deviations = {}\n",
         checks.len(),
-        crate::run::SUPPLY_RISE,
+        crate::supply::SUPPLY_RISE,
         counted.len()
     );
     for (r, c) in counted {
@@ -248,7 +250,7 @@ pub fn supply_text(results: &[EntryResult]) -> String {
 mod tests {
     use super::*;
     use crate::playback::{Playback, Point};
-    use crate::run::Entry;
+    use crate::cell::Entry;
     use crate::search::{Outcome, Polarity, SearchResult};
 
     #[test]

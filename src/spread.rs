@@ -9,7 +9,11 @@ use crate::playback::Playback;
 use crate::plot::{self, Histogram};
 use crate::pool::{pool_size, Pool};
 use crate::report::{self, round_charge};
-use crate::run::{play_varied, search_varied, Aged, AgeShift, Cell, CornerRun, Entry, Sampled, Varied};
+use crate::cell::{Cell, Entry};
+use crate::entry_deck::{CornerRun, Varied};
+use crate::oracle::{play_varied, search_varied, Sampled};
+use crate::stress::{AgeShift, Aged};
+use crate::nbti::FRESH;
 use crate::setup::Setup;
 use crate::table::{self, Key, Miss, Row};
 use crate::variation::{self, Fin, Stats, Variation};
@@ -493,7 +497,7 @@ impl Study<'_> {
             let nominal_least = entries.iter().map(|(row, _)| rows[*row].nominal).fold(f64::INFINITY, f64::min);
             least_rows.push(SpreadRow { kind: LEAST.to_string(), ..giver.with_stats(&stats, nominal_least) });
             plots.push((g.clone(), per_sample.iter().map(|(_, v, _)| *v).collect::<Vec<f64>>(), nominal_least));
-            if g.2 == crate::run::FRESH && stats.mean > 0.0 {
+            if g.2 == FRESH && stats.mean > 0.0 {
                 let name = if setup.corners.len() > 1 { format!("{}_{}", g.0, g.1) } else { g.0.clone() };
                 figures.sigma_over_mean.insert(name, stats.std / stats.mean);
             }
@@ -546,7 +550,7 @@ impl Study<'_> {
             corner: corner.name.clone(),
             vdd: corner.vdd,
             temp: corner.temp,
-            age: shift.map_or(crate::run::FRESH.to_string(), |s| s.name.clone()),
+            age: shift.map_or(FRESH.to_string(), |s| s.name.clone()),
             dvth_mv: shift.map_or(0.0, |s| s.dvth_mv),
             nominal: f64::NAN,
             samples: 0,

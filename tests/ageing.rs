@@ -3,7 +3,8 @@
 use moat_watch::card::ModelCard;
 use moat_watch::deck::{render_model, AgedDeck, Deck};
 use moat_watch::pool::Pool;
-use moat_watch::run::{node_voltages, reference_run, Aged, AgeShift};
+use moat_watch::oracle::reference_run;
+use moat_watch::stress::{node_voltages, AgeShift, Aged};
 use moat_watch::setup::Setup;
 use serde::Serialize;
 use std::collections::BTreeSet;

@@ -3,7 +3,7 @@
 use moat_watch::cache::Cache;
 use moat_watch::deck::Deck;
 use moat_watch::pool::Pool;
-use moat_watch::run::Aged;
+use moat_watch::stress::Aged;
 use moat_watch::search::Polarity;
 use moat_watch::setup::{osdi_path, Setup};
 use std::path::PathBuf;

@@ -5,7 +5,10 @@ use moat_watch::baseline::Baseline;
 use moat_watch::deck::Deck;
 use moat_watch::engine::{Engine, Shared, Worker};
 use moat_watch::pool::{pool_size, Pool};
-use moat_watch::run::{judge_charge, node_voltages, reference_run, search_entry, Aged, Cell, CornerRun, Entry};
+use moat_watch::cell::{Cell, Entry};
+use moat_watch::entry_deck::CornerRun;
+use moat_watch::oracle::{judge_charge, reference_run, search_entry};
+use moat_watch::stress::{node_voltages, Aged};
 use moat_watch::search::{Polarity, SearchResult};
 use moat_watch::setup::Setup;
 use rayon::prelude::*;
@@ -27,7 +30,7 @@ fn setup(cells: &[&str]) -> Setup {
 }
 
 /// Contexts of one pool at tt, with the ages of ageing.toml.
-fn contexts<'a>(setup: &'a Setup, pool: &'a Pool, dir: &Path, shifts: &[Vec<moat_watch::run::AgeShift>]) -> Vec<CornerRun<'a>> {
+fn contexts<'a>(setup: &'a Setup, pool: &'a Pool, dir: &Path, shifts: &[Vec<moat_watch::stress::AgeShift>]) -> Vec<CornerRun<'a>> {
     let mut contexts = setup.contexts(pool, dir);
     for (context, list) in contexts.iter_mut().zip(shifts) {
         context.ages = list.clone();

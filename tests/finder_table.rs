@@ -96,6 +96,6 @@ fn clock_gate_latch_is_named_enable_latch() {
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
     let liberty = moat_watch::kit::kit_corners(pdk.as_ref(), flow.as_ref()).remove(0).liberty;
     let roles = moat_watch::kit::read_pin_roles(&liberty, "ICGx3_ASAP7_75t_R").unwrap();
-    let gate = moat_watch::run::Cell::new(cell("ICGx3"), roles).unwrap();
+    let gate = moat_watch::cell::Cell::new(cell("ICGx3"), roles).unwrap();
     assert_eq!(gate.latches[0].name, "enable latch");
 }

@@ -1,7 +1,8 @@
 //! Zero-charge reference runs of every entry
 
 use moat_watch::pool::{pool_size, Pool};
-use moat_watch::run::{node_voltages, reference_run};
+use moat_watch::oracle::reference_run;
+use moat_watch::stress::node_voltages;
 use moat_watch::setup::Setup;
 use rayon::prelude::*;
 use std::path::PathBuf;

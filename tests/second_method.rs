@@ -2,7 +2,8 @@
 
 use moat_watch::baseline::Baseline;
 use moat_watch::pool::{pool_size, Pool};
-use moat_watch::run::{search_entry, search_varied, Varied};
+use moat_watch::entry_deck::Varied;
+use moat_watch::oracle::{search_entry, search_varied};
 use moat_watch::setup::Setup;
 use moat_watch::spread::{cell_sigmas, sample_of};
 use moat_watch::variation::{read_variation, second_method, sigma_lin, summarise, MEAN_SIGMAS, SIGMA_SHARE};

@@ -254,11 +254,11 @@ fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
     let sigmas = cell_sigmas(&setup, &variation).unwrap();
     let varied = sample_of(cell, &sigmas[0][0], &variation, 5);
 
-    let fresh = moat_watch::run::search_varied(&contexts[0], cell, entry, None, &varied, Some(1.040611)).unwrap();
+    let fresh = moat_watch::oracle::search_varied(&contexts[0], cell, entry, None, &varied, Some(1.040611)).unwrap();
     assert!(fresh.search.converged, "{:?}", fresh.search.reason);
     let stressed = cell.stressed_devices(&fresh.reference, setup.corners[0].vdd).unwrap();
-    let aged = moat_watch::run::Aged { shift: &shift, stressed };
-    let failed = moat_watch::run::search_varied(&contexts[0], cell, entry, Some(&aged), &varied, Some(1.036708));
+    let aged = moat_watch::stress::Aged { shift: &shift, stressed };
+    let failed = moat_watch::oracle::search_varied(&contexts[0], cell, entry, Some(&aged), &varied, Some(1.036708));
     let message = format!("{:#}", failed.expect_err("the aged sample search fails"));
     eprintln!("aged sample 5: {message}");
     assert!(message.contains("q=2.32223") && message.contains("Timestep too small"), "{message}");

@@ -1,0 +1,148 @@
+//! Cells and their entries
+
+use crate::config::Pulse;
+use crate::deck;
+use crate::finder::{find_latches, joined_nodes, Graph, Latch};
+use crate::kit::{CellKind, PinRoles};
+use crate::nbti::FRESH;
+use crate::netlist::Subckt;
+use crate::stimulus::Stimulus;
+use crate::table::Key;
+use anyhow::{bail, Context, Result};
+
+/// One cell ready to simulate.
+#[derive(Clone, Debug)]
+pub struct Cell {
+    pub subckt: Subckt,
+    pub roles: PinRoles,
+    pub latches: Vec<Latch>,
+    /// Nodes joined to each latch by a switch that conducts while it stores
+    pub joined: Vec<Vec<String>>,
+    pub probes: Vec<String>,
+    /// SHA-256 of the subcircuit as read from the netlist, before the bench uses it
+    pub netlist_sha: String,
+}
+
+impl Cell {
+    pub fn new(subckt: Subckt, roles: PinRoles) -> Result<Cell> {
+        let netlist_sha = subckt.sha256();
+        for pin in [&roles.clock, &roles.data, &roles.output] {
+            if !subckt.pins.contains(pin) {
+                bail!("{}: Liberty pin {pin} is not a port of the netlist", subckt.name);
+            }
+        }
+        let mut latches = find_latches(&subckt, &roles.clock)?;
+        if roles.kind == CellKind::ClockGate && latches.len() == 1 {
+            latches[0].name = "enable latch".into();
+        }
+        let joined = latches
+            .iter()
+            .map(|l| joined_nodes(&subckt, &roles.clock, l))
+            .collect::<Result<Vec<_>>>()?;
+        let mut probes: Vec<String> = latches
+            .iter()
+            .flat_map(|l| l.pair().map(str::to_string))
+            .chain(joined.iter().flatten().cloned())
+            .collect();
+        probes.sort();
+        probes.dedup();
+        Ok(Cell { subckt, roles, latches, joined, probes, netlist_sha })
+    }
+
+    /// Build the four entries of every latch, and two for each switch-joined node.
+    pub fn entries(&self, pulse: &Pulse) -> Result<Vec<Entry>> {
+        let graph = Graph::new(&self.subckt)?;
+        let stimulus = self.stimulus();
+        let mut entries = Vec::new();
+        for (latch, joined) in self.latches.iter().zip(&self.joined) {
+            // Judge the pair and output; a strike through a switch is judged on every latch
+            let pair: Vec<String> = latch.pair().iter().map(|n| n.to_string()).collect();
+            let everything: Vec<String> = self.latches.iter().flat_map(|l| l.pair().map(str::to_string)).collect();
+            let mut struck: Vec<(String, Vec<String>)> =
+                pair.iter().map(|n| (n.clone(), pair.clone())).collect();
+            struck.extend(joined.iter().map(|n| (n.clone(), everything.clone())));
+            for (node, nodes) in &struck {
+                for held in [false, true] {
+                    let timing = deck::timing(latch.depth, latch.storing_clock, pulse, 1);
+                    let levels = stimulus.settle(&graph, &timing, held);
+                    let initial = stimulus.initial_levels(&graph, &timing, held);
+                    let mut judged = nodes.clone();
+                    if !judged.contains(node) {
+                        judged.push(node.clone());
+                    }
+                    judged.push(self.roles.output.clone());
+                    let mut expected = Vec::new();
+                    for n in &judged {
+                        match levels.get(n).and_then(|l| l.bit()) {
+                            Some(bit) => expected.push(bit),
+                            None => bail!(
+                                "{}: the stimulus leaves {n} unknown for the {} held at {}",
+                                self.subckt.name,
+                                latch.name,
+                                held as u8
+                            ),
+                        }
+                    }
+                    entries.push(Entry {
+                        cell: self.subckt.name.clone(),
+                        latch: latch.name.clone(),
+                        node: node.to_string(),
+                        held,
+                        node_level: expected[judged.iter().position(|n| n == node).context("struck node is judged")?],
+                        clock: latch.storing_clock,
+                        depth: latch.depth,
+                        judged,
+                        expected,
+                        nodeset: initial,
+                    });
+                }
+            }
+        }
+        Ok(entries)
+    }
+
+
+    /// The stimulus of the cell's entries.
+    pub fn stimulus(&self) -> Stimulus<'_> {
+        Stimulus { roles: &self.roles, latches: &self.latches }
+    }
+}
+
+/// One storage node, held state and storing clock level.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Entry {
+    pub cell: String,
+    pub latch: String,
+    pub node: String,
+    pub held: bool,
+    pub node_level: bool,
+    pub clock: bool,
+    pub depth: usize,
+    /// Pair nodes and the cell output, with their held levels
+    pub judged: Vec<String>,
+    pub expected: Vec<bool>,
+    /// Known levels at time zero, given to the operating point as a start
+    pub nodeset: Vec<(String, bool)>,
+}
+
+impl Entry {
+    pub fn label(&self, corner: &str) -> String {
+        format!("{} {} {} held {} clock {} {corner}", self.cell, self.latch, self.node, self.held as u8, self.clock as u8)
+    }
+
+    /// Key of the entry at a corner and age, as the table and the diff name it.
+    pub fn key(&self, corner: &str, age: &str) -> Key {
+        let cell = crate::netlist::short_name(&self.cell);
+        Key::new(cell, &self.latch, &self.node, self.held as u8, self.clock as u8, corner, age)
+    }
+
+    pub fn file_stem(&self, corner: &str, age: &str) -> String {
+        let cell = crate::netlist::short_name(&self.cell);
+        let stem = format!("{corner}_{cell}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8);
+        if age == FRESH {
+            stem
+        } else {
+            format!("{stem}_{age}")
+        }
+    }
+}

@@ -11,15 +11,17 @@ moat-watch is one Rust program that drives ngspice through a rayon pool, as `ngs
 | Model card reader | `src/card.rs` | the corner's model card | parameters of the cells' PMOS model, and its aged copy |
 | Netlist reader | `src/netlist.rs` | `.cdl` or signoff's copy | devices in one canonical ngspice form |
 | Storage finder | `src/finder.rs` | devices | latches, storage pairs, keepers, storing clock level, switch-joined nodes |
-| Deck generator | `src/deck.rs`, `decks/*.sp.j2` | entry, pulse, options | deck text with `.measure` lines |
+| Entries | `src/cell.rs`, `src/stimulus.rs` | latches, pin roles, pulse | the entries of each cell, with the stimulus and the levels it sets |
+| Deck generator | `src/deck.rs`, `src/entry_deck.rs`, `decks/*.sp.j2` | entry, pulse, options | deck text with `.measure` lines |
 | Job pool | `src/pool.rs` | deck text | ngspice log, one run folder per worker |
 | Shared engine | `src/engine.rs`, `src/worker.rs` | base deck, charge | the measures of one fork of the paused run |
 | Result cache | `src/cache.rs` | deck text | measures of an earlier identical run |
 | Measure parser | `src/measure.rs` | ngspice log | the declared measures, or an error |
-| Bisection driver | `src/search.rs` | outcomes | bracket, estimate, converged flag, evaluated charges |
-| NBTI shifter | `src/nbti.rs`, `decks/vth.sp.j2` | `config/ageing.toml`, card, one threshold run | threshold shift of each age at each corner |
+| Bisection driver | `src/search.rs`, `src/oracle.rs` | outcomes of an entry's runs | bracket, estimate, converged flag, evaluated charges |
+| NBTI shifter | `src/nbti.rs`, `src/stress.rs`, `decks/vth.sp.j2` | `config/ageing.toml`, card, one threshold run, the fresh reference run | threshold shift of each age at each corner, and the devices under stress |
 | Playback | `src/playback.rs` | written deck | intact at 0.95 Qcrit, flipped at 1.05 Qcrit |
-| Supply rule | `src/run.rs` | entry, nominal bracket | one run at 1.05 times the supply, and a search there when it flips |
+| Supply rule | `src/supply.rs` | entry, nominal bracket | one run at 1.05 times the supply, and a search there when it flips |
+| Characterisation | `src/run.rs` | entries, corners, ages | every entry fresh and then at each age, through the parts above |
 | Table | `src/table.rs`, `src/report.rs` | results | `table.csv`, `least.csv`, `misses.csv`, figures |
 | Corner list | `src/corners.rs` | `config/corners.toml`, kit corners | card, supply and temperature of each corner |
 | Baseline | `src/baseline.rs` | the last run's output, `baseline/` | `baseline/qcrit.csv`, `baseline/least.csv` |
