@@ -36,6 +36,32 @@ pub struct Shared {
     pub program: PathBuf,
 }
 
+/// File name of the program that serves `moat-watch worker`
+const PROGRAM: &str = "moat-watch";
+
+impl Default for Engine {
+    /// The engine of the command line when none is given, with the system's libngspice.
+    fn default() -> Engine {
+        let program = std::env::current_exe().map(|this| worker_program(&this)).unwrap_or_else(|_| PROGRAM.into());
+        Engine::Shared(Shared { library: None, program })
+    }
+}
+
+/// Find the program that serves the workers: the running program when it is moat-watch, else the
+/// moat-watch beside it or one folder up.
+///
+/// Cargo builds its test programs in `deps/`, one folder below the moat-watch it builds with them.
+/// Where neither exists, the sibling path is kept, and starting the first worker fails naming it.
+pub fn worker_program(this: &Path) -> PathBuf {
+    if this.file_name().is_some_and(|n| n == PROGRAM) {
+        return this.to_path_buf();
+    }
+    let folder = this.parent().unwrap_or(Path::new("."));
+    let beside = folder.join(PROGRAM);
+    let above = folder.parent().map(|p| p.join(PROGRAM));
+    [Some(beside.clone()), above].into_iter().flatten().find(|p| p.is_file()).unwrap_or(beside)
+}
+
 impl Engine {
     /// Read `--engine` and `--ngspice-library`.
     pub fn from_args(name: &str, library: Option<PathBuf>, program: PathBuf) -> Result<Engine> {
@@ -207,6 +233,35 @@ mod tests {
         assert!(Engine::from_args("batch", Some("/x/libngspice.so".into()), program.clone()).is_err());
         let message = Engine::from_args("nokit", None, program).unwrap_err().to_string();
         assert!(message.contains("--engine nokit"), "{message}");
+    }
+
+    #[test]
+    fn the_default_engine_is_the_command_line_default() {
+        assert_eq!(Engine::default().name(), DEFAULT);
+        assert!(matches!(Engine::default(), Engine::Shared(Shared { library: None, .. })));
+    }
+
+    #[test]
+    fn worker_program_is_this_one_or_found_beside_or_above() {
+        let dir = tempfile::tempdir().unwrap();
+        let release = dir.path().join("release");
+        let deps = release.join("deps");
+        std::fs::create_dir_all(&deps).unwrap();
+
+        // Missing everywhere: the sibling path, which fails when the first worker starts
+        let test = deps.join("second_method-0123");
+        assert_eq!(worker_program(&test), deps.join("moat-watch"));
+
+        // One folder up, as cargo lays out test programs
+        std::fs::write(release.join("moat-watch"), "").unwrap();
+        assert_eq!(worker_program(&test), release.join("moat-watch"));
+
+        // Beside it wins over one folder up
+        std::fs::write(deps.join("moat-watch"), "").unwrap();
+        assert_eq!(worker_program(&test), deps.join("moat-watch"));
+
+        // The program itself, found or not
+        assert_eq!(worker_program(&dir.path().join("bin/moat-watch")), dir.path().join("bin/moat-watch"));
     }
 
     #[test]

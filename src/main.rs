@@ -352,7 +352,8 @@ impl Command {
                 Ok(ExitCode::SUCCESS)
             }
             Command::Playback { deck, scale } => {
-                let pool = Pool::new(Path::new("build/runs/playback"), 1, &osdi_path()?, 1)?;
+                // Play back with ngspice -b, as every playback runs whatever the engine; no worker is started
+                let pool = Pool::with_engine(Path::new("build/runs/playback"), 1, &osdi_path()?, 1, None, &Engine::Batch)?;
                 let (outcome, values) = play_file(&pool, &deck, scale)?;
                 for (name, value) in &values {
                     eprintln!("{name} = {value:e}");

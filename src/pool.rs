@@ -81,14 +81,14 @@ enum Progress {
 }
 
 impl Pool {
-    /// Make one run folder per worker, each with a .spiceinit that loads the model.
+    /// Make one run folder per worker, each with a .spiceinit that loads the model, for the default engine.
     pub fn new(root: &Path, workers: usize, osdi: &Path, entries: u64) -> Result<Pool> {
         Pool::with_cache(root, workers, osdi, entries, None)
     }
 
     /// Make the pool with a result cache for reference and search runs.
     pub fn with_cache(root: &Path, workers: usize, osdi: &Path, entries: u64, cache: Option<&Path>) -> Result<Pool> {
-        Pool::with_engine(root, workers, osdi, entries, cache, &Engine::Batch)
+        Pool::with_engine(root, workers, osdi, entries, cache, &Engine::default())
     }
 
     /// Make the pool for an engine; the shared engine starts its first worker here, before any simulation.

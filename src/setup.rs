@@ -112,7 +112,7 @@ pub struct Setup {
     pub ages: Vec<Age>,
     /// The cells' PMOS model in each corner's card, by corner
     pub pmos: Vec<ModelCard>,
-    /// Engine of the reference and search runs; batch unless the command line sets it
+    /// Engine of the reference and search runs; the command line's default unless it sets one
     pub engine: Engine,
     ngspice: String,
     osdi_sha: String,
@@ -273,7 +273,7 @@ impl Setup {
             ageing: model,
             ages,
             pmos,
-            engine: Engine::Batch,
+            engine: Engine::default(),
             ngspice: common.ngspice,
             osdi_sha: common.osdi_sha,
         })
