@@ -103,6 +103,17 @@ mod tests {
     }
 
     #[test]
+    fn differing_outcome_exactly_at_either_widened_end() {
+        // Compute each end as the bracket does, so the charge lands on it exactly
+        let b = bracket(0.5, 0.75);
+        let margin = BRACKET_WIDENING * b.estimate;
+        for (end, charge) in [("low", b.lo - margin), ("high", b.hi + margin)] {
+            let found = agreement(&b, &b, &[pair(charge, Intact, Flipped)]);
+            assert!(found.failures.is_empty() && found.listed.len() == 1, "{end} end: {found:?}");
+        }
+    }
+
+    #[test]
     fn brackets_must_overlap_in_either_order() {
         let (a, c) = (bracket(0.99, 1.00), bracket(1.0001, 1.01));
         assert_eq!(agreement(&a, &c, &[]).failures.len(), 1);

@@ -867,4 +867,20 @@ mod tests {
         let words: Vec<&str> = line.split_whitespace().collect();
         assert_eq!(&words[words.len() - 5..], ["0.70000", "0.75000", "+7.14", "5.00", "pulse"]);
     }
+
+    #[test]
+    fn a_moved_least_value_reads_shift_and_limit() {
+        // 0.600 to 0.690 with a 0.080 baseline bracket: shift 100 x 0.090 / 0.600 = +15.00,
+        // limit the bracket, wider than 5% of 0.600, so 100 x 0.080 / 0.600 = 13.33
+        let old = vec![with_width(row("DHLx1", "MH", 0.6), 0.08)];
+        let mut new = vec![with_width(row("DHLx1", "MH", 0.69), 0.006)];
+        new[0].pulse = "tau_rise=2ps tau_fall=40ps".into();
+        let text = render(&run_diff(&new, &old, &Fake::new(&[])), "test", "fC");
+        eprintln!("{text}");
+        for start in ["DHLx1 master MH", "least DHLx1 tt fresh"] {
+            let line = text.lines().find(|l| l.starts_with(start)).unwrap();
+            let words: Vec<&str> = line.split_whitespace().collect();
+            assert_eq!(&words[words.len() - 5..], ["0.60000", "0.69000", "+15.00", "13.33", "pulse"], "{start}");
+        }
+    }
 }

@@ -520,11 +520,12 @@ mod tests {
     #[test]
     fn broken_ageing_files_name_file_and_line() {
         // Case file, expected line, expected words
-        let expected: [(&str, usize, &str); 9] = [
+        let expected: [(&str, usize, &str); 10] = [
             ("garbled_line.toml", 15, "cannot read stress_vdd"),
             ("missing_key.toml", 12, "missing field `stress_temp`"),
             ("name_characters.toml", 19, "\"10 y.hot\" may hold only letters, digits and _"),
             ("name_fresh.toml", 13, "\"fresh\" is reserved for the unaged entries"),
+            ("name_long.toml", 19, "\"10y_125c_0v77_hot\" is longer than 16 characters"),
             ("name_twice.toml", 25, "\"10y\" is already used on line 13"),
             ("no_age.toml", 1, "no [[age]] table"),
             ("stress_vdd_zero.toml", 15, "stress_vdd (0) must be greater than zero"),

@@ -986,6 +986,33 @@ mod tests {
     }
 
     #[test]
+    fn a_moved_row_prints_shift_and_limit_in_percent() {
+        // Mean 0.700 to 0.770: shift 100 x 0.070 / 0.700 = +10.00, limit 5% of 0.700, so 5.00
+        // Least 0.600 to 0.690 in a 0.080 bracket: shift 100 x 0.090 / 0.600 = +15.00,
+        // limit the bracket, wider than 5% of 0.600, so 100 x 0.080 / 0.600 = 13.33
+        let mut old = row(ENTRY, "MH", 0.700, 0.600);
+        (old.least_lo, old.least_hi) = (0.560, 0.640);
+        let d = diff_spread(&[row(ENTRY, "MH", 0.770, 0.690)], &[old], &scope(), &KitCards::new());
+        let text = render_diff(&d, "case", "fC");
+        eprintln!("{}", text.trim_end());
+        let printed: Vec<Vec<&str>> = text
+            .lines()
+            .filter(|l| l.starts_with("DHLx1 latch MH"))
+            .map(|l| {
+                let words: Vec<&str> = l.split_whitespace().collect();
+                words[words.len() - 6..].to_vec()
+            })
+            .collect();
+        assert_eq!(
+            printed,
+            [
+                ["mean", "0.70000", "0.77000", "+10.00", "5.00", "unexplained"],
+                ["least", "0.60000", "0.69000", "+15.00", "13.33", "unexplained"],
+            ]
+        );
+    }
+
+    #[test]
     fn a_changed_variation_file_is_named() {
         let old = row(ENTRY, "MH", 1.0, 0.8);
         let mut new = row(ENTRY, "MH", 1.2, 0.8);

@@ -275,6 +275,14 @@ mod tests {
     }
 
     #[test]
+    fn seed_zero_is_accepted_and_minus_one_refused() {
+        let zero = parse_variation(&GOOD.replace("seed = 7", "seed = 0"), "variation.toml").unwrap();
+        assert_eq!(zero.seed, 0);
+        let message = failure(&GOOD.replace("seed = 7", "seed = -1"));
+        assert!(message.starts_with("variation.toml:4: seed (-1) must not be negative"), "{message}");
+    }
+
+    #[test]
     fn lengths_read_with_their_suffix() {
         assert!((parse_length("20n").unwrap() - 20e-9).abs() < 1e-21);
         assert!((parse_length("2e-8").unwrap() - 20e-9).abs() < 1e-21);
