@@ -238,7 +238,7 @@ The first table holds the findings of the review made before any design work (F1
      - A numerical failure of ngspice at one charge fails the whole search of a sample. In a full spread warm from the baseline's values, SDFHx1 slave SS held 1 at tt, aged, sample 5 ran 2.32222 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike; runs of the same deck at 2.0 and 2.6 fC finish.
      - minor
      - No fix: a failed run is never given a value, and the entry goes to ``spread_misses.csv`` as failed with its cell's least row left out. The committed spread, warm from the run's table, did not meet the case. An entry whose search passes such a charge stays out until it runs clean.
-     - ``tests/variation.rs`` (``a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value`` keeps the deck and expects the failure)
+     - ``tests/variation.rs`` (``a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value`` keeps the deck and expects the failure under the batch engine; under the shared engine the fork finishes 2.32222 fC and the search converges, so the test runs both)
    * - B17
      - ``ngSpice_nospiceinit``, called before ``ngSpice_Init`` as the header of the shared-library interface says, crashed ngspice 45 with a segmentation fault, so the first worker died as it started.
      - serious
@@ -264,6 +264,26 @@ The first table holds the findings of the review made before any design work (F1
      - serious
      - Each worker prints the library's version with ``version -s`` when it starts, and the pool stops before any simulation unless it equals the version of ``ngspice`` on PATH. Found on a last read of the change, not by a run.
      - ``tests/engine.rs`` (``a_library_of_another_version_than_the_recorded_ngspice_fails``), ``measure::tests::version_line_of_the_program_and_the_library``
+   * - B22
+     - ``src/pool.rs`` took the measure split from ``src/worker.rs``, and ``src/worker.rs`` took the version reader from ``src/pool.rs``, a new import circle.
+     - minor
+     - Both functions moved to the measure parser, which reads ngspice's text. No source file imports from one that imports it back, read from every ``crate::`` path outside the test modules.
+     - none; the change is the moved functions ``measure::split_measures`` and ``measure::version_line``
+   * - B23
+     - Four one-line mutations of the newer source passed every test: the age name limit as ``>=``, the seed check as ``seed <= 0``, the printed shift of ``spread_diff.txt`` with ``new + old``, and the widened agreement bracket with ``>`` at its low end. No test read the least row's shift and limit in ``diff.txt``, or a limit set by a bracket.
+     - minor
+     - A case on each side of every limit and a hand calculation of both printed columns. Each of nine mutations (the four above, the limit of each diff read against the new value, the shift of ``diff.txt``, and the high end of the bracket) was applied to a copy, and each failed a new test there.
+     - ``nbti::tests::broken_ageing_files_name_file_and_line`` (``name_long.toml``, 16 and 17 characters), ``variation::tests::seed_zero_is_accepted_and_minus_one_refused``, ``spread::tests::a_moved_row_prints_shift_and_limit_in_percent``, ``diff::tests::a_moved_least_value_reads_shift_and_limit``, ``agreement::tests::differing_outcome_exactly_at_either_widened_end``
+   * - B24
+     - The library's ``Setup`` and ``Pool`` ran the batch engine while ``moat-watch`` ran the shared one, so the second method and the other library tests checked an engine that you do not run.
+     - minor
+     - The library's default engine is the command line's. Its workers are the ``moat-watch`` program, found beside a test program where cargo builds it. Only the tests that compare the engines, and the playback command, name the batch engine. Found on the way: the sample of B16 converges under the shared engine, whose fork finishes the charge that ``ngspice -b`` can't, so its test runs both engines.
+     - ``engine::tests::the_default_engine_is_the_command_line_default``, ``engine::tests::worker_program_is_this_one_or_found_beside_or_above``; ``tests/second_method.rs`` on the shared engine (figures in the guide, section "Monte Carlo spread")
+   * - B25
+     - ``src/run.rs`` held the entries, the stimulus levels, the stress set, the deck of an entry, its runs and the supply rule in 1,100 lines, and every walk through the characterisation came back to it.
+     - minor
+     - One room per step: ``cell.rs``, ``stimulus.rs``, ``stress.rs``, ``entry_deck.rs``, ``oracle.rs``, ``supply.rs``, and ``run.rs`` for the run over corners and ages. No deck text changed. The three planted faults that patched ``run.rs`` patch the rooms that now hold their lines.
+     - ``moat-watch run --jobs 5`` of commit e02c2ab from the cache that the same command of commit 313aac9 filled: 0 runs simulated, 2,523 from the cache, 504 playback runs, every deck file and every column of ``table.csv``, ``least.csv``, ``supply.csv`` and ``misses.csv`` the same but ``bench_sha``; the three faults in CI's ``signoff run``
 
 .. list-table:: Review of the next release's plan
    :header-rows: 1

@@ -1,6 +1,7 @@
 //! Threshold variation on real decks and ngspice runs
 
 use moat_watch::deck::Deck;
+use moat_watch::engine::Engine;
 use moat_watch::pool::Pool;
 use moat_watch::search::Polarity;
 use moat_watch::setup::Setup;
@@ -237,32 +238,44 @@ fn zero_samples_and_a_missing_nominal_table_fail_before_any_run() {
     assert!(!out.exists());
 }
 
+/// Under the batch engine, whose `ngspice -b` can't finish one charge of this sample; a fork of the
+/// shared engine finishes the same charge, so the case needs the batch engine.
 #[test]
 fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
     // SDFHx1 slave SS held 1 at tt, aged, sample 5 of seed 1: warm from 1.036708 fC the search
-    // runs 2.32222 fC, where ngspice stops with "Timestep too small" 2.5 ps after the strike
+    // runs 2.32222 fC, where ngspice -b stops with "Timestep too small" 2.5 ps after the strike
     let setup = Setup::for_run(&project("config"), None, &["SDFHx1".into()], &["tt".into()], &[]).unwrap();
     let variation = read_variation(&project("config/variation.toml")).unwrap();
     assert_eq!(variation.seed, 1, "the case was found with seed 1");
     let cell = &setup.cells[0];
     let entries = cell.entries(&setup.pulse).unwrap();
     let entry = entries.iter().find(|e| e.latch == "slave" && e.node == "SS" && e.held).expect("SDFHx1 has slave SS held 1");
-    let dir = tempfile::tempdir().unwrap();
-    let pool = Pool::new(dir.path(), 1, &setup.osdi, 2).unwrap();
-    let shift = setup.age_shifts(&pool).unwrap().remove(0).remove(0);
-    let contexts = setup.contexts(&pool, dir.path());
     let sigmas = cell_sigmas(&setup, &variation).unwrap();
     let varied = sample_of(cell, &sigmas[0][0], &variation, 5);
 
-    let fresh = moat_watch::oracle::search_varied(&contexts[0], cell, entry, None, &varied, Some(1.040611)).unwrap();
-    assert!(fresh.search.converged, "{:?}", fresh.search.reason);
-    let stressed = cell.stressed_devices(&fresh.reference, setup.corners[0].vdd).unwrap();
-    let aged = moat_watch::stress::Aged { shift: &shift, stressed };
-    let failed = moat_watch::oracle::search_varied(&contexts[0], cell, entry, Some(&aged), &varied, Some(1.036708));
-    let message = format!("{:#}", failed.expect_err("the aged sample search fails"));
-    eprintln!("aged sample 5: {message}");
-    assert!(message.contains("q=2.32223") && message.contains("Timestep too small"), "{message}");
-    assert!(dir.path().join("failed").read_dir().unwrap().count() == 2, "the failed deck and its log are kept");
+    for engine in [Engine::Batch, Engine::default()] {
+        let dir = tempfile::tempdir().unwrap();
+        let pool = Pool::with_engine(dir.path(), 1, &setup.osdi, 2, None, &engine).unwrap();
+        let shift = setup.age_shifts(&pool).unwrap().remove(0).remove(0);
+        let contexts = setup.contexts(&pool, dir.path());
+
+        eprintln!("aged sample 5 under the {} engine", engine.name());
+        let fresh = moat_watch::oracle::search_varied(&contexts[0], cell, entry, None, &varied, Some(1.040611)).unwrap();
+        assert!(fresh.search.converged, "{:?}", fresh.search.reason);
+        let stressed = cell.stressed_devices(&fresh.reference, setup.corners[0].vdd).unwrap();
+        let aged = moat_watch::stress::Aged { shift: &shift, stressed };
+        let searched = moat_watch::oracle::search_varied(&contexts[0], cell, entry, Some(&aged), &varied, Some(1.036708));
+        if engine == Engine::Batch {
+            let message = format!("{:#}", searched.expect_err("the aged sample search fails"));
+            eprintln!("aged sample 5: {message}");
+            assert!(message.contains("q=2.32223") && message.contains("Timestep too small"), "{message}");
+            assert!(dir.path().join("failed").read_dir().unwrap().count() == 2, "the failed deck and its log are kept");
+        } else {
+            let search = searched.expect("the fork finishes every charge").search;
+            eprintln!("aged sample 5: {:.5} to {:.5} fC in {} runs", search.lo, search.hi, search.runs);
+            assert!(search.converged && search.evaluated.iter().any(|(_, q)| format!("{q:.5}") == "2.32223"), "{search:?}");
+        }
+    }
 }
 
 #[test]

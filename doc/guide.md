@@ -325,7 +325,7 @@ The committed `baseline/spread.csv` comes from one full spread, `moat-watch spre
 
 For the fresh least rows of that run, the figures `sigma_over_mean_*` run from 4.4% (ICGx3 at tt) to 10.1% (DFFHQNx1 at ss), and the clock gate ICGx3 spreads least at every corner. The nominal values come from the run's table, which was warm-started from the committed `baseline/qcrit.csv`, so they may differ from the baseline's values by up to the 1% search resolution.
 
-An earlier full spread of the same program, warm from the baseline's values instead of the run's, had one failed sample. In SDFHx1 slave SS held 1 at tt, aged, sample 5, the search ran 2.32222 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike, although runs at 2.0 and 2.6 fC of the same deck finish. The entry went to `spread_misses.csv` as failed, and its cell had no least row at tt and 10y. The test `a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value` keeps that deck. A failed run is never given a value, so such an entry stays out until its searches run clean.
+An earlier full spread of the same program, warm from the baseline's values instead of the run's, had one failed sample. In SDFHx1 slave SS held 1 at tt, aged, sample 5, the search ran 2.32222 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike, although runs at 2.0 and 2.6 fC of the same deck finish. The entry went to `spread_misses.csv` as failed, and its cell had no least row at tt and 10y. The test `a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value` keeps that deck. The failure belongs to `ngspice -b`: under the shared engine the fork finishes 2.32222 fC and the same search converges, so the test runs both engines. A failed run is never given a value, so such an entry stays out until its searches run clean.
 
 ### Checks of the spread
 
