@@ -283,7 +283,7 @@ The first table holds the findings of the review made before any design work (F1
      - ``src/run.rs`` held the entries, the stimulus levels, the stress set, the deck of an entry, its runs and the supply rule in 1,100 lines, and every walk through the characterisation came back to it.
      - minor
      - One room per step: ``cell.rs``, ``stimulus.rs``, ``stress.rs``, ``entry_deck.rs``, ``oracle.rs``, ``supply.rs``, and ``run.rs`` for the run over corners and ages. No deck text changed. The three planted faults that patched ``run.rs`` patch the rooms that now hold their lines.
-     - ``moat-watch run --jobs 5`` of commit e02c2ab from the cache that the same command of commit 313aac9 filled: 0 runs simulated, 2,523 from the cache, 504 playback runs, every deck file and every column of ``table.csv``, ``least.csv``, ``supply.csv`` and ``misses.csv`` the same but ``bench_sha``; the three faults in CI's ``signoff run``
+     - ``moat-watch run --jobs 5`` of commit ae7bd5d from the cache that the same command of commit 313aac9 filled: 0 runs simulated, 2,523 from the cache, 504 playback runs, every deck file and every column of ``table.csv``, ``least.csv``, ``supply.csv`` and ``misses.csv`` the same but ``bench_sha``; the three faults in CI's ``signoff run``
 
 .. list-table:: Review of the next release's plan
    :header-rows: 1
