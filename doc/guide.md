@@ -134,6 +134,8 @@ The zero-charge reference run is the fork at zero charge. Its measures include t
 
 `run`, `check`, `spread` and `diff` take these options. With `--engine shared`, the pool starts its first worker before any simulation, so a library that can't be loaded stops the command with exit code 2, naming the file tried. The library must be the ngspice version of `ngspice` on PATH, which every deck and table records; a worker that loads another version stops the command the same way, naming both. Each worker's run folder keeps `worker.log`, what the worker said about itself, and `fork.log`, the output of its last fork.
 
+The library's `Setup` and `Pool` take the same default engine, so the tests check the engine that you run. Their workers are the running program when it is `moat-watch`, else the `moat-watch` beside it or one folder up, which is where cargo builds it for its test programs. Where there is none, the first worker fails to start and the message names the path tried. Only the tests that compare the two engines name the batch engine, and `moat-watch playback` runs `ngspice -b`, as every playback does.
+
 A worker that dies in a request is started again and given the same request, once. A request that kills two workers fails: its deck and the base deck are kept under `failed/` beside the worker folders, with the worker log, and nothing is cached. A deck that ngspice can't finish fails as it does under the batch engine.
 
 ### What the engine changes
