@@ -2,6 +2,22 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Repairs of the fourth review
+
+The pass of commit 183f0f7 ran the library tests on the shared engine, where they had run on the batch engine before, with the characterisation split into one source file per step. It made the same runs as the pass of df10f63 below in every step but the tests.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 1 s | as below |
+| build | 123 s | `cargo build --release --locked` |
+| tests | 701 s | of this, 295 s are `tests/diff_causes.rs`, 144 s `tests/engine.rs`, 60 s `tests/second_method.rs` (106 s on the batch engine), 44 s `tests/reference.rs` and 39 s `tests/variation.rs`, whose sample of B16 now runs under both engines |
+| characterise | 738 s | `moat-watch run`, 252 entries on 2 workers, `moved = 0` |
+| spread | 70 s | `moat-watch spread --cells DHLx1 --corners tt`, `moved = 0` |
+| signoff | 981 s | lock 3 of 3, spec 18 of 18 in 217 s, faults 5 of 5 in 762 s, `SIGNOFF PASS` |
+| whole pass | 2,614 s | 43.6 minutes, inside the 60 |
+
+The characterise and signoff steps took 40% and 38% longer than in the pass of df10f63 for the same runs, as in the pass of 313aac9 (812 s and 1,176 s), and no cause was found. Neither moved by more than 50%, so the sections below keep their figures.
+
 ## Shared engine
 
 The pass of commit df10f63 ran every reference, search and supply run with the shared engine, the default.
