@@ -101,7 +101,6 @@ impl Cell {
         Ok(entries)
     }
 
-
     /// The stimulus of the cell's entries.
     pub fn stimulus(&self) -> Stimulus<'_> {
         Stimulus { roles: &self.roles, latches: &self.latches }

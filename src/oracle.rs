@@ -41,7 +41,19 @@ pub(crate) struct EntryOracle<'a> {
     pub(crate) widest_window: u32,
 }
 
-impl EntryOracle<'_> {
+impl<'a> EntryOracle<'a> {
+    pub(crate) fn new(context: &'a CornerRun<'a>, cell: &'a Cell, entry: &'a Entry, aged: Option<&'a Aged<'a>>, varied: Option<&'a Varied>) -> Self {
+        EntryOracle { context, cell, entry, aged, varied, charge_error_pct: 0.0, widest_window: 1 }
+    }
+
+    /// The same entry in another context, such as a raised supply, with its charge error counted afresh.
+    pub(crate) fn with_context<'b>(&self, context: &'b CornerRun<'b>) -> EntryOracle<'b>
+    where
+        'a: 'b,
+    {
+        EntryOracle { context, charge_error_pct: 0.0, ..*self }
+    }
+
     pub(crate) fn render(&self, kind: &'static str, charge: f64, polarity: Polarity, window: u32) -> Result<deck::Deck> {
         self.context.render_varied(self.cell, self.entry, self.aged, self.varied, kind, charge, polarity, window)
     }
@@ -76,7 +88,7 @@ impl Oracle for EntryOracle<'_> {
 
 /// Run the zero-charge reference of an entry, which must hold the state to the window end.
 pub fn reference_run(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>) -> Result<BTreeMap<String, f64>> {
-    let mut oracle = EntryOracle { context, cell, entry, aged, varied: None, charge_error_pct: 0.0, widest_window: 1 };
+    let mut oracle = EntryOracle::new(context, cell, entry, aged, None);
     reference(&mut oracle)
 }
 
@@ -97,14 +109,14 @@ pub fn judge_charge(
     charge: f64,
     polarity: Polarity,
 ) -> Result<(Outcome, f64)> {
-    let mut oracle = EntryOracle { context, cell, entry, aged, varied: None, charge_error_pct: 0.0, widest_window: 1 };
+    let mut oracle = EntryOracle::new(context, cell, entry, aged, None);
     let (outcome, values) = oracle.judge(charge, polarity, 1)?;
     Ok((outcome, values["qdel"]))
 }
 
 /// Search an entry's Qcrit after its reference run, with no playback.
 pub fn search_entry(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>, warm: Option<f64>) -> Result<SearchResult> {
-    let mut oracle = EntryOracle { context, cell, entry, aged, varied: None, charge_error_pct: 0.0, widest_window: 1 };
+    let mut oracle = EntryOracle::new(context, cell, entry, aged, None);
     let values = reference(&mut oracle)?;
     search_after(&mut oracle, &values, warm)
 }
@@ -148,7 +160,7 @@ pub fn search_varied(
     varied: &Varied,
     warm: Option<f64>,
 ) -> Result<Sampled> {
-    let mut oracle = EntryOracle { context, cell, entry, aged, varied: Some(varied), charge_error_pct: 0.0, widest_window: 1 };
+    let mut oracle = EntryOracle::new(context, cell, entry, aged, Some(varied));
     let values = reference(&mut oracle)?;
     let search = search_after(&mut oracle, &values, warm)?;
     Ok(Sampled {
@@ -169,7 +181,8 @@ pub fn play_varied(
     sampled: &Sampled,
     path: &Path,
 ) -> Result<Playback> {
-    let oracle = EntryOracle { context, cell, entry, aged, varied: Some(varied), charge_error_pct: 0.0, widest_window: sampled.window };
+    let mut oracle = EntryOracle::new(context, cell, entry, aged, Some(varied));
+    oracle.widest_window = sampled.window;
     write_and_play(&oracle, &sampled.search, path)
 }
 
@@ -185,7 +198,6 @@ mod tests {
         assert!(charge_error_pct(1.0, 0.9899).is_err());
         assert!(charge_error_pct(1.0, f64::NAN).is_err());
     }
-
 
     #[test]
     fn reference_charge_just_inside_and_past_its_limit() {

@@ -71,7 +71,7 @@ impl EntryResult {
 pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>, warm: Option<f64>) -> EntryResult {
     let mut result = EntryResult::unrun(context, entry, aged.map(|a| a.shift));
     result.stressed = aged.map_or(Vec::new(), |a| a.stressed.clone());
-    let mut oracle = EntryOracle { context, cell, entry, aged, varied: None, charge_error_pct: 0.0, widest_window: 1 };
+    let mut oracle = EntryOracle::new(context, cell, entry, aged, None);
     let outcome = characterise(&mut oracle, &mut result, warm);
     result.charge_error_pct = result.charge_error_pct.max(oracle.charge_error_pct);
     if let Err(e) = outcome {

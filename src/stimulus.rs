@@ -79,7 +79,6 @@ impl Stimulus<'_> {
             .collect()
     }
 
-
     /// Sources of the stimulus for one entry.
     pub fn sources(&self, timing: &Timing, held: bool, vdd: f64) -> Vec<Source> {
         let data_edges = [(timing.data_flip, !held)];

@@ -47,8 +47,7 @@ pub(crate) fn supply_check(nominal: &EntryOracle, found: &SearchResult, polarity
     let mut raised = nominal.context.corner.clone();
     raised.vdd = (raised.vdd * SUPPLY_RISE * 1e6).round() / 1e6;
     let context = CornerRun { corner: &raised, ..nominal.context.clone() };
-    let mut oracle = EntryOracle { context: &context, ..*nominal };
-    oracle.charge_error_pct = 0.0;
+    let mut oracle = nominal.with_context(&context);
 
     // Repeat an undecided run on a longer window, as the search does
     let mut outcome = Outcome::Undecided;

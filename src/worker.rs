@@ -195,7 +195,6 @@ impl Ngspice {
 /// What ngspice prints when `stop when` pauses a run; not an error
 const PAUSE_NOTICE: [&str; 2] = ["doAnalyses: pause requested", "run simulation interrupted"];
 
-
 /// Serve requests on standard input until it closes.
 pub fn serve(library: &str) -> Result<()> {
     // Answer on a copy of standard output, and send anything ngspice prints itself to standard error
