@@ -40,9 +40,13 @@ pub fn sha256_hex(bytes: &[u8]) -> String {
 /// Hash of src/, decks/ and Cargo.lock, taken when the program was built
 pub const SOURCE_SHA: &str = env!("MOAT_SOURCE_SHA");
 
-/// Hash the program's sources with the stimulus and search settings and the engine.
+/// Hash the program's sources with the stimulus and search settings, the charge lattice and the engine.
 pub fn bench_sha(pulse: &Pulse, engine: &str) -> String {
-    sha256_hex(format!("source={SOURCE_SHA} engine={engine} {}", pulse.settings()).as_bytes())
+    bench_sha_of(pulse, engine, crate::search::LATTICE_STEPS)
+}
+
+fn bench_sha_of(pulse: &Pulse, engine: &str, lattice_steps: u32) -> String {
+    sha256_hex(format!("source={SOURCE_SHA} engine={engine} lattice={lattice_steps} {}", pulse.settings()).as_bytes())
 }
 
 pub fn file_sha(path: &Path) -> Result<String> {
@@ -357,6 +361,14 @@ mod tests {
     fn source_points_ramp_each_edge() {
         let s = Source::from_edges("CLK", false, &[(200.0, true), (400.0, false)], 10.0, 0.7);
         assert_eq!(s.points, vec![(0.0, 0.0), (200.0, 0.0), (210.0, 0.7), (400.0, 0.7), (410.0, 0.0)]);
+    }
+
+    #[test]
+    fn bench_sha_names_the_lattice() {
+        let p = pulse();
+        assert_eq!(bench_sha(&p, "shared"), bench_sha_of(&p, "shared", 97));
+        assert_ne!(bench_sha_of(&p, "shared", 97), bench_sha_of(&p, "shared", 98));
+        assert_ne!(bench_sha(&p, "shared"), bench_sha(&p, "batch"));
     }
 
     #[test]

@@ -100,16 +100,17 @@ pub(crate) fn reference(oracle: &mut EntryOracle) -> Result<BTreeMap<String, f64
     Ok(values)
 }
 
-/// Run one charge of an entry in the first window and judge it as a search run; return its outcome and delivered charge.
+/// Run one charge of an entry, varied or not, in the first window and judge it as a search run; return its outcome and delivered charge.
 pub fn judge_charge(
     context: &CornerRun,
     cell: &Cell,
     entry: &Entry,
     aged: Option<&Aged>,
+    varied: Option<&Varied>,
     charge: f64,
     polarity: Polarity,
 ) -> Result<(Outcome, f64)> {
-    let mut oracle = EntryOracle::new(context, cell, entry, aged, None);
+    let mut oracle = EntryOracle::new(context, cell, entry, aged, varied);
     let (outcome, values) = oracle.judge(charge, polarity, 1)?;
     Ok((outcome, values["qdel"]))
 }

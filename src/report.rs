@@ -196,8 +196,6 @@ fn supply_rows(results: &[EntryResult]) -> Vec<SupplyRow> {
                 "deviation".to_string()
             } else if let Some(why) = check.undecided() {
                 format!("undecided: {why}")
-            } else if search.is_some() {
-                "searched, no deviation".to_string()
             } else {
                 "holds".to_string()
             };
@@ -227,20 +225,24 @@ pub fn supply_text(results: &[EntryResult]) -> String {
     let searched = checks.iter().filter(|(_, c)| c.search.is_some()).count();
     let counted: Vec<&(&EntryResult, &SupplyCheck)> = checks.iter().filter(|(_, c)| c.counts()).collect();
     let mut text = format!(
-        "\nSupply rule\n\n{} entries run once at {}x their supply at the nominal lower bracket end; {searched} flipped and were searched there; supply_deviations = {}\n",
+        "\nSupply rule\n\n{} entries run once at {}x their supply at the nominal lower bracket end; {searched} did not stay intact and were searched there; supply_deviations = {}\n",
         checks.len(),
         crate::supply::SUPPLY_RISE,
         counted.len()
     );
     for (r, c) in counted {
         let label = format!("{} {}", r.entry.label(&r.corner), r.age);
-        match (c.undecided(), &c.search) {
-            (Some(why), _) => text.push_str(&format!("{label}: undecided at {} V ({why})\n", c.vdd)),
-            (None, Some(s)) => text.push_str(&format!(
-                "{label}: Qcrit fell with the supply, {:.5} to {:.5} at nominal, {:.5} to {:.5} at {} V\n",
-                c.lo, c.hi, s.lo, s.hi, c.vdd
+        let raised = match &c.search {
+            Some(s) if s.converged => format!("{:.5} to {:.5}", s.lo, s.hi),
+            Some(s) => format!("unconverged ({})", s.reason.as_deref().unwrap_or("no reason given")),
+            None => "not searched".to_string(),
+        };
+        match c.undecided() {
+            Some(why) => text.push_str(&format!("{label}: undecided at {} V ({why}); bracket {raised} there\n", c.vdd)),
+            None => text.push_str(&format!(
+                "{label}: Qcrit fell with the supply, flipped at {:.5} at {} V; bracket {:.5} to {:.5} at nominal, {raised} at {} V\n",
+                c.lo, c.vdd, c.lo, c.hi, c.vdd
             )),
-            (None, None) => {}
         }
     }
     text
@@ -289,7 +291,6 @@ mod tests {
             converged,
             reason: (!converged).then(|| "steps ran out".to_string()),
             sides: Vec::new(),
-            extra_steps: 0,
         };
         let points = [0.95, 1.05]
             .iter()

@@ -18,22 +18,19 @@ pub struct SupplyCheck {
     pub hi: f64,
     /// Outcome of the run at `lo` on the raised supply
     pub outcome: Outcome,
-    /// Search on the raised supply, made when that run did not stay intact
+    /// Search on the raised supply, made when that run did not stay intact, only to write its bracket
     pub search: Option<SearchResult>,
 }
 
 impl SupplyCheck {
-    /// Qcrit fell with the supply: the raised supply's upper bracket end lies below the nominal lower end.
+    /// Qcrit fell with the supply: the charge that kept the state at the nominal supply lost it at the raised one.
     pub fn deviation(&self) -> bool {
-        self.search.as_ref().is_some_and(|s| s.converged && s.hi < self.lo)
+        self.outcome == Outcome::Flipped
     }
 
-    /// Why the check could not decide, when its search did not converge.
+    /// Why the check could not decide, when the run at `lo` stayed undecided on every window.
     pub fn undecided(&self) -> Option<String> {
-        match &self.search {
-            Some(s) if !s.converged => Some(s.reason.clone().unwrap_or_else(|| "no reason given".to_string())),
-            _ => None,
-        }
+        (self.outcome == Outcome::Undecided).then(|| format!("the run at {} stayed undecided on every window", self.lo))
     }
 
     /// Counted in `supply_deviations`: a deviation, or a check that could not decide.
@@ -42,29 +39,41 @@ impl SupplyCheck {
     }
 }
 
-/// Run the entry once at the raised supply at the nominal lower bracket end, and search it there if it flips.
-pub(crate) fn supply_check(nominal: &EntryOracle, found: &SearchResult, polarity: Polarity) -> Result<(SupplyCheck, f64)> {
-    let mut raised = nominal.context.corner.clone();
-    raised.vdd = (raised.vdd * SUPPLY_RISE * 1e6).round() / 1e6;
-    let context = CornerRun { corner: &raised, ..nominal.context.clone() };
-    let mut oracle = nominal.with_context(&context);
-
-    // Repeat an undecided run on a longer window, as the search does
+/// Run `lo` of the nominal bracket on an oracle at the raised supply, doubling the window while
+/// undecided, and call `search` when it does not stay intact.
+pub(crate) fn raised_rule<O: Oracle>(
+    oracle: &mut O,
+    found: &SearchResult,
+    polarity: Polarity,
+    window_doublings: u32,
+    search: impl FnOnce(&mut O) -> Result<SearchResult>,
+) -> Result<(Outcome, Option<SearchResult>)> {
     let mut outcome = Outcome::Undecided;
     let mut window = 1;
-    for _ in 0..=Settings::new(context.pulse.ceiling_fc).window_doublings {
+    for _ in 0..=window_doublings {
         outcome = oracle.run(found.lo, polarity, window)?;
         if outcome != Outcome::Undecided {
             break;
         }
         window *= 2;
     }
-    let search = if outcome == Outcome::Intact {
-        None
-    } else {
-        let values = reference(&mut oracle)?;
-        Some(search_after(&mut oracle, &values, Some(found.estimate))?)
-    };
+    if outcome == Outcome::Intact {
+        return Ok((outcome, None));
+    }
+    Ok((outcome, Some(search(oracle)?)))
+}
+
+/// Run the entry once at the raised supply at the nominal lower bracket end, and search it there, warm from the nominal estimate, if it flips.
+pub(crate) fn supply_check(nominal: &EntryOracle, found: &SearchResult, polarity: Polarity) -> Result<(SupplyCheck, f64)> {
+    let mut raised = nominal.context.corner.clone();
+    raised.vdd = (raised.vdd * SUPPLY_RISE * 1e6).round() / 1e6;
+    let context = CornerRun { corner: &raised, ..nominal.context.clone() };
+    let mut oracle = nominal.with_context(&context);
+    let doublings = Settings::new(context.pulse.ceiling_fc).window_doublings;
+    let (outcome, search) = raised_rule(&mut oracle, found, polarity, doublings, |o| {
+        let values = reference(o)?;
+        search_after(o, &values, Some(found.estimate))
+    })?;
     let check = SupplyCheck { vdd: raised.vdd, lo: found.lo, hi: found.hi, outcome, search };
     Ok((check, oracle.charge_error_pct))
 }
@@ -72,39 +81,68 @@ pub(crate) fn supply_check(nominal: &EntryOracle, found: &SearchResult, polarity
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::search::{search, Lattice, LATTICE_STEPS};
 
-    fn check(lo: f64, raised: Option<(f64, f64, bool)>) -> SupplyCheck {
-        let search = raised.map(|(l, h, converged)| SearchResult {
-            polarity: Some(Polarity::Sink),
-            lo: l,
-            hi: h,
-            estimate: (l + h) / 2.0,
-            resolution_pct: 0.8,
-            runs: 9,
-            evaluated: Vec::new(),
-            converged,
-            reason: (!converged).then(|| "steps ran out".to_string()),
-            sides: Vec::new(),
-            extra_steps: 0,
-        });
-        let outcome = if search.is_some() { Outcome::Flipped } else { Outcome::Intact };
-        SupplyCheck { vdd: 0.735, lo, hi: lo * 1.008, outcome, search }
+    /// Flips at or above a threshold in the sink polarity.
+    struct Threshold(f64);
+
+    impl Oracle for Threshold {
+        fn run(&mut self, q: f64, p: Polarity, _: u32) -> Result<Outcome> {
+            Ok(if p == Polarity::Sink && q >= self.0 { Outcome::Flipped } else { Outcome::Intact })
+        }
+    }
+
+    /// The nominal search of a threshold, then the rule on a raised-supply threshold.
+    fn rule(nominal: f64, raised: f64) -> SupplyCheck {
+        let settings = Settings::new(10.0);
+        let found = search(&mut Threshold(nominal), Polarity::Sink, &settings).unwrap();
+        let warm = Settings { warm: Some(found.estimate), ..settings.clone() };
+        let (outcome, search) =
+            raised_rule(&mut Threshold(raised), &found, Polarity::Sink, 2, |o| search(o, Polarity::Sink, &warm)).unwrap();
+        SupplyCheck { vdd: 0.735, lo: found.lo, hi: found.hi, outcome, search }
     }
 
     #[test]
-    fn supply_deviation_needs_the_raised_bracket_below_the_nominal_one() {
-        assert!(!check(0.70, None).counts(), "intact at the raised supply");
-        assert!(check(0.70, Some((0.690, 0.6999, true))).deviation(), "upper end just below lo");
-        assert!(!check(0.70, Some((0.695, 0.70, true))).deviation(), "upper end on lo");
-        assert!(!check(0.70, Some((0.698, 0.7050, true))).deviation(), "brackets overlap");
+    fn a_raised_bracket_one_point_lower_counts_one_deviation() {
+        let l = Lattice::new(LATTICE_STEPS).unwrap();
+        // Nominal pair q_k, q_k+1 with k = 50; at the raised supply q_k flips
+        let (k, between) = (50, |a: i32| (l.charge(a) + l.charge(a + 1)) / 2.0);
+        let fell = rule(between(k), between(k - 1));
+        let s = fell.search.as_ref().unwrap();
+        assert_eq!((s.lo, s.hi), (l.charge(k - 1), l.charge(k)));
+        assert_eq!((fell.lo, fell.hi), (l.charge(k), l.charge(k + 1)));
+        // Just past it: the raised pair is the nominal one, and q_k stays intact
+        let same = rule(between(k), between(k));
+        assert!(same.search.is_none());
+        let checks = [fell, same];
+        assert_eq!(checks.iter().filter(|c| c.counts()).count(), 1);
+        assert!(checks[0].deviation() && !checks[1].deviation());
+    }
 
-        // Unequal values in both orders: only the raised bracket below lo counts
-        assert!(check(0.80, Some((0.60, 0.61, true))).deviation());
-        assert!(!check(0.60, Some((0.80, 0.81, true))).deviation());
+    #[test]
+    fn a_raised_qcrit_in_both_orders() {
+        // A higher raised Qcrit holds; a lower one by a whole bracket is a deviation
+        assert!(!rule(0.70, 0.80).counts());
+        assert!(rule(0.80, 0.70).deviation());
+    }
 
-        // A raised search that did not converge is undecided, and counts
-        let undecided = check(0.70, Some((f64::NAN, f64::NAN, false)));
-        assert!(!undecided.deviation() && undecided.counts());
-        assert_eq!(undecided.undecided().as_deref(), Some("steps ran out"));
+    #[test]
+    fn a_run_undecided_on_every_window_counts_and_says_so() {
+        struct Undecided(u32);
+        impl Oracle for Undecided {
+            fn run(&mut self, _: f64, _: Polarity, _: u32) -> Result<Outcome> {
+                self.0 += 1;
+                Ok(Outcome::Undecided)
+            }
+        }
+        let found = search(&mut Threshold(0.7), Polarity::Sink, &Settings::new(10.0)).unwrap();
+        let mut o = Undecided(0);
+        // Three windows, then the search is made, as for a flip
+        let result = raised_rule(&mut o, &found, Polarity::Sink, 2, |_| anyhow::bail!("searched"));
+        assert_eq!(o.0, 3);
+        assert_eq!(result.unwrap_err().to_string(), "searched");
+        let check = SupplyCheck { vdd: 0.735, lo: found.lo, hi: found.hi, outcome: Outcome::Undecided, search: None };
+        assert!(!check.deviation() && check.counts());
+        assert!(check.undecided().unwrap().contains("undecided on every window"));
     }
 }

@@ -70,8 +70,8 @@ fn compare_entry(
     let mut pairs = Vec::new();
     for (p, bits) in charges {
         let (polarity, charge) = (if p == 1 { Polarity::Source } else { Polarity::Sink }, f64::from_bits(bits));
-        let one = judge_charge(batch, cell, entry, aged.0, charge, polarity)
-            .and_then(|bo| Ok((bo, judge_charge(shared, cell, entry, aged.1, charge, polarity)?)));
+        let one = judge_charge(batch, cell, entry, aged.0, None, charge, polarity)
+            .and_then(|bo| Ok((bo, judge_charge(shared, cell, entry, aged.1, None, charge, polarity)?)));
         match one {
             Ok((bo, so)) => pairs.push(Pair { polarity, charge, batch: bo, shared: so }),
             Err(e) => return fail(e),

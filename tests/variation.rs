@@ -239,11 +239,14 @@ fn zero_samples_and_a_missing_nominal_table_fail_before_any_run() {
 }
 
 /// Under the batch engine, whose `ngspice -b` can't finish one charge of this sample; a fork of the
-/// shared engine finishes the same charge, so the case needs the batch engine.
+/// shared engine finishes the same charge, so the case runs both engines.
 #[test]
 fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
-    // SDFHx1 slave SS held 1 at tt, aged, sample 5 of seed 1: warm from 1.036708 fC the search
-    // runs 2.32222 fC, where ngspice -b stops with "Timestep too small" 2.5 ps after the strike
+    // SDFHx1 slave SS held 1 at tt, aged, sample 5 of seed 1: at 2.32223 fC ngspice -b stops with
+    // "Timestep too small" 2.5 ps after the strike. The first release's search, warm from 1.036708 fC,
+    // doubled its upper warm point 1.12 b to that charge; the lattice search runs no such charge,
+    // so the charge is run on its own.
+    let failing = 2.0 * (1.12 * 1.036708);
     let setup = Setup::for_run(&project("config"), None, &["SDFHx1".into()], &["tt".into()], &[]).unwrap();
     let variation = read_variation(&project("config/variation.toml")).unwrap();
     assert_eq!(variation.seed, 1, "the case was found with seed 1");
@@ -253,6 +256,7 @@ fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
     let sigmas = cell_sigmas(&setup, &variation).unwrap();
     let varied = sample_of(cell, &sigmas[0][0], &variation, 5);
 
+    let mut found = Vec::new();
     for engine in [Engine::Batch, Engine::default()] {
         let dir = tempfile::tempdir().unwrap();
         let pool = Pool::with_engine(dir.path(), 1, &setup.osdi, 2, None, &engine).unwrap();
@@ -264,18 +268,24 @@ fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
         assert!(fresh.search.converged, "{:?}", fresh.search.reason);
         let stressed = cell.stressed_devices(&fresh.reference, setup.corners[0].vdd).unwrap();
         let aged = moat_watch::stress::Aged { shift: &shift, stressed };
-        let searched = moat_watch::oracle::search_varied(&contexts[0], cell, entry, Some(&aged), &varied, Some(1.036708));
+        let run = moat_watch::oracle::judge_charge(&contexts[0], cell, entry, Some(&aged), Some(&varied), failing, Polarity::Source);
         if engine == Engine::Batch {
-            let message = format!("{:#}", searched.expect_err("the aged sample search fails"));
-            eprintln!("aged sample 5: {message}");
+            let message = format!("{:#}", run.expect_err("the run at 2.32223 fC fails"));
+            eprintln!("aged sample 5 at 2.32223 fC: {message}");
             assert!(message.contains("q=2.32223") && message.contains("Timestep too small"), "{message}");
             assert!(dir.path().join("failed").read_dir().unwrap().count() == 2, "the failed deck and its log are kept");
         } else {
-            let search = searched.expect("the fork finishes every charge").search;
-            eprintln!("aged sample 5: {:.5} to {:.5} fC in {} runs", search.lo, search.hi, search.runs);
-            assert!(search.converged && search.evaluated.iter().any(|(_, q)| format!("{q:.5}") == "2.32223"), "{search:?}");
+            let (outcome, delivered) = run.expect("the fork finishes 2.32223 fC");
+            eprintln!("aged sample 5 at 2.32223 fC: {outcome:?}, {delivered:.5} fC delivered");
         }
+
+        // The lattice search of the same sample, which runs no such charge under either engine
+        let search = moat_watch::oracle::search_varied(&contexts[0], cell, entry, Some(&aged), &varied, Some(1.036708)).unwrap().search;
+        eprintln!("aged sample 5: {:.5} to {:.5} fC in {} runs", search.lo, search.hi, search.runs);
+        assert!(search.converged, "{search:?}");
+        found.push((search.lo, search.hi));
     }
+    assert_eq!(found[0], found[1], "both engines end on the same pair");
 }
 
 #[test]
