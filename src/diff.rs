@@ -173,6 +173,8 @@ pub struct Scope {
 #[derive(Clone, Debug, Default)]
 pub struct Diff {
     pub compared: usize,
+    /// Compared entries whose value differs at all from the baseline, moved or not
+    pub digits_changed: usize,
     pub moved: Vec<Moved>,
     pub added: Vec<Key>,
     pub removed: Vec<Key>,
@@ -268,6 +270,9 @@ pub fn diff(
             continue;
         };
         out.compared += 1;
+        if row.qcrit != old.qcrit {
+            out.digits_changed += 1;
+        }
         let fields = differing_fields(row, old, kit_cards);
         if !has_moved(row.qcrit, width(row), old.qcrit, width(old)) {
             for (name, _) in &fields {
@@ -448,13 +453,14 @@ pub fn render(diff: &Diff, title: &str, unit: &str) -> String {
     let _ = writeln!(s, "moat-watch diff: {title}");
     let _ = writeln!(
         s,
-        "compared {} entries and {} least values; moved {}, added {}, removed {}; moved = {}",
+        "compared {} entries and {} least values; moved {}, added {}, removed {}; moved = {}, digits_changed = {}",
         diff.compared,
         diff.least_compared,
         diff.moved.len() + diff.least_moved.len(),
         diff.added.len() + diff.least_added.len(),
         diff.removed.len() + diff.least_removed.len(),
-        diff.count()
+        diff.count(),
+        diff.digits_changed
     );
     for (corner, temp) in &diff.extrapolated {
         let _ = writeln!(s, "corner {corner} is extrapolated: {temp} C lies outside -40 to 125 C");
@@ -747,6 +753,22 @@ mod tests {
         assert_eq!(d.count(), 0);
         assert_eq!(d.stale.get("bench_sha"), Some(&2));
         assert!(render(&d, "test", "fC").contains("bench_sha    2 rows"));
+    }
+
+    #[test]
+    fn digits_changed_counts_every_differing_value_moved_or_not() {
+        let old = vec![row("DHLx1", "MH", 0.7), row("DHLx1", "MS", 0.9), row("DHLx1", "net088", 1.0)];
+        let mut new = old.clone();
+        // Up by the table's last digit, and down by 10%
+        new[1].qcrit = 0.900001;
+        new[2].qcrit = 0.9;
+        let d = run_diff(&new, &old, &Fake::new(&[]));
+        assert_eq!((d.digits_changed, d.moved.len()), (2, 1));
+        assert!(render(&d, "test", "fC").contains("moved = 1, digits_changed = 2"), "{}", render(&d, "test", "fC"));
+        // The same two rows, the other way round
+        let back = run_diff(&old, &new, &Fake::new(&[]));
+        assert_eq!((back.digits_changed, back.moved.len()), (2, 1));
+        assert_eq!(run_diff(&old, &old, &Fake::new(&[])).digits_changed, 0);
     }
 
     #[test]

@@ -90,7 +90,7 @@ enum Command {
         /// Folder of the committed baseline (qcrit.csv and least.csv)
         #[arg(long, default_value = "baseline")]
         baseline: PathBuf,
-        /// Start every search cold at 0.1 fC and diff nothing
+        /// Start every search cold, aged ones too, and diff nothing
         #[arg(long)]
         no_baseline: bool,
         #[command(flatten)]
@@ -280,8 +280,8 @@ impl Command {
                 };
                 let name = out.file_name().context("--out must name a folder")?;
                 let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join(name);
-                let warm = stored.as_ref().map(Baseline::warm_starts).unwrap_or_default();
-                let done = setup.execute(&runs, &out, jobs, cache.folder(), &warm)?;
+                let warm = stored.as_ref().map(Baseline::warm_starts);
+                let done = setup.execute(&runs, &out, jobs, cache.folder(), warm.as_ref())?;
                 let moved = match &stored {
                     Some(b) => setup.compare(&done, b, &out, &runs, jobs, cache.folder())?,
                     None => {
@@ -322,9 +322,9 @@ impl Command {
                 }
                 let out = out.unwrap_or(base.join("qcrit"));
                 let stored = read_baseline(&baseline, &setup)?;
-                let warm = stored.as_ref().map(Baseline::warm_starts).unwrap_or_default();
+                let warm = stored.as_ref().map(Baseline::warm_starts);
                 let runs = base.join("runs");
-                let done = setup.execute(&runs, &out, jobs, cache.folder(), &warm)?;
+                let done = setup.execute(&runs, &out, jobs, cache.folder(), warm.as_ref())?;
                 match &stored {
                     Some(b) => setup.compare(&done, b, &out, &runs, jobs, cache.folder()).map(|_| ())?,
                     None => write_unbaselined(&done, &out)?,

@@ -83,22 +83,24 @@ pub fn run_entry(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&
 /// Characterise a fresh entry, then the same entry at each age of its corner.
 ///
 /// An aged entry takes its stress set from the fresh reference run, and its search starts
-/// warm from its own baseline value, else from the fresh Qcrit of this run.
+/// warm from its own baseline value, else from the fresh Qcrit of this run. With no
+/// baseline at all (`warm` None) every search starts cold.
 /// `done` is called with each result as it is made, for progress.
 pub fn run_ages(
     context: &CornerRun,
     cell: &Cell,
     entry: &Entry,
-    warm: &BTreeMap<Key, f64>,
+    warm: Option<&BTreeMap<Key, f64>>,
     done: &dyn Fn(&EntryResult),
 ) -> Vec<EntryResult> {
     let corner = &context.corner.name;
-    let fresh = run_entry(context, cell, entry, None, warm.get(&entry.key(corner, FRESH)).copied());
+    let baseline = |age: &str| warm.and_then(|w| w.get(&entry.key(corner, age)).copied());
+    let fresh = run_entry(context, cell, entry, None, baseline(FRESH));
     done(&fresh);
     let fresh_qcrit = fresh.search.as_ref().filter(|s| s.converged).map(|s| s.estimate);
     let mut results = Vec::new();
     for shift in &context.ages {
-        let start = warm.get(&entry.key(corner, &shift.name)).copied().or(fresh_qcrit);
+        let start = aged_start(warm.is_some(), baseline(&shift.name), fresh_qcrit);
         let stressed = match &fresh.reference {
             Some(voltages) => cell.stressed_devices(voltages, context.corner.vdd),
             None => Err(anyhow::anyhow!("no stress set, because the fresh entry's reference run did not complete")),
@@ -112,6 +114,15 @@ pub fn run_ages(
     }
     results.insert(0, fresh);
     results
+}
+
+/// Start of an aged search: its baseline value, else the fresh Qcrit of this run; cold in a run with no baseline.
+fn aged_start(has_baseline: bool, baseline: Option<f64>, fresh_qcrit: Option<f64>) -> Option<f64> {
+    if has_baseline {
+        baseline.or(fresh_qcrit)
+    } else {
+        None
+    }
 }
 
 fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult, warm: Option<f64>) -> Result<()> {
@@ -140,12 +151,12 @@ fn characterise(oracle: &mut EntryOracle, result: &mut EntryResult, warm: Option
 /// Characterise every entry of every cell at one or more corners.
 ///
 /// `entries` holds each cell's entries, which are the same at every corner, and
-/// `warm` the baseline values that searches start from.
+/// `warm` the baseline values that searches start from, None for a cold run.
 pub fn run_all(
     contexts: &[CornerRun],
     cells: &[Cell],
     entries: &[Vec<Entry>],
-    warm: &BTreeMap<Key, f64>,
+    warm: Option<&BTreeMap<Key, f64>>,
 ) -> Result<Vec<EntryResult>> {
     anyhow::ensure!(cells.len() == entries.len(), "{} cells but {} entry lists", cells.len(), entries.len());
     let mut jobs = Vec::new();
@@ -185,4 +196,17 @@ pub fn run_all(
     let mut results = results.into_inner().expect("result list");
     results.sort_by_key(|(index, _)| *index);
     Ok(results.into_iter().map(|(_, r)| r).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn an_aged_search_starts_from_its_baseline_else_the_fresh_value_and_cold_without_a_baseline() {
+        assert_eq!(aged_start(true, Some(0.62), Some(0.70)), Some(0.62));
+        assert_eq!(aged_start(true, None, Some(0.70)), Some(0.70));
+        assert_eq!(aged_start(true, None, None), None);
+        assert_eq!(aged_start(false, None, Some(0.70)), None);
+    }
 }

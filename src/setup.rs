@@ -412,14 +412,14 @@ impl Setup {
 
     /// Simulate every entry, write the outputs and print the figures.
     ///
-    /// Searches start warm from `warm`, the baseline values by entry key.
+    /// Searches start warm from `warm`, the baseline values by entry key; with none, every search starts cold.
     pub fn execute(
         &self,
         run_dir: &Path,
         out: &Path,
         jobs: Option<usize>,
         cache: Option<&Path>,
-        warm: &BTreeMap<Key, f64>,
+        warm: Option<&BTreeMap<Key, f64>>,
     ) -> Result<Done> {
         let unit = &report::table_unit(&self.corners)?;
         let workers = pool_size(jobs)?;
@@ -435,10 +435,14 @@ impl Setup {
             .iter()
             .flatten()
             .flat_map(|e| self.corners.iter().flat_map(|c| ages.iter().map(|a| e.key(&c.name, a))))
-            .filter(|k| warm.contains_key(k))
+            .filter(|k| warm.is_some_and(|w| w.contains_key(k)))
             .count();
+        let starts = match warm {
+            Some(_) => format!("{starts} warm starts from the baseline"),
+            None => "every search cold".to_string(),
+        };
         eprintln!(
-            "moat-watch: {} cells, {} corners, ages {}, {entries} entries on {workers} workers, {cache_text}, {starts} warm starts from the baseline",
+            "moat-watch: {} cells, {} corners, ages {}, {entries} entries on {workers} workers, {cache_text}, {starts}",
             self.cells.len(),
             self.corners.len(),
             ages.join(", ")
@@ -647,7 +651,7 @@ pub fn diff_tables(
 
 type Tables<'a> = ((&'a [Row], &'a [Least]), (&'a [Row], &'a [Least]));
 
-/// Diff new against old, write the readable diff and print `moved`.
+/// Diff new against old, write the readable diff and print `moved` and `digits_changed`.
 fn diff_and_report(
     tables: Tables,
     scope: &Scope,
@@ -666,6 +670,7 @@ fn diff_and_report(
     eprint!("{text}");
     eprintln!("moat-watch: diff written to {}", out.display());
     println!("moved = {}", result.count());
+    println!("digits_changed = {}", result.digits_changed);
     Ok(result.count())
 }
 

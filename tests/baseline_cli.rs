@@ -150,7 +150,7 @@ fn the_committed_baseline_diffs_clean_against_itself() {
     let cache = cache_in(dir.path());
     let diff = moat_watch(&["diff", "baseline", "baseline", "--out", report.to_str().unwrap(), "--cache", &cache]);
     assert_eq!(diff.status.code(), Some(0), "{}", text(&diff.stderr));
-    assert_eq!(text(&diff.stdout), "moved = 0\n");
+    assert_eq!(text(&diff.stdout), "moved = 0\ndigits_changed = 0\n");
     let written = std::fs::read_to_string(&report).unwrap();
     assert!(written.contains("compared 252 entries and 36 least values"), "{written}");
 }
@@ -217,7 +217,7 @@ fn an_extrapolated_corner_runs_and_is_marked() {
     }
     assert!(!written.contains("Removed"), "only DHLx1 was run: {written}");
     let figure = format!("moved = {}\n", moved.len());
-    assert_eq!(text(&diff.stdout), figure);
+    assert!(text(&diff.stdout).starts_with(&figure), "{}", text(&diff.stdout));
     assert_eq!(diff.status.code(), Some(if moved.is_empty() { 0 } else { 3 }));
 }
 
