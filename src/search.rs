@@ -861,6 +861,72 @@ mod tests {
     }
 
     #[test]
+    fn lattice_constant_refused_when_the_nearest_point_lies_above_a_playback_point() {
+        // 78 steps put the 1.05 point 0.0076% below a lattice point
+        let refused = Lattice::new(78).unwrap_err().to_string();
+        assert!(refused.contains("1.05 playback point 0.0076%"), "{refused}");
+    }
+
+    #[test]
+    fn a_probe_point_on_a_doubling_point_runs_once() {
+        // Point -32 is the fourth doubling and, 35 points below lo = 3, the fifth probe point
+        let l = lattice();
+        let mut o = threshold((l.charge(3) + l.charge(4)) / 2.0, 9.0);
+        let r = search(&mut o, Polarity::Sink, &Settings::new(10.0)).unwrap();
+        assert_eq!(pair(&r), (3, 4));
+        let runs = o.calls.iter().filter(|c| c.0 == l.charge(-32) && c.1 == Polarity::Sink).count();
+        assert_eq!(runs, 1);
+        assert_eq!(o.calls.len() as u32, r.runs);
+    }
+
+    #[test]
+    fn a_ceiling_below_the_cold_start_holds_the_start() {
+        let mut o = threshold(0.03, f64::INFINITY);
+        let r = search(&mut o, Polarity::Sink, &Settings::new(0.05)).unwrap();
+        assert!(r.converged, "{r:?}");
+        assert!(o.calls.iter().all(|c| c.0 <= 0.05), "{:?}", o.calls);
+    }
+
+    #[test]
+    fn a_warm_search_steps_down_by_one_two_and_four() {
+        let l = lattice();
+        let mut s = warm(10.0, 1.0);
+        s.max_expansions = 3;
+        let near = search(&mut threshold(l.charge(-6), 9.0), Polarity::Sink, &s).unwrap();
+        assert!(near.converged, "{near:?}");
+        let far = search(&mut threshold(l.charge(-7), 9.0), Polarity::Sink, &s).unwrap();
+        assert!(!far.converged, "{far:?}");
+    }
+
+    #[test]
+    fn bisection_takes_the_lower_middle_of_an_odd_span() {
+        let l = lattice();
+        let r = search(&mut threshold(0.7321, f64::INFINITY), Polarity::Sink, &Settings::new(10.0)).unwrap();
+        let first: Vec<f64> = r.evaluated.iter().take(5).map(|e| e.1).collect();
+        assert_eq!(first, [-323, -226, -129, -32, -81].map(|k| l.charge(k)));
+    }
+
+    #[test]
+    fn the_probe_reaches_half_the_charge_when_the_stride_divides_the_doubling() {
+        // On 97 steps no probe point falls on lo - 97; 84 steps are a multiple of the stride
+        let l = Lattice::new(84).unwrap();
+        let s = Settings { lattice: l, ..Settings::new(10.0) };
+        let r = search(&mut threshold(1.3, 9.0), Polarity::Sink, &s).unwrap();
+        let lo = l.index_below(r.lo);
+        assert_eq!(lo, 31);
+        assert!(r.evaluated.contains(&(Polarity::Sink, l.charge(lo - 84))), "{r:?}");
+        assert!(!r.evaluated.contains(&(Polarity::Sink, l.charge(lo - 91))), "{r:?}");
+    }
+
+    #[test]
+    fn a_tie_between_polarities_keeps_the_first() {
+        for first in [Polarity::Sink, Polarity::Source] {
+            let r = search(&mut threshold(0.7321, 0.7321), first, &Settings::new(10.0)).unwrap();
+            assert_eq!(r.polarity, Some(first), "{r:?}");
+        }
+    }
+
+    #[test]
     fn failed_simulation_is_an_error() {
         struct Broken;
         impl Oracle for Broken {

@@ -145,4 +145,30 @@ mod tests {
         assert!(!check.deviation() && check.counts());
         assert!(check.undecided().unwrap().contains("undecided on every window"));
     }
+
+    #[test]
+    fn a_decided_check_gives_no_undecided_reason() {
+        let found = search(&mut Threshold(0.7), Polarity::Sink, &Settings::new(10.0)).unwrap();
+        for outcome in [Outcome::Flipped, Outcome::Intact] {
+            let check = SupplyCheck { vdd: 0.735, lo: found.lo, hi: found.hi, outcome, search: None };
+            assert!(check.undecided().is_none(), "{outcome:?}");
+        }
+    }
+
+    #[test]
+    fn the_raised_run_doubles_its_window() {
+        struct Slow(Vec<u32>);
+        impl Oracle for Slow {
+            fn run(&mut self, _: f64, _: Polarity, window: u32) -> Result<Outcome> {
+                self.0.push(window);
+                Ok(if window < 4 { Outcome::Undecided } else { Outcome::Intact })
+            }
+        }
+        let found = search(&mut Threshold(0.7), Polarity::Sink, &Settings::new(10.0)).unwrap();
+        let mut o = Slow(Vec::new());
+        let (outcome, raised) = raised_rule(&mut o, &found, Polarity::Sink, 2, |_| anyhow::bail!("searched")).unwrap();
+        assert_eq!(o.0, [1, 2, 4]);
+        assert_eq!(outcome, Outcome::Intact);
+        assert!(raised.is_none());
+    }
 }
