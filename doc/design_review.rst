@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, and the fifth the review of the next release's plan (D1 to D5). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), and the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -25,8 +25,8 @@ The first table holds the findings of the review made before any design work (F1
    * - F3
      - Playback points could sit within 0.1% of a bisection midpoint (true Qcrit 0.99 b and 1.115 b from 0.88 b to 1.12 b).
      - serious
-     - Up to three extra bisection steps move the estimate off every evaluated charge, and playback refuses a point that still collides.
-     - ``search::tests::playback_collision_at_099b_is_stepped_off``, ``..._at_1115b_...``, ``playback::tests::misses_count_each_point``
+     - First fixed by up to three extra bisection steps. Since the charge lattice (E table) every search charge is a lattice point, and both playback points lie at least 0.23% of the charge from every lattice point, so the extra steps are gone. Playback still refuses a point within 0.1% of an evaluated charge, and a lattice constant that would put a playback point that close is refused.
+     - ``search::tests::resolution_and_playback_distances_of_the_bench_lattice``, ``search::tests::lattice_constant_each_side_of_the_playback_clearance``, ``search::tests::playback_points_never_meet_an_evaluated_charge``, ``playback::tests::misses_count_each_point``
    * - F4
      - The wrong-node fault drove the node further from flipping, expanded to tens of pC and ended unconverged.
      - serious
@@ -36,7 +36,7 @@ The first table holds the findings of the review made before any design work (F1
      - A least row recomputed from entries hides the least-reduction fault.
      - serious
      - ``least.csv`` is written with its stored values and the entry that gave each, and the diff compares the stored least values of both sides, never values recomputed from the entries. With the fault planted (``tests/faults/least_reduction.patch``), all 18 least values moved, by +20.7% to +268%, each naming its cell's greatest entry, and no entry row moved. The cause named is ``bench``.
-     - ``table::tests::least_takes_the_smaller_in_both_orders``, ``diff::tests::least_values_are_diffed_as_stored`` (a greatest-for-least table on either side moves one least row); the fault ``least_reduction`` of ``signoff run`` (``moved`` is 6 at each corner) and its run on a patched copy of commit ecb8d79, ``moat-watch run --jobs 4``
+     - ``table::tests::least_takes_the_smaller_in_both_orders``, ``diff::tests::least_values_are_diffed_as_stored`` (a greatest-for-least table on either side moves one least row); the fault ``least_reduction`` of ``signoff run``, judged since the charge lattice by ``moat-watch run --cells DHLx1 --corners tt`` (both least values of DHLx1 move), and its runs on patched copies of commits ecb8d79 and 62b7847 (last table)
    * - F6
      - The CI budget did not fit 2 cores.
      - serious
@@ -130,8 +130,8 @@ The first table holds the findings of the review made before any design work (F1
    * - C4
      - A warm-start point can equal a playback point of a moved entry, and a warm entry costs 11 to 12 runs, not 9.
      - minor
-     - The driver's collision step moves the estimate off any evaluated charge. Searches start warm from the baseline value.
-     - ``search::tests::playback_collision_at_1115b_is_stepped_off``; the warm runs per entry of the CI pass in ``doc/budget.md``
+     - First fixed by the driver's collision step. On the charge lattice no playback point can lie on an evaluated charge (F3). Searches start warm from the baseline value, and an unchanged entry needs two search runs and one at the other polarity.
+     - ``search::tests::playback_points_never_meet_an_evaluated_charge``, ``search::tests::an_unchanged_warm_entry_runs_its_pair_and_the_other_polarity_once``; the warm runs per entry in ``doc/budget.md``, "Charge lattice"
    * - C5
      - A flop has 10 entries per age, but the locked minimum was 16.
      - minor
@@ -206,7 +206,7 @@ The first table holds the findings of the review made before any design work (F1
      - Two one-line mutations of ``src/search.rs`` passed every test: ``l >= s.ceiling`` as ``l > s.ceiling``, because no test let the last allowed expansion land on the ceiling, and the collision band measured against the smaller charge, because the edge test stood 1e-5 from the band edge.
      - minor
      - Cases at both edges. Each of the three mutations (either ceiling comparison, and ``min`` for ``max``) was applied to a copy of the file, and each failed its new test.
-     - ``search::tests::ceiling_reached_on_the_last_expansion_settles_the_polarity``, ``search::tests::collision_band_just_inside_and_past``
+     - ``search::tests::ceiling_reached_on_the_last_expansion_settles_the_polarity`` (on the lattice: the seventh doubling is held to the ceiling point), ``search::tests::collision_band_just_inside_and_past``
    * - B11
      - ``tests/baseline_cli.rs`` ran ``moat-watch run`` with the default cache, so a test run left cache entries in the project's ``build/cache`` that a later run of the same checkout read.
      - minor
@@ -235,10 +235,10 @@ The first table holds the findings of the review made before any design work (F1
      - ``search::tests::a_warm_start_past_the_ceiling_never_runs_above_it``, ``tests/variation.rs`` (``an_entry_with_an_unconverged_sample_is_a_miss_and_never_averaged``)
 
    * - B16
-     - A numerical failure of ngspice at one charge fails the whole search of a sample. In a full spread warm from the baseline's values, SDFHx1 slave SS held 1 at tt, aged, sample 5 ran 2.32222 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike; runs of the same deck at 2.0 and 2.6 fC finish.
+     - A numerical failure of ngspice at one charge fails the whole search of a sample. In a full spread warm from the baseline's values, SDFHx1 slave SS held 1 at tt, aged, sample 5 ran 2.32223 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike; runs of the same deck at 2.0 and 2.6 fC finish.
      - minor
      - No fix: a failed run is never given a value, and the entry goes to ``spread_misses.csv`` as failed with its cell's least row left out. The committed spread, warm from the run's table, did not meet the case. An entry whose search passes such a charge stays out until it runs clean.
-     - ``tests/variation.rs`` (``a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value`` keeps the deck and expects the failure under the batch engine; under the shared engine the fork finishes 2.32222 fC and the search converges, so the test runs both)
+     - ``tests/variation.rs`` (``a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value`` runs the deck at 2.32223 fC and expects the failure under the batch engine, while the shared engine's fork finishes it. The lattice search of the sample runs no such charge, so the test runs that charge on its own and then checks that the lattice search converges on the same pair under both engines, 1.20417 to 1.21281 fC)
    * - B17
      - ``ngSpice_nospiceinit``, called before ``ngSpice_Init`` as the header of the shared-library interface says, crashed ngspice 45 with a segmentation fault, so the first worker died as it started.
      - serious
@@ -285,6 +285,18 @@ The first table holds the findings of the review made before any design work (F1
      - One room per step: ``cell.rs``, ``stimulus.rs``, ``stress.rs``, ``entry_deck.rs``, ``oracle.rs``, ``supply.rs``, and ``run.rs`` for the run over corners and ages. No deck text changed. The three planted faults that patched ``run.rs`` patch the rooms that now hold their lines.
      - ``moat-watch run --jobs 5`` of commit ae7bd5d from the cache that the same command of commit 313aac9 filled: 0 runs simulated, 2,523 from the cache, 504 playback runs, every deck file and every column of ``table.csv``, ``least.csv``, ``supply.csv`` and ``misses.csv`` the same but ``bench_sha``; the three faults in CI's ``signoff run``
 
+   * - B26
+     - ``moat-watch run --no-baseline`` said that every search starts cold, but an aged entry started warm from the fresh Qcrit of the same run, so a baseline made that way would have aged values that no cold search with the probe had checked.
+     - minor
+     - With no baseline, every search starts cold, aged ones too. With a baseline, an aged entry that it lacks still starts from the fresh Qcrit.
+     - ``run::tests::an_aged_search_starts_from_its_baseline_else_the_fresh_value_and_cold_without_a_baseline``; the cold run that made the committed baseline (``doc/budget.md``, "Charge lattice")
+
+   * - B27
+     - Of 40 one-line mutations of the lattice search, the supply rule and ``digits_changed``, 13 passed every unit test. Nine could change what a search runs or returns: the nearer lattice point above a playback point left out of the clearance, the memo of outcomes skipped or never filled, the cold start above a ceiling below 0.1 fC, a warm step down of ``h - step + 1``, bisection on the upper middle, the probe stopping short of half of ``lo``, an undecided reason given for a decided check, and the raised run's window left undoubled. A tie between the polarities was caught only by chance. The other four change nothing a search runs or returns: the two correction loops of ``index_below`` reach the same point from the floor or the ceiling, no whole step count lands exactly on the resolution or clearance limit, and a ceiling point already settled is taken from the memo.
+     - minor
+     - A case for each of the nine and for the tie. Each mutation was applied with its file restored afterwards, on a copy of the tree, and each of the nine failed its new test there.
+     - ``search::tests::lattice_constant_refused_when_the_nearest_point_lies_above_a_playback_point``, ``..._a_probe_point_on_a_doubling_point_runs_once``, ``..._a_ceiling_below_the_cold_start_holds_the_start``, ``..._a_warm_search_steps_down_by_one_two_and_four``, ``..._bisection_takes_the_lower_middle_of_an_odd_span``, ``..._the_probe_reaches_half_the_charge_when_the_stride_divides_the_doubling``, ``..._a_tie_between_polarities_keeps_the_first``, ``supply::tests::a_decided_check_gives_no_undecided_reason``, ``..._the_raised_run_doubles_its_window``
+
 .. list-table:: Review of the next release's plan
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -320,6 +332,51 @@ The first table holds the findings of the review made before any design work (F1
      - The fork at zero charge takes the reference deck's own measures, which include every node that a PMOS gate or channel touches and the judged nodes, 1 ps before the strike, and the cache keeps them with the result; the pre-strike check and the stress set read them, as under the batch engine. They are read in the fork at the deck's measure time, 1 ps after the pause, not in the paused parent: the source gives no current there in any fork, and the two engines then share one set of measure lines and one parser.
      - ``tests/engine.rs`` (``engines_agree_outside_the_final_brackets`` requires the same stress set from both engines for every aged entry; ``pre_strike_check_fails_a_stimulus_that_sets_the_other_state`` under both engines)
 
+.. list-table:: Review of the charge lattice and the other storage cells
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - With every cell of the flavour in the signoff configuration, CI would pass 60 minutes: the bench ``qcrit`` would search the new cells at ff and ss and at every age from scratch, and the charge-unit and least-reduction faults would replay it, 504 playback runs each for the first-release matrix alone.
+     - serious
+     - The charge-unit and least-reduction faults are judged by the one-cell command of the other faults, ``moat-watch run --cells DHLx1 --corners tt``, which both change (every value scaled, and the least rows of DHLx1). The signoff configuration listing only the CI sample belongs to the other cells, which are not built yet, and stays open with them.
+     - the faults of ``signoff run`` and their runs on patched copies (last table); the two-core pass in ``doc/budget.md``, "Charge lattice"
+   * - E2
+     - The diode-connected pairs of the five DC clock gates (net0175 and net0212 of ICGx2p67DC) read as storage pairs, and the finder stops on all five.
+     - serious
+     - Open: the clock gates with extra devices are not built yet (``unbuilt:next:set_reset_and_dc_gates`` in ``signoff/pending``).
+     - none yet
+   * - E3
+     - The NAND keepers of DFFASRHQNx1 leave no storing clock level, because the finder does not evaluate SETn and RESETn at their held levels.
+     - serious
+     - Open: the set and reset flop is not built yet (``unbuilt:next:set_reset_and_dc_gates`` in ``signoff/pending``).
+     - none yet
+   * - E4
+     - The supply rule counted a deviation only where the higher supply's upper bracket end lay below the nominal lower end, so a fall of up to one bracket went uncounted although one charge proved it.
+     - serious
+     - A flip of the supply run at ``lo``, which stayed intact at the nominal supply, is a deviation. The search at the higher supply is still made, only to write both pairs to ``diff.txt`` and ``supply.csv``.
+     - ``supply::tests::a_raised_bracket_one_point_lower_counts_one_deviation`` (higher-supply pair ``q_k-1``, ``q_k``: one deviation; the nominal pair: none), ``supply::tests::a_raised_qcrit_in_both_orders``, ``supply::tests::a_run_undecided_on_every_window_counts_and_says_so``
+   * - E5
+     - A cold search that expanded by 1, 2, 4 ... lattice steps could jump over a flip band from 0.70 to 0.95 fC and commit the upper flip at 1.30 fC, 85% too high.
+     - serious
+     - A cold search doubles the charge, 97 points at a time, and then runs every 7th point below ``lo`` down to half of ``lo``; a flip there makes it unconverged with the charge named. A warm pair flipped below and intact above is unconverged too.
+     - ``search::tests::a_flip_band_is_found_cold_and_warm_from_inside_or_below``, ``search::tests::the_cold_probe_finds_a_band_that_the_doubling_skipped``, ``search::tests::a_warm_pair_flipped_below_and_intact_above_is_unconverged``
+   * - E6
+     - Found by reasoning on the built probe: a flip band narrower than the probe's stride of 7 points (about 5%) that the doubling also misses passes unseen. With a band of 0.710 to 0.740 fC and a second flip above 1.30 fC, the doubling runs 0.398 and 0.796 fC and the probe 0.746 and 0.7096 fC, and the cold search reports 1.298 fC.
+     - minor
+     - No fix: a probe at every point would cost about 97 runs per cold entry. The case stays in as a listed miss.
+     - ``search::tests::a_band_narrower_than_the_probe_stride_is_found_cold``, ignored as a listed miss; it fails when run with ``--ignored``
+   * - E7
+     - Found by reasoning: a warm search checks only its own pair, so a run warm from a baseline value above a flip band climbs to the upper flip again and never sees the band.
+     - minor
+     - No fix in the warm search, which trusts the band of its baseline. The committed baseline is made by a cold run with the probe, ``moat-watch run --no-baseline``, and the guide says so.
+     - ``search::tests::a_warm_start_in_the_hold_between_the_bands_finds_the_upper_flip``
+
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1
    :widths: 12 30 26 32
@@ -341,10 +398,10 @@ The first table holds the findings of the review made before any design work (F1
      - The patch lowers the stressed devices' threshold by 50.67 mV instead of raising it, so the keeper pull-up MM10 and MM11 (held 0) and MM7 (held 1) get stronger. Against the fresh values the two entries rise by 10.5% and 13.6%, close to the mirror of the correct aged shifts, −11.6% and −13.7%.
      - ``moat-watch run --cells DHLx1 --corners tt --jobs 1`` on commit e560c44, exit 3, with the cache of an unpatched run, so that only the 46 aged decks simulated; judged by the fault's own command in ``signoff run``
    * - charge unit
-     - All 126 entries and 18 least values, −99.9% each, ``bench``.
-     - Each value is 1/1000 of the same entry's value in that unpatched run, to the table's rounding of 1e-6 of its unit (ratios 999.0 to 1001.3).
-     - ``moat-watch run --jobs 2`` on commit ecb8d79, exit 3; judged by ``spec:moved`` in ``signoff run`` (48 at each corner)
+     - DHLx1 at tt: all 8 entries, fresh and aged, and both least values, −99.90% each, ``bench``. Before the lattice (commit ecb8d79, ``moat-watch run --jobs 2``): all 126 entries and 18 least values, −99.9% each.
+     - Each value is 1/1000 of the baseline's, for example MH held 0 from 0.70208 to 0.00070 fC, to the table's rounding of 1e-6 of its unit.
+     - ``moat-watch run --cells DHLx1 --corners tt --jobs 1`` on commit 62b7847 with the lattice baseline and its cache, exit 3, 0 runs simulated, 41 from the cache, 16 playback runs; judged by the fault's own command in ``signoff run`` (E1)
    * - least reduction
-     - All 18 least values, +20.7% to +268%, ``bench``; no entry row.
-     - Each least value is its cell's greatest entry in the run's table, for all 18; all 126 entry rows equal those of an unpatched run of the same commit (``moat-watch run --jobs 4``, warm, with the same cache).
-     - ``moat-watch run --jobs 2`` on commit ecb8d79, exit 3; judged by ``spec:moved`` in ``signoff run`` (6 at each corner). On the patched copy, ``cargo test --release --lib least`` fails ``table::tests::least_takes_the_smaller_in_both_orders``, ``table::tests::least_is_kept_per_cell`` and ``diff::tests::least_values_are_diffed_as_stored``.
+     - DHLx1 at tt: both least values, +48.15% fresh and +67.28% aged, ``bench``; no entry row. Before the lattice (commit ecb8d79, ``moat-watch run --jobs 2``): all 18 least values, +20.7% to +268%.
+     - Each least value is DHLx1's greatest entry at that age, net088 held 0 at 1.04009 fC, in place of MH held 0 (0.70208 and 0.62177 fC); the 8 entry rows equal the baseline's. On the patched copy of commit ecb8d79, ``cargo test --release --lib least`` failed ``table::tests::least_takes_the_smaller_in_both_orders``, ``table::tests::least_is_kept_per_cell`` and ``diff::tests::least_values_are_diffed_as_stored``.
+     - ``moat-watch run --cells DHLx1 --corners tt --jobs 1`` on commit 62b7847 with the lattice baseline and its cache, exit 3, 0 runs simulated, 41 from the cache, 16 playback runs; judged by the fault's own command in ``signoff run`` (E1)

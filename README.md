@@ -1,8 +1,8 @@
 # moat-watch
 
-moat-watch measures the single-event-upset critical charge (Qcrit) of ASAP7 storage cells with ngspice, so that you can tell whether a change of model card, ngspice option or corner moved it. It reads the kit's plain transistor netlists, finds every storage node of every latch, strikes it with a double-exponential current pulse and bisects the charge at which the stored bit flips. Every value in its tables comes from its own ngspice runs, and every value is played back at 0.95 and 1.05 of itself, at charges the search never tried, before it is written.
+moat-watch measures the single-event-upset critical charge (Qcrit) of ASAP7 storage cells with ngspice, so that you can tell whether a change of model card, ngspice option or corner moved it. It reads the kit's plain transistor netlists, finds every storage node of every latch, strikes it with a double-exponential current pulse and searches the charge at which the stored bit flips on a fixed lattice of charges, 97 points to each doubling, so that every start ends on the same neighbouring pair, 0.7146% wide. Every value in its tables comes from its own ngspice runs, and every value is played back at 0.95 and 1.05 of itself, at charges the search never tried, before it is written.
 
-This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 42 entries per corner and age, and at any corner of your own. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, age, option, corner, netlist, pulse or bench. Searches start warm from the baseline values. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. By default each search run is a fork of the entry's run paused just before the strike, in a worker that holds `libngspice.so`; `--engine batch` runs every deck with `ngspice -b` instead. `moat-watch spread` adds a Monte Carlo spread: each device gets its own threshold shift per sample, with a sigma from the area term of the variability talk, and every entry is searched once per sample. It writes the mean, standard deviation and extremes of Qcrit per entry and per cell, a histogram of each cell's least Qcrit, and a diff against `baseline/spread.csv`. The method is described in [doc/guide.md](doc/guide.md).
+This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 42 entries per corner and age, and at any corner of your own. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, age, option, corner, netlist, pulse or bench. Searches start warm from the baseline values, and a run warm from the baseline writes its values digit for digit when nothing changed. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. By default each search run is a fork of the entry's run paused just before the strike, in a worker that holds `libngspice.so`; `--engine batch` runs every deck with `ngspice -b` instead. `moat-watch spread` adds a Monte Carlo spread: each device gets its own threshold shift per sample, with a sigma from the area term of the variability talk, and every entry is searched once per sample. It writes the mean, standard deviation and extremes of Qcrit per entry and per cell, a histogram of each cell's least Qcrit, and a diff against `baseline/spread.csv`. The method is described in [doc/guide.md](doc/guide.md).
 
 ## Commands
 
@@ -31,7 +31,7 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | `--no-cache` | Neither reads nor writes the cache |
 | `--dry-run` | Prints the entries and workers of the run, and simulates nothing |
 | `--baseline DIR` | Diffs against and starts warm from the baseline in DIR (default `baseline`) |
-| `--no-baseline` | Starts every search cold at 0.1 fC and diffs nothing |
+| `--no-baseline` | Starts every search cold at 0.1 fC, aged ones too, probes below each pair for a flip band, and diffs nothing |
 | `--engine shared` or `batch` | Forks each search run at the strike in a libngspice worker (default), or runs every deck with `ngspice -b` |
 | `--ngspice-library FILE` | Loads FILE as `libngspice.so` for the shared engine (default: the one the system loader finds) |
 

@@ -2,6 +2,22 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Charge lattice
+
+### Baseline on the lattice
+
+`baseline/qcrit.csv`, `least.csv` and `spread.csv` were made again on the charge lattice, from cold starts with the downward probe, outside CI, with the shared engine. The first three runs started from an empty cache, on the program of the working tree that became commits 1a7b7c7 and 5f9d0fc. The later edits of those commits change no deck and no search.
+
+| Run | Time | Runs |
+|---|---|---|
+| `moat-watch run --no-baseline --jobs 6`, every search cold, then `moat-watch baseline` | 433 s | 504 pauses, 6,823 forks, 3 threshold runs, 504 playback runs: 27.1 runs per entry, 22 to 27 search runs each; all 252 entries converged, no probe flipped, every bracket 0.7146%, `supply_deviations = 0` |
+| `moat-watch run --jobs 6 --no-cache --out build/warm`, warm from that baseline | 165 s | 504 pauses, 1,260 forks, 3 threshold runs, 504 playback runs: 3 search runs per entry, the pair and the other polarity's one try; `moved = 0`, `digits_changed = 0` |
+| `moat-watch spread --jobs 6` on the cold run's table, then `moat-watch baseline` | 1,187 s | 2,016 searches: 2,016 pauses, 20,021 forks, 504 playback runs; `moved = 0` against the spread that the baseline held before |
+
+On commit 62b7847 the same commands ran again with 7 workers and the cache that the first runs filled, and `moat-watch baseline` wrote the committed files. `moat-watch run --no-baseline --jobs 7` took 43 s and `moat-watch spread --jobs 7` 47 s, each simulating no search run (6,826 and 20,024 from the cache) and only its 504 playback runs, and both wrote every value as before. Then `moat-watch run --jobs 6 --no-cache --out build/warm`, warm from the committed baseline, took 155 s for 1,263 runs and 504 playback runs, and wrote `moved = 0` and `digits_changed = 0`. Every column of its `table.csv` and every row of its `least.csv` equal the baseline's, but `runs`, which is 3 for every entry.
+
+Against the baseline that it replaced, the cold run moved no entry, and every value lay within −0.63% to +0.71% of the old one, inside one old bisection step. A sample search costs 9.9 forks on the lattice against 8.4 in the last full spread (commit 0127f37), because a sample that lies 5% to 15% from its nominal value takes expansions by 1, 2, 4 and 8 points where the old warm bracket of ±12% held it at once. The spread shared the machine with other work, so its time is an upper bound.
+
 ## Repairs of the fourth review
 
 The pass of commit 183f0f7 ran the library tests on the shared engine, where they had run on the batch engine before, with the characterisation split into one source file per step. It made the same runs as the pass of df10f63 below in every step but the tests.

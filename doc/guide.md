@@ -97,14 +97,25 @@ A temperature outside -40 to 125 C lies outside the range the kit's cards are gi
 
 ## Search
 
+Every charge that a search runs is a point of one fixed lattice, `q_k = 2^(k/97)` fC for integer `k`, written into the deck with nine significant digits. Two neighbouring points lie 0.717% apart. A search ends on the neighbouring pair `q_k`, `q_k+1` where the entry changes from intact to flipped, and its estimate is their midpoint. The resolution is then 0.7146% of the estimate for every entry, and where the outcome rises with the charge, the pair depends only on the cell, the inputs and the engine, never on where the search started. A cold, a warm and a cached run of the same inputs write the same digits.
+
 Every search starts with a reference run at zero charge, which must be intact. The struck node's level in that run picks the first polarity, the one that moves the node towards the other rail.
 
-1. Start from the baseline value b of the same entry with the bracket 0.88 b to 1.12 b, or at 0.1 fC where the baseline has no such entry. Double the upper end or halve the lower end until the bracket holds, at most 16 times, up to the ceiling. No flip at the ceiling settles the polarity as "no flip below the ceiling".
-2. Bisect until the bracket is at most 1% of its midpoint, at most 40 steps.
-3. If 0.95 or 1.05 of the estimate lies within 0.1% of an evaluated charge, bisect once more, at most three times.
-4. Try the other polarity once at the upper bracket end, and search it only if that run flips. Qcrit is the least over both polarities.
+| Step | Warm, from the baseline value b of the entry | Cold, with no baseline |
+|---|---|---|
+| Start | Run `q_k` and `q_k+1` with `k = floor(97 log2 b)`. An unchanged entry needs only these two | Run `q_-323`, the point at or below 0.1 fC |
+| Expand | Step away from the failing end by 1, 2, 4, 8 ... points until a pair is intact below and flipped above | Double or halve the charge, 97 points at a time |
+| Bisect | On integers, `k_mid = (k_lo + k_hi) / 2` rounded down, until the points are neighbours | The same |
+| Check monotony | `q_k` flipped and `q_k+1` intact makes the search unconverged | Run every 7th point below `lo` down to half of `lo`. A flip there makes the search unconverged |
+| Other polarity | Run once at `hi` of the first polarity's pair, and search it, from that flipped point, only if it flips. Qcrit is the least over both polarities | The same |
 
-A search that runs out of expansions, steps or extra steps, meets a run that stays undecided, or sees no flip in either polarity below the ceiling is unconverged. No value is ever filled in for it.
+Each polarity expands at most 16 times. The ceiling point is `floor(97 log2 ceiling)`, 9.98379 fC for the 10 fC ceiling, and a polarity still intact there is settled as "no flip below the ceiling". No lattice point runs twice in one search.
+
+The cold probe costs 13 runs and catches a flip band wider than about 5% that the doubling jumped over. A band narrower than the probe's stride can still pass between its points. A warm search trusts the band of its baseline value: it checks only its own pair, so a run warm from a baseline made above a flip band finds the upper band again. For that reason the committed baseline is made by a cold run, `moat-watch run --no-baseline`.
+
+A search that runs out of expansions, meets a run that stays undecided, finds the outcome not monotonic, or sees no flip in either polarity below the ceiling is unconverged, and its reason is named in `misses.csv`. No value is ever filled in for it.
+
+The lattice is a bench setting of 97 points per doubling. Its resolution must stay within the 1% limit, and both playback points must lie at least 0.1% from every lattice point. With 97 points the playback points 0.95 and 1.05 of the estimate lie 6.68 points below and 7.33 points above `q_k`, at least 0.23% of the charge from the nearest point, so playback never repeats an evaluated charge. The test `lattice_constant_each_side_of_the_resolution_limit` shows that 69 points (1.0046%) are refused and 70 (0.9902%) accepted.
 
 ## Engines
 
@@ -203,22 +214,22 @@ A PMOS is under stress when, in the fresh entry's zero-charge reference run 1 ps
 
 A card whose PMOS model lacks `dvtshift`, `eot`, `epsrox`, `hfin` or `tfin` stops the run before any simulation, naming the card. Without `config/ageing.toml` every entry is fresh. `--ages fresh` runs the fresh entries alone, and an aged entry always runs after its fresh one, whose reference run gives the stress set. An aged search starts warm from its own baseline value, else from the fresh Qcrit of the same run.
 
-In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner. That run is `moat-watch run` with the shared engine on the program of commit 0127f37, written again from the cache on commit 73e2aa6 (see `doc/budget.md`, "Baseline of the shared engine").
+In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner. That run is the cold `moat-watch run --no-baseline --jobs 6` on the charge lattice with the shared engine (see `doc/budget.md`, "Charge lattice").
 
 | Cell | tt fresh, 10y | ff fresh, 10y | ss fresh, 10y |
 |---|---|---|---|
-| DFFHQNx1 | 0.564, 0.486 (−13.8%) | 0.859, 0.693 (−19.3%) | 0.358, 0.317 (−11.5%) |
-| DFFLQx4 | 0.577, 0.497 (−13.8%) | 0.878, 0.703 (−19.9%) | 0.367, 0.325 (−11.5%) |
-| SDFHx1 | 0.564, 0.486 (−13.8%) | 0.859, 0.688 (−19.9%) | 0.358, 0.317 (−11.5%) |
-| DHLx1 | 0.703, 0.621 (−11.6%) | 1.045, 0.874 (−16.4%) | 0.455, 0.415 (−8.6%) |
-| DLLx2 | 0.866, 0.768 (−11.3%) | 1.266, 1.075 (−15.1%) | 0.552, 0.483 (−12.4%) |
-| ICGx3 | 0.759, 0.688 (−9.4%) | 1.147, 0.989 (−13.8%) | 0.489, 0.454 (−7.2%) |
+| DFFHQNx1 | 0.563, 0.484 (−13.9%) | 0.858, 0.692 (−19.3%) | 0.356, 0.318 (−10.8%) |
+| DFFLQx4 | 0.579, 0.495 (−14.5%) | 0.876, 0.702 (−19.9%) | 0.366, 0.327 (−10.8%) |
+| SDFHx1 | 0.563, 0.484 (−13.9%) | 0.858, 0.692 (−19.3%) | 0.356, 0.318 (−10.8%) |
+| DHLx1 | 0.702, 0.622 (−11.4%) | 1.048, 0.876 (−16.4%) | 0.454, 0.414 (−8.9%) |
+| DLLx2 | 0.864, 0.770 (−10.8%) | 1.261, 1.070 (−15.2%) | 0.551, 0.481 (−12.7%) |
+| ICGx3 | 0.759, 0.687 (−9.5%) | 1.150, 0.989 (−13.9%) | 0.491, 0.454 (−7.6%) |
 
-Entry by entry, DHLx1 at tt shows which node each stressed device holds. Held 0, MH is high and held by the keeper pull-up MM10 and MM11, both stressed, and MH's Qcrit falls from 0.703 to 0.621 fC (−11.6%), while net088 held 0 moves from 1.041 to 1.037 fC (−0.4%). Held 1, net088 is high and held by MM7, which is stressed, and net088's Qcrit falls from 0.878 to 0.758 fC (−13.7%), while MH held 1 moves from 0.859 to 0.851 fC (−0.9%). Across the 126 aged entries the shift runs from −19.9% to +1.1%. SDFHx1 and DFFHQNx1 give the same fresh values, but their aged least values at ff differ by 0.7%. Both searches ran MH held 0 at 0.6909 fC, where DFFHQNx1 stayed intact and SDFHx1 flipped, so their brackets meet at that charge and the two cells differ there by less than the 1% resolution.
+Entry by entry, DHLx1 at tt shows which node each stressed device holds. Held 0, MH is high and held by the keeper pull-up MM10 and MM11, both stressed, and MH's Qcrit falls from 0.702 to 0.622 fC (−11.4%), while net088 held 0 stays on the same lattice pair, 1.040 fC. Held 1, net088 is high and held by MM7, which is stressed, and net088's Qcrit falls from 0.876 to 0.754 fC (−13.9%), while MH held 1 moves from 0.858 to 0.851 fC (−0.7%), one lattice step. Across the 126 aged entries the shift runs from −19.9% to +0.7%. SDFHx1 and DFFHQNx1 give the same least values, fresh and aged, at every corner.
 
 ## Supply rule
 
-Qcrit must not fall when the supply rises on the same card. After each search, the entry is run once more at 1.05 times the corner supply, at the nominal lower bracket end `lo` and in the polarity that set Qcrit. If that run stays intact, Qcrit at the higher supply exceeds `lo`, and nothing more is run. If it flips, or stays undecided after two window doublings, the entry is searched at the higher supply, warm from its nominal Qcrit. A deviation is counted when that search's upper bracket end lies below `lo`, so bisection resolution alone can't make one. A higher-supply search that does not converge counts too, because the check could not decide.
+Qcrit must not fall when the supply rises on the same card. After each search, the entry is run once more at 1.05 times the corner supply, at the nominal lower point `lo` of its pair and in the polarity that set Qcrit. `lo` stayed intact at the nominal supply, so a flip there at the higher supply proves that Qcrit fell, and it is counted as a deviation at once. A run that stays undecided after two window doublings counts too, because the check could not decide. In either case the entry is also searched at the higher supply, warm from its nominal Qcrit, only so that `diff.txt` can show both pairs. If the run at `lo` stays intact, nothing more is run.
 
 Each entry's check is a row of `supply.csv`, and each deviation or undecided check is listed in the "Supply rule" section of `diff.txt` with both brackets. The figure `supply_deviations` counts them. In the run that wrote the committed baseline, none of the 252 runs at the higher supply flipped, so no entry was searched there and `supply_deviations` was 0. A deviation does not change the exit code of `run`, because it is a finding about the cell, which the sign-off row `supply` judges.
 
@@ -296,38 +307,38 @@ A least row takes, in each sample, the least Qcrit over the cell's entries, and 
 
 `moat-watch baseline` takes `spread.csv` into `baseline/spread.csv` when `spread.toml` lies beside it, replacing only the cells, corners and ages that the spread covered. An entry with a miss is left out of the baseline with its cell's least row, and the command lists it. A group short of an entry that is neither written nor a miss is refused. The diff compares the mean and the least sample of each row with the table's moved rule, 5% of the baseline value or the wider bracket. The mean has no bracket, so its limit is 5%. It names the cause from the provenance that differs, as the table's diff does, and `variation` for a changed `variation_sha`. A spread row is never rerun, so a row with two candidate causes is reported as undetermined between them. A spread exits 3 when a row moved.
 
-The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the table of CI's `moat-watch run`. In the CI pass of commit 83ad34f its 10 rows were equal, field by field, to those of DHLx1 at tt in that commit's `baseline/spread.csv`. These are the least rows of DHLx1 at tt in the committed `baseline/spread.csv`, which came from the full run below.
+The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the lattice pair of each entry in the table of CI's `moat-watch run`. These are the least rows of DHLx1 at tt in the committed `baseline/spread.csv`, which came from the full run below.
 
 | Least row | Nominal | Mean | Std | Least (sample) | Greatest |
 |---|---|---|---|---|---|
-| DHLx1 tt fresh | 0.700 fC | 0.687 fC | 0.066 fC | 0.590 fC (4) | 0.761 fC |
-| DHLx1 tt 10y | 0.619 fC | 0.600 fC | 0.048 fC | 0.521 fC (4) | 0.662 fC |
+| DHLx1 tt fresh | 0.702 fC | 0.686 fC | 0.065 fC | 0.587 fC (4) | 0.759 fC |
+| DHLx1 tt 10y | 0.622 fC | 0.599 fC | 0.048 fC | 0.520 fC (4) | 0.658 fC |
 
 Entry by entry, the standard deviation runs from 0.070 to 0.103 fC, 8% to 14% of the mean. With 8 samples the least sample of a cell lies some 15% below its nominal value.
 
-The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 7`, after `moat-watch run --jobs 6` on the program of commit 0127f37 with the shared engine, written again from the cache on commit 73e2aa6: 2,016 searches, every one converged, every least sample passed playback, and the worst bracket was 0.995% of its estimate. Against the spread of the batch engine that the baseline held before (commit 8d27b4d), no row moved and no mean shifted by more than 0.25%. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
+The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 6`, on the table of the cold run that wrote `baseline/qcrit.csv` (see `doc/budget.md`, "Charge lattice"): 2,016 searches on the charge lattice, every one converged, every least sample passed playback, and every bracket was 0.7146% of its estimate. Against the spread that the baseline held before, no row moved. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
 
 | Cell | tt fresh | ff fresh | ss fresh |
 |---|---|---|---|
-| DFFHQNx1 | 0.566, 0.572 ± 0.052, 0.513 | 0.863, 0.870 ± 0.067, 0.795 | 0.356, 0.362 ± 0.037, 0.320 |
-| DFFLQx4 | 0.579, 0.592 ± 0.051, 0.516 | 0.875, 0.896 ± 0.065, 0.799 | 0.366, 0.379 ± 0.036, 0.326 |
-| SDFHx1 | 0.566, 0.570 ± 0.035, 0.517 | 0.863, 0.867 ± 0.043, 0.801 | 0.356, 0.360 ± 0.025, 0.320 |
-| DHLx1 | 0.700, 0.687 ± 0.066, 0.590 | 1.041, 1.038 ± 0.093, 0.898 | 0.456, 0.425 ± 0.037, 0.369 |
-| DLLx2 | 0.862, 0.801 ± 0.056, 0.685 | 1.261, 1.214 ± 0.069, 1.053 | 0.554, 0.506 ± 0.050, 0.435 |
-| ICGx3 | 0.762, 0.752 ± 0.033, 0.702 | 1.151, 1.141 ± 0.055, 1.069 | 0.491, 0.477 ± 0.022, 0.445 |
+| DFFHQNx1 | 0.563, 0.572 ± 0.052, 0.513 | 0.858, 0.871 ± 0.066, 0.793 | 0.356, 0.362 ± 0.037, 0.320 |
+| DFFLQx4 | 0.579, 0.592 ± 0.051, 0.516 | 0.876, 0.896 ± 0.064, 0.798 | 0.366, 0.378 ± 0.036, 0.325 |
+| SDFHx1 | 0.563, 0.569 ± 0.035, 0.516 | 0.858, 0.867 ± 0.044, 0.798 | 0.356, 0.360 ± 0.026, 0.320 |
+| DHLx1 | 0.702, 0.686 ± 0.065, 0.587 | 1.048, 1.038 ± 0.091, 0.902 | 0.454, 0.425 ± 0.038, 0.366 |
+| DLLx2 | 0.864, 0.803 ± 0.056, 0.687 | 1.261, 1.214 ± 0.069, 1.055 | 0.551, 0.505 ± 0.050, 0.435 |
+| ICGx3 | 0.759, 0.752 ± 0.033, 0.702 | 1.150, 1.141 ± 0.055, 1.070 | 0.491, 0.477 ± 0.022, 0.448 |
 
 | Cell | tt 10y | ff 10y | ss 10y |
 |---|---|---|---|
-| DFFHQNx1 | 0.485, 0.493 ± 0.051, 0.436 | 0.691, 0.702 ± 0.066, 0.631 | 0.318, 0.322 ± 0.035, 0.281 |
-| DFFLQx4 | 0.495, 0.510 ± 0.050, 0.438 | 0.701, 0.719 ± 0.063, 0.624 | 0.326, 0.337 ± 0.035, 0.286 |
-| SDFHx1 | 0.485, 0.489 ± 0.033, 0.439 | 0.691, 0.696 ± 0.041, 0.631 | 0.318, 0.319 ± 0.025, 0.281 |
-| DHLx1 | 0.619, 0.600 ± 0.048, 0.521 | 0.877, 0.868 ± 0.069, 0.757 | 0.414, 0.377 ± 0.027, 0.334 |
-| DLLx2 | 0.771, 0.697 ± 0.059, 0.610 | 1.071, 1.008 ± 0.065, 0.894 | 0.481, 0.445 ± 0.047, 0.398 |
-| ICGx3 | 0.685, 0.673 ± 0.030, 0.631 | 0.985, 0.973 ± 0.038, 0.915 | 0.452, 0.432 ± 0.016, 0.410 |
+| DFFHQNx1 | 0.484, 0.494 ± 0.052, 0.438 | 0.692, 0.704 ± 0.067, 0.631 | 0.318, 0.322 ± 0.035, 0.281 |
+| DFFLQx4 | 0.495, 0.510 ± 0.049, 0.438 | 0.702, 0.718 ± 0.062, 0.626 | 0.327, 0.337 ± 0.035, 0.285 |
+| SDFHx1 | 0.484, 0.490 ± 0.033, 0.438 | 0.692, 0.696 ± 0.041, 0.631 | 0.318, 0.320 ± 0.024, 0.281 |
+| DHLx1 | 0.622, 0.599 ± 0.048, 0.520 | 0.876, 0.869 ± 0.069, 0.759 | 0.414, 0.377 ± 0.026, 0.334 |
+| DLLx2 | 0.770, 0.697 ± 0.060, 0.609 | 1.070, 1.007 ± 0.065, 0.895 | 0.481, 0.444 ± 0.047, 0.399 |
+| ICGx3 | 0.687, 0.674 ± 0.029, 0.631 | 0.989, 0.973 ± 0.038, 0.915 | 0.454, 0.432 ± 0.016, 0.411 |
 
-For the fresh least rows of that run, the figures `sigma_over_mean_*` run from 4.4% (ICGx3 at tt) to 10.1% (DFFHQNx1 at ss), and the clock gate ICGx3 spreads least at every corner. The nominal values come from the run's table, which was warm-started from the committed `baseline/qcrit.csv`, so they may differ from the baseline's values by up to the 1% search resolution.
+For the fresh least rows of that run, the figures `sigma_over_mean_*` run from 4.3% (ICGx3 at tt) to 10.1% (DFFHQNx1 at ss), and the clock gate ICGx3 spreads least at every corner. The nominal values are the lattice values of the committed `baseline/qcrit.csv`, which a run warm from the baseline writes again digit for digit.
 
-An earlier full spread of the same program, warm from the baseline's values instead of the run's, had one failed sample. In SDFHx1 slave SS held 1 at tt, aged, sample 5, the search ran 2.32222 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike, although runs at 2.0 and 2.6 fC of the same deck finish. The entry went to `spread_misses.csv` as failed, and its cell had no least row at tt and 10y. The test `a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value` keeps that deck. The failure belongs to `ngspice -b`: under the shared engine the fork finishes 2.32222 fC and the same search converges, so the test runs both engines. A failed run is never given a value, so such an entry stays out until its searches run clean.
+An earlier full spread, of the program of commit 0127f37 before the lattice, had one failed sample. In SDFHx1 slave SS held 1 at tt, aged, sample 5, the search ran 2.32223 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike, although runs at 2.0 and 2.6 fC of the same deck finish. The entry went to `spread_misses.csv` as failed, and its cell had no least row at tt and 10y. The test `a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value` keeps that deck. The failure belongs to `ngspice -b`: under the shared engine the fork finishes the same charge, so the test runs both engines. The lattice search of that sample runs no such charge and converges under both, but a failed run is never given a value, so an entry whose search meets one stays out until its searches run clean.
 
 ### Checks of the spread
 
@@ -392,18 +403,18 @@ These figures are printed by `run` and `check`.
 
 Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far, and under the shared engine the base decks run to their pause, the forks and the restarted workers.
 
-The least fresh Qcrit of each cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after a `moat-watch run` that started warm from the earlier baseline (the run named in "Ageing"). A run that starts warm from the baseline lands within the 1% resolution of these values, so its printed least values can differ in the third digit. The aged values are in the section "Ageing".
+The least fresh Qcrit of each cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after the cold run named in "Ageing". A run that starts warm from the baseline ends on the same lattice pairs when nothing changed, so it prints these values digit for digit. The aged values are in the section "Ageing".
 
 | Cell | tt | ff | ss | Entry that gives it |
 |---|---|---|---|---|
-| DFFHQNx1 | 0.564 | 0.859 | 0.358 | master MH, held 0 |
-| DFFLQx4 | 0.577 | 0.878 | 0.367 | master MH, held 0 |
-| SDFHx1 | 0.564 | 0.859 | 0.358 | master MH, held 0 |
-| DHLx1 | 0.703 | 1.045 | 0.455 | latch MH, held 0 |
-| DLLx2 | 0.866 | 1.266 | 0.552 | latch MH held 0 at tt and ff, net085 held 1 at ss |
-| ICGx3 | 0.759 | 1.147 | 0.489 | enable latch MH, held 1 |
+| DFFHQNx1 | 0.563 | 0.858 | 0.356 | master MH, held 0 |
+| DFFLQx4 | 0.579 | 0.876 | 0.366 | master MH, held 0 |
+| SDFHx1 | 0.563 | 0.858 | 0.356 | master MH, held 0 |
+| DHLx1 | 0.702 | 1.048 | 0.454 | latch MH, held 0 |
+| DLLx2 | 0.864 | 1.261 | 0.551 | latch MH held 0 at tt and ff, net085 held 1 at ss |
+| ICGx3 | 0.759 | 1.150 | 0.491 | enable latch MH, held 1 |
 
-SDFHx1 gives the same values as DFFHQNx1, to every digit of the bisection. Its master has the same keeper and inverter as DFFHQNx1's, and the scan multiplexer ahead of MH is cut off while the master stores.
+SDFHx1 gives the same values as DFFHQNx1 on 59 of their 60 entries, on the same lattice pair. The other, master MS held 0 at ss, fresh, lies one lattice step lower in SDFHx1 (0.882 against 0.889 fC). Its master has the same keeper and inverter as DFFHQNx1's, and the scan multiplexer ahead of MH is cut off while the master stores.
 
 ## Baseline
 
@@ -488,10 +499,10 @@ Five bugs are planted in copies of the project to show that a real bench bug mov
 | Wrong storage node | `wrong_storage_node.patch`: the strike goes into the other node of the pair | `moat-watch run --cells DHLx1 --corners tt` exits 3 and prints `Moved rows` |
 | Keeper length | `keeper_length.patch`: every keeper device is written into the decks with twice its length | the same command |
 | NBTI sign | `nbti_sign.patch`: the aged model copy lowers `dvtshift` by dVth instead of raising it | the same command, which runs DHLx1 fresh and aged |
-| Charge unit | `charge_unit.patch`: Qcrit and its bracket are written in pC under an fC header | the `moved` row of the sign-off bench, at every corner |
-| Least reduction | `least_reduction.patch`: `least.csv` keeps the greatest Qcrit of a cell instead of the least | the `moved` row of the sign-off bench, at every corner |
+| Charge unit | `charge_unit.patch`: Qcrit and its bracket are written in pC under an fC header | the same command |
+| Least reduction | `least_reduction.patch`: `least.csv` keeps the greatest Qcrit of a cell instead of the least | the same command |
 
-The three faults that change decks are judged on one fixed cell and corner, DHLx1 at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The other two leave every deck alone, so the bench takes its searches from the cache.
+Every fault is judged on one fixed cell and corner, DHLx1 at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The charge-unit fault scales every value that the command writes, and the least fault picks net088 held 0 in place of MH held 0 for both least values of DHLx1. Those two leave every deck alone, so their command takes its searches from the cache and makes only its 16 playback runs.
 
 These are the moved rows of each fault, from runs of the program of commit ecb8d79 with each patch applied, on copies of the project (`moat-watch run --cells DHLx1 --corners tt --jobs 1` for the first two, `moat-watch run --jobs 4` for the others). Every moved row names `bench`, because only the program differs from the baseline's.
 
@@ -508,8 +519,15 @@ These runs were made before ageing, on 126 fresh entries. The NBTI-sign fault wa
 |---|---|---|---|
 | NBTI sign | aged MH held 0 (0.619 to 0.777 fC), aged net088 held 1 (0.755 to 0.994 fC), and the aged least value | +25.6%, +31.7% | The stressed keeper pull-up MM10 and MM11 (held 0) and MM7 (held 1) get stronger instead of weaker. Against the fresh values the two entries rise by 10.5% and 13.6%, close to the mirror of the correct shifts, −11.6% and −13.7%. The other two aged entries move by +2.6% and −0.4%, within the limit. |
 
+Since the charge lattice, the charge-unit and least faults are judged by the one-cell command too. They were run with `moat-watch run --cells DHLx1 --corners tt --jobs 1` on patched copies of commit 62b7847, against the lattice baseline and with its cache, so both simulated no search run.
+
+| Fault | Moved | Shift | What physics predicts |
+|---|---|---|---|
+| Charge unit | all 8 DHLx1 entries at tt, fresh and aged, and both least values | −99.90% each | Each value is 1/1000 of the baseline's, for example MH held 0 from 0.70208 to 0.00070 fC. |
+| Least reduction | both least values of DHLx1 at tt, no entry | +48.15% fresh, +67.28% aged | Each least value is DHLx1's greatest entry at that age, net088 held 0 at 1.04009 fC, in place of MH held 0 (0.70208 and 0.62177 fC). |
+
 `doc/design_review.rst` keeps these runs with the findings they answer (F4, F5, C7).
 
 ## Not built yet
 
-The parts of the next release that are not built stand in `signoff/pending`, a row each: the L and SL flavours, and spread studies on Slurm.
+The parts of the next release that are not built stand in `signoff/pending`, a row each: the L and SL flavours, spread studies on Slurm, the kit's other storage cells of the six cells' topologies, and the set and reset flop with the clock gates that hold extra devices.
