@@ -452,7 +452,8 @@ fn run_search<O: Oracle>(
 ) -> Result<(Polarity, i32, i32), Stop> {
     let second = first.other();
     let start = match driver.settings.warm {
-        Some(b) => Start::Warm(driver.settings.lattice.index_below(b)),
+        Some(b) if b.is_finite() && b > 0.0 => Start::Warm(driver.settings.lattice.index_below(b)),
+        Some(b) => return Err(Stop::Failed(anyhow::anyhow!("a warm start of {b} is no charge to search from"))),
         None => Start::Cold,
     };
     let first_found = driver.polarity(first, start)?;
@@ -923,6 +924,16 @@ mod tests {
         for first in [Polarity::Sink, Polarity::Source] {
             let r = search(&mut threshold(0.7321, 0.7321), first, &Settings::new(10.0)).unwrap();
             assert_eq!(r.polarity, Some(first), "{r:?}");
+        }
+    }
+
+    #[test]
+    fn a_warm_start_that_is_no_charge_is_an_error() {
+        for b in [0.0, -0.7, f64::NAN, f64::INFINITY] {
+            let mut o = threshold(0.7321, 9.0);
+            let message = search(&mut o, Polarity::Sink, &warm(10.0, b)).unwrap_err().to_string();
+            assert!(message.contains("is no charge to search from"), "{b}: {message}");
+            assert!(o.calls.is_empty());
         }
     }
 

@@ -350,14 +350,14 @@ The second method, `monte_carlo_sigma_of_dhlx1_mh_matches_single_device_shifts`,
 
 | Second method, DHLx1 MH held 0 at tt | Value |
 |---|---|
-| Nominal Qcrit Q_0 | 0.70046 fC |
-| sigma_lin from 16 single-device shifts | 0.07898 fC |
-| Monte Carlo mean over 32 samples | 0.70263 fC |
-| Monte Carlo standard deviation | 0.07159 fC |
-| Sigma over sigma_lin | 0.906, bound 0.6 to 1.4 |
-| Mean offset | 0.028 sigma_lin, bound 0.5 |
+| Nominal Qcrit Q_0 | 0.70208 fC |
+| sigma_lin from 16 single-device shifts | 0.07685 fC |
+| Monte Carlo mean over 32 samples | 0.70235 fC |
+| Monte Carlo standard deviation | 0.07075 fC |
+| Sigma over sigma_lin | 0.921, bound 0.6 to 1.4 |
+| Mean offset | 0.004 sigma_lin, bound 0.5 |
 
-These figures are the lines that `RAYON_NUM_THREADS=6 cargo test --release --test second_method -- --nocapture` printed on the program of commit cd1c055, with 6 workers. The test runs on the shared engine, the library's default as it is the command line's: its 463 search runs were forks of 49 paused base decks. CI runs the same test, which passes there, but cargo does not print a passing test's lines. Six devices carry nearly all of `sigma_lin`: the keeper pull-up MM10 and MM11, the inverter MM6 and MM7 that drives net088, and the output inverter MM24 and MM25, whose shifts move Qcrit by 0.013 to 0.050 fC. The other ten move it by one step of the search's bracket, 0.0026 fC, which adds about 0.008 fC to `sigma_lin` in quadrature.
+These figures are the lines that `RAYON_NUM_THREADS=6 cargo test --release --test second_method -- --nocapture` printed on the program of commit 62b7847, with 6 workers. The test runs on the shared engine, the library's default as it is the command line's: its 441 search runs were forks of 49 paused base decks. CI runs the same test, which passes there, but cargo does not print a passing test's lines. Six devices carry all but one lattice step of `sigma_lin`: the keeper pull-up MM10 and MM11, the inverter MM6 and MM7 that drives net088, and the output inverter MM24 and MM25, whose shifts move Qcrit by 0.010 to 0.047 fC. Of the other ten, MM9 moves it by one lattice step, 0.005 fC, and nine leave it on the same lattice pair.
 
 ## Result cache
 
