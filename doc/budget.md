@@ -4,6 +4,20 @@ These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone
 
 ## Charge lattice
 
+The pass of commit 42942fe searched every entry on the charge lattice, warm from the lattice baseline, and judged the charge-unit and least-reduction faults by the one-cell command of the other faults.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 2 s | as below |
+| build | 145 s | `cargo build --release --locked` |
+| tests | 631 s | `cargo test --release --locked`, with the real-run test `tests/lattice.rs` |
+| characterise | 383 s | `moat-watch run`, 252 entries on 2 workers: 504 pauses, 1,260 forks, 3 threshold runs and 504 playback runs; `moved = 0`, `digits_changed = 0`, `supply_deviations = 0` |
+| spread | 80 s | `moat-watch spread --cells DHLx1 --corners tt`: 64 searches in 64 pauses and 657 forks, and 16 playback runs; `moved = 0` |
+| signoff | 476 s | lock 3 of 3, spec 18 of 18 in 175 s, faults 5 of 5 in 300 s, `SIGNOFF PASS` |
+| whole pass | 1,717 s | 28.6 minutes, inside the 60 |
+
+The characterise step took 0.47 of the 812 s of the pass of commit 313aac9 and 0.52 of the 738 s of commit 183f0f7 below, for the same 252 entries. Each entry now makes 5 runs and 2 playback runs: a reference, the lattice pair, one run at the other polarity and the supply run, against 10 runs and 2 playback runs before. The faults step took 300 s against 762 s in the pass of commit 183f0f7, 0.39 of it, because the charge-unit and least faults each make only the 41 cached runs and 16 playback runs of DHLx1 at tt, where each replayed the sign-off bench at three corners, 504 playback runs. The spread step grew from 70 to 80 s, because a sample takes 10.3 forks on the lattice against 9.6 before. A second pass, of commit 36a554f, which adds the check of a warm start that is no charge, ran alongside the first on two other cores and passed in 1,826 s: build 134 s, tests 587 s, characterise 429 s, spread 74 s, and signoff 600 s with faults 5 of 5 in 355 s, `SIGNOFF PASS`.
+
 ### Baseline on the lattice
 
 `baseline/qcrit.csv`, `least.csv` and `spread.csv` were made again on the charge lattice, from cold starts with the downward probe, outside CI, with the shared engine. The first three runs started from an empty cache, on the program of the working tree that became commits 1a7b7c7 and 5f9d0fc. The later edits of those commits change no deck and no search.
@@ -84,7 +98,7 @@ A run-equivalent is the batch engine's CPU time per run in that comparison, 0.44
 
 After the fix of B19 (commit 9f30921), and again after that of B21 (commit 73e2aa6), neither of which changes a deck, the same two runs and the spread ran again from the cache, each in under a minute with only their playback runs simulated, and wrote the same values under the new `bench_sha`; the committed files are those of commit 73e2aa6.
 
-A search warm from one set of values lands on a grid one step of the bisection away, within 0.375% of each entry, so runs warm from each other's tables alternate between two sets. `baseline/qcrit.csv` holds the set that a run warm from the batch engine's baseline gives: it equals that baseline within 0.004% for 247 entries and lies one step (0.75%) above it for 5, where a charge at a bracket end fell the other way under the shared engine. CI's run, warm from it, writes the other set, and the spread was made from that set, so CI's spread of DHLx1 at tt repeats its rows. The spread of the batch engine (commit 8d27b4d) took 1,841 s on 7 workers for the same 2,016 searches, with as many runs from the cache.
+A search warm from one set of values lands on a grid one step of the bisection away, within 0.375% of each entry, so runs warm from each other's tables alternate between two sets. `baseline/qcrit.csv` holds the set that a run warm from the batch engine's baseline gives: it equals that baseline within 0.004% for 247 entries and lies one step (0.75%) above it for 5, where a charge at a bracket end fell the other way under the shared engine. CI's run, warm from it, writes the other set, and the spread was made from that set, so CI's spread of DHLx1 at tt repeats its rows. The spread of the batch engine (commit 8d27b4d) took 1,841 s on 7 workers for the same 2,016 searches, with as many runs from the cache. The charge lattice ended the two sets: every start now ends on the same pair (section "Charge lattice").
 
 ## Monte Carlo spread
 

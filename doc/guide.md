@@ -398,6 +398,7 @@ These figures are printed by `run` and `check`.
 | `entries_CELL` | entries written for the cell, fresh and aged |
 | `least_fc_CELL` | least fresh Qcrit of the cell, printed only when none of its entries missed |
 | `moved` | rows that moved against the baseline, added or removed, entries and least values together |
+| `digits_changed` | compared entries whose value differs at all from the baseline, moved or not; a reported figure that no limit judges |
 
 `run` exits 3 when a row moved against the baseline, else 1 when any entry failed, did not converge or missed playback. `check` exits 0 when every simulation ran and leaves the rest to the figures, and exits 1 when a simulation could not run. Both exit 2 on a wrong input or an unreadable cache file. A failed deck is kept with its log under `failed/` of the run folder, and the message names it.
 
@@ -428,7 +429,7 @@ A run with `--cells DHLx1 --corners tt` followed by `moat-watch baseline` theref
 
 ## Diff
 
-`moat-watch run` diffs the entries it ran against `baseline/`, writes `diff.txt` beside the table, prints it on standard error and prints `moved = N` on standard output. `moat-watch check` does the same for its corner. `moat-watch diff NEW OLD` diffs two written tables. Each of NEW and OLD is a table file or its folder, and `least.csv` sits beside it.
+`moat-watch run` diffs the entries it ran against `baseline/`, writes `diff.txt` beside the table, prints it on standard error and prints `moved = N` and `digits_changed = N` on standard output. On the lattice a run warm from the baseline with nothing changed writes `digits_changed = 0`. `moat-watch check` does the same for its corner. `moat-watch diff NEW OLD` diffs two written tables. Each of NEW and OLD is a table file or its folder, and `least.csv` sits beside it.
 
 An entry is keyed by cell, latch, node, held, clock, corner and age. It has moved when it differs from the baseline by more than 5% of the baseline value, or by more than the wider of its two brackets where that is larger. Least values are diffed against the stored `least.csv` by the same rule, with the brackets of the entries that gave them, and are never recomputed from the entries. An entry or least value that appears or vanishes is named as added or removed. All of these count in `moved`. An entry that the new run missed is listed apart and not counted, because `unconverged` and `playback_misses` count it already. A cell, corner and age with no baseline row at all, such as a corner you just added, is listed as not compared.
 
