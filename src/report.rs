@@ -240,8 +240,8 @@ pub fn supply_text(results: &[EntryResult]) -> String {
         match c.undecided() {
             Some(why) => text.push_str(&format!("{label}: undecided at {} V ({why}); bracket {raised} there\n", c.vdd)),
             None => text.push_str(&format!(
-                "{label}: Qcrit fell with the supply, flipped at {:.5} at {} V; bracket {:.5} to {:.5} at nominal, {raised} at {} V\n",
-                c.lo, c.vdd, c.lo, c.hi, c.vdd
+                "{label}: Qcrit fell with the supply, flipped at {:.5} at {} V; nominal bracket {:.5} to {:.5}, raised bracket {raised}\n",
+                c.lo, c.vdd, c.lo, c.hi
             )),
         }
     }
@@ -254,6 +254,7 @@ mod tests {
     use crate::playback::{Playback, Point};
     use crate::cell::Entry;
     use crate::search::{Outcome, Polarity, SearchResult};
+    use crate::supply::SupplyCheck;
 
     #[test]
     fn figures_print_as_name_value_lines() {
@@ -369,6 +370,29 @@ mod tests {
         assert_eq!((f.unconverged, f.playback_misses, f.entries["DHLx1"]), (1, 1, 1));
         assert!(f.least_fc.is_empty());
         assert!(!f.clean());
+    }
+
+    #[test]
+    fn supply_text_lists_a_flip_at_lo_and_an_undecided_run_but_no_intact_one() {
+        let nominal = result(0.702076, [Outcome::Intact, Outcome::Flipped], true).search.unwrap();
+        let raised = SearchResult { lo: 0.694594, hi: 0.699568, estimate: 0.697081, ..nominal.clone() };
+        let check = |outcome, search: Option<SearchResult>| SupplyCheck { vdd: 0.735, lo: 0.699568, hi: 0.704585, outcome, search };
+        let mut fell = result(0.702076, [Outcome::Intact, Outcome::Flipped], true);
+        fell.supply = Some(check(Outcome::Flipped, Some(raised)));
+        let mut held = fell.clone();
+        held.supply = Some(check(Outcome::Intact, None));
+        let mut undecided = fell.clone();
+        undecided.supply = Some(check(Outcome::Undecided, Some(SearchResult { converged: false, reason: Some("no bracket after 16 expansions".into()), ..nominal })));
+
+        let text = supply_text(&[fell, held, undecided]);
+        eprint!("{text}");
+        assert!(text.contains("3 entries run once at 1.05x"), "{text}");
+        assert!(text.contains("2 did not stay intact and were searched there; supply_deviations = 2"), "{text}");
+        assert!(text.contains(
+            "DHLx1_ASAP7_75t_R latch MH held 0 clock 0 tt fresh: Qcrit fell with the supply, flipped at 0.69957 at 0.735 V; nominal bracket 0.69957 to 0.70459, raised bracket 0.69459 to 0.69957\n"
+        ), "{text}");
+        assert!(text.contains("undecided at 0.735 V (the run at 0.699568 stayed undecided on every window); bracket unconverged (no bracket after 16 expansions) there"), "{text}");
+        assert_eq!(text.lines().filter(|l| l.starts_with("DHLx1")).count(), 2);
     }
 
     #[test]

@@ -51,6 +51,23 @@ pub trait Oracle {
     fn run(&mut self, charge: f64, polarity: Polarity, window: u32) -> Result<Outcome>;
 }
 
+/// Doublings of the window that an undecided run gets before it stops a search
+pub const WINDOW_DOUBLINGS: u32 = 2;
+
+/// Run one charge, doubling the window while the outcome is undecided; return the last outcome and the runs made.
+pub(crate) fn run_doubling<O: Oracle>(oracle: &mut O, charge: f64, polarity: Polarity, doublings: u32) -> Result<(Outcome, u32)> {
+    let mut window = 1;
+    let mut runs = 0;
+    loop {
+        runs += 1;
+        let outcome = oracle.run(charge, polarity, window)?;
+        if outcome != Outcome::Undecided || runs > doublings {
+            return Ok((outcome, runs));
+        }
+        window *= 2;
+    }
+}
+
 /// Lattice points per doubling of the charge: every charge a search runs is `2^(k/M)` fC
 pub const LATTICE_STEPS: u32 = 97;
 /// Greatest bracket width a lattice may give, in percent of the estimate
@@ -156,7 +173,7 @@ impl Settings {
             warm: None,
             ceiling,
             max_expansions: 16,
-            window_doublings: 2,
+            window_doublings: WINDOW_DOUBLINGS,
         }
     }
 
@@ -248,25 +265,21 @@ impl<O: Oracle> Driver<'_, O> {
         }
         let charge = self.q(k);
         self.evaluated.push((polarity, charge));
-        let mut window = 1;
-        for _ in 0..=self.settings.window_doublings {
-            self.runs += 1;
-            let flipped = match self.oracle.run(charge, polarity, window)? {
-                Outcome::Intact => false,
-                Outcome::Flipped => true,
-                Outcome::Undecided => {
-                    window *= 2;
-                    continue;
-                }
-            };
-            self.seen.insert((polarity as u8, k), flipped);
-            return Ok(flipped);
-        }
-        Err(Stop::Unconverged(format!(
-            "undecided at {charge} ({}) after {} window doublings",
-            polarity.name(),
-            self.settings.window_doublings
-        )))
+        let (outcome, runs) = run_doubling(self.oracle, charge, polarity, self.settings.window_doublings)?;
+        self.runs += runs;
+        let flipped = match outcome {
+            Outcome::Intact => false,
+            Outcome::Flipped => true,
+            Outcome::Undecided => {
+                return Err(Stop::Unconverged(format!(
+                    "undecided at {charge} ({}) after {} window doublings",
+                    polarity.name(),
+                    self.settings.window_doublings
+                )))
+            }
+        };
+        self.seen.insert((polarity as u8, k), flipped);
+        Ok(flipped)
     }
 
     /// Find a pair with an intact lower and a flipped upper point, not yet neighbours.

@@ -2,7 +2,7 @@
 
 use crate::entry_deck::CornerRun;
 use crate::oracle::{reference, search_after, EntryOracle};
-use crate::search::{Oracle, Outcome, Polarity, SearchResult, Settings};
+use crate::search::{run_doubling, Oracle, Outcome, Polarity, SearchResult, WINDOW_DOUBLINGS};
 use anyhow::Result;
 
 /// Factor on the corner supply of the supply rule's run
@@ -48,15 +48,7 @@ pub(crate) fn raised_rule<O: Oracle>(
     window_doublings: u32,
     search: impl FnOnce(&mut O) -> Result<SearchResult>,
 ) -> Result<(Outcome, Option<SearchResult>)> {
-    let mut outcome = Outcome::Undecided;
-    let mut window = 1;
-    for _ in 0..=window_doublings {
-        outcome = oracle.run(found.lo, polarity, window)?;
-        if outcome != Outcome::Undecided {
-            break;
-        }
-        window *= 2;
-    }
+    let (outcome, _) = run_doubling(oracle, found.lo, polarity, window_doublings)?;
     if outcome == Outcome::Intact {
         return Ok((outcome, None));
     }
@@ -69,8 +61,7 @@ pub(crate) fn supply_check(nominal: &EntryOracle, found: &SearchResult, polarity
     raised.vdd = (raised.vdd * SUPPLY_RISE * 1e6).round() / 1e6;
     let context = CornerRun { corner: &raised, ..nominal.context.clone() };
     let mut oracle = nominal.with_context(&context);
-    let doublings = Settings::new(context.pulse.ceiling_fc).window_doublings;
-    let (outcome, search) = raised_rule(&mut oracle, found, polarity, doublings, |o| {
+    let (outcome, search) = raised_rule(&mut oracle, found, polarity, WINDOW_DOUBLINGS, |o| {
         let values = reference(o)?;
         search_after(o, &values, Some(found.estimate))
     })?;
@@ -81,7 +72,7 @@ pub(crate) fn supply_check(nominal: &EntryOracle, found: &SearchResult, polarity
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::search::{search, Lattice, LATTICE_STEPS};
+    use crate::search::{search, Lattice, Settings, LATTICE_STEPS};
 
     /// Flips at or above a threshold in the sink polarity.
     struct Threshold(f64);
