@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), and the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), and the seventh the faults found while the L and SL flavours were built (G1 to G7). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -16,12 +16,12 @@ The first table holds the findings of the review made before any design work (F1
      - No clock level made every clocked device of DHLx1's MH stage conduct, so no storing level existed.
      - serious
      - Pull paths through internal stack nodes, feedback and data paths, switches end a path, and the latch stores where the keeper conducts and no data path does.
-     - ``tests/finder_table.rs`` (``finder_matches_the_table``, all six cells), ``finder::tests::unclocked_keeper_fails``, and the 42 entries per corner that ``moat-watch run`` writes
+     - ``tests/finder_table.rs`` (``finder_matches_the_table``, the six cells in each of three flavours), ``finder::tests::unclocked_keeper_fails``, and the 42 entries per flavour and corner that ``moat-watch run`` writes
    * - F2
      - The slave of DFFHQNx1 could not be loaded when the clock settled at its own transparent level.
      - serious
      - The clock walks the data through every latch ahead of the one under test.
-     - ``tests/reference.rs`` (the zero-charge reference run of all 42 entries at tt, ff and ss must hold the state), ``deck::tests::slave_timing_captures_then_closes``
+     - ``tests/reference.rs`` (the zero-charge reference run of all 42 entries of each flavour at tt, ff and ss must hold the state), ``deck::tests::slave_timing_captures_then_closes``
    * - F3
      - Playback points could sit within 0.1% of a bisection midpoint (true Qcrit 0.99 b and 1.115 b from 0.88 b to 1.12 b).
      - serious
@@ -376,6 +376,51 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - No fix in the warm search, which trusts the band of its baseline. The committed baseline is made by a cold run with the probe, ``moat-watch run --no-baseline``, and the guide says so.
      - ``search::tests::a_warm_start_in_the_hold_between_the_bands_finds_the_upper_flip``
+
+.. list-table:: L and SL flavours
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The L and SL netlists might not share the R netlist's topology, which the finder table was written from. Compared by reading: in ``asap7sc7p5t_28_L.cdl`` and ``asap7sc7p5t_28_SL.cdl`` every one of the 209 subcircuits holds the same ports, devices, nets, fins and lengths as in ``asap7sc7p5t_28_R.cdl``, with ``lvt`` or ``slvt`` in place of ``rvt`` in the model names.
+     - minor
+     - None needed: one table of latches holds all 18 cells, and the test compares every device of the six cells across the flavours.
+     - ``tests/finder_table.rs`` (``finder_matches_the_table``, 18 cells; ``a_flavour_changes_only_the_device_models``; ``switch_joined_nodes_of_storing_latches`` and ``clock_gate_latch_is_named_enable_latch`` in each flavour)
+   * - G2
+     - The table keyed an entry by its short cell name, so DHLx1 of R and of L were one key: a run of both would have written two rows of one key, and a diff would have compared L with the R baseline.
+     - serious
+     - A ``flavour`` column in ``table.csv``, ``least.csv``, ``misses.csv``, ``supply.csv``, ``spread.csv`` and their baselines; the entry key, the least group, the diff's scope and the baseline's coverage (full kit names in ``run.toml``) all hold the flavour, and deck names carry it (``tt_DHLx1_L_latch_MH_h0.sp``).
+     - ``diff::tests::a_flavour_is_compared_only_with_itself``, ``table::tests::least_is_kept_per_flavour_in_either_order``, ``baseline::tests::a_run_of_one_flavour_keeps_the_other_flavours_rows``
+   * - G3
+     - Ageing read one PMOS model for all cells and refused cells with several (``ageing copies one``), so a run of three flavours stopped before any simulation.
+     - serious
+     - The setup reads each cell's own PMOS model at every corner and measures the shift of each age on it; a cell ages with the copy of its own model (``pmos_lvt_nbti_10y``), and a cell whose model has no ages fails its aged entries, naming the model.
+     - ``tests/ageing.rs`` (``aged_pmos_carries_less_current_at_full_gate_drive`` for ``pmos_rvt``, ``pmos_lvt`` and ``pmos_slvt``), ``tests/cache.rs`` (``check_renders_the_decks_that_run_renders``, each flavour's aged decks from its own model)
+   * - G4
+     - A run of L took its supply, temperature and units from the RVT headers; an LVT header that differed would have gone unnoticed.
+     - serious
+     - Each kit corner reads the header of every selected flavour, and one that differs in ``nom_voltage``, ``nom_temperature``, ``time_unit`` or ``current_unit`` stops the run, naming both files.
+     - ``kit::tests::a_header_that_differs_between_flavours_names_both_files`` (each field, both orders), ``kit::tests::every_flavour_gives_each_kit_corner_the_same_header``
+   * - G5
+     - Once ``config/cells.toml`` listed three flavours, the fault command ``moat-watch run --cells DHLx1 --corners tt`` and CI's spread ran every flavour: the faults would have run three times the searches, and the spread would have looked for L and SL nominal values in the R run's table.
+     - serious
+     - The fault commands and CI's spread name ``--flavours R``, so they judge the same entries as before; CI characterises the L and SL sample into ``build/qcrit-flavours``.
+     - ``signoff run signoff/moat-watch.toml`` (faults 5 of 5) and the CI spread step
+   * - G6
+     - The figures of a run of several flavours summed ``entries_DHLx1`` over the flavours and took ``least_fc_DHLx1`` as the least of all of them.
+     - minor
+     - A run of several flavours names each cell's figures with the flavour (``entries_DHLx1_L``); a run of one, as every sign-off bench is, keeps the short names of the locked rows.
+     - ``report::tests::figures_of_several_flavours_name_the_flavour``
+   * - G7
+     - A ``cells.toml`` of full kit names (``DHLx1_ASAP7_75t_R``) named its flavour twice, and ``--cells DHLx1_ASAP7_75t_L`` would have picked a flavour the selection did not hold.
+     - minor
+     - The cell list takes short names and a ``flavours`` list, R when it is absent; a full name in either place stops the run with a message that says how to give it.
+     - ``config::tests::broken_cell_lists_name_file_and_line``, ``setup::tests::a_cell_is_selected_by_short_name_and_a_full_name_is_refused``, ``tests/cli.rs`` (``unknown_cell_flavour_or_corner_stops_before_any_simulation``)
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

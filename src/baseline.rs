@@ -1,6 +1,8 @@
 //! Baseline
 
-use crate::table::{self, Key, Least, Row};
+use crate::flavour::flavour_name;
+use crate::netlist::short_name;
+use crate::table::{self, Group, Key, Least, Row};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::{BTreeMap, BTreeSet};
@@ -47,10 +49,11 @@ impl Baseline {
 #[serde(deny_unknown_fields)]
 pub struct Coverage {
     pub command: String,
+    /// Cells by full kit name, which ends in the flavour
     pub cells: Vec<String>,
     pub corners: Vec<String>,
     pub ages: Vec<String>,
-    /// Entries per cell at each corner and age
+    /// Entries per cell, by full kit name, at each corner and age
     pub entries: BTreeMap<String, usize>,
 }
 
@@ -78,21 +81,32 @@ impl Coverage {
         toml::from_str(&text).map_err(|e| anyhow::anyhow!("{}: {}", path.display(), e.message()))
     }
 
-    pub fn groups(&self) -> BTreeSet<(String, String, String)> {
+    /// Cell, flavour, corner and age of every group the run covered.
+    pub fn groups(&self) -> BTreeSet<Group> {
         let mut groups = BTreeSet::new();
         for cell in &self.cells {
             for corner in &self.corners {
                 for age in &self.ages {
-                    groups.insert((cell.clone(), corner.clone(), age.clone()));
+                    groups.insert(Group::new(short_name(cell), flavour_name(cell), corner, age));
                 }
             }
         }
         groups
     }
+
+    /// Entries of a covered group's cell, 0 for a cell the run did not cover.
+    pub fn entries_of(&self, group: &Group) -> usize {
+        self.cells
+            .iter()
+            .find(|c| short_name(c) == group.cell && flavour_name(c) == group.flavour)
+            .and_then(|c| self.entries.get(c))
+            .copied()
+            .unwrap_or(0)
+    }
 }
 
 fn sorted_rows(mut rows: Vec<Row>) -> Vec<Row> {
-    rows.sort_by(|a, b| (&a.corner, &a.cell, &a.age).cmp(&(&b.corner, &b.cell, &b.age)).then(a.key().cmp(&b.key())));
+    rows.sort_by(|a, b| (&a.corner, &a.cell, &a.flavour, &a.age).cmp(&(&b.corner, &b.cell, &b.flavour, &b.age)).then(a.key().cmp(&b.key())));
     rows
 }
 
@@ -110,7 +124,7 @@ pub fn update(run: &Path, dir: &Path) -> Result<Vec<String>> {
             misses.len()
         );
         for m in &misses {
-            message.push_str(&format!("\n  {} {} {} held {} clock {} {}: {} ({})", m.cell, m.latch, m.node, m.held, m.clock, m.corner, m.kind, m.measured));
+            message.push_str(&format!("\n  {}: {} ({})", m.key(), m.kind, m.measured));
         }
         bail!(message);
     }
@@ -119,7 +133,7 @@ pub fn update(run: &Path, dir: &Path) -> Result<Vec<String>> {
 
     // Check that every covered group was run in full
     let covered = coverage.groups();
-    let mut counts: BTreeMap<(String, String, String), usize> = BTreeMap::new();
+    let mut counts: BTreeMap<Group, usize> = BTreeMap::new();
     for row in &rows {
         if !covered.contains(&row.group()) {
             bail!("{}: row {} lies outside the run's cells, corners and ages", run.join("table.csv").display(), row.key());
@@ -127,10 +141,10 @@ pub fn update(run: &Path, dir: &Path) -> Result<Vec<String>> {
         *counts.entry(row.group()).or_default() += 1;
     }
     for group in &covered {
-        let expected = coverage.entries.get(&group.0).copied().unwrap_or(0);
+        let expected = coverage.entries_of(group);
         let found = counts.get(group).copied().unwrap_or(0);
         if found != expected || expected == 0 {
-            bail!("refused: {} {} {} has {found} of its {expected} entries in the table", group.0, group.1, group.2);
+            bail!("refused: {group} has {found} of its {expected} entries in the table");
         }
     }
 
@@ -146,12 +160,12 @@ pub fn update(run: &Path, dir: &Path) -> Result<Vec<String>> {
     let mut lines = Vec::new();
     for group in &covered {
         let before = old_rows.iter().filter(|r| r.group() == *group).count();
-        lines.push(format!("replaced {} {} {}: {before} rows by {}", group.0, group.1, group.2, counts[group]));
+        lines.push(format!("replaced {group}: {before} rows by {}", counts[group]));
         let old_value = old_least.iter().find(|l| l.group() == *group).map(|l| l.qcrit);
         match (old_value, least.iter().find(|l| l.group() == *group)) {
             (Some(a), Some(b)) => lines.push(format!("  least value {a:.5} {unit}, now {:.5} {unit}", b.qcrit)),
             (None, Some(b)) => lines.push(format!("  least value none, now {:.5} {unit}", b.qcrit)),
-            (_, None) => bail!("refused: {} {} {} was run in full but has no least value", group.0, group.1, group.2),
+            (_, None) => bail!("refused: {group} was run in full but has no least value"),
         }
     }
     let kept: Vec<Row> = old_rows.into_iter().filter(|r| !covered.contains(&r.group())).collect();
@@ -159,7 +173,7 @@ pub fn update(run: &Path, dir: &Path) -> Result<Vec<String>> {
     let merged = sorted_rows(kept.into_iter().chain(rows).collect());
     let mut merged_least: Vec<Least> =
         old_least.into_iter().filter(|l| !covered.contains(&l.group())).chain(least).collect();
-    merged_least.sort_by(|a, b| (&a.corner, &a.cell, &a.age).cmp(&(&b.corner, &b.cell, &b.age)));
+    merged_least.sort_by(|a, b| (&a.corner, &a.cell, &a.flavour, &a.age).cmp(&(&b.corner, &b.cell, &b.flavour, &b.age)));
 
     std::fs::create_dir_all(dir).with_context(|| format!("{}: cannot make the folder", dir.display()))?;
     let note = format!("written by moat-watch baseline from the run `{}`", coverage.command);
@@ -188,10 +202,10 @@ mod tests {
         table::write_misses(&dir.join("misses.csv"), misses).unwrap();
         Coverage {
             command: "moat-watch run --cells DHLx1 --corners tt".into(),
-            cells: cells.iter().map(|c| c.to_string()).collect(),
+            cells: cells.iter().map(|c| format!("{c}_ASAP7_75t_R")).collect(),
             corners: corners.iter().map(|c| c.to_string()).collect(),
             ages: vec!["fresh".into()],
-            entries: cells.iter().map(|c| (c.to_string(), per_cell)).collect(),
+            entries: cells.iter().map(|c| (format!("{c}_ASAP7_75t_R"), per_cell)).collect(),
         }
         .write(dir)
         .unwrap();
@@ -223,7 +237,7 @@ mod tests {
         for line in &lines {
             eprintln!("baseline: {line}");
         }
-        assert!(lines.contains(&"replaced DHLx1 tt fresh: 2 rows by 2".to_string()), "{lines:?}");
+        assert!(lines.contains(&"replaced DHLx1 R tt fresh: 2 rows by 2".to_string()), "{lines:?}");
         assert!(lines.contains(&"kept 4 rows of other cells, corners and ages".to_string()), "{lines:?}");
 
         let stored = Baseline::read(&base).unwrap().unwrap();
@@ -238,11 +252,42 @@ mod tests {
     }
 
     #[test]
+    fn a_run_of_one_flavour_keeps_the_other_flavours_rows() {
+        let dir = tempfile::tempdir().unwrap();
+        let (run, base) = (dir.path().join("run"), dir.path().join("baseline"));
+        let old = committed();
+        std::fs::create_dir_all(&base).unwrap();
+        table::write_table_noted(&Baseline::table_path(&base), "first", "fC", &old).unwrap();
+        table::write_least_noted(&Baseline::least_path(&base), "first", "fC", &table::least(&old, &BTreeSet::new())).unwrap();
+
+        // The L rows of DHLx1 at tt, under a coverage that names the L cell
+        let new: Vec<Row> =
+            [at("DHLx1", "MH", "tt", 0.62), at("DHLx1", "MS", "tt", 0.81)].into_iter().map(|r| Row { flavour: "L".into(), ..r }).collect();
+        run_folder(&run, &new, &[], &["DHLx1"], &["tt"], 2);
+        let mut coverage = Coverage::read(&run).unwrap();
+        coverage.cells = vec!["DHLx1_ASAP7_75t_L".into()];
+        coverage.entries = BTreeMap::from([("DHLx1_ASAP7_75t_L".to_string(), 2)]);
+        coverage.write(&run).unwrap();
+        assert_eq!(coverage.groups(), BTreeSet::from([Group::new("DHLx1", "L", "tt", "fresh")]));
+        assert_eq!(coverage.entries_of(&Group::new("DHLx1", "R", "tt", "fresh")), 0, "R was not covered");
+
+        let lines = update(&run, &base).unwrap();
+        assert!(lines.contains(&"replaced DHLx1 L tt fresh: 0 rows by 2".to_string()), "{lines:?}");
+        assert!(lines.contains(&"kept 6 rows of other cells, corners and ages".to_string()), "{lines:?}");
+        let stored = Baseline::read(&base).unwrap().unwrap();
+        assert_eq!(stored.rows.len(), 8);
+        let least: Vec<(&str, &str, f64)> =
+            stored.least.iter().filter(|l| l.cell == "DHLx1" && l.corner == "tt").map(|l| (l.flavour.as_str(), l.node.as_str(), l.qcrit)).collect();
+        assert_eq!(least, [("L", "MH", 0.62), ("R", "MH", 0.70)]);
+    }
+
+    #[test]
     fn a_run_with_a_miss_is_refused() {
         let dir = tempfile::tempdir().unwrap();
         let (run, base) = (dir.path().join("run"), dir.path().join("baseline"));
         let miss = table::Miss {
             cell: "DHLx1".into(),
+            flavour: "R".into(),
             latch: "latch".into(),
             node: "MS".into(),
             held: 1,
@@ -255,7 +300,7 @@ mod tests {
         run_folder(&run, &[at("DHLx1", "MH", "tt", 0.72)], &[miss], &["DHLx1"], &["tt"], 2);
         let message = format!("{:#}", update(&run, &base).unwrap_err());
         eprintln!("{message}");
-        assert!(message.starts_with("refused: ") && message.contains("DHLx1 latch MS held 1 clock 0 tt: playback"), "{message}");
+        assert!(message.starts_with("refused: ") && message.contains("DHLx1 R latch MS held 1 clock 0 tt fresh: playback"), "{message}");
         assert!(!base.exists(), "nothing is written");
     }
 

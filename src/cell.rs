@@ -132,12 +132,14 @@ impl Entry {
     /// Key of the entry at a corner and age, as the table and the diff name it.
     pub fn key(&self, corner: &str, age: &str) -> Key {
         let cell = crate::netlist::short_name(&self.cell);
-        Key::new(cell, &self.latch, &self.node, self.held as u8, self.clock as u8, corner, age)
+        let flavour = crate::flavour::flavour_name(&self.cell);
+        Key::new(cell, flavour, &self.latch, &self.node, self.held as u8, self.clock as u8, corner, age)
     }
 
     pub fn file_stem(&self, corner: &str, age: &str) -> String {
         let cell = crate::netlist::short_name(&self.cell);
-        let stem = format!("{corner}_{cell}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8);
+        let flavour = crate::flavour::flavour_name(&self.cell);
+        let stem = format!("{corner}_{cell}_{flavour}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8);
         if age == FRESH {
             stem
         } else {

@@ -1,5 +1,6 @@
 //! Run configuration
 
+use crate::flavour::{parse_list, Flavour};
 use anyhow::{bail, Context, Result};
 use serde::de::DeserializeOwned;
 use serde::{Deserialize, Serialize};
@@ -144,18 +145,46 @@ struct PulseFile {
 #[serde(deny_unknown_fields)]
 struct CellsFile {
     cells: Vec<String>,
+    flavours: Option<Vec<String>>,
 }
 
-/// Read the list of cells to characterise.
-pub fn read_cells(path: &Path) -> Result<Vec<String>> {
+/// Cells to characterise, by short name, and the flavours to characterise them in.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellList {
+    pub cells: Vec<String>,
+    pub flavours: Vec<Flavour>,
+}
+
+/// Read the list of cells to characterise; without `flavours` it is R alone.
+pub fn read_cells(path: &Path) -> Result<CellList> {
     let text = std::fs::read_to_string(path)
         .with_context(|| format!("{}: cannot read the cell list", path.display()))?;
-    let name = path.display().to_string();
-    let file: CellsFile = deserialize(&text, &name)?;
+    parse_cells(&text, &path.display().to_string())
+}
+
+pub fn parse_cells(text: &str, name: &str) -> Result<CellList> {
+    let file: CellsFile = deserialize_keyed(text, name, &["cells", "flavours"])?;
     if file.cells.is_empty() {
-        bail!("{name}:{}: the cell list is empty", key_line(&text, "cells"));
+        bail!("{name}:{}: the cell list is empty", key_line(text, "cells"));
     }
-    Ok(file.cells)
+    let line = key_line(text, "cells");
+    for (k, cell) in file.cells.iter().enumerate() {
+        if let Some(flavour) = Flavour::of_cell(cell) {
+            bail!(
+                "{name}:{line}: {cell} names its flavour; list the cell as {} and its flavours in `flavours`",
+                &cell[..cell.len() - flavour.name().len() - "_ASAP7_75t_".len()]
+            );
+        }
+        if file.cells[..k].contains(cell) {
+            bail!("{name}:{line}: cell {cell} is listed twice");
+        }
+    }
+    let flavours = match &file.flavours {
+        None => vec![crate::flavour::DEFAULT],
+        Some(list) if list.is_empty() => bail!("{name}:{}: the flavour list is empty", key_line(text, "flavours")),
+        Some(list) => parse_list(list).map_err(|e| anyhow::anyhow!("{name}:{}: {e}", key_line(text, "flavours")))?,
+    };
+    Ok(CellList { cells: file.cells, flavours })
 }
 
 pub fn read_options(path: &Path) -> Result<Options> {
@@ -489,5 +518,36 @@ mod tests {
         let path = dir.path().join("absent.toml");
         let err = read_pulse(&path).unwrap_err().to_string();
         assert!(err.contains(&path.display().to_string()), "{err}");
+    }
+
+    #[test]
+    fn project_cells_list_six_cells_in_three_flavours() {
+        let list = read_cells(&project_file("config/cells.toml")).unwrap();
+        assert_eq!(list.cells, ["DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx1", "DLLx2", "ICGx3"]);
+        assert_eq!(list.flavours, [Flavour::R, Flavour::L, Flavour::SL]);
+    }
+
+    #[test]
+    fn a_cell_list_without_flavours_is_r() {
+        let list = parse_cells("cells = [\"DHLx1\"]\n", "cells.toml").unwrap();
+        assert_eq!(list.flavours, [Flavour::R]);
+        let list = parse_cells("cells = [\"DHLx1\"]\nflavours = [\"SL\", \"L\"]\n", "cells.toml").unwrap();
+        assert_eq!(list.flavours, [Flavour::SL, Flavour::L]);
+    }
+
+    #[test]
+    fn broken_cell_lists_name_file_and_line() {
+        let fails = |text: &str, expected: &str| {
+            let message = format!("{:#}", parse_cells(text, "cells.toml").unwrap_err());
+            assert!(message.contains(expected), "{message}");
+        };
+        fails("cells = [\"DHLx1_ASAP7_75t_R\"]\n", "cells.toml:1: DHLx1_ASAP7_75t_R names its flavour; list the cell as DHLx1");
+        fails("cells = [\"DHLx1\", \"DHLx1\"]\n", "cells.toml:1: cell DHLx1 is listed twice");
+        fails("cells = []\n", "cells.toml:1: the cell list is empty");
+        fails("cells = [\"DHLx1\"]\nflavours = []\n", "cells.toml:2: the flavour list is empty");
+        fails("cells = [\"DHLx1\"]\nflavours = [\"R\", \"XL\"]\n", "cells.toml:2: no flavour XL");
+        fails("cells = [\"DHLx1\"]\nflavours = [\"L\", \"L\"]\n", "cells.toml:2: flavour L is given twice");
+        fails("cells = [\"DHLx1\"]\nflavour = [\"L\"]\n", "cells.toml:2");
+        fails("cells = \"DHLx1\"\n", "cells.toml:1:9: cannot read cells");
     }
 }

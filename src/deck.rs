@@ -54,7 +54,7 @@ pub fn file_sha(path: &Path) -> Result<String> {
     Ok(sha256_hex(&bytes))
 }
 
-#[derive(Clone, Debug, Serialize)]
+#[derive(Clone, Debug, Default, Serialize)]
 pub struct Provenance {
     pub card_sha: String,
     /// Path of the netlist file that holds the cell

@@ -1,6 +1,6 @@
 //! Baseline diff
 
-use crate::table::{Key, Least, Row};
+use crate::table::{Group, Key, Least, Row};
 use anyhow::Result;
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
@@ -145,7 +145,7 @@ pub struct Moved {
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct LeastMoved {
-    pub group: (String, String, String),
+    pub group: Group,
     pub old: f64,
     pub new: f64,
     pub limit: f64,
@@ -159,8 +159,8 @@ pub struct LeastMoved {
 pub struct Scope {
     /// Corners of the new table to compare; empty means every corner it holds
     pub corners: BTreeSet<String>,
-    /// Cells to compare, by short name; empty means every cell of either table
-    pub cells: BTreeSet<String>,
+    /// Cells to compare, by short name and flavour; empty means every cell of either table
+    pub cells: BTreeSet<(String, String)>,
     /// Ages to compare; empty means every age of either table
     pub ages: BTreeSet<String>,
     /// New corner to baseline corner, for corners of their own names
@@ -181,10 +181,10 @@ pub struct Diff {
     pub missed: Vec<Key>,
     pub least_compared: usize,
     pub least_moved: Vec<LeastMoved>,
-    pub least_added: Vec<(String, String, String)>,
-    pub least_removed: Vec<(String, String, String)>,
+    pub least_added: Vec<Group>,
+    pub least_removed: Vec<Group>,
     /// Groups of the new table with no baseline row at all
-    pub unbaselined: Vec<(String, String, String)>,
+    pub unbaselined: Vec<Group>,
     /// Provenance fields that differ on rows that did not move
     pub stale: BTreeMap<&'static str, usize>,
     pub extrapolated: BTreeMap<String, f64>,
@@ -207,8 +207,9 @@ fn old_corner<'a>(scope: &'a Scope, corner: &'a str) -> &'a str {
     scope.pairs.get(corner).map_or(corner, String::as_str)
 }
 
-fn in_scope(scope: &Scope, (cell, corner, age): (&str, &str, &str), new_corners: &BTreeSet<String>) -> bool {
-    (scope.cells.is_empty() || scope.cells.contains(cell))
+fn in_scope(scope: &Scope, group: &Group, new_corners: &BTreeSet<String>) -> bool {
+    let Group { cell, flavour, corner, age } = group;
+    (scope.cells.is_empty() || scope.cells.contains(&(cell.clone(), flavour.clone())))
         && (scope.ages.is_empty() || scope.ages.contains(age))
         && new_corners.contains(corner)
 }
@@ -240,16 +241,16 @@ pub fn diff(
         for row in old_rows.iter().filter(|r| r.corner == old_corner(scope, corner)) {
             let mut key = row.key();
             key.corner = corner.clone();
-            if in_scope(scope, (&key.cell, &key.corner, &key.age), &new_corners) {
+            if in_scope(scope, &key.group(), &new_corners) {
                 old_by_key.insert(key, row);
             }
         }
     }
-    let old_groups: BTreeSet<(String, String, String)> =
-        old_by_key.keys().map(|k| (k.cell.clone(), k.corner.clone(), k.age.clone())).collect();
+    let old_groups: BTreeSet<Group> =
+        old_by_key.keys().map(Key::group).collect();
     let new_by_key: BTreeMap<Key, &Row> = new_rows
         .iter()
-        .filter(|r| in_scope(scope, (&r.cell, &r.corner, &r.age), &new_corners))
+        .filter(|r| in_scope(scope, &r.group(), &new_corners))
         .map(|r| (r.key(), r))
         .collect();
 
@@ -260,7 +261,7 @@ pub fn diff(
         if row.extrapolated {
             out.extrapolated.insert(row.corner.clone(), row.temp);
         }
-        let group = (key.cell.clone(), key.corner.clone(), key.age.clone());
+        let group = key.group();
         let Some(old) = old_by_key.get(key) else {
             if old_groups.contains(&group) {
                 out.added.push(key.clone());
@@ -350,19 +351,20 @@ fn diff_least(
 ) {
     let (new_least, new_rows) = new;
     let (old_least, old_rows) = old;
-    let missed_groups: BTreeSet<(String, String, String)> =
-        scope.missed.iter().map(|k| (k.cell.clone(), k.corner.clone(), k.age.clone())).collect();
+    let missed_groups: BTreeSet<Group> =
+        scope.missed.iter().map(Key::group).collect();
     let mut old_by_group = BTreeMap::new();
     for corner in new_corners {
         for least in old_least.iter().filter(|l| l.corner == old_corner(scope, corner)) {
-            if in_scope(scope, (&least.cell, corner, &least.age), new_corners) {
-                old_by_group.insert((least.cell.clone(), corner.clone(), least.age.clone()), least);
+            let group = Group::new(&least.cell, &least.flavour, corner, &least.age);
+            if in_scope(scope, &group, new_corners) {
+                old_by_group.insert(group, least);
             }
         }
     }
     let new_by_group: BTreeMap<_, _> = new_least
         .iter()
-        .filter(|l| in_scope(scope, (&l.cell, &l.corner, &l.age), new_corners))
+        .filter(|l| in_scope(scope, &l.group(), new_corners))
         .map(|l| (l.group(), l))
         .collect();
     let unbaselined: BTreeSet<_> = out.unbaselined.iter().cloned().collect();
@@ -385,7 +387,7 @@ fn diff_least(
         out.least_compared += 1;
         let new_key = least.entry_key();
         let mut old_key = old.entry_key();
-        old_key.corner = group.1.clone();
+        old_key.corner = group.corner.clone();
         let new_row = find(new_rows, &new_key, &least.corner);
         let old_row = find(old_rows, &old_key, &old.corner);
         let new_width = new_row.as_ref().map_or(0.0, width);
@@ -491,12 +493,12 @@ pub fn render(diff: &Diff, title: &str, unit: &str) -> String {
             );
         }
         for m in &diff.least_moved {
-            let (cell, corner, age) = &m.group;
+            let Group { cell, flavour, corner, age } = &m.group;
             let mark = if diff.extrapolated.contains_key(corner) { " (extrapolated)" } else { "" };
             let _ = writeln!(
                 s,
                 "{:<52} {:>10.5} {:>10.5} {:>+8.2} {:>8.2}  {}{mark}",
-                format!("least {cell} {corner} {age}"),
+                format!("least {cell} {flavour} {corner} {age}"),
                 m.old,
                 m.new,
                 shift_pct(m.new, m.old),
@@ -516,7 +518,7 @@ pub fn render(diff: &Diff, title: &str, unit: &str) -> String {
             _ => None,
         })
         .chain(diff.least_moved.iter().filter_map(|m| match &m.verdict {
-            Verdict::Undetermined(t) => Some((format!("least {} {} {}", m.group.0, m.group.1, m.group.2), t)),
+            Verdict::Undetermined(t) => Some((format!("least {}", m.group), t)),
             _ => None,
         }))
         .collect();
@@ -538,8 +540,8 @@ pub fn render(diff: &Diff, title: &str, unit: &str) -> String {
     let lists: [(&str, Vec<String>); 5] = [
         ("Added entries", diff.added.iter().map(Key::to_string).collect()),
         ("Removed entries", diff.removed.iter().map(Key::to_string).collect()),
-        ("Added least values", diff.least_added.iter().map(|(a, b, c)| format!("{a} {b} {c}")).collect()),
-        ("Removed least values", diff.least_removed.iter().map(|(a, b, c)| format!("{a} {b} {c}")).collect()),
+        ("Added least values", diff.least_added.iter().map(Group::to_string).collect()),
+        ("Removed least values", diff.least_removed.iter().map(Group::to_string).collect()),
         ("Missed entries, not compared", diff.missed.iter().map(Key::to_string).collect()),
     ];
     for (title, names) in lists.iter().filter(|(_, n)| !n.is_empty()) {
@@ -550,8 +552,8 @@ pub fn render(diff: &Diff, title: &str, unit: &str) -> String {
     }
     if !diff.unbaselined.is_empty() {
         let _ = writeln!(s, "\nNo baseline rows, not compared\n");
-        for (cell, corner, age) in &diff.unbaselined {
-            let _ = writeln!(s, "{cell} {corner} {age}");
+        for group in &diff.unbaselined {
+            let _ = writeln!(s, "{group}");
         }
     }
     if !diff.stale.is_empty() {
@@ -609,6 +611,26 @@ mod tests {
 
     fn run_diff(new: &[Row], old: &[Row], rerunner: &dyn Rerunner) -> Diff {
         diff((new, &least_of(new)), (old, &least_of(old)), &Scope::default(), &KitCards::new(), rerunner).unwrap()
+    }
+
+    #[test]
+    fn a_flavour_is_compared_only_with_itself() {
+        let flavoured = |flavour: &str, q: f64| Row { flavour: flavour.into(), ..row("DHLx1", "MH", q) };
+
+        // An L row beside an R baseline of the same cell is a group with no baseline, not a move
+        let d = run_diff(&[flavoured("L", 0.5)], &[flavoured("R", 0.7)], &Fake::new(&[]));
+        assert_eq!(d.unbaselined, [Group::new("DHLx1", "L", "tt", "fresh")]);
+        assert_eq!((d.compared, d.moved.len(), d.removed.len(), d.least_removed.len(), d.count()), (0, 0, 1, 1, 2));
+        assert_eq!(d.removed[0].flavour, "R");
+
+        // A run of L alone leaves the R rows of the baseline alone
+        let scope = Scope { cells: BTreeSet::from([("DHLx1".to_string(), "L".to_string())]), ..Scope::default() };
+        let old = [flavoured("R", 0.7), flavoured("L", 0.5)];
+        let new = [flavoured("L", 0.56)];
+        let d = diff((&new, &least_of(&new)), (&old, &least_of(&old)), &scope, &KitCards::new(), &Fake::new(&[])).unwrap();
+        assert_eq!((d.compared, d.moved.len(), d.removed.len(), d.least_moved.len()), (1, 1, 0, 1));
+        assert_eq!(d.moved[0].key.flavour, "L");
+        assert_eq!(d.least_moved[0].group, Group::new("DHLx1", "L", "tt", "fresh"));
     }
 
     #[test]
@@ -791,7 +813,7 @@ mod tests {
         hot.corner = "hot".into();
         let d = run_diff(&[hot], &old, &Fake::new(&[]));
         assert_eq!(d.count(), 0);
-        assert_eq!(d.unbaselined, [("DHLx1".to_string(), "hot".to_string(), "fresh".to_string())]);
+        assert_eq!(d.unbaselined, [Group::new("DHLx1", "R", "hot", "fresh")]);
     }
 
     #[test]
@@ -800,7 +822,7 @@ mod tests {
         ff.corner = "ff".into();
         let old = vec![row("DHLx1", "MH", 0.7), row("DLLx2", "MH", 0.8), ff];
         let new = vec![row("DHLx1", "MH", 0.7)];
-        let scope = Scope { corners: BTreeSet::from(["tt".to_string()]), cells: BTreeSet::from(["DHLx1".to_string()]), ..Scope::default() };
+        let scope = Scope { corners: BTreeSet::from(["tt".to_string()]), cells: BTreeSet::from([("DHLx1".to_string(), "R".to_string())]), ..Scope::default() };
         let d = diff((&new, &least_of(&new)), (&old, &least_of(&old)), &scope, &KitCards::new(), &Fake::new(&[])).unwrap();
         assert_eq!((d.compared, d.count()), (1, 0));
     }
@@ -885,7 +907,7 @@ mod tests {
         new[0].pulse = "tau_rise=2ps tau_fall=40ps".into();
         let text = render(&run_diff(&new, &old, &Fake::new(&[])), "test", "fC");
         eprintln!("{text}");
-        let line = text.lines().find(|l| l.starts_with("DHLx1 master MH")).unwrap();
+        let line = text.lines().find(|l| l.starts_with("DHLx1 R master MH")).unwrap();
         let words: Vec<&str> = line.split_whitespace().collect();
         assert_eq!(&words[words.len() - 5..], ["0.70000", "0.75000", "+7.14", "5.00", "pulse"]);
     }
@@ -899,7 +921,7 @@ mod tests {
         new[0].pulse = "tau_rise=2ps tau_fall=40ps".into();
         let text = render(&run_diff(&new, &old, &Fake::new(&[])), "test", "fC");
         eprintln!("{text}");
-        for start in ["DHLx1 master MH", "least DHLx1 tt fresh"] {
+        for start in ["DHLx1 R master MH", "least DHLx1 R tt fresh"] {
             let line = text.lines().find(|l| l.starts_with(start)).unwrap();
             let words: Vec<&str> = line.split_whitespace().collect();
             assert_eq!(&words[words.len() - 5..], ["0.60000", "0.69000", "+15.00", "13.33", "pulse"], "{start}");

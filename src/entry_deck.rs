@@ -32,11 +32,16 @@ pub struct CornerRun<'a> {
     pub provenance: BTreeMap<String, Provenance>,
     pub pool: &'a Pool,
     pub deck_dir: PathBuf,
-    /// Ages run after each fresh entry; empty for a fresh run
-    pub ages: Vec<AgeShift>,
+    /// Ages run after each fresh entry, by the PMOS model they copy; empty for a fresh run
+    pub ages: BTreeMap<String, Vec<AgeShift>>,
 }
 
 impl CornerRun<'_> {
+    /// Ages of one cell, made from copies of its own PMOS model; empty for a fresh run.
+    pub fn ages_of(&self, cell: &Cell) -> Result<&[AgeShift]> {
+        crate::stress::shifts_of(&self.ages, cell, &self.corner.name)
+    }
+
     /// Render one deck of an entry: a search deck, or the playback deck that is written out.
     #[allow(clippy::too_many_arguments)]
     pub fn render(

@@ -1,5 +1,6 @@
 //! Kit reader
 
+use crate::flavour::Flavour;
 use anyhow::{anyhow, bail, Context, Result};
 use std::io::{BufRead, BufReader};
 use std::path::{Path, PathBuf};
@@ -684,17 +685,42 @@ fn once<T>(
     }
 }
 
-pub fn kit_corners(pdk_root: &Path, flow_home: &Path) -> Vec<KitCorner> {
+/// The kit corners tt, ff and ss of one flavour: the card, which every flavour shares, and the flavour's Liberty.
+pub fn kit_corners(pdk_root: &Path, flow_home: &Path, flavour: Flavour) -> Vec<KitCorner> {
     ["TT", "FF", "SS"]
         .iter()
         .map(|corner| KitCorner {
             name: corner.to_ascii_lowercase(),
             card: pdk_root.join(format!("asap7/models/ngspice/7nm_{corner}.pm")),
-            liberty: flow_home.join(format!(
-                "platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{corner}_nldm_220123.lib"
-            )),
+            liberty: flavour.liberty(flow_home, corner),
         })
         .collect()
+}
+
+/// Check that two flavours' headers of one kit corner give the same supply, temperature and units.
+pub fn same_corner(corner: &str, first: &LibertyHeader, other: &LibertyHeader) -> Result<()> {
+    let mut differ = Vec::new();
+    if first.vdd != other.vdd {
+        differ.push(format!("nom_voltage {} against {}", first.vdd, other.vdd));
+    }
+    if first.temperature != other.temperature {
+        differ.push(format!("nom_temperature {} against {}", first.temperature, other.temperature));
+    }
+    if !same_unit(&first.time_unit, &other.time_unit) {
+        differ.push(format!("time_unit {} against {}", first.time_unit.text, other.time_unit.text));
+    }
+    if !same_unit(&first.current_unit, &other.current_unit) {
+        differ.push(format!("current_unit {} against {}", first.current_unit.text, other.current_unit.text));
+    }
+    if !differ.is_empty() {
+        bail!(
+            "kit corner {corner}: {} and {} differ in {}; a corner must be the same in every flavour",
+            first.path.display(),
+            other.path.display(),
+            differ.join(", ")
+        );
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -708,7 +734,7 @@ mod tests {
     }
 
     fn kit_liberty(corner: &str) -> PathBuf {
-        let corners = kit_corners(Path::new("/pdk"), &flow_home());
+        let corners = kit_corners(Path::new("/pdk"), &flow_home(), Flavour::R);
         corners.into_iter().find(|c| c.name == corner).unwrap().liberty
     }
 
@@ -771,6 +797,39 @@ mod tests {
             assert_eq!(header.current_unit, Unit { text: "1mA".to_string(), value: 1e-3 });
             assert_eq!(header.charge_unit().unwrap().name, "fC");
         }
+    }
+
+    #[test]
+    fn every_flavour_gives_each_kit_corner_the_same_header() {
+        for flavour in crate::flavour::ALL {
+            for (r, other) in kit_corners(Path::new("/pdk"), &flow_home(), Flavour::R)
+                .iter()
+                .zip(kit_corners(Path::new("/pdk"), &flow_home(), flavour))
+            {
+                eprintln!("comparing {} with {}", r.liberty.display(), other.liberty.display());
+                let (first, second) = (read_liberty_header(&r.liberty).unwrap(), read_liberty_header(&other.liberty).unwrap());
+                same_corner(&r.name, &first, &second).unwrap();
+            }
+        }
+    }
+
+    #[test]
+    fn a_header_that_differs_between_flavours_names_both_files() {
+        let first = LibertyHeader { path: PathBuf::from("/nokit/SEQ_RVT_TT.lib"), ..header("1mA", "1ps") };
+        let mut other = LibertyHeader { path: PathBuf::from("/nokit/SEQ_LVT_TT.lib"), ..header("1mA", "1ps") };
+        same_corner("tt", &first, &other).unwrap();
+        other.vdd += 0.001;
+        let message = same_corner("tt", &first, &other).unwrap_err().to_string();
+        assert!(message.contains("/nokit/SEQ_RVT_TT.lib") && message.contains("/nokit/SEQ_LVT_TT.lib"), "{message}");
+        assert!(message.contains("nom_voltage 0.7 against 0.701"), "{message}");
+        let message = same_corner("tt", &other, &first).unwrap_err().to_string();
+        assert!(message.contains("nom_voltage 0.701 against 0.7"), "{message}");
+        let hot = LibertyHeader { temperature: 26.0, ..first.clone() };
+        assert!(same_corner("tt", &first, &hot).unwrap_err().to_string().contains("nom_temperature 25 against 26"));
+        let slow = LibertyHeader { time_unit: unit("1ns", 's'), ..first.clone() };
+        assert!(same_corner("tt", &first, &slow).unwrap_err().to_string().contains("time_unit 1ps against 1ns"));
+        let small = LibertyHeader { current_unit: unit("1uA", 'A'), ..first.clone() };
+        assert!(same_corner("tt", &first, &small).unwrap_err().to_string().contains("current_unit 1mA against 1uA"));
     }
 
     #[test]
@@ -1025,7 +1084,7 @@ mod tests {
 
     #[test]
     fn corners_follow_the_kit_layout() {
-        let corners = kit_corners(Path::new("/opt/pdk"), Path::new("/opt/orfs/flow"));
+        let corners = kit_corners(Path::new("/opt/pdk"), Path::new("/opt/orfs/flow"), Flavour::R);
         let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
         assert_eq!(names, ["tt", "ff", "ss"]);
         assert_eq!(corners[1].card, PathBuf::from("/opt/pdk/asap7/models/ngspice/7nm_FF.pm"));

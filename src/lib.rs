@@ -12,6 +12,7 @@ pub mod diff;
 pub mod engine;
 pub mod entry_deck;
 pub mod finder;
+pub mod flavour;
 pub mod kit;
 pub mod measure;
 pub mod nbti;

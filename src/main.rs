@@ -6,7 +6,7 @@ use moat_watch::baseline::{self, Baseline, Coverage};
 use moat_watch::engine::{self, Engine};
 use moat_watch::playback::play_file;
 use moat_watch::pool::Pool;
-use moat_watch::setup::{diff_tables, kit_cards, osdi_path, write_unbaselined, Setup};
+use moat_watch::setup::{self, diff_tables, kit_cards, osdi_path, write_unbaselined, Setup};
 use moat_watch::spread;
 use moat_watch::variation::{read_variation, Variation};
 use std::path::{Path, PathBuf};
@@ -53,18 +53,32 @@ impl EngineArgs {
     }
 }
 
-/// Cells, corners and ages to run.
+/// Cells, flavours, corners and ages to run.
 #[derive(clap::Args)]
 struct Selection {
-    /// Cells to run, by short or full name (default: every configured cell)
+    /// Cells to run, by short name (default: every configured cell)
     #[arg(long, value_delimiter = ',')]
     cells: Vec<String>,
+    /// Flavours to run, of R, L and SL (default: every configured flavour)
+    #[arg(long, value_delimiter = ',')]
+    flavours: Vec<String>,
     /// Corners to run (default: every corner of the corner list)
     #[arg(long, value_delimiter = ',')]
     corners: Vec<String>,
     /// Ages to run, fresh or those of ageing.toml (default: fresh and every age)
     #[arg(long, value_delimiter = ',')]
     ages: Vec<String>,
+}
+
+impl Selection {
+    fn setup(&self) -> setup::Selection {
+        setup::Selection {
+            cells: self.cells.clone(),
+            flavours: self.flavours.clone(),
+            corners: self.corners.clone(),
+            ages: self.ages.clone(),
+        }
+    }
 }
 
 #[derive(Subcommand)]
@@ -135,6 +149,9 @@ enum Command {
         /// Kit corner whose Liberty gives units and pin roles (default: $SIGNOFF_CORNER)
         #[arg(long)]
         corner: Option<String>,
+        /// Flavours of the netlist's cells to check, of R, L and SL (default: every flavour it holds)
+        #[arg(long, value_delimiter = ',')]
+        flavours: Vec<String>,
         #[arg(long)]
         jobs: Option<usize>,
         #[arg(long, default_value = "config")]
@@ -266,7 +283,7 @@ impl Command {
     fn execute(self) -> Result<ExitCode> {
         match self {
             Command::Run { jobs, config, options, out, select, dry_run, baseline, no_baseline, cache, engine } => {
-                let mut setup = Setup::for_run(&config, options.as_deref(), &select.cells, &select.corners, &select.ages)?;
+                let mut setup = Setup::for_run(&config, options.as_deref(), &select.setup())?;
                 setup.engine = engine.engine()?;
                 if dry_run {
                     setup.plan(jobs)?;
@@ -298,18 +315,18 @@ impl Command {
                 })
             }
             Command::Spread { samples, seed, select, jobs, config, out, nominal, baseline, cache, engine } => {
-                let mut setup = Setup::for_run(&config, None, &select.cells, &select.corners, &select.ages)?;
+                let mut setup = Setup::for_run(&config, None, &select.setup())?;
                 setup.engine = engine.engine()?;
                 let variation = read_study_variation(&config, samples, seed)?;
                 let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join("spread");
                 spread_and_diff(&setup, &variation, &nominal, &runs, &out, &baseline, jobs, cache.folder())
             }
-            Command::Check { header, netlist, corner, jobs, config, out, baseline, spread, nominal, cache, engine } => {
+            Command::Check { header, netlist, corner, flavours, jobs, config, out, baseline, spread, nominal, cache, engine } => {
                 let corner = match corner {
                     Some(c) => c,
                     None => std::env::var("SIGNOFF_CORNER").context("give --corner or set SIGNOFF_CORNER")?,
                 };
-                let mut setup = Setup::for_check(&header, &netlist, &corner, &config)?;
+                let mut setup = Setup::for_check(&header, &netlist, &corner, &flavours, &config)?;
                 setup.engine = engine.engine()?;
                 let base = match std::env::var_os("SIGNOFF_DIR") {
                     Some(dir) => PathBuf::from(dir),

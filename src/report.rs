@@ -102,6 +102,7 @@ pub fn sort_results(
         let Some(prov) = provenance.get(&(corner.name.clone(), e.cell.clone())) else { continue };
         rows.push(Row {
             cell: short(&e.cell),
+            flavour: crate::flavour::flavour_name(&e.cell).to_string(),
             latch: e.latch.clone(),
             node: e.node.clone(),
             held: e.held as u8,
@@ -138,10 +139,17 @@ pub fn sort_results(
 }
 
 /// Compute the figures from the results and the written rows.
+///
+/// A run of one flavour names each cell's figures by its short name; a run of several adds the flavour, as `DHLx1_L`.
 pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[String]) -> Figures {
+    let mut flavours: Vec<&str> = cells.iter().map(|c| crate::flavour::flavour_name(c)).collect();
+    flavours.sort();
+    flavours.dedup();
+    let several = flavours.len() > 1;
+    let name = |cell: &str, flavour: &str| if several { format!("{cell}_{flavour}") } else { cell.to_string() };
     let mut f = Figures::default();
     for cell in cells {
-        f.entries.insert(short(cell), 0);
+        f.entries.insert(name(&short(cell), crate::flavour::flavour_name(cell)), 0);
     }
     for r in results {
         f.charge_error_pct = f.charge_error_pct.max(r.charge_error_pct);
@@ -161,12 +169,12 @@ pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[
         }
     }
     for row in rows {
-        *f.entries.entry(row.cell.clone()).or_default() += 1;
+        *f.entries.entry(name(&row.cell, &row.flavour)).or_default() += 1;
         let worst = f.worst_resolution_pct.map_or(row.resolution_pct, |w| w.max(row.resolution_pct));
         f.worst_resolution_pct = Some(worst);
     }
     for l in least.iter().filter(|l| l.age == "fresh") {
-        let q = f.least_fc.entry(l.cell.clone()).or_insert(f64::INFINITY);
+        let q = f.least_fc.entry(name(&l.cell, &l.flavour)).or_insert(f64::INFINITY);
         *q = q.min(l.qcrit);
     }
     f
@@ -174,7 +182,7 @@ pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[
 
 /// Write table.csv, least.csv, misses.csv and supply.csv into the output folder.
 pub fn write(out: &Path, unit: &str, rows: &[Row], misses: &[Miss], results: &[EntryResult]) -> Result<Vec<Least>> {
-    let withheld: BTreeSet<(String, String, String)> = misses.iter().map(|m| m.group()).collect();
+    let withheld: BTreeSet<table::Group> = misses.iter().map(|m| m.group()).collect();
     let least = table::least(rows, &withheld);
     table::write_table(&out.join("table.csv"), unit, rows)?;
     table::write_least(&out.join("least.csv"), unit, &least)?;
@@ -201,6 +209,7 @@ fn supply_rows(results: &[EntryResult]) -> Vec<SupplyRow> {
             };
             Some(SupplyRow {
                 cell: short(&e.cell),
+                flavour: crate::flavour::flavour_name(&e.cell).to_string(),
                 latch: e.latch.clone(),
                 node: e.node.clone(),
                 held: e.held as u8,
@@ -370,6 +379,22 @@ mod tests {
         assert_eq!((f.unconverged, f.playback_misses, f.entries["DHLx1"]), (1, 1, 1));
         assert!(f.least_fc.is_empty());
         assert!(!f.clean());
+    }
+
+    #[test]
+    fn figures_of_several_flavours_name_the_flavour() {
+        let r = crate::table::tests::row("DHLx1", "MH", 0.70);
+        let l = Row { flavour: "L".into(), qcrit: 0.80, ..r.clone() };
+        let rows = [r.clone(), l.clone(), Row { node: "net088".into(), qcrit: 1.04, ..r.clone() }];
+        let least = crate::table::least(&rows, &BTreeSet::new());
+        let both = ["DHLx1_ASAP7_75t_R".to_string(), "DHLx1_ASAP7_75t_L".to_string()];
+        let f = figures(&[], &rows, &least, &both);
+        assert_eq!(f.entries, BTreeMap::from([("DHLx1_L".to_string(), 1), ("DHLx1_R".to_string(), 2)]));
+        assert_eq!(f.least_fc, BTreeMap::from([("DHLx1_L".to_string(), 0.80), ("DHLx1_R".to_string(), 0.70)]));
+
+        // One flavour keeps the short names that the sign-off rows use
+        let f = figures(&[], &[l.clone()], &crate::table::least(&[l], &BTreeSet::new()), &both[1..]);
+        assert_eq!((f.entries["DHLx1"], f.least_fc["DHLx1"]), (1, 0.80));
     }
 
     #[test]

@@ -5,6 +5,7 @@ use crate::deck::{bench_sha, file_sha, Provenance};
 use crate::diff::{Cause, Rerun, RerunJob, Rerunner};
 use crate::engine::Engine;
 use crate::kit::{read_pin_roles, ChargeUnit};
+use crate::flavour::flavour_name;
 use crate::netlist::{read_subckt, short_name, subckt_names};
 use crate::pool::{ngspice_version, Pool};
 use crate::card::read_model;
@@ -22,7 +23,8 @@ use std::path::{Path, PathBuf};
 /// Reruns moved entries on this program, which must be the bench that wrote the new table.
 pub struct BenchRerunner {
     pub pulse: Pulse,
-    pub liberty: PathBuf,
+    /// Kit Liberty that gives pin roles, by flavour name
+    pub libraries: BTreeMap<String, PathBuf>,
     pub run_dir: PathBuf,
     pub workers: usize,
     pub cache: Option<PathBuf>,
@@ -54,12 +56,12 @@ fn recorded_file(path: &str, sha: &str, what: &str) -> Result<PathBuf> {
     Ok(path)
 }
 
-/// Find the full subcircuit name of a short cell name in a netlist file.
-fn full_name(netlist: &Path, cell: &str) -> Result<String> {
+/// Find the full subcircuit name of a short cell name and flavour in a netlist file.
+fn full_name(netlist: &Path, cell: &str, flavour: &str) -> Result<String> {
     subckt_names(netlist)?
         .into_iter()
-        .find(|n| short_name(n) == cell)
-        .with_context(|| format!("{}: no subcircuit for cell {cell}", netlist.display()))
+        .find(|n| short_name(n) == cell && flavour_name(n) == flavour)
+        .with_context(|| format!("{}: no subcircuit for cell {cell} of flavour {flavour}", netlist.display()))
 }
 
 impl BenchRerunner {
@@ -102,7 +104,7 @@ impl BenchRerunner {
             }
             Cause::Netlist => {
                 let netlist = PathBuf::from(&old.netlist);
-                let subckt = read_subckt(&netlist, &full_name(&netlist, &old.cell)?)?;
+                let subckt = read_subckt(&netlist, &full_name(&netlist, &old.cell, &old.flavour)?)?;
                 if subckt.sha256() != old.netlist_sha {
                     bail!("the recorded netlist {} no longer holds the recorded cell", netlist.display());
                 }
@@ -119,9 +121,10 @@ impl BenchRerunner {
     /// Search one entry with the given inputs, starting warm from the baseline value.
     fn search(&self, job: &RerunJob, inputs: &Inputs, pool: &Pool) -> Result<Rerun> {
         let (new, old) = (job.new, job.old);
-        let name = full_name(&inputs.netlist, &new.cell)?;
+        let name = full_name(&inputs.netlist, &new.cell, &new.flavour)?;
         let subckt = read_subckt(&inputs.netlist, &name)?;
-        let cell = Cell::new(subckt, read_pin_roles(&self.liberty, &name)?)?;
+        let liberty = self.libraries.get(&new.flavour).with_context(|| format!("no Liberty of flavour {} for {name}", new.flavour))?;
+        let cell = Cell::new(subckt, read_pin_roles(liberty, &name)?)?;
         let entry = cell
             .entries(&inputs.pulse)?
             .into_iter()
@@ -149,7 +152,7 @@ impl BenchRerunner {
             provenance: BTreeMap::from([(name, provenance)]),
             pool,
             deck_dir: self.run_dir.join("decks"),
-            ages: Vec::new(),
+            ages: BTreeMap::new(),
         };
         let found = if new.age == FRESH {
             search_entry(&context, &cell, &entry, None, Some(old.qcrit))?

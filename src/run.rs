@@ -90,6 +90,7 @@ pub fn run_ages(
     context: &CornerRun,
     cell: &Cell,
     entry: &Entry,
+    shifts: &[AgeShift],
     warm: Option<&BTreeMap<Key, f64>>,
     done: &dyn Fn(&EntryResult),
 ) -> Vec<EntryResult> {
@@ -99,7 +100,7 @@ pub fn run_ages(
     done(&fresh);
     let fresh_qcrit = fresh.search.as_ref().filter(|s| s.converged).map(|s| s.estimate);
     let mut results = Vec::new();
-    for shift in &context.ages {
+    for shift in shifts {
         let start = aged_start(warm.is_some(), baseline(&shift.name), fresh_qcrit);
         let stressed = match &fresh.reference {
             Some(voltages) => cell.stressed_devices(voltages, context.corner.vdd),
@@ -164,8 +165,9 @@ pub fn run_all(
         std::fs::create_dir_all(&context.deck_dir)
             .with_context(|| format!("{}: cannot make the deck folder", context.deck_dir.display()))?;
         for (cell, list) in cells.iter().zip(entries) {
+            let shifts = context.ages_of(cell)?;
             for entry in list {
-                jobs.push((k, cell, entry));
+                jobs.push((k, cell, entry, shifts));
             }
         }
     }
@@ -173,7 +175,7 @@ pub fn run_all(
     let results = Mutex::new(Vec::new());
     let thread_pool = rayon::ThreadPoolBuilder::new().num_threads(pool.workers).build()?;
     thread_pool.install(|| {
-        jobs.par_iter().enumerate().for_each(|(index, (k, cell, entry))| {
+        jobs.par_iter().enumerate().for_each(|(index, (k, cell, entry, shifts))| {
             let context = &contexts[*k];
             let done = |result: &EntryResult| {
                 let label = format!("{} {}", entry.label(&context.corner.name), result.age);
@@ -182,7 +184,7 @@ pub fn run_all(
                     eprintln!("failed {label}: {why}");
                 }
             };
-            for (age, result) in run_ages(context, cell, entry, warm, &done).into_iter().enumerate() {
+            for (age, result) in run_ages(context, cell, entry, shifts, warm, &done).into_iter().enumerate() {
                 results.lock().expect("result list").push(((index, age), result));
             }
         })

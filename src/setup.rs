@@ -2,14 +2,15 @@
 
 use crate::baseline::{Baseline, Coverage};
 use crate::config::{read_cells, read_options, read_pulse, Options, Pulse};
+use crate::flavour::{self, Flavour};
 use crate::corners::{read_corner_list, KitValues};
 use crate::diff::{self, KitCards, Scope};
 use crate::engine::Engine;
-use crate::kit::ChargeUnit;
+use crate::kit::{ChargeUnit, LibertyHeader};
 use crate::rerun::BenchRerunner;
 use crate::table::{self, Key, Least, Miss, Row};
 use crate::deck::{file_sha, Provenance};
-use crate::kit::{kit_corners, read_liberty_header, read_pin_roles, read_spice_header};
+use crate::kit::{kit_corners, read_liberty_header, read_pin_roles, read_spice_header, same_corner};
 use crate::netlist::{read_subckt, short_name, subckt_names};
 use crate::pool::{ngspice_version, pool_size, Pool};
 use crate::report;
@@ -80,7 +81,35 @@ impl Common {
 
 /// Kit card paths by kit corner name.
 pub fn kit_cards() -> Result<KitCards> {
-    Ok(kit_corners(&env_path("PDK_ROOT")?, &env_path("FLOW_HOME")?).into_iter().map(|k| (k.card, k.name)).collect())
+    Ok(kit_corners(&env_path("PDK_ROOT")?, &env_path("FLOW_HOME")?, flavour::DEFAULT).into_iter().map(|k| (k.card, k.name)).collect())
+}
+
+/// The Liberty that gives each flavour's pin roles: its tt library.
+pub fn pin_libraries(flow: &Path, flavours: &[Flavour]) -> BTreeMap<String, PathBuf> {
+    flavours.iter().map(|f| (f.name().to_string(), f.liberty(flow, "TT"))).collect()
+}
+
+/// Short name and flavour of a full kit cell name.
+fn cell_and_flavour(full: &str) -> (String, String) {
+    (short_name(full).to_string(), flavour::flavour_name(full).to_string())
+}
+
+/// Keep the configured cells that a selection names by short name, in configured order.
+fn select_cells<'a>(configured: &'a [String], wanted: &[String]) -> Result<Vec<&'a String>> {
+    if let Some(full) = wanted.iter().find(|w| Flavour::of_cell(w).is_some()) {
+        bail!("--cells {full} names a flavour; give the cell by its short name and the flavour with --flavours");
+    }
+    select(configured, wanted, "cell")
+}
+
+/// Keep the configured flavours that a selection names, in configured order.
+fn select_flavours(configured: &[Flavour], wanted: &[String]) -> Result<Vec<Flavour>> {
+    let wanted = flavour::parse_list(wanted)?;
+    if let Some(f) = wanted.iter().find(|f| !configured.contains(f)) {
+        let known: Vec<&str> = configured.iter().map(|c| c.name()).collect();
+        bail!("no flavour {f} in the configuration (it has {})", known.join(", "));
+    }
+    Ok(configured.iter().copied().filter(|f| wanted.is_empty() || wanted.contains(f)).collect())
 }
 
 /// Keep the configured names that a selection names, by full or short name, in configured order.
@@ -97,21 +126,33 @@ pub fn select<'a>(configured: &'a [String], wanted: &[String], what: &str) -> Re
         .collect())
 }
 
+/// Cells, flavours, corners and ages that a command selects; an empty list takes every configured one.
+#[derive(Clone, Debug, Default)]
+pub struct Selection {
+    pub cells: Vec<String>,
+    pub flavours: Vec<String>,
+    pub corners: Vec<String>,
+    pub ages: Vec<String>,
+}
+
 /// Inputs read and checked before any simulation.
 pub struct Setup {
     pub options: Options,
     pub pulse: Pulse,
     pub osdi: PathBuf,
     pub corners: Vec<Corner>,
+    /// Cells of every flavour, flavour by flavour
     pub cells: Vec<Cell>,
     pub provenance: Vec<BTreeMap<String, Provenance>>,
-    /// Kit Liberty that gives pin roles and units
-    pub liberty: PathBuf,
+    /// Flavours of the cells, in run order
+    pub flavours: Vec<Flavour>,
+    /// Kit Liberty that gives each flavour's pin roles, by flavour name
+    pub libraries: BTreeMap<String, PathBuf>,
     /// Ageing model and the ages run after each fresh entry
     pub ageing: Option<nbti::Model>,
     pub ages: Vec<Age>,
-    /// The cells' PMOS model in each corner's card, by corner
-    pub pmos: Vec<ModelCard>,
+    /// Each PMOS model of the cells in each corner's card, by corner
+    pub pmos: Vec<Vec<ModelCard>>,
     /// Engine of the reference and search runs; the command line's default unless it sets one
     pub engine: Engine,
     ngspice: String,
@@ -129,13 +170,24 @@ pub struct Done {
     pub supply: String,
 }
 
+/// Read the header of a kit corner in each flavour, which must agree, and return the first.
+fn corner_header(common: &Common, corner: &str, flavours: &[Flavour]) -> Result<LibertyHeader> {
+    let first = flavours.first().context("no flavour to run")?;
+    let header_of = |f: &Flavour| read_liberty_header(&f.liberty(&common.flow, &corner.to_ascii_uppercase()));
+    let header = header_of(first)?;
+    for other in &flavours[1..] {
+        same_corner(corner, &header, &header_of(other)?)?;
+    }
+    Ok(header)
+}
+
 /// Read the corners of a run: the corner list where there is one, else the kit corners.
-fn run_corners(config: &Path, common: &Common) -> Result<Vec<Corner>> {
-    let kits = kit_corners(&common.pdk, &common.flow);
+fn run_corners(config: &Path, common: &Common, flavours: &[Flavour]) -> Result<Vec<Corner>> {
+    let kits = kit_corners(&common.pdk, &common.flow, flavour::DEFAULT);
     let mut values = Vec::new();
     let mut units = Vec::new();
     for kit in &kits {
-        let header = read_liberty_header(&kit.liberty)?;
+        let header = corner_header(common, &kit.name, flavours)?;
         values.push(KitValues { name: kit.name.clone(), card: kit.card.clone(), vdd: header.vdd, temp: header.temperature });
         units.push(header.charge_unit()?);
     }
@@ -159,13 +211,19 @@ fn run_corners(config: &Path, common: &Common) -> Result<Vec<Corner>> {
         .collect())
 }
 
+/// Cells read from one flavour's netlist and Liberty, with their provenance at each corner.
+struct FlavourCells {
+    cells: Vec<Cell>,
+    provenance: Vec<BTreeMap<String, Provenance>>,
+}
+
 fn cells_and_provenance(
     netlist: &Path,
     names: &[&String],
     liberty: &Path,
     corners: &[Corner],
     common: &Common,
-) -> Result<(Vec<Cell>, Vec<BTreeMap<String, Provenance>>)> {
+) -> Result<FlavourCells> {
     let mut cells = Vec::new();
     for name in names {
         let subckt = read_subckt(netlist, name)?;
@@ -192,45 +250,64 @@ fn cells_and_provenance(
             .collect();
         provenance.push(map);
     }
-    Ok((cells, provenance))
+    Ok(FlavourCells { cells, provenance })
+}
+
+/// Join the cells of several flavours, flavour by flavour, and their provenance corner by corner.
+fn join_flavours(parts: Vec<FlavourCells>, corners: usize) -> (Vec<Cell>, Vec<BTreeMap<String, Provenance>>) {
+    let mut cells = Vec::new();
+    let mut provenance = vec![BTreeMap::new(); corners];
+    for part in parts {
+        cells.extend(part.cells);
+        for (map, more) in provenance.iter_mut().zip(part.provenance) {
+            map.extend(more);
+        }
+    }
+    (cells, provenance)
 }
 
 impl Setup {
-    /// Read the configuration and the kit corners, keeping the cells, corners and ages selected.
+    /// Read the configuration and the kit corners, keeping the cells, flavours, corners and ages selected.
     pub fn for_run(
         config: &Path,
         options: Option<&Path>,
-        cells: &[String],
-        corners: &[String],
-        ages: &[String],
+        selection: &Selection,
     ) -> Result<Setup> {
         let common = Common::read(config, options)?;
         let configured = read_cells(&config.join("cells.toml"))?;
-        let names = select(&configured, cells, "cell")?;
+        let names = select_cells(&configured.cells, &selection.cells)?;
+        let flavours = select_flavours(&configured.flavours, &selection.flavours)?;
         let (pdk, flow) = (&common.pdk, &common.flow);
 
-        let kits = kit_corners(pdk, flow);
-        let listed = run_corners(config, &common)?;
+        let listed = run_corners(config, &common, &flavours)?;
         let listed_names: Vec<String> = listed.iter().map(|c| c.name.clone()).collect();
-        let chosen = select(&listed_names, corners, "corner")?;
+        let chosen = select(&listed_names, &selection.corners, "corner")?;
         let mut selected = Vec::new();
         for corner in listed.into_iter().filter(|c| chosen.contains(&&c.name)) {
             anyhow::ensure!(corner.card.is_file(), "{}: the model card is missing", corner.card.display());
             selected.push(corner);
         }
-        let netlist = pdk.join("asap7/netlist/asap7sc7p5t_28_R.cdl");
-        let liberty = kits[0].liberty.clone();
-        let (cells, provenance) = cells_and_provenance(&netlist, &names, &liberty, &selected, &common)?;
-        Setup::assemble(common, selected, cells, provenance, liberty, ages)
+        let libraries = pin_libraries(flow, &flavours);
+        let mut parts = Vec::new();
+        for flavour in &flavours {
+            let full: Vec<String> = names.iter().map(|n| flavour.cell(n)).collect();
+            let full: Vec<&String> = full.iter().collect();
+            let liberty = &libraries[flavour.name()];
+            parts.push(cells_and_provenance(&flavour.netlist(pdk), &full, liberty, &selected, &common)?);
+        }
+        let (cells, provenance) = join_flavours(parts, selected.len());
+        Setup::assemble(common, selected, cells, provenance, flavours, libraries, &selection.ages)
     }
 
-    /// Keep the ages selected, read each corner's PMOS model, and check that it can be aged.
+    /// Keep the ages selected, read each corner's PMOS models, and check that they can be aged.
+    #[allow(clippy::too_many_arguments)]
     fn assemble(
         common: Common,
         corners: Vec<Corner>,
         cells: Vec<Cell>,
         provenance: Vec<BTreeMap<String, Provenance>>,
-        liberty: PathBuf,
+        flavours: Vec<Flavour>,
+        libraries: BTreeMap<String, PathBuf>,
         wanted: &[String],
     ) -> Result<Setup> {
         let (model, ages) = match common.ageing {
@@ -249,17 +326,27 @@ impl Setup {
             }
         };
 
-        // Read the PMOS model once per corner; a card without dvtshift stops the run here
+        // Read each cell's PMOS model once per corner; a card without dvtshift stops the run here
         let mut pmos = Vec::new();
         if !ages.is_empty() {
-            let base = pmos_model(&cells)?;
-            for corner in &corners {
-                let card = read_model(&corner.card, &base)?;
-                card.value("dvtshift").with_context(|| format!("{}: the card can't carry an NBTI shift", corner.card.display()))?;
-                for key in ["eot", "epsrox", "hfin", "tfin"] {
-                    card.value(key)?;
+            let mut bases = Vec::new();
+            for cell in &cells {
+                let base = pmos_model(std::slice::from_ref(cell))?;
+                if !bases.contains(&base) {
+                    bases.push(base);
                 }
-                pmos.push(card);
+            }
+            for corner in &corners {
+                let mut cards = Vec::new();
+                for base in &bases {
+                    let card = read_model(&corner.card, base)?;
+                    card.value("dvtshift").with_context(|| format!("{}: the card can't carry an NBTI shift", corner.card.display()))?;
+                    for key in ["eot", "epsrox", "hfin", "tfin"] {
+                        card.value(key)?;
+                    }
+                    cards.push(card);
+                }
+                pmos.push(cards);
             }
         }
         Ok(Setup {
@@ -269,7 +356,8 @@ impl Setup {
             corners,
             cells,
             provenance,
-            liberty,
+            flavours,
+            libraries,
             ageing: model,
             ages,
             pmos,
@@ -284,29 +372,37 @@ impl Setup {
         std::iter::once(FRESH.to_string()).chain(self.ages.iter().map(|a| a.name.clone())).collect()
     }
 
-    /// Measure each age's threshold shift at every corner: the threshold by ngspice, then the model.
-    pub fn age_shifts(&self, pool: &Pool) -> Result<Vec<Vec<AgeShift>>> {
+    /// Measure each age's threshold shift at every corner for each PMOS model: the threshold by ngspice, then the model.
+    ///
+    /// Returns, by corner, the shifts of every age by the name of the PMOS model they copy.
+    pub fn age_shifts(&self, pool: &Pool) -> Result<Vec<BTreeMap<String, Vec<AgeShift>>>> {
         let Some(model) = self.ageing.as_ref().filter(|_| !self.ages.is_empty()) else {
-            return Ok(vec![Vec::new(); self.corners.len()]);
+            return Ok(vec![BTreeMap::new(); self.corners.len()]);
         };
         let mut shifts = Vec::new();
-        for (corner, card) in self.corners.iter().zip(&self.pmos) {
-            let mut list = Vec::new();
-            for age in &self.ages {
-                let vth = self.threshold(pool, card, model, age)?;
-                let oxide = Oxide { eot_m: card.value("eot")?, epsrox: card.value("epsrox")? };
-                let dvth_mv = 1e3 * nbti::dvth_v(model, oxide, vth, age).with_context(|| format!("age {} at {}", age.name, corner.name))?;
-                eprintln!(
-                    "moat-watch: age {} at {}: |Vth| of {} is {vth:.4} V at {} C, Cox {:.4} F/m2, dVth {dvth_mv:.2} mV",
-                    age.name,
-                    corner.name,
-                    card.name,
-                    age.stress_temp,
-                    oxide.cox()
-                );
-                list.push(AgeShift::new(&age.name, dvth_mv, &nbti::ageing_sha(model, age), card)?);
+        for (corner, cards) in self.corners.iter().zip(&self.pmos) {
+            let mut by_model = BTreeMap::new();
+            for card in cards {
+                let mut list = Vec::new();
+                for age in &self.ages {
+                    let vth = self.threshold(pool, card, model, age)?;
+                    let oxide = Oxide { eot_m: card.value("eot")?, epsrox: card.value("epsrox")? };
+                    let dvth_mv = 1e3
+                        * nbti::dvth_v(model, oxide, vth, age)
+                            .with_context(|| format!("age {} at {} for {}", age.name, corner.name, card.name))?;
+                    eprintln!(
+                        "moat-watch: age {} at {}: |Vth| of {} is {vth:.4} V at {} C, Cox {:.4} F/m2, dVth {dvth_mv:.2} mV",
+                        age.name,
+                        corner.name,
+                        card.name,
+                        age.stress_temp,
+                        oxide.cox()
+                    );
+                    list.push(AgeShift::new(&age.name, dvth_mv, &nbti::ageing_sha(model, age), card)?);
+                }
+                by_model.insert(card.name.clone(), list);
             }
-            shifts.push(list);
+            shifts.push(by_model);
         }
         Ok(shifts)
     }
@@ -333,15 +429,34 @@ impl Setup {
         Ok(age.stress_vdd - vg)
     }
 
-    /// Read one corner from a signoff header and every cell of its netlist.
-    pub fn for_check(header: &Path, netlist: &Path, corner: &str, config: &Path) -> Result<Setup> {
+    /// Read one corner from a signoff header and every cell of its netlist, each in the flavour its name gives.
+    pub fn for_check(header: &Path, netlist: &Path, corner: &str, wanted: &[String], config: &Path) -> Result<Setup> {
         let common = Common::read(config, None)?;
         let spice = read_spice_header(header)?;
-        let kit = kit_corners(&common.pdk, &common.flow)
-            .into_iter()
-            .find(|k| k.name == corner)
-            .with_context(|| format!("corner {corner} is not a kit corner (tt, ff, ss)"))?;
-        let liberty = read_liberty_header(&kit.liberty)?;
+        if !kit_corners(&common.pdk, &common.flow, flavour::DEFAULT).iter().any(|k| k.name == corner) {
+            bail!("corner {corner} is not a kit corner (tt, ff, ss)");
+        }
+        let names = subckt_names(netlist)?;
+        if names.is_empty() {
+            bail!("{}: no subcircuit", netlist.display());
+        }
+
+        // Group the cells by the flavour their names end with
+        let mut flavours: Vec<Flavour> = Vec::new();
+        for name in &names {
+            let f = Flavour::of_cell(name)
+                .with_context(|| format!("{}: cell {name} does not end in _ASAP7_75t_R, _L or _SL", netlist.display()))?;
+            if !flavours.contains(&f) {
+                flavours.push(f);
+            }
+        }
+        flavours.sort();
+        let wanted = flavour::parse_list(wanted)?;
+        if let Some(f) = wanted.iter().find(|f| !flavours.contains(f)) {
+            bail!("{}: no cell of flavour {f}", netlist.display());
+        }
+        flavours.retain(|f| wanted.is_empty() || wanted.contains(f));
+        let liberty = corner_header(&common, corner, &flavours)?;
         let corners = vec![Corner {
             name: corner.to_string(),
             card: spice.card.clone(),
@@ -349,13 +464,14 @@ impl Setup {
             temp: spice.temperature,
             unit: liberty.charge_unit()?,
         }];
-        let names = subckt_names(netlist)?;
-        if names.is_empty() {
-            bail!("{}: no subcircuit", netlist.display());
+        let libraries = pin_libraries(&common.flow, &flavours);
+        let mut parts = Vec::new();
+        for flavour in &flavours {
+            let own: Vec<&String> = names.iter().filter(|n| Flavour::of_cell(n) == Some(*flavour)).collect();
+            parts.push(cells_and_provenance(netlist, &own, &libraries[flavour.name()], &corners, &common)?);
         }
-        let names: Vec<&String> = names.iter().collect();
-        let (cells, provenance) = cells_and_provenance(netlist, &names, &kit.liberty, &corners, &common)?;
-        Setup::assemble(common, corners, cells, provenance, kit.liberty, &[])
+        let (cells, provenance) = join_flavours(parts, corners.len());
+        Setup::assemble(common, corners, cells, provenance, flavours, libraries, &[])
     }
 
     /// Provenance of every cell at every corner, by corner and cell name.
@@ -385,7 +501,7 @@ impl Setup {
                 provenance: provenance.clone(),
                 pool,
                 deck_dir: deck_root.join(&corner.name),
-                ages: Vec::new(),
+                ages: BTreeMap::new(),
             })
             .collect()
     }
@@ -398,8 +514,9 @@ impl Setup {
         let ages = self.age_names();
         for (cell, list) in self.cells.iter().zip(&entries) {
             eprintln!(
-                "plan {}: {} entries at each of {}, for each of {}",
+                "plan {} {}: {} entries at each of {}, for each of {}",
                 short_name(&cell.subckt.name),
+                flavour::flavour_name(&cell.subckt.name),
                 list.len(),
                 corners.join(", "),
                 ages.join(", ")
@@ -441,9 +558,11 @@ impl Setup {
             Some(_) => format!("{starts} warm starts from the baseline"),
             None => "every search cold".to_string(),
         };
+        let flavours: Vec<&str> = self.flavours.iter().map(|f| f.name()).collect();
         eprintln!(
-            "moat-watch: {} cells, {} corners, ages {}, {entries} entries on {workers} workers, {cache_text}, {starts}",
+            "moat-watch: {} cells of flavours {}, {} corners, ages {}, {entries} entries on {workers} workers, {cache_text}, {starts}",
             self.cells.len(),
+            flavours.join(", "),
             self.corners.len(),
             ages.join(", ")
         );
@@ -504,15 +623,10 @@ impl Setup {
         let command = std::iter::once(program).chain(args.iter().skip(1).cloned()).collect::<Vec<_>>().join(" ");
         Coverage {
             command,
-            cells: self.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect(),
+            cells: self.cells.iter().map(|c| c.subckt.name.clone()).collect(),
             corners: self.corners.iter().map(|c| c.name.clone()).collect(),
             ages: self.age_names(),
-            entries: self
-                .cells
-                .iter()
-                .zip(lists)
-                .map(|(c, list)| (short_name(&c.subckt.name).to_string(), list.len()))
-                .collect(),
+            entries: self.cells.iter().zip(lists).map(|(c, list)| (c.subckt.name.clone(), list.len())).collect(),
         }
     }
 
@@ -537,14 +651,14 @@ impl Setup {
     ) -> Result<usize> {
         let scope = Scope {
             corners: self.corners.iter().map(|c| c.name.clone()).collect(),
-            cells: self.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect(),
+            cells: self.cells.iter().map(|c| cell_and_flavour(&c.subckt.name)).collect(),
             ages: self.age_names().into_iter().collect(),
             pairs: BTreeMap::new(),
             missed: done.misses.iter().map(Miss::key).collect(),
         };
         let rerunner = BenchRerunner {
             pulse: self.pulse.clone(),
-            liberty: self.liberty.clone(),
+            libraries: self.libraries.clone(),
             run_dir: run_dir.join("rerun"),
             workers: pool_size(jobs)?,
             cache: cache.map(Path::to_path_buf),
@@ -627,18 +741,17 @@ pub fn diff_tables(
     let coverage = Coverage::path(new_table.parent().unwrap_or(Path::new(".")));
     let (cells, corners, ages) = if coverage.is_file() {
         let c = Coverage::read(new_table.parent().unwrap_or(Path::new(".")))?;
-        (c.cells.into_iter().collect(), c.corners.into_iter().collect(), c.ages.into_iter().collect())
+        (c.cells.iter().map(|n| cell_and_flavour(n)).collect(), c.corners.into_iter().collect(), c.ages.into_iter().collect())
     } else {
         let column = |f: fn(&Row) -> &String| new_rows.iter().map(|r| f(r).clone()).collect();
-        (column(|r| &r.cell), column(|r| &r.corner), column(|r| &r.age))
+        (new_rows.iter().map(|r| (r.cell.clone(), r.flavour.clone())).collect(), column(|r| &r.corner), column(|r| &r.age))
     };
     let scope = Scope { corners, cells, ages, pairs, missed };
 
-    let kits = kit_corners(&env_path("PDK_ROOT")?, &env_path("FLOW_HOME")?);
     let run_dir = out.parent().unwrap_or(Path::new(".")).join("runs").join("diff");
     let rerunner = BenchRerunner {
         pulse: read_pulse(&config.join("pulse.toml"))?,
-        liberty: kits[0].liberty.clone(),
+        libraries: pin_libraries(&env_path("FLOW_HOME")?, &flavour::ALL),
         run_dir,
         workers: pool_size(jobs)?,
         cache: cache.map(Path::to_path_buf),
@@ -689,6 +802,40 @@ mod tests {
         let chosen = select(&configured, &wanted, "cell").unwrap();
         assert_eq!(chosen, [&configured[0], &configured[2]]);
         assert_eq!(select(&configured, &[], "cell").unwrap().len(), 3);
+    }
+
+    #[test]
+    fn flavours_are_selected_in_configured_order() {
+        let configured = [Flavour::R, Flavour::L, Flavour::SL];
+        let chosen = select_flavours(&configured, &["SL".to_string(), "R".to_string()]).unwrap();
+        assert_eq!(chosen, [Flavour::R, Flavour::SL]);
+        assert_eq!(select_flavours(&configured, &[]).unwrap(), configured);
+        let message = select_flavours(&[Flavour::R], &["L".to_string()]).unwrap_err().to_string();
+        assert!(message.contains("no flavour L in the configuration (it has R)"), "{message}");
+        assert!(select_flavours(&configured, &["XL".to_string()]).unwrap_err().to_string().contains("no flavour XL"));
+    }
+
+    #[test]
+    fn a_cell_is_selected_by_short_name_and_a_full_name_is_refused() {
+        let configured = vec!["DFFHQNx1".to_string(), "DHLx1".to_string()];
+        assert_eq!(select_cells(&configured, &["DHLx1".to_string()]).unwrap(), [&configured[1]]);
+        let message = select_cells(&configured, &["DHLx1_ASAP7_75t_SL".to_string()]).unwrap_err().to_string();
+        assert!(message.contains("--cells DHLx1_ASAP7_75t_SL names a flavour") && message.contains("--flavours"), "{message}");
+    }
+
+    #[test]
+    fn flavours_join_cell_by_cell_and_corner_by_corner() {
+        let part = |name: &str| FlavourCells {
+            cells: Vec::new(),
+            provenance: vec![
+                BTreeMap::from([(name.to_string(), Provenance { netlist: format!("{name} tt"), ..Provenance::default() })]),
+                BTreeMap::from([(name.to_string(), Provenance { netlist: format!("{name} ff"), ..Provenance::default() })]),
+            ],
+        };
+        let (_, provenance) = join_flavours(vec![part("DHLx1_ASAP7_75t_R"), part("DHLx1_ASAP7_75t_L")], 2);
+        assert_eq!(provenance[1]["DHLx1_ASAP7_75t_L"].netlist, "DHLx1_ASAP7_75t_L ff");
+        assert_eq!(provenance[0]["DHLx1_ASAP7_75t_R"].netlist, "DHLx1_ASAP7_75t_R tt");
+        assert_eq!(provenance[0].len(), 2);
     }
 
     #[test]

@@ -12,7 +12,7 @@ use crate::report::{self, round_charge};
 use crate::cell::{Cell, Entry};
 use crate::entry_deck::{CornerRun, Varied};
 use crate::oracle::{play_varied, search_varied, Sampled};
-use crate::stress::{AgeShift, Aged};
+use crate::stress::{shifts_of, AgeShift, Aged};
 use crate::nbti::FRESH;
 use crate::setup::Setup;
 use crate::table::{self, Key, Miss, Row};
@@ -41,6 +41,7 @@ pub const PLOTS: &str = "plots";
 pub struct SpreadRow {
     pub kind: String,
     pub cell: String,
+    pub flavour: String,
     /// For a least row, the entry that gave the least sample value
     pub latch: String,
     pub node: String,
@@ -77,32 +78,32 @@ pub struct SpreadRow {
 }
 
 pub const SPREAD_FIELDS: &[&str] = &[
-    "kind", "cell", "latch", "node", "held", "clock", "corner", "vdd", "temp", "age", "dvth_mv", "nominal", "samples",
+    "kind", "cell", "flavour", "latch", "node", "held", "clock", "corner", "vdd", "temp", "age", "dvth_mv", "nominal", "samples",
     "seed", "mean", "std", "least", "greatest", "least_sample", "least_lo", "least_hi", "card", "card_sha", "osdi_sha",
     "ngspice", "options", "netlist_sha", "pulse", "ageing_sha", "variation_sha", "bench_sha", "deck",
 ];
 
 impl SpreadRow {
-    /// Kind and key; a least row's key names only its cell, corner and age.
+    /// Kind and key; a least row's key names only its cell, flavour, corner and age.
     pub fn id(&self) -> (String, Key) {
         if self.kind == LEAST {
-            (self.kind.clone(), Key::new(&self.cell, "", "", 0, 0, &self.corner, &self.age))
+            (self.kind.clone(), Key::new(&self.cell, &self.flavour, "", "", 0, 0, &self.corner, &self.age))
         } else {
-            (self.kind.clone(), Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age))
+            (self.kind.clone(), Key::new(&self.cell, &self.flavour, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age))
         }
     }
 
     pub fn label(&self) -> String {
         let (kind, key) = self.id();
         if kind == LEAST {
-            format!("least {} {} {}", key.cell, key.corner, key.age)
+            format!("least {}", self.group())
         } else {
             key.to_string()
         }
     }
 
-    pub fn group(&self) -> (String, String, String) {
-        (self.cell.clone(), self.corner.clone(), self.age.clone())
+    pub fn group(&self) -> table::Group {
+        table::Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
     }
 
     /// The row with the statistics of its samples and its nominal value.
@@ -123,6 +124,7 @@ impl SpreadRow {
     fn as_row(&self) -> Row {
         Row {
             cell: self.cell.clone(),
+            flavour: self.flavour.clone(),
             latch: self.latch.clone(),
             node: self.node.clone(),
             held: self.held,
@@ -455,7 +457,7 @@ impl Study<'_> {
         pool.finish();
 
         let mut rows = Vec::new();
-        let mut sample_values: BTreeMap<(String, String, String), Vec<EntrySamples>> = BTreeMap::new();
+        let mut sample_values: BTreeMap<table::Group, Vec<EntrySamples>> = BTreeMap::new();
         for ((group, stats), played) in summaries.iter().zip(played) {
             let deck = match played {
                 Err(e) => {
@@ -479,12 +481,12 @@ impl Study<'_> {
                 ..stamp.with_stats(stats, stamp.nominal)
             });
             let values: Vec<(u32, f64)> = group.samples.iter().filter_map(|o| o.result.as_ref().ok().map(|s| (o.sample, s.search.estimate))).collect();
-            let g = (short_name(&group.job.cell.subckt.name).to_string(), setup.corners[group.job.corner].name.clone(), ages[group.age].clone());
+            let g = group.key.group();
             sample_values.entry(g).or_default().push((rows.len() - 1, values));
         }
 
         // Take each cell's least over its entries, sample by sample, where no entry missed
-        let missed_groups: BTreeSet<(String, String, String)> = misses.iter().map(Miss::group).collect();
+        let missed_groups: BTreeSet<table::Group> = misses.iter().map(Miss::group).collect();
         let mut least_rows = Vec::new();
         let mut plots = Vec::new();
         for (g, entries) in &sample_values {
@@ -497,15 +499,25 @@ impl Study<'_> {
             let nominal_least = entries.iter().map(|(row, _)| rows[*row].nominal).fold(f64::INFINITY, f64::min);
             least_rows.push(SpreadRow { kind: LEAST.to_string(), ..giver.with_stats(&stats, nominal_least) });
             plots.push((g.clone(), per_sample.iter().map(|(_, v, _)| *v).collect::<Vec<f64>>(), nominal_least));
-            if g.2 == FRESH && stats.mean > 0.0 {
-                let name = if setup.corners.len() > 1 { format!("{}_{}", g.0, g.1) } else { g.0.clone() };
+            if g.age == FRESH && stats.mean > 0.0 {
+                // Name the flavour and corner only where the spread holds several
+                let mut name = g.cell.clone();
+                if setup.flavours.len() > 1 {
+                    name = format!("{name}_{}", g.flavour);
+                }
+                if setup.corners.len() > 1 {
+                    name = format!("{name}_{}", g.corner);
+                }
                 figures.sigma_over_mean.insert(name, stats.std / stats.mean);
             }
         }
         let position = |list: &[String], name: &str| list.iter().position(|n| n == name).unwrap_or(usize::MAX);
         let corner_names: Vec<String> = setup.corners.iter().map(|c| c.name.clone()).collect();
         let cell_names: Vec<String> = setup.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect();
-        least_rows.sort_by_key(|r| (position(&corner_names, &r.corner), position(&cell_names, &r.cell), position(&ages, &r.age)));
+        let flavour_names: Vec<String> = setup.flavours.iter().map(|f| f.name().to_string()).collect();
+        least_rows.sort_by_key(|r| {
+            (position(&corner_names, &r.corner), position(&cell_names, &r.cell), position(&flavour_names, &r.flavour), position(&ages, &r.age))
+        });
         rows.extend(least_rows);
 
         // Write the outputs beside the run's table
@@ -513,9 +525,9 @@ impl Study<'_> {
         write_spread(&staging.join(SPREAD_CSV), None, &unit, &rows)?;
         table::write_misses(&staging.join(SPREAD_MISSES), &misses)?;
         setup.coverage(&lists).write_file(&staging.join(SPREAD_COVERAGE), "moat-watch spread")?;
-        for ((cell, corner, age), values, nominal_least) in &plots {
-            let title = format!("{cell} {corner} {age}: least Qcrit over {samples} samples, seed {}", variation.seed);
-            let path = staging.join(PLOTS).join(format!("{cell}_{corner}_{age}.svg"));
+        for (table::Group { cell, flavour, corner, age }, values, nominal_least) in &plots {
+            let title = format!("{cell} {flavour} {corner} {age}: least Qcrit over {samples} samples, seed {}", variation.seed);
+            let path = staging.join(PLOTS).join(format!("{cell}_{flavour}_{corner}_{age}.svg"));
             plot::write_svg(&path, &Histogram { title: &title, unit: &unit, values, nominal: *nominal_least })?;
         }
         place(&staging, out)?;
@@ -532,17 +544,18 @@ impl Study<'_> {
         &self,
         job: &Job,
         age: usize,
-        shifts: &[Vec<AgeShift>],
+        shifts: &[BTreeMap<String, Vec<AgeShift>>],
         provenance: &BTreeMap<(String, String), Provenance>,
     ) -> Result<SpreadRow> {
         let setup = self.setup;
         let corner = &setup.corners[job.corner];
         let prov = provenance.get(&(corner.name.clone(), job.cell.subckt.name.clone())).context("provenance of the cell")?;
-        let shift = if age == 0 { None } else { Some(&shifts[job.corner][age - 1]) };
+        let shift = if age == 0 { None } else { Some(&shifts_of(&shifts[job.corner], job.cell, &corner.name)?[age - 1]) };
         let e = job.entry;
         Ok(SpreadRow {
             kind: ENTRY.to_string(),
             cell: short_name(&e.cell).to_string(),
+            flavour: crate::flavour::flavour_name(&e.cell).to_string(),
             latch: e.latch.clone(),
             node: e.node.clone(),
             held: e.held as u8,
@@ -604,7 +617,16 @@ impl Study<'_> {
         let reference = fresh.as_ref().ok().map(|s| s.reference.clone());
         let mut outcomes = vec![Outcome { job: j, age: 0, sample, stressed: Vec::new(), result: fresh }];
         done(&outcomes[0]);
-        for (a, shift) in context.ages.iter().enumerate() {
+        // Fail every age of the sample where the cell's ages are missing
+        let shifts = match context.ages_of(job.cell) {
+            Ok(list) => list,
+            Err(e) => {
+                let why = format!("{e:#}");
+                outcomes.extend((1..ages.len()).map(|a| Outcome { job: j, age: a, sample, stressed: Vec::new(), result: Err(why.clone()) }));
+                return outcomes;
+            }
+        };
+        for (a, shift) in shifts.iter().enumerate() {
             let stressed = match &reference {
                 Some(v) => job.cell.stressed_devices(v, context.corner.vdd).map_err(|e| format!("{e:#}")),
                 None => Err("no stress set, because the fresh sample's reference run did not complete".to_string()),
@@ -630,7 +652,8 @@ impl Study<'_> {
         let outcome = group.samples.iter().find(|o| o.sample == stats.least_sample).context("least sample")?;
         let sampled = outcome.result.as_ref().map_err(|e| anyhow::anyhow!("{e}"))?;
         let varied = sample_of(job.cell, &sigmas[job.corner][job.cell_index], self.variation, stats.least_sample);
-        let aged = (group.age > 0).then(|| Aged { shift: &context.ages[group.age - 1], stressed: outcome.stressed.clone() });
+        let shifts = context.ages_of(job.cell)?;
+        let aged = (group.age > 0).then(|| Aged { shift: &shifts[group.age - 1], stressed: outcome.stressed.clone() });
         let stem = job.entry.file_stem(&context.corner.name, &group.key.age);
         let path = context.deck_dir.join(format!("{stem}_s{}.sp", stats.least_sample));
         let playback = play_varied(context, job.cell, job.entry, aged.as_ref(), &varied, sampled, &path)?;
@@ -694,7 +717,7 @@ pub struct SpreadDiff {
     pub added: Vec<String>,
     pub removed: Vec<String>,
     pub missed: Vec<String>,
-    pub unbaselined: BTreeSet<(String, String, String)>,
+    pub unbaselined: BTreeSet<table::Group>,
 }
 
 impl SpreadDiff {
@@ -707,16 +730,17 @@ impl SpreadDiff {
 /// Cells, corners and ages that a spread covered.
 #[derive(Clone, Debug, Default)]
 pub struct SpreadScope {
-    pub cells: BTreeSet<String>,
+    /// Cells by short name and flavour
+    pub cells: BTreeSet<(String, String)>,
     pub corners: BTreeSet<String>,
     pub ages: BTreeSet<String>,
     /// Groups with a miss, whose rows are left out
-    pub missed: BTreeSet<(String, String, String)>,
+    pub missed: BTreeSet<table::Group>,
 }
 
 impl SpreadScope {
     fn covers(&self, row: &SpreadRow) -> bool {
-        self.cells.contains(&row.cell) && self.corners.contains(&row.corner) && self.ages.contains(&row.age)
+        self.cells.contains(&(row.cell.clone(), row.flavour.clone())) && self.corners.contains(&row.corner) && self.ages.contains(&row.age)
     }
 }
 
@@ -739,7 +763,7 @@ pub fn diff_spread(new: &[SpreadRow], old: &[SpreadRow], scope: &SpreadScope, ki
     let mut out = SpreadDiff::default();
     let old_by_id: BTreeMap<(String, Key), &SpreadRow> = old.iter().filter(|r| scope.covers(r)).map(|r| (r.id(), r)).collect();
     let new_by_id: BTreeMap<(String, Key), &SpreadRow> = new.iter().filter(|r| scope.covers(r)).map(|r| (r.id(), r)).collect();
-    let old_groups: BTreeSet<(String, String, String)> = old_by_id.values().map(|r| r.group()).collect();
+    let old_groups: BTreeSet<table::Group> = old_by_id.values().map(|r| r.group()).collect();
     for (id, row) in &new_by_id {
         let Some(base) = old_by_id.get(id) else {
             if old_groups.contains(&row.group()) {
@@ -818,8 +842,8 @@ pub fn render_diff(diff: &SpreadDiff, title: &str, unit: &str) -> String {
     }
     if !diff.unbaselined.is_empty() {
         let _ = writeln!(s, "\nNot in the spread baseline, so not compared\n");
-        for (cell, corner, age) in &diff.unbaselined {
-            let _ = writeln!(s, "{cell} {corner} {age}");
+        for group in &diff.unbaselined {
+            let _ = writeln!(s, "{group}");
         }
     }
     s
@@ -840,7 +864,11 @@ pub fn compare(done: &SpreadDone, setup: &Setup, baseline: &Path, out: &Path, ki
         bail!("{}: the spread baseline is in {unit}, the spread in {}", path.display(), done.unit);
     }
     let scope = SpreadScope {
-        cells: setup.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect(),
+        cells: setup
+            .cells
+            .iter()
+            .map(|c| (short_name(&c.subckt.name).to_string(), crate::flavour::flavour_name(&c.subckt.name).to_string()))
+            .collect(),
         corners: setup.corners.iter().map(|c| c.name.clone()).collect(),
         ages: setup.age_names().into_iter().collect(),
         missed: done.misses.iter().map(Miss::group).collect(),
@@ -862,7 +890,7 @@ pub fn update_baseline(run: &Path, dir: &Path) -> Result<Vec<String>> {
     let misses = table::read_misses(&run.join(SPREAD_MISSES))?;
     let (unit, rows) = read_spread(&run.join(SPREAD_CSV))?;
     let covered = coverage.groups();
-    let mut counts: BTreeMap<(String, String, String), usize> = BTreeMap::new();
+    let mut counts: BTreeMap<table::Group, usize> = BTreeMap::new();
     for row in rows.iter().filter(|r| r.kind == ENTRY) {
         if !covered.contains(&row.group()) {
             bail!("{}: row {} lies outside the spread's cells, corners and ages", run.join(SPREAD_CSV).display(), row.label());
@@ -871,20 +899,20 @@ pub fn update_baseline(run: &Path, dir: &Path) -> Result<Vec<String>> {
     }
     let mut lines = Vec::new();
     for group in &covered {
-        let expected = coverage.entries.get(&group.0).copied().unwrap_or(0);
+        let expected = coverage.entries_of(group);
         let found = counts.get(group).copied().unwrap_or(0);
         let missed: Vec<&Miss> = misses.iter().filter(|m| m.group() == *group).collect();
         let least = rows.iter().any(|r| r.kind == LEAST && r.group() == *group);
         if found + missed.len() != expected || expected == 0 {
-            bail!("refused: {} {} {} has {found} of its {expected} entries in the spread and {} misses", group.0, group.1, group.2, missed.len());
+            bail!("refused: {group} has {found} of its {expected} entries in the spread and {} misses", missed.len());
         }
         match (missed.is_empty(), least) {
-            (true, false) => bail!("refused: {} {} {} has no least row in the spread", group.0, group.1, group.2),
-            (false, true) => bail!("refused: {} {} {} has a least row beside a miss", group.0, group.1, group.2),
+            (true, false) => bail!("refused: {group} has no least row in the spread"),
+            (false, true) => bail!("refused: {group} has a least row beside a miss"),
             _ => {}
         }
         for m in missed {
-            lines.push(format!("left out {}: {} ({}), with the least row of {} {} {}", m.key(), m.kind, m.measured, group.0, group.1, group.2));
+            lines.push(format!("left out {}: {} ({}), with the least row of {group}", m.key(), m.kind, m.measured));
         }
     }
 
@@ -901,7 +929,9 @@ pub fn update_baseline(run: &Path, dir: &Path) -> Result<Vec<String>> {
     let kept: Vec<SpreadRow> = old.into_iter().filter(|r| !covered.contains(&r.group())).collect();
     lines.push(format!("replaced {} groups of the spread baseline; kept {} rows of other groups", covered.len(), kept.len()));
     let mut merged: Vec<SpreadRow> = kept.into_iter().chain(rows).collect();
-    merged.sort_by(|a, b| (&a.corner, &a.cell, &a.age, &a.kind).cmp(&(&b.corner, &b.cell, &b.age, &b.kind)).then(a.id().cmp(&b.id())));
+    merged.sort_by(|a, b| {
+        (&a.corner, &a.cell, &a.flavour, &a.age, &a.kind).cmp(&(&b.corner, &b.cell, &b.flavour, &b.age, &b.kind)).then(a.id().cmp(&b.id()))
+    });
     std::fs::create_dir_all(dir).with_context(|| format!("{}: cannot make the folder", dir.display()))?;
     let note = format!("written by moat-watch baseline from the spread `{}`", coverage.command);
     write_spread(&path, Some(&note), &unit, &merged)?;
@@ -917,6 +947,7 @@ mod tests {
         SpreadRow {
             kind: kind.into(),
             cell: "DHLx1".into(),
+            flavour: "R".into(),
             latch: "latch".into(),
             node: node.into(),
             held: 0,
@@ -952,7 +983,7 @@ mod tests {
 
     fn scope() -> SpreadScope {
         SpreadScope {
-            cells: ["DHLx1".to_string()].into(),
+            cells: [("DHLx1".to_string(), "R".to_string())].into(),
             corners: ["tt".to_string()].into(),
             ages: ["fresh".to_string()].into(),
             missed: BTreeSet::new(),
@@ -997,7 +1028,7 @@ mod tests {
         eprintln!("{}", text.trim_end());
         let printed: Vec<Vec<&str>> = text
             .lines()
-            .filter(|l| l.starts_with("DHLx1 latch MH"))
+            .filter(|l| l.starts_with("DHLx1 R latch MH"))
             .map(|l| {
                 let words: Vec<&str> = l.split_whitespace().collect();
                 words[words.len() - 6..].to_vec()
@@ -1032,12 +1063,12 @@ mod tests {
         let old = [row(ENTRY, "MH", 1.0, 0.8), row(ENTRY, "MS", 1.0, 0.8), row(LEAST, "MH", 1.0, 0.8)];
         let new = [row(ENTRY, "MH", 1.0, 0.8), row(ENTRY, "QN", 1.0, 0.8), row(LEAST, "MS", 1.0, 0.8)];
         let d = diff_spread(&new, &old, &scope(), &KitCards::new());
-        assert_eq!((d.compared, d.added.clone(), d.removed.clone()), (2, vec!["DHLx1 latch QN held 0 clock 0 tt fresh".to_string()], vec!["DHLx1 latch MS held 0 clock 0 tt fresh".to_string()]));
+        assert_eq!((d.compared, d.added.clone(), d.removed.clone()), (2, vec!["DHLx1 R latch QN held 0 clock 0 tt fresh".to_string()], vec!["DHLx1 R latch MS held 0 clock 0 tt fresh".to_string()]));
         assert_eq!(d.count(), 2);
 
         // A group with a miss reports its absent rows as missed, not removed
         let mut missed = scope();
-        missed.missed.insert(("DHLx1".into(), "tt".into(), "fresh".into()));
+        missed.missed.insert(table::Group::new("DHLx1", "R", "tt", "fresh"));
         let d = diff_spread(&new[..1], &old, &missed, &KitCards::new());
         assert_eq!((d.removed.len(), d.missed.len()), (0, 2));
 
@@ -1100,10 +1131,10 @@ mod tests {
         table::write_misses(&dir.join(SPREAD_MISSES), misses).unwrap();
         Coverage {
             command: "moat-watch spread --cells DHLx1 --corners tt --ages fresh".into(),
-            cells: vec!["DHLx1".into()],
+            cells: vec!["DHLx1_ASAP7_75t_R".into()],
             corners: vec!["tt".into()],
             ages: vec!["fresh".into()],
-            entries: BTreeMap::from([("DHLx1".to_string(), per_cell)]),
+            entries: BTreeMap::from([("DHLx1_ASAP7_75t_R".to_string(), per_cell)]),
         }
         .write_file(&dir.join(SPREAD_COVERAGE), "moat-watch spread")
         .unwrap();
@@ -1134,6 +1165,7 @@ mod tests {
         let (run, base) = (dir.path().join("run"), dir.path().join("baseline"));
         let miss = Miss {
             cell: "DHLx1".into(),
+            flavour: "R".into(),
             latch: "latch".into(),
             node: "MS".into(),
             held: 0,
@@ -1160,7 +1192,7 @@ mod tests {
         spread_folder(&run, &[row(ENTRY, "MH", 1.0, 0.8)], &[miss], 2);
         let lines = update_baseline(&run, &base).unwrap();
         eprintln!("{lines:?}");
-        assert!(lines[0].starts_with("left out DHLx1 latch MS held 0 clock 0 tt fresh: failed (sample 5: Timestep too small)"), "{lines:?}");
+        assert!(lines[0].starts_with("left out DHLx1 R latch MS held 0 clock 0 tt fresh: failed (sample 5: Timestep too small)"), "{lines:?}");
         let (_, stored) = read_spread(&base.join(SPREAD_CSV)).unwrap();
         assert_eq!(stored, [row(ENTRY, "MH", 1.0, 0.8)]);
     }

@@ -103,6 +103,18 @@ pub fn pmos_model(cells: &[Cell]) -> Result<String> {
     }
 }
 
+/// Ages of one cell among ages made for several PMOS models: those copied from its own model.
+pub fn shifts_of<'s>(shifts: &'s BTreeMap<String, Vec<AgeShift>>, cell: &Cell, corner: &str) -> Result<&'s [AgeShift]> {
+    if shifts.is_empty() {
+        return Ok(&[]);
+    }
+    let model = pmos_model(std::slice::from_ref(cell))?;
+    shifts
+        .get(&model)
+        .map(Vec::as_slice)
+        .with_context(|| format!("{}: no ages were made from its PMOS model {model} at {corner}", cell.subckt.name))
+}
+
 /// An aged entry: its age and the devices under stress in its fresh reference run.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Aged<'a> {

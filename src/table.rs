@@ -10,6 +10,7 @@ use std::path::{Path, PathBuf};
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Row {
     pub cell: String,
+    pub flavour: String,
     pub latch: String,
     pub node: String,
     pub held: u8,
@@ -42,10 +43,11 @@ pub struct Row {
     pub deck: String,
 }
 
-/// Cell, latch, node, held, clock, corner and age: what the diff keys an entry by.
+/// Cell, flavour, latch, node, held, clock, corner and age: what the diff keys an entry by.
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Key {
     pub cell: String,
+    pub flavour: String,
     pub latch: String,
     pub node: String,
     pub held: u8,
@@ -56,14 +58,21 @@ pub struct Key {
 
 impl std::fmt::Display for Key {
     fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
-        write!(f, "{} {} {} held {} clock {} {} {}", self.cell, self.latch, self.node, self.held, self.clock, self.corner, self.age)
+        write!(f, "{} {} {} {} held {} clock {} {} {}", self.cell, self.flavour, self.latch, self.node, self.held, self.clock, self.corner, self.age)
     }
 }
 
 impl Key {
-    pub fn new(cell: &str, latch: &str, node: &str, held: u8, clock: u8, corner: &str, age: &str) -> Key {
+    /// Cell, flavour, corner and age of the entry.
+    pub fn group(&self) -> Group {
+        Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    pub fn new(cell: &str, flavour: &str, latch: &str, node: &str, held: u8, clock: u8, corner: &str, age: &str) -> Key {
         Key {
             cell: cell.to_string(),
+            flavour: flavour.to_string(),
             latch: latch.to_string(),
             node: node.to_string(),
             held,
@@ -71,6 +80,27 @@ impl Key {
             corner: corner.to_string(),
             age: age.to_string(),
         }
+    }
+}
+
+/// Cell, flavour, corner and age: the entries that one least value covers.
+#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Group {
+    pub cell: String,
+    pub flavour: String,
+    pub corner: String,
+    pub age: String,
+}
+
+impl Group {
+    pub fn new(cell: &str, flavour: &str, corner: &str, age: &str) -> Group {
+        Group { cell: cell.to_string(), flavour: flavour.to_string(), corner: corner.to_string(), age: age.to_string() }
+    }
+}
+
+impl std::fmt::Display for Group {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(f, "{} {} {} {}", self.cell, self.flavour, self.corner, self.age)
     }
 }
 
@@ -109,12 +139,12 @@ impl Row {
     }
 
     pub fn key(&self) -> Key {
-        Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
+        Key::new(&self.cell, &self.flavour, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }
 
-    /// Cell, corner and age: the group that one least value covers.
-    pub fn group(&self) -> (String, String, String) {
-        (self.cell.clone(), self.corner.clone(), self.age.clone())
+    /// Cell, flavour, corner and age: the group that one least value covers.
+    pub fn group(&self) -> Group {
+        Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
     }
 }
 
@@ -122,6 +152,7 @@ impl Row {
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Least {
     pub cell: String,
+    pub flavour: String,
     pub corner: String,
     pub age: String,
     pub qcrit: f64,
@@ -132,13 +163,13 @@ pub struct Least {
 }
 
 impl Least {
-    pub fn group(&self) -> (String, String, String) {
-        (self.cell.clone(), self.corner.clone(), self.age.clone())
+    pub fn group(&self) -> Group {
+        Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
     }
 
     /// Key of the entry that gave the least value.
     pub fn entry_key(&self) -> Key {
-        Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
+        Key::new(&self.cell, &self.flavour, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }
 }
 
@@ -146,6 +177,7 @@ impl Least {
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct Miss {
     pub cell: String,
+    pub flavour: String,
     pub latch: String,
     pub node: String,
     pub held: u8,
@@ -161,6 +193,7 @@ impl Miss {
     pub fn new(key: &Key, kind: &str, measured: String) -> Miss {
         Miss {
             cell: key.cell.clone(),
+            flavour: key.flavour.clone(),
             latch: key.latch.clone(),
             node: key.node.clone(),
             held: key.held,
@@ -173,12 +206,12 @@ impl Miss {
     }
 
     pub fn key(&self) -> Key {
-        Key::new(&self.cell, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
+        Key::new(&self.cell, &self.flavour, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }
 
-    /// Cell, corner and age, whose least value the miss withholds.
-    pub fn group(&self) -> (String, String, String) {
-        (self.cell.clone(), self.corner.clone(), self.age.clone())
+    /// Cell, flavour, corner and age, whose least value the miss withholds.
+    pub fn group(&self) -> Group {
+        Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
     }
 }
 
@@ -186,6 +219,7 @@ impl Miss {
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
 pub struct SupplyRow {
     pub cell: String,
+    pub flavour: String,
     pub latch: String,
     pub node: String,
     pub held: u8,
@@ -209,13 +243,13 @@ pub struct SupplyRow {
 ///
 /// Cells named in `withheld` for a corner and age get no least value there, because an
 /// entry of theirs is missing from the table.
-pub fn least(rows: &[Row], withheld: &BTreeSet<(String, String, String)>) -> Vec<Least> {
-    let mut best: BTreeMap<(String, String, String), &Row> = BTreeMap::new();
+pub fn least(rows: &[Row], withheld: &BTreeSet<Group>) -> Vec<Least> {
+    let mut best: BTreeMap<Group, &Row> = BTreeMap::new();
     for row in rows {
         if withheld.contains(&row.group()) {
             continue;
         }
-        let key = (row.cell.clone(), row.corner.clone(), row.age.clone());
+        let key = row.group();
         match best.get(&key) {
             Some(kept) if kept.qcrit <= row.qcrit => {}
             _ => {
@@ -226,6 +260,7 @@ pub fn least(rows: &[Row], withheld: &BTreeSet<(String, String, String)>) -> Vec
     best.into_values()
         .map(|r| Least {
             cell: r.cell.clone(),
+            flavour: r.flavour.clone(),
             corner: r.corner.clone(),
             age: r.age.clone(),
             qcrit: r.qcrit,
@@ -274,14 +309,14 @@ pub(crate) fn write_csv_after<T: Serialize>(path: &Path, first: Option<&str>, fi
 }
 
 pub const ROW_FIELDS: &[&str] = &[
-    "cell", "latch", "node", "held", "node_level", "clock", "corner", "card", "vdd", "temp", "extrapolated", "age",
+    "cell", "flavour", "latch", "node", "held", "node_level", "clock", "corner", "card", "vdd", "temp", "extrapolated", "age",
     "dvth_mv", "qcrit", "lo", "hi", "resolution_pct", "polarity", "runs", "converged", "card_sha", "osdi",
     "osdi_sha", "ngspice", "options", "netlist", "netlist_sha", "pulse", "ageing_sha", "bench_sha", "deck",
 ];
-pub const LEAST_FIELDS: &[&str] = &["cell", "corner", "age", "qcrit", "latch", "node", "held", "clock"];
-pub const MISS_FIELDS: &[&str] = &["cell", "latch", "node", "held", "clock", "corner", "age", "kind", "measured"];
+pub const LEAST_FIELDS: &[&str] = &["cell", "flavour", "corner", "age", "qcrit", "latch", "node", "held", "clock"];
+pub const MISS_FIELDS: &[&str] = &["cell", "flavour", "latch", "node", "held", "clock", "corner", "age", "kind", "measured"];
 pub const SUPPLY_FIELDS: &[&str] = &[
-    "cell", "latch", "node", "held", "clock", "corner", "age", "vdd", "lo", "hi", "outcome", "raised_lo", "raised_hi", "verdict",
+    "cell", "flavour", "latch", "node", "held", "clock", "corner", "age", "vdd", "lo", "hi", "outcome", "raised_lo", "raised_hi", "verdict",
 ];
 
 /// Rows as written, with recorded paths under a root in `$ROOT/` form.
@@ -339,6 +374,15 @@ pub(crate) fn read_csv<T: DeserializeOwned>(path: &Path, fields: &[&str]) -> Res
     };
     // Count the header's line here: csv gives the line where the skipped comments began
     let line = text.lines().take_while(|l| l.starts_with('#')).count() + 1;
+    // Name a table written before the flavours, whose header lacks only that column
+    let unflavoured: Vec<&str> = fields.iter().copied().filter(|f| *f != "flavour").collect();
+    if unflavoured.len() < fields.len() {
+        if let Some(old_unit) = header_unit(&header, &unflavoured) {
+            if header.iter().eq(header_with_unit(&unflavoured, &old_unit).iter().map(String::as_str)) {
+                bail!("{name}:{line}: the table has no flavour column, so it was written before the flavours; write it again with this program");
+            }
+        }
+    }
     let unit = header_unit(&header, fields).with_context(|| format!("{name}:{line}: the header is not {}", fields.join(",")))?;
     let expected = header_with_unit(fields, &unit);
     if header.iter().ne(expected.iter().map(String::as_str)) {
@@ -410,11 +454,7 @@ pub fn read_table(path: &Path) -> Result<(String, Vec<Row>)> {
 /// Read a table of least values.
 pub fn read_least(path: &Path) -> Result<(String, Vec<Least>)> {
     let (unit, least) = read_csv(path, LEAST_FIELDS)?;
-    let group = |l: &Least| {
-        let (cell, corner, age) = l.group();
-        format!("{cell} {corner} {age}")
-    };
-    Ok((unit, check_unique(path, least, group)?))
+    Ok((unit, check_unique(path, least, Least::group)?))
 }
 
 /// A table of entries with the least values that sit beside it, both in one charge unit.
@@ -446,6 +486,7 @@ pub mod tests {
     pub fn row(cell: &str, node: &str, qcrit: f64) -> Row {
         Row {
             cell: cell.into(),
+            flavour: "R".into(),
             latch: "master".into(),
             node: node.into(),
             held: 0,
@@ -489,6 +530,21 @@ pub mod tests {
     }
 
     #[test]
+    fn least_is_kept_per_flavour_in_either_order() {
+        let flavoured = |flavour: &str, node: &str, q: f64| Row { flavour: flavour.into(), ..row("A", node, q) };
+        let rows = [flavoured("R", "MH", 1.2), flavoured("L", "MH", 0.5), flavoured("R", "MS", 0.9), flavoured("L", "MS", 0.6)];
+        for order in [rows.to_vec(), rows.iter().rev().cloned().collect()] {
+            let l = least(&order, &BTreeSet::new());
+            let got: Vec<(&str, f64)> = l.iter().map(|x| (x.flavour.as_str(), x.qcrit)).collect();
+            assert_eq!(got, [("L", 0.5), ("R", 0.9)], "each flavour keeps its own least");
+        }
+
+        // A miss withholds the least of its own flavour only
+        let l = least(&rows, &BTreeSet::from([Group::new("A", "L", "tt", "fresh")]));
+        assert_eq!(l.iter().map(|x| (x.flavour.as_str(), x.qcrit)).collect::<Vec<_>>(), [("R", 0.9)]);
+    }
+
+    #[test]
     fn least_is_kept_per_cell() {
         let l = least(&[row("A", "MH", 1.2), row("B", "MH", 0.5), row("A", "MS", 0.9)], &BTreeSet::new());
         assert_eq!(l.iter().map(|x| x.qcrit).collect::<Vec<_>>(), [0.9, 0.5]);
@@ -496,7 +552,7 @@ pub mod tests {
 
     #[test]
     fn least_is_withheld_for_a_cell_with_a_miss() {
-        let withheld = BTreeSet::from([("A".to_string(), "tt".to_string(), "fresh".to_string())]);
+        let withheld = BTreeSet::from([Group::new("A", "R", "tt", "fresh")]);
         let l = least(&[row("A", "MH", 1.2), row("B", "MH", 0.5)], &withheld);
         assert_eq!(l.len(), 1);
         assert_eq!(l[0].cell, "B");
@@ -607,9 +663,10 @@ mod reading {
         let (path, text) = written(dir.path());
         fails(&path, &text.replacen("qcrit_fC", "qcrit", 1), ":2: the header is not");
         fails(&path, &text.replacen(",bench_sha,", ",bench,", 1), ":2: the header is not");
+        fails(&path, &text.replacen("cell,flavour,", "cell,", 1), ":2: the table has no flavour column");
         let lines: Vec<&str> = text.lines().collect();
         let repeated = [lines[1], lines[2], lines[2]].join("\n") + "\n";
-        fails(&path, &repeated, ":3: repeats DHLx1 master MH held 0 clock 1 tt fresh, first on line 2");
+        fails(&path, &repeated, ":3: repeats DHLx1 R master MH held 0 clock 1 tt fresh, first on line 2");
     }
 
     #[test]

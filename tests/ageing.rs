@@ -5,7 +5,7 @@ use moat_watch::deck::{render_model, AgedDeck, Deck};
 use moat_watch::pool::Pool;
 use moat_watch::oracle::reference_run;
 use moat_watch::stress::{node_voltages, AgeShift, Aged};
-use moat_watch::setup::Setup;
+use moat_watch::setup::{Selection, Setup};
 use serde::Serialize;
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
@@ -17,7 +17,7 @@ fn project(relative: &str) -> PathBuf {
 
 fn setup(corners: &[&str]) -> Setup {
     let corners: Vec<String> = corners.iter().map(|c| c.to_string()).collect();
-    Setup::for_run(&project("config"), None, &["DHLx1".into()], &corners, &[]).unwrap()
+    Setup::for_run(&project("config"), None, &Selection { cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: corners.to_vec(), ages: Vec::new() }).unwrap()
 }
 
 #[derive(Serialize)]
@@ -63,10 +63,19 @@ fn aged_model_text(shift: &AgeShift) -> String {
 
 #[test]
 fn aged_pmos_carries_less_current_at_full_gate_drive() {
-    let setup = setup(&["tt"]);
+    for (flavour, pmos) in [("R", "pmos_rvt"), ("L", "pmos_lvt"), ("SL", "pmos_slvt")] {
+        aged_pmos_of(flavour, pmos);
+    }
+}
+
+/// Drive one fin of a flavour's PMOS model and of its aged copy, which must carry less current.
+fn aged_pmos_of(flavour: &str, pmos: &str) {
+    let selection = Selection { cells: vec!["DHLx1".into()], flavours: vec![flavour.into()], corners: vec!["tt".into()], ages: Vec::new() };
+    let setup = Setup::for_run(&project("config"), None, &selection).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let pool = Pool::new(dir.path(), 1, &setup.osdi, 1).unwrap();
-    let shift = setup.age_shifts(&pool).unwrap().remove(0).remove(0);
+    let shift = setup.age_shifts(&pool).unwrap().remove(0).remove(pmos).expect("ages made from the flavour's own PMOS model").remove(0);
+    assert_eq!(shift.copy.name, format!("{pmos}_nbti_{}", shift.name));
     let (corner, vdd) = (&setup.corners[0], setup.corners[0].vdd);
 
     // Vgs = Vds = -VDD on one fin of each model
@@ -94,7 +103,7 @@ fn threshold_current_matches_a_second_simulation() {
         let setup = setup(&[name]);
         let dir = tempfile::tempdir().unwrap();
         let pool = Pool::new(dir.path(), 1, &setup.osdi, 1).unwrap();
-        let (model, age, card) = (setup.ageing.as_ref().unwrap(), &setup.ages[0], &setup.pmos[0]);
+        let (model, age, card) = (setup.ageing.as_ref().unwrap(), &setup.ages[0], &setup.pmos[0][0]);
         let vth = setup.threshold(&pool, card, model, age).unwrap();
 
         // The criterion: vth_current_na times W/L, one fin at 20 nm
@@ -134,20 +143,48 @@ fn one_age_shifts_each_kit_corner_by_its_own_oxide() {
     // Hand calculation: dVth is proportional to sqrt(eot) sqrt(|Vgs| - |Vth|) exp(|Vgs| / (eot E0)),
     // because Cox is epsrox eps0 / eot and epsrox is the same at every corner
     let mut terms = Vec::new();
-    for (corner, card) in setup.corners.iter().zip(&setup.pmos) {
+    for (corner, cards) in setup.corners.iter().zip(&setup.pmos) {
+        let card = &cards[0];
         let vth = setup.threshold(&pool, card, model, age).unwrap();
         let eot_nm = value(card, "eot") * 1e9;
         assert_eq!(value(card, "epsrox"), 3.9, "{}", corner.name);
         let term = eot_nm.sqrt() * (age.stress_vdd - vth).sqrt() * (age.stress_vdd / (eot_nm * model.e0_v_per_nm)).exp();
         terms.push((corner.name.clone(), eot_nm, vth, term));
     }
-    let dvth: Vec<f64> = shifts.iter().map(|list| list[0].dvth_mv).collect();
+    let dvth: Vec<f64> = shifts.iter().map(|by_model| by_model["pmos_rvt"][0].dvth_mv).collect();
     for ((name, eot_nm, vth, term), shift) in terms.iter().zip(&dvth) {
         let (hand, code) = (term / terms[0].3, shift / dvth[0]);
         eprintln!("oxide: {name} eot {eot_nm} nm, |Vth| {vth:.4} V, dVth {shift:.4} mV, ratio to tt {code:.6}, by hand {hand:.6}");
         assert!((code - hand).abs() <= 1e-5 * hand, "{name}: ratio {code} against {hand}");
     }
     assert!(dvth[1] > dvth[0] && dvth[0] > dvth[2], "ff, thinnest oxide, shifts most; ss least: {dvth:?}");
+}
+
+#[test]
+fn one_age_shifts_each_flavour_by_its_own_threshold() {
+    let selection = Selection { cells: vec!["DHLx1".into()], flavours: Vec::new(), corners: vec!["tt".into(), "ff".into(), "ss".into()], ages: Vec::new() };
+    let setup = Setup::for_run(&project("config"), None, &selection).unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    let pool = Pool::new(dir.path(), 1, &setup.osdi, 1).unwrap();
+    let shifts = setup.age_shifts(&pool).unwrap();
+    let (model, age) = (setup.ageing.as_ref().unwrap(), &setup.ages[0]);
+
+    // Hand calculation: on one card the flavours share eot and epsrox, so dVth scales as sqrt(|Vgs| - |Vth|) alone
+    for ((corner, cards), by_model) in setup.corners.iter().zip(&setup.pmos).zip(&shifts) {
+        let names: Vec<&str> = cards.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["pmos_rvt", "pmos_lvt", "pmos_slvt"], "{}", corner.name);
+        let r = &cards[0];
+        let vth_r = setup.threshold(&pool, r, model, age).unwrap();
+        for card in &cards[1..] {
+            assert_eq!((value(card, "eot"), value(card, "epsrox")), (value(r, "eot"), value(r, "epsrox")), "{} {}", corner.name, card.name);
+            let vth = setup.threshold(&pool, card, model, age).unwrap();
+            let hand = ((age.stress_vdd - vth) / (age.stress_vdd - vth_r)).sqrt();
+            let code = by_model[&card.name][0].dvth_mv / by_model["pmos_rvt"][0].dvth_mv;
+            eprintln!("flavour: {} {}, |Vth| {vth:.4} V against {vth_r:.4} V, dVth ratio to pmos_rvt {code:.6}, by hand {hand:.6}", corner.name, card.name);
+            assert!(vth < vth_r, "{} {}: a lower threshold flavour", corner.name, card.name);
+            assert!((code - hand).abs() <= 1e-5 * hand, "{} {}: ratio {code} against {hand}", corner.name, card.name);
+        }
+    }
 }
 
 /// Names of the PMOS that an aged deck points at the aged copy.
@@ -163,7 +200,7 @@ fn only_the_stressed_pmos_of_dhlx1_are_aged() {
     let setup = setup(&["tt"]);
     let dir = tempfile::tempdir().unwrap();
     let pool = Pool::new(dir.path(), 2, &setup.osdi, 1).unwrap();
-    let shift = setup.age_shifts(&pool).unwrap().remove(0).remove(0);
+    let shift = setup.age_shifts(&pool).unwrap().remove(0).remove("pmos_rvt").unwrap().remove(0);
     let context = &setup.contexts(&pool, dir.path())[0];
     let cell = &setup.cells[0];
 
@@ -217,7 +254,7 @@ fn a_card_without_dvtshift_stops_the_run_naming_the_card() {
     let out = dir.path().join("qcrit");
     let (c, o) = (config.to_str().unwrap(), out.to_str().unwrap());
     let cache = dir.path().join("cache");
-    let args = ["run", "--config", c, "--cells", "DHLx1", "--out", o, "--cache", cache.to_str().unwrap()];
+    let args = ["run", "--config", c, "--cells", "DHLx1", "--flavours", "R", "--out", o, "--cache", cache.to_str().unwrap()];
     eprintln!("card without dvtshift: moat-watch {}", args.join(" "));
     let ran = Command::new(env!("CARGO_BIN_EXE_moat-watch")).args(args).output().unwrap();
     let stderr = String::from_utf8_lossy(&ran.stderr);
@@ -228,20 +265,26 @@ fn a_card_without_dvtshift_stops_the_run_naming_the_card() {
 }
 
 #[test]
-fn ages_are_selected_by_name() {
-    let count = |ages: &str| {
-        let ran = Command::new(env!("CARGO_BIN_EXE_moat-watch"))
-            .args(["run", "--dry-run", "--no-cache", "--jobs", "1", "--ages", ages])
-            .current_dir(project("."))
-            .output()
-            .unwrap();
-        let stdout = String::from_utf8_lossy(&ran.stdout).into_owned();
-        eprintln!("ages {ages}: exit {:?}, {}", ran.status.code(), stdout.trim().replace('\n', ", "));
-        (ran.status.code(), stdout, String::from_utf8_lossy(&ran.stderr).into_owned())
-    };
-    assert!(count("fresh,10y").1.contains("entries = 252"));
-    assert!(count("fresh").1.contains("entries = 126"));
+fn ages_and_flavours_are_selected_by_name() {
+    let count = |ages: &str| count_of(&["--ages", ages]);
+    assert!(count("fresh,10y").1.contains("entries = 756"), "six cells, three flavours, three corners, two ages");
+    assert!(count("fresh").1.contains("entries = 378"));
+    assert!(count_of(&["--flavours", "R"]).1.contains("entries = 252"));
+    assert!(count_of(&["--flavours", "SL,L", "--cells", "DHLx1,DFFHQNx1"]).1.contains("entries = 168"), "the CI sample of L and SL");
     let (code, _, stderr) = count("20y");
     assert_eq!(code, Some(2));
     assert!(stderr.contains("no age 20y") && stderr.contains("10y"), "{stderr}");
+}
+
+/// Run a dry run of the project's configuration with extra options; exit code, standard output and error.
+fn count_of(extra: &[&str]) -> (Option<i32>, String, String) {
+    let ran = Command::new(env!("CARGO_BIN_EXE_moat-watch"))
+        .args(["run", "--dry-run", "--no-cache", "--jobs", "1"])
+        .args(extra)
+        .current_dir(project("."))
+        .output()
+        .unwrap();
+    let stdout = String::from_utf8_lossy(&ran.stdout).into_owned();
+    eprintln!("dry run {}: exit {:?}, {}", extra.join(" "), ran.status.code(), stdout.trim().replace('\n', ", "));
+    (ran.status.code(), stdout, String::from_utf8_lossy(&ran.stderr).into_owned())
 }

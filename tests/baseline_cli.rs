@@ -42,16 +42,16 @@ fn config_with_corners(dir: &Path, corners: &str) -> PathBuf {
     config
 }
 
-/// Rows of a written table, leaving out those of one cell, corner and age.
-fn lines_without<'a>(text: &'a str, cell: &str, corner: &str, age: &str) -> Vec<&'a str> {
+/// Rows of a written table, leaving out those of one cell and flavour at one corner and age.
+fn lines_without<'a>(text: &'a str, (cell, flavour): (&str, &str), corner: &str, age: &str) -> Vec<&'a str> {
     let mut lines = text.lines().skip(1);
     let header: Vec<&str> = lines.next().unwrap().split(',').collect();
     let at = |name: &str| header.iter().position(|h| *h == name).unwrap();
-    let (c, k, a) = (at("cell"), at("corner"), at("age"));
+    let (c, f, k, a) = (at("cell"), at("flavour"), at("corner"), at("age"));
     lines
         .filter(|l| {
             let fields: Vec<&str> = l.split(',').collect();
-            !(fields[c] == cell && fields[k] == corner && fields[a] == age)
+            !(fields[c] == cell && fields[f] == flavour && fields[k] == corner && fields[a] == age)
         })
         .collect()
 }
@@ -63,7 +63,7 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     let out = dir.path().join("qcrit");
     let (b, o, cache) = (base.to_str().unwrap(), out.to_str().unwrap(), cache_in(dir.path()));
     // Run the fresh entries alone: the aged rows of the same cell and corner must stay too
-    let args = ["run", "--cells", "DHLx1", "--corners", "tt", "--ages", "fresh", "--jobs", "2", "--baseline", b, "--out", o];
+    let args = ["run", "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--jobs", "2", "--baseline", b, "--out", o];
     let run = moat_watch(&[&args[..], &["--cache", &cache]].concat());
     assert_eq!(run.status.code(), Some(0), "{}", text(&run.stderr));
     assert!(text(&run.stdout).contains("moved = 0"), "{}", text(&run.stdout));
@@ -72,15 +72,15 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     let said = text(&update.stderr);
     eprint!("{said}");
     assert!(update.status.success(), "{said}");
-    assert!(said.contains("replaced DHLx1 tt fresh: 4 rows by 4") && !said.contains("replaced DHLx1 tt 10y"), "{said}");
-    assert!(said.contains("kept 248 rows"), "{said}");
+    assert!(said.contains("replaced DHLx1 R tt fresh: 4 rows by 4") && !said.contains("replaced DHLx1 R tt 10y"), "{said}");
+    assert!(said.contains("kept 752 rows"), "{said}");
 
     // Every other row and least value stays as committed
     for name in ["qcrit.csv", "least.csv"] {
         let committed = std::fs::read_to_string(project("baseline").join(name)).unwrap();
         let updated = std::fs::read_to_string(base.join(name)).unwrap();
         assert_eq!(committed.lines().count(), updated.lines().count(), "{name}");
-        let (kept, now) = (lines_without(&committed, "DHLx1", "tt", "fresh"), lines_without(&updated, "DHLx1", "tt", "fresh"));
+        let (kept, now) = (lines_without(&committed, ("DHLx1", "R"), "tt", "fresh"), lines_without(&updated, ("DHLx1", "R"), "tt", "fresh"));
         assert_eq!(kept.len() + if name == "qcrit.csv" { 4 } else { 1 }, committed.lines().count() - 2, "{name}");
         assert_eq!(kept, now, "{name}");
         assert!(updated.starts_with("# written by moat-watch baseline from the run `moat-watch run --cells DHLx1"), "{updated}");
@@ -99,7 +99,7 @@ fn a_bad_baseline_stops_the_diff_and_the_run_naming_file_and_line() {
     let cases = [
         ("garbled", garbled, "qcrit.csv:6:"),
         ("truncated", committed[..committed.len() / 2].to_string(), "the last line has no line end"),
-        ("cut at a line end", lines[..20].join("\n") + "\n", "qcrit.csv:1: the first line counts 252 rows, the file holds 18"),
+        ("cut at a line end", lines[..20].join("\n") + "\n", "qcrit.csv:1: the first line counts 756 rows, the file holds 18"),
         ("empty", String::new(), "qcrit.csv:1: the file is empty"),
     ];
     for (what, body, words) in cases {
@@ -117,7 +117,7 @@ fn a_bad_baseline_stops_the_diff_and_the_run_naming_file_and_line() {
         assert!(!report.exists(), "{what}: a diff was written");
 
         let out = dir.path().join("qcrit");
-        let args = ["run", "--cells", "DHLx1", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap(), "--cache", &cache];
+        let args = ["run", "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap(), "--cache", &cache];
         let run = moat_watch(&args);
         let stderr = text(&run.stderr);
         assert_eq!(run.status.code(), Some(2), "{what}: {stderr}");
@@ -136,7 +136,7 @@ fn a_baseline_in_another_unit_stops_the_run_before_any_simulation() {
     }
     let out = dir.path().join("qcrit");
     let cache = cache_in(dir.path());
-    let run = moat_watch(&["run", "--cells", "DHLx1", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap(), "--cache", &cache]);
+    let run = moat_watch(&["run", "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--baseline", base.to_str().unwrap(), "--out", out.to_str().unwrap(), "--cache", &cache]);
     let stderr = text(&run.stderr);
     assert_eq!(run.status.code(), Some(2), "{stderr}");
     assert!(stderr.contains("the baseline is in pC, the run in fC"), "{stderr}");
@@ -152,7 +152,7 @@ fn the_committed_baseline_diffs_clean_against_itself() {
     assert_eq!(diff.status.code(), Some(0), "{}", text(&diff.stderr));
     assert_eq!(text(&diff.stdout), "moved = 0\ndigits_changed = 0\n");
     let written = std::fs::read_to_string(&report).unwrap();
-    assert!(written.contains("compared 252 entries and 36 least values"), "{written}");
+    assert!(written.contains("compared 756 entries and 108 least values"), "{written}");
 }
 
 #[test]
@@ -168,7 +168,7 @@ fn a_reserved_corner_name_with_other_values_stops_the_run() {
         let config = config_with_corners(dir.path(), list);
         let out = dir.path().join("qcrit");
         let cache = cache_in(dir.path());
-        let run = moat_watch(&["run", "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--out", out.to_str().unwrap(), "--cache", &cache]);
+        let run = moat_watch(&["run", "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--flavours", "R", "--out", out.to_str().unwrap(), "--cache", &cache]);
         let stderr = text(&run.stderr);
         eprint!("{stderr}");
         assert_eq!(run.status.code(), Some(2), "{stderr}");
@@ -185,22 +185,23 @@ fn an_extrapolated_corner_runs_and_is_marked() {
     let out = dir.path().join("qcrit");
     let (c, o) = (config.to_str().unwrap(), out.to_str().unwrap());
     let cache = cache_in(dir.path());
-    let run = moat_watch(&["run", "--config", c, "--cells", "DHLx1", "--corners", "tt,hot", "--jobs", "2", "--out", o, "--cache", &cache]);
+    let run = moat_watch(&["run", "--config", c, "--cells", "DHLx1", "--flavours", "R", "--corners", "tt,hot", "--jobs", "2", "--out", o, "--cache", &cache]);
     let stderr = text(&run.stderr);
     assert_eq!(run.status.code(), Some(0), "{stderr}");
     assert!(stderr.contains("corner hot at 150 C lies outside -40 to 125 C"), "{stderr}");
-    assert!(stderr.contains("DHLx1 hot fresh"), "the hot rows are listed as having no baseline: {stderr}");
+    assert!(stderr.contains("DHLx1 R hot fresh"), "the hot rows are listed as having no baseline: {stderr}");
 
     // Report each entry at 150 C beside tt
     let table = std::fs::read_to_string(out.join("table.csv")).unwrap();
     let rows: Vec<Vec<&str>> = table.lines().skip(1).map(|l| l.split(',').collect()).collect();
     let mut pairs = 0;
-    for hot in rows.iter().filter(|r| r[6] == "hot") {
-        assert_eq!(hot[10], "true", "hot rows are extrapolated");
-        let tt = rows.iter().find(|r| r[6] == "tt" && r[1..6] == hot[1..6]).unwrap();
-        assert_eq!(tt[10], "false");
-        let (q_hot, q_tt): (f64, f64) = (hot[13].parse().unwrap(), tt[13].parse().unwrap());
-        eprintln!("DHLx1 {} {} held {}: tt {q_tt:.5} fC, hot (150 C) {q_hot:.5} fC, {:+.2}%", hot[1], hot[2], hot[3], 100.0 * (q_hot - q_tt) / q_tt);
+    // Columns: cell, flavour, latch, node, held, node_level, clock, corner (7), ..., extrapolated (11), age, dvth_mv, qcrit (14)
+    for hot in rows.iter().filter(|r| r[7] == "hot") {
+        assert_eq!(hot[11], "true", "hot rows are extrapolated");
+        let tt = rows.iter().find(|r| r[7] == "tt" && r[1..7] == hot[1..7]).unwrap();
+        assert_eq!(tt[11], "false");
+        let (q_hot, q_tt): (f64, f64) = (hot[14].parse().unwrap(), tt[14].parse().unwrap());
+        eprintln!("DHLx1 {} {} held {}: tt {q_tt:.5} fC, hot (150 C) {q_hot:.5} fC, {:+.2}%", hot[2], hot[3], hot[4], 100.0 * (q_hot - q_tt) / q_tt);
         pairs += 1;
     }
     assert_eq!(pairs, 4);
@@ -211,7 +212,7 @@ fn an_extrapolated_corner_runs_and_is_marked() {
     let written = std::fs::read_to_string(&report).unwrap();
     eprint!("{written}");
     assert!(written.contains("corner hot is extrapolated: 150 C lies outside -40 to 125 C"), "{written}");
-    let moved: Vec<&str> = written.lines().filter(|l| l.starts_with("DHLx1 ") || l.starts_with("least DHLx1 hot")).collect();
+    let moved: Vec<&str> = written.lines().filter(|l| l.starts_with("DHLx1 ") || l.starts_with("least DHLx1 R hot")).collect();
     for line in &moved {
         assert!(line.ends_with("corner (extrapolated)"), "{line}");
     }
@@ -241,13 +242,11 @@ fn the_committed_baseline_records_each_corners_own_files() {
             .clone()
     };
     // Hash each cell's subcircuit as read from the kit netlist
-    let (cell, netlist, netlist_sha) = (column("cell"), column("netlist"), column("netlist_sha"));
+    let (cell, flavour, netlist, netlist_sha) = (column("cell"), column("flavour"), column("netlist"), column("netlist_sha"));
     let mut read = std::collections::BTreeMap::new();
-    let mut cell_sha = |path: &str, name: &str| -> String {
-        read.entry(name.to_string())
-            .or_insert_with(|| {
-                moat_watch::netlist::read_subckt(Path::new(path), &format!("{name}_ASAP7_75t_R")).unwrap().sha256()
-            })
+    let mut cell_sha = |path: &str, name: &str, flavour: &str| -> String {
+        read.entry(format!("{name}_ASAP7_75t_{flavour}"))
+            .or_insert_with_key(|full| moat_watch::netlist::read_subckt(Path::new(path), full).unwrap().sha256())
             .clone()
     };
     // Read each kit path in its $PDK_ROOT form, so that the baseline holds under another kit root
@@ -262,7 +261,8 @@ fn the_committed_baseline_records_each_corners_own_files() {
         let (card_path, osdi_path, netlist_path) = (expand(row[card]), expand(row[osdi]), expand(row[netlist]));
         assert_eq!(row[card_sha], sha(&card_path), "{} {}", row[corner], row[card]);
         assert_eq!(row[osdi_sha], sha(&osdi_path), "{}", row[osdi]);
-        assert_eq!(row[netlist_sha], cell_sha(&netlist_path, row[cell]), "{} {}", row[cell], row[netlist]);
+        assert!(netlist_path.ends_with(&format!("asap7sc7p5t_28_{}.cdl", row[flavour])), "{} {}: {}", row[cell], row[flavour], row[netlist]);
+        assert_eq!(row[netlist_sha], cell_sha(&netlist_path, row[cell], row[flavour]), "{} {} {}", row[cell], row[flavour], row[netlist]);
         cards.insert(row[corner].to_string(), row[card_sha].to_string());
     }
     eprintln!("card hashes by corner: {cards:?}");

@@ -3,9 +3,9 @@
 use moat_watch::cache::Cache;
 use moat_watch::deck::Deck;
 use moat_watch::pool::Pool;
-use moat_watch::stress::Aged;
+use moat_watch::stress::{shifts_of, Aged};
 use moat_watch::search::Polarity;
-use moat_watch::setup::{osdi_path, Setup};
+use moat_watch::setup::{osdi_path, Selection, Setup};
 use std::path::PathBuf;
 use std::sync::atomic::Ordering;
 
@@ -28,7 +28,7 @@ fn reference_deck(setup: &Setup, cell: &str, entry: usize) -> Deck {
 }
 
 fn dhl_tt() -> Setup {
-    Setup::for_run(&project("config"), None, &["DHLx1".into()], &["tt".into()], &[]).unwrap()
+    Setup::for_run(&project("config"), None, &Selection { cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: Vec::new() }).unwrap()
 }
 
 #[test]
@@ -82,44 +82,56 @@ fn a_deck_one_byte_off_misses() {
 #[test]
 fn check_renders_the_decks_that_run_renders() {
     let config = project("config");
-    for corner in ["tt", "ff", "ss"] {
-        let run = Setup::for_run(&config, None, &[], &[corner.into()], &[]).unwrap();
-        let header = fixture(&format!("signoff_header_{corner}.spice"));
-        let check = Setup::for_check(&header, &fixture("signoff_cells.spice"), corner, &config).unwrap();
-        assert_eq!(check.cells.len(), run.cells.len(), "signoff's netlist holds every configured cell");
+    // Netlists that signoff wrote for the bench qcrit of each flavour's configuration
+    let flavours = [("R", "rvt", "signoff_cells.spice", 6, 126), ("L", "lvt", "signoff_cells_l.spice", 2, 42), ("SL", "slvt", "signoff_cells_sl.spice", 2, 42)];
+    for (flavour, models, netlist, cells, decks) in flavours {
+        for corner in ["tt", "ff", "ss"] {
+            eprintln!("run and check: flavour {flavour} at {corner}");
+            let check = Setup::for_check(&fixture(&format!("signoff_header_{corner}.spice")), &fixture(netlist), corner, &[], &config).unwrap();
+            let shorts: Vec<String> = check.cells.iter().map(|c| moat_watch::netlist::short_name(&c.subckt.name).to_string()).collect();
+            assert_eq!(shorts.len(), cells, "signoff's netlist of flavour {flavour}");
+            let selection = Selection { cells: shorts, flavours: vec![flavour.into()], corners: vec![corner.into()], ages: Vec::new() };
+            let run = Setup::for_run(&config, None, &selection).unwrap();
+            compare_decks(&run, &check, corner, &format!("pmos_{models}"), decks);
+        }
+    }
+}
 
-        let dir = tempfile::tempdir().unwrap();
-        let pool = Pool::new(dir.path(), 1, &run.osdi, 1).unwrap();
-        let (run_context, check_context) = (&run.contexts(&pool, dir.path())[0], &check.contexts(&pool, dir.path())[0]);
+/// Render every entry's decks by the run's setup and by the check's, which must be the same text.
+fn compare_decks(run: &Setup, check: &Setup, corner: &str, pmos: &str, expected: usize) {
+    let dir = tempfile::tempdir().unwrap();
+    let pool = Pool::new(dir.path(), 1, &run.osdi, 1).unwrap();
+    let (run_context, check_context) = (&run.contexts(&pool, dir.path())[0], &check.contexts(&pool, dir.path())[0]);
 
-        // Both read the same ages and measure the same shift from the same card
-        let (run_shifts, check_shifts) = (run.age_shifts(&pool).unwrap(), check.age_shifts(&pool).unwrap());
-        assert_eq!(run_shifts, check_shifts, "{corner}");
-        let shift = &run_shifts[0][0];
-        let mut compared = 0;
-        for cell in &run.cells {
-            let other = check.cells.iter().find(|c| c.subckt.name == cell.subckt.name).unwrap();
-            let (entries, other_entries) = (cell.entries(&run.pulse).unwrap(), other.entries(&check.pulse).unwrap());
-            assert_eq!(entries, other_entries, "{}", cell.subckt.name);
-            for entry in &entries {
-                for (kind, charge, polarity) in [("search", 0.0, Polarity::Sink), ("search", 0.84375, Polarity::Source)] {
-                    let a = run_context.render(cell, entry, None, kind, charge, polarity, 1).unwrap();
-                    let b = check_context.render(other, entry, None, kind, charge, polarity, 1).unwrap();
-                    assert_eq!(a.text, b.text, "{}", a.label);
-                    compared += 1;
-                }
-
-                // An aged deck, with every PMOS of the cell under stress
-                let stressed: Vec<String> =
-                    cell.subckt.devices.iter().filter(|d| d.model.starts_with("pmos")).map(|d| d.name.clone()).collect();
-                let aged = Aged { shift, stressed };
-                let a = run_context.render(cell, entry, Some(&aged), "search", 0.84375, Polarity::Sink, 1).unwrap();
-                let b = check_context.render(other, entry, Some(&aged), "search", 0.84375, Polarity::Sink, 1).unwrap();
+    // Both read the same ages and measure the same shift from the same card
+    let (run_shifts, check_shifts) = (run.age_shifts(&pool).unwrap(), check.age_shifts(&pool).unwrap());
+    assert_eq!(run_shifts, check_shifts, "{corner}");
+    let mut compared = 0;
+    for cell in &run.cells {
+        let other = check.cells.iter().find(|c| c.subckt.name == cell.subckt.name).unwrap();
+        let (entries, other_entries) = (cell.entries(&run.pulse).unwrap(), other.entries(&check.pulse).unwrap());
+        assert_eq!(entries, other_entries, "{}", cell.subckt.name);
+        let shift = &shifts_of(&run_shifts[0], cell, corner).unwrap()[0];
+        assert_eq!(shift.base, pmos, "ageing copies the flavour's own PMOS model");
+        assert_eq!(shift.copy.name, format!("{pmos}_nbti_{}", shift.name));
+        for entry in &entries {
+            for (kind, charge, polarity) in [("search", 0.0, Polarity::Sink), ("search", 0.84375, Polarity::Source)] {
+                let a = run_context.render(cell, entry, None, kind, charge, polarity, 1).unwrap();
+                let b = check_context.render(other, entry, None, kind, charge, polarity, 1).unwrap();
                 assert_eq!(a.text, b.text, "{}", a.label);
                 compared += 1;
             }
+
+            // An aged deck, with every PMOS of the cell under stress
+            let stressed: Vec<String> =
+                cell.subckt.devices.iter().filter(|d| d.model.starts_with("pmos")).map(|d| d.name.clone()).collect();
+            let aged = Aged { shift, stressed };
+            let a = run_context.render(cell, entry, Some(&aged), "search", 0.84375, Polarity::Sink, 1).unwrap();
+            let b = check_context.render(other, entry, Some(&aged), "search", 0.84375, Polarity::Sink, 1).unwrap();
+            assert_eq!(a.text, b.text, "{}", a.label);
+            compared += 1;
         }
-        eprintln!("run and check: {compared} decks at {corner} are the same text");
-        assert_eq!(compared, 126, "42 entries, two fresh decks and one aged deck each");
     }
+    eprintln!("run and check: {compared} decks at {corner} are the same text");
+    assert_eq!(compared, expected, "two fresh decks and one aged deck of each entry");
 }

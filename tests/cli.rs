@@ -11,7 +11,7 @@ fn project(relative: &str) -> PathBuf {
 fn config_dir(dir: &Path, swaps: &[(&str, PathBuf)]) -> PathBuf {
     let config = dir.join("config");
     std::fs::create_dir_all(&config).unwrap();
-    std::fs::write(config.join("cells.toml"), "cells = [\"DHLx1_ASAP7_75t_R\"]\n").unwrap();
+    std::fs::write(config.join("cells.toml"), "cells = [\"DHLx1\"]\n").unwrap();
     for name in ["options.toml", "pulse.toml"] {
         std::fs::copy(project("config").join(name), config.join(name)).unwrap();
     }
@@ -127,6 +127,8 @@ fn run_dhl_tt(dir: &Path, out: &str) -> Output {
         "run",
         "--cells",
         "DHLx1",
+        "--flavours",
+        "R",
         "--corners",
         "tt",
         "--jobs",
@@ -189,7 +191,7 @@ fn second_run_takes_every_search_run_from_the_cache() {
 fn missing_ngspice_library_stops_before_any_simulation() {
     let dir = tempfile::tempdir().unwrap();
     let (out, missing) = (dir.path().join("qcrit"), dir.path().join("nokit/libngspice.so"));
-    let args = ["run", "--cells", "DHLx1", "--corners", "tt", "--no-cache", "--engine", "shared"];
+    let args = ["run", "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--no-cache", "--engine", "shared"];
     let result = moat_watch(&[&args[..], &["--out", out.to_str().unwrap(), "--ngspice-library", missing.to_str().unwrap()]].concat());
     let stderr = String::from_utf8_lossy(&result.stderr);
     eprintln!("missing library: {}", stderr.trim());
@@ -200,8 +202,9 @@ fn missing_ngspice_library_stops_before_any_simulation() {
 }
 
 #[test]
-fn unknown_cell_or_corner_stops_before_any_simulation() {
-    for (flag, name) in [("--cells", "DFFx9"), ("--corners", "nokit")] {
+fn unknown_cell_flavour_or_corner_stops_before_any_simulation() {
+    let cases = [("--cells", "DFFx9"), ("--corners", "nokit"), ("--flavours", "XL"), ("--cells", "DHLx1_ASAP7_75t_L")];
+    for (flag, name) in cases {
         let dir = tempfile::tempdir().unwrap();
         let out = dir.path().join("qcrit");
         let result = moat_watch(&["run", flag, name, "--out", out.to_str().unwrap(), "--no-cache"]);

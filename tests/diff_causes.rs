@@ -140,7 +140,7 @@ fn run_under(
 ) -> Ran {
     let cache = text(&project("target/diff-causes-cache"));
     let (config, out, baseline) = (text(config), text(out), text(baseline));
-    let mut args = vec!["run", "--config", &config, "--cells", CELL, "--corners", corner];
+    let mut args = vec!["run", "--config", &config, "--cells", CELL, "--flavours", "R", "--corners", corner];
     args.extend(["--out", &out, "--baseline", &baseline, "--cache", &cache, "--jobs", "2"]);
     let options = options.map(text);
     if let Some(file) = &options {
@@ -286,13 +286,13 @@ fn qcrit_by_entry(path: &Path) -> BTreeMap<String, f64> {
         let found = header.iter().position(|h| *h == name || (name == "qcrit" && h.starts_with("qcrit_")));
         found.unwrap_or_else(|| panic!("{}: no column {name}", path.display()))
     };
-    let names = ["cell", "latch", "node", "held", "clock", "qcrit"].map(column);
+    let names = ["cell", "flavour", "latch", "node", "held", "clock", "qcrit"].map(column);
     lines
         .map(|line| {
             assert!(!line.contains('"'), "{}: quoted field in {line}", path.display());
             let fields: Vec<&str> = line.split(',').collect();
-            let [cell, latch, node, held, clock, qcrit] = names.map(|k| fields[k]);
-            (format!("{cell} {latch} {node} held {held} clock {clock}"), qcrit.parse().unwrap())
+            let [cell, flavour, latch, node, held, clock, qcrit] = names.map(|k| fields[k]);
+            (format!("{cell} {flavour} {latch} {node} held {held} clock {clock}"), qcrit.parse().unwrap())
         })
         .collect()
 }
@@ -413,7 +413,7 @@ fn make_base() -> Base {
     for name in ["options.toml", "pulse.toml"] {
         std::fs::copy(project("config").join(name), config.join(name)).unwrap();
     }
-    write(&config.join("cells.toml"), "cells = [\"DHLx1_ASAP7_75t_R\"]\n");
+    write(&config.join("cells.toml"), "cells = [\"DHLx1\"]\n");
     write(&config.join("corners.toml"), KIT_TT);
 
     // Run against an empty baseline, then baseline the run
@@ -760,7 +760,8 @@ fn edited_baseline_value_is_unexplained() {
     let mut edits = 0;
     for line in lines {
         let mut fields: Vec<String> = line.split(',').map(str::to_string).collect();
-        let entry = format!("{} {} {} held {} clock {}", fields[0], fields[1], fields[2], fields[3], fields[5]);
+        let at = |name: &str| &fields[columns.iter().position(|h| *h == name).unwrap()];
+        let entry = format!("{} {} {} {} held {} clock {}", at("cell"), at("flavour"), at("latch"), at("node"), at("held"), at("clock"));
         if entry == target {
             for &k in &scaled {
                 fields[k] = format!("{}", fields[k].parse::<f64>().unwrap() * 1.3);

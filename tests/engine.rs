@@ -10,7 +10,7 @@ use moat_watch::entry_deck::CornerRun;
 use moat_watch::oracle::{judge_charge, reference_run, search_entry};
 use moat_watch::stress::{node_voltages, Aged};
 use moat_watch::search::{Polarity, SearchResult};
-use moat_watch::setup::Setup;
+use moat_watch::setup::{Selection, Setup};
 use rayon::prelude::*;
 use std::collections::BTreeSet;
 use std::path::{Path, PathBuf};
@@ -26,11 +26,11 @@ fn shared(library: Option<&Path>) -> Engine {
 
 fn setup(cells: &[&str]) -> Setup {
     let cells: Vec<String> = cells.iter().map(|c| c.to_string()).collect();
-    Setup::for_run(&project("config"), None, &cells, &["tt".into()], &[]).unwrap()
+    Setup::for_run(&project("config"), None, &Selection { cells: cells.to_vec(), flavours: vec!["R".into()], corners: vec!["tt".into()], ages: Vec::new() }).unwrap()
 }
 
 /// Contexts of one pool at tt, with the ages of ageing.toml.
-fn contexts<'a>(setup: &'a Setup, pool: &'a Pool, dir: &Path, shifts: &[Vec<moat_watch::stress::AgeShift>]) -> Vec<CornerRun<'a>> {
+fn contexts<'a>(setup: &'a Setup, pool: &'a Pool, dir: &Path, shifts: &[std::collections::BTreeMap<String, Vec<moat_watch::stress::AgeShift>>]) -> Vec<CornerRun<'a>> {
     let mut contexts = setup.contexts(pool, dir);
     for (context, list) in contexts.iter_mut().zip(shifts) {
         context.ages = list.clone();
@@ -111,7 +111,7 @@ fn engines_agree_outside_the_final_brackets() {
 
     let jobs: Vec<(&Cell, Entry)> =
         setup.cells.iter().flat_map(|c| c.entries(&setup.pulse).unwrap().into_iter().map(move |e| (c, e))).collect();
-    eprintln!("engine: {} entries, fresh and at {} ages, on {workers} workers", jobs.len(), shifts[0].len());
+    eprintln!("engine: {} entries, fresh and at {} ages, on {workers} workers", jobs.len(), shifts[0]["pmos_rvt"].len());
     assert_eq!(jobs.len(), 14, "4 entries of DHLx1 and 10 of DFFHQNx1");
 
     let threads = rayon::ThreadPoolBuilder::new().num_threads(workers).build().unwrap();
@@ -133,7 +133,7 @@ fn engines_agree_outside_the_final_brackets() {
                 if stressed_b != stressed_s {
                     out.0.push(format!("{label}: stress set {stressed_b:?} by batch, {stressed_s:?} by shared"));
                 }
-                for shift in &b.ages {
+                for shift in b.ages_of(cell).unwrap() {
                     let aged_b = Aged { shift, stressed: stressed_b.clone() };
                     let aged_s = Aged { shift, stressed: stressed_s.clone() };
                     let start = warm.get(&entry.key("tt", &shift.name)).copied();

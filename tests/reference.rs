@@ -3,14 +3,14 @@
 use moat_watch::pool::{pool_size, Pool};
 use moat_watch::oracle::reference_run;
 use moat_watch::stress::node_voltages;
-use moat_watch::setup::Setup;
+use moat_watch::setup::{Selection, Setup};
 use rayon::prelude::*;
 use std::path::PathBuf;
 
 #[test]
 fn every_entry_holds_its_state_without_a_strike() {
     let config = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("config");
-    let setup = Setup::for_run(&config, None, &[], &[], &[]).unwrap();
+    let setup = Setup::for_run(&config, None, &Selection::default()).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let workers = pool_size(None).unwrap();
     let pool = Pool::new(dir.path(), workers, &setup.osdi, 1).unwrap();
@@ -25,7 +25,7 @@ fn every_entry_holds_its_state_without_a_strike() {
         }
     }
     eprintln!("reference: {} entries on {workers} workers", jobs.len());
-    assert_eq!(jobs.len(), 3 * 42, "42 entries at each kit corner");
+    assert_eq!(jobs.len(), 3 * 3 * 42, "42 entries of each flavour at each kit corner");
 
     let threads = rayon::ThreadPoolBuilder::new().num_threads(workers).build().unwrap();
     let failures: Vec<String> = threads.install(|| {

@@ -4,7 +4,7 @@ use moat_watch::baseline::Baseline;
 use moat_watch::pool::{pool_size, Pool};
 use moat_watch::entry_deck::Varied;
 use moat_watch::oracle::{search_entry, search_varied};
-use moat_watch::setup::Setup;
+use moat_watch::setup::{Selection, Setup};
 use moat_watch::spread::{cell_sigmas, sample_of};
 use moat_watch::variation::{read_variation, second_method, sigma_lin, summarise, MEAN_SIGMAS, SIGMA_SHARE};
 use rayon::prelude::*;
@@ -20,7 +20,7 @@ fn project(relative: &str) -> PathBuf {
 
 #[test]
 fn monte_carlo_sigma_of_dhlx1_mh_matches_single_device_shifts() {
-    let setup = Setup::for_run(&project("config"), None, &["DHLx1".into()], &["tt".into()], &["fresh".into()]).unwrap();
+    let setup = Setup::for_run(&project("config"), None, &Selection { cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: vec!["fresh".into()] }).unwrap();
     let mut variation = read_variation(&project("config/variation.toml")).unwrap();
     variation.samples = SAMPLES;
     let cell = &setup.cells[0];

@@ -4,7 +4,7 @@ use moat_watch::deck::Deck;
 use moat_watch::engine::Engine;
 use moat_watch::pool::Pool;
 use moat_watch::search::Polarity;
-use moat_watch::setup::Setup;
+use moat_watch::setup::{Selection, Setup};
 use moat_watch::spread::{cell_sigmas, sample_of};
 use moat_watch::variation::{draw, read_variation};
 use serde::Serialize;
@@ -16,7 +16,7 @@ fn project(relative: &str) -> PathBuf {
 }
 
 fn setup(corner: &str) -> Setup {
-    Setup::for_run(&project("config"), None, &["DHLx1".into()], &[corner.to_string()], &["fresh".into()]).unwrap()
+    Setup::for_run(&project("config"), None, &Selection { cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec![corner.to_string()], ages: vec!["fresh".into()] }).unwrap()
 }
 
 #[derive(Serialize)]
@@ -133,7 +133,7 @@ fn one_and_four_workers_write_the_same_spread() {
     let run = |jobs: &str, out: &str| {
         let out = dir.path().join(out);
         let args = [
-            "--cells", "DHLx1", "--corners", "tt", "--ages", "fresh", "--samples", "2", "--jobs", jobs,
+            "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--samples", "2", "--jobs", jobs,
             "--cache", cache.to_str().unwrap(), "--out", out.to_str().unwrap(),
             "--nominal", nominal.to_str().unwrap(), "--baseline", empty.to_str().unwrap(),
         ];
@@ -150,7 +150,7 @@ fn one_and_four_workers_write_the_same_spread() {
     eprintln!("second spread: {summary}");
     assert!(summary.starts_with("moat-watch spread: simulated 0, ") && summary.contains("playback 8,"), "{summary}");
     assert!(stdout.contains("samples = 2") && stdout.contains("unconverged = 0") && !stdout.contains("moved ="), "{stdout}");
-    assert!(dir.path().join("one/plots/DHLx1_tt_fresh.svg").is_file());
+    assert!(dir.path().join("one/plots/DHLx1_R_tt_fresh.svg").is_file());
 }
 
 /// Copy the project's configuration into a folder, with some files replaced.
@@ -174,7 +174,7 @@ fn an_entry_with_an_unconverged_sample_is_a_miss_and_never_averaged() {
     let config = config_with(dir.path(), &[("pulse.toml", pulse)]);
     let (out, nominal, none, cache) = (dir.path().join("qcrit"), project("baseline"), dir.path().join("none"), dir.path().join("cache"));
     let args = [
-        "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--corners", "tt", "--ages", "fresh", "--samples", "2",
+        "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--samples", "2",
         "--out", out.to_str().unwrap(), "--nominal", nominal.to_str().unwrap(),
         "--baseline", none.to_str().unwrap(), "--cache", cache.to_str().unwrap(),
     ];
@@ -213,7 +213,7 @@ fn a_card_without_hfin_stops_the_spread_naming_card_and_model() {
 
     let (out, nominal, cache) = (dir.path().join("qcrit"), project("baseline"), dir.path().join("cache"));
     let args = [
-        "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--ages", "fresh", "--out", out.to_str().unwrap(),
+        "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--flavours", "R", "--ages", "fresh", "--out", out.to_str().unwrap(),
         "--nominal", nominal.to_str().unwrap(), "--cache", cache.to_str().unwrap(),
     ];
     let (code, _, stderr) = spread(&args, dir.path());
@@ -227,12 +227,12 @@ fn a_card_without_hfin_stops_the_spread_naming_card_and_model() {
 fn zero_samples_and_a_missing_nominal_table_fail_before_any_run() {
     let dir = tempfile::tempdir().unwrap();
     let out = dir.path().join("qcrit");
-    let (code, _, stderr) = spread(&["--cells", "DHLx1", "--samples", "0", "--out", out.to_str().unwrap()], dir.path());
+    let (code, _, stderr) = spread(&["--cells", "DHLx1", "--flavours", "R", "--samples", "0", "--out", out.to_str().unwrap()], dir.path());
     assert_eq!(code, Some(2));
     assert!(stderr.contains("--samples must be at least 1"), "{stderr}");
 
     let empty = dir.path().join("nothing");
-    let (code, _, stderr) = spread(&["--cells", "DHLx1", "--nominal", empty.to_str().unwrap(), "--out", out.to_str().unwrap()], dir.path());
+    let (code, _, stderr) = spread(&["--cells", "DHLx1", "--flavours", "R", "--nominal", empty.to_str().unwrap(), "--out", out.to_str().unwrap()], dir.path());
     assert_eq!(code, Some(2));
     assert!(stderr.contains("no nominal table in") && stderr.contains("moat-watch run"), "{stderr}");
     assert!(!out.exists());
@@ -247,7 +247,7 @@ fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
     // doubled its upper warm point 1.12 b to that charge; the lattice search runs no such charge,
     // so the charge is run on its own.
     let failing = 2.0 * (1.12 * 1.036708);
-    let setup = Setup::for_run(&project("config"), None, &["SDFHx1".into()], &["tt".into()], &[]).unwrap();
+    let setup = Setup::for_run(&project("config"), None, &Selection { cells: vec!["SDFHx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: Vec::new() }).unwrap();
     let variation = read_variation(&project("config/variation.toml")).unwrap();
     assert_eq!(variation.seed, 1, "the case was found with seed 1");
     let cell = &setup.cells[0];
@@ -260,7 +260,7 @@ fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
     for engine in [Engine::Batch, Engine::default()] {
         let dir = tempfile::tempdir().unwrap();
         let pool = Pool::with_engine(dir.path(), 1, &setup.osdi, 2, None, &engine).unwrap();
-        let shift = setup.age_shifts(&pool).unwrap().remove(0).remove(0);
+        let shift = setup.age_shifts(&pool).unwrap().remove(0).remove("pmos_rvt").unwrap().remove(0);
         let contexts = setup.contexts(&pool, dir.path());
 
         eprintln!("aged sample 5 under the {} engine", engine.name());
@@ -298,7 +298,7 @@ fn a_nominal_entry_made_with_other_options_stops_the_spread() {
     std::fs::copy(project("baseline/least.csv"), nominal.join("least.csv")).unwrap();
 
     let out = dir.path().join("qcrit");
-    let args = ["--cells", "DHLx1", "--corners", "tt", "--ages", "fresh", "--nominal", nominal.to_str().unwrap(), "--out", out.to_str().unwrap()];
+    let args = ["--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--nominal", nominal.to_str().unwrap(), "--out", out.to_str().unwrap()];
     let (code, _, stderr) = spread(&args, dir.path());
     eprint!("{stderr}");
     assert_eq!(code, Some(2));

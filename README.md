@@ -2,7 +2,7 @@
 
 moat-watch measures the single-event-upset critical charge (Qcrit) of ASAP7 storage cells with ngspice, so that you can tell whether a change of model card, ngspice option or corner moved it. It reads the kit's plain transistor netlists, finds every storage node of every latch, strikes it with a double-exponential current pulse and searches the charge at which the stored bit flips on a fixed lattice of charges, 97 points to each doubling, so that every start ends on the same neighbouring pair, 0.7146% wide. Every value in its tables comes from its own ngspice runs, and every value is played back at 0.95 and 1.05 of itself, at charges the search never tried, before it is written.
 
-This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 of the R flavour, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 42 entries per corner and age, and at any corner of your own. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, age, option, corner, netlist, pulse or bench. Searches start warm from the baseline values, and a run warm from the baseline writes its values digit for digit when nothing changed. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. By default each search run is a fork of the entry's run paused just before the strike, in a worker that holds `libngspice.so`; `--engine batch` runs every deck with `ngspice -b` instead. `moat-watch spread` adds a Monte Carlo spread: each device gets its own threshold shift per sample, with a sigma from the area term of the variability talk, and every entry is searched once per sample. It writes the mean, standard deviation and extremes of Qcrit per entry and per cell, a histogram of each cell's least Qcrit, and a diff against `baseline/spread.csv`. The method is described in [doc/guide.md](doc/guide.md).
+This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx1, DLLx2 and ICGx3 in the kit's three threshold flavours R, L and SL, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 42 entries per flavour, corner and age, 756 in all, and at any corner of your own. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, age, option, corner, netlist, pulse or bench. Searches start warm from the baseline values, and a run warm from the baseline writes its values digit for digit when nothing changed. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. By default each search run is a fork of the entry's run paused just before the strike, in a worker that holds `libngspice.so`; `--engine batch` runs every deck with `ngspice -b` instead. `moat-watch spread` adds a Monte Carlo spread: each device gets its own threshold shift per sample, with a sigma from the area term of the variability talk, and every entry is searched once per sample. It writes the mean, standard deviation and extremes of Qcrit per entry and per cell, a histogram of each cell's least Qcrit, and a diff against `baseline/spread.csv`. The method is described in [doc/guide.md](doc/guide.md).
 
 ## Commands
 
@@ -21,7 +21,8 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | Option | Does |
 |---|---|
 | `--jobs N` | Runs N ngspice runs at once (default `RAYON_NUM_THREADS`, else `OMP_NUM_THREADS`, else the cores) |
-| `--cells A,B` | Runs only these cells, by short or full name |
+| `--cells A,B` | Runs only these cells, by short name (`DHLx1`) |
+| `--flavours R,L` | Runs only these flavours of `config/cells.toml` (R, L, SL) |
 | `--corners tt,ff` | Runs only these corners of the corner list |
 | `--ages fresh` | Runs only these ages, by name; fresh entries always run, because an aged entry takes its stress set from the fresh one |
 | `--config DIR` | Reads `cells.toml`, `options.toml`, `pulse.toml`, `corners.toml` and `ageing.toml` from DIR (default `config`) |
@@ -35,7 +36,7 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | `--engine shared` or `batch` | Forks each search run at the strike in a libngspice worker (default), or runs every deck with `ngspice -b` |
 | `--ngspice-library FILE` | Loads FILE as `libngspice.so` for the shared engine (default: the one the system loader finds) |
 
-`moat-watch check --header H --netlist N` is the sign-off bench: one corner, every cell of the netlist, figures on standard output, the diff against its corner's baseline rows. It takes `--jobs`, `--baseline`, `--cache`, `--no-cache`, `--engine` and `--ngspice-library` too. `moat-watch playback DECK --scale 1.05` runs one written playback deck at a scaled charge.
+`moat-watch check --header H --netlist N` is the sign-off bench: one corner, every cell of the netlist in the flavour its name ends with, figures on standard output, the diff against its corner's baseline rows. It takes `--flavours`, `--jobs`, `--baseline`, `--cache`, `--no-cache`, `--engine` and `--ngspice-library` too. `moat-watch playback DECK --scale 1.05` runs one written playback deck at a scaled charge.
 
 `moat-watch diff NEW OLD` takes a table file or its folder for each side, and these options.
 
@@ -46,7 +47,7 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 | `--config DIR` | Takes the stimulus settings of reruns from DIR/pulse.toml (default `config`) |
 | `--jobs N`, `--cache DIR`, `--no-cache`, `--engine`, `--ngspice-library` | As for `run`, for the reruns that settle a cause |
 
-`moat-watch spread` takes `--samples N` and `--seed S` in place of those of `config/variation.toml`, and `--cells`, `--corners`, `--ages`, `--jobs`, `--config`, `--out`, `--cache`, `--no-cache`, `--engine` and `--ngspice-library` as `run` does. It reads each entry's nominal Qcrit from the table of the last run (`--nominal DIR`, default `build/qcrit`) and diffs against `--baseline DIR` (default `baseline`). `moat-watch check --spread` runs the spread of `config/variation.toml` as a sign-off bench.
+`moat-watch spread` takes `--samples N` and `--seed S` in place of those of `config/variation.toml`, and `--cells`, `--flavours`, `--corners`, `--ages`, `--jobs`, `--config`, `--out`, `--cache`, `--no-cache`, `--engine` and `--ngspice-library` as `run` does. It reads each entry's nominal Qcrit from the table of the last run (`--nominal DIR`, default `build/qcrit`) and diffs against `--baseline DIR` (default `baseline`). `moat-watch check --spread` runs the spread of `config/variation.toml` as a sign-off bench.
 
 `moat-watch baseline` takes `--from DIR` (default `build/qcrit`) and `--to DIR` (default `baseline`). It takes the run's table where `run.toml` lies in DIR, and the spread where `spread.toml` does.
 
@@ -54,10 +55,10 @@ This release characterises the six storage cells DFFHQNx1, DFFLQx4, SDFHx1, DHLx
 
 | Input | Where |
 |---|---|
-| Cell netlists | `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.cdl` |
-| Model cards and device model | `$PDK_ROOT/asap7/models/ngspice/7nm_{TT,FF,SS}.pm`, `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` |
-| Supply, temperature, units, pin roles | `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_{TT,FF,SS}_nldm_220123.lib` |
-| Cell list | `config/cells.toml` |
+| Cell netlists | `$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{R,L,SL}.cdl`, one per flavour |
+| Model cards and device model | `$PDK_ROOT/asap7/models/ngspice/7nm_{TT,FF,SS}.pm`, `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi`; a flavour's cells use the models `nmos_`/`pmos_` `rvt`, `lvt` or `slvt` of the same cards |
+| Supply, temperature, units, pin roles | `$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_{RVT,LVT,SLVT}_{TT,FF,SS}_nldm_220123.lib`; a kit corner whose header differs between flavours stops the run, naming both files |
+| Cell list and flavours | `config/cells.toml`: `cells` by short name, `flavours` of R, L and SL (R alone when absent) |
 | ngspice option set | `config/options.toml` |
 | Pulse and stimulus time scale | `config/pulse.toml` |
 | Corner list | `config/corners.toml`; without it, the kit corners tt, ff and ss |
@@ -79,7 +80,7 @@ A missing, empty or garbled input stops the run with a message that names the fi
 | `build/qcrit/run.toml` | The cells, corners and ages the run covered, for `moat-watch baseline` |
 | `build/qcrit/decks/CORNER/*.sp` | One standalone playback deck per written entry |
 | `build/qcrit/spread.csv`, `spread_misses.csv`, `spread_diff.txt`, `spread.toml` | The spread: one row per entry and per cell's least value, its misses, its diff and its coverage |
-| `build/qcrit/plots/CELL_CORNER_AGE.svg` | Histogram of a cell's least Qcrit over the samples, with the nominal value marked |
+| `build/qcrit/plots/CELL_FLAVOUR_CORNER_AGE.svg` | Histogram of a cell's least Qcrit over the samples, with the nominal value marked |
 | `build/qcrit/decks/spread/CORNER/*.sp` | The playback deck of each entry's least sample |
 | `build/runs/qcrit/` | Worker folders, each with the log of its libngspice worker, and every failed deck with its log under `failed/` |
 | `build/cache/` | One JSON file of parsed measures per simulated reference, search, supply or threshold deck, named by the SHA-256 of the deck text |
@@ -88,9 +89,9 @@ Figures go to standard output as `name = value` lines. Progress goes to standard
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` includes the locked `signoff/moat-watch.limits.toml` and `signoff/moat-watch-spread.limits.toml`. It defines the bench `qcrit`, which runs `moat-watch check` at each corner, and the bench `spread`, which runs `moat-watch check --spread` on DHLx1 at tt. Run `moat-watch run` and `moat-watch spread --cells DHLx1 --corners tt` first: the benches then take every reference and search run from the cache. The five planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet stands in `signoff/pending`, a row each, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` signs off the R flavour: it includes the locked `signoff/moat-watch.limits.toml` and `signoff/moat-watch-spread.limits.toml`, and defines the bench `qcrit`, which runs `moat-watch check` at each corner, and the bench `spread`, which runs `moat-watch check --spread` on DHLx1 at tt. `signoff/moat-watch-l.toml` and `signoff/moat-watch-sl.toml` sign off the L and SL flavours: each includes the locked `signoff/moat-watch-flavour.limits.toml` and runs the bench `qcrit` on the fixed sample DFFHQNx1 and DHLx1 of its flavour, with its flavour's `.cdl` as schematic. Run `moat-watch run --flavours R`, `moat-watch run --flavours L,SL --cells DFFHQNx1,DHLx1 --out build/qcrit-flavours` and `moat-watch spread --cells DHLx1 --flavours R --corners tt` first: the benches then take every reference and search run from the cache. CI signs off all three configurations and fails when any of them fails. The five planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet stands in `signoff/pending`, a row each, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
-CI runs the spread on its sample only, DHLx1 at tt with the 8 samples of `config/variation.toml`. The spread is built for every cell and corner you can select, and the committed `baseline/spread.csv` holds all six cells at tt, ff and ss, fresh and aged, from the full run named in `doc/budget.md` and in the guide, section "Monte Carlo spread".
+CI characterises every R cell, and of L and SL only the sample DFFHQNx1 and DHLx1, fresh and aged at tt, ff and ss. The committed `baseline/qcrit.csv` holds all six cells of every flavour, 756 entries, from the full run named in `doc/budget.md`. CI runs the spread on its sample only, R DHLx1 at tt with the 8 samples of `config/variation.toml`. The spread is built for every cell and corner you can select, and the committed `baseline/spread.csv` holds all six cells at tt, ff and ss, fresh and aged, from the full run named in `doc/budget.md` and in the guide, section "Monte Carlo spread".
 
 ## Requirements
 

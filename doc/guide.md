@@ -6,7 +6,8 @@ moat-watch is one Rust program that drives ngspice through a rayon pool, as `ngs
 
 | Part | Source | Reads | Gives |
 |---|---|---|---|
-| Setup | `src/setup.rs` | configuration, selection of cells and corners | cells, corners and provenance, checked before any run |
+| Setup | `src/setup.rs` | configuration, selection of cells, flavours and corners | cells, corners and provenance, checked before any run |
+| Flavours | `src/flavour.rs` | `config/cells.toml`, `--flavours` | each flavour's netlist, Liberty and device models |
 | Kit reader | `src/kit.rs` | Liberty header and cell groups, signoff's corner header | supply, temperature, units, pin roles |
 | Model card reader | `src/card.rs` | the corner's model card | parameters of the cells' PMOS model, and its aged copy |
 | Netlist reader | `src/netlist.rs` | `.cdl` or signoff's copy | devices in one canonical ngspice form |
@@ -45,9 +46,57 @@ The finder works on the transistor graph alone. A node that touches only device 
 | DLLx2 | latch | MH, net085 | CLK = 1 | 4 | Q |
 | ICGx3 | enable latch | MH, MS | CLK = 1 | 4 | GCLK |
 
-That is 42 entries per corner and age, 84 at each corner fresh and at the age `10y`. An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test holds all six cells to this table.
+That is 42 entries per flavour, corner and age, 84 at each corner fresh and at the age `10y`, in each of the flavours R, L and SL. An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test holds the six cells of each flavour, 18 in all, to this table.
 
 The pin roles come from the kit Liberty cell groups. The scan enable of SDFHx1 and ICGx3 is held low. The scan input of SDFHx1 holds the inverse of the data input, so a capture through the wrong path of the multiplexer shows as a wrong held state. ICGx3 stores the clock enable ENA, and its gated clock GCLK is judged as the output.
+
+## Flavours
+
+The kit has each cell in three threshold flavours, R, L and SL. A flavour takes its own netlist, Liberty and device models, from the same model cards.
+
+| Flavour | Netlist | Liberty | Device models | Cell names |
+|---|---|---|---|---|
+| R | `asap7sc7p5t_28_R.cdl` | `asap7sc7p5t_SEQ_RVT_{TT,FF,SS}_nldm_220123.lib` | `nmos_rvt`, `pmos_rvt` | `DHLx1_ASAP7_75t_R` |
+| L | `asap7sc7p5t_28_L.cdl` | `asap7sc7p5t_SEQ_LVT_{TT,FF,SS}_nldm_220123.lib` | `nmos_lvt`, `pmos_lvt` | `DHLx1_ASAP7_75t_L` |
+| SL | `asap7sc7p5t_28_SL.cdl` | `asap7sc7p5t_SEQ_SLVT_{TT,FF,SS}_nldm_220123.lib` | `nmos_slvt`, `pmos_slvt` | `DHLx1_ASAP7_75t_SL` |
+
+`config/cells.toml` lists the cells by short name and the flavours to run them in; without `flavours` a run is R alone. `--flavours R,L` selects among them on `run` and `spread`, and on `check` among the flavours of the netlist's cells, which `check` reads from the end of each cell name. The project's file lists all three, so `moat-watch run` with no selection runs 756 entries.
+
+```
+cells = ["DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx1", "DLLx2", "ICGx3"]
+flavours = ["R", "L", "SL"]
+```
+
+Every kit corner's supply, temperature and units come from the Liberty header of each flavour run, and all must agree. The LVT and SLVT headers give the same values as the RVT ones; a header that differs stops the run before any simulation and names both files. A cell named with its flavour in `cells.toml` or `--cells` is refused, with the short name to give instead.
+
+The flavour is a column of `table.csv`, `least.csv`, `misses.csv`, `supply.csv` and `spread.csv`. An entry's key, a least value's group, the diff and the baseline all hold it, so an L entry is never compared with an R one, and a run of one flavour replaces only that flavour's rows of the baseline. Deck names carry it too, as `tt_DHLx1_L_latch_MH_h0.sp`. A run of several flavours names each cell's figures with the flavour, such as `entries_DHLx1_L`; a run of one, as each sign-off bench is, names them by cell alone.
+
+The L and SL netlists of the six cells hold the same devices, nets, fins and lengths as the R netlist, with `lvt` or `slvt` models, so the finder finds the same latches and every flavour has the same 42 entries per corner and age. Ageing copies the flavour's own PMOS model (`pmos_lvt_nbti_10y`), and measures the threshold for the shift on it, so one age shifts a lower-threshold flavour more. The Monte Carlo draw is the same rule in every flavour; its seed holds the full cell name, so a device of DHLx1 in L gets another draw than in R.
+
+The least Qcrit of each cell, in fC, fresh and at `10y`, as the committed baseline holds it from the full cold run `moat-watch run --no-baseline --jobs 6` with the shared engine (see `doc/budget.md`, "L and SL flavours"). All 756 entries converged on a 0.7146% bracket and passed playback.
+
+| Cell | Flavour | tt fresh | tt 10y | ff fresh | ff 10y | ss fresh | ss 10y |
+|---|---|---|---|---|---|---|---|
+| DFFHQNx1 | R | 0.563 | 0.484 | 0.858 | 0.692 | 0.356 | 0.318 |
+| DFFHQNx1 | L | 0.649 | 0.571 | 0.968 | 0.804 | 0.414 | 0.374 |
+| DFFHQNx1 | SL | 0.728 | 0.649 | 1.055 | 0.902 | 0.464 | 0.426 |
+| DFFLQx4 | R | 0.579 | 0.495 | 0.876 | 0.702 | 0.366 | 0.327 |
+| DFFLQx4 | L | 0.668 | 0.583 | 0.989 | 0.822 | 0.426 | 0.382 |
+| DFFLQx4 | SL | 0.743 | 0.663 | 1.078 | 0.921 | 0.477 | 0.435 |
+| SDFHx1 | R | 0.563 | 0.484 | 0.858 | 0.692 | 0.356 | 0.318 |
+| SDFHx1 | L | 0.649 | 0.571 | 0.968 | 0.804 | 0.414 | 0.374 |
+| SDFHx1 | SL | 0.722 | 0.649 | 1.055 | 0.902 | 0.464 | 0.423 |
+| DHLx1 | R | 0.702 | 0.622 | 1.048 | 0.876 | 0.454 | 0.414 |
+| DHLx1 | L | 0.798 | 0.717 | 1.166 | 1.004 | 0.516 | 0.477 |
+| DHLx1 | SL | 0.876 | 0.804 | 1.252 | 1.109 | 0.571 | 0.531 |
+| DLLx2 | R | 0.864 | 0.770 | 1.261 | 1.070 | 0.551 | 0.481 |
+| DLLx2 | L | 0.968 | 0.876 | 1.404 | 1.226 | 0.635 | 0.563 |
+| DLLx2 | SL | 1.055 | 0.968 | 1.497 | 1.345 | 0.702 | 0.631 |
+| ICGx3 | R | 0.759 | 0.687 | 1.150 | 0.989 | 0.491 | 0.454 |
+| ICGx3 | L | 0.882 | 0.804 | 1.298 | 1.141 | 0.571 | 0.535 |
+| ICGx3 | SL | 0.975 | 0.908 | 1.404 | 1.261 | 0.640 | 0.604 |
+
+A lower threshold raises Qcrit: against R, every cell's least value is 11.3% to 17.9% higher in L and 18.7% to 34.0% higher in SL, at every corner and age. Ageing lowers the low-threshold flavours less in percent, although the same stress shifts their PMOS by more (53.55 and 56.31 mV at tt against 50.67 mV): `10y` changes the least values by −19.9% to −7.6% in R, −17.0% to −6.2% in L and −14.5% to −5.6% in SL.
 
 ## Stimulus
 
@@ -202,19 +251,21 @@ The overdrive takes the magnitudes of both voltages, so the sign of a PMOS thres
 | `vth_vds` | 0.05 | drain voltage of the threshold run, V |
 | `[[age]]` | `10y`: 10 years, 0.77 V, 125 C | one stress state each; `fresh` is always run and never listed |
 
-Because Cox and Vth come from each corner's card, one age shifts each corner by its own amount. The kit's PMOS `eot` is 1.0 nm at tt, 0.75 nm at ff and 1.25 nm at ss, so the thin ff oxide shifts most. The run that wrote the committed baseline printed these.
+Because Cox and Vth come from each corner's card and each flavour's PMOS model, one age shifts each corner and flavour by its own amount. The kit's PMOS `eot` is 1.0 nm at tt, 0.75 nm at ff and 1.25 nm at ss in every flavour, so the thin ff oxide shifts most, and a lower threshold gives more overdrive and a larger shift. The run that wrote the committed baseline printed these.
 
-| Corner | eot | \|Vth\| at 125 C | Cox | dVth of `10y` |
+| Corner | eot | Cox | \|Vth\| at 125 C, R, L, SL | dVth of `10y`, R, L, SL |
 |---|---|---|---|---|
-| tt | 1.0 nm | 0.2431 V | 0.0345 F/m2 | 50.67 mV |
-| ff | 0.75 nm | 0.2343 V | 0.0460 F/m2 | 84.05 mV |
-| ss | 1.25 nm | 0.2535 V | 0.0276 F/m2 | 38.17 mV |
+| tt | 1.0 nm | 0.0345 F/m2 | 0.2431, 0.1814, 0.1191 V | 50.67, 53.55, 56.31 mV |
+| ff | 0.75 nm | 0.0460 F/m2 | 0.2343, 0.1731, 0.1111 V | 84.05, 88.72, 93.21 mV |
+| ss | 1.25 nm | 0.0276 F/m2 | 0.2535, 0.1911, 0.1286 V | 38.17, 40.40, 42.53 mV |
+
+The test `one_age_shifts_each_flavour_by_its_own_threshold` holds each flavour's shift to a hand calculation: on one card the flavours share `eot` and `epsrox`, so dVth scales as the square root of `|Vgs| - |Vth|` alone.
 
 A PMOS is under stress when, in the fresh entry's zero-charge reference run 1 ps before the strike, its gate lies at or below 20% of the supply and the higher of its two channel terminals at or above 80%. The reference deck measures every node that a PMOS gate or channel touches for this. The aged deck holds a copy of the cell's PMOS model, named for the age (`pmos_rvt_nbti_10y`), with `dvtshift` raised by dVth, and only the stressed devices use it. A positive `dvtshift` raises the magnitude of the PMOS threshold in BSIM-CMG, and the test `aged_pmos_carries_less_current_at_full_gate_drive` confirms it: at Vgs = Vds = -0.7 V on the tt card, one aged fin carried 26.7 uA against 31.9 uA fresh. The header of each aged playback deck names the stressed devices. In DHLx1 held 0, with MH high, they are MM12 on the clock input and the keeper's pull-up MM10 and MM11. Held 1, with MH low, they are MM12, MM25 and MM7 on MH, and MM3 on the data input.
 
 A card whose PMOS model lacks `dvtshift`, `eot`, `epsrox`, `hfin` or `tfin` stops the run before any simulation, naming the card. Without `config/ageing.toml` every entry is fresh. `--ages fresh` runs the fresh entries alone, and an aged entry always runs after its fresh one, whose reference run gives the stress set. An aged search starts warm from its own baseline value, else from the fresh Qcrit of the same run.
 
-In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner. That run is the cold `moat-watch run --no-baseline --jobs 6` on the charge lattice with the shared engine (see `doc/budget.md`, "Charge lattice").
+In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner in every flavour. That run is the cold `moat-watch run --no-baseline --jobs 6` of all three flavours with the shared engine (see `doc/budget.md`, "L and SL flavours"); its R values equal, digit for digit, those of the earlier R run on the lattice. These are the R values; the section "Flavours" has those of L and SL.
 
 | Cell | tt fresh, 10y | ff fresh, 10y | ss fresh, 10y |
 |---|---|---|---|
@@ -225,13 +276,13 @@ In the run that wrote the committed baseline, `10y` lowered the least Qcrit of e
 | DLLx2 | 0.864, 0.770 (−10.8%) | 1.261, 1.070 (−15.2%) | 0.551, 0.481 (−12.7%) |
 | ICGx3 | 0.759, 0.687 (−9.5%) | 1.150, 0.989 (−13.9%) | 0.491, 0.454 (−7.6%) |
 
-Entry by entry, DHLx1 at tt shows which node each stressed device holds. Held 0, MH is high and held by the keeper pull-up MM10 and MM11, both stressed, and MH's Qcrit falls from 0.702 to 0.622 fC (−11.4%), while net088 held 0 stays on the same lattice pair, 1.040 fC. Held 1, net088 is high and held by MM7, which is stressed, and net088's Qcrit falls from 0.876 to 0.754 fC (−13.9%), while MH held 1 moves from 0.858 to 0.851 fC (−0.7%), one lattice step. Across the 126 aged entries the shift runs from −19.9% to +0.7%. SDFHx1 and DFFHQNx1 give the same least values, fresh and aged, at every corner.
+Entry by entry, DHLx1 at tt shows which node each stressed device holds. Held 0, MH is high and held by the keeper pull-up MM10 and MM11, both stressed, and MH's Qcrit falls from 0.702 to 0.622 fC (−11.4%), while net088 held 0 stays on the same lattice pair, 1.040 fC. Held 1, net088 is high and held by MM7, which is stressed, and net088's Qcrit falls from 0.876 to 0.754 fC (−13.9%), while MH held 1 moves from 0.858 to 0.851 fC (−0.7%), one lattice step. Across the 126 aged entries of R the shift runs from −19.9% to +0.7%. SDFHx1 and DFFHQNx1 give the same least values, fresh and aged, at every corner.
 
 ## Supply rule
 
 Qcrit must not fall when the supply rises on the same card. After each search, the entry is run once more at 1.05 times the corner supply, at the nominal lower point `lo` of its pair and in the polarity that set Qcrit. `lo` stayed intact at the nominal supply, so a flip there at the higher supply proves that Qcrit fell, and it is counted as a deviation at once. A run that stays undecided after two window doublings counts too, because the check could not decide. In either case the entry is also searched at the higher supply, warm from its nominal Qcrit, only so that `diff.txt` can show both pairs. If the run at `lo` stays intact, nothing more is run.
 
-Each entry's check is a row of `supply.csv`, and each deviation or undecided check is listed in the "Supply rule" section of `diff.txt` with both brackets. The figure `supply_deviations` counts them. In the run that wrote the committed baseline, none of the 252 runs at the higher supply flipped, so no entry was searched there and `supply_deviations` was 0. A deviation does not change the exit code of `run`, because it is a finding about the cell, which the sign-off row `supply` judges.
+Each entry's check is a row of `supply.csv`, and each deviation or undecided check is listed in the "Supply rule" section of `diff.txt` with both brackets. The figure `supply_deviations` counts them. In the run that wrote the committed baseline, none of the 756 runs at the higher supply flipped, so no entry was searched there and `supply_deviations` was 0. A deviation does not change the exit code of `run`, because it is a finding about the cell, which the sign-off row `supply` judges.
 
 ## Monte Carlo spread
 
@@ -264,14 +315,14 @@ A missing, empty or garbled file, an A_Vt that is not positive, zero samples and
 Run `moat-watch run` first. The spread reads its nominal Qcrit from the run's `build/qcrit/table.csv` and refuses an entry that the table lacks or that was made with another card, netlist, device model, ngspice, option set, pulse, supply, temperature or age. Each sample's search starts warm from that nominal value.
 
 ```
-./target/release/moat-watch run --cells DHLx1 --corners tt
-./target/release/moat-watch spread --cells DHLx1 --corners tt
+./target/release/moat-watch run --cells DHLx1 --flavours R --corners tt
+./target/release/moat-watch spread --cells DHLx1 --flavours R --corners tt
 ```
 
 | Option | Does |
 |---|---|
 | `--samples N`, `--seed S` | Override `samples` and `seed` of `config/variation.toml` |
-| `--cells`, `--corners`, `--ages` | Select as for `run` |
+| `--cells`, `--flavours`, `--corners`, `--ages` | Select as for `run` |
 | `--jobs N`, `--cache DIR`, `--no-cache` | As for `run` |
 | `--out DIR` | Writes beside the run's table (default `build/qcrit`) |
 | `--nominal DIR` | Takes the nominal values from the table in DIR (default `build/qcrit`) |
@@ -283,17 +334,17 @@ Every sample's search must converge. An entry with a sample that failed or did n
 
 | File | Holds |
 |---|---|
-| `spread.csv` | One `entry` row per entry, corner and age, then one `least` row per cell, corner and age |
+| `spread.csv` | One `entry` row per entry, corner and age, then one `least` row per cell, flavour, corner and age |
 | `spread_misses.csv` | Entries left out, with the samples that failed, did not converge or missed playback |
 | `spread_diff.txt` | The diff against `baseline/spread.csv` |
-| `spread.toml` | The cells, corners and ages the spread covered, for `moat-watch baseline` |
-| `plots/CELL_CORNER_AGE.svg` | A histogram of the cell's least Qcrit over the samples, with the nominal value marked in red |
+| `spread.toml` | The cells (by full kit name, so with their flavour), corners and ages the spread covered, for `moat-watch baseline` |
+| `plots/CELL_FLAVOUR_CORNER_AGE.svg` | A histogram of the cell's least Qcrit over the samples, with the nominal value marked in red |
 | `decks/spread/CORNER/*.sp` | The playback deck of each entry's least sample |
 
 | Column | Meaning |
 |---|---|
 | `kind` | `entry`, or `least` for a cell's least value over its entries |
-| `cell`, `latch`, `node`, `held`, `clock` | The entry; for a least row, the entry that gave the least sample value |
+| `cell`, `flavour`, `latch`, `node`, `held`, `clock` | The entry; for a least row, the entry that gave the least sample value |
 | `corner`, `vdd`, `temp`, `age`, `dvth_mv` | As in the table |
 | `nominal` | Qcrit without variation, from the nominal table; for a least row, the cell's least nominal value |
 | `samples`, `seed` | The draw |
@@ -303,11 +354,11 @@ Every sample's search must converge. An entry with a sample that failed or did n
 | `card` to `bench_sha` | Provenance as in the table, with `variation_sha`, the hash of the A_Vt values, samples and seed |
 | `deck` | The playback deck of the least sample |
 
-A least row takes, in each sample, the least Qcrit over the cell's entries, and then the statistics of those per-sample values. Its histogram shows the same values. The figures on standard output are `samples`, `unconverged`, `failed`, `worst_resolution_pct`, `playback_misses`, `charge_error_pct`, `moved` when there is a spread baseline, and `sigma_over_mean_CELL` for each fresh least row (with `_CORNER` added when the spread runs more than one corner).
+A least row takes, in each sample, the least Qcrit over the cell's entries, and then the statistics of those per-sample values. Its histogram shows the same values. The figures on standard output are `samples`, `unconverged`, `failed`, `worst_resolution_pct`, `playback_misses`, `charge_error_pct`, `moved` when there is a spread baseline, and `sigma_over_mean_CELL` for each fresh least row (with `_FLAVOUR` added when the spread runs more than one flavour, and `_CORNER` when it runs more than one corner).
 
 `moat-watch baseline` takes `spread.csv` into `baseline/spread.csv` when `spread.toml` lies beside it, replacing only the cells, corners and ages that the spread covered. An entry with a miss is left out of the baseline with its cell's least row, and the command lists it. A group short of an entry that is neither written nor a miss is refused. The diff compares the mean and the least sample of each row with the table's moved rule, 5% of the baseline value or the wider bracket. The mean has no bracket, so its limit is 5%. It names the cause from the provenance that differs, as the table's diff does, and `variation` for a changed `variation_sha`. A spread row is never rerun, so a row with two candidate causes is reported as undetermined between them. A spread exits 3 when a row moved.
 
-The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the lattice pair of each entry in the table of CI's `moat-watch run`. These are the least rows of DHLx1 at tt in the committed `baseline/spread.csv`, which came from the full run below.
+The CI sample, `moat-watch spread --cells DHLx1 --flavours R --corners tt`, runs 64 searches, 8 samples of 8 entries, warm from the lattice pair of each entry in the table of CI's `moat-watch run`. These are the least rows of DHLx1 at tt in the committed `baseline/spread.csv`, which came from the full run below.
 
 | Least row | Nominal | Mean | Std | Least (sample) | Greatest |
 |---|---|---|---|---|---|
@@ -316,7 +367,7 @@ The CI sample, `moat-watch spread --cells DHLx1 --corners tt`, runs 64 searches,
 
 Entry by entry, the standard deviation runs from 0.070 to 0.103 fC, 8% to 14% of the mean. With 8 samples the least sample of a cell lies some 15% below its nominal value.
 
-The committed `baseline/spread.csv` comes from one full spread, `moat-watch spread --jobs 6`, on the table of the cold run that wrote `baseline/qcrit.csv` (see `doc/budget.md`, "Charge lattice"): 2,016 searches on the charge lattice, every one converged, every least sample passed playback, and every bracket was 0.7146% of its estimate. Against the spread that the baseline held before, no row moved. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
+The committed `baseline/spread.csv` holds the R flavour alone. It comes from one full spread of R, `moat-watch spread --jobs 6`, on the table of the cold R run on the lattice (see `doc/budget.md`, "Charge lattice"): 2,016 searches on the charge lattice, every one converged, every least sample passed playback, and every bracket was 0.7146% of its estimate. Against the spread that the baseline held before, no row moved. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
 
 | Cell | tt fresh | ff fresh | ss fresh |
 |---|---|---|---|
@@ -337,6 +388,8 @@ The committed `baseline/spread.csv` comes from one full spread, `moat-watch spre
 | ICGx3 | 0.687, 0.674 ± 0.029, 0.631 | 0.989, 0.973 ± 0.038, 0.915 | 0.454, 0.432 ± 0.016, 0.411 |
 
 For the fresh least rows of that run, the figures `sigma_over_mean_*` run from 4.3% (ICGx3 at tt) to 10.1% (DFFHQNx1 at ss), and the clock gate ICGx3 spreads least at every corner. The nominal values are the lattice values of the committed `baseline/qcrit.csv`, which a run warm from the baseline writes again digit for digit.
+
+With the flavours, the R spread was written again with its `flavour` column: `moat-watch spread --flavours R` on the table of the full run of three flavours took all 20,024 sample searches from the cache and played back 504 least samples, and every value and provenance column but `bench_sha` and the deck name equals the row it replaced. No spread of L or SL has been run for the baseline. `moat-watch spread --flavours L` runs one, and lists its groups as not in the spread baseline until `moat-watch baseline` takes them in.
 
 An earlier full spread, of the program of commit 0127f37 before the lattice, had one failed sample. In SDFHx1 slave SS held 1 at tt, aged, sample 5, the search ran 2.32223 fC and ngspice stopped with "Timestep too small" 2.5 ps after the strike, although runs at 2.0 and 2.6 fC of the same deck finish. The entry went to `spread_misses.csv` as failed, and its cell had no least row at tt and 10y. The test `a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value` keeps that deck. The failure belongs to `ngspice -b`: under the shared engine the fork finishes the same charge, so the test runs both engines. The lattice search of that sample runs no such charge and converges under both, but a failed run is never given a value, so an entry whose search meets one stays out until its searches run clean.
 
@@ -377,7 +430,7 @@ For every converged entry the program writes a standalone playback deck in `deck
 
 | Column | Meaning |
 |---|---|
-| cell, latch, node | cell, latch, struck node |
+| cell, flavour, latch, node | cell by short name, its flavour (R, L or SL), latch, struck node |
 | held, node_level, clock | held bit, the node's own level, storing clock level |
 | corner, card, vdd, temp, extrapolated | corner, and whether its temperature lies outside -40 to 125 C |
 | age, dvth_mv | `fresh` or the age's name, and the threshold shift in mV (0 when fresh) |
@@ -395,8 +448,8 @@ These figures are printed by `run` and `check`.
 | `playback_misses` | playback points that did not stay intact or flip |
 | `charge_error_pct` | largest error of the delivered charge over all runs |
 | `supply_deviations` | entries whose Qcrit fell with the higher supply, or whose check could not decide |
-| `entries_CELL` | entries written for the cell, fresh and aged |
-| `least_fc_CELL` | least fresh Qcrit of the cell, printed only when none of its entries missed |
+| `entries_CELL` | entries written for the cell, fresh and aged; `entries_CELL_FLAVOUR` in a run of several flavours |
+| `least_fc_CELL` | least fresh Qcrit of the cell over the corners, printed only when none of its entries missed; `least_fc_CELL_FLAVOUR` in a run of several flavours |
 | `moved` | rows that moved against the baseline, added or removed, entries and least values together |
 | `digits_changed` | compared entries whose value differs at all from the baseline, moved or not; a reported figure that no limit judges |
 
@@ -404,7 +457,7 @@ These figures are printed by `run` and `check`.
 
 Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far, and under the shared engine the base decks run to their pause, the forks and the restarted workers.
 
-The least fresh Qcrit of each cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after the cold run named in "Ageing". A run that starts warm from the baseline ends on the same lattice pairs when nothing changed, so it prints these values digit for digit. The aged values are in the section "Ageing".
+The least fresh Qcrit of each R cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after the cold run named in "Ageing". A run that starts warm from the baseline ends on the same lattice pairs when nothing changed, so it prints these values digit for digit. The aged values are in the section "Ageing", and those of L and SL in "Flavours".
 
 | Cell | tt | ff | ss | Entry that gives it |
 |---|---|---|---|---|
@@ -425,13 +478,13 @@ The baseline is the table you accepted last, committed as `baseline/qcrit.csv` a
 - It replaces only the rows of the cells, corners and ages that the run covered, which `run.toml` in the output folder records, and keeps every other row. A least value is replaced only where its cell was run in full at that corner and age.
 - It prints what it replaced, group by group, with the old and new least value.
 
-A run with `--cells DHLx1 --corners tt` followed by `moat-watch baseline` therefore changes the 8 DHLx1 rows at tt, fresh and aged, and keeps the other 244. With `--ages fresh` as well it changes the 4 fresh rows and keeps the aged ones. Re-baseline after every change you accept. A difference you leave in the baseline becomes a false candidate at the next real move.
+A run with `--cells DHLx1 --flavours R --corners tt` followed by `moat-watch baseline` therefore changes the 8 R rows of DHLx1 at tt, fresh and aged, and keeps the other 748. With `--ages fresh` as well it changes the 4 fresh rows and keeps the aged ones. Re-baseline after every change you accept. A difference you leave in the baseline becomes a false candidate at the next real move.
 
 ## Diff
 
 `moat-watch run` diffs the entries it ran against `baseline/`, writes `diff.txt` beside the table, prints it on standard error and prints `moved = N` and `digits_changed = N` on standard output. On the lattice a run warm from the baseline with nothing changed writes `digits_changed = 0`. `moat-watch check` does the same for its corner. `moat-watch diff NEW OLD` diffs two written tables. Each of NEW and OLD is a table file or its folder, and `least.csv` sits beside it.
 
-An entry is keyed by cell, latch, node, held, clock, corner and age. It has moved when it differs from the baseline by more than 5% of the baseline value, or by more than the wider of its two brackets where that is larger. Least values are diffed against the stored `least.csv` by the same rule, with the brackets of the entries that gave them, and are never recomputed from the entries. An entry or least value that appears or vanishes is named as added or removed. All of these count in `moved`. An entry that the new run missed is listed apart and not counted, because `unconverged` and `playback_misses` count it already. A cell, corner and age with no baseline row at all, such as a corner you just added, is listed as not compared.
+An entry is keyed by cell, flavour, latch, node, held, clock, corner and age, so an entry is compared only with the same flavour's. It has moved when it differs from the baseline by more than 5% of the baseline value, or by more than the wider of its two brackets where that is larger. Least values are diffed against the stored `least.csv` by the same rule, with the brackets of the entries that gave them, and are never recomputed from the entries. An entry or least value that appears or vanishes is named as added or removed. All of these count in `moved`. An entry that the new run missed is listed apart and not counted, because `unconverged` and `playback_misses` count it already. A cell, corner and age with no baseline row at all, such as a corner you just added, is listed as not compared.
 
 Each moved row names one cause from its provenance.
 
@@ -497,13 +550,13 @@ Five bugs are planted in copies of the project to show that a real bench bug mov
 
 | Fault | Patch | Judged by |
 |---|---|---|
-| Wrong storage node | `wrong_storage_node.patch`: the strike goes into the other node of the pair | `moat-watch run --cells DHLx1 --corners tt` exits 3 and prints `Moved rows` |
+| Wrong storage node | `wrong_storage_node.patch`: the strike goes into the other node of the pair | `moat-watch run --cells DHLx1 --flavours R --corners tt` exits 3 and prints `Moved rows` |
 | Keeper length | `keeper_length.patch`: every keeper device is written into the decks with twice its length | the same command |
 | NBTI sign | `nbti_sign.patch`: the aged model copy lowers `dvtshift` by dVth instead of raising it | the same command, which runs DHLx1 fresh and aged |
 | Charge unit | `charge_unit.patch`: Qcrit and its bracket are written in pC under an fC header | the same command |
 | Least reduction | `least_reduction.patch`: `least.csv` keeps the greatest Qcrit of a cell instead of the least | the same command |
 
-Every fault is judged on one fixed cell and corner, DHLx1 at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The charge-unit fault scales every value that the command writes, and the least fault picks net088 held 0 in place of MH held 0 for both least values of DHLx1. Those two leave every deck alone, so their command takes its searches from the cache and makes only its 16 playback runs.
+Every fault is judged on one fixed cell, flavour and corner, DHLx1 of R at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The charge-unit fault scales every value that the command writes, and the least fault picks net088 held 0 in place of MH held 0 for both least values of DHLx1. Those two leave every deck alone, so their command takes its searches from the cache and makes only its 16 playback runs.
 
 These are the moved rows of each fault, from runs of the program of commit ecb8d79 with each patch applied, on copies of the project (`moat-watch run --cells DHLx1 --corners tt --jobs 1` for the first two, `moat-watch run --jobs 4` for the others). Every moved row names `bench`, because only the program differs from the baseline's.
 
@@ -531,4 +584,4 @@ Since the charge lattice, the charge-unit and least faults are judged by the one
 
 ## Not built yet
 
-The parts of the next release that are not built stand in `signoff/pending`, a row each: the L and SL flavours, spread studies on Slurm, the kit's other storage cells of the six cells' topologies, and the set and reset flop with the clock gates that hold extra devices.
+The parts of the next release that are not built stand in `signoff/pending`, a row each: spread studies on Slurm, the kit's other storage cells of the six cells' topologies, and the set and reset flop with the clock gates that hold extra devices.
