@@ -222,14 +222,20 @@ mod tests {
         ]
     }
 
+    /// Write the committed rows and their least values as a baseline folder.
+    fn write_committed(base: &Path) -> Vec<Row> {
+        let old = committed();
+        std::fs::create_dir_all(base).unwrap();
+        table::write_table_noted(&Baseline::table_path(base), "first", "fC", &old).unwrap();
+        table::write_least_noted(&Baseline::least_path(base), "first", "fC", &table::least(&old, &BTreeSet::new())).unwrap();
+        old
+    }
+
     #[test]
     fn a_partial_run_replaces_only_its_groups() {
         let dir = tempfile::tempdir().unwrap();
         let (run, base) = (dir.path().join("run"), dir.path().join("baseline"));
-        let old = committed();
-        std::fs::create_dir_all(&base).unwrap();
-        table::write_table_noted(&Baseline::table_path(&base), "first", "fC", &old).unwrap();
-        table::write_least_noted(&Baseline::least_path(&base), "first", "fC", &table::least(&old, &BTreeSet::new())).unwrap();
+        let old = write_committed(&base);
 
         let new = [at("DHLx1", "MH", "tt", 0.72), at("DHLx1", "MS", "tt", 0.91)];
         run_folder(&run, &new, &[], &["DHLx1"], &["tt"], 2);
@@ -255,10 +261,7 @@ mod tests {
     fn a_run_of_one_flavour_keeps_the_other_flavours_rows() {
         let dir = tempfile::tempdir().unwrap();
         let (run, base) = (dir.path().join("run"), dir.path().join("baseline"));
-        let old = committed();
-        std::fs::create_dir_all(&base).unwrap();
-        table::write_table_noted(&Baseline::table_path(&base), "first", "fC", &old).unwrap();
-        table::write_least_noted(&Baseline::least_path(&base), "first", "fC", &table::least(&old, &BTreeSet::new())).unwrap();
+        let old = write_committed(&base);
 
         // The L rows of DHLx1 at tt, under a coverage that names the L cell
         let new: Vec<Row> =

@@ -541,7 +541,8 @@ mod tests {
             let message = format!("{:#}", parse_cells(text, "cells.toml").unwrap_err());
             assert!(message.contains(expected), "{message}");
         };
-        fails("cells = [\"DHLx1_ASAP7_75t_R\"]\n", "cells.toml:1: DHLx1_ASAP7_75t_R names its flavour; list the cell as DHLx1");
+        fails("cells = [\"DHLx1_ASAP7_75t_R\"]\n", "cells.toml:1: DHLx1_ASAP7_75t_R names its flavour; list the cell as DHLx1 and its flavours");
+        fails("cells = [\"ICGx2p67DC_ASAP7_75t_SL\"]\n", "ICGx2p67DC_ASAP7_75t_SL names its flavour; list the cell as ICGx2p67DC and");
         fails("cells = [\"DHLx1\", \"DHLx1\"]\n", "cells.toml:1: cell DHLx1 is listed twice");
         fails("cells = []\n", "cells.toml:1: the cell list is empty");
         fails("cells = [\"DHLx1\"]\nflavours = []\n", "cells.toml:2: the flavour list is empty");

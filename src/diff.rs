@@ -631,6 +631,17 @@ mod tests {
         assert_eq!((d.compared, d.moved.len(), d.removed.len(), d.least_moved.len()), (1, 1, 0, 1));
         assert_eq!(d.moved[0].key.flavour, "L");
         assert_eq!(d.least_moved[0].group, Group::new("DHLx1", "L", "tt", "fresh"));
+
+        // A miss of the L entry excuses the L least value only
+        let all = Scope::default();
+        let missed_l = Scope { missed: BTreeSet::from([flavoured("L", 0.5).key()]), ..Scope::default() };
+        let (new, old) = ([flavoured("R", 0.7)], [flavoured("R", 0.7), flavoured("L", 0.5)]);
+        let run = |scope: &Scope| diff((&new, &least_of(&new)), (&old, &least_of(&old)), scope, &KitCards::new(), &Fake::new(&[])).unwrap();
+        let (d, excused) = (run(&all), run(&missed_l));
+        assert_eq!((d.removed.len(), d.least_removed.len()), (1, 1), "without the miss the L row and least value are removed");
+        assert_eq!((excused.missed.len(), excused.removed.len(), excused.least_removed.len(), excused.count()), (1, 0, 0, 0));
+        let missed_r = Scope { missed: BTreeSet::from([flavoured("R", 0.7).key()]), ..Scope::default() };
+        assert_eq!(run(&missed_r).least_removed, [Group::new("DHLx1", "L", "tt", "fresh")], "an R miss does not excuse L");
     }
 
     #[test]

@@ -121,6 +121,8 @@ mod tests {
         assert_eq!(Flavour::of_cell("DHLx1_ASAP7_75t_L"), Some(Flavour::L));
         assert_eq!(Flavour::of_cell("DHLx1_ASAP7_75t_R"), Some(Flavour::R));
         assert_eq!(Flavour::of_cell("DHLx1_ASAP7_75t_XL"), None);
+        assert_eq!(Flavour::of_cell("DHLx1_ASAP7_75t_LVT"), None, "a suffix must be the whole flavour name");
+        assert_eq!(Flavour::of_cell("DHLx1_ASAP7_75t_SLx"), None);
         assert_eq!(Flavour::of_cell("DHLx1"), None);
         assert_eq!(flavour_name("TWO"), "");
     }

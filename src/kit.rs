@@ -697,6 +697,16 @@ pub fn kit_corners(pdk_root: &Path, flow_home: &Path, flavour: Flavour) -> Vec<K
         .collect()
 }
 
+/// Take the header of a kit corner that every flavour's header agrees with: the first one read.
+pub fn agreed_header(corner: &str, headers: Vec<LibertyHeader>) -> Result<LibertyHeader> {
+    let mut headers = headers.into_iter();
+    let first = headers.next().with_context(|| format!("kit corner {corner}: no flavour's header to read"))?;
+    for other in headers {
+        same_corner(corner, &first, &other)?;
+    }
+    Ok(first)
+}
+
 /// Check that two flavours' headers of one kit corner give the same supply, temperature and units.
 pub fn same_corner(corner: &str, first: &LibertyHeader, other: &LibertyHeader) -> Result<()> {
     let mut differ = Vec::new();
@@ -814,6 +824,19 @@ mod tests {
     }
 
     #[test]
+    fn the_agreed_header_is_the_first_and_a_later_one_that_differs_stops_it() {
+        let named = |path: &str, vdd: f64| LibertyHeader { path: PathBuf::from(path), vdd, ..header("1mA", "1ps") };
+        let agreed = agreed_header("tt", vec![named("/nokit/R.lib", 0.7), named("/nokit/L.lib", 0.7), named("/nokit/SL.lib", 0.7)]).unwrap();
+        assert_eq!(agreed.path, PathBuf::from("/nokit/R.lib"));
+
+        // The third differs from the first; the message names the first file, then the third
+        let third = agreed_header("tt", vec![named("/nokit/R.lib", 0.7), named("/nokit/L.lib", 0.7), named("/nokit/SL.lib", 0.63)]);
+        let message = third.unwrap_err().to_string();
+        assert!(message.contains("kit corner tt: /nokit/R.lib and /nokit/SL.lib differ in nom_voltage 0.7 against 0.63"), "{message}");
+        assert!(agreed_header("tt", Vec::new()).unwrap_err().to_string().contains("no flavour's header"));
+    }
+
+    #[test]
     fn a_header_that_differs_between_flavours_names_both_files() {
         let first = LibertyHeader { path: PathBuf::from("/nokit/SEQ_RVT_TT.lib"), ..header("1mA", "1ps") };
         let mut other = LibertyHeader { path: PathBuf::from("/nokit/SEQ_LVT_TT.lib"), ..header("1mA", "1ps") };
@@ -826,10 +849,13 @@ mod tests {
         assert!(message.contains("nom_voltage 0.701 against 0.7"), "{message}");
         let hot = LibertyHeader { temperature: 26.0, ..first.clone() };
         assert!(same_corner("tt", &first, &hot).unwrap_err().to_string().contains("nom_temperature 25 against 26"));
+        assert!(same_corner("tt", &hot, &first).unwrap_err().to_string().contains("nom_temperature 26 against 25"));
         let slow = LibertyHeader { time_unit: unit("1ns", 's'), ..first.clone() };
         assert!(same_corner("tt", &first, &slow).unwrap_err().to_string().contains("time_unit 1ps against 1ns"));
+        assert!(same_corner("tt", &slow, &first).unwrap_err().to_string().contains("time_unit 1ns against 1ps"));
         let small = LibertyHeader { current_unit: unit("1uA", 'A'), ..first.clone() };
         assert!(same_corner("tt", &first, &small).unwrap_err().to_string().contains("current_unit 1mA against 1uA"));
+        assert!(same_corner("tt", &small, &first).unwrap_err().to_string().contains("current_unit 1uA against 1mA"));
     }
 
     #[test]

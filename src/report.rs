@@ -392,9 +392,16 @@ mod tests {
         assert_eq!(f.entries, BTreeMap::from([("DHLx1_L".to_string(), 1), ("DHLx1_R".to_string(), 2)]));
         assert_eq!(f.least_fc, BTreeMap::from([("DHLx1_L".to_string(), 0.80), ("DHLx1_R".to_string(), 0.70)]));
 
-        // One flavour keeps the short names that the sign-off rows use
+        // One flavour keeps the short names that the sign-off rows use, however many cells it runs
         let f = figures(&[], &[l.clone()], &crate::table::least(&[l], &BTreeSet::new()), &both[1..]);
         assert_eq!((f.entries["DHLx1"], f.least_fc["DHLx1"]), (1, 0.80));
+        let two = ["DHLx1_ASAP7_75t_R".to_string(), "DLLx2_ASAP7_75t_R".to_string()];
+        let f = figures(&[], &[r.clone()], &[], &two);
+        assert_eq!(f.entries, BTreeMap::from([("DHLx1".to_string(), 1), ("DLLx2".to_string(), 0)]));
+
+        // A cell of several flavours with no written row still gets its own zero
+        let f = figures(&[], &[r], &[], &["DHLx1_ASAP7_75t_L".to_string(), "DHLx1_ASAP7_75t_SL".to_string(), "DHLx1_ASAP7_75t_R".to_string()]);
+        assert_eq!(f.entries, BTreeMap::from([("DHLx1_L".to_string(), 0), ("DHLx1_R".to_string(), 1), ("DHLx1_SL".to_string(), 0)]));
     }
 
     #[test]

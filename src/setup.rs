@@ -10,7 +10,7 @@ use crate::kit::{ChargeUnit, LibertyHeader};
 use crate::rerun::BenchRerunner;
 use crate::table::{self, Key, Least, Miss, Row};
 use crate::deck::{file_sha, Provenance};
-use crate::kit::{kit_corners, read_liberty_header, read_pin_roles, read_spice_header, same_corner};
+use crate::kit::{agreed_header, kit_corners, read_liberty_header, read_pin_roles, read_spice_header};
 use crate::netlist::{read_subckt, short_name, subckt_names};
 use crate::pool::{ngspice_version, pool_size, Pool};
 use crate::report;
@@ -172,13 +172,11 @@ pub struct Done {
 
 /// Read the header of a kit corner in each flavour, which must agree, and return the first.
 fn corner_header(common: &Common, corner: &str, flavours: &[Flavour]) -> Result<LibertyHeader> {
-    let first = flavours.first().context("no flavour to run")?;
-    let header_of = |f: &Flavour| read_liberty_header(&f.liberty(&common.flow, &corner.to_ascii_uppercase()));
-    let header = header_of(first)?;
-    for other in &flavours[1..] {
-        same_corner(corner, &header, &header_of(other)?)?;
-    }
-    Ok(header)
+    let headers = flavours
+        .iter()
+        .map(|f| read_liberty_header(&f.liberty(&common.flow, &corner.to_ascii_uppercase())))
+        .collect::<Result<Vec<_>>>()?;
+    agreed_header(corner, headers)
 }
 
 /// Read the corners of a run: the corner list where there is one, else the kit corners.

@@ -981,6 +981,20 @@ mod tests {
         }
     }
 
+    #[test]
+    fn a_spread_covers_its_own_cells_flavours_corners_and_ages() {
+        let base = row(ENTRY, "MH", 0.7, 0.6);
+        assert!(scope().covers(&base));
+        for other in [
+            SpreadRow { flavour: "L".into(), ..base.clone() },
+            SpreadRow { cell: "DLLx2".into(), ..base.clone() },
+            SpreadRow { corner: "ff".into(), ..base.clone() },
+            SpreadRow { age: "10y".into(), ..base.clone() },
+        ] {
+            assert!(!scope().covers(&other), "{}", other.label());
+        }
+    }
+
     fn scope() -> SpreadScope {
         SpreadScope {
             cells: [("DHLx1".to_string(), "R".to_string())].into(),

@@ -151,6 +151,39 @@ mod tests {
         pairs.iter().map(|(n, v)| (n.to_string(), *v)).collect()
     }
 
+    /// The cell of two PMOS with its devices on another threshold flavour's models.
+    fn two_pmos_of(models: &str) -> Cell {
+        let mut cell = two_pmos();
+        for device in &mut cell.subckt.devices {
+            device.model = device.model.replace("rvt", models);
+        }
+        cell
+    }
+
+    fn shift(base: &str, dvth_mv: f64) -> AgeShift {
+        let copy = ModelCopy { name: format!("{base}_nbti_10y"), kind: "bsimcmg_va".into(), params: Vec::new() };
+        AgeShift { name: "10y".into(), dvth_mv, ageing_sha: "a".into(), base: base.into(), copy }
+    }
+
+    #[test]
+    fn each_cell_takes_the_ages_of_its_own_pmos_model() {
+        let shifts = BTreeMap::from([
+            ("pmos_lvt".to_string(), vec![shift("pmos_lvt", 53.55)]),
+            ("pmos_rvt".to_string(), vec![shift("pmos_rvt", 50.67)]),
+            ("pmos_slvt".to_string(), vec![shift("pmos_slvt", 56.31)]),
+        ]);
+        for (models, dvth_mv) in [("rvt", 50.67), ("lvt", 53.55), ("slvt", 56.31)] {
+            let found = shifts_of(&shifts, &two_pmos_of(models), "tt").unwrap();
+            assert_eq!((found.len(), found[0].base.as_str(), found[0].dvth_mv), (1, format!("pmos_{models}").as_str(), dvth_mv));
+        }
+
+        // A fresh run has no ages; a model with none fails, naming it
+        assert!(shifts_of(&BTreeMap::new(), &two_pmos(), "tt").unwrap().is_empty());
+        let only_lvt = BTreeMap::from([("pmos_lvt".to_string(), vec![shift("pmos_lvt", 53.55)])]);
+        let message = shifts_of(&only_lvt, &two_pmos(), "ss").unwrap_err().to_string();
+        assert!(message.contains("TWO: no ages were made from its PMOS model pmos_rvt at ss"), "{message}");
+    }
+
     #[test]
     fn pmos_nodes_are_gates_and_channels() {
         assert_eq!(two_pmos().pmos_nodes(), ["VDD", "g1", "g2", "n1", "n2"]);

@@ -530,6 +530,14 @@ pub mod tests {
     }
 
     #[test]
+    fn of_equal_values_the_first_row_keeps_the_least() {
+        for (first, second) in [("MH", "MS"), ("MS", "MH")] {
+            let l = least(&[row("A", first, 0.7), row("A", second, 0.7)], &BTreeSet::new());
+            assert_eq!(l[0].node, first, "the earlier of two equal entries names the least value");
+        }
+    }
+
+    #[test]
     fn least_is_kept_per_flavour_in_either_order() {
         let flavoured = |flavour: &str, node: &str, q: f64| Row { flavour: flavour.into(), ..row("A", node, q) };
         let rows = [flavoured("R", "MH", 1.2), flavoured("L", "MH", 0.5), flavoured("R", "MS", 0.9), flavoured("L", "MS", 0.6)];
