@@ -279,6 +279,9 @@ mod tests {
         assert!(lines.contains(&"kept 6 rows of other cells, corners and ages".to_string()), "{lines:?}");
         let stored = Baseline::read(&base).unwrap().unwrap();
         assert_eq!(stored.rows.len(), 8);
+        for kept in &old {
+            assert!(stored.rows.contains(kept), "lost {}", kept.key());
+        }
         let least: Vec<(&str, &str, f64)> =
             stored.least.iter().filter(|l| l.cell == "DHLx1" && l.corner == "tt").map(|l| (l.flavour.as_str(), l.node.as_str(), l.qcrit)).collect();
         assert_eq!(least, [("L", "MH", 0.62), ("R", "MH", 0.70)]);

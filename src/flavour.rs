@@ -85,6 +85,11 @@ pub fn flavour_name(full: &str) -> &'static str {
     Flavour::of_cell(full).map_or("", Flavour::name)
 }
 
+/// Short name and flavour name of a full cell name, as the table writes them.
+pub fn cell_and_flavour(full: &str) -> (String, String) {
+    (crate::netlist::short_name(full).to_string(), flavour_name(full).to_string())
+}
+
 /// Read a `--flavours` selection, keeping the given order and refusing a repeat.
 pub fn parse_list(names: &[String]) -> Result<Vec<Flavour>> {
     let mut list = Vec::new();

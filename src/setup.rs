@@ -89,11 +89,6 @@ pub fn pin_libraries(flow: &Path, flavours: &[Flavour]) -> BTreeMap<String, Path
     flavours.iter().map(|f| (f.name().to_string(), f.liberty(flow, "TT"))).collect()
 }
 
-/// Short name and flavour of a full kit cell name.
-fn cell_and_flavour(full: &str) -> (String, String) {
-    (short_name(full).to_string(), flavour::flavour_name(full).to_string())
-}
-
 /// Keep the configured cells that a selection names by short name, in configured order.
 fn select_cells<'a>(configured: &'a [String], wanted: &[String]) -> Result<Vec<&'a String>> {
     if let Some(full) = wanted.iter().find(|w| Flavour::of_cell(w).is_some()) {
@@ -649,7 +644,7 @@ impl Setup {
     ) -> Result<usize> {
         let scope = Scope {
             corners: self.corners.iter().map(|c| c.name.clone()).collect(),
-            cells: self.cells.iter().map(|c| cell_and_flavour(&c.subckt.name)).collect(),
+            cells: self.cells.iter().map(|c| flavour::cell_and_flavour(&c.subckt.name)).collect(),
             ages: self.age_names().into_iter().collect(),
             pairs: BTreeMap::new(),
             missed: done.misses.iter().map(Miss::key).collect(),
@@ -739,7 +734,7 @@ pub fn diff_tables(
     let coverage = Coverage::path(new_table.parent().unwrap_or(Path::new(".")));
     let (cells, corners, ages) = if coverage.is_file() {
         let c = Coverage::read(new_table.parent().unwrap_or(Path::new(".")))?;
-        (c.cells.iter().map(|n| cell_and_flavour(n)).collect(), c.corners.into_iter().collect(), c.ages.into_iter().collect())
+        (c.cells.iter().map(|n| flavour::cell_and_flavour(n)).collect(), c.corners.into_iter().collect(), c.ages.into_iter().collect())
     } else {
         let column = |f: fn(&Row) -> &String| new_rows.iter().map(|r| f(r).clone()).collect();
         (new_rows.iter().map(|r| (r.cell.clone(), r.flavour.clone())).collect(), column(|r| &r.corner), column(|r| &r.age))

@@ -864,11 +864,7 @@ pub fn compare(done: &SpreadDone, setup: &Setup, baseline: &Path, out: &Path, ki
         bail!("{}: the spread baseline is in {unit}, the spread in {}", path.display(), done.unit);
     }
     let scope = SpreadScope {
-        cells: setup
-            .cells
-            .iter()
-            .map(|c| (short_name(&c.subckt.name).to_string(), crate::flavour::flavour_name(&c.subckt.name).to_string()))
-            .collect(),
+        cells: setup.cells.iter().map(|c| crate::flavour::cell_and_flavour(&c.subckt.name)).collect(),
         corners: setup.corners.iter().map(|c| c.name.clone()).collect(),
         ages: setup.age_names().into_iter().collect(),
         missed: done.misses.iter().map(Miss::group).collect(),
