@@ -2,6 +2,38 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## L and SL flavours
+
+The pass of commit 5afce5b characterised every R cell as before and, in a step of its own, the fixed sample of L and SL, DFFHQNx1 and DHLx1 at tt, ff and ss, fresh and aged, and signed off all three configurations.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 2 s | as below |
+| build | 153 s | `cargo build --release --locked` |
+| tests | 656 s | `cargo test --release --locked`; `tests/reference.rs` now runs the reference of 378 entries, 42 in each flavour at each corner |
+| characterise | 517 s | `moat-watch run --flavours R`, 252 entries on 2 workers: 504 pauses, 1,260 forks, 3 threshold runs, 504 playback runs; `moved = 0`, `digits_changed = 0` |
+| flavours | 291 s | `moat-watch run --flavours L,SL --cells DFFHQNx1,DHLx1 --out build/qcrit-flavours`, 168 entries: 336 pauses, 840 forks, 6 threshold runs, 336 playback runs; `moved = 0`, `digits_changed = 0` |
+| spread | 63 s | `moat-watch spread --cells DHLx1 --flavours R --corners tt`, `moved = 0` |
+| signoff | 672 s | `moat-watch`: lock 3 of 3, spec 18 of 18 in 188 s, faults 5 of 5 in 342 s; `moat-watch-l`: lock 2 of 2, spec 8 of 8 in 70 s; `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 67 s; all three `SIGNOFF PASS` |
+| whole pass | 2,354 s | 39.2 minutes, inside the 60 |
+
+A second pass, of commit 94b6ee3, which adds the tests of review row G8 and the baseline written again on the final program, passed in 2,212 s (36.9 minutes): build 172 s, tests 689 s, characterise 370 s, flavours 248 s, spread 87 s, and signoff 644 s with spec 18 of 18 in 208 s and faults 5 of 5 in 311 s for `moat-watch`, spec 8 of 8 in 57 s for `moat-watch-l` and in 65 s for `moat-watch-sl`, all three `SIGNOFF PASS`. Its runs printed no stale provenance, because the baseline's `bench_sha` is that program's.
+
+The flavour sample added 291 s of characterisation and 137 s of sign-off, 428 s against the 720 s that "moat-watch architecture", section "Budgets", estimates for them. The characterise step took 517 s for the same 252 entries that took 383 s in the pass of 42942fe and 482 s in that of fa0c6ba, within the spread of earlier passes, so the sections below keep their figures.
+
+### Baseline of three flavours
+
+`baseline/qcrit.csv` and `least.csv` hold all six cells of every flavour, fresh and aged, 756 entries and 108 least values. They come from one full run outside CI, from an empty cache, with the shared engine and the downward probe of a cold start, on 6 workers of the 8-core machine while other work shared it:
+
+| Run | Time | Runs |
+|---|---|---|
+| `moat-watch run --no-baseline --jobs 6`, every search cold, then `moat-watch baseline` | 1,350 s (22.5 minutes; 7,568 s of user CPU) | 1,512 pauses, 20,569 forks, 9 threshold runs (3 PMOS models at 3 corners), 1,512 playback runs: 27.2 runs per entry; all 756 entries converged, no probe flipped, every bracket 0.7146%, `supply_deviations = 0` |
+| `moat-watch spread --flavours R --jobs 7` on that run's table, then `moat-watch baseline` | 52 s | 20,024 sample searches from the cache of the R spread on the lattice, 504 playback runs; every row equal to the one it replaced but `bench_sha` and the deck name |
+
+The R entries of the cold run equal the lattice baseline's entry by entry in value, bracket, runs and every provenance column but `bench_sha`. The R run alone took 433 s on 6 workers ("Baseline on the lattice" below), so three flavours took 3.1 times as long for 3 times the entries. The estimate for a full matrix of three flavours in "moat-watch architecture", section "Budgets", about 8,300 runs and 38 minutes on 2 cores with the callback engine, takes 11 runs per warm entry; this cold run made 27.2 per entry, and its 7,568 s of user CPU are 126 minutes of one core. No spread of L or SL has been run, and `baseline/spread.csv` holds R alone.
+
+On commit a732c51 the same two commands ran again with 6 workers and the cache that the first run filled: `moat-watch run --no-baseline --jobs 6` simulated no search run (20,578 from the cache) and made its 1,512 playback runs, the spread its 504, and `moat-watch baseline` wrote the committed files, whose values equal the first run's.
+
 ## Charge lattice
 
 The pass of commit 42942fe searched every entry on the charge lattice, warm from the lattice baseline, and judged the charge-unit and least-reduction faults by the one-cell command of the other faults.

@@ -67,7 +67,7 @@ cells = ["DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx1", "DLLx2", "ICGx3"]
 flavours = ["R", "L", "SL"]
 ```
 
-Every kit corner's supply, temperature and units come from the Liberty header of each flavour run, and all must agree. The LVT and SLVT headers give the same values as the RVT ones; a header that differs stops the run before any simulation and names both files. A cell named with its flavour in `cells.toml` or `--cells` is refused, with the short name to give instead.
+Every kit corner's supply, temperature and units come from the Liberty header of each flavour run, and all must agree. The LVT and SLVT headers give the same values as the RVT ones; a header that differs stops the run before any simulation and names both files. A cell named with its flavour, such as `DHLx1_ASAP7_75t_L`, in `cells.toml` or `--cells` is refused with a message that says how to give it.
 
 The flavour is a column of `table.csv`, `least.csv`, `misses.csv`, `supply.csv` and `spread.csv`. An entry's key, a least value's group, the diff and the baseline all hold it, so an L entry is never compared with an R one, and a run of one flavour replaces only that flavour's rows of the baseline. Deck names carry it too, as `tt_DHLx1_L_latch_MH_h0.sp`. A run of several flavours names each cell's figures with the flavour, such as `entries_DHLx1_L`; a run of one, as each sign-off bench is, names them by cell alone.
 
