@@ -17,7 +17,7 @@ The pass of commit 5afce5b characterised every R cell as before and, in a step o
 | signoff | 672 s | `moat-watch`: lock 3 of 3, spec 18 of 18 in 188 s, faults 5 of 5 in 342 s; `moat-watch-l`: lock 2 of 2, spec 8 of 8 in 70 s; `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 67 s; all three `SIGNOFF PASS` |
 | whole pass | 2,354 s | 39.2 minutes, inside the 60 |
 
-A second pass, of commit 94b6ee3, which adds the tests of review row G8 and the baseline written again on the final program, passed in 2,212 s (36.9 minutes): build 172 s, tests 689 s, characterise 370 s, flavours 248 s, spread 87 s, and signoff 644 s with spec 18 of 18 in 208 s and faults 5 of 5 in 311 s for `moat-watch`, spec 8 of 8 in 57 s for `moat-watch-l` and in 65 s for `moat-watch-sl`, all three `SIGNOFF PASS`. Its runs printed no stale provenance, because the baseline's `bench_sha` is that program's.
+A second pass, of commit 94b6ee3, which adds the tests of review row G8 and the baseline written again on the final program, passed in 2,212 s (36.9 minutes): build 172 s, tests 689 s, characterise 370 s, flavours 248 s, spread 87 s, and signoff 644 s with spec 18 of 18 in 208 s and faults 5 of 5 in 311 s for `moat-watch`, spec 8 of 8 in 57 s for `moat-watch-l` and in 65 s for `moat-watch-sl`, all three `SIGNOFF PASS`. Its runs printed no stale provenance, because the baseline's `bench_sha` is that program's. Both passes shared the machine with other work on the other six cores.
 
 The flavour sample added 291 s of characterisation and 137 s of sign-off, 428 s against the 720 s that "moat-watch architecture", section "Budgets", estimates for them. The characterise step took 517 s for the same 252 entries that took 383 s in the pass of 42942fe and 482 s in that of fa0c6ba, within the spread of earlier passes, so the sections below keep their figures.
 
