@@ -169,11 +169,9 @@ pub fn parse_cells(text: &str, name: &str) -> Result<CellList> {
     }
     let line = key_line(text, "cells");
     for (k, cell) in file.cells.iter().enumerate() {
-        if let Some(flavour) = Flavour::of_cell(cell) {
-            bail!(
-                "{name}:{line}: {cell} names its flavour; list the cell as {} and its flavours in `flavours`",
-                &cell[..cell.len() - flavour.name().len() - "_ASAP7_75t_".len()]
-            );
+        if Flavour::of_cell(cell).is_some() {
+            let short = crate::netlist::short_name(cell);
+            bail!("{name}:{line}: {cell} names its flavour; list the cell as {short} and its flavours in `flavours`");
         }
         if file.cells[..k].contains(cell) {
             bail!("{name}:{line}: cell {cell} is listed twice");
