@@ -17,7 +17,7 @@ The pass of commit 5afce5b characterised every R cell as before and, in a step o
 | signoff | 672 s | `moat-watch`: lock 3 of 3, spec 18 of 18 in 188 s, faults 5 of 5 in 342 s; `moat-watch-l`: lock 2 of 2, spec 8 of 8 in 70 s; `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 67 s; all three `SIGNOFF PASS` |
 | whole pass | 2,354 s | 39.2 minutes, inside the 60 |
 
-A second pass, of commit 94b6ee3, which adds the tests of review row G8 and the baseline written again on the final program, passed in 2,212 s (36.9 minutes): build 172 s, tests 689 s, characterise 370 s, flavours 248 s, spread 87 s, and signoff 644 s with spec 18 of 18 in 208 s and faults 5 of 5 in 311 s for `moat-watch`, spec 8 of 8 in 57 s for `moat-watch-l` and in 65 s for `moat-watch-sl`, all three `SIGNOFF PASS`. Its runs printed no stale provenance, because the baseline's `bench_sha` is that program's. Both passes shared the machine with other work on the other six cores.
+A second pass, of commit 94b6ee3, which adds the tests of review row G8 and the baseline written again on the final program, passed in 2,212 s (36.9 minutes): build 172 s, tests 689 s, characterise 370 s, flavours 248 s, spread 87 s, and signoff 644 s with spec 18 of 18 in 208 s and faults 5 of 5 in 311 s for `moat-watch`, spec 8 of 8 in 57 s for `moat-watch-l` and in 65 s for `moat-watch-sl`, all three `SIGNOFF PASS`. Its runs printed no stale provenance, because the baseline's `bench_sha` is that program's. A third pass, of commit 716cdd1, which changes a message of the cell list and carries the baseline written again on it, passed in 2,415 s (40.3 minutes): build 169 s, tests 832 s, characterise 433 s, flavours 243 s, spread 89 s, and signoff 648 s with spec 18 of 18 in 226 s and faults 5 of 5 in 318 s for `moat-watch`, spec 8 of 8 in 55 s and 45 s for `moat-watch-l` and `moat-watch-sl`, all three `SIGNOFF PASS`, with no stale provenance. All three passes shared the machine with other work on the other six cores.
 
 The flavour sample added 291 s of characterisation and 137 s of sign-off, 428 s against the 720 s that "moat-watch architecture", section "Budgets", estimates for them. The characterise step took 517 s for the same 252 entries that took 383 s in the pass of 42942fe and 482 s in that of fa0c6ba, within the spread of earlier passes, so the sections below keep their figures.
 
@@ -32,7 +32,7 @@ The flavour sample added 291 s of characterisation and 137 s of sign-off, 428 s 
 
 The R entries of the cold run equal the lattice baseline's entry by entry in value, bracket, runs and every provenance column but `bench_sha`. The R run alone took 433 s on 6 workers ("Baseline on the lattice" below), so three flavours took 3.1 times as long for 3 times the entries. The estimate for a full matrix of three flavours in "moat-watch architecture", section "Budgets", about 8,300 runs and 38 minutes on 2 cores with the callback engine, takes 11 runs per warm entry; this cold run made 27.2 per entry, and its 7,568 s of user CPU are 126 minutes of one core. No spread of L or SL has been run, and `baseline/spread.csv` holds R alone.
 
-On commit a732c51 the same two commands ran again with 6 workers and the cache that the first run filled: `moat-watch run --no-baseline --jobs 6` simulated no search run (20,578 from the cache) and made its 1,512 playback runs, the spread its 504, and `moat-watch baseline` wrote the committed files, whose values equal the first run's.
+On commit a732c51 the same two commands ran again with 6 workers and the cache that the first run filled: `moat-watch run --no-baseline --jobs 6` simulated no search run (20,578 from the cache) and made its 1,512 playback runs, the spread its 504, and `moat-watch baseline` wrote the committed files, whose values equal the first run's. They ran once more on commit 1af90e9, after a change to a message of the cell list, and the committed files come from that run, again with every value as before.
 
 ## Charge lattice
 
