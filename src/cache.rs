@@ -1,6 +1,7 @@
 //! Result cache
 
-use crate::deck::{sha256_hex, Deck};
+use crate::deck::Deck;
+use crate::digest::sha256_hex;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;

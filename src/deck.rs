@@ -1,12 +1,11 @@
 //! Deck generator
 
 use crate::config::{Options, Pulse};
+use crate::digest::sha256_hex;
 use crate::search::Polarity;
 use anyhow::{Context, Result};
 use minijinja::Environment;
 use serde::Serialize;
-use sha2::{Digest, Sha256};
-use std::path::Path;
 use std::sync::OnceLock;
 
 /// Edge spacing and ramp of the stimulus, before the time scale
@@ -33,10 +32,6 @@ fn templates() -> &'static Environment<'static> {
     })
 }
 
-pub fn sha256_hex(bytes: &[u8]) -> String {
-    Sha256::digest(bytes).iter().map(|b| format!("{b:02x}")).collect()
-}
-
 /// Hash of src/, decks/ and Cargo.lock, taken when the program was built
 pub const SOURCE_SHA: &str = env!("MOAT_SOURCE_SHA");
 
@@ -47,11 +42,6 @@ pub fn bench_sha(pulse: &Pulse, engine: &str) -> String {
 
 fn bench_sha_of(pulse: &Pulse, engine: &str, lattice_steps: u32) -> String {
     sha256_hex(format!("source={SOURCE_SHA} engine={engine} lattice={lattice_steps} {}", pulse.settings()).as_bytes())
-}
-
-pub fn file_sha(path: &Path) -> Result<String> {
-    let bytes = std::fs::read(path).with_context(|| format!("{}: cannot read", path.display()))?;
-    Ok(sha256_hex(&bytes))
 }
 
 #[derive(Clone, Debug, Default, Serialize)]

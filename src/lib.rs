@@ -9,6 +9,7 @@ pub mod config;
 pub mod corners;
 pub mod deck;
 pub mod diff;
+pub mod digest;
 pub mod engine;
 pub mod entry_deck;
 pub mod finder;

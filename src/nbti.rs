@@ -1,7 +1,7 @@
 //! NBTI shifter
 
 use crate::config::{deserialize_keyed, Source};
-use crate::deck::sha256_hex;
+use crate::digest::sha256_hex;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::HashMap;

@@ -86,7 +86,7 @@ impl Subckt {
 
     /// SHA-256 of the canonical text: the netlist hash that the table records.
     pub fn sha256(&self) -> String {
-        crate::deck::sha256_hex(self.canonical_text().as_bytes())
+        crate::digest::sha256_hex(self.canonical_text().as_bytes())
     }
 
     pub fn device(&self, name: &str) -> Option<&Device> {

@@ -2,15 +2,10 @@
 
 use crate::deck::{self, Deck, SETTLED_SHARE};
 use crate::pool::Pool;
-use crate::search::{Outcome, SearchResult};
+use crate::search::{Outcome, SearchResult, COLLISION, POINTS};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
-
-/// Playback points as shares of the estimate
-pub const POINTS: [f64; 2] = [0.95, 1.05];
-/// A playback point this close to an evaluated charge is refused
-pub const COLLISION: f64 = 0.001;
 
 /// Judge measured levels against the held levels.
 ///

@@ -1,7 +1,8 @@
 //! Job pool
 
 use crate::cache::Cache;
-use crate::deck::{sha256_hex, Deck};
+use crate::deck::Deck;
+use crate::digest::sha256_hex;
 use crate::engine::{Answer, Death, Engine, Fork, Request, Shared, Worker};
 use crate::measure::{parse_log, split_measures, version_line};
 use anyhow::{bail, Context, Result};

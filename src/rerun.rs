@@ -1,7 +1,8 @@
 //! Reruns with one input restored
 
 use crate::config::{Options, Pulse};
-use crate::deck::{bench_sha, file_sha, Provenance};
+use crate::deck::{bench_sha, Provenance};
+use crate::digest::file_sha;
 use crate::diff::{Cause, Rerun, RerunJob, Rerunner};
 use crate::engine::Engine;
 use crate::kit::{read_pin_roles, ChargeUnit};

@@ -68,6 +68,11 @@ pub(crate) fn run_doubling<O: Oracle>(oracle: &mut O, charge: f64, polarity: Pol
     }
 }
 
+/// Playback points as shares of the estimate
+pub const POINTS: [f64; 2] = [0.95, 1.05];
+/// A playback point this close to an evaluated charge is refused
+pub const COLLISION: f64 = 0.001;
+
 /// Lattice points per doubling of the charge: every charge a search runs is `2^(k/M)` fC
 pub const LATTICE_STEPS: u32 = 97;
 /// Greatest bracket width a lattice may give, in percent of the estimate
@@ -95,12 +100,12 @@ impl Lattice {
         if resolution > RESOLUTION_LIMIT_PCT {
             bail!("a lattice of {steps} steps per doubling resolves {resolution:.4}%, above the {RESOLUTION_LIMIT_PCT}% limit");
         }
-        for (point, clearance) in crate::playback::POINTS.iter().zip(lattice.playback_clearances()) {
-            if clearance < crate::playback::COLLISION {
+        for (point, clearance) in POINTS.iter().zip(lattice.playback_clearances()) {
+            if clearance < COLLISION {
                 bail!(
                     "a lattice of {steps} steps per doubling puts the {point} playback point {:.4}% from a lattice point, within the {}% clearance",
                     100.0 * clearance,
-                    100.0 * crate::playback::COLLISION
+                    100.0 * COLLISION
                 );
             }
         }
@@ -144,7 +149,7 @@ impl Lattice {
     /// Offsets of the playback points from the pair's lower point, in lattice steps.
     pub fn playback_offsets(&self) -> [f64; 2] {
         let midpoint = (1.0 + self.ratio()) / 2.0;
-        crate::playback::POINTS.map(|p| self.steps as f64 * (p * midpoint).log2())
+        POINTS.map(|p| self.steps as f64 * (p * midpoint).log2())
     }
 
     /// Distance of each playback point from its nearest lattice point, as a share of the point's charge.
@@ -867,7 +872,7 @@ mod tests {
         for t in [0.3333, 0.7321, 1.9] {
             for settings in [Settings::new(10.0), warm(10.0, 1.1 * t)] {
                 let r = search(&mut threshold(t, 2.0 * t), Polarity::Sink, &settings).unwrap();
-                for p in crate::playback::POINTS {
+                for p in POINTS {
                     assert!(!r.collides(p * r.estimate, 0.002), "{t} {p}: {r:?}");
                 }
             }

@@ -2,7 +2,7 @@
 
 use crate::card::ModelCard;
 use crate::config::{deserialize_keyed, Source};
-use crate::deck::sha256_hex;
+use crate::digest::sha256_hex;
 use crate::netlist::{Channel, Device, Subckt};
 use anyhow::{bail, Context, Result};
 use rand_chacha::rand_core::SeedableRng;
