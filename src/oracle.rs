@@ -206,4 +206,16 @@ mod tests {
         assert!(charge_error_pct(0.0, 1.1e-6).is_err());
         assert!(charge_error_pct(0.0, -1.1e-6).is_err());
     }
+
+    #[test]
+    fn reference_charge_exactly_at_its_limit_is_refused() {
+        let below = f64::from_bits(REFERENCE_CHARGE_LIMIT.to_bits() - 1);
+        for delivered in [below, -below] {
+            assert_eq!(charge_error_pct(0.0, delivered).unwrap(), 0.0, "{delivered:e}");
+        }
+        for delivered in [REFERENCE_CHARGE_LIMIT, -REFERENCE_CHARGE_LIMIT] {
+            let err = charge_error_pct(0.0, delivered).unwrap_err().to_string();
+            assert!(err.contains("zero-charge run delivered"), "{delivered:e}: {err}");
+        }
+    }
 }

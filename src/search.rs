@@ -589,6 +589,15 @@ mod tests {
     }
 
     #[test]
+    fn lattice_constant_each_side_of_the_step_range() {
+        // Every lattice this fine fails the playback clearance, so the range shows in which refusal comes first
+        let at_limit = Lattice::new(100_000).unwrap_err().to_string();
+        assert!(at_limit.contains("100000 steps per doubling puts the 0.95 playback point"), "{at_limit}");
+        let past = Lattice::new(100_001).unwrap_err().to_string();
+        assert_eq!(past, "a lattice of 100001 steps per doubling is out of range");
+    }
+
+    #[test]
     fn lattice_points_have_nine_digits_and_index_back() {
         let l = lattice();
         assert_eq!(l.charge(0), 1.0);
