@@ -86,9 +86,9 @@ impl Oracle for EntryOracle<'_> {
     }
 }
 
-/// Run the zero-charge reference of an entry, which must hold the state to the window end.
-pub fn reference_run(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>) -> Result<BTreeMap<String, f64>> {
-    let mut oracle = EntryOracle::new(context, cell, entry, aged, None);
+/// Run the zero-charge reference of an entry, aged or varied or neither, which must hold the state to the window end.
+pub fn reference_run(context: &CornerRun, cell: &Cell, entry: &Entry, aged: Option<&Aged>, varied: Option<&Varied>) -> Result<BTreeMap<String, f64>> {
+    let mut oracle = EntryOracle::new(context, cell, entry, aged, varied);
     reference(&mut oracle)
 }
 

@@ -159,7 +159,7 @@ impl BenchRerunner {
             search_entry(&context, &cell, &entry, None, Some(old.qcrit))?
         } else {
             // Take the stress set from the fresh reference run of the rerun's own inputs
-            let values = reference_run(&context, &cell, &entry, None)?;
+            let values = reference_run(&context, &cell, &entry, None, None)?;
             let stressed = cell.stressed_devices(&node_voltages(&cell, &values)?, corner.vdd)?;
             let dvth_mv = if job.cause == Cause::Age { old.dvth_mv } else { new.dvth_mv };
             let base = read_model(&inputs.card, &pmos_model(std::slice::from_ref(&cell))?)?;

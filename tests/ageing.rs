@@ -215,7 +215,7 @@ fn only_the_stressed_pmos_of_dhlx1_are_aged() {
     };
     let entries = cell.entries(&setup.pulse).unwrap();
     for entry in &entries {
-        let values = reference_run(context, cell, entry, None).unwrap();
+        let values = reference_run(context, cell, entry, None, None).unwrap();
         let stressed = cell.stressed_devices(&node_voltages(cell, &values).unwrap(), context.corner.vdd).unwrap();
         let found: BTreeSet<String> = stressed.iter().cloned().collect();
         eprintln!("stress: {} held {}: {}", entry.node, entry.held as u8, stressed.join(" "));

@@ -17,6 +17,12 @@ fn cache_in(dir: &Path) -> String {
     dir.join("cache").display().to_string()
 }
 
+/// The result cache that the test programs share in cargo's scratch folder, for runs whose
+/// decks other tests run too. No test that counts cached runs takes it.
+fn shared_cache() -> String {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache").display().to_string()
+}
+
 fn text(bytes: &[u8]) -> String {
     String::from_utf8_lossy(bytes).into_owned()
 }
@@ -61,7 +67,7 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     let dir = tempfile::tempdir().unwrap();
     let base = baseline_copy(dir.path());
     let out = dir.path().join("qcrit");
-    let (b, o, cache) = (base.to_str().unwrap(), out.to_str().unwrap(), cache_in(dir.path()));
+    let (b, o, cache) = (base.to_str().unwrap(), out.to_str().unwrap(), shared_cache());
     // Run the fresh entries alone: the aged rows of the same cell and corner must stay too
     let args = ["run", "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--jobs", "2", "--baseline", b, "--out", o];
     let run = moat_watch(&[&args[..], &["--cache", &cache]].concat());
@@ -184,7 +190,7 @@ fn an_extrapolated_corner_runs_and_is_marked() {
     let config = config_with_corners(dir.path(), list);
     let out = dir.path().join("qcrit");
     let (c, o) = (config.to_str().unwrap(), out.to_str().unwrap());
-    let cache = cache_in(dir.path());
+    let cache = shared_cache();
     let run = moat_watch(&["run", "--config", c, "--cells", "DHLx1", "--flavours", "R", "--corners", "tt,hot", "--jobs", "2", "--out", o, "--cache", &cache]);
     let stderr = text(&run.stderr);
     assert_eq!(run.status.code(), Some(0), "{stderr}");

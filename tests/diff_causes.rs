@@ -14,6 +14,11 @@ fn project(relative: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(relative)
 }
 
+/// The result cache that the test programs share in cargo's scratch folder
+fn shared_cache() -> PathBuf {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache")
+}
+
 fn main_binary() -> PathBuf {
     PathBuf::from(env!("CARGO_BIN_EXE_moat-watch"))
 }
@@ -138,7 +143,7 @@ fn run_under(
     options: Option<&Path>,
     pdk: Option<&Path>,
 ) -> Ran {
-    let cache = text(&project("target/diff-causes-cache"));
+    let cache = text(&shared_cache());
     let (config, out, baseline) = (text(config), text(out), text(baseline));
     let mut args = vec!["run", "--config", &config, "--cells", CELL, "--flavours", "R", "--corners", corner];
     args.extend(["--out", &out, "--baseline", &baseline, "--cache", &cache, "--jobs", "2"]);
@@ -164,7 +169,7 @@ fn diff_under(
     out: &Path,
     pdk: Option<&Path>,
 ) -> Ran {
-    let cache = text(&project("target/diff-causes-cache"));
+    let cache = text(&shared_cache());
     let (new, old, config, out) = (text(new), text(old), text(config), text(out));
     let mut args = vec!["diff", &new, &old, "--out", &out, "--config", &config, "--cache", &cache, "--jobs", "2"];
     if let Some(pair) = pair {
@@ -416,12 +421,11 @@ fn make_base() -> Base {
     write(&config.join("cells.toml"), "cells = [\"DHLx1\"]\n");
     write(&config.join("corners.toml"), KIT_TT);
 
-    // Run against an empty baseline, then baseline the run
-    let empty = root.join("empty");
-    std::fs::create_dir_all(&empty).unwrap();
+    // Run warm from the committed baseline, whose DHLx1 rows it must repeat, then baseline the run
     let run_out = root.join("qcrit");
-    let ran = run(&main_binary(), "base", &config, "tt", &run_out, &empty, None);
+    let ran = run(&main_binary(), "base", &config, "tt", &run_out, &project("baseline"), None);
     ran.expect_code("base", 0);
+    assert_eq!(ran.moved(), Some(0), "base: moved against the committed baseline");
     let dir = root.join("baseline");
     let (from, to) = (text(&run_out), text(&dir));
     let made = moat_watch(&main_binary(), "base", &["baseline", "--from", &from, "--to", &to]);
@@ -459,10 +463,54 @@ fn mirror(from: &Path, to: &Path) {
     }
 }
 
+/// Copy the compiled crates of the test's own build into a fresh target folder, leaving out
+/// moat-watch's own files, so that a patched build compiles moat-watch alone.
+///
+/// The files are copied with their modification times, never linked: a crate that cargo did
+/// build again would otherwise be written into the test's own target folder.
+fn seed_target(target: &Path) {
+    let release = target.join("release");
+    if release.join("deps").exists() {
+        return;
+    }
+    let own = Path::new(env!("CARGO_BIN_EXE_moat-watch")).parent().expect("the program lies in a profile folder").to_path_buf();
+    let ours = |name: &str| name.starts_with("moat-watch") || name.starts_with("moat_watch") || name.starts_with("libmoat_watch");
+    let mut copied = 0;
+    for folder in ["deps", "build", ".fingerprint"] {
+        let from = own.join(folder);
+        let entries = std::fs::read_dir(&from).unwrap_or_else(|e| panic!("{}: cannot list: {e}", from.display()));
+        for entry in entries {
+            let entry = entry.unwrap();
+            let name = entry.file_name().to_string_lossy().into_owned();
+            if !ours(&name) {
+                copy_tree(&entry.path(), &release.join(folder).join(&name));
+                copied += 1;
+            }
+        }
+    }
+    eprintln!("patched: seeded {} with {copied} compiled files and folders of {}", release.display(), own.display());
+}
+
+fn copy_tree(from: &Path, to: &Path) {
+    if from.is_dir() {
+        std::fs::create_dir_all(to).unwrap();
+        for entry in std::fs::read_dir(from).unwrap() {
+            let entry = entry.unwrap();
+            copy_tree(&entry.path(), &to.join(entry.file_name()));
+        }
+    } else {
+        std::fs::create_dir_all(to.parent().unwrap()).unwrap();
+        std::fs::copy(from, to).unwrap_or_else(|e| panic!("{}: cannot copy: {e}", from.display()));
+        // Keep the modification time: cargo compares those of a crate and its dependencies
+        let modified = std::fs::metadata(from).and_then(|m| m.modified()).unwrap();
+        std::fs::File::options().write(true).open(to).and_then(|f| f.set_modified(modified)).unwrap();
+    }
+}
+
 /// Build the program with tests/cases/diff/template_NAME.patch applied, as target/patched-bin/moat-watch-NAME.
 ///
-/// Both patches build one after the other in one source copy and one target folder, so the
-/// crates the program uses are compiled once; a second target folder would compile them again.
+/// Both patches build one after the other in one source copy and one target folder, seeded
+/// with the crates that the test's own build compiled, so only moat-watch itself compiles.
 fn build_patched(name: &str) -> PathBuf {
     static BUILDING: Mutex<()> = Mutex::new(());
     let _one_at_a_time = BUILDING.lock().unwrap_or_else(|e| e.into_inner());
@@ -490,13 +538,17 @@ fn build_patched(name: &str) -> PathBuf {
         mirror(&project(file), &source.join(file));
     }
 
-    // Build on two jobs in a slot of its own
+    // Build on two jobs in a slot of its own. moat-watch alone is compiled unoptimised, which takes
+    // a third of the time; its runs spend their time in ngspice, and Rust keeps IEEE arithmetic at
+    // every optimisation level, so the program writes the same digits.
+    seed_target(&target);
     let cargo = std::env::var_os("CARGO").unwrap_or_else(|| "cargo".into());
-    eprintln!("{label}: $ CARGO_TARGET_DIR={} cargo build --release --locked --offline --jobs 2", target.display());
+    let args = ["build", "--release", "--locked", "--offline", "--jobs", "2", "--config", "profile.release.package.moat-watch.opt-level=0"];
+    eprintln!("{label}: $ CARGO_TARGET_DIR={} cargo {}", target.display(), args.join(" "));
     let slot = Slot::take();
     let started = Instant::now();
     let built = Command::new(cargo)
-        .args(["build", "--release", "--locked", "--offline", "--jobs", "2"])
+        .args(args)
         .current_dir(&source)
         .env("CARGO_TARGET_DIR", &target)
         .output()
@@ -796,21 +848,23 @@ fn kit_link(folder: &Path) -> PathBuf {
 #[test]
 fn card_edit_with_template_edit_restores_the_card() {
     let label = "card and template";
+    let base = base();
     let program = comment_build();
     let started = Instant::now();
     let dir = tempfile::tempdir().unwrap();
 
-    // Run the kit tt card under one kit root, and a copy with the dvtshift edit on the comment-patched program
+    // Run the kit corner tt under one kit root, warm from the base, and a copy of its card with the
+    // dvtshift edit on the comment-patched program
     let first_root = kit_link(&dir.path().join("kit_a"));
     let new_card = dir.path().join("new.pm");
     shifted_card(&new_card);
-    let corners = corner_entry("tt_old", "tt", 0.70, 25.0) + &corner_entry("tt_new", &text(&new_card), 0.70, 25.0);
+    let corners = KIT_TT.to_string() + &corner_entry("tt_new", &text(&new_card), 0.70, 25.0);
     let config = config_copy(dir.path(), &corners);
     let empty = dir.path().join("empty");
     std::fs::create_dir_all(&empty).unwrap();
     let (out_a, out_b) = (dir.path().join("qcrit_a"), dir.path().join("qcrit_b"));
     let root = Some(first_root.as_path());
-    run_under(&main_binary(), label, (&config, "tt_old"), &out_a, &empty, None, root).expect_code(label, 0);
+    run_under(&main_binary(), label, (&config, "tt"), &out_a, &base.dir, None, root).expect_code(label, 0);
     run_under(program, label, (&config, "tt_new"), &out_b, &empty, None, root).expect_code(label, 0);
     print_shifts(label, &out_b.join("table.csv"), &out_a.join("table.csv"));
     let (new_table, old_table) = (out_b.join("table.csv"), out_a.join("table.csv"));
@@ -821,7 +875,7 @@ fn card_edit_with_template_edit_restores_the_card() {
     let second_root = kit_link(&dir.path().join("kit_b"));
     let file = dir.path().join("diff.txt");
     let tables = (new_table.as_path(), old_table.as_path());
-    let ran = diff_under(program, label, tables, Some("tt_new=tt_old"), &config, &file, Some(&second_root));
+    let ran = diff_under(program, label, tables, Some("tt_new=tt"), &config, &file, Some(&second_root));
     let report = read_report(label, &file);
     expect_moved(label, &ran, &report, "model");
 
@@ -830,7 +884,7 @@ fn card_edit_with_template_edit_restores_the_card() {
     let bare = dir.path().join("kit_none");
     std::fs::create_dir_all(&bare).unwrap();
     let file = dir.path().join("diff_gone.txt");
-    let ran = diff_under(program, &step, tables, Some("tt_new=tt_old"), &config, &file, Some(&bare));
+    let ran = diff_under(program, &step, tables, Some("tt_new=tt"), &config, &file, Some(&bare));
     let report = read_report(&step, &file);
     expect_moved(&step, &ran, &report, "undetermined: model, bench");
     for row in &report.moved {
@@ -844,6 +898,7 @@ fn card_edit_with_template_edit_restores_the_card() {
 #[test]
 fn ageing_change_with_template_comment_restores_the_age() {
     let label = "age and template";
+    let base = base();
     let program = comment_build();
     let started = Instant::now();
     let dir = tempfile::tempdir().unwrap();
@@ -854,13 +909,13 @@ fn ageing_change_with_template_comment_restores_the_age() {
         std::fs::copy(project("config/ageing.toml"), config.join("ageing.toml")).unwrap();
     }
     set_value(&config_b.join("ageing.toml"), "a", "2.2e21");
-    let empty = dir.path().join("empty");
-    std::fs::create_dir_all(&empty).unwrap();
 
-    // Run the second on the comment-patched program: its fresh decks are the base run's, from the cache
+    // Run both warm from the base, which has no aged rows, so each aged search starts from its fresh
+    // Qcrit; the fresh decks are the base run's and come from the cache. The second runs on the
+    // comment-patched program.
     let (out_a, out_b) = (dir.path().join("qcrit_a"), dir.path().join("qcrit_b"));
-    run(&main_binary(), label, &config_a, "tt", &out_a, &empty, None).expect_code(label, 0);
-    run(program, label, &config_b, "tt", &out_b, &empty, None).expect_code(label, 0);
+    run(&main_binary(), label, &config_a, "tt", &out_a, &base.dir, None).expect_code(label, 0);
+    run(program, label, &config_b, "tt", &out_b, &base.dir, None).expect_code(label, 0);
     print_shifts(label, &out_b.join("table.csv"), &out_a.join("table.csv"));
 
     // The bench can't be restored; restoring the age brings the aged entries back

@@ -103,7 +103,9 @@ fn engines_agree_outside_the_final_brackets() {
     let workers = pool_size(None).unwrap();
     let osdi = &setup.osdi;
     let batch_pool = Pool::with_engine(&dir.path().join("batch"), workers, osdi, 1, Some(&dir.path().join("cb")), &Engine::Batch).unwrap();
-    let shared_pool = Pool::with_engine(&dir.path().join("shared"), workers, osdi, 1, Some(&dir.path().join("cs")), &shared(None)).unwrap();
+    // The shared engine's decks are those of other test programs, so its cache is theirs
+    let common = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache");
+    let shared_pool = Pool::with_engine(&dir.path().join("shared"), workers, osdi, 1, Some(&common), &shared(None)).unwrap();
     let shifts = setup.age_shifts(&batch_pool).unwrap();
     let batch = contexts(&setup, &batch_pool, &dir.path().join("db"), &shifts);
     let shared = contexts(&setup, &shared_pool, &dir.path().join("ds"), &shifts);
@@ -121,7 +123,7 @@ fn engines_agree_outside_the_final_brackets() {
                 let (b, s) = (&batch[0], &shared[0]);
                 let label = entry.label("tt");
                 let stress = |context: &CornerRun| {
-                    reference_run(context, cell, entry, None)
+                    reference_run(context, cell, entry, None, None)
                         .and_then(|v| node_voltages(cell, &v))
                         .and_then(|v| cell.stressed_devices(&v, context.corner.vdd))
                 };
@@ -168,7 +170,7 @@ fn pre_strike_check_fails_a_stimulus_that_sets_the_other_state() {
         let pool = Pool::with_engine(dir.path(), 1, &setup.osdi, 1, None, &engine).unwrap();
         let contexts = setup.contexts(&pool, dir.path());
         eprintln!("engine: {} reference of {} with the other stimulus", engine.name(), entry.label("tt"));
-        let message = format!("{:#}", reference_run(&contexts[0], cell, &entry, None).unwrap_err());
+        let message = format!("{:#}", reference_run(&contexts[0], cell, &entry, None, None).unwrap_err());
         assert!(message.contains("did not set the held state before the strike"), "{}: {message}", engine.name());
     }
 }

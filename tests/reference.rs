@@ -32,7 +32,7 @@ fn every_entry_holds_its_state_without_a_strike() {
         jobs.par_iter()
             .filter_map(|(context, cell, entry)| {
                 let label = entry.label(&context.corner.name);
-                match reference_run(context, cell, entry, None) {
+                match reference_run(context, cell, entry, None, None) {
                     Ok(values) if values["qdel"].abs() < 1e-6 => {
                         // Read the stress set of the entry's ages from the same run
                         let stressed = node_voltages(cell, &values)

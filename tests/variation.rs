@@ -124,10 +124,15 @@ fn spread(args: &[&str], dir: &Path) -> (Option<i32>, String, String) {
     (ran.status.code(), stdout, stderr)
 }
 
+/// The result cache that the test programs share in cargo's scratch folder
+fn shared_cache() -> PathBuf {
+    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache")
+}
+
 #[test]
 fn one_and_four_workers_write_the_same_spread() {
     let dir = tempfile::tempdir().unwrap();
-    let cache = dir.path().join("cache");
+    let cache = shared_cache();
     let empty = dir.path().join("no-baseline");
     let nominal = project("baseline");
     let run = |jobs: &str, out: &str| {
@@ -172,7 +177,7 @@ fn an_entry_with_an_unconverged_sample_is_a_miss_and_never_averaged() {
     let dir = tempfile::tempdir().unwrap();
     let pulse = std::fs::read_to_string(project("config/pulse.toml")).unwrap().replace("ceiling_fc = 10.0", "ceiling_fc = 0.8");
     let config = config_with(dir.path(), &[("pulse.toml", pulse)]);
-    let (out, nominal, none, cache) = (dir.path().join("qcrit"), project("baseline"), dir.path().join("none"), dir.path().join("cache"));
+    let (out, nominal, none, cache) = (dir.path().join("qcrit"), project("baseline"), dir.path().join("none"), shared_cache());
     let args = [
         "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--samples", "2",
         "--out", out.to_str().unwrap(), "--nominal", nominal.to_str().unwrap(),
@@ -263,10 +268,11 @@ fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
         let shift = setup.age_shifts(&pool).unwrap().remove(0).remove("pmos_rvt").unwrap().remove(0);
         let contexts = setup.contexts(&pool, dir.path());
 
+        // Take the stress set from the sample's own fresh reference run
         eprintln!("aged sample 5 under the {} engine", engine.name());
-        let fresh = moat_watch::oracle::search_varied(&contexts[0], cell, entry, None, &varied, Some(1.040611)).unwrap();
-        assert!(fresh.search.converged, "{:?}", fresh.search.reason);
-        let stressed = cell.stressed_devices(&fresh.reference, setup.corners[0].vdd).unwrap();
+        let reference = moat_watch::oracle::reference_run(&contexts[0], cell, entry, None, Some(&varied)).unwrap();
+        let voltages = moat_watch::stress::node_voltages(cell, &reference).unwrap();
+        let stressed = cell.stressed_devices(&voltages, setup.corners[0].vdd).unwrap();
         let aged = moat_watch::stress::Aged { shift: &shift, stressed };
         let run = moat_watch::oracle::judge_charge(&contexts[0], cell, entry, Some(&aged), Some(&varied), failing, Polarity::Source);
         if engine == Engine::Batch {
