@@ -16,7 +16,9 @@ fn dhlx1_mh_ends_on_one_pair_from_every_start() {
     let entry = entries.iter().find(|e| e.node == "MH" && !e.held).expect("DHLx1 has MH held 0");
     let workers = pool_size(None).unwrap().min(3);
     let dir = tempfile::tempdir().unwrap();
-    let pool = Pool::new(dir.path(), workers, &setup.osdi, 4).unwrap();
+    // Other test programs run some of the same decks, so take the cache they share
+    let shared = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache");
+    let pool = Pool::with_cache(dir.path(), workers, &setup.osdi, 4, Some(&shared)).unwrap();
     let contexts = setup.contexts(&pool, dir.path());
     let context = &contexts[0];
     let lattice = Lattice::new(LATTICE_STEPS).unwrap();

@@ -13,7 +13,9 @@ fn every_entry_holds_its_state_without_a_strike() {
     let setup = Setup::for_run(&config, None, &Selection::default()).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let workers = pool_size(None).unwrap();
-    let pool = Pool::new(dir.path(), workers, &setup.osdi, 1).unwrap();
+    // Other test programs run some of the same decks, so take the cache they share
+    let shared = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache");
+    let pool = Pool::with_cache(dir.path(), workers, &setup.osdi, 1, Some(&shared)).unwrap();
     let contexts = setup.contexts(&pool, dir.path());
 
     let mut jobs = Vec::new();

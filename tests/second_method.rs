@@ -32,7 +32,9 @@ fn monte_carlo_sigma_of_dhlx1_mh_matches_single_device_shifts() {
     let workers = pool_size(None).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let sigmas = &cell_sigmas(&setup, &variation).unwrap()[0][0];
-    let pool = Pool::new(dir.path(), workers, &setup.osdi, (1 + sigmas.len() + SAMPLES as usize) as u64).unwrap();
+    // Other test programs run some of the same decks, so take the cache they share
+    let shared = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache");
+    let pool = Pool::with_cache(dir.path(), workers, &setup.osdi, (1 + sigmas.len() + SAMPLES as usize) as u64, Some(&shared)).unwrap();
     let contexts = setup.contexts(&pool, dir.path());
     let context = &contexts[0];
     eprintln!("second method: {key}, {} devices, {SAMPLES} samples of seed {}, {workers} workers", sigmas.len(), variation.seed);

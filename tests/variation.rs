@@ -303,8 +303,11 @@ fn a_nominal_entry_made_with_other_options_stops_the_spread() {
     std::fs::write(nominal.join("qcrit.csv"), table).unwrap();
     std::fs::copy(project("baseline/least.csv"), nominal.join("least.csv")).unwrap();
 
-    let out = dir.path().join("qcrit");
-    let args = ["--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--nominal", nominal.to_str().unwrap(), "--out", out.to_str().unwrap()];
+    let (out, cache) = (dir.path().join("qcrit"), dir.path().join("cache"));
+    let args = [
+        "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--nominal", nominal.to_str().unwrap(), "--out", out.to_str().unwrap(),
+        "--cache", cache.to_str().unwrap(),
+    ];
     let (code, _, stderr) = spread(&args, dir.path());
     eprint!("{stderr}");
     assert_eq!(code, Some(2));
