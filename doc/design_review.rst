@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), and the seventh the faults found while the L and SL flavours were built (G1 to G8). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), and the eighth the repairs of the fifth review (K1 to K5). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -61,7 +61,7 @@ The first table holds the findings of the review made before any design work (F1
      - The charge check divided by zero on the reference run.
      - minor
      - The reference run must deliver less than 1e-6 fC.
-     - every reference run of ``moat-watch run`` (``run::characterise``)
+     - every reference run of ``moat-watch run`` (``run::characterise``); ``oracle::tests::reference_charge_just_inside_and_past_its_limit``, ``oracle::tests::reference_charge_exactly_at_its_limit_is_refused`` (K2)
    * - F11
      - Playback decks did not load the device model on their own.
      - minor
@@ -369,7 +369,7 @@ The first table holds the findings of the review made before any design work (F1
    * - E6
      - Found by reasoning on the built probe: a flip band narrower than the probe's stride of 7 points (about 5%) that the doubling also misses passes unseen. With a band of 0.710 to 0.740 fC and a second flip above 1.30 fC, the doubling runs 0.398 and 0.796 fC and the probe 0.746 and 0.7096 fC, and the cold search reports 1.298 fC.
      - minor
-     - No fix: a probe at every point would cost about 97 runs per cold entry. The case stays in as a listed miss.
+     - No fix: a probe at every point would cost about 97 runs per cold entry. The case stays in as a listed miss, and ``signoff/pending`` names it in the row ``miss:search:a_band_narrower_than_the_probe_stride_is_found_cold`` with its measured error (K3).
      - ``search::tests::a_band_narrower_than_the_probe_stride_is_found_cold``, ignored as a listed miss; it fails when run with ``--ignored``
    * - E7
      - Found by reasoning: a warm search checks only its own pair, so a run warm from a baseline value above a flip band climbs to the upper flip again and never sees the band.
@@ -427,6 +427,41 @@ The first table holds the findings of the review made before any design work (F1
      - serious
      - A test for each of the twelve; applied again one at a time to a copy of the working tree, every one of them fails the library tests. The check across flavours is now ``kit::agreed_header``, which the setup calls with every flavour's header. Of the other five, three fail an integration test (the dry run of ``tests/ageing.rs`` and the deck test of ``tests/cache.rs``), and two change nothing for any kit name (``split_once`` for ``rsplit_once`` on a name with one ``_ASAP7_75t_``, and a prefix match that the code does not make).
      - ``flavour::tests::a_cell_name_gives_its_flavour``, ``kit::tests::a_header_that_differs_between_flavours_names_both_files`` (both orders of every field), ``kit::tests::the_agreed_header_is_the_first_and_a_later_one_that_differs_stops_it``, ``config::tests::broken_cell_lists_name_file_and_line``, ``report::tests::figures_of_several_flavours_name_the_flavour``, ``stress::tests::each_cell_takes_the_ages_of_its_own_pmos_model``, ``table::tests::of_equal_values_the_first_row_keeps_the_least``, ``diff::tests::a_flavour_is_compared_only_with_itself``, ``spread::tests::a_spread_covers_its_own_cells_flavours_corners_and_ages``
+
+.. list-table:: Repairs of the fifth review
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - An import circle of eight files came back with the charge lattice, after B22 had removed the last one: ``search.rs`` took the playback points from ``playback.rs``, which took the search result from ``search.rs``, and ``netlist.rs`` took ``sha256_hex`` from ``deck.rs``, which takes ``Polarity`` from ``search.rs``; ``config.rs``, ``flavour.rs``, ``pool.rs`` and ``cache.rs`` closed the ring. B22 was checked by a script that nobody ran again.
+     - minor
+     - The playback points and their clearance moved to ``search.rs``, beside the lattice that must stay clear of them, and the digests of text and files to ``src/digest.rs``, below both the deck and the netlist. A test now reads every ``crate::`` path of ``src/`` outside the items marked ``#[cfg(test)]``, with comments, strings and character literals blanked, and fails on a cycle of any length, naming its files in order. A path that names no module of ``src/lib.rs``, or that can't be read, fails it too. On a copy of the tree with ``netlist.rs`` taking ``sha256_hex`` from ``deck.rs`` again it failed with ``src/flavour.rs -> src/netlist.rs -> src/deck.rs -> src/config.rs -> src/flavour.rs``, and with ``search.rs`` taking its playback points from ``playback.rs`` with ``src/search.rs -> src/playback.rs -> src/deck.rs -> src/search.rs``.
+     - ``tests/imports.rs`` (``the_source_tree_has_no_import_cycle``; the reader's own cases ``no_cycle_in_a_chain``, ``a_two_file_cycle_is_named_in_order``, ``a_three_file_cycle_through_a_group_is_named_in_order``, ``test_items_comments_and_strings_are_not_imports``, ``a_garbled_path_fails_naming_file_and_line``)
+   * - K2
+     - Two one-line mutants of a mutation draw survived every test and a DHLx1 run at tt: ``Lattice::new`` refusing ``steps >= 100_000`` in place of ``> 100_000``, and ``charge_error_pct`` refusing a zero-charge delivered charge ``> REFERENCE_CHARGE_LIMIT`` in place of ``>=``.
+     - minor
+     - A case at each edge. No lattice of 100,000 steps can be accepted: from 347 steps per doubling on, neighbouring points lie less than 0.2% apart, so every playback point lies within the 0.1% clearance of one; the case therefore requires that 100,000 steps pass the range and are refused by the clearance, and that 100,001 are refused as out of range. The reference case requires exactly 1e-6 fC, of either sign, to be refused, and the next float below it to be accepted. Each mutant was applied to a copy of the tree, and each failed its case there.
+     - ``search::tests::lattice_constant_each_side_of_the_step_range``, ``oracle::tests::reference_charge_exactly_at_its_limit_is_refused``
+   * - K3
+     - The listed miss of E6 was ignored in the tests but missing from ``signoff/pending``, so the list that CI prints left it out.
+     - minor
+     - The row ``miss:search:a_band_narrower_than_the_probe_stride_is_found_cold`` names the case and its measured error: a band from 0.710 to 0.740 fC is reported as 1.298 fC. It stays until the case passes.
+     - ``signoff/pending``, printed by every CI pass; ``signoff lock``
+   * - K4
+     - The lock gained the limits of the extracted view and of the strike-time window, which no part of the project builds yet.
+     - minor
+     - ``signoff/moat-watch-extracted.limits.toml`` and ``signoff/moat-watch-window.limits.toml`` are copied unchanged, and ``signoff/pending`` holds ``unbuilt:next:extracted_view`` and ``unbuilt:next:strike_window`` as the locked list words them. No configuration includes either file until its part is built.
+     - ``signoff lock`` in every CI pass
+   * - K5
+     - The test step took 832 s of the 2,415 s two-core pass of commit 716cdd1, and the next parts add about 895 s (H5, J8). The two builds of patched programs in ``tests/diff_causes.rs`` compiled every crate of the program again, and several tests made cold searches or whole searches where warm ones or one run showed their case.
+     - minor
+     - Nothing was dropped; each change keeps every case and check. The patched builds start from a copy of the compiled crates of the test's own build, with their modification times, and compile moat-watch alone, unoptimised. The diff-cause base runs warm from the committed baseline and must repeat its DHLx1 rows (``moved = 0``), where it ran cold against an empty one. ``card_edit_with_template_edit_restores_the_card`` runs its old table on the kit corner tt, warm from the base, where it ran a corner ``tt_old`` of the same card, supply and temperature cold; its diff pairs ``tt_new=tt``. ``ageing_change_with_template_comment_restores_the_age`` runs both tables warm from the base, so the fresh searches come from the cache and each aged search starts from its fresh Qcrit, where both ran cold. The B16 case takes its stress set from one reference run of the sample, where it searched the fresh sample for it. The diff-cause, baseline, engine, lattice, reference, second-method and spread tests that run decks of other tests share one cache in cargo's scratch folder; the tests that count cached runs keep their own. Found on the way: ``a_nominal_entry_made_with_other_options_stops_the_spread`` left an empty ``build/cache`` in the project, and now takes a cache of its own.
+     - ``doc/budget.md``, "Repairs of the fifth review": each test program's time on 2 cores before and after
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

@@ -89,7 +89,7 @@ Figures go to standard output as `name = value` lines. Progress goes to standard
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` signs off the R flavour: it includes the locked `signoff/moat-watch.limits.toml` and `signoff/moat-watch-spread.limits.toml`, and defines the bench `qcrit`, which runs `moat-watch check` at each corner, and the bench `spread`, which runs `moat-watch check --spread` on DHLx1 at tt. `signoff/moat-watch-l.toml` and `signoff/moat-watch-sl.toml` sign off the L and SL flavours: each includes the locked `signoff/moat-watch-flavour.limits.toml` and runs the bench `qcrit` on the fixed sample DFFHQNx1 and DHLx1 of its flavour, with its flavour's `.cdl` as schematic. Run `moat-watch run --flavours R`, `moat-watch run --flavours L,SL --cells DFFHQNx1,DHLx1 --out build/qcrit-flavours` and `moat-watch spread --cells DHLx1 --flavours R --corners tt` first: the benches then take every reference and search run from the cache. CI signs off all three configurations and fails when any of them fails. The five planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet stands in `signoff/pending`, a row each, and CI prints that list. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` signs off the R flavour: it includes the locked `signoff/moat-watch.limits.toml` and `signoff/moat-watch-spread.limits.toml`, and defines the bench `qcrit`, which runs `moat-watch check` at each corner, and the bench `spread`, which runs `moat-watch check --spread` on DHLx1 at tt. `signoff/moat-watch-l.toml` and `signoff/moat-watch-sl.toml` sign off the L and SL flavours: each includes the locked `signoff/moat-watch-flavour.limits.toml` and runs the bench `qcrit` on the fixed sample DFFHQNx1 and DHLx1 of its flavour, with its flavour's `.cdl` as schematic. Run `moat-watch run --flavours R`, `moat-watch run --flavours L,SL --cells DFFHQNx1,DHLx1 --out build/qcrit-flavours` and `moat-watch spread --cells DHLx1 --flavours R --corners tt` first: the benches then take every reference and search run from the cache. CI signs off all three configurations and fails when any of them fails. The five planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet, and each listed miss with its measured error, stands in `signoff/pending`, a row each, and CI prints that list. The lock also holds the limits of the extracted view and of the strike-time window, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`; no configuration includes them until those parts are built. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 CI characterises every R cell, and of L and SL only the sample DFFHQNx1 and DHLx1, fresh and aged at tt, ff and ss. The committed `baseline/qcrit.csv` holds all six cells of every flavour, 756 entries, from the full run named in `doc/budget.md`. CI runs the spread on its sample only, R DHLx1 at tt with the 8 samples of `config/variation.toml`. The spread is built for every cell and corner you can select, and the committed `baseline/spread.csv` holds the six R cells at tt, ff and ss, fresh and aged, from the full run named in `doc/budget.md` and in the guide, section "Monte Carlo spread".
 

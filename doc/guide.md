@@ -160,11 +160,11 @@ Every search starts with a reference run at zero charge, which must be intact. T
 
 Each polarity expands at most 16 times. The ceiling point is `floor(97 log2 ceiling)`, 9.98379 fC for the 10 fC ceiling, and a polarity still intact there is settled as "no flip below the ceiling". No lattice point runs twice in one search.
 
-The cold probe costs 13 runs and catches a flip band wider than about 5% that the doubling jumped over. A band narrower than the probe's stride can still pass between its points. A warm search trusts the band of its baseline value: it checks only its own pair, so a run warm from a baseline made above a flip band finds the upper band again. For that reason the committed baseline is made by a cold run, `moat-watch run --no-baseline`.
+The cold probe costs 13 runs and catches a flip band wider than about 5% that the doubling jumped over. A band narrower than the probe's stride can still pass between its points: with a band from 0.710 to 0.740 fC and a second flip above 1.30 fC, a cold search reports 1.298 fC. That case is a listed miss, and it stands in `signoff/pending` until it passes. A warm search trusts the band of its baseline value: it checks only its own pair, so a run warm from a baseline made above a flip band finds the upper band again. For that reason the committed baseline is made by a cold run, `moat-watch run --no-baseline`.
 
 A search that runs out of expansions, meets a run that stays undecided, finds the outcome not monotonic, or sees no flip in either polarity below the ceiling is unconverged, and its reason is named in `misses.csv`. No value is ever filled in for it.
 
-The lattice is a bench setting of 97 points per doubling. Its resolution must stay within the 1% limit, and both playback points must lie at least 0.1% from every lattice point. With 97 points the playback points 0.95 and 1.05 of the estimate lie 6.68 points below and 7.33 points above `q_k`, at least 0.23% of the charge from the nearest point, so playback never repeats an evaluated charge. The test `lattice_constant_each_side_of_the_resolution_limit` shows that 69 points (1.0046%) are refused and 70 (0.9902%) accepted.
+The lattice is a bench setting of 97 points per doubling. Its resolution must stay within the 1% limit, and both playback points must lie at least 0.1% from every lattice point. With 97 points the playback points 0.95 and 1.05 of the estimate lie 6.68 points below and 7.33 points above `q_k`, at least 0.23% of the charge from the nearest point, so playback never repeats an evaluated charge. The test `lattice_constant_each_side_of_the_resolution_limit` shows that 69 points (1.0046%) are refused and 70 (0.9902%) accepted. A lattice of more than 100,000 points per doubling is refused as out of range before any other check.
 
 ## Engines
 
@@ -418,6 +418,8 @@ A reference, search, supply or threshold run is cached by the SHA-256 of its dec
 
 A cache file that can't be read, or that holds another key or other measures than its deck declares, stops the run with exit code 2 and a message that names the file. It is never taken as a miss. Delete the file, or run with `--no-cache`, which neither reads nor writes the cache.
 
+The test programs keep a cache of their own in cargo's scratch folder, `target/tmp/shared-cache`, so that a deck that several tests run is simulated once. A test that counts cached runs takes a cache of its own.
+
 `moat-watch check` renders exactly the decks that `moat-watch run` renders for the same entry, from signoff's corner header and its copy of the netlist, and both start warm from the same baseline. So the sign-off bench that follows `moat-watch run` simulates only the playback runs.
 
 ## Playback
@@ -584,4 +586,4 @@ Since the charge lattice, the charge-unit and least faults are judged by the one
 
 ## Not built yet
 
-The parts of the next release that are not built stand in `signoff/pending`, a row each: spread studies on Slurm, the kit's other storage cells of the six cells' topologies, and the set and reset flop with the clock gates that hold extra devices.
+The parts that are not built stand in `signoff/pending`, a row each: spread studies on Slurm, the kit's other storage cells of the six cells' topologies, the set and reset flop with the clock gates that hold extra devices, the extracted netlists with the check against the kit's timing tables, and the strike-time window study. The locked limits of the last two, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`, are in `signoff/`, and no configuration includes them until their parts are built. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
