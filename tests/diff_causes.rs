@@ -538,9 +538,9 @@ fn build_patched(name: &str) -> PathBuf {
         mirror(&project(file), &source.join(file));
     }
 
-    // Build on two jobs in a slot of its own. moat-watch alone is compiled unoptimised, which takes
-    // a third of the time; its runs spend their time in ngspice, and Rust keeps IEEE arithmetic at
-    // every optimisation level, so the program writes the same digits.
+    // Build on two jobs in a slot of its own. moat-watch alone is compiled unoptimised, in a third
+    // of the time: its runs spend their time in ngspice, and the other release settings stay, so
+    // overflow checks and debug assertions are off as in the program under test.
     seed_target(&target);
     let cargo = std::env::var_os("CARGO").unwrap_or_else(|| "cargo".into());
     let args = ["build", "--release", "--locked", "--offline", "--jobs", "2", "--config", "profile.release.package.moat-watch.opt-level=0"];
