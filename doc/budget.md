@@ -2,6 +2,50 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Repairs of the fifth review
+
+The fifth review asked for the test step to be cut to at most 500 s on 2 cores without dropping a case or a check. Each test program's time was measured in a clean clone of commit 862fec8, before the repairs, and in the CI pass of commit 7cf8086 below, after them. Both ran at the same time on this machine, each held to two cores of its own (`taskset -c 2,3` and `taskset -c 0,1`), while the other four cores stood idle. The times are those that each test program prints as `finished in`, and the compile line is the rest of the step: building the test programs and starting them.
+
+| Test program | Before, 862fec8 | After, 7cf8086 | What changed |
+|---|---|---|---|
+| compiling the test programs | 47 s | 48 s | one more program, `tests/imports.rs` |
+| `tests/diff_causes.rs` | 191.4 s | 75.3 s | each patched build starts from a copy of the compiled crates and compiles moat-watch alone, unoptimised; the base runs warm from the committed baseline, and the card and the ageing cases warm from the base; the cache is the one the test programs share |
+| `tests/reference.rs` | 71.2 s | 68.4 s | the shared cache, for reference decks that earlier programs run too |
+| `tests/engine.rs` | 33.4 s | 28.9 s | the shared engine's searches take the shared cache |
+| `tests/second_method.rs` | 32.6 s | 24.5 s | the shared cache, for the nominal search |
+| `tests/variation.rs` | 30.5 s | 12.8 s | B16's stress set from one reference run in place of a search of the fresh sample; the two spread cases share one cache |
+| `tests/baseline_cli.rs` | 12.2 s | 11.5 s | the partial run and the extrapolated corner share their tt decks through the shared cache |
+| `tests/cli.rs` | 11.7 s | 11.4 s | unchanged |
+| `tests/lattice.rs` | 7.0 s | 4.5 s | the shared cache, for the warm searches |
+| `tests/ageing.rs`, `cache.rs`, `finder_table.rs`, `hand_check.rs`, `imports.rs`, the library and program units | 3.3 s | 3.7 s | `tests/imports.rs` is new |
+| whole step | 440 s | 289 s | 0.66 of the time before |
+
+The programs whose only change is the shared cache moved by less than two passes of the same commit differ: in an earlier clean clone of commit 862fec8, `tests/reference.rs` took 57.9 s, `tests/second_method.rs` 23.8 s and `tests/engine.rs` 30.9 s. The whole step took 415 s in that earlier clone, and 832 s in the pass of commit 716cdd1 below, whose program is that of commit 862fec8 and whose machine ran baseline runs on its other six cores. The simulating steps of the pass below took 0.49 to 0.61 of their time in that pass, so this machine, or its load, differs from the one of the earlier passes, and the cut is stated against the measurement made beside it. Run alone on two cores, `tests/diff_causes.rs` of commit 862fec8 built its two patched programs in 90 s and 33 s, the first compiling every crate of the program, while its cases ran beside them; they now build in 9 to 12 s each. Which case moved to a warm start or to a single run is named in `doc/design_review.rst`, row K5.
+
+The whole pass of commit 7cf8086, `bash .ci/run` in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone:
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 1 s | as below |
+| build | 91 s | `cargo build --release --locked` |
+| tests | 289 s | `cargo test --release --locked`, with the program times of the table above |
+| characterise | 256 s | `moat-watch run --flavours R`, 252 entries; `moved = 0`, `digits_changed = 0`, no stale provenance |
+| flavours | 122 s | the L and SL sample, 168 entries |
+| spread | 44 s | `moat-watch spread --cells DHLx1 --flavours R --corners tt` |
+| signoff | 395 s | `moat-watch`: lock 3 of 3, spec 18 of 18 in 124 s, faults 5 of 5 in 187 s; `moat-watch-l`: lock 2 of 2, spec 8 of 8 in 38 s; `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 44 s; all three `SIGNOFF PASS` |
+| whole pass | 1,198 s | 20.0 minutes, inside the 60 |
+
+### Baseline on this program
+
+Every source change gives the program another `bench_sha`, so the baseline was made again for commit 7cf8086, outside CI, from an empty cache, with the shared engine on 6 workers of the 8-core machine.
+
+| Run | Time | Runs |
+|---|---|---|
+| `moat-watch run --no-baseline --jobs 6 --out build/qcrit --cache build/cache`, every search cold | 705 s | 1,512 pauses, 20,569 forks, 9 threshold runs, 1,512 playback runs; all 756 entries converged, `supply_deviations = 0` |
+| `moat-watch spread --flavours R --jobs 6` on that run's table, then `moat-watch baseline` | 650 s | 2,016 pauses, 20,021 forks, 504 playback runs; `moved = 0` against the spread baseline |
+
+Both wrote every value as before: against the files they replaced, the 756 entry rows, the 108 least values and the 288 spread rows differ in `bench_sha` alone. The cold run made exactly the runs of the cold run recorded under "Baseline of three flavours" below, in 705 s against 1,350 s there.
+
 ## L and SL flavours
 
 The pass of commit 5afce5b characterised every R cell as before and, in a step of its own, the fixed sample of L and SL, DFFHQNx1 and DHLx1 at tt, ff and ss, fresh and aged, and signed off all three configurations.
