@@ -73,7 +73,7 @@ The flavour is a column of `table.csv`, `least.csv`, `misses.csv`, `supply.csv` 
 
 The L and SL netlists of the six cells hold the same devices, nets, fins and lengths as the R netlist, with `lvt` or `slvt` models, so the finder finds the same latches and every flavour has the same 42 entries per corner and age. Ageing copies the flavour's own PMOS model (`pmos_lvt_nbti_10y`), and measures the threshold for the shift on it, so one age shifts a lower-threshold flavour more. The Monte Carlo draw is the same rule in every flavour; its seed holds the full cell name, so a device of DHLx1 in L gets another draw than in R.
 
-The least Qcrit of each cell, in fC, fresh and at `10y`, as the committed baseline holds it from the full cold run `moat-watch run --no-baseline --jobs 6` with the shared engine (see `doc/budget.md`, "L and SL flavours"). All 756 entries converged on a 0.7146% bracket and passed playback.
+The least Qcrit of each cell, in fC, fresh and at `10y`, as the committed baseline holds it from the full cold run `moat-watch run --no-baseline --jobs 6` with the shared engine (see `doc/budget.md`, "L and SL flavours"). The cold run that wrote the files again on commit 7cf8086, from an empty cache, gave every value again (`doc/budget.md`, "Baseline on this program"). All 756 entries converged on a 0.7146% bracket and passed playback.
 
 | Cell | Flavour | tt fresh | tt 10y | ff fresh | ff 10y | ss fresh | ss 10y |
 |---|---|---|---|---|---|---|---|
@@ -265,7 +265,7 @@ A PMOS is under stress when, in the fresh entry's zero-charge reference run 1 ps
 
 A card whose PMOS model lacks `dvtshift`, `eot`, `epsrox`, `hfin` or `tfin` stops the run before any simulation, naming the card. Without `config/ageing.toml` every entry is fresh. `--ages fresh` runs the fresh entries alone, and an aged entry always runs after its fresh one, whose reference run gives the stress set. An aged search starts warm from its own baseline value, else from the fresh Qcrit of the same run.
 
-In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner in every flavour. That run is the cold `moat-watch run --no-baseline --jobs 6` of all three flavours with the shared engine (see `doc/budget.md`, "L and SL flavours"); its R values equal, digit for digit, those of the earlier R run on the lattice. These are the R values; the section "Flavours" has those of L and SL.
+In the run that wrote the committed baseline, `10y` lowered the least Qcrit of every cell at every corner in every flavour. That run is the cold `moat-watch run --no-baseline --jobs 6` of all three flavours with the shared engine (see `doc/budget.md`, "L and SL flavours"), made again with the same values on commit 7cf8086; its R values equal, digit for digit, those of the earlier R run on the lattice. These are the R values; the section "Flavours" has those of L and SL.
 
 | Cell | tt fresh, 10y | ff fresh, 10y | ss fresh, 10y |
 |---|---|---|---|
@@ -367,7 +367,7 @@ The CI sample, `moat-watch spread --cells DHLx1 --flavours R --corners tt`, runs
 
 Entry by entry, the standard deviation runs from 0.070 to 0.103 fC, 8% to 14% of the mean. With 8 samples the least sample of a cell lies some 15% below its nominal value.
 
-The committed `baseline/spread.csv` holds the R flavour alone. It comes from one full spread of R, `moat-watch spread --jobs 6`, on the table of the cold R run on the lattice (see `doc/budget.md`, "Charge lattice"): 2,016 searches on the charge lattice, every one converged, every least sample passed playback, and every bracket was 0.7146% of its estimate. Against the spread that the baseline held before, no row moved. Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
+The committed `baseline/spread.csv` holds the R flavour alone. It comes from one full spread of R, `moat-watch spread --jobs 6`, on the table of the cold R run on the lattice (see `doc/budget.md`, "Charge lattice"): 2,016 searches on the charge lattice, every one converged, every least sample passed playback, and every bracket was 0.7146% of its estimate. Against the spread that the baseline held before, no row moved. The spread of commit 7cf8086, on the table of a cold run from an empty cache, wrote every row again but `bench_sha` (`doc/budget.md`, "Baseline on this program"). Each cell's least row reads nominal, mean ± standard deviation, and least sample, in fC.
 
 | Cell | tt fresh | ff fresh | ss fresh |
 |---|---|---|---|
