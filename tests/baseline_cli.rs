@@ -1,5 +1,7 @@
 //! Baseline, corner list and diff on the command line
 
+mod common;
+
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
@@ -15,12 +17,6 @@ fn moat_watch(args: &[&str]) -> Output {
 /// A result cache of the test's own, so that no test writes into the project's build/cache.
 fn cache_in(dir: &Path) -> String {
     dir.join("cache").display().to_string()
-}
-
-/// The result cache that the test programs share in cargo's scratch folder, for runs whose
-/// decks other tests run too. No test that counts cached runs takes it.
-fn shared_cache() -> String {
-    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache").display().to_string()
 }
 
 fn text(bytes: &[u8]) -> String {
@@ -67,7 +63,7 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     let dir = tempfile::tempdir().unwrap();
     let base = baseline_copy(dir.path());
     let out = dir.path().join("qcrit");
-    let (b, o, cache) = (base.to_str().unwrap(), out.to_str().unwrap(), shared_cache());
+    let (b, o, cache) = (base.to_str().unwrap(), out.to_str().unwrap(), common::shared_cache().display().to_string());
     // Run the fresh entries alone: the aged rows of the same cell and corner must stay too
     let args = ["run", "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--jobs", "2", "--baseline", b, "--out", o];
     let run = moat_watch(&[&args[..], &["--cache", &cache]].concat());
@@ -190,7 +186,7 @@ fn an_extrapolated_corner_runs_and_is_marked() {
     let config = config_with_corners(dir.path(), list);
     let out = dir.path().join("qcrit");
     let (c, o) = (config.to_str().unwrap(), out.to_str().unwrap());
-    let cache = shared_cache();
+    let cache = common::shared_cache().display().to_string();
     let run = moat_watch(&["run", "--config", c, "--cells", "DHLx1", "--flavours", "R", "--corners", "tt,hot", "--jobs", "2", "--out", o, "--cache", &cache]);
     let stderr = text(&run.stderr);
     assert_eq!(run.status.code(), Some(0), "{stderr}");

@@ -1,5 +1,7 @@
 //! Diff causes on real runs
 
+mod common;
+
 use std::collections::BTreeMap;
 use std::panic::AssertUnwindSafe;
 use std::path::{Path, PathBuf};
@@ -12,11 +14,6 @@ const ENTRIES: usize = 4;
 
 fn project(relative: &str) -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR")).join(relative)
-}
-
-/// The result cache that the test programs share in cargo's scratch folder
-fn shared_cache() -> PathBuf {
-    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache")
 }
 
 fn main_binary() -> PathBuf {
@@ -143,7 +140,7 @@ fn run_under(
     options: Option<&Path>,
     pdk: Option<&Path>,
 ) -> Ran {
-    let cache = text(&shared_cache());
+    let cache = text(&common::shared_cache());
     let (config, out, baseline) = (text(config), text(out), text(baseline));
     let mut args = vec!["run", "--config", &config, "--cells", CELL, "--flavours", "R", "--corners", corner];
     args.extend(["--out", &out, "--baseline", &baseline, "--cache", &cache, "--jobs", "2"]);
@@ -169,7 +166,7 @@ fn diff_under(
     out: &Path,
     pdk: Option<&Path>,
 ) -> Ran {
-    let cache = text(&shared_cache());
+    let cache = text(&common::shared_cache());
     let (new, old, config, out) = (text(new), text(old), text(config), text(out));
     let mut args = vec!["diff", &new, &old, "--out", &out, "--config", &config, "--cache", &cache, "--jobs", "2"];
     if let Some(pair) = pair {

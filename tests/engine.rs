@@ -1,5 +1,7 @@
 //! Shared engine against the batch engine
 
+mod common;
+
 use moat_watch::agreement::{agreement, Bracket, Pair};
 use moat_watch::baseline::Baseline;
 use moat_watch::deck::Deck;
@@ -104,8 +106,7 @@ fn engines_agree_outside_the_final_brackets() {
     let osdi = &setup.osdi;
     let batch_pool = Pool::with_engine(&dir.path().join("batch"), workers, osdi, 1, Some(&dir.path().join("cb")), &Engine::Batch).unwrap();
     // The shared engine's decks are those of other test programs, so its cache is theirs
-    let common = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache");
-    let shared_pool = Pool::with_engine(&dir.path().join("shared"), workers, osdi, 1, Some(&common), &shared(None)).unwrap();
+    let shared_pool = Pool::with_engine(&dir.path().join("shared"), workers, osdi, 1, Some(&common::shared_cache()), &shared(None)).unwrap();
     let shifts = setup.age_shifts(&batch_pool).unwrap();
     let batch = contexts(&setup, &batch_pool, &dir.path().join("db"), &shifts);
     let shared = contexts(&setup, &shared_pool, &dir.path().join("ds"), &shifts);

@@ -1,5 +1,7 @@
 //! Lattice searches of one real entry
 
+mod common;
+
 use moat_watch::oracle::search_entry;
 use moat_watch::pool::{pool_size, Pool};
 use moat_watch::search::{Lattice, Side, LATTICE_STEPS};
@@ -17,7 +19,7 @@ fn dhlx1_mh_ends_on_one_pair_from_every_start() {
     let workers = pool_size(None).unwrap().min(3);
     let dir = tempfile::tempdir().unwrap();
     // Other test programs run some of the same decks, so take the cache they share
-    let shared = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache");
+    let shared = common::shared_cache();
     let pool = Pool::with_cache(dir.path(), workers, &setup.osdi, 4, Some(&shared)).unwrap();
     let contexts = setup.contexts(&pool, dir.path());
     let context = &contexts[0];

@@ -1,5 +1,7 @@
 //! Zero-charge reference runs of every entry
 
+mod common;
+
 use moat_watch::pool::{pool_size, Pool};
 use moat_watch::oracle::reference_run;
 use moat_watch::stress::node_voltages;
@@ -14,7 +16,7 @@ fn every_entry_holds_its_state_without_a_strike() {
     let dir = tempfile::tempdir().unwrap();
     let workers = pool_size(None).unwrap();
     // Other test programs run some of the same decks, so take the cache they share
-    let shared = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache");
+    let shared = common::shared_cache();
     let pool = Pool::with_cache(dir.path(), workers, &setup.osdi, 1, Some(&shared)).unwrap();
     let contexts = setup.contexts(&pool, dir.path());
 

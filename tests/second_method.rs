@@ -1,5 +1,7 @@
 //! Second method for the Monte Carlo spread
 
+mod common;
+
 use moat_watch::baseline::Baseline;
 use moat_watch::pool::{pool_size, Pool};
 use moat_watch::entry_deck::Varied;
@@ -33,7 +35,7 @@ fn monte_carlo_sigma_of_dhlx1_mh_matches_single_device_shifts() {
     let dir = tempfile::tempdir().unwrap();
     let sigmas = &cell_sigmas(&setup, &variation).unwrap()[0][0];
     // Other test programs run some of the same decks, so take the cache they share
-    let shared = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache");
+    let shared = common::shared_cache();
     let pool = Pool::with_cache(dir.path(), workers, &setup.osdi, (1 + sigmas.len() + SAMPLES as usize) as u64, Some(&shared)).unwrap();
     let contexts = setup.contexts(&pool, dir.path());
     let context = &contexts[0];

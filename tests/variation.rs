@@ -1,5 +1,7 @@
 //! Threshold variation on real decks and ngspice runs
 
+mod common;
+
 use moat_watch::deck::Deck;
 use moat_watch::engine::Engine;
 use moat_watch::pool::Pool;
@@ -124,15 +126,10 @@ fn spread(args: &[&str], dir: &Path) -> (Option<i32>, String, String) {
     (ran.status.code(), stdout, stderr)
 }
 
-/// The result cache that the test programs share in cargo's scratch folder
-fn shared_cache() -> PathBuf {
-    PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("shared-cache")
-}
-
 #[test]
 fn one_and_four_workers_write_the_same_spread() {
     let dir = tempfile::tempdir().unwrap();
-    let cache = shared_cache();
+    let cache = common::shared_cache();
     let empty = dir.path().join("no-baseline");
     let nominal = project("baseline");
     let run = |jobs: &str, out: &str| {
@@ -177,7 +174,7 @@ fn an_entry_with_an_unconverged_sample_is_a_miss_and_never_averaged() {
     let dir = tempfile::tempdir().unwrap();
     let pulse = std::fs::read_to_string(project("config/pulse.toml")).unwrap().replace("ceiling_fc = 10.0", "ceiling_fc = 0.8");
     let config = config_with(dir.path(), &[("pulse.toml", pulse)]);
-    let (out, nominal, none, cache) = (dir.path().join("qcrit"), project("baseline"), dir.path().join("none"), shared_cache());
+    let (out, nominal, none, cache) = (dir.path().join("qcrit"), project("baseline"), dir.path().join("none"), common::shared_cache());
     let args = [
         "--config", config.to_str().unwrap(), "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--samples", "2",
         "--out", out.to_str().unwrap(), "--nominal", nominal.to_str().unwrap(),
