@@ -1,4 +1,4 @@
-//! Finder table of the six cells in three flavours
+//! Finder table of the 27 storage cells in three flavours
 
 use moat_watch::finder::{find_latches, joined_nodes};
 use moat_watch::flavour::{Flavour, ALL};
@@ -17,40 +17,143 @@ fn cell(name: &str, flavour: Flavour) -> Subckt {
 /// Cell, latch, keeper node, partner, keeper devices, storing clock level
 ///
 /// The finder names a lone latch "latch"; a clock gate's is renamed "enable latch" by the cell.
-/// The rows were written by reading the R netlist; the L and SL netlists of these cells hold
-/// the same devices and nets with lvt and slvt models, so one table serves every flavour.
+/// The rows were written by reading each cell's R netlist: the keeper is the pull path of a
+/// pair node through a clocked device in series with a device gated by the partner, and the
+/// storing level is the clock level at which both clocked keeper devices conduct. The L and
+/// SL netlists hold the same devices and nets with lvt and slvt models (tested below), so one
+/// table serves every flavour.
+const K: &[&str] = &["NMM10", "NMM11", "NMM8", "NMM9"];
+const KS: &[&str] = &["NMM16", "NMM17", "NMM18", "NMM19"];
 const TABLE: &[(&str, &str, &str, &str, &[&str], bool)] = &[
-    ("DFFHQNx1", "master", "MH", "MS", &["NMM10", "NMM11", "NMM8", "NMM9"], true),
-    ("DFFHQNx1", "slave", "SH", "SS", &["NMM16", "NMM17", "NMM18", "NMM19"], false),
-    ("DFFLQx4", "master", "MH", "MS", &["NMM10", "NMM11", "NMM8", "NMM9"], false),
-    ("DFFLQx4", "slave", "SH", "SS", &["NMM16", "NMM17", "NMM18", "NMM19"], true),
-    ("SDFHx1", "master", "MH", "MS", &["NMM10", "NMM11", "NMM8", "NMM9"], true),
-    ("SDFHx1", "slave", "SH", "SS", &["NMM16", "NMM17", "NMM18", "NMM19"], false),
-    ("DHLx1", "latch", "MH", "net088", &["NMM10", "NMM11", "NMM8", "NMM9"], false),
-    ("DLLx2", "latch", "MH", "net085", &["NMM10", "NMM11", "NMM8", "NMM9"], true),
-    ("ICGx3", "latch", "MH", "MS", &["NMM10", "NMM11", "NMM8", "NMM9"], true),
+    ("DFFHQNx1", "master", "MH", "MS", K, true),
+    ("DFFHQNx1", "slave", "SH", "SS", KS, false),
+    ("DFFHQNx2", "master", "net15", "net29", K, true),
+    ("DFFHQNx2", "slave", "net32", "net37", KS, false),
+    ("DFFHQNx3", "master", "MH", "MS", K, true),
+    ("DFFHQNx3", "slave", "SH", "SS", KS, false),
+    ("DFFHQx4", "master", "MH", "MS", K, true),
+    ("DFFHQx4", "slave", "SH", "SS", KS, false),
+    ("DFFLQNx1", "master", "MH", "net029", K, false),
+    ("DFFLQNx1", "slave", "SH", "SS", KS, true),
+    ("DFFLQNx2", "master", "MH", "MS", K, false),
+    ("DFFLQNx2", "slave", "SH", "SS", KS, true),
+    ("DFFLQNx3", "master", "MH", "MS", K, false),
+    ("DFFLQNx3", "slave", "SH", "SS", KS, true),
+    ("DFFLQx4", "master", "MH", "MS", K, false),
+    ("DFFLQx4", "slave", "SH", "SS", KS, true),
+    ("SDFHx1", "master", "MH", "MS", K, true),
+    ("SDFHx1", "slave", "SH", "SS", KS, false),
+    ("SDFHx2", "master", "MH", "MS", K, true),
+    ("SDFHx2", "slave", "SH", "SS", KS, false),
+    ("SDFHx3", "master", "MH", "MS", K, true),
+    ("SDFHx3", "slave", "SH", "SS", KS, false),
+    ("SDFHx4", "master", "MH", "MS", K, true),
+    ("SDFHx4", "slave", "SH", "SS", KS, false),
+    ("SDFLx1", "master", "MH", "MS", K, false),
+    ("SDFLx1", "slave", "SH", "SS", KS, true),
+    ("SDFLx2", "master", "MH", "MS", K, false),
+    ("SDFLx2", "slave", "SH", "SS", KS, true),
+    ("SDFLx3", "master", "MH", "MS", K, false),
+    ("SDFLx3", "slave", "SH", "SS", KS, true),
+    ("SDFLx4", "master", "MH", "MS", K, false),
+    ("SDFLx4", "slave", "SH", "SS", KS, true),
+    ("DHLx1", "latch", "MH", "net088", K, false),
+    ("DHLx2", "latch", "MH", "net088", K, false),
+    ("DHLx3", "latch", "MH", "net29", K, false),
+    ("DLLx1", "latch", "MH", "net085", K, true),
+    ("DLLx2", "latch", "MH", "net085", K, true),
+    ("DLLx3", "latch", "MH", "net30", K, true),
+    ("ICGx1", "latch", "MH", "MS", K, true),
+    ("ICGx2", "latch", "MH", "MS", K, true),
+    ("ICGx3", "latch", "MH", "MS", K, true),
+    ("ICGx4", "latch", "MH", "MS", K, true),
+    ("ICGx5", "latch", "MH", "MS", K, true),
 ];
+
+/// Node that the pass gate joins to the storing master of each flop, read from the netlists
+const JOINED: &[(&str, &str)] = &[
+    ("DFFHQNx1", "SH"),
+    ("DFFHQNx2", "net32"),
+    ("DFFHQNx3", "SH"),
+    ("DFFHQx4", "SH"),
+    ("DFFLQNx1", "SH"),
+    ("DFFLQNx2", "SH"),
+    ("DFFLQNx3", "SH"),
+    ("DFFLQx4", "SH"),
+    ("SDFHx1", "SH"),
+    ("SDFHx2", "SH"),
+    ("SDFHx3", "SH"),
+    ("SDFHx4", "SH"),
+    ("SDFLx1", "SH"),
+    ("SDFLx2", "SH"),
+    ("SDFLx3", "SH"),
+    ("SDFLx4", "SH"),
+];
+
+/// The six cells of the first release, which the bench qcrit holds
+const FIRST: [&str; 6] = ["DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx1", "DLLx2", "ICGx3"];
+
+/// The 27 storage cells of the six cells' topologies
+const CELLS: [&str; 27] = [
+    "DFFHQNx1", "DFFHQNx2", "DFFHQNx3", "DFFHQx4", "DFFLQNx1", "DFFLQNx2", "DFFLQNx3", "DFFLQx4", "SDFHx1",
+    "SDFHx2", "SDFHx3", "SDFHx4", "SDFLx1", "SDFLx2", "SDFLx3", "SDFLx4", "DHLx1", "DHLx2", "DHLx3", "DLLx1",
+    "DLLx2", "DLLx3", "ICGx1", "ICGx2", "ICGx3", "ICGx4", "ICGx5",
+];
+
+type Row<'a> = (&'a str, &'a str, &'a str, &'a str, &'a [&'a str], bool);
+
+/// Differences between the finder's latches of one cell and its rows of a table.
+fn differences(name: &str, flavour: Flavour, table: &[Row]) -> Vec<String> {
+    let latches = find_latches(&cell(name, flavour), "CLK").unwrap();
+    let expected: Vec<_> = table.iter().filter(|row| row.0 == name).collect();
+    if latches.len() != expected.len() {
+        return vec![format!("{name} {flavour}: {} latches found, {} rows", latches.len(), expected.len())];
+    }
+    let mut found = Vec::new();
+    for (latch, row) in latches.iter().zip(expected) {
+        let got = (latch.name.as_str(), latch.pair(), latch.keeper_devices.clone(), latch.storing_clock);
+        let want = (row.1, [row.2, row.3], row.4.iter().map(|d| d.to_string()).collect::<Vec<_>>(), row.5);
+        if got != want {
+            found.push(format!("{name} {flavour}: found {got:?}, row {want:?}"));
+        }
+    }
+    found
+}
 
 #[test]
 fn finder_matches_the_table() {
     let mut held = 0;
+    let mut wrong = Vec::new();
     for (flavour, name) in ALL.iter().flat_map(|f| CELLS.iter().map(move |n| (*f, *n))) {
         eprintln!("finder: {name} {flavour}");
         held += 1;
-        let latches = find_latches(&cell(name, flavour), "CLK").unwrap();
-        let expected: Vec<_> = TABLE.iter().filter(|row| row.0 == name).collect();
-        assert_eq!(latches.len(), expected.len(), "{name}: latch count");
-        for (latch, row) in latches.iter().zip(expected) {
-            assert_eq!(latch.name, row.1, "{name}");
-            assert_eq!(latch.pair(), [row.2, row.3], "{name} {}", row.1);
-            assert_eq!(latch.keeper_devices, row.4, "{name} {}", row.1);
-            assert_eq!(latch.storing_clock, row.5, "{name} {}", row.1);
-        }
+        wrong.extend(differences(name, flavour, TABLE));
     }
-    assert_eq!(held, 18, "six cells in each of three flavours");
+    assert!(wrong.is_empty(), "{}", wrong.join("\n"));
+    assert_eq!(held, 81, "27 cells in each of three flavours");
+    let rows: std::collections::BTreeSet<&str> = TABLE.iter().map(|row| row.0).collect();
+    assert_eq!(rows.len(), CELLS.len(), "every cell has rows and every row names a cell of the list");
 }
 
-const CELLS: [&str; 6] = ["DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx1", "DLLx2", "ICGx3"];
+#[test]
+fn a_wrong_row_fails() {
+    // Change one field of SDFLx1's master row at a time: each must be told
+    let master = *TABLE.iter().find(|row| row.0 == "SDFLx1" && row.1 == "master").unwrap();
+    let slave = *TABLE.iter().find(|row| row.0 == "SDFLx1" && row.1 == "slave").unwrap();
+    let wrong: [(&str, Row); 4] = [
+        ("storing level", (master.0, master.1, master.2, master.3, master.4, !master.5)),
+        ("pair order", (master.0, master.1, master.3, master.2, master.4, master.5)),
+        ("keeper devices", (master.0, master.1, master.2, master.3, KS, master.5)),
+        ("latch name", (master.0, "latch", master.2, master.3, master.4, master.5)),
+    ];
+    assert!(differences("SDFLx1", Flavour::R, &[master, slave]).is_empty());
+    for (what, row) in wrong {
+        eprintln!("wrong row: {what}");
+        assert_eq!(differences("SDFLx1", Flavour::R, &[row, slave]).len(), 1, "{what}");
+    }
+    eprintln!("wrong row: slave missing");
+    assert_eq!(differences("SDFLx1", Flavour::R, &[master]).len(), 1);
+}
 
 #[test]
 fn a_flavour_changes_only_the_device_models() {
@@ -72,29 +175,26 @@ fn a_flavour_changes_only_the_device_models() {
 
 #[test]
 fn switch_joined_nodes_of_storing_latches() {
-    // The pass gate conducts while the master stores, joining MS to SH
-    let expected: &[(&str, &[&[&str]])] = &[
-        ("DFFHQNx1", &[&["SH"], &[]]),
-        ("DFFLQx4", &[&["SH"], &[]]),
-        ("SDFHx1", &[&["SH"], &[]]),
-        ("DHLx1", &[&[]]),
-        ("DLLx2", &[&[]]),
-        ("ICGx3", &[&[]]),
-    ];
-    for (flavour, (name, rows)) in ALL.iter().flat_map(|f| expected.iter().map(move |e| (*f, e))) {
+    // The pass gate conducts while the master stores, joining MS to SH; a lone latch joins nothing
+    for (flavour, name) in ALL.iter().flat_map(|f| CELLS.iter().map(move |n| (*f, *n))) {
         eprintln!("joined nodes: {name} {flavour}");
         let subckt = cell(name, flavour);
         let latches = find_latches(&subckt, "CLK").unwrap();
         let joined: Vec<Vec<String>> = latches.iter().map(|l| joined_nodes(&subckt, "CLK", l).unwrap()).collect();
-        assert_eq!(joined, rows.iter().map(|r| r.iter().map(|s| s.to_string()).collect::<Vec<_>>()).collect::<Vec<_>>(), "{name}");
+        let expected = match JOINED.iter().find(|j| j.0 == name) {
+            Some(j) => vec![vec![j.1.to_string()], vec![]],
+            None => vec![vec![]],
+        };
+        assert_eq!(joined, expected, "{name}");
     }
 }
 
 #[test]
 fn signoff_copy_gives_the_same_text() {
     let fixture = |name: &str| PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures").join(name);
-    let copies: [(Flavour, &str, &[&str]); 3] = [
-        (Flavour::R, "signoff_cells.spice", &CELLS),
+    let copies: [(Flavour, &str, &[&str]); 4] = [
+        (Flavour::R, "signoff_cells.spice", &FIRST),
+        (Flavour::R, "signoff_cells_other.spice", &["DFFHQx4", "SDFLx1"]),
         (Flavour::L, "signoff_cells_l.spice", &["DFFHQNx1", "DHLx1"]),
         (Flavour::SL, "signoff_cells_sl.spice", &["DFFHQNx1", "DHLx1"]),
     ];
@@ -133,4 +233,86 @@ fn clock_gate_latch_is_named_enable_latch() {
         let gate = moat_watch::cell::Cell::new(cell("ICGx3", flavour), roles).unwrap();
         assert_eq!(gate.latches[0].name, "enable latch", "{flavour}");
     }
+}
+
+/// A new cell, the first-release cell it is like, and what differs: its storing levels, its output's sense
+const LIKE: &[(&str, &str, bool, bool)] = &[
+    ("DFFHQNx2", "DFFHQNx1", false, false),
+    ("DFFHQNx3", "DFFHQNx1", false, false),
+    ("DFFHQx4", "DFFHQNx1", false, true),
+    ("DFFLQNx1", "DFFLQx4", false, true),
+    ("DFFLQNx2", "DFFLQx4", false, true),
+    ("DFFLQNx3", "DFFLQx4", false, true),
+    ("DHLx2", "DHLx1", false, false),
+    ("DHLx3", "DHLx1", false, false),
+    ("DLLx1", "DLLx2", false, false),
+    ("DLLx3", "DLLx2", false, false),
+    ("SDFHx2", "SDFHx1", false, false),
+    ("SDFHx3", "SDFHx1", false, false),
+    ("SDFHx4", "SDFHx1", false, false),
+    ("SDFLx1", "SDFHx1", true, false),
+    ("SDFLx2", "SDFHx1", true, false),
+    ("SDFLx3", "SDFHx1", true, false),
+    ("SDFLx4", "SDFHx1", true, false),
+    ("ICGx1", "ICGx3", false, false),
+    ("ICGx2", "ICGx3", false, false),
+    ("ICGx4", "ICGx3", false, false),
+    ("ICGx5", "ICGx3", false, false),
+];
+
+/// Entries of a cell with its nodes renamed by the table to those of another cell.
+fn entries(name: &str, rename_to: &str) -> Vec<moat_watch::cell::Entry> {
+    let flow = std::env::var("FLOW_HOME").expect("FLOW_HOME must name the flow folder");
+    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
+    let liberty = moat_watch::kit::kit_corners(pdk.as_ref(), flow.as_ref(), Flavour::R).remove(0).liberty;
+    let roles = moat_watch::kit::read_pin_roles(&liberty, &Flavour::R.cell(name)).unwrap();
+    let target = moat_watch::kit::read_pin_roles(&liberty, &Flavour::R.cell(rename_to)).unwrap();
+    let pulse = moat_watch::config::read_pulse(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("config/pulse.toml")).unwrap();
+    let cell = moat_watch::cell::Cell::new(cell(name, Flavour::R), roles.clone()).unwrap();
+    // Map each pair node, the joined node and the output by the rows of the two cells
+    let mut map = std::collections::BTreeMap::new();
+    let rows = |c: &str| TABLE.iter().filter(|row| row.0 == c).flat_map(|row| [row.2, row.3]).collect::<Vec<_>>();
+    map.extend(rows(name).into_iter().zip(rows(rename_to)));
+    let joined = |c: &str| JOINED.iter().find(|j| j.0 == c).map(|j| j.1);
+    if let (Some(a), Some(b)) = (joined(name), joined(rename_to)) {
+        map.insert(a, b);
+    }
+    map.insert(roles.output.as_str(), target.output.as_str());
+    let mut list = cell.entries(&pulse).unwrap();
+    for e in &mut list {
+        e.cell = rename_to.to_string();
+        e.node = map[e.node.as_str()].to_string();
+        e.judged = e.judged.iter().map(|n| map[n.as_str()].to_string()).collect();
+        e.nodeset.clear();
+    }
+    list
+}
+
+#[test]
+fn entries_are_those_of_the_cell_each_is_like() {
+    for &(name, like, clock_inverted, output_inverted) in LIKE {
+        eprintln!("entries: {name} like {like}");
+        let mut got = entries(name, like);
+        let want = entries(like, like);
+        // Invert the storing level or the output's sense where the table says they differ
+        for e in &mut got {
+            if clock_inverted {
+                e.clock = !e.clock;
+            }
+            if output_inverted {
+                let last = e.expected.len() - 1;
+                e.expected[last] = !e.expected[last];
+            }
+        }
+        assert_eq!(got, want, "{name} like {like}");
+    }
+    assert_eq!(LIKE.len(), 21, "the 21 cells of the six cells' topologies");
+}
+
+#[test]
+fn entries_of_unlike_cells_differ() {
+    // DFFHQx4 drives Q, so its entries equal DFFHQNx1's only with the output inverted
+    assert_ne!(entries("DFFHQx4", "DFFHQNx1"), entries("DFFHQNx1", "DFFHQNx1"));
+    // SDFLx1's master stores at CLK = 0, SDFHx1's at CLK = 1
+    assert_ne!(entries("SDFLx1", "SDFHx1"), entries("SDFHx1", "SDFHx1"));
 }
