@@ -78,7 +78,8 @@ pub struct Pool {
 
 enum Progress {
     Bar(ProgressBar),
-    Lines,
+    /// Entries done and planned, for a line per entry when standard error is no terminal
+    Lines(AtomicU64, u64),
 }
 
 impl Pool {
@@ -122,7 +123,7 @@ impl Pool {
             );
             Progress::Bar(bar)
         } else {
-            Progress::Lines
+            Progress::Lines(AtomicU64::new(0), entries)
         };
         let slots: Vec<Mutex<Slot>> = (0..workers).map(|_| Mutex::new(Slot::default())).collect();
         let ngspice = match engine {
@@ -194,7 +195,10 @@ impl Pool {
                 bar.inc(1);
                 bar.set_message(self.summary());
             }
-            Progress::Lines => eprintln!("done {label}: {}", self.summary()),
+            Progress::Lines(done, planned) => {
+                let k = done.fetch_add(1, Ordering::Relaxed) + 1;
+                eprintln!("done {k}/{planned} {label}: {}", self.summary())
+            }
         }
     }
 

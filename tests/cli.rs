@@ -153,6 +153,10 @@ fn second_run_takes_every_search_run_from_the_cache() {
     let [simulated, cached, playback, failed] = counts(&stderr);
     assert!(simulated >= 4 * 5, "{stderr}");
     assert_eq!((cached, playback, failed), (0, 16, 0), "{stderr}");
+    // Number the progress lines 1 to 8 of the 8 entries, whichever order they finish in
+    let mut done: Vec<String> = stderr.lines().filter_map(|l| l.strip_prefix("done ")?.split(' ').next().map(String::from)).collect();
+    done.sort_by_key(|k| k.split('/').next().and_then(|n| n.parse::<u32>().ok()));
+    assert_eq!(done, (1..=8).map(|k| format!("{k}/8")).collect::<Vec<_>>(), "{stderr}");
 
     eprintln!("cache: second run, only playback simulates");
     let second = run_dhl_tt(dir.path(), "second");
