@@ -1,4 +1,4 @@
-//! Qcrit spread histograms
+//! Qcrit plots: spread histograms and the least value of every cell
 
 use anyhow::{bail, Context, Result};
 use plotters::prelude::*;
@@ -82,22 +82,7 @@ pub fn write_svg(path: &Path, histogram: &Histogram) -> Result<()> {
         .with_context(|| format!("{}: cannot plot \"{}\"", path.display(), histogram.title))?;
     let text = render(histogram, &bins).with_context(|| format!("{}: cannot draw the histogram", path.display()))?;
 
-    // Make the folder
-    let name = path.file_name().with_context(|| format!("{}: not a file name", path.display()))?;
-    let folder = path.parent().filter(|p| !p.as_os_str().is_empty());
-    if let Some(folder) = folder {
-        std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot make the folder", folder.display()))?;
-    }
-
-    // Write and rename into place
-    let temporary = path.with_file_name(format!(".{}.tmp.{}", name.to_string_lossy(), std::process::id()));
-    let written = std::fs::write(&temporary, text)
-        .with_context(|| format!("{}: cannot write", temporary.display()))
-        .and_then(|()| std::fs::rename(&temporary, path).with_context(|| format!("{}: cannot write", path.display())));
-    if written.is_err() {
-        let _ = std::fs::remove_file(&temporary);
-    }
-    written
+    write_atomic(path, &text)
 }
 
 /// Draw the bars, the nominal line and its legend into an SVG string.
@@ -157,6 +142,137 @@ fn render(histogram: &Histogram, bins: &Bins) -> Result<String> {
         root.present()?;
     }
     Ok(text)
+}
+
+/// One value of a dot chart: the row it belongs to, its series and the value.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Dot {
+    pub row: String,
+    pub series: String,
+    pub value: f64,
+}
+
+/// Series colours, one per series in order; more series than colours repeat them hollow.
+/// Dots are circles and legend marks are squares, so a reader of the SVG can tell them apart.
+const SERIES: [RGBColor; 6] = [
+    RGBColor(70, 110, 160),
+    RGBColor(200, 80, 40),
+    RGBColor(60, 150, 70),
+    RGBColor(140, 80, 160),
+    RGBColor(190, 150, 30),
+    RGBColor(90, 90, 90),
+];
+const ROW_HEIGHT: u32 = 16;
+
+/// Rows with the least value of each, least first; equal values by name.
+pub fn rank_rows(dots: &[Dot]) -> Result<Vec<(String, f64)>> {
+    if dots.is_empty() {
+        bail!("no values to plot");
+    }
+    if let Some(d) = dots.iter().find(|d| !d.value.is_finite()) {
+        bail!("{} {} is {}, not a finite number", d.row, d.series, d.value);
+    }
+    let mut least: Vec<(String, f64)> = Vec::new();
+    for d in dots {
+        match least.iter_mut().find(|(row, _)| *row == d.row) {
+            Some((_, v)) => *v = v.min(d.value),
+            None => least.push((d.row.clone(), d.value)),
+        }
+    }
+    least.sort_by(|a, b| a.1.total_cmp(&b.1).then_with(|| a.0.cmp(&b.0)));
+    Ok(least)
+}
+
+/// Write a dot chart, one row per name sorted by its least value, least at the top.
+///
+/// Each row's label carries its least value, so the order can be read from the text.
+pub fn write_dots_svg(path: &Path, title: &str, unit: &str, dots: &[Dot]) -> Result<()> {
+    let rows = rank_rows(dots).with_context(|| format!("{}: cannot plot \"{title}\"", path.display()))?;
+    let text = render_dots(title, unit, dots, &rows).with_context(|| format!("{}: cannot draw the chart", path.display()))?;
+    write_atomic(path, &text)
+}
+
+/// Draw the dots, one series each in its own colour, into an SVG string.
+fn render_dots(title: &str, unit: &str, dots: &[Dot], rows: &[(String, f64)]) -> Result<String> {
+    let n = rows.len();
+    let mut series: Vec<&str> = Vec::new();
+    for d in dots {
+        if !series.contains(&d.series.as_str()) {
+            series.push(&d.series);
+        }
+    }
+    let greatest = dots.iter().fold(0.0f64, |a, d| a.max(d.value));
+    // Leave the right quarter free for the legend
+    let high = if greatest > 0.0 { 1.35 * greatest } else { 1.0 };
+    let low = dots.iter().fold(0.0f64, |a, d| a.min(d.value));
+    // Row 0 of the chart is at the bottom, so the least row takes the top place
+    let place = |row: &str| n - 1 - rows.iter().position(|(r, _)| r == row).expect("every dot's row is ranked");
+    let label = |i: usize| rows.get(n - 1 - i).map_or(String::new(), |(r, v)| format!("{r}  {v:.4}"));
+
+    let mut text = String::new();
+    {
+        let height = 140 + ROW_HEIGHT * n as u32;
+        let root = SVGBackend::with_string(&mut text, (WIDTH + 120, height)).into_drawing_area();
+        root.fill(&WHITE)?;
+        let mut chart = ChartBuilder::on(&root)
+            .margin(12)
+            .caption(title, ("sans-serif", 20))
+            .x_label_area_size(50)
+            .y_label_area_size(170)
+            .build_cartesian_2d(low..high, (0..n).into_segmented())?;
+        chart
+            .configure_mesh()
+            .disable_y_mesh()
+            .x_max_light_lines(1)
+            .y_labels(n)
+            .y_label_formatter(&|v| match v {
+                SegmentValue::CenterOf(i) => label(*i),
+                _ => String::new(),
+            })
+            .label_style(("sans-serif", 12))
+            .axis_desc_style(("sans-serif", 15))
+            .x_desc(format!("least Qcrit ({unit})"))
+            .draw()?;
+        for (k, name) in series.iter().enumerate() {
+            let colour = SERIES[k % SERIES.len()];
+            let filled = k < SERIES.len();
+            let style = if filled { colour.filled() } else { colour.stroke_width(1) };
+            chart
+                .draw_series(
+                    dots.iter()
+                        .filter(|d| d.series == *name)
+                        .map(|d| Circle::new((d.value, SegmentValue::CenterOf(place(&d.row))), 4, style)),
+                )?
+                .label(name.to_string())
+                .legend(move |(x, y)| Rectangle::new([(x + 6, y - 4), (x + 14, y + 4)], style));
+        }
+        chart
+            .configure_series_labels()
+            .position(SeriesLabelPosition::UpperRight)
+            .background_style(WHITE.mix(0.8))
+            .border_style(BLACK)
+            .label_font(("sans-serif", 13))
+            .draw()?;
+        root.present()?;
+    }
+    Ok(text)
+}
+
+/// Write a file under a temporary name in its folder and rename it into place, making the folder.
+fn write_atomic(path: &Path, text: &str) -> Result<()> {
+    let name = path.file_name().with_context(|| format!("{}: not a file name", path.display()))?;
+    let folder = path.parent().filter(|p| !p.as_os_str().is_empty());
+    if let Some(folder) = folder {
+        std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot make the folder", folder.display()))?;
+    }
+    let temporary = path.with_file_name(format!(".{}.tmp.{}", name.to_string_lossy(), std::process::id()));
+    let written = std::fs::write(&temporary, text)
+        .with_context(|| format!("{}: cannot write", temporary.display()))
+        .and_then(|()| std::fs::rename(&temporary, path).with_context(|| format!("{}: cannot write", path.display())));
+    if written.is_err() {
+        let _ = std::fs::remove_file(&temporary);
+    }
+    written
 }
 
 #[cfg(test)]
@@ -299,3 +415,105 @@ mod tests {
         }
     }
 }
+
+#[cfg(test)]
+pub(crate) mod dot_tests {
+    use super::*;
+
+    fn dot(row: &str, series: &str, value: f64) -> Dot {
+        Dot { row: row.into(), series: series.into(), value }
+    }
+
+    /// Row labels of a written chart, top to bottom, each with its least value.
+    ///
+    /// A row label is a `<text>` element whose text is a name, two spaces and a number;
+    /// the order on the page is the order of their `y` attributes.
+    pub(crate) fn labels_top_down(svg: &str) -> Vec<(String, f64)> {
+        let mut found: Vec<(f64, String, f64)> = Vec::new();
+        for element in svg.split("<text").skip(1) {
+            let Some((attributes, rest)) = element.split_once('>') else { continue };
+            let Some((body, _)) = rest.split_once("</text>") else { continue };
+            let Some((name, value)) = body.trim().rsplit_once("  ") else { continue };
+            let Ok(value) = value.parse::<f64>() else { continue };
+            let y = attributes.split("y=\"").nth(1).and_then(|a| a.split('"').next()).and_then(|a| a.parse::<f64>().ok());
+            found.push((y.expect("a label has a y attribute"), name.to_string(), value));
+        }
+        found.sort_by(|a, b| a.0.total_cmp(&b.0));
+        found.into_iter().map(|(_, n, v)| (n, v)).collect()
+    }
+
+    #[test]
+    fn rows_rank_by_their_least_value_in_either_order() {
+        eprintln!("rank_rows: the least of each row, least first, whichever order the dots come in");
+        let dots = [dot("A", "tt", 0.9), dot("A", "ss", 0.5), dot("B", "tt", 0.6), dot("B", "ss", 0.7)];
+        let want = vec![("A".to_string(), 0.5), ("B".to_string(), 0.6)];
+        assert_eq!(rank_rows(&dots).unwrap(), want);
+        let reversed: Vec<Dot> = dots.iter().rev().cloned().collect();
+        assert_eq!(rank_rows(&reversed).unwrap(), want);
+        eprintln!("rank_rows: equal least values go by name");
+        assert_eq!(rank_rows(&[dot("B", "tt", 0.5), dot("A", "tt", 0.5)]).unwrap()[0].0, "A");
+    }
+
+    #[test]
+    fn no_value_or_a_nan_fails_and_writes_nothing() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("least.svg");
+        for (case, dots, problem) in [
+            ("no values", vec![], "no values"),
+            ("NaN", vec![dot("A", "tt fresh", 0.5), dot("B", "tt fresh", f64::NAN)], "B tt fresh is NaN"),
+        ] {
+            let message = format!("{:#}", write_dots_svg(&path, "t", "fC", &dots).expect_err(case));
+            eprintln!("write_dots_svg: {case}: {message}");
+            assert!(message.contains(problem) && message.contains("least.svg"), "{message}");
+            assert!(std::fs::read_dir(dir.path()).unwrap().next().is_none(), "{case}: a file was left");
+        }
+    }
+
+    #[test]
+    fn the_chart_holds_each_row_in_order_with_its_dots_and_unit() {
+        eprintln!("write_dots_svg: labels top down by least value, a circle per dot and two per legend entry");
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("plots").join("least.svg");
+        let dots = [
+            dot("SDFLx1 R", "tt fresh", 0.61),
+            dot("SDFLx1 R", "tt 10y", 0.55),
+            dot("DHLx1 R", "tt fresh", 0.70),
+            dot("DHLx1 R", "tt 10y", 0.41),
+            dot("ICGx3 R", "tt fresh", 0.45),
+        ];
+        write_dots_svg(&path, "Least Qcrit", "fC", &dots).unwrap();
+        let svg = std::fs::read_to_string(&path).unwrap();
+        let labels = labels_top_down(&svg);
+        let names: Vec<&str> = labels.iter().map(|(n, _)| n.as_str()).collect();
+        assert_eq!(names, ["DHLx1 R", "ICGx3 R", "SDFLx1 R"]);
+        assert_eq!(labels[0].1, 0.41);
+        assert!(svg.contains("least Qcrit (fC)"));
+        // One circle per dot; the legend marks its series with squares
+        assert_eq!(svg.matches("<circle").count(), dots.len());
+
+        // Read the top row's dots back through the axis ticks: DHLx1 at 0.41 and 0.70
+        let attribute = |element: &str, name: &str| -> Option<f64> {
+            element.split(&format!(" {name}=\"")).nth(1)?.split('"').next()?.parse().ok()
+        };
+        let ticks: Vec<(f64, f64)> = svg
+            .split("<text")
+            .skip(1)
+            .filter_map(|e| {
+                let body = e.split_once('>')?.1.split_once("</text>")?.0.trim();
+                let value: f64 = body.parse().ok()?;
+                e.contains("text-anchor=\"middle\"").then_some((attribute(e, "x")?, value))
+            })
+            .collect();
+        assert!(ticks.len() >= 2, "axis ticks: {ticks:?}");
+        let ((x0, v0), (x1, v1)) = (ticks[0], ticks[ticks.len() - 1]);
+        let circles: Vec<(f64, f64)> =
+            svg.split("<circle").skip(1).filter_map(|e| Some((attribute(e, "cx")?, attribute(e, "cy")?))).collect();
+        let top = circles.iter().map(|c| c.1).fold(f64::INFINITY, f64::min);
+        let mut read: Vec<f64> =
+            circles.iter().filter(|c| c.1 == top).map(|c| v0 + (c.0 - x0) * (v1 - v0) / (x1 - x0)).collect();
+        read.sort_by(f64::total_cmp);
+        assert_eq!(read.len(), 2, "{circles:?}");
+        assert!((read[0] - 0.41).abs() < 0.01 && (read[1] - 0.70).abs() < 0.01, "{read:?}");
+    }
+}
+

@@ -3,6 +3,7 @@
 use crate::config::{Options, Pulse};
 use crate::deck::{self, Provenance};
 use crate::corners::Corner;
+use crate::plot::{write_dots_svg, Dot};
 use crate::run::EntryResult;
 use crate::supply::SupplyCheck;
 use crate::table::{self, Least, Miss, Row, SupplyRow};
@@ -180,7 +181,12 @@ pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[
     f
 }
 
-/// Write table.csv, least.csv, misses.csv and supply.csv into the output folder.
+/// Path of the plot of least values in an output folder.
+pub fn least_plot(out: &Path) -> std::path::PathBuf {
+    out.join("plots").join("least.svg")
+}
+
+/// Write table.csv, least.csv, misses.csv, supply.csv and the plot of least values into the output folder.
 pub fn write(out: &Path, unit: &str, rows: &[Row], misses: &[Miss], results: &[EntryResult]) -> Result<Vec<Least>> {
     let withheld: BTreeSet<table::Group> = misses.iter().map(|m| m.group()).collect();
     let least = table::least(rows, &withheld);
@@ -188,6 +194,17 @@ pub fn write(out: &Path, unit: &str, rows: &[Row], misses: &[Miss], results: &[E
     table::write_least(&out.join("least.csv"), unit, &least)?;
     table::write_misses(&out.join("misses.csv"), misses)?;
     table::write_supply(&out.join("supply.csv"), unit, &supply_rows(results))?;
+    // Plot the least values, when any entry gave one, with the series in the table's order of corners and ages
+    if !least.is_empty() {
+        let first = |f: &dyn Fn(&Row) -> bool| rows.iter().position(f).unwrap_or(usize::MAX);
+        let mut sorted: Vec<&Least> = least.iter().collect();
+        sorted.sort_by_key(|l| (first(&|r: &Row| r.corner == l.corner), first(&|r: &Row| r.age == l.age)));
+        let dots: Vec<Dot> = sorted
+            .iter()
+            .map(|l| Dot { row: format!("{} {}", l.cell, l.flavour), series: format!("{} {}", l.corner, l.age), value: l.qcrit })
+            .collect();
+        write_dots_svg(&least_plot(out), "Least Qcrit of each cell at each corner and age", unit, &dots)?;
+    }
     Ok(least)
 }
 
@@ -379,6 +396,37 @@ mod tests {
         assert_eq!((f.unconverged, f.playback_misses, f.entries["DHLx1"]), (1, 1, 1));
         assert!(f.least_fc.is_empty());
         assert!(!f.clean());
+    }
+
+    #[test]
+    fn the_least_plot_places_each_cell_by_its_least_value() {
+        eprintln!("write: plots/least.svg holds each cell and flavour at its place, least first");
+        let dir = tempfile::tempdir().unwrap();
+        let tt = crate::table::tests::row("DHLx1", "MH", 0.70);
+        let rows = [
+            tt.clone(),
+            Row { node: "net088".into(), qcrit: 1.04, ..tt.clone() },
+            Row { corner: "ss".into(), qcrit: 0.52, ..tt.clone() },
+            Row { cell: "SDFLx1".into(), qcrit: 0.61, ..tt.clone() },
+            Row { cell: "SDFLx1".into(), age: "10y".into(), qcrit: 0.58, ..tt.clone() },
+            Row { cell: "ICGx3".into(), flavour: "L".into(), qcrit: 0.55, ..tt.clone() },
+        ];
+        let least = write(dir.path(), "fC", &rows, &[], &[]).unwrap();
+        assert_eq!(least.len(), 5);
+        let svg = std::fs::read_to_string(least_plot(dir.path())).unwrap();
+        let labels = crate::plot::dot_tests::labels_top_down(&svg);
+        let want = [("DHLx1 R", 0.52), ("ICGx3 L", 0.55), ("SDFLx1 R", 0.58)];
+        assert_eq!(labels, want.map(|(n, v)| (n.to_string(), v)));
+        // Series by corner, then age, each in the table's order
+        let (tt_fresh, tt_aged, ss_fresh) = (svg.find(">\ntt fresh"), svg.find(">\ntt 10y"), svg.find(">\nss fresh"));
+        assert!(tt_fresh.is_some() && tt_fresh < tt_aged && tt_aged < ss_fresh, "{tt_fresh:?} {tt_aged:?} {ss_fresh:?}");
+    }
+
+    #[test]
+    fn no_written_row_writes_no_plot() {
+        let dir = tempfile::tempdir().unwrap();
+        write(dir.path(), "fC", &[], &[], &[]).unwrap();
+        assert!(!least_plot(dir.path()).exists());
     }
 
     #[test]
