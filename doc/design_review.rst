@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), and the eighth the repairs of the fifth review (K1 to K5). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), and the ninth the findings made while the kit's other storage cells were built (N1 to N3). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -344,8 +344,8 @@ The first table holds the findings of the review made before any design work (F1
    * - E1
      - With every cell of the flavour in the signoff configuration, CI would pass 60 minutes: the bench ``qcrit`` would search the new cells at ff and ss and at every age from scratch, and the charge-unit and least-reduction faults would replay it, 504 playback runs each for the first-release matrix alone.
      - serious
-     - The charge-unit and least-reduction faults are judged by the one-cell command of the other faults, ``moat-watch run --cells DHLx1 --corners tt``, which both change (every value scaled, and the least rows of DHLx1). The signoff configuration listing only the CI sample belongs to the other cells, which are not built yet, and stays open with them.
-     - the faults of ``signoff run`` and their runs on patched copies (last table); the two-core pass in ``doc/budget.md``, "Charge lattice"
+     - The charge-unit and least-reduction faults are judged by the one-cell command of the other faults, ``moat-watch run --cells DHLx1 --corners tt``, which both change (every value scaled, and the least rows of DHLx1). The signoff configuration lists only the CI sample: the six cells of the first release in the bench ``qcrit``, and DFFHQx4 and SDFLx1 in the bench ``cells`` at tt, which CI characterises fresh and aged before sign-off (N1).
+     - the faults of ``signoff run`` and their runs on patched copies (last table); the two-core passes in ``doc/budget.md``, "Charge lattice" and "The kit's other storage cells"
    * - E2
      - The diode-connected pairs of the five DC clock gates (net0175 and net0212 of ICGx2p67DC) read as storage pairs, and the finder stops on all five.
      - serious
@@ -462,6 +462,31 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - Nothing was dropped; each change keeps every case and check. The patched builds start from a copy of the compiled crates of the test's own build, with their modification times, and compile moat-watch alone, unoptimised. The diff-cause base runs warm from the committed baseline and must repeat its DHLx1 rows (``moved = 0``), where it ran cold against an empty one. ``card_edit_with_template_edit_restores_the_card`` runs its old table on the kit corner tt, warm from the base, where it ran a corner ``tt_old`` of the same card, supply and temperature cold; its diff pairs ``tt_new=tt``. ``ageing_change_with_template_comment_restores_the_age`` runs both tables warm from the base, so the fresh searches come from the cache and each aged search starts from its fresh Qcrit, where both ran cold. The B16 case takes its stress set from one reference run of the sample, where it searched the fresh sample for it. The diff-cause, baseline, engine, lattice, reference, second-method and spread tests that run decks of other tests share one cache in cargo's scratch folder; the tests that count cached runs keep their own. Found on the way: ``a_nominal_entry_made_with_other_options_stops_the_spread`` left an empty ``build/cache`` in the project, and now takes a cache of its own.
      - ``doc/budget.md``, "Repairs of the fifth review": each test program's time on 2 cores before and after
+
+.. list-table:: The kit's other storage cells
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - With all 27 cells in ``config/cells.toml``, CI's ``moat-watch run --flavours R`` would run 1,224 entries where it ran 252, and the test of every entry's reference run would make 1,836 reference runs where it made 378.
+     - serious
+     - ``.ci/run`` names its cells and corners: the six cells of the first release at every corner and age, and the sample DFFHQx4 and SDFLx1 at tt in a step of its own. The reference test holds the six cells in every flavour; in the full run that wrote the baseline, every search of the other cells starts with the same reference run, which fails the entry unless it stays intact.
+     - the two-core pass in ``doc/budget.md``, "The kit's other storage cells"; ``ages_and_flavours_are_selected_by_name`` counts 3,672 entries with no selection and 40 for the sample
+   * - N2
+     - A run of 3,672 entries printed a line per finished entry with no count of the entries done or planned, so nothing told you how far a 45-minute run had come.
+     - minor
+     - Each line starts with the entry's number and the run's count, ``done 145/3672``.
+     - ``second_run_takes_every_search_run_from_the_cache`` reads the lines 1/8 to 8/8
+   * - N3
+     - The new cells name their nets in more than one way (net15, net29, net32 and net37 in DFFHQNx2; net029 in DFFLQNx1; net29 in DHLx3; net30 in DLLx3), so a table copied from the cell each is like would have held the wrong pairs.
+     - minor
+     - The finder table was written by reading each netlist, with the nets as each names them, and the entries test renames nodes by those rows before it compares a cell with the cell it is like.
+     - ``finder_matches_the_table`` (81 cells), ``a_wrong_row_fails``, ``entries_are_those_of_the_cell_each_is_like``, ``entries_of_unlike_cells_differ``
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

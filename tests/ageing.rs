@@ -267,9 +267,11 @@ fn a_card_without_dvtshift_stops_the_run_naming_the_card() {
 #[test]
 fn ages_and_flavours_are_selected_by_name() {
     let count = |ages: &str| count_of(&["--ages", ages]);
-    assert!(count("fresh,10y").1.contains("entries = 756"), "six cells, three flavours, three corners, two ages");
-    assert!(count("fresh").1.contains("entries = 378"));
-    assert!(count_of(&["--flavours", "R"]).1.contains("entries = 252"));
+    // 16 flops of 10 entries and 11 lone latches of 4: 204 entries a flavour at each corner and age
+    assert!(count("fresh,10y").1.contains("entries = 3672"), "27 cells, three flavours, three corners, two ages");
+    assert!(count("fresh").1.contains("entries = 1836"));
+    assert!(count_of(&["--flavours", "R"]).1.contains("entries = 1224"));
+    assert!(count_of(&["--flavours", "R", "--cells", "DFFHQx4,SDFLx1", "--corners", "tt"]).1.contains("entries = 40"), "the CI sample of the other cells");
     assert!(count_of(&["--flavours", "SL,L", "--cells", "DHLx1,DFFHQNx1"]).1.contains("entries = 168"), "the CI sample of L and SL");
     let (code, _, stderr) = count("20y");
     assert_eq!(code, Some(2));

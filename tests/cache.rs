@@ -82,8 +82,13 @@ fn a_deck_one_byte_off_misses() {
 #[test]
 fn check_renders_the_decks_that_run_renders() {
     let config = project("config");
-    // Netlists that signoff wrote for the bench qcrit of each flavour's configuration
-    let flavours = [("R", "rvt", "signoff_cells.spice", 6, 126), ("L", "lvt", "signoff_cells_l.spice", 2, 42), ("SL", "slvt", "signoff_cells_sl.spice", 2, 42)];
+    // Netlists that signoff wrote for the bench qcrit of each flavour's configuration, and for the bench cells
+    let flavours = [
+        ("R", "rvt", "signoff_cells.spice", 6, 126),
+        ("L", "lvt", "signoff_cells_l.spice", 2, 42),
+        ("SL", "slvt", "signoff_cells_sl.spice", 2, 42),
+        ("R", "rvt", "signoff_cells_other.spice", 2, 60),
+    ];
     for (flavour, models, netlist, cells, decks) in flavours {
         for corner in ["tt", "ff", "ss"] {
             eprintln!("run and check: flavour {flavour} at {corner}");

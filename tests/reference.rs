@@ -12,7 +12,11 @@ use std::path::PathBuf;
 #[test]
 fn every_entry_holds_its_state_without_a_strike() {
     let config = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("config");
-    let setup = Setup::for_run(&config, None, &Selection::default()).unwrap();
+    // The six cells of the first release in every flavour. In the full run that wrote the baseline,
+    // every search of the other cells starts with the same reference run, which fails the entry
+    // unless it stays intact
+    let cells = ["DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx1", "DLLx2", "ICGx3"].map(String::from).to_vec();
+    let setup = Setup::for_run(&config, None, &Selection { cells, ..Selection::default() }).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let workers = pool_size(None).unwrap();
     // Other test programs run some of the same decks, so take the cache they share

@@ -2,6 +2,29 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## The kit's other storage cells
+
+### Full matrix of 27 cells
+
+`baseline/qcrit.csv` and `least.csv` hold all 27 cells of every flavour at tt, ff and ss, fresh and aged, 3,672 entries and 486 least values. They come from one full run outside CI, with the shared engine and the downward probe of a cold start, on 6 workers of the 8-core machine, which ran the test step and the timing pair below on its other two cores for part of the time. The cache held the runs of the six cells of the first release from the run under "Baseline on this program", so those searches came from it, and every search of the 21 new cells ran cold.
+
+| Run | Time | Runs |
+|---|---|---|
+| `moat-watch run --no-baseline --jobs 6 --out build/qcrit-full --cache build/cache`, then `moat-watch baseline --from build/qcrit-full` | 2,856 s (47.6 minutes) | 5,832 pauses, 80,180 forks, 20,578 runs from the cache, 7,344 playback runs: 25.4 search runs per entry; all 3,672 entries converged, every bracket 0.7146%, `playback_misses = 0`, `supply_deviations = 0`, `charge_error_pct = 0.0644` |
+
+That is 5.9 s of a worker for each of the 2,916 new entries (2,856 s on 6 workers). "moat-watch architecture", section "The kit's other storage cells", estimates about 80 minutes on 8 cores for the first R matrix alone; this run made all three flavours in 47.6 minutes on 6.
+
+### Cost of a new cell
+
+A cold run of the CI sample of the new cells, DFFHQx4 and SDFLx1 (A), was timed against the same run of the two first-release cells they are like, DFFHQNx1 and SDFHx1 (B): each `moat-watch run --flavours R --corners tt --no-cache --no-baseline --jobs 2`, 40 entries, fresh and aged. The two ran in turn, A B A B, three counted pairs after one of each not counted, as whole processes held to two cores while the full run above used six others.
+
+| Figure | A median | B median | A/B, min to max | A/B median |
+|---|---|---|---|---|
+| CPU seconds | 202.5 | 202.4 | 0.924 to 1.038 | 0.977 |
+| Wall seconds | 116.5 | 107.4 | 1.018 to 1.121 | 1.028 |
+
+A new cell of a known topology costs what the cell it is like costs. In CI the step `cells` runs A from an empty cache but warm from the committed baseline, so it makes fewer search runs than this cold pair, and the bench `cells` then takes every search run from the cache.
+
 ## Repairs of the fifth review
 
 The fifth review asked for the test step to be cut to at most 500 s on 2 cores without dropping a case or a check. Each test program's time was measured in a clean clone of commit 862fec8, before the repairs, and in the CI pass of commit 7cf8086 below, after them. Both ran at the same time on this machine, each held to two cores of its own (`taskset -c 2,3` and `taskset -c 0,1`), while the other four cores stood idle. The times are those that each test program prints as `finished in`, and the compile line is the rest of the step: building the test programs and starting them.

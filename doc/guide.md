@@ -34,21 +34,27 @@ The charge unit is the Liberty current unit times its time unit, 1 mA times 1 ps
 
 The finder works on the transistor graph alone. A node that touches only device channels is an internal stack node. Every other node has pull paths, each a chain of devices to VDD or VSS through internal nodes only, and a device whose channel joins two other nodes is a switch. Two nodes that drive each other through their pull paths are a storage pair. The node whose feedback path holds clocked devices carries the keeper, and the latch stores at the clock level where the keeper conducts and every data path is cut.
 
-| Cell | Latch | Pair | Stores at | Entries per corner | Output judged |
+| Cells | Latch | Pair | Stores at | Entries per corner | Output judged |
 |---|---|---|---|---|---|
-| DFFHQNx1 | master | MH, MS | CLK = 1 | 4, and 2 on SH through the pass gate | QN |
-| DFFHQNx1 | slave | SH, SS | CLK = 0 | 4 | QN |
-| DFFLQx4 | master | MH, MS | CLK = 0 | 4, and 2 on SH through the pass gate | Q |
-| DFFLQx4 | slave | SH, SS | CLK = 1 | 4 | Q |
-| SDFHx1 | master | MH, MS | CLK = 1 | 4, and 2 on SH through the pass gate | QN |
-| SDFHx1 | slave | SH, SS | CLK = 0 | 4 | QN |
-| DHLx1 | latch | MH, net088 | CLK = 0 | 4 | Q |
-| DLLx2 | latch | MH, net085 | CLK = 1 | 4 | Q |
-| ICGx3 | enable latch | MH, MS | CLK = 1 | 4 | GCLK |
+| DFFHQNx1, DFFHQNx2, DFFHQNx3, DFFHQx4 | master | MH, MS | CLK = 1 | 4, and 2 on SH through the pass gate | QN; Q of DFFHQx4 |
+| | slave | SH, SS | CLK = 0 | 4 | |
+| DFFLQNx1, DFFLQNx2, DFFLQNx3, DFFLQx4 | master | MH, MS | CLK = 0 | 4, and 2 on SH through the pass gate | QN; Q of DFFLQx4 |
+| | slave | SH, SS | CLK = 1 | 4 | |
+| SDFHx1, SDFHx2, SDFHx3, SDFHx4 | master | MH, MS | CLK = 1 | 4, and 2 on SH through the pass gate | QN |
+| | slave | SH, SS | CLK = 0 | 4 | |
+| SDFLx1, SDFLx2, SDFLx3, SDFLx4 | master | MH, MS | CLK = 0 | 4, and 2 on SH through the pass gate | QN |
+| | slave | SH, SS | CLK = 1 | 4 | |
+| DHLx1, DHLx2, DHLx3 | latch | MH, net088 (net29 in DHLx3) | CLK = 0 | 4 | Q |
+| DLLx1, DLLx2, DLLx3 | latch | MH, net085 (net30 in DLLx3) | CLK = 1 | 4 | Q |
+| ICGx1, ICGx2, ICGx3, ICGx4, ICGx5 | enable latch | MH, MS | CLK = 1 | 4 | GCLK |
 
-That is 42 entries per flavour, corner and age, 84 at each corner fresh and at the age `10y`, in each of the flavours R, L and SL. An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test holds the six cells of each flavour, 18 in all, to this table.
+Some drive strengths name their nets otherwise: DFFHQNx2 holds the master pair in net15 and net29 and the slave pair in net32 and net37, with net32 joined through the pass gate, and DFFLQNx1 names the master's partner net029. The keeper is always the clocked inverter MM8 to MM11 of the master or lone latch, and MM16 to MM19 of the slave.
 
-The pin roles come from the kit Liberty cell groups. The scan enable of SDFHx1 and ICGx3 is held low. The scan input of SDFHx1 holds the inverse of the data input, so a capture through the wrong path of the multiplexer shows as a wrong held state. ICGx3 stores the clock enable ENA, and its gated clock GCLK is judged as the output.
+That is 204 entries per flavour, corner and age: 16 flip-flops of 10 and 11 lone latches of 4. In three flavours at three corners, fresh and at the age `10y`, that is 3,672. An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test holds the 27 cells of each flavour, 81 in all, to a table of latches, pairs, keeper devices and storing levels written by reading each netlist, and fails on any cell whose finder result differs from its row.
+
+Each of the 21 cells added after the first release is like one of the first six, and a test (`entries_are_those_of_the_cell_each_is_like`) holds its entries to those of that cell with the nodes renamed: the same latches, struck nodes, held bits, storing levels and judged levels. Two differ, as the netlists say. DFFHQx4 and the DFFLQN cells drive the other sense of the output than the cell they are like, so the output's judged level is inverted; the SDFL cells store in the master at CLK = 0 and in the slave at CLK = 1, the levels of SDFHx1 inverted. No cell needed another stimulus or outcome rule.
+
+The pin roles come from the kit Liberty cell groups. The scan enable of the scan flip-flops and the clock gates is held low. The scan input of a scan flip-flop holds the inverse of the data input, so a capture through the wrong path of the multiplexer shows as a wrong held state. A clock gate stores the clock enable ENA, and its gated clock GCLK is judged as the output.
 
 ## Flavours
 
@@ -60,10 +66,14 @@ The kit has each cell in three threshold flavours, R, L and SL. A flavour takes 
 | L | `asap7sc7p5t_28_L.cdl` | `asap7sc7p5t_SEQ_LVT_{TT,FF,SS}_nldm_220123.lib` | `nmos_lvt`, `pmos_lvt` | `DHLx1_ASAP7_75t_L` |
 | SL | `asap7sc7p5t_28_SL.cdl` | `asap7sc7p5t_SEQ_SLVT_{TT,FF,SS}_nldm_220123.lib` | `nmos_slvt`, `pmos_slvt` | `DHLx1_ASAP7_75t_SL` |
 
-`config/cells.toml` lists the cells by short name and the flavours to run them in; without `flavours` a run is R alone. `--flavours R,L` selects among them on `run` and `spread`, and on `check` among the flavours of the netlist's cells, which `check` reads from the end of each cell name. The project's file lists all three, so `moat-watch run` with no selection runs 756 entries.
+`config/cells.toml` lists the cells by short name and the flavours to run them in; without `flavours` a run is R alone. `--flavours R,L` selects among them on `run` and `spread`, and on `check` among the flavours of the netlist's cells, which `check` reads from the end of each cell name. The project's file lists all 27 cells and all three flavours, so `moat-watch run` with no selection runs 3,672 entries; name the cells, flavours and corners you want on the command line for anything less.
 
 ```
-cells = ["DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx1", "DLLx2", "ICGx3"]
+cells = [
+    "DFFHQNx1", "DFFHQNx2", "DFFHQNx3", "DFFHQx4",
+    ...
+    "ICGx1", "ICGx2", "ICGx3", "ICGx4", "ICGx5",
+]
 flavours = ["R", "L", "SL"]
 ```
 
@@ -71,32 +81,41 @@ Every kit corner's supply, temperature and units come from the Liberty header of
 
 The flavour is a column of `table.csv`, `least.csv`, `misses.csv`, `supply.csv` and `spread.csv`. An entry's key, a least value's group, the diff and the baseline all hold it, so an L entry is never compared with an R one, and a run of one flavour replaces only that flavour's rows of the baseline. Deck names carry it too, as `tt_DHLx1_L_latch_MH_h0.sp`. A run of several flavours names each cell's figures with the flavour, such as `entries_DHLx1_L`; a run of one, as each sign-off bench is, names them by cell alone.
 
-The L and SL netlists of the six cells hold the same devices, nets, fins and lengths as the R netlist, with `lvt` or `slvt` models, so the finder finds the same latches and every flavour has the same 42 entries per corner and age. Ageing copies the flavour's own PMOS model (`pmos_lvt_nbti_10y`), and measures the threshold for the shift on it, so one age shifts a lower-threshold flavour more. The Monte Carlo draw is the same rule in every flavour; its seed holds the full cell name, so a device of DHLx1 in L gets another draw than in R.
+The L and SL netlists of the 27 cells hold the same devices, nets, fins and lengths as the R netlist, with `lvt` or `slvt` models (the test `a_flavour_changes_only_the_device_models`), so the finder finds the same latches and every flavour has the same 204 entries per corner and age. Ageing copies the flavour's own PMOS model (`pmos_lvt_nbti_10y`), and measures the threshold for the shift on it, so one age shifts a lower-threshold flavour more. The Monte Carlo draw is the same rule in every flavour; its seed holds the full cell name, so a device of DHLx1 in L gets another draw than in R.
 
-The least Qcrit of each cell, in fC, fresh and at `10y`, as the committed baseline holds it from the full cold run `moat-watch run --no-baseline --jobs 6` with the shared engine (see `doc/budget.md`, "L and SL flavours"). The cold run that wrote the files again on commit 7cf8086, from an empty cache, gave every value again (`doc/budget.md`, "Baseline on this program"). All 756 entries converged on a 0.7146% bracket and passed playback.
+The least Qcrit of each cell, in fC, at tt fresh and at ss `10y`, as the committed baseline holds it from the full cold run `moat-watch run --no-baseline --jobs 6` with the shared engine (see `doc/budget.md`, "The kit's other storage cells"). All 3,672 entries converged on a 0.7146% bracket and passed playback. For every cell and flavour, ss at `10y` gives the least value of the six corners and ages; `build/qcrit/plots/least.svg` draws all six.
 
-| Cell | Flavour | tt fresh | tt 10y | ff fresh | ff 10y | ss fresh | ss 10y |
-|---|---|---|---|---|---|---|---|
-| DFFHQNx1 | R | 0.563 | 0.484 | 0.858 | 0.692 | 0.356 | 0.318 |
-| DFFHQNx1 | L | 0.649 | 0.571 | 0.968 | 0.804 | 0.414 | 0.374 |
-| DFFHQNx1 | SL | 0.728 | 0.649 | 1.055 | 0.902 | 0.464 | 0.426 |
-| DFFLQx4 | R | 0.579 | 0.495 | 0.876 | 0.702 | 0.366 | 0.327 |
-| DFFLQx4 | L | 0.668 | 0.583 | 0.989 | 0.822 | 0.426 | 0.382 |
-| DFFLQx4 | SL | 0.743 | 0.663 | 1.078 | 0.921 | 0.477 | 0.435 |
-| SDFHx1 | R | 0.563 | 0.484 | 0.858 | 0.692 | 0.356 | 0.318 |
-| SDFHx1 | L | 0.649 | 0.571 | 0.968 | 0.804 | 0.414 | 0.374 |
-| SDFHx1 | SL | 0.722 | 0.649 | 1.055 | 0.902 | 0.464 | 0.423 |
-| DHLx1 | R | 0.702 | 0.622 | 1.048 | 0.876 | 0.454 | 0.414 |
-| DHLx1 | L | 0.798 | 0.717 | 1.166 | 1.004 | 0.516 | 0.477 |
-| DHLx1 | SL | 0.876 | 0.804 | 1.252 | 1.109 | 0.571 | 0.531 |
-| DLLx2 | R | 0.864 | 0.770 | 1.261 | 1.070 | 0.551 | 0.481 |
-| DLLx2 | L | 0.968 | 0.876 | 1.404 | 1.226 | 0.635 | 0.563 |
-| DLLx2 | SL | 1.055 | 0.968 | 1.497 | 1.345 | 0.702 | 0.631 |
-| ICGx3 | R | 0.759 | 0.687 | 1.150 | 0.989 | 0.491 | 0.454 |
-| ICGx3 | L | 0.882 | 0.804 | 1.298 | 1.141 | 0.571 | 0.535 |
-| ICGx3 | SL | 0.975 | 0.908 | 1.404 | 1.261 | 0.640 | 0.604 |
+| Cell | R tt fresh | L tt fresh | SL tt fresh | R ss 10y | L ss 10y | SL ss 10y |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 | 0.563 | 0.649 | 0.728 | 0.318 | 0.374 | 0.426 |
+| DFFHQNx2 | 0.579 | 0.668 | 0.743 | 0.327 | 0.385 | 0.438 |
+| DFFHQNx3 | 0.587 | 0.677 | 0.754 | 0.332 | 0.391 | 0.444 |
+| DFFHQx4 | 0.579 | 0.668 | 0.743 | 0.327 | 0.385 | 0.438 |
+| DFFLQNx1 | 0.563 | 0.649 | 0.722 | 0.318 | 0.374 | 0.426 |
+| DFFLQNx2 | 0.579 | 0.668 | 0.743 | 0.327 | 0.382 | 0.438 |
+| DFFLQNx3 | 0.587 | 0.677 | 0.754 | 0.332 | 0.391 | 0.444 |
+| DFFLQx4 | 0.579 | 0.668 | 0.743 | 0.327 | 0.382 | 0.435 |
+| SDFHx1 | 0.563 | 0.649 | 0.722 | 0.318 | 0.374 | 0.423 |
+| SDFHx2 | 0.579 | 0.668 | 0.743 | 0.325 | 0.382 | 0.435 |
+| SDFHx3 | 0.587 | 0.677 | 0.754 | 0.332 | 0.391 | 0.444 |
+| SDFHx4 | 1.620 | 1.882 | 2.110 | 0.889 | 1.063 | 1.217 |
+| SDFLx1 | 0.563 | 0.649 | 0.722 | 0.318 | 0.372 | 0.423 |
+| SDFLx2 | 0.579 | 0.663 | 0.743 | 0.325 | 0.382 | 0.435 |
+| SDFLx3 | 0.587 | 0.677 | 0.754 | 0.332 | 0.391 | 0.444 |
+| SDFLx4 | 1.620 | 1.882 | 2.110 | 0.889 | 1.063 | 1.217 |
+| DHLx1 | 0.702 | 0.798 | 0.876 | 0.414 | 0.477 | 0.531 |
+| DHLx2 | 0.864 | 0.968 | 1.055 | 0.481 | 0.563 | 0.631 |
+| DHLx3 | 0.915 | 1.040 | 1.133 | 0.498 | 0.583 | 0.658 |
+| DLLx1 | 0.702 | 0.798 | 0.876 | 0.414 | 0.477 | 0.531 |
+| DLLx2 | 0.864 | 0.968 | 1.055 | 0.481 | 0.563 | 0.631 |
+| DLLx3 | 0.915 | 1.040 | 1.133 | 0.498 | 0.583 | 0.658 |
+| ICGx1 | 0.765 | 0.882 | 0.982 | 0.457 | 0.535 | 0.604 |
+| ICGx2 | 0.765 | 0.882 | 0.975 | 0.454 | 0.535 | 0.604 |
+| ICGx3 | 0.759 | 0.882 | 0.975 | 0.454 | 0.535 | 0.604 |
+| ICGx4 | 0.759 | 0.882 | 0.975 | 0.451 | 0.535 | 0.604 |
+| ICGx5 | 0.759 | 0.876 | 0.975 | 0.451 | 0.531 | 0.604 |
 
-A lower threshold raises Qcrit: against R, every cell's least value is 11.3% to 17.9% higher in L and 18.7% to 34.0% higher in SL, at every corner and age. Ageing lowers the low-threshold flavours less in percent, although the same stress shifts their PMOS by more (53.55 and 56.31 mV at tt against 50.67 mV): `10y` changes the least values by −19.9% to −7.6% in R, −17.0% to −6.2% in L and −14.5% to −5.6% in SL.
+A lower threshold raises Qcrit: against R, every cell's least value is 9.7% to 19.6% higher in L and 17.9% to 36.9% higher in SL, at every corner and age. Ageing lowers the low-threshold flavours less in percent, although the same stress shifts their PMOS by more (53.55 and 56.31 mV at tt against 50.67 mV): `10y` changes the least values by −20.4% to −7.6% in R, −17.5% to −6.2% in L and −16.4% to −5.6% in SL.
 
 ## Stimulus
 
@@ -457,18 +476,41 @@ These figures are printed by `run` and `check`.
 
 `run` exits 3 when a row moved against the baseline, else 1 when any entry failed, did not converge or missed playback. `check` exits 0 when every simulation ran and leaves the rest to the figures, and exits 1 when a simulation could not run. Both exit 2 on a wrong input or an unreadable cache file. A failed deck is kept with its log under `failed/` of the run folder, and the message names it.
 
-Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far, and under the shared engine the base decks run to their pause, the forks and the restarted workers.
+Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise, which starts with the entry's number and the run's count, such as `done 145/3672`. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far, and under the shared engine the base decks run to their pause, the forks and the restarted workers.
 
-The least fresh Qcrit of each R cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after the cold run named in "Ageing". A run that starts warm from the baseline ends on the same lattice pairs when nothing changed, so it prints these values digit for digit. The aged values are in the section "Ageing", and those of L and SL in "Flavours".
+The least fresh Qcrit of each R cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after the full cold run named in `doc/budget.md`, "The kit's other storage cells". A run that starts warm from the baseline ends on the same lattice pairs when nothing changed, so it prints these values digit for digit. The aged values are in the section "Ageing", and those of L and SL in "Flavours".
 
 | Cell | tt | ff | ss | Entry that gives it |
 |---|---|---|---|---|
 | DFFHQNx1 | 0.563 | 0.858 | 0.356 | master MH, held 0 |
+| DFFHQNx2 | 0.579 | 0.876 | 0.366 | master net15, held 0 |
+| DFFHQNx3 | 0.587 | 0.889 | 0.374 | master MH, held 0 |
+| DFFHQx4 | 0.579 | 0.876 | 0.366 | master MH, held 0 |
+| DFFLQNx1 | 0.563 | 0.858 | 0.356 | master MH, held 0 |
+| DFFLQNx2 | 0.579 | 0.876 | 0.366 | master MH, held 0 |
+| DFFLQNx3 | 0.587 | 0.889 | 0.374 | master MH, held 0 |
 | DFFLQx4 | 0.579 | 0.876 | 0.366 | master MH, held 0 |
 | SDFHx1 | 0.563 | 0.858 | 0.356 | master MH, held 0 |
+| SDFHx2 | 0.579 | 0.876 | 0.366 | master MH, held 0 |
+| SDFHx3 | 0.587 | 0.889 | 0.374 | master MH, held 0 |
+| SDFHx4 | 1.620 | 2.505 | 1.011 | master MH, held 0 |
+| SDFLx1 | 0.563 | 0.858 | 0.356 | master MH, held 0 |
+| SDFLx2 | 0.579 | 0.876 | 0.366 | master MH, held 0 |
+| SDFLx3 | 0.587 | 0.889 | 0.374 | master MH, held 0 |
+| SDFLx4 | 1.620 | 2.487 | 1.011 | master MH, held 0 |
 | DHLx1 | 0.702 | 1.048 | 0.454 | latch MH, held 0 |
+| DHLx2 | 0.864 | 1.261 | 0.551 | latch MH held 0 at tt and ff, net088 held 1 at ss |
+| DHLx3 | 0.915 | 1.414 | 0.575 | latch net29, held 1 |
+| DLLx1 | 0.702 | 1.048 | 0.454 | latch MH, held 0 |
 | DLLx2 | 0.864 | 1.261 | 0.551 | latch MH held 0 at tt and ff, net085 held 1 at ss |
+| DLLx3 | 0.915 | 1.414 | 0.575 | latch net30, held 1 |
+| ICGx1 | 0.765 | 1.150 | 0.495 | enable latch MH, held 1 |
+| ICGx2 | 0.765 | 1.150 | 0.491 | enable latch MH, held 1 |
 | ICGx3 | 0.759 | 1.150 | 0.491 | enable latch MH, held 1 |
+| ICGx4 | 0.759 | 1.150 | 0.488 | enable latch MH, held 1 |
+| ICGx5 | 0.759 | 1.141 | 0.488 | enable latch MH, held 1 |
+
+A drive strength changes Qcrit only where its larger devices touch a storage node. SDFHx4 and SDFLx4 build the whole master latch, keeper and inverter, of 3-fin devices where every other flop uses 1 fin, and their least value is 2.9 times that of SDFHx1 at tt. The latches DHLx2, DHLx3, DLLx2 and DLLx3 hang an output inverter of 6 and 9 fins on MH, against 3 in DHLx1 and DLLx1, which loads MH and raises its Qcrit by 23% and 30%. The flops of one topology differ by at most 4.3% from x1 to x3, and DFFHQx4 gives the least values of DFFHQNx2 at all 18 flavours, corners and ages: its Q stage hangs on SH, not on the master node that sets the least value.
 
 SDFHx1 gives the same values as DFFHQNx1 on 59 of their 60 entries, on the same lattice pair. The other, master MS held 0 at ss, fresh, lies one lattice step lower in SDFHx1 (0.882 against 0.889 fC). Its master has the same keeper and inverter as DFFHQNx1's, and the scan multiplexer ahead of MH is cut off while the master stores.
 
@@ -480,7 +522,7 @@ The baseline is the table you accepted last, committed as `baseline/qcrit.csv` a
 - It replaces only the rows of the cells, corners and ages that the run covered, which `run.toml` in the output folder records, and keeps every other row. A least value is replaced only where its cell was run in full at that corner and age.
 - It prints what it replaced, group by group, with the old and new least value.
 
-A run with `--cells DHLx1 --flavours R --corners tt` followed by `moat-watch baseline` therefore changes the 8 R rows of DHLx1 at tt, fresh and aged, and keeps the other 748. With `--ages fresh` as well it changes the 4 fresh rows and keeps the aged ones. Re-baseline after every change you accept. A difference you leave in the baseline becomes a false candidate at the next real move.
+A run with `--cells DHLx1 --flavours R --corners tt` followed by `moat-watch baseline` therefore changes the 8 R rows of DHLx1 at tt, fresh and aged, and keeps the other 3,664. With `--ages fresh` as well it changes the 4 fresh rows and keeps the aged ones. Re-baseline after every change you accept. A difference you leave in the baseline becomes a false candidate at the next real move.
 
 ## Diff
 
@@ -586,4 +628,4 @@ Since the charge lattice, the charge-unit and least faults are judged by the one
 
 ## Not built yet
 
-The parts that are not built stand in `signoff/pending`, a row each: spread studies on Slurm, the kit's other storage cells of the six cells' topologies, the set and reset flop with the clock gates that hold extra devices, the extracted netlists with the check against the kit's timing tables, and the strike-time window study. The locked limits of the last two, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`, are in `signoff/`, and no configuration includes them until their parts are built. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
+The parts that are not built stand in `signoff/pending`, a row each: spread studies on Slurm, the set and reset flop with the clock gates that hold extra devices (with the entries rows of DFFASRHQNx1 and ICGx2p67DC, the two cells of the CI sample that come with them), the extracted netlists with the check against the kit's timing tables, and the strike-time window study. The locked limits of the last two, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`, are in `signoff/`, and no configuration includes them until their parts are built. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
