@@ -56,6 +56,8 @@ Each of the 21 cells added after the first release is like one of the first six,
 
 The pin roles come from the kit Liberty cell groups. The scan enable of the scan flip-flops and the clock gates is held low. The scan input of a scan flip-flop holds the inverse of the data input, so a capture through the wrong path of the multiplexer shows as a wrong held state. A clock gate stores the clock enable ENA, and its gated clock GCLK is judged as the output.
 
+CI does not run the new cells' full matrix. It characterises DFFHQx4 and SDFLx1 of the R flavour at tt, fresh and aged, from an empty cache (the step `cells` of `.ci/run`), and the bench `cells` of `signoff/moat-watch.toml` then runs `moat-watch check` on the two, taking every search from the cache. Its figures are those of the bench `qcrit` under the name `cells`, such as `cells.unconverged` and `cells.entries_SDFLx1`, and the locked `signoff/moat-watch-cells.limits.toml` judges them at tt. Its entries rows of DFFASRHQNx1 and ICGx2p67DC stand in `signoff/pending` until those cells are built, so the R configuration ends `SIGNOFF OPEN`. The full matrix runs outside CI, and the committed baseline holds it.
+
 ## Flavours
 
 The kit has each cell in three threshold flavours, R, L and SL. A flavour takes its own netlist, Liberty and device models, from the same model cards.
