@@ -682,9 +682,29 @@ pub fn least_by_sample(entries: &[EntrySamples], samples: u32) -> Result<Vec<(u3
 }
 
 /// Move the staged spread outputs into the output folder, replacing an earlier spread's.
+///
+/// The plots folder also holds the run's plot of least values, which stays.
 fn place(staging: &Path, out: &Path) -> Result<()> {
     std::fs::create_dir_all(out.join("decks")).with_context(|| format!("{}: cannot make", out.display()))?;
+    let plots = out.join(PLOTS);
+    std::fs::create_dir_all(&plots).with_context(|| format!("{}: cannot make", plots.display()))?;
+    for entry in std::fs::read_dir(&plots).with_context(|| format!("{}: cannot read", plots.display()))? {
+        let path = entry?.path();
+        if path.file_name() != crate::report::least_plot(out).file_name() {
+            std::fs::remove_file(&path).with_context(|| format!("{}: cannot replace", path.display()))?;
+        }
+    }
+    if staging.join(PLOTS).is_dir() {
+        for entry in std::fs::read_dir(staging.join(PLOTS))? {
+            let source = entry?.path();
+            let target = plots.join(source.file_name().context("a plot has a file name")?);
+            std::fs::rename(&source, &target).with_context(|| format!("{}: cannot write", target.display()))?;
+        }
+    }
     for name in [SPREAD_CSV, SPREAD_MISSES, SPREAD_COVERAGE, PLOTS, "decks/spread"] {
+        if name == PLOTS {
+            continue;
+        }
         let target = out.join(name);
         if target.is_dir() {
             std::fs::remove_dir_all(&target).with_context(|| format!("{}: cannot replace", target.display()))?;
@@ -1089,6 +1109,25 @@ mod tests {
         wide.ages.insert("10y".into());
         let d = diff_spread(&[other], &old, &wide, &KitCards::new());
         assert_eq!((d.added.len(), d.unbaselined.len()), (0, 1));
+    }
+
+    #[test]
+    fn a_spread_replaces_its_own_plots_and_keeps_the_runs_plot_of_least_values() {
+        let dir = tempfile::tempdir().unwrap();
+        let (out, staging) = (dir.path().join("qcrit"), dir.path().join("spread.partial"));
+        for (folder, name) in [(&out, "least.svg"), (&out, "DHLx1_R_tt_fresh.svg"), (&staging, "DLLx2_R_tt_fresh.svg")] {
+            std::fs::create_dir_all(folder.join(PLOTS)).unwrap();
+            std::fs::write(folder.join(PLOTS).join(name), name).unwrap();
+        }
+        std::fs::write(staging.join(SPREAD_CSV), "rows").unwrap();
+        place(&staging, &out).unwrap();
+        let mut left: Vec<String> =
+            std::fs::read_dir(out.join(PLOTS)).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        left.sort();
+        eprintln!("place: plots left {left:?}");
+        assert_eq!(left, ["DLLx2_R_tt_fresh.svg", "least.svg"]);
+        assert_eq!(std::fs::read_to_string(out.join(PLOTS).join("least.svg")).unwrap(), "least.svg");
+        assert!(out.join(SPREAD_CSV).is_file() && !staging.exists());
     }
 
     #[test]
