@@ -131,14 +131,7 @@ fn render(histogram: &Histogram, bins: &Bins) -> Result<String> {
             .label(caption)
             .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], NOMINAL.stroke_width(2)));
 
-        chart
-            .configure_series_labels()
-            .position(SeriesLabelPosition::UpperRight)
-            .background_style(WHITE.mix(0.8))
-            .border_style(BLACK)
-            .label_font(("sans-serif", 13))
-            .draw()?;
-
+        draw_legend(&mut chart)?;
         root.present()?;
     }
     Ok(text)
@@ -246,16 +239,22 @@ fn render_dots(title: &str, unit: &str, dots: &[Dot], rows: &[(String, f64)]) ->
                 .label(name.to_string())
                 .legend(move |(x, y)| Rectangle::new([(x + 6, y - 4), (x + 14, y + 4)], style));
         }
-        chart
-            .configure_series_labels()
-            .position(SeriesLabelPosition::UpperRight)
-            .background_style(WHITE.mix(0.8))
-            .border_style(BLACK)
-            .label_font(("sans-serif", 13))
-            .draw()?;
+        draw_legend(&mut chart)?;
         root.present()?;
     }
     Ok(text)
+}
+
+/// Draw the series labels in a boxed legend at the upper right.
+fn draw_legend<'a, CT: CoordTranslate>(chart: &mut ChartContext<'a, SVGBackend<'a>, CT>) -> Result<()> {
+    chart
+        .configure_series_labels()
+        .position(SeriesLabelPosition::UpperRight)
+        .background_style(WHITE.mix(0.8))
+        .border_style(BLACK)
+        .label_font(("sans-serif", 13))
+        .draw()?;
+    Ok(())
 }
 
 /// Write a file under a temporary name in its folder and rename it into place, making the folder.

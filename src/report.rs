@@ -198,7 +198,7 @@ pub fn write(out: &Path, unit: &str, rows: &[Row], misses: &[Miss], results: &[E
     if !least.is_empty() {
         let first = |f: &dyn Fn(&Row) -> bool| rows.iter().position(f).unwrap_or(usize::MAX);
         let mut sorted: Vec<&Least> = least.iter().collect();
-        sorted.sort_by_key(|l| (first(&|r: &Row| r.corner == l.corner), first(&|r: &Row| r.age == l.age)));
+        sorted.sort_by_cached_key(|l| (first(&|r: &Row| r.corner == l.corner), first(&|r: &Row| r.age == l.age)));
         let dots: Vec<Dot> = sorted
             .iter()
             .map(|l| Dot { row: format!("{} {}", l.cell, l.flavour), series: format!("{} {}", l.corner, l.age), value: l.qcrit })
