@@ -10,9 +10,11 @@ These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone
 
 | Run | Time | Runs |
 |---|---|---|
-| `moat-watch run --no-baseline --jobs 6 --out build/qcrit-full --cache build/cache`, then `moat-watch baseline --from build/qcrit-full` | 2,856 s (47.6 minutes) | 5,832 pauses, 80,180 forks, 20,578 runs from the cache, 7,344 playback runs: 25.4 search runs per entry; all 3,672 entries converged, every bracket 0.7146%, `playback_misses = 0`, `supply_deviations = 0`, `charge_error_pct = 0.0644` |
+| `moat-watch run --no-baseline --jobs 6 --out build/qcrit-full --cache build/cache`, then `moat-watch baseline --from build/qcrit-full` | 2,856 s (47.6 minutes) | 5,832 pauses, 80,180 forks, 20,578 runs from the cache, 7,344 playback runs; 22 to 28 search runs per entry, 25.4 on average; all 3,672 entries converged, every bracket 0.7146%, `playback_misses = 0`, `supply_deviations = 0`, `charge_error_pct = 0.0644` |
 
 That is 5.9 s of a worker for each of the 2,916 new entries (2,856 s on 6 workers). "moat-watch architecture", section "The kit's other storage cells", estimates about 80 minutes on 8 cores for the first R matrix alone; this run made all three flavours in 47.6 minutes on 6.
+
+After two later changes of the source, each of which gives the program another `bench_sha`, `moat-watch run --no-baseline --out build/qcrit-final` ran again with the cache of that run, and `moat-watch baseline --from build/qcrit-final` wrote the files committed in ca2a8f8 (8 workers, 424 s) and then in f40ab77 (6 workers, about 280 s, while a CI pass held two other cores). Each simulated no search run (100,758 from the cache) and made only its 7,344 playback runs, and its rows differ from the first run's in `bench_sha` alone. On the last program, `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --jobs 4 --out build/qcrit-final --nominal build/qcrit-final` took 52 s, every sample search from the cache of the spread under "Baseline on this program", with `moved = 0`; `moat-watch baseline` wrote its 288 rows, which differ from the ones they replaced in `bench_sha` alone. No spread of the new cells has been run.
 
 ### Cost of a new cell
 
