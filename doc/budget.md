@@ -4,6 +4,24 @@ These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone
 
 ## The kit's other storage cells
 
+The pass of commit ca2a8f8 characterised the six cells of the first release as before and, in the step `cells`, the CI sample DFFHQx4 and SDFLx1 of R at tt, fresh and aged, from an empty cache, warm from the committed baseline. It signed off all three configurations with the bench `cells` in the R one.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 1 s | as below |
+| build | 92 s | `cargo build --release --locked` |
+| tests | 275 s | `cargo test --release --locked`; the finder test now holds 81 cells, and the reference test the six cells of the first release |
+| characterise | 254 s | `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3`, 252 entries |
+| cells | 50 s | `moat-watch run --flavours R --cells DFFHQx4,SDFLx1 --corners tt --out build/qcrit-cells`, 40 entries: 80 pauses, 200 forks, 80 playback runs; `moved = 0`, `digits_changed = 0` |
+| flavours | 160 s | as before, 168 entries |
+| spread | 47 s | as before |
+| signoff | 383 s | `moat-watch`: lock 3 of 3, spec 26 of 28 in 114 s (the entries rows of DFFASRHQNx1 and ICGx2p67DC open, as `signoff/pending` lists them), faults 5 of 5 in 191 s, `SIGNOFF OPEN`; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 36 s and 39 s, `SIGNOFF PASS` |
+| whole pass | 1,262 s | 21.0 minutes, inside the 60 |
+
+A second pass, of commit 05a49fc, whose program differs from that of ca2a8f8 in the legend routine of the plots and which carries the table and spread baselines written again on it, passed in 1,236 s (20.6 minutes) beside the first, on two other cores: build 88 s, tests 315 s, characterise 257 s, cells 48 s, flavours 134 s, spread 43 s, and signoff 351 s with spec 26 of 28 in 115 s and faults 5 of 5 in 173 s for `moat-watch` (`SIGNOFF OPEN`, the same two rows open), spec 8 of 8 in 31 s each for `moat-watch-l` and `moat-watch-sl` (`SIGNOFF PASS`). Its runs printed no stale provenance.
+
+The sample and its bench added 50 s of characterisation, and the bench's playback of 40 entries fits in the spec step, which took 114 s against 135 s in the pass of commit 271b329. "moat-watch architecture", section "The kit's other storage cells", estimates 150 s and 60 s for a sample of four cells.
+
 ### Full matrix of 27 cells
 
 `baseline/qcrit.csv` and `least.csv` hold all 27 cells of every flavour at tt, ff and ss, fresh and aged, 3,672 entries and 486 least values. They come from one full run outside CI, with the shared engine and the downward probe of a cold start, on 6 workers of the 8-core machine, which ran the test step and the timing pair below on its other two cores for part of the time. The cache held the runs of the six cells of the first release from the run under "Baseline on this program", so those searches came from it, and every search of the 21 new cells ran cold.
