@@ -4,6 +4,10 @@ use anyhow::{bail, Context, Result};
 use plotters::prelude::*;
 use std::path::Path;
 
+/// Folder of the plots in an output folder, and the run's plot of least values in it
+pub const PLOTS: &str = "plots";
+pub const LEAST: &str = "least.svg";
+
 const WIDTH: u32 = 640;
 const HEIGHT: u32 = 400;
 const BAR: RGBColor = RGBColor(70, 110, 160);

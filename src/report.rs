@@ -3,7 +3,7 @@
 use crate::config::{Options, Pulse};
 use crate::deck::{self, Provenance};
 use crate::corners::Corner;
-use crate::plot::{write_dots_svg, Dot};
+use crate::plot::{write_dots_svg, Dot, LEAST, PLOTS};
 use crate::run::EntryResult;
 use crate::supply::SupplyCheck;
 use crate::table::{self, Least, Miss, Row, SupplyRow};
@@ -183,7 +183,7 @@ pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[
 
 /// Path of the plot of least values in an output folder.
 pub fn least_plot(out: &Path) -> std::path::PathBuf {
-    out.join("plots").join("least.svg")
+    out.join(PLOTS).join(LEAST)
 }
 
 /// Write table.csv, least.csv, misses.csv, supply.csv and the plot of least values into the output folder.
@@ -196,9 +196,18 @@ pub fn write(out: &Path, unit: &str, rows: &[Row], misses: &[Miss], results: &[E
     table::write_supply(&out.join("supply.csv"), unit, &supply_rows(results))?;
     // Plot the least values, when any entry gave one, with the series in the table's order of corners and ages
     if !least.is_empty() {
-        let first = |f: &dyn Fn(&Row) -> bool| rows.iter().position(f).unwrap_or(usize::MAX);
+        let (mut corners, mut ages): (Vec<&str>, Vec<&str>) = (Vec::new(), Vec::new());
+        for r in rows {
+            if !corners.contains(&r.corner.as_str()) {
+                corners.push(&r.corner);
+            }
+            if !ages.contains(&r.age.as_str()) {
+                ages.push(&r.age);
+            }
+        }
+        let place = |list: &[&str], name: &str| list.iter().position(|n| *n == name);
         let mut sorted: Vec<&Least> = least.iter().collect();
-        sorted.sort_by_cached_key(|l| (first(&|r: &Row| r.corner == l.corner), first(&|r: &Row| r.age == l.age)));
+        sorted.sort_by_key(|l| (place(&corners, &l.corner), place(&ages, &l.age)));
         let dots: Vec<Dot> = sorted
             .iter()
             .map(|l| Dot { row: format!("{} {}", l.cell, l.flavour), series: format!("{} {}", l.corner, l.age), value: l.qcrit })

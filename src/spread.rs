@@ -6,7 +6,7 @@ use crate::deck::{bench_sha, Provenance};
 use crate::diff::{self, Cause, KitCards};
 use crate::netlist::short_name;
 use crate::playback::Playback;
-use crate::plot::{self, Histogram};
+use crate::plot::{self, Histogram, PLOTS};
 use crate::pool::{pool_size, Pool};
 use crate::report::{self, round_charge};
 use crate::cell::{Cell, Entry};
@@ -34,7 +34,6 @@ pub const SPREAD_CSV: &str = "spread.csv";
 pub const SPREAD_MISSES: &str = "spread_misses.csv";
 pub const SPREAD_COVERAGE: &str = "spread.toml";
 pub const SPREAD_DIFF: &str = "spread_diff.txt";
-pub const PLOTS: &str = "plots";
 
 /// One row of spread.csv: an entry, or a cell's least value over its entries.
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
@@ -690,7 +689,7 @@ fn place(staging: &Path, out: &Path) -> Result<()> {
     std::fs::create_dir_all(&plots).with_context(|| format!("{}: cannot make", plots.display()))?;
     for entry in std::fs::read_dir(&plots).with_context(|| format!("{}: cannot read", plots.display()))? {
         let path = entry?.path();
-        if path.file_name() != crate::report::least_plot(out).file_name() {
+        if path.file_name() != Some(plot::LEAST.as_ref()) {
             std::fs::remove_file(&path).with_context(|| format!("{}: cannot replace", path.display()))?;
         }
     }
@@ -701,10 +700,7 @@ fn place(staging: &Path, out: &Path) -> Result<()> {
             std::fs::rename(&source, &target).with_context(|| format!("{}: cannot write", target.display()))?;
         }
     }
-    for name in [SPREAD_CSV, SPREAD_MISSES, SPREAD_COVERAGE, PLOTS, "decks/spread"] {
-        if name == PLOTS {
-            continue;
-        }
+    for name in [SPREAD_CSV, SPREAD_MISSES, SPREAD_COVERAGE, "decks/spread"] {
         let target = out.join(name);
         if target.is_dir() {
             std::fs::remove_dir_all(&target).with_context(|| format!("{}: cannot replace", target.display()))?;
