@@ -223,14 +223,18 @@ fn garbled_netlist_fails() {
     assert!(message.contains("garbled.cdl") && message.contains("line"), "{message}");
 }
 
-#[test]
-fn clock_gate_latch_is_named_enable_latch() {
+/// Pin roles of a cell from the kit Liberty of its flavour at the first kit corner.
+fn roles(name: &str, flavour: Flavour) -> moat_watch::kit::PinRoles {
     let flow = std::env::var("FLOW_HOME").expect("FLOW_HOME must name the flow folder");
     let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
+    let liberty = moat_watch::kit::kit_corners(pdk.as_ref(), flow.as_ref(), flavour).remove(0).liberty;
+    moat_watch::kit::read_pin_roles(&liberty, &flavour.cell(name)).unwrap()
+}
+
+#[test]
+fn clock_gate_latch_is_named_enable_latch() {
     for flavour in ALL {
-        let liberty = moat_watch::kit::kit_corners(pdk.as_ref(), flow.as_ref(), flavour).remove(0).liberty;
-        let roles = moat_watch::kit::read_pin_roles(&liberty, &flavour.cell("ICGx3")).unwrap();
-        let gate = moat_watch::cell::Cell::new(cell("ICGx3", flavour), roles).unwrap();
+        let gate = moat_watch::cell::Cell::new(cell("ICGx3", flavour), roles("ICGx3", flavour)).unwrap();
         assert_eq!(gate.latches[0].name, "enable latch", "{flavour}");
     }
 }
@@ -262,11 +266,7 @@ const LIKE: &[(&str, &str, bool, bool)] = &[
 
 /// Entries of a cell with its nodes renamed by the table to those of another cell.
 fn entries(name: &str, rename_to: &str) -> Vec<moat_watch::cell::Entry> {
-    let flow = std::env::var("FLOW_HOME").expect("FLOW_HOME must name the flow folder");
-    let pdk = std::env::var("PDK_ROOT").expect("PDK_ROOT must name the kit folder");
-    let liberty = moat_watch::kit::kit_corners(pdk.as_ref(), flow.as_ref(), Flavour::R).remove(0).liberty;
-    let roles = moat_watch::kit::read_pin_roles(&liberty, &Flavour::R.cell(name)).unwrap();
-    let target = moat_watch::kit::read_pin_roles(&liberty, &Flavour::R.cell(rename_to)).unwrap();
+    let (roles, target) = (roles(name, Flavour::R), roles(rename_to, Flavour::R));
     let pulse = moat_watch::config::read_pulse(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("config/pulse.toml")).unwrap();
     let cell = moat_watch::cell::Cell::new(cell(name, Flavour::R), roles.clone()).unwrap();
     // Map each pair node, the joined node and the output by the rows of the two cells
