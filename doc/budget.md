@@ -32,7 +32,7 @@ The sample and its bench added 50 s of characterisation, and the bench's playbac
 
 That is 5.9 s of a worker for each of the 2,916 new entries (2,856 s on 6 workers). "moat-watch architecture", section "The kit's other storage cells", estimates about 80 minutes on 8 cores for the first R matrix alone; this run made all three flavours in 47.6 minutes on 6.
 
-After two later changes of the source, each of which gives the program another `bench_sha`, `moat-watch run --no-baseline --out build/qcrit-final` ran again with the cache of that run, and `moat-watch baseline --from build/qcrit-final` wrote the files committed in ca2a8f8 (8 workers, 424 s) and then in f40ab77 (6 workers, about 280 s, while a CI pass held two other cores). Each simulated no search run (100,758 from the cache) and made only its 7,344 playback runs, and its rows differ from the first run's in `bench_sha` alone. On the last program, `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --jobs 4 --out build/qcrit-final --nominal build/qcrit-final` took 52 s, every sample search from the cache of the spread under "Baseline on this program", with `moved = 0`; `moat-watch baseline` wrote its 288 rows, which differ from the ones they replaced in `bench_sha` alone. No spread of the new cells has been run.
+After three later changes of the source, each of which gives the program another `bench_sha`, `moat-watch run --no-baseline --out build/qcrit-final` ran again with the cache of that run, and `moat-watch baseline --from build/qcrit-final` wrote the files committed in ca2a8f8 (8 workers, 424 s), in f40ab77 (6 workers, about 280 s, while a CI pass held two other cores) and last on the program of commit 234fc82 (8 workers, 368 s). Each simulated no search run (100,758 from the cache) and made only its 7,344 playback runs, and its rows differ from the first run's in `bench_sha` alone. On the programs of f40ab77 and 234fc82, `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final` took 52 s on 4 workers and 27 s on 8, every sample search from the cache of the spread under "Baseline on this program", with `moved = 0`; `moat-watch baseline` wrote its 288 rows, which differ from the ones they replaced in `bench_sha` alone. No spread of the new cells has been run.
 
 ### Cost of a new cell
 
