@@ -18,7 +18,7 @@ The pass of commit ca2a8f8 characterised the six cells of the first release as b
 | signoff | 383 s | `moat-watch`: lock 3 of 3, spec 26 of 28 in 114 s (the entries rows of DFFASRHQNx1 and ICGx2p67DC open, as `signoff/pending` lists them), faults 5 of 5 in 191 s, `SIGNOFF OPEN`; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 36 s and 39 s, `SIGNOFF PASS` |
 | whole pass | 1,262 s | 21.0 minutes, inside the 60 |
 
-A second pass, of commit 05a49fc, whose program differs from that of ca2a8f8 in the legend routine of the plots and which carries the table and spread baselines written again on it, passed in 1,236 s (20.6 minutes) beside the first, on two other cores: build 88 s, tests 315 s, characterise 257 s, cells 48 s, flavours 134 s, spread 43 s, and signoff 351 s with spec 26 of 28 in 115 s and faults 5 of 5 in 173 s for `moat-watch` (`SIGNOFF OPEN`, the same two rows open), spec 8 of 8 in 31 s each for `moat-watch-l` and `moat-watch-sl` (`SIGNOFF PASS`). Its runs printed no stale provenance.
+A second pass, of commit 05a49fc, whose program differs from that of ca2a8f8 in the legend routine of the plots and which carries the table and spread baselines written again on it, passed in 1,236 s (20.6 minutes) beside the first, on two other cores: build 88 s, tests 315 s, characterise 257 s, cells 48 s, flavours 134 s, spread 43 s, and signoff 351 s with spec 26 of 28 in 115 s and faults 5 of 5 in 173 s for `moat-watch` (`SIGNOFF OPEN`, the same two rows open), spec 8 of 8 in 31 s each for `moat-watch-l` and `moat-watch-sl` (`SIGNOFF PASS`). Its runs printed no stale provenance. A third pass, of commit 92b8ccb, whose program names the plots folder once and which carries the baselines written again on it, passed alone on two cores in 1,121 s (18.7 minutes): build 80 s, tests 258 s, characterise 208 s, cells 40 s, flavours 117 s, spread 35 s, and signoff 383 s with spec 26 of 28 in 106 s and faults 5 of 5 in 193 s for `moat-watch` (`SIGNOFF OPEN`), spec 8 of 8 in 40 s and 41 s for `moat-watch-l` and `moat-watch-sl` (`SIGNOFF PASS`), and no stale provenance.
 
 The sample and its bench added 50 s of characterisation, and the bench's playback of 40 entries fits in the spec step, which took 114 s against 135 s in the pass of commit 271b329. "moat-watch architecture", section "The kit's other storage cells", estimates 150 s and 60 s for a sample of four cells.
 
