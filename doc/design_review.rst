@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), and the ninth the findings made while the kit's other storage cells were built (N1 to N3). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), and the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -344,18 +344,18 @@ The first table holds the findings of the review made before any design work (F1
    * - E1
      - With every cell of the flavour in the signoff configuration, CI would pass 60 minutes: the bench ``qcrit`` would search the new cells at ff and ss and at every age from scratch, and the charge-unit and least-reduction faults would replay it, 504 playback runs each for the first-release matrix alone.
      - serious
-     - The charge-unit and least-reduction faults are judged by the one-cell command of the other faults, ``moat-watch run --cells DHLx1 --corners tt``, which both change (every value scaled, and the least rows of DHLx1). The signoff configuration lists only the CI sample: the six cells of the first release in the bench ``qcrit``, and DFFHQx4 and SDFLx1 in the bench ``cells`` at tt, which CI characterises fresh and aged before sign-off (N1).
+     - The charge-unit and least-reduction faults are judged by the one-cell command of the other faults, ``moat-watch run --cells DHLx1 --corners tt``, which both change (every value scaled, and the least rows of DHLx1). The signoff configuration lists only the CI sample: the six cells of the first release in the bench ``qcrit``, and DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC in the bench ``cells`` at tt, which CI characterises fresh and aged before sign-off (N1).
      - the faults of ``signoff run`` and their runs on patched copies (last table); the two-core passes in ``doc/budget.md``, "Charge lattice" and "The kit's other storage cells"
    * - E2
      - The diode-connected pairs of the five DC clock gates (net0175 and net0212 of ICGx2p67DC) read as storage pairs, and the finder stops on all five.
      - serious
-     - Open: the clock gates with extra devices are not built yet (``unbuilt:next:set_reset_and_dc_gates`` in ``signoff/pending``).
-     - none yet
+     - A node drives another only through a pull-up and a pull-down path of the other that each hold a device gated by it, and a device whose gate is tied to its own drain or source counts for neither. net0175 has no pull-down path and net0212 no pull-up path, so the finder rejects the pair and names why; likewise net0162 with net0207.
+     - ``diode_connected_pairs_are_no_storage_pairs`` (both pairs of each of the five DC clock gates in three flavours rejected with their reasons, no pair rejected in the other 28 cells), ``finder::tests::a_node_drives_another_through_both_rails`` (each one-sided direction in both orders, a diode alone, a pair of inverters kept), ``finder_matches_the_table`` (99 cells)
    * - E3
      - The NAND keepers of DFFASRHQNx1 leave no storing clock level, because the finder does not evaluate SETn and RESETn at their held levels.
      - serious
-     - Open: the set and reset flop is not built yet (``unbuilt:next:set_reset_and_dc_gates`` in ``signoff/pending``).
-     - none yet
+     - The pins of the Liberty's ``preset`` and ``clear`` are held at the level that keeps each inactive in every deck (SETn and RESETn high), as the scan enable is held low. The finder sets those levels with the clock chain at each clock level and drops every pull path that a device holds off at both, before it pairs nodes and classifies paths. MH's path through MM11 (RESETn) and SH's through MM16 (SETn) drop out; the master stores at CLK = 1 and the slave at CLK = 0.
+     - ``set_and_reset_held_inactive_give_the_flop_its_storing_levels`` (held: master 1, slave 0; unheld: the review's message; each pin held active: no two latches), ``finder::tests::paths_off_at_held_levels_drop_out``, ``set_and_reset_are_held_high_in_every_deck_and_never_struck``
    * - E4
      - The supply rule counted a deviation only where the higher supply's upper bracket end lay below the nominal lower end, so a fall of up to one bracket went uncounted although one charge proved it.
      - serious
@@ -475,8 +475,8 @@ The first table holds the findings of the review made before any design work (F1
    * - N1
      - With all 27 cells in ``config/cells.toml``, CI's ``moat-watch run --flavours R`` would run 1,224 entries where it ran 252, and the test of every entry's reference run would make 1,836 reference runs where it made 378.
      - serious
-     - ``.ci/run`` names its cells and corners: the six cells of the first release at every corner and age, and the sample DFFHQx4 and SDFLx1 at tt in a step of its own. The reference test holds the six cells in every flavour; in the full run that wrote the baseline, every search of the other cells starts with the same reference run, which fails the entry unless it stays intact.
-     - the two-core pass in ``doc/budget.md``, "The kit's other storage cells"; ``ages_and_flavours_are_selected_by_name`` counts 3,672 entries with no selection and 40 for the sample
+     - ``.ci/run`` names its cells and corners: the six cells of the first release at every corner and age, and the sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC at tt in a step of its own. The reference test holds the six cells in every flavour; in the full run that wrote the baseline, every search of the other cells starts with the same reference run, which fails the entry unless it stays intact.
+     - the two-core pass in ``doc/budget.md``, "The kit's other storage cells"; ``ages_and_flavours_are_selected_by_name`` counts 4,212 entries with no selection and 68 for the sample
    * - N2
      - A run of 3,672 entries printed a line per finished entry with no count of the entries done or planned, so nothing told you how far a 45-minute run had come.
      - minor
@@ -486,7 +486,27 @@ The first table holds the findings of the review made before any design work (F1
      - The new cells name their nets in more than one way (net15, net29, net32 and net37 in DFFHQNx2; net029 in DFFLQNx1; net29 in DHLx3; net30 in DLLx3), so a table copied from the cell each is like would have held the wrong pairs.
      - minor
      - The finder table was written by reading each netlist, with the nets as each names them, and the entries test renames nodes by those rows before it compares a cell with the cell it is like.
-     - ``finder_matches_the_table`` (81 cells), ``a_wrong_row_fails``, ``entries_are_those_of_the_cell_each_is_like``, ``entries_of_unlike_cells_differ``
+     - ``finder_matches_the_table`` (99 cells), ``a_wrong_row_fails``, ``entries_are_those_of_the_cell_each_is_like``, ``entries_of_unlike_cells_differ``
+
+.. list-table:: The set and reset flop and the DC clock gates
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The kit's Liberty names DFFASRHQNx1's pins SETN and RESETN, the netlist SETn and RESETn, so a deck that drove the Liberty's names would leave both pins floating and the finder would find no port to hold.
+     - serious
+     - A Liberty pin with no port of its exact name takes the one port whose name differs only in case; none, or more than one, stops the run with the pin and the ports named.
+     - ``kit::tests::pins_take_the_port_that_differs_only_in_case`` (case-only match, exact name first, no port, two ports), ``set_and_reset_are_held_high_in_every_deck_and_never_struck``
+   * - P2
+     - A Liberty ``clear`` or ``preset`` that is not one pin or its inverse (``!R & !S``), or names no input pin, has no single inactive level to hold.
+     - minor
+     - The reader stops with the cell, line and function named.
+     - ``kit::tests::broken_cells_name_file_cell_and_line`` (TWOPINRESET, NORESETPIN; SETRESET reads an active-low ``preset`` and an active-high ``clear``)
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

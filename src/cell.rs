@@ -26,18 +26,15 @@ pub struct Cell {
 impl Cell {
     pub fn new(subckt: Subckt, roles: PinRoles) -> Result<Cell> {
         let netlist_sha = subckt.sha256();
-        for pin in [&roles.clock, &roles.data, &roles.output] {
-            if !subckt.pins.contains(pin) {
-                bail!("{}: Liberty pin {pin} is not a port of the netlist", subckt.name);
-            }
-        }
-        let mut latches = find_latches(&subckt, &roles.clock)?;
+        let roles = roles.on_ports(&subckt)?;
+        let held = roles.held();
+        let mut latches = find_latches(&subckt, &roles.clock, &held)?;
         if roles.kind == CellKind::ClockGate && latches.len() == 1 {
             latches[0].name = "enable latch".into();
         }
         let joined = latches
             .iter()
-            .map(|l| joined_nodes(&subckt, &roles.clock, l))
+            .map(|l| joined_nodes(&subckt, &roles.clock, &held, l))
             .collect::<Result<Vec<_>>>()?;
         let mut probes: Vec<String> = latches
             .iter()

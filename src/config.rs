@@ -519,12 +519,13 @@ mod tests {
     }
 
     #[test]
-    fn project_cells_list_27_cells_in_three_flavours() {
+    fn project_cells_list_the_kits_33_storage_cells_in_three_flavours() {
         let list = read_cells(&project_file("config/cells.toml")).unwrap();
         let cells = [
             "DFFHQNx1", "DFFHQNx2", "DFFHQNx3", "DFFHQx4", "DFFLQNx1", "DFFLQNx2", "DFFLQNx3", "DFFLQx4", "SDFHx1",
             "SDFHx2", "SDFHx3", "SDFHx4", "SDFLx1", "SDFLx2", "SDFLx3", "SDFLx4", "DHLx1", "DHLx2", "DHLx3", "DLLx1",
-            "DLLx2", "DLLx3", "ICGx1", "ICGx2", "ICGx3", "ICGx4", "ICGx5",
+            "DLLx2", "DLLx3", "ICGx1", "ICGx2", "ICGx3", "ICGx4", "ICGx5", "DFFASRHQNx1", "ICGx2p67DC", "ICGx4DC",
+            "ICGx5p33DC", "ICGx6p67DC", "ICGx8DC",
         ];
         assert_eq!(list.cells, cells);
         assert_eq!(list.flavours, [Flavour::R, Flavour::L, Flavour::SL]);

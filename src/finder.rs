@@ -156,8 +156,47 @@ impl<'a> Graph<'a> {
     }
 
     /// True when a pull path of `to` holds a device gated by `from`.
-    pub fn drives(&self, from: &str, to: &str) -> bool {
+    fn touches(&self, from: &str, to: &str) -> bool {
         self.paths[to].iter().any(|p| self.path_gates(p).contains(from))
+    }
+
+    /// True when a path of `to` to `rail` holds a device gated by `from` that is no diode.
+    fn pulls(&self, from: &str, to: &str, rail: &str) -> bool {
+        self.paths[to].iter().filter(|p| p.rail == rail).any(|p| {
+            p.devices.iter().map(|d| self.device(d)).any(|d| d.gate == from && d.gate != d.drain && d.gate != d.source)
+        })
+    }
+
+    /// Why `from` does not drive `to`, or None where it does.
+    ///
+    /// A node drives another only through a pull-up and a pull-down path that each hold a
+    /// device gated by it, and a device whose gate is tied to its own drain or source counts
+    /// for neither: the diode-connected pairs of the DC clock gates pull each node towards
+    /// one rail only, so their loop has one stable state.
+    pub fn not_driven(&self, from: &str, to: &str) -> Option<String> {
+        let missing: Vec<&str> = [(SUPPLY, "pull-up"), (GROUND, "pull-down")]
+            .into_iter()
+            .filter(|(rail, _)| !self.pulls(from, to, rail))
+            .map(|(_, side)| side)
+            .collect();
+        (!missing.is_empty()).then(|| format!("{to} has no {} path gated by {from}", missing.join(" or ")))
+    }
+
+    pub fn drives(&self, from: &str, to: &str) -> bool {
+        self.not_driven(from, to).is_none()
+    }
+
+    /// Drop every pull path that a device holds off at each of the given levels.
+    ///
+    /// The levels are those of the clock chain at each clock level with the pins that the
+    /// stimulus holds (preset and clear inactive, scan enable low), so a dropped path never
+    /// conducts in a deck. The reset path of DFFASRHQNx1's master keeper through MM11 is one.
+    pub fn drop_paths_off(&mut self, levels: &[BTreeMap<String, Level>]) {
+        let mut paths = std::mem::take(&mut self.paths);
+        for list in paths.values_mut() {
+            list.retain(|p| !levels.iter().all(|l| self.path_conducts(p, l) == Level::Low));
+        }
+        self.paths = paths;
     }
 
     /// Nodes driven only through the inverter chain from the clock pin.
@@ -356,10 +395,10 @@ impl<'a> Graph<'a> {
 ///
 /// A strike on such a node pulls the storing latch through the switch, so it gets
 /// entries of its own at that clock level.
-pub fn joined_nodes(subckt: &Subckt, clock: &str, latch: &Latch) -> Result<Vec<String>> {
+pub fn joined_nodes(subckt: &Subckt, clock: &str, held: &BTreeMap<String, bool>, latch: &Latch) -> Result<Vec<String>> {
     let graph = Graph::new(subckt)?;
     let mut levels = BTreeMap::new();
-    graph.settle(&BTreeMap::from([(clock.to_string(), latch.storing_clock)]), &mut levels);
+    graph.settle(&with_clock(held, clock, latch.storing_clock), &mut levels);
     let pair = latch.pair();
     let mut joined = Vec::new();
     for name in &graph.switches {
@@ -377,30 +416,90 @@ pub fn joined_nodes(subckt: &Subckt, clock: &str, latch: &Latch) -> Result<Vec<S
     Ok(joined)
 }
 
-/// Find the latches of a cell, with their storage pairs, keepers and storing levels.
-pub fn find_latches(subckt: &Subckt, clock: &str) -> Result<Vec<Latch>> {
-    let graph = Graph::new(subckt)?;
-    if !subckt.pins.iter().any(|p| p == clock) {
-        bail!("{}: no clock port {clock}", subckt.name);
-    }
-    let clocked = graph.clock_nodes(clock);
+/// The held levels with the clock at one level.
+fn with_clock(held: &BTreeMap<String, bool>, clock: &str, bit: bool) -> BTreeMap<String, bool> {
+    let mut inputs = held.clone();
+    inputs.insert(clock.to_string(), bit);
+    inputs
+}
 
-    // Evaluate the clock nodes at both levels
-    let mut clock_levels = Vec::new();
-    for bit in [false, true] {
-        let mut levels = BTreeMap::new();
-        graph.settle(&BTreeMap::from([(clock.to_string(), bit)]), &mut levels);
-        clock_levels.push(levels);
+/// A cell's graph with the paths that the held levels keep off dropped, its clock nodes
+/// and the levels at each clock level.
+struct Storage<'a> {
+    graph: Graph<'a>,
+    clocked: BTreeSet<String>,
+    clock_levels: Vec<BTreeMap<String, Level>>,
+}
+
+impl<'a> Storage<'a> {
+    fn new(subckt: &'a Subckt, clock: &str, held: &BTreeMap<String, bool>) -> Result<Storage<'a>> {
+        let mut graph = Graph::new(subckt)?;
+        for pin in std::iter::once(clock).chain(held.keys().map(String::as_str)) {
+            if !subckt.pins.iter().any(|p| p == pin) {
+                bail!("{}: no port {pin}", subckt.name);
+            }
+        }
+        let clocked = graph.clock_nodes(clock);
+
+        // Evaluate the clock chain and the held pins at both clock levels
+        let mut clock_levels = Vec::new();
+        for bit in [false, true] {
+            let mut levels = BTreeMap::new();
+            graph.settle(&with_clock(held, clock, bit), &mut levels);
+            clock_levels.push(levels);
+        }
+        graph.drop_paths_off(&clock_levels);
+        Ok(Storage { graph, clocked, clock_levels })
     }
+
+    /// Unclocked node pairs each with a pull path through a device gated by the other.
+    fn candidates(&self) -> Vec<(&String, &String)> {
+        let nodes: Vec<&String> = self.graph.signals.iter().filter(|n| !self.clocked.contains(*n)).collect();
+        let mut pairs = Vec::new();
+        for (i, a) in nodes.iter().enumerate() {
+            for b in &nodes[i + 1..] {
+                if self.graph.touches(a, b) && self.graph.touches(b, a) {
+                    pairs.push((*a, *b));
+                }
+            }
+        }
+        pairs
+    }
+}
+
+/// A node pair that gates each other's pull paths but is no storage pair, and why.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Rejected {
+    pub pair: [String; 2],
+    pub reason: String,
+}
+
+/// Node pairs that gate each other's pull paths and do not drive each other.
+pub fn rejected_pairs(subckt: &Subckt, clock: &str, held: &BTreeMap<String, bool>) -> Result<Vec<Rejected>> {
+    let storage = Storage::new(subckt, clock, held)?;
+    let graph = &storage.graph;
+    Ok(storage
+        .candidates()
+        .into_iter()
+        .filter_map(|(a, b)| {
+            let reasons: Vec<String> = [graph.not_driven(a, b), graph.not_driven(b, a)].into_iter().flatten().collect();
+            (!reasons.is_empty()).then(|| Rejected { pair: [a.clone(), b.clone()], reason: reasons.join("; ") })
+        })
+        .collect())
+}
+
+/// Find the latches of a cell, with their storage pairs, keepers and storing levels.
+///
+/// `held` holds the pins that the stimulus keeps at one level for the whole deck.
+pub fn find_latches(subckt: &Subckt, clock: &str, held: &BTreeMap<String, bool>) -> Result<Vec<Latch>> {
+    let storage = Storage::new(subckt, clock, held)?;
+    let Storage { graph, clocked, clock_levels } = &storage;
 
     // Pair nodes that drive each other
     let mut latches = Vec::new();
-    let nodes: Vec<&String> = graph.signals.iter().filter(|n| !clocked.contains(*n)).collect();
-    for (i, a) in nodes.iter().enumerate() {
-        for b in &nodes[i + 1..] {
-            if graph.drives(a, b) && graph.drives(b, a) {
-                latches.push(pair_latch(&graph, &clocked, &clock_levels, a, b)?);
-            }
+    for (a, b) in storage.candidates() {
+        if graph.drives(a, b) && graph.drives(b, a) {
+            latches.push(pair_latch(graph, clocked, clock_levels, a, b)?);
         }
     }
     if latches.is_empty() {
@@ -564,7 +663,7 @@ MM10 MH clkb pd2 VDD pmos_rvt w=27n l=20n nfin=1
     #[test]
     fn latch_stores_at_low_clock() {
         let s = parse_subckt(DHL, "DHLx1_ASAP7_75t_R").unwrap();
-        let latches = find_latches(&s, "CLK").unwrap();
+        let latches = find_latches(&s, "CLK", &BTreeMap::new()).unwrap();
         assert_eq!(latches.len(), 1);
         assert_eq!(latches[0].pair(), ["MH", "net088"]);
         assert!(!latches[0].storing_clock);
@@ -612,14 +711,81 @@ MM4 Y A VDD VDD pmos_rvt w=27n l=20n nfin=1
         // Tie the keeper's clocked devices to D: no level stores the pair
         let bad = DHL.replace("MM9 MH clkn", "MM9 MH D").replace("MM10 MH clkb", "MM10 MH D");
         let s = parse_subckt(&bad, "DHLx1_ASAP7_75t_R").unwrap();
-        let err = find_latches(&s, "CLK").unwrap_err().to_string();
+        let err = find_latches(&s, "CLK", &BTreeMap::new()).unwrap_err().to_string();
         assert!(err.contains("MH") && err.contains("net088"), "{err}");
+    }
+
+    /// Two diode-connected pairs as in the DC clock gates, and one pair of inverters
+    const DIODES: &str = "\
+.SUBCKT DIODES A VDD VSS
+MM55 n75 n75 VDD VDD pmos_rvt w=162n l=20n nfin=6
+MM54 n75 n12 VDD VDD pmos_rvt w=162n l=20n nfin=6
+MM57 n12 n75 VSS VSS nmos_rvt w=162n l=20n nfin=6
+MM56 n12 n12 VSS VSS nmos_rvt w=162n l=20n nfin=6
+MM1 x y VDD VDD pmos_rvt w=27n l=20n nfin=1
+MM2 x y VSS VSS nmos_rvt w=27n l=20n nfin=1
+MM3 y x VDD VDD pmos_rvt w=27n l=20n nfin=1
+MM4 y x VSS VSS nmos_rvt w=27n l=20n nfin=1
+MM5 y x VSS VSS nmos_rvt w=27n l=20n nfin=1
+.ENDS
+";
+
+    #[test]
+    fn a_node_drives_another_through_both_rails() {
+        let s = parse_subckt(DIODES, "DIODES").unwrap();
+        let g = Graph::new(&s).unwrap();
+
+        // Each diode pair gates a path of the other towards one rail only, in both orders
+        assert_eq!(g.not_driven("n12", "n75").unwrap(), "n75 has no pull-down path gated by n12");
+        assert_eq!(g.not_driven("n75", "n12").unwrap(), "n12 has no pull-up path gated by n75");
+        assert!(g.touches("n12", "n75") && g.touches("n75", "n12"));
+        assert!(g.drives("x", "y") && g.drives("y", "x"));
+
+        // A diode counts for neither side: n75 does not drive itself through MM55
+        assert_eq!(g.not_driven("n75", "n75").unwrap(), "n75 has no pull-up or pull-down path gated by n75");
+
+        // The pair is rejected with both reasons; x and y are no candidate of rejection
+        let rejected = rejected_pairs(&s, "A", &BTreeMap::new()).unwrap();
+        assert_eq!(
+            rejected,
+            [Rejected {
+                pair: ["n12".into(), "n75".into()],
+                reason: "n75 has no pull-down path gated by n12; n12 has no pull-up path gated by n75".into()
+            }]
+        );
+
+        // Without its pull-down path y is driven by x towards one rail only
+        let one_sided = DIODES.replace("MM4 y x VSS", "MM4 y A VSS").replace("MM5 y x VSS", "MM5 y A VSS");
+        let s = parse_subckt(&one_sided, "DIODES").unwrap();
+        let g = Graph::new(&s).unwrap();
+        assert_eq!(g.not_driven("x", "y").unwrap(), "y has no pull-down path gated by x");
+    }
+
+    #[test]
+    fn paths_off_at_held_levels_drop_out() {
+        // Put a reset device beside MH's keeper pull-up, as MM11 of DFFASRHQNx1
+        let reset = DHL.replace(".SUBCKT DHLx1_ASAP7_75t_R CLK D Q VDD VSS", ".SUBCKT DHLx1_ASAP7_75t_R CLK D Q RN VDD VSS")
+            .replace("MM11 pd2 net088 VDD VDD", "MM11 pd2 net088 VDD VDD pmos_rvt w=27n l=20n nfin=1\nMM30 pd2 RN VDD VDD");
+        let s = parse_subckt(&reset, "DHLx1_ASAP7_75t_R").unwrap();
+
+        // Unheld, the reset path conducts while the keeper does, so no level stores
+        let err = find_latches(&s, "CLK", &BTreeMap::new()).unwrap_err().to_string();
+        assert!(err.contains("no single clock level stores the pair MH, net088"), "{err}");
+
+        // Held inactive (high) it drops out; held active (low) it conducts, as unheld
+        let latches = find_latches(&s, "CLK", &BTreeMap::from([("RN".to_string(), true)])).unwrap();
+        assert_eq!((latches[0].pair(), latches[0].storing_clock), (["MH", "net088"], false));
+        assert!(find_latches(&s, "CLK", &BTreeMap::from([("RN".to_string(), false)])).is_err());
+
+        // A held pin that is no port fails
+        let err = find_latches(&s, "CLK", &BTreeMap::from([("SETn".to_string(), true)])).unwrap_err().to_string();
+        assert!(err.contains("no port SETn"), "{err}");
     }
 
     #[test]
     fn missing_rail_fails() {
         let bad = DHL.replace("CLK D Q VDD VSS", "CLK D Q VDD GND");
         let s = parse_subckt(&bad, "DHLx1_ASAP7_75t_R").unwrap();
-        assert!(find_latches(&s, "CLK").is_err());
+        assert!(find_latches(&s, "CLK", &BTreeMap::new()).is_err());
     }
 }

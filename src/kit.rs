@@ -1,7 +1,9 @@
 //! Kit reader
 
 use crate::flavour::Flavour;
+use crate::netlist::Subckt;
 use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
 use std::io::{BufRead, BufReader};
 use std::path::{Path, PathBuf};
 
@@ -42,6 +44,55 @@ pub struct PinRoles {
     pub output: String,
     pub scan_enable: Option<String>,
     pub scan_in: Option<String>,
+    /// Pins of the ff or latch group's `preset` and `clear`, each with the level that keeps it inactive
+    pub preset_clear: Vec<(String, bool)>,
+}
+
+impl PinRoles {
+    /// The same roles with every pin named as the netlist names its port.
+    ///
+    /// The kit's Liberty writes SETN and RESETN where the netlist writes SETn and RESETn, so a
+    /// pin with no port of its exact name takes the one port whose name differs only in case.
+    pub fn on_ports(&self, subckt: &Subckt) -> Result<PinRoles> {
+        let port = |pin: &String| -> Result<String> {
+            if subckt.pins.contains(pin) {
+                return Ok(pin.clone());
+            }
+            let like: Vec<&String> = subckt.pins.iter().filter(|p| p.eq_ignore_ascii_case(pin)).collect();
+            match like.as_slice() {
+                [one] => Ok((*one).clone()),
+                [] => bail!("{}: Liberty pin {pin} is not a port of the netlist", subckt.name),
+                _ => bail!(
+                    "{}: Liberty pin {pin} matches several ports of the netlist ({})",
+                    subckt.name,
+                    like.iter().map(|p| p.as_str()).collect::<Vec<_>>().join(", ")
+                ),
+            }
+        };
+        Ok(PinRoles {
+            cell: self.cell.clone(),
+            kind: self.kind,
+            clock: port(&self.clock)?,
+            data: port(&self.data)?,
+            output: port(&self.output)?,
+            scan_enable: self.scan_enable.as_ref().map(port).transpose()?,
+            scan_in: self.scan_in.as_ref().map(port).transpose()?,
+            preset_clear: self
+                .preset_clear
+                .iter()
+                .map(|(pin, level)| Ok((port(pin)?, *level)))
+                .collect::<Result<Vec<_>>>()?,
+        })
+    }
+
+    /// Levels that the stimulus holds through the whole deck: scan enable low, preset and clear inactive.
+    pub fn held(&self) -> BTreeMap<String, bool> {
+        let mut held: BTreeMap<String, bool> = self.preset_clear.iter().cloned().collect();
+        if let Some(se) = &self.scan_enable {
+            held.insert(se.clone(), false);
+        }
+        held
+    }
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -563,18 +614,19 @@ fn pin_roles(cell_group: &Statement, cell: &str) -> Result<PinRoles> {
                 Some(single(scan_enable, "scan enable")?)
             },
             scan_in: None,
+            preset_clear: Vec::new(),
         });
     }
 
     // Take the state function from the ff or latch group
-    let (kind, function) = if let Some(ff) = cell_group.groups("ff").next() {
+    let (kind, function, state) = if let Some(ff) = cell_group.groups("ff").next() {
         let next_state =
             ff.simple("next_state").ok_or_else(|| anyhow!("has an ff group with no next_state"))?;
-        (CellKind::Flop, next_state)
+        (CellKind::Flop, next_state, ff)
     } else if let Some(latch) = cell_group.groups("latch").next() {
         let data_in =
             latch.simple("data_in").ok_or_else(|| anyhow!("has a latch group with no data_in"))?;
-        (CellKind::Latch, data_in)
+        (CellKind::Latch, data_in, latch)
     } else {
         bail!("has no ff or latch group and is no clock gate");
     };
@@ -593,6 +645,19 @@ fn pin_roles(cell_group: &Statement, cell: &str) -> Result<PinRoles> {
         .collect();
     let outputs = pins.iter().filter(|pin| direction(pin, "output")).map(|pin| pin.name).collect();
 
+    // Hold preset and clear at the level that keeps each inactive
+    let mut preset_clear = Vec::new();
+    for attribute in ["preset", "clear"] {
+        if let Some(function) = state.simple(attribute) {
+            let (pin, active) = single_pin(function)
+                .ok_or_else(|| anyhow!("has a {attribute} function \"{function}\" that is not one pin or its inverse"))?;
+            if !pins.iter().any(|p| p.name == pin && direction(p, "input")) {
+                bail!("has a {attribute} function \"{function}\" whose pin {pin} is no input pin");
+            }
+            preset_clear.push((pin.to_string(), !active));
+        }
+    }
+
     Ok(PinRoles {
         cell: cell.to_string(),
         kind,
@@ -601,7 +666,26 @@ fn pin_roles(cell_group: &Statement, cell: &str) -> Result<PinRoles> {
         clock,
         scan_enable,
         scan_in,
+        preset_clear,
     })
+}
+
+/// Read a function that is one pin or its inverse: the pin and the level at which it is true.
+fn single_pin(function: &str) -> Option<(&str, bool)> {
+    let mut text = function.trim();
+    while let Some(inner) = text.strip_prefix('(').and_then(|t| t.strip_suffix(')')) {
+        text = inner.trim();
+    }
+    let (name, level) = if let Some(name) = text.strip_prefix('!') {
+        (name.trim(), false)
+    } else if let Some(name) = text.strip_suffix('\'') {
+        (name.trim(), false)
+    } else {
+        (text, true)
+    };
+    let is_name = name.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
+        && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
+    is_name.then_some((name, level))
 }
 
 /// List the signal names of a Liberty function, in order and without repeats.
@@ -971,6 +1055,7 @@ mod tests {
             output: pins[2].to_string(),
             scan_enable: scan[0].map(str::to_string),
             scan_in: scan[1].map(str::to_string),
+            preset_clear: Vec::new(),
         }
     }
 
@@ -984,6 +1069,11 @@ mod tests {
             roles("DHLx1_ASAP7_75t_R", Latch, ["CLK", "D", "Q"], [None, None]),
             roles("DLLx2_ASAP7_75t_R", Latch, ["CLK", "D", "Q"], [None, None]),
             roles("ICGx3_ASAP7_75t_R", ClockGate, ["CLK", "ENA", "GCLK"], [Some("SE"), None]),
+            roles("ICGx2p67DC_ASAP7_75t_R", ClockGate, ["CLK", "ENA", "GCLK"], [Some("SE"), None]),
+            PinRoles {
+                preset_clear: vec![("RESETN".into(), true), ("SETN".into(), true)],
+                ..roles("DFFASRHQNx1_ASAP7_75t_R", Flop, ["CLK", "D", "QN"], [None, None])
+            },
         ];
         for corner in ["tt", "ff", "ss"] {
             let path = kit_liberty(corner);
@@ -1013,6 +1103,28 @@ mod tests {
     pin (CLK) { clock : true; direction : input; }
     latch (IQ, IQN) { enable : \"CLK\"; data_in : \"1\"; }
   }
+  cell (SETRESET) {
+    pin (QN) { direction : output; }
+    pin (CLK) { clock : true; direction : input; }
+    pin (D) { direction : input; }
+    pin (R) { direction : input; }
+    pin (S) { direction : input; }
+    ff (IQN, IQNN) { clocked_on : \"CLK\"; next_state : \"!D\"; preset : \"(R')\"; clear : \"S\"; }
+  }
+  cell (TWOPINRESET) {
+    pin (QN) { direction : output; }
+    pin (CLK) { clock : true; direction : input; }
+    pin (D) { direction : input; }
+    pin (R) { direction : input; }
+    pin (S) { direction : input; }
+    ff (IQN, IQNN) { clocked_on : \"CLK\"; next_state : \"!D\"; clear : \"!R & !S\"; }
+  }
+  cell (NORESETPIN) {
+    pin (QN) { direction : output; }
+    pin (CLK) { clock : true; direction : input; }
+    pin (D) { direction : input; }
+    ff (IQN, IQNN) { clocked_on : \"CLK\"; next_state : \"!D\"; clear : \"!R\"; }
+  }
 }
 ";
 
@@ -1025,16 +1137,56 @@ mod tests {
         let file = path.display();
 
         assert_eq!(read_pin_roles(&path, "GOOD").unwrap().data, "D");
+        assert!(read_pin_roles(&path, "GOOD").unwrap().preset_clear.is_empty());
+        eprintln!("SETRESET: preset active low, clear active high");
+        let both = read_pin_roles(&path, "SETRESET").unwrap();
+        assert_eq!(both.preset_clear, [("R".to_string(), true), ("S".to_string(), false)]);
+        assert_eq!(both.held(), BTreeMap::from([("R".to_string(), true), ("S".to_string(), false)]));
         let cases = [
             ("NOCLOCK", format!("{file}:9: cell NOCLOCK has no clock pin")),
             ("NODATA", format!("{file}:15: cell NODATA has no data pin")),
             ("ABSENT", format!("{file}: no cell ABSENT")),
+            (
+                "TWOPINRESET",
+                format!("{file}:28: cell TWOPINRESET has a clear function \"!R & !S\" that is not one pin or its inverse"),
+            ),
+            (
+                "NORESETPIN",
+                format!("{file}:36: cell NORESETPIN has a clear function \"!R\" whose pin R is no input pin"),
+            ),
         ];
         for (cell, want) in cases {
             let err = read_pin_roles(&path, cell).unwrap_err().to_string();
             eprintln!("{cell}: {err}");
             assert_eq!(err, want);
         }
+    }
+
+    #[test]
+    fn pins_take_the_port_that_differs_only_in_case() {
+        let netlist = ".SUBCKT SR CLK D QN RESETn SETn Rx rx VDD VSS\nMM1 QN D VSS VSS nmos_rvt w=27n l=20n nfin=1\n.ENDS\n";
+        let subckt = crate::netlist::parse_subckt(netlist, "SR").unwrap();
+        let liberty = PinRoles {
+            preset_clear: vec![("RESETN".into(), true), ("SETN".into(), true)],
+            ..roles("SR", CellKind::Flop, ["CLK", "D", "QN"], [None, None])
+        };
+        let on = liberty.on_ports(&subckt).unwrap();
+        assert_eq!(on.preset_clear, [("RESETn".to_string(), true), ("SETn".to_string(), true)]);
+        assert_eq!((on.clock.as_str(), on.data.as_str(), on.output.as_str()), ("CLK", "D", "QN"));
+
+        // An exact name wins over a name that differs in case
+        let exact = PinRoles { preset_clear: vec![("Rx".into(), true)], ..liberty.clone() };
+        assert_eq!(exact.on_ports(&subckt).unwrap().preset_clear, [("Rx".to_string(), true)]);
+
+        // No port, or two that differ only in case, fail with the pin named
+        let none = PinRoles { preset_clear: vec![("SET".into(), true)], ..liberty.clone() };
+        let err = none.on_ports(&subckt).unwrap_err().to_string();
+        eprintln!("no port: {err}");
+        assert_eq!(err, "SR: Liberty pin SET is not a port of the netlist");
+        let two = PinRoles { preset_clear: vec![("RX".into(), true)], ..liberty };
+        let err = two.on_ports(&subckt).unwrap_err().to_string();
+        eprintln!("two ports: {err}");
+        assert_eq!(err, "SR: Liberty pin RX matches several ports of the netlist (Rx, rx)");
     }
 
     fn write_header(dir: &Path, name: &str, text: &str) -> PathBuf {

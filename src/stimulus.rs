@@ -38,6 +38,7 @@ impl Stimulus<'_> {
         if let Some(si) = &self.roles.scan_in {
             inputs.insert(si.clone(), !data);
         }
+        inputs.extend(self.roles.preset_clear.iter().cloned());
         inputs
     }
 
@@ -91,6 +92,9 @@ impl Stimulus<'_> {
         }
         if let Some(si) = &self.roles.scan_in {
             sources.push(Source::from_edges(si, !held, &[(timing.data_flip, held)], timing.ramp, vdd));
+        }
+        for (pin, level) in &self.roles.preset_clear {
+            sources.push(Source::constant(pin, *level, vdd));
         }
         sources
     }

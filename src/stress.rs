@@ -144,6 +144,7 @@ mod tests {
             output: "n2".into(),
             scan_enable: None,
             scan_in: None,
+            preset_clear: Vec::new(),
         }
     }
 

@@ -267,11 +267,12 @@ fn a_card_without_dvtshift_stops_the_run_naming_the_card() {
 #[test]
 fn ages_and_flavours_are_selected_by_name() {
     let count = |ages: &str| count_of(&["--ages", ages]);
-    // 16 flops of 10 entries and 11 lone latches of 4: 204 entries a flavour at each corner and age
-    assert!(count("fresh,10y").1.contains("entries = 3672"), "27 cells, three flavours, three corners, two ages");
-    assert!(count("fresh").1.contains("entries = 1836"));
-    assert!(count_of(&["--flavours", "R"]).1.contains("entries = 1224"));
-    assert!(count_of(&["--flavours", "R", "--cells", "DFFHQx4,SDFLx1", "--corners", "tt"]).1.contains("entries = 40"), "the CI sample of the other cells");
+    // 17 flops of 10 entries and 16 lone latches of 4: 234 entries a flavour at each corner and age
+    assert!(count("fresh,10y").1.contains("entries = 4212"), "33 cells, three flavours, three corners, two ages");
+    assert!(count("fresh").1.contains("entries = 2106"));
+    assert!(count_of(&["--flavours", "R"]).1.contains("entries = 1404"));
+    let sample = ["--flavours", "R", "--cells", "DFFHQx4,SDFLx1,DFFASRHQNx1,ICGx2p67DC", "--corners", "tt"];
+    assert!(count_of(&sample).1.contains("entries = 68"), "the CI sample of the other cells");
     assert!(count_of(&["--flavours", "SL,L", "--cells", "DHLx1,DFFHQNx1"]).1.contains("entries = 168"), "the CI sample of L and SL");
     let (code, _, stderr) = count("20y");
     assert_eq!(code, Some(2));

@@ -75,7 +75,7 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     eprint!("{said}");
     assert!(update.status.success(), "{said}");
     assert!(said.contains("replaced DHLx1 R tt fresh: 4 rows by 4") && !said.contains("replaced DHLx1 R tt 10y"), "{said}");
-    assert!(said.contains("kept 3668 rows"), "{said}");
+    assert!(said.contains("kept 4208 rows"), "{said}");
 
     // Every other row and least value stays as committed
     for name in ["qcrit.csv", "least.csv"] {
@@ -101,7 +101,7 @@ fn a_bad_baseline_stops_the_diff_and_the_run_naming_file_and_line() {
     let cases = [
         ("garbled", garbled, "qcrit.csv:6:"),
         ("truncated", committed[..committed.len() / 2].to_string(), "the last line has no line end"),
-        ("cut at a line end", lines[..20].join("\n") + "\n", "qcrit.csv:1: the first line counts 3672 rows, the file holds 18"),
+        ("cut at a line end", lines[..20].join("\n") + "\n", "qcrit.csv:1: the first line counts 4212 rows, the file holds 18"),
         ("empty", String::new(), "qcrit.csv:1: the file is empty"),
     ];
     for (what, body, words) in cases {
@@ -154,7 +154,7 @@ fn the_committed_baseline_diffs_clean_against_itself() {
     assert_eq!(diff.status.code(), Some(0), "{}", text(&diff.stderr));
     assert_eq!(text(&diff.stdout), "moved = 0\ndigits_changed = 0\n");
     let written = std::fs::read_to_string(&report).unwrap();
-    assert!(written.contains("compared 3672 entries and 486 least values"), "{written}");
+    assert!(written.contains("compared 4212 entries and 594 least values"), "{written}");
 }
 
 #[test]

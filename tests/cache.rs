@@ -87,7 +87,7 @@ fn check_renders_the_decks_that_run_renders() {
         ("R", "rvt", "signoff_cells.spice", 6, 126),
         ("L", "lvt", "signoff_cells_l.spice", 2, 42),
         ("SL", "slvt", "signoff_cells_sl.spice", 2, 42),
-        ("R", "rvt", "signoff_cells_other.spice", 2, 60),
+        ("R", "rvt", "signoff_cells_other.spice", 4, 102),
     ];
     for (flavour, models, netlist, cells, decks) in flavours {
         for corner in ["tt", "ff", "ss"] {

@@ -1,8 +1,9 @@
-//! Finder table of the 27 storage cells in three flavours
+//! Finder table of the kit's 33 storage cells in three flavours
 
-use moat_watch::finder::{find_latches, joined_nodes};
+use moat_watch::finder::{find_latches, joined_nodes, rejected_pairs, Rejected};
 use moat_watch::flavour::{Flavour, ALL};
 use moat_watch::netlist::{read_subckt, Subckt};
+use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 fn kit_netlist(flavour: Flavour) -> PathBuf {
@@ -19,11 +20,17 @@ fn cell(name: &str, flavour: Flavour) -> Subckt {
 /// The finder names a lone latch "latch"; a clock gate's is renamed "enable latch" by the cell.
 /// The rows were written by reading each cell's R netlist: the keeper is the pull path of a
 /// pair node through a clocked device in series with a device gated by the partner, and the
-/// storing level is the clock level at which both clocked keeper devices conduct. The L and
+/// storing level is the clock level at which both clocked keeper devices conduct. The keeper
+/// of DFFASRHQNx1 is the clocked NAND of the partner and the pin held inactive (RESETn for
+/// the master, SETn for the slave), so its devices are those of the NAND's paths that hold a
+/// device gated by the partner: the parallel device on RESETn (MM11) or SETn (MM16) is off
+/// while the pin is held high and belongs to no keeper. The L and
 /// SL netlists hold the same devices and nets with lvt and slvt models (tested below), so one
 /// table serves every flavour.
 const K: &[&str] = &["NMM10", "NMM11", "NMM8", "NMM9"];
 const KS: &[&str] = &["NMM16", "NMM17", "NMM18", "NMM19"];
+const K_ASR: &[&str] = &["NMM0", "NMM10", "NMM2", "NMM8", "NMM9"];
+const KS_ASR: &[&str] = &["NMM14", "NMM17", "NMM18", "NMM28", "NMM29"];
 const TABLE: &[(&str, &str, &str, &str, &[&str], bool)] = &[
     ("DFFHQNx1", "master", "MH", "MS", K, true),
     ("DFFHQNx1", "slave", "SH", "SS", KS, false),
@@ -68,6 +75,13 @@ const TABLE: &[(&str, &str, &str, &str, &[&str], bool)] = &[
     ("ICGx3", "latch", "MH", "MS", K, true),
     ("ICGx4", "latch", "MH", "MS", K, true),
     ("ICGx5", "latch", "MH", "MS", K, true),
+    ("DFFASRHQNx1", "master", "MH", "MS", K_ASR, true),
+    ("DFFASRHQNx1", "slave", "SH", "SS", KS_ASR, false),
+    ("ICGx2p67DC", "latch", "MH", "MS", K, true),
+    ("ICGx4DC", "latch", "MH", "MS", K, true),
+    ("ICGx5p33DC", "latch", "MH", "MS", K, true),
+    ("ICGx6p67DC", "latch", "MH", "MS", K, true),
+    ("ICGx8DC", "latch", "MH", "MS", K, true),
 ];
 
 /// Node that the pass gate joins to the storing master of each flop, read from the netlists
@@ -88,23 +102,34 @@ const JOINED: &[(&str, &str)] = &[
     ("SDFLx2", "SH"),
     ("SDFLx3", "SH"),
     ("SDFLx4", "SH"),
+    ("DFFASRHQNx1", "SH"),
 ];
 
 /// The six cells of the first release, which the bench qcrit holds
 const FIRST: [&str; 6] = ["DFFHQNx1", "DFFLQx4", "SDFHx1", "DHLx1", "DLLx2", "ICGx3"];
 
-/// The 27 storage cells of the six cells' topologies
-const CELLS: [&str; 27] = [
+/// The kit's 33 storage cells
+const CELLS: [&str; 33] = [
     "DFFHQNx1", "DFFHQNx2", "DFFHQNx3", "DFFHQx4", "DFFLQNx1", "DFFLQNx2", "DFFLQNx3", "DFFLQx4", "SDFHx1",
     "SDFHx2", "SDFHx3", "SDFHx4", "SDFLx1", "SDFLx2", "SDFLx3", "SDFLx4", "DHLx1", "DHLx2", "DHLx3", "DLLx1",
-    "DLLx2", "DLLx3", "ICGx1", "ICGx2", "ICGx3", "ICGx4", "ICGx5",
+    "DLLx2", "DLLx3", "ICGx1", "ICGx2", "ICGx3", "ICGx4", "ICGx5", "DFFASRHQNx1", "ICGx2p67DC", "ICGx4DC",
+    "ICGx5p33DC", "ICGx6p67DC", "ICGx8DC",
 ];
+
+/// The clock gates with diode-connected pairs
+const DC: [&str; 5] = ["ICGx2p67DC", "ICGx4DC", "ICGx5p33DC", "ICGx6p67DC", "ICGx8DC"];
+
+/// Levels that the stimulus holds in a cell, named as the netlist's ports.
+fn held(name: &str, flavour: Flavour, subckt: &Subckt) -> BTreeMap<String, bool> {
+    roles(name, flavour).on_ports(subckt).unwrap().held()
+}
 
 type Row<'a> = (&'a str, &'a str, &'a str, &'a str, &'a [&'a str], bool);
 
 /// Differences between the finder's latches of one cell and its rows of a table.
 fn differences(name: &str, flavour: Flavour, table: &[Row]) -> Vec<String> {
-    let latches = find_latches(&cell(name, flavour), "CLK").unwrap();
+    let subckt = cell(name, flavour);
+    let latches = find_latches(&subckt, "CLK", &held(name, flavour, &subckt)).unwrap();
     let expected: Vec<_> = table.iter().filter(|row| row.0 == name).collect();
     if latches.len() != expected.len() {
         return vec![format!("{name} {flavour}: {} latches found, {} rows", latches.len(), expected.len())];
@@ -130,7 +155,7 @@ fn finder_matches_the_table() {
         wrong.extend(differences(name, flavour, TABLE));
     }
     assert!(wrong.is_empty(), "{}", wrong.join("\n"));
-    assert_eq!(held, 81, "27 cells in each of three flavours");
+    assert_eq!(held, 99, "33 cells in each of three flavours");
     let rows: std::collections::BTreeSet<&str> = TABLE.iter().map(|row| row.0).collect();
     assert_eq!(rows.len(), CELLS.len(), "every cell has rows and every row names a cell of the list");
 }
@@ -179,8 +204,10 @@ fn switch_joined_nodes_of_storing_latches() {
     for (flavour, name) in ALL.iter().flat_map(|f| CELLS.iter().map(move |n| (*f, *n))) {
         eprintln!("joined nodes: {name} {flavour}");
         let subckt = cell(name, flavour);
-        let latches = find_latches(&subckt, "CLK").unwrap();
-        let joined: Vec<Vec<String>> = latches.iter().map(|l| joined_nodes(&subckt, "CLK", l).unwrap()).collect();
+        let held = held(name, flavour, &subckt);
+        let latches = find_latches(&subckt, "CLK", &held).unwrap();
+        let joined: Vec<Vec<String>> =
+            latches.iter().map(|l| joined_nodes(&subckt, "CLK", &held, l).unwrap()).collect();
         let expected = match JOINED.iter().find(|j| j.0 == name) {
             Some(j) => vec![vec![j.1.to_string()], vec![]],
             None => vec![vec![]],
@@ -194,7 +221,7 @@ fn signoff_copy_gives_the_same_text() {
     let fixture = |name: &str| PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures").join(name);
     let copies: [(Flavour, &str, &[&str]); 4] = [
         (Flavour::R, "signoff_cells.spice", &FIRST),
-        (Flavour::R, "signoff_cells_other.spice", &["DFFHQx4", "SDFLx1"]),
+        (Flavour::R, "signoff_cells_other.spice", &["DFFHQx4", "SDFLx1", "DFFASRHQNx1", "ICGx2p67DC"]),
         (Flavour::L, "signoff_cells_l.spice", &["DFFHQNx1", "DHLx1"]),
         (Flavour::SL, "signoff_cells_sl.spice", &["DFFHQNx1", "DHLx1"]),
     ];
@@ -262,6 +289,12 @@ const LIKE: &[(&str, &str, bool, bool)] = &[
     ("ICGx2", "ICGx3", false, false),
     ("ICGx4", "ICGx3", false, false),
     ("ICGx5", "ICGx3", false, false),
+    ("DFFASRHQNx1", "DFFHQNx1", false, false),
+    ("ICGx2p67DC", "ICGx3", false, false),
+    ("ICGx4DC", "ICGx3", false, false),
+    ("ICGx5p33DC", "ICGx3", false, false),
+    ("ICGx6p67DC", "ICGx3", false, false),
+    ("ICGx8DC", "ICGx3", false, false),
 ];
 
 /// Entries of a cell with its nodes renamed by the table to those of another cell.
@@ -306,7 +339,7 @@ fn entries_are_those_of_the_cell_each_is_like() {
         }
         assert_eq!(got, want, "{name} like {like}");
     }
-    assert_eq!(LIKE.len(), 21, "the 21 cells of the six cells' topologies");
+    assert_eq!(LIKE.len(), 27, "every cell but the six of the first release");
 }
 
 #[test]
@@ -315,4 +348,81 @@ fn entries_of_unlike_cells_differ() {
     assert_ne!(entries("DFFHQx4", "DFFHQNx1"), entries("DFFHQNx1", "DFFHQNx1"));
     // SDFLx1's master stores at CLK = 0, SDFHx1's at CLK = 1
     assert_ne!(entries("SDFLx1", "SDFHx1"), entries("SDFHx1", "SDFHx1"));
+}
+
+/// The diode-connected pairs of every DC clock gate, read from the R netlists: net0175 is pulled
+/// up by the diode MM55 and by MM54 (gate net0212) and has no pull-down path; net0212 is pulled
+/// down by MM57 (gate net0175) and the diode MM56 and has no pull-up path; net0162 and net0207
+/// likewise through MM50 to MM53.
+const DIODE_PAIRS: [(&str, &str, &str); 2] = [
+    ("net0162", "net0207", "net0207 has no pull-up path gated by net0162; net0162 has no pull-down path gated by net0207"),
+    ("net0175", "net0212", "net0212 has no pull-up path gated by net0175; net0175 has no pull-down path gated by net0212"),
+];
+
+#[test]
+fn diode_connected_pairs_are_no_storage_pairs() {
+    let want: Vec<Rejected> = DIODE_PAIRS
+        .iter()
+        .map(|(a, b, why)| Rejected { pair: [a.to_string(), b.to_string()], reason: why.to_string() })
+        .collect();
+    for (flavour, name) in ALL.iter().flat_map(|f| CELLS.iter().map(move |n| (*f, *n))) {
+        let subckt = cell(name, flavour);
+        let rejected = rejected_pairs(&subckt, "CLK", &held(name, flavour, &subckt)).unwrap();
+        for r in &rejected {
+            eprintln!("rejected: {name} {flavour} {} with {}: {}", r.pair[0], r.pair[1], r.reason);
+        }
+        if DC.contains(&name) {
+            assert_eq!(rejected, want, "{name} {flavour}");
+        } else {
+            assert!(rejected.is_empty(), "{name} {flavour}: {rejected:?}");
+        }
+        // No rejected node is a node of a storage pair
+        let latches = find_latches(&subckt, "CLK", &held(name, flavour, &subckt)).unwrap();
+        for r in &rejected {
+            assert!(latches.iter().all(|l| !l.pair().iter().any(|n| r.pair.contains(&n.to_string()))), "{name}");
+        }
+    }
+}
+
+#[test]
+fn set_and_reset_held_inactive_give_the_flop_its_storing_levels() {
+    let subckt = cell("DFFASRHQNx1", Flavour::R);
+    let held = held("DFFASRHQNx1", Flavour::R, &subckt);
+    assert_eq!(held, BTreeMap::from([("RESETn".to_string(), true), ("SETn".to_string(), true)]));
+    let latches = find_latches(&subckt, "CLK", &held).unwrap();
+    let levels: Vec<(&str, bool)> = latches.iter().map(|l| (l.name.as_str(), l.storing_clock)).collect();
+    assert_eq!(levels, [("master", true), ("slave", false)]);
+
+    // Unheld, the reset paths share the keepers' clocked devices and no level stores
+    let err = find_latches(&subckt, "CLK", &BTreeMap::new()).unwrap_err().to_string();
+    eprintln!("unheld: {err}");
+    assert!(err.contains("no single clock level stores the pair MH, MS"), "{err}");
+
+    // Each pin held at its active level (low) leaves a keeper without a pull-down or pull-up
+    for pin in ["RESETn", "SETn"] {
+        let mut active = held.clone();
+        active.insert(pin.to_string(), false);
+        let found = find_latches(&subckt, "CLK", &active);
+        eprintln!("{pin} active: {:?}", found.as_ref().map(|l| l.len()).map_err(|e| e.to_string()));
+        assert!(found.map(|l| l.len() != 2).unwrap_or(true), "{pin} held active still gives two latches");
+    }
+}
+
+#[test]
+fn set_and_reset_are_held_high_in_every_deck_and_never_struck() {
+    let pulse = moat_watch::config::read_pulse(&PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("config/pulse.toml")).unwrap();
+    let flop = moat_watch::cell::Cell::new(cell("DFFASRHQNx1", Flavour::R), roles("DFFASRHQNx1", Flavour::R)).unwrap();
+    let entries = flop.entries(&pulse).unwrap();
+    assert_eq!(entries.len(), 10);
+    for e in &entries {
+        eprintln!("set and reset: {}", e.label("tt"));
+        assert!(!["SETn", "RESETn"].contains(&e.node.as_str()), "{}", e.label("tt"));
+        let timing = moat_watch::deck::timing(e.depth, e.clock, &pulse, 1);
+        let sources = flop.stimulus().sources(&timing, e.held, 0.7);
+        for pin in ["SETn", "RESETn"] {
+            let held: Vec<_> = sources.iter().filter(|s| s.node == pin).collect();
+            assert_eq!(held.len(), 1, "{pin}");
+            assert_eq!(held[0].points, [(0.0, 0.7)], "{pin} is held at the supply from time zero");
+        }
+    }
 }

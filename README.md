@@ -2,7 +2,7 @@
 
 moat-watch measures the single-event-upset critical charge (Qcrit) of ASAP7 storage cells with ngspice, so that you can tell whether a change of model card, ngspice option or corner moved it. It reads the kit's plain transistor netlists, finds every storage node of every latch, strikes it with a double-exponential current pulse and searches the charge at which the stored bit flips on a fixed lattice of charges, 97 points to each doubling, so that every start ends on the same neighbouring pair, 0.7146% wide. Every value in its tables comes from its own ngspice runs, and every value is played back at 0.95 and 1.05 of itself, at charges the search never tried, before it is written.
 
-This release characterises 27 of the kit's 33 storage cells, every one that shares a topology with the six cells of the first release: the flip-flops DFFHQNx1 to x3, DFFHQx4, DFFLQNx1 to x3 and DFFLQx4, the scan flip-flops SDFHx1 to x4 and SDFLx1 to x4, the latches DHLx1 to x3 and DLLx1 to x3, and the clock gates ICGx1 to x5. It runs them in the kit's three threshold flavours R, L and SL, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 204 entries per flavour, corner and age, 3,672 in all, and at any corner of your own. The set and reset flop DFFASRHQNx1 and the five clock gates with diode-connected devices are not built yet (`signoff/pending`). An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, age, option, corner, netlist, pulse or bench. Searches start warm from the baseline values, and a run warm from the baseline writes its values digit for digit when nothing changed. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. By default each search run is a fork of the entry's run paused just before the strike, in a worker that holds `libngspice.so`; `--engine batch` runs every deck with `ngspice -b` instead. `moat-watch spread` adds a Monte Carlo spread: each device gets its own threshold shift per sample, with a sigma from the area term of the variability talk, and every entry is searched once per sample. It writes the mean, standard deviation and extremes of Qcrit per entry and per cell, a histogram of each cell's least Qcrit, and a diff against `baseline/spread.csv`. The method is described in [doc/guide.md](doc/guide.md).
+This release characterises all 33 of the kit's storage cells: the flip-flops DFFHQNx1 to x3, DFFHQx4, DFFLQNx1 to x3 and DFFLQx4, the set and reset flip-flop DFFASRHQNx1, the scan flip-flops SDFHx1 to x4 and SDFLx1 to x4, the latches DHLx1 to x3 and DLLx1 to x3, the clock gates ICGx1 to x5 and the clock gates ICGx2p67DC, ICGx4DC, ICGx5p33DC, ICGx6p67DC and ICGx8DC. It runs them in the kit's three threshold flavours R, L and SL, fresh and at each NBTI age of `config/ageing.toml`, at the kit corners tt, ff and ss, which is 234 entries per flavour, corner and age, 4,212 in all, and at any corner of your own. Every deck holds the set and reset pins (the Liberty's `preset` and `clear`) at their inactive level and the scan enable low; those pins are never struck. An aged entry shifts the threshold of the PMOS under stress in its held state by the variability talk's NBTI model. Every entry is also run once at 1.05 times its supply, to check that Qcrit does not fall when the supply rises. Every run is diffed against the committed baseline in `baseline/`, and each entry that moved names its cause: model, age, option, corner, netlist, pulse or bench. Searches start warm from the baseline values, and a run warm from the baseline writes its values digit for digit when nothing changed. Reference and search runs are cached by a hash of their deck text, so a second run and the sign-off bench simulate only the playback runs. By default each search run is a fork of the entry's run paused just before the strike, in a worker that holds `libngspice.so`; `--engine batch` runs every deck with `ngspice -b` instead. `moat-watch spread` adds a Monte Carlo spread: each device gets its own threshold shift per sample, with a sigma from the area term of the variability talk, and every entry is searched once per sample. It writes the mean, standard deviation and extremes of Qcrit per entry and per cell, a histogram of each cell's least Qcrit, and a diff against `baseline/spread.csv`. The method is described in [doc/guide.md](doc/guide.md).
 
 ## Commands
 
@@ -86,13 +86,13 @@ A missing, empty or garbled input stops the run with a message that names the fi
 | `build/runs/qcrit/` | Worker folders, each with the log of its libngspice worker, and every failed deck with its log under `failed/` |
 | `build/cache/` | One JSON file of parsed measures per simulated reference, search, supply or threshold deck, named by the SHA-256 of the deck text |
 
-Figures go to standard output as `name = value` lines. Progress goes to standard error, a line per finished entry with its number of the run's entries (`done 145/3672 ...`) and the counts of runs simulated, answered by the cache, played back and failed; on a terminal it is a bar. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. A supply deviation leaves the exit code alone; the figure `supply_deviations` and the sign-off row `supply` judge it. `moat-watch diff` exits 3 when a row moved. `moat-watch spread` exits 3 when a spread row moved, else 1 when a sample failed or did not converge or a least sample missed playback.
+Figures go to standard output as `name = value` lines. Progress goes to standard error, a line per finished entry with its number of the run's entries (`done 145/4212 ...`) and the counts of runs simulated, answered by the cache, played back and failed; on a terminal it is a bar. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. A supply deviation leaves the exit code alone; the figure `supply_deviations` and the sign-off row `supply` judge it. `moat-watch diff` exits 3 when a row moved. `moat-watch spread` exits 3 when a spread row moved, else 1 when a sample failed or did not converge or a least sample missed playback.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` signs off the R flavour: it includes the locked `signoff/moat-watch.limits.toml`, `signoff/moat-watch-spread.limits.toml` and `signoff/moat-watch-cells.limits.toml`, and defines the bench `qcrit`, which runs `moat-watch check` on the six cells of the first release at each corner, the bench `cells`, which runs it on the sample DFFHQx4 and SDFLx1 of the other cells at tt, and the bench `spread`, which runs `moat-watch check --spread` on DHLx1 at tt. The signoff configurations list only cells of the CI sample; the full matrix runs outside CI. `signoff/moat-watch-l.toml` and `signoff/moat-watch-sl.toml` sign off the L and SL flavours: each includes the locked `signoff/moat-watch-flavour.limits.toml` and runs the bench `qcrit` on the fixed sample DFFHQNx1 and DHLx1 of its flavour, with its flavour's `.cdl` as schematic. Run the commands of the characterise, cells, flavours and spread steps of `.ci/run` first (`moat-watch run` with no selection runs every cell): the benches then take every reference and search run from the cache. CI signs off all three configurations and fails when any of them fails. The five planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet, and each listed miss with its measured error, stands in `signoff/pending`, a row each, and CI prints that list. The lock also holds the limits of the extracted view and of the strike-time window, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`; no configuration includes them until those parts are built. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` signs off the R flavour: it includes the locked `signoff/moat-watch.limits.toml`, `signoff/moat-watch-spread.limits.toml` and `signoff/moat-watch-cells.limits.toml`, and defines the bench `qcrit`, which runs `moat-watch check` on the six cells of the first release at each corner, the bench `cells`, which runs it on the sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of the other cells at tt, and the bench `spread`, which runs `moat-watch check --spread` on DHLx1 at tt. The signoff configurations list only cells of the CI sample; the full matrix runs outside CI. `signoff/moat-watch-l.toml` and `signoff/moat-watch-sl.toml` sign off the L and SL flavours: each includes the locked `signoff/moat-watch-flavour.limits.toml` and runs the bench `qcrit` on the fixed sample DFFHQNx1 and DHLx1 of its flavour, with its flavour's `.cdl` as schematic. Run the commands of the characterise, cells, flavours and spread steps of `.ci/run` first (`moat-watch run` with no selection runs every cell): the benches then take every reference and search run from the cache. CI signs off all three configurations and fails when any of them fails. The five planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet, and each listed miss with its measured error, stands in `signoff/pending`, a row each, and CI prints that list. The lock also holds the limits of the extracted view and of the strike-time window, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`; no configuration includes them until those parts are built. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
-CI characterises the six R cells of the first release, and of L and SL only the sample DFFHQNx1 and DHLx1, fresh and aged at tt, ff and ss, and the R sample DFFHQx4 and SDFLx1 of the other cells, fresh and aged at tt. The committed `baseline/qcrit.csv` holds all 27 cells of every flavour, 3,672 entries, from the full run named in `doc/budget.md`. CI runs the spread on its sample only, R DHLx1 at tt with the 8 samples of `config/variation.toml`. The spread is built for every cell and corner you can select, and the committed `baseline/spread.csv` holds the six R cells at tt, ff and ss, fresh and aged, from the full run named in `doc/budget.md` and in the guide, section "Monte Carlo spread".
+CI characterises the six R cells of the first release, and of L and SL only the sample DFFHQNx1 and DHLx1, fresh and aged at tt, ff and ss, and the R sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of the other cells, fresh and aged at tt. The committed `baseline/qcrit.csv` holds all 33 cells of every flavour, 4,212 entries, from the full run named in `doc/budget.md`. CI runs the spread on its sample only, R DHLx1 at tt with the 8 samples of `config/variation.toml`. The spread is built for every cell and corner you can select, and the committed `baseline/spread.csv` holds the six R cells at tt, ff and ss, fresh and aged, from the full run named in `doc/budget.md` and in the guide, section "Monte Carlo spread".
 
 ## Requirements
 

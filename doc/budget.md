@@ -2,6 +2,20 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## The set and reset flop and the DC clock gates
+
+### Full matrix of 33 cells
+
+`baseline/qcrit.csv` and `least.csv` hold all 33 cells of every flavour at tt, ff and ss, fresh and aged, 4,212 entries and 594 least values. The six cells added here, DFFASRHQNx1 and the five DC clock gates, come from one full run outside CI, with the shared engine and the downward probe of a cold start, on 6 workers of the 8-core machine, whose other two cores ran the test step for part of the time. The cache held every run of the 27 cells before them from the runs under "The kit's other storage cells", so those searches came from it, and every search of the six new cells ran cold.
+
+| Run | Time | Runs |
+|---|---|---|
+| `moat-watch run --no-baseline --jobs 6 --out build/qcrit-full26 --cache build/cache` | 1,612 s (26.9 minutes) | 1,052 pauses, 14,555 forks, 101,143 runs from the cache, 8,424 playback runs; 23 to 27 search runs per new entry, 25.7 on average; all 4,212 entries converged, every bracket 0.7146%, `playback_misses = 0`, `supply_deviations = 0`, `charge_error_pct = 0.1193` |
+
+Against the committed files it replaced, the 3,672 rows of the 27 earlier cells differ in `bench_sha` alone, so the finder's new rules (a pull-up and a pull-down path for a drive, paths off at the held levels dropped) changed no deck of those cells. The run's 540 new entries cost 6 workers 1,612 s, with the 3,672 cached entries' playback and supply runs in the same time. "moat-watch architecture", section "The kit's other storage cells", estimates about 80 minutes on 8 cores for a first cold R matrix of all 33 cells.
+
+The committed files were then written again from the cache on the program of this commit, `moat-watch run --no-baseline --jobs 8 --out build/qcrit-final --cache build/cache` and `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final`, then `moat-watch baseline --from build/qcrit-final`: the run simulated no search run (115,698 from the cache) and made its 8,424 playback runs in about 400 s, and the spread took its 20,024 search runs from the cache and made 504 playback runs, `moved = 0`. Their rows differ from those of the first run in `bench_sha` alone.
+
 ## The kit's other storage cells
 
 The pass of commit ca2a8f8 characterised the six cells of the first release as before and, in the step `cells`, the CI sample DFFHQx4 and SDFLx1 of R at tt, fresh and aged, from an empty cache, warm from the committed baseline. It signed off all three configurations with the bench `cells` in the R one.

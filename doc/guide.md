@@ -32,7 +32,7 @@ The charge unit is the Liberty current unit times its time unit, 1 mA times 1 ps
 
 ## Cells and entries
 
-The finder works on the transistor graph alone. A node that touches only device channels is an internal stack node. Every other node has pull paths, each a chain of devices to VDD or VSS through internal nodes only, and a device whose channel joins two other nodes is a switch. Two nodes that drive each other through their pull paths are a storage pair. The node whose feedback path holds clocked devices carries the keeper, and the latch stores at the clock level where the keeper conducts and every data path is cut.
+The finder works on the transistor graph alone. A node that touches only device channels is an internal stack node. Every other node has pull paths, each a chain of devices to VDD or VSS through internal nodes only, and a device whose channel joins two other nodes is a switch. A node drives another when the other has a pull-up path and a pull-down path that each hold a device gated by it; a device whose gate is tied to its own drain or source counts for neither. Two nodes that drive each other are a storage pair. Before it pairs nodes, the finder sets the pins that the stimulus holds (set and reset inactive, scan enable low) with the clock chain at each clock level, and drops every pull path that a device holds off at both levels. The node whose feedback path holds clocked devices carries the keeper, and the latch stores at the clock level where the keeper conducts and every data path is cut.
 
 | Cells | Latch | Pair | Stores at | Entries per corner | Output judged |
 |---|---|---|---|---|---|
@@ -40,6 +40,8 @@ The finder works on the transistor graph alone. A node that touches only device 
 | | slave | SH, SS | CLK = 0 | 4 | |
 | DFFLQNx1, DFFLQNx2, DFFLQNx3, DFFLQx4 | master | MH, MS | CLK = 0 | 4, and 2 on SH through the pass gate | QN; Q of DFFLQx4 |
 | | slave | SH, SS | CLK = 1 | 4 | |
+| DFFASRHQNx1 | master | MH, MS | CLK = 1 | 4, and 2 on SH through the pass gate | QN |
+| | slave | SH, SS | CLK = 0 | 4 | |
 | SDFHx1, SDFHx2, SDFHx3, SDFHx4 | master | MH, MS | CLK = 1 | 4, and 2 on SH through the pass gate | QN |
 | | slave | SH, SS | CLK = 0 | 4 | |
 | SDFLx1, SDFLx2, SDFLx3, SDFLx4 | master | MH, MS | CLK = 0 | 4, and 2 on SH through the pass gate | QN |
@@ -47,16 +49,21 @@ The finder works on the transistor graph alone. A node that touches only device 
 | DHLx1, DHLx2, DHLx3 | latch | MH, net088 (net29 in DHLx3) | CLK = 0 | 4 | Q |
 | DLLx1, DLLx2, DLLx3 | latch | MH, net085 (net30 in DLLx3) | CLK = 1 | 4 | Q |
 | ICGx1, ICGx2, ICGx3, ICGx4, ICGx5 | enable latch | MH, MS | CLK = 1 | 4 | GCLK |
+| ICGx2p67DC, ICGx4DC, ICGx5p33DC, ICGx6p67DC, ICGx8DC | enable latch | MH, MS | CLK = 1 | 4 | GCLK |
 
-Some drive strengths name their nets otherwise: DFFHQNx2 holds the master pair in net15 and net29 and the slave pair in net32 and net37, with net32 joined through the pass gate, and DFFLQNx1 names the master's partner net029. The keeper is always the clocked inverter MM8 to MM11 of the master or lone latch, and MM16 to MM19 of the slave.
+Some drive strengths name their nets otherwise: DFFHQNx2 holds the master pair in net15 and net29 and the slave pair in net32 and net37, with net32 joined through the pass gate, and DFFLQNx1 names the master's partner net029. The keeper is the clocked inverter MM8 to MM11 of the master or lone latch, and MM16 to MM19 of the slave, in every cell but DFFASRHQNx1.
 
-That is 204 entries per flavour, corner and age: 16 flip-flops of 10 and 11 lone latches of 4. In three flavours at three corners, fresh and at the age `10y`, that is 3,672. An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test holds the 27 cells of each flavour, 81 in all, to a table of latches, pairs, keeper devices and storing levels written by reading each netlist, and fails on any cell whose finder result differs from its row.
+DFFASRHQNx1 keeps its state through NAND gates. MS is the NAND of MH and SETn, and MH's keeper is the NAND of MS and RESETn, clocked by MM9 and MM10 (MM0, MM2, MM8, MM9 and MM10); in the slave, SS is the NAND of SH and RESETn, and SH's keeper is the NAND of SS and SETn, clocked by MM28 and MM29 (MM14, MM17, MM18, MM28 and MM29). Every deck holds SETn and RESETn at the supply, where each NAND acts as an inverter of its pair. The keeper's pull-up beside MM8 through MM11 (RESETn), and the slave's through MM16 (SETn), are off at those levels and drop out; unheld, they conduct at the keeper's clock level and no level would store the pair. The kit's Liberty names the pins SETN and RESETN (its `clear` and `preset`), the netlist SETn and RESETn, so a pin with no port of its exact name takes the one port whose name differs only in case, and a run stops when there is none or more than one.
 
-Each of the 21 cells added after the first release is like one of the first six, and a test (`entries_are_those_of_the_cell_each_is_like`) holds its entries to those of that cell with the nodes renamed: the same latches, struck nodes, held bits, storing levels and judged levels. Two differ, as the netlists say. DFFHQx4 and the DFFLQN cells drive the other sense of the output than the cell they are like, so the output's judged level is inverted; the SDFL cells store in the master at CLK = 0 and in the slave at CLK = 1, the levels of SDFHx1 inverted. No cell needed another stimulus or outcome rule.
+The DC clock gates hold two diode-connected pairs beside the enable latch, net0175 with net0212 and net0162 with net0207, the same nets in all five cells and three flavours. net0175 is pulled up by the diode MM55 and by MM54, gated by net0212, and has no pull-down path; net0212 is pulled down by MM57, gated by net0175, and by the diode MM56, and has no pull-up path. Each node is pulled towards one rail only, so the loop has one stable state and is no storage pair. The test `diode_connected_pairs_are_no_storage_pairs` requires the finder to reject both pairs of each DC clock gate with that reason, and no pair in any other cell.
 
-The pin roles come from the kit Liberty cell groups. The scan enable of the scan flip-flops and the clock gates is held low. The scan input of a scan flip-flop holds the inverse of the data input, so a capture through the wrong path of the multiplexer shows as a wrong held state. A clock gate stores the clock enable ENA, and its gated clock GCLK is judged as the output.
+That is 234 entries per flavour, corner and age: 17 flip-flops of 10 and 16 lone latches of 4. In three flavours at three corners, fresh and at the age `10y`, that is 4,212. An entry is one struck node, one held bit (the value captured from the data input) and the storing level. While the master of a flip-flop stores, the pass gate joins MS to SH, so a strike on SH pulls the master through the gate. Such a switch-joined node gets its own entries at that level, judged on both latches and the output. The finder test holds the 33 cells of each flavour, 99 in all, to a table of latches, pairs, keeper devices and storing levels written by reading each netlist, and fails on any cell whose finder result differs from its row.
 
-CI does not run the new cells' full matrix. It characterises DFFHQx4 and SDFLx1 of the R flavour at tt, fresh and aged, from an empty cache (the step `cells` of `.ci/run`), and the bench `cells` of `signoff/moat-watch.toml` then runs `moat-watch check` on the two, taking every search from the cache. Its figures are those of the bench `qcrit` under the name `cells`, such as `cells.unconverged` and `cells.entries_SDFLx1`, and the locked `signoff/moat-watch-cells.limits.toml` judges them at tt. Its entries rows of DFFASRHQNx1 and ICGx2p67DC stand in `signoff/pending` until those cells are built, so the R configuration ends `SIGNOFF OPEN`. The full matrix runs outside CI, and the committed baseline holds it.
+Each of the 27 cells added after the first release is like one of the first six (DFFASRHQNx1 like DFFHQNx1, the DC clock gates like ICGx3), and a test (`entries_are_those_of_the_cell_each_is_like`) holds its entries to those of that cell with the nodes renamed: the same latches, struck nodes, held bits, storing levels and judged levels. Two differ, as the netlists say. DFFHQx4 and the DFFLQN cells drive the other sense of the output than the cell they are like, so the output's judged level is inverted; the SDFL cells store in the master at CLK = 0 and in the slave at CLK = 1, the levels of SDFHx1 inverted. Apart from SETn and RESETn held high in DFFASRHQNx1, no cell needed another stimulus or outcome rule.
+
+The pin roles come from the kit Liberty cell groups. The scan enable of the scan flip-flops and the clock gates is held low, and the pins of an ff group's `preset` and `clear` are held at the level that keeps each inactive (SETn and RESETn high); none of these pins is ever struck. The scan input of a scan flip-flop holds the inverse of the data input, so a capture through the wrong path of the multiplexer shows as a wrong held state. A clock gate stores the clock enable ENA, and its gated clock GCLK is judged as the output.
+
+CI does not run the new cells' full matrix. It characterises DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of the R flavour at tt, fresh and aged, from an empty cache (the step `cells` of `.ci/run`), and the bench `cells` of `signoff/moat-watch.toml` then runs `moat-watch check` on the four, taking every search from the cache. Its figures are those of the bench `qcrit` under the name `cells`, such as `cells.unconverged` and `cells.entries_DFFASRHQNx1`, and the locked `signoff/moat-watch-cells.limits.toml` judges them at tt. The full matrix runs outside CI, and the committed baseline holds it.
 
 ## Flavours
 
@@ -68,13 +75,15 @@ The kit has each cell in three threshold flavours, R, L and SL. A flavour takes 
 | L | `asap7sc7p5t_28_L.cdl` | `asap7sc7p5t_SEQ_LVT_{TT,FF,SS}_nldm_220123.lib` | `nmos_lvt`, `pmos_lvt` | `DHLx1_ASAP7_75t_L` |
 | SL | `asap7sc7p5t_28_SL.cdl` | `asap7sc7p5t_SEQ_SLVT_{TT,FF,SS}_nldm_220123.lib` | `nmos_slvt`, `pmos_slvt` | `DHLx1_ASAP7_75t_SL` |
 
-`config/cells.toml` lists the cells by short name and the flavours to run them in; without `flavours` a run is R alone. `--flavours R,L` selects among them on `run` and `spread`, and on `check` among the flavours of the netlist's cells, which `check` reads from the end of each cell name. The project's file lists all 27 cells and all three flavours, so `moat-watch run` with no selection runs 3,672 entries; name the cells, flavours and corners you want on the command line for anything less.
+`config/cells.toml` lists the cells by short name and the flavours to run them in; without `flavours` a run is R alone. `--flavours R,L` selects among them on `run` and `spread`, and on `check` among the flavours of the netlist's cells, which `check` reads from the end of each cell name. The project's file lists all 33 cells and all three flavours, so `moat-watch run` with no selection runs 4,212 entries; name the cells, flavours and corners you want on the command line for anything less.
 
 ```
 cells = [
     "DFFHQNx1", "DFFHQNx2", "DFFHQNx3", "DFFHQx4",
     ...
     "ICGx1", "ICGx2", "ICGx3", "ICGx4", "ICGx5",
+    "DFFASRHQNx1",
+    "ICGx2p67DC", "ICGx4DC", "ICGx5p33DC", "ICGx6p67DC", "ICGx8DC",
 ]
 flavours = ["R", "L", "SL"]
 ```
@@ -83,9 +92,9 @@ Every kit corner's supply, temperature and units come from the Liberty header of
 
 The flavour is a column of `table.csv`, `least.csv`, `misses.csv`, `supply.csv` and `spread.csv`. An entry's key, a least value's group, the diff and the baseline all hold it, so an L entry is never compared with an R one, and a run of one flavour replaces only that flavour's rows of the baseline. Deck names carry it too, as `tt_DHLx1_L_latch_MH_h0.sp`. A run of several flavours names each cell's figures with the flavour, such as `entries_DHLx1_L`; a run of one, as each sign-off bench is, names them by cell alone.
 
-The L and SL netlists of the 27 cells hold the same devices, nets, fins and lengths as the R netlist, with `lvt` or `slvt` models (the test `a_flavour_changes_only_the_device_models`), so the finder finds the same latches and every flavour has the same 204 entries per corner and age. Ageing copies the flavour's own PMOS model (`pmos_lvt_nbti_10y`), and measures the threshold for the shift on it, so one age shifts a lower-threshold flavour more. The Monte Carlo draw is the same rule in every flavour; its seed holds the full cell name, so a device of DHLx1 in L gets another draw than in R.
+The L and SL netlists of the 33 cells hold the same devices, nets, fins and lengths as the R netlist, with `lvt` or `slvt` models (the test `a_flavour_changes_only_the_device_models`), so the finder finds the same latches and every flavour has the same 234 entries per corner and age. Ageing copies the flavour's own PMOS model (`pmos_lvt_nbti_10y`), and measures the threshold for the shift on it, so one age shifts a lower-threshold flavour more. The Monte Carlo draw is the same rule in every flavour; its seed holds the full cell name, so a device of DHLx1 in L gets another draw than in R.
 
-The least Qcrit of each cell, in fC, at tt fresh and at ss `10y`, as the committed baseline holds it from the full cold run `moat-watch run --no-baseline --jobs 6` with the shared engine (see `doc/budget.md`, "The kit's other storage cells"). All 3,672 entries converged on a 0.7146% bracket and passed playback. For every cell and flavour, ss at `10y` gives the least value of the six corners and ages; `build/qcrit/plots/least.svg` draws all six.
+The least Qcrit of each cell, in fC, at tt fresh and at ss `10y`, as the committed baseline holds it from the full cold runs `moat-watch run --no-baseline --jobs 6` with the shared engine (see `doc/budget.md`, "The kit's other storage cells" for the first 27 cells and "The set and reset flop and the DC clock gates" for the last six). All 4,212 entries converged on a 0.7146% bracket and passed playback. For every cell and flavour, ss at `10y` gives the least value of the six corners and ages; `build/qcrit/plots/least.svg` draws all six.
 
 | Cell | R tt fresh | L tt fresh | SL tt fresh | R ss 10y | L ss 10y | SL ss 10y |
 |---|---|---|---|---|---|---|
@@ -116,8 +125,14 @@ The least Qcrit of each cell, in fC, at tt fresh and at ss `10y`, as the committ
 | ICGx3 | 0.759 | 0.882 | 0.975 | 0.454 | 0.535 | 0.604 |
 | ICGx4 | 0.759 | 0.882 | 0.975 | 0.451 | 0.535 | 0.604 |
 | ICGx5 | 0.759 | 0.876 | 0.975 | 0.451 | 0.531 | 0.604 |
+| DFFASRHQNx1 | 0.596 | 0.668 | 0.707 | 0.399 | 0.451 | 0.467 |
+| ICGx2p67DC | 0.989 | 1.158 | 1.317 | 0.555 | 0.677 | 0.804 |
+| ICGx4DC | 0.989 | 1.158 | 1.317 | 0.555 | 0.677 | 0.804 |
+| ICGx5p33DC | 0.989 | 1.158 | 1.317 | 0.555 | 0.673 | 0.804 |
+| ICGx6p67DC | 0.989 | 1.158 | 1.317 | 0.555 | 0.673 | 0.804 |
+| ICGx8DC | 0.989 | 1.158 | 1.317 | 0.555 | 0.673 | 0.804 |
 
-A lower threshold raises Qcrit: against R, every cell's least value is 9.7% to 19.6% higher in L and 17.9% to 36.9% higher in SL, at every corner and age. Ageing lowers the low-threshold flavours less in percent, although the same stress shifts their PMOS by more (53.55 and 56.31 mV at tt against 50.67 mV): `10y` changes the least values by −20.4% to −7.6% in R, −17.5% to −6.2% in L and −16.4% to −5.6% in SL.
+A lower threshold raises Qcrit: against R, the least value of every cell is 6.6% to 24.8% higher in L and 9.0% to 49.2% higher in SL, at every corner and age. The 27 cells of the first release's topologies keep to 9.7% to 19.6% and 17.9% to 36.9%; DFFASRHQNx1 gains least (6.6% to 14.5% and 9.0% to 19.6%) and the DC clock gates most (12.1% to 24.8% and 24.8% to 49.2%). Ageing lowers the low-threshold flavours less in percent, although the same stress shifts their PMOS by more (53.55 and 56.31 mV at tt against 50.67 mV): `10y` changes the least values of the 27 cells by −20.4% to −7.6% in R, −17.5% to −6.2% in L and −16.4% to −5.6% in SL, and those of all 33 by −22.7% to −0.7% in R, −20.4% to −2.1% in L and −19.9% to −2.8% in SL. DFFASRHQNx1 ages least, by −0.7% to −6.2%: its least entry holds MH low, where the NMOS stack of its keeper restores the node and NBTI shifts only the PMOS.
 
 ## Stimulus
 
@@ -478,7 +493,7 @@ These figures are printed by `run` and `check`.
 
 `run` exits 3 when a row moved against the baseline, else 1 when any entry failed, did not converge or missed playback. `check` exits 0 when every simulation ran and leaves the rest to the figures, and exits 1 when a simulation could not run. Both exit 2 on a wrong input or an unreadable cache file. A failed deck is kept with its log under `failed/` of the run folder, and the message names it.
 
-Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise, which starts with the entry's number and the run's count, such as `done 145/3672`. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far, and under the shared engine the base decks run to their pause, the forks and the restarted workers.
+Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise, which starts with the entry's number and the run's count, such as `done 145/4212`. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far, and under the shared engine the base decks run to their pause, the forks and the restarted workers.
 
 The least fresh Qcrit of each R cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after the full cold run named in `doc/budget.md`, "The kit's other storage cells". A run that starts warm from the baseline ends on the same lattice pairs when nothing changed, so it prints these values digit for digit. The aged values are in the section "Ageing", and those of L and SL in "Flavours".
 
@@ -511,8 +526,16 @@ The least fresh Qcrit of each R cell, in fC, as the committed baseline holds it.
 | ICGx3 | 0.759 | 1.150 | 0.491 | enable latch MH, held 1 |
 | ICGx4 | 0.759 | 1.150 | 0.488 | enable latch MH, held 1 |
 | ICGx5 | 0.759 | 1.141 | 0.488 | enable latch MH, held 1 |
+| DFFASRHQNx1 | 0.596 | 0.851 | 0.402 | master MH, held 1 |
+| ICGx2p67DC | 0.989 | 1.519 | 0.668 | enable latch MS, held 0 |
+| ICGx4DC | 0.989 | 1.519 | 0.668 | enable latch MS, held 0 |
+| ICGx5p33DC | 0.989 | 1.519 | 0.668 | enable latch MS, held 0 |
+| ICGx6p67DC | 0.989 | 1.519 | 0.668 | enable latch MS, held 0 |
+| ICGx8DC | 0.989 | 1.519 | 0.668 | enable latch MS, held 0 |
 
 A drive strength changes Qcrit only where its larger devices touch a storage node. SDFHx4 and SDFLx4 build the whole master latch, keeper and inverter, of 3-fin devices where every other flop uses 1 fin, and their least value is 2.9 times that of SDFHx1 at tt. The latches DHLx2, DHLx3, DLLx2 and DLLx3 hang an output inverter of 6 and 9 fins on MH, against 3 in DHLx1 and DLLx1, which loads MH and raises its Qcrit by 23% and 30%. The flops of one topology differ by at most 4.3% from x1 to x3, and DFFHQx4 gives the least values of DFFHQNx2 at all 18 flavours, corners and ages: its Q stage hangs on SH, not on the master node that sets the least value.
+
+The NAND keepers of DFFASRHQNx1 move the least value from MH held 0 to MH held 1. With RESETn high, MH's keeper pulls up through MM10 and MM8 of 2 fins each, against 1 fin in DFFHQNx1, so MH held 0 (MH high) rises from 0.563 to 1.070 fC at tt; it pulls down through a stack of three 1-fin devices, MM9, MM0 and MM2, against two, so MH held 1 falls from 0.702 to 0.596 fC and gives the cell's least value, 6% above DFFHQNx1's. The DC clock gates hang four NAND gates of 3- and 4-fin devices on MH, which raises MH's Qcrit to 1.41 and 1.59 fC at tt against 0.76 and 0.91 in ICGx3, so MS held 0 gives their least value, 0.989 fC, 30% above ICGx3's. The five differ only in the fins of the final GCLK drivers, and give the same least value at all 18 flavours, corners and ages within one lattice step: ICGx5p33DC, ICGx6p67DC and ICGx8DC lie one step lower than ICGx2p67DC and ICGx4DC in L at ss `10y` and in SL at ss fresh.
 
 SDFHx1 gives the same values as DFFHQNx1 on 59 of their 60 entries, on the same lattice pair. The other, master MS held 0 at ss, fresh, lies one lattice step lower in SDFHx1 (0.882 against 0.889 fC). Its master has the same keeper and inverter as DFFHQNx1's, and the scan multiplexer ahead of MH is cut off while the master stores.
 
@@ -630,4 +653,4 @@ Since the charge lattice, the charge-unit and least faults are judged by the one
 
 ## Not built yet
 
-The parts that are not built stand in `signoff/pending`, a row each: spread studies on Slurm, the set and reset flop with the clock gates that hold extra devices (with the entries rows of DFFASRHQNx1 and ICGx2p67DC, the two cells of the CI sample that come with them), the extracted netlists with the check against the kit's timing tables, and the strike-time window study. The locked limits of the last two, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`, are in `signoff/`, and no configuration includes them until their parts are built. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
+The parts that are not built stand in `signoff/pending`, a row each: spread studies on Slurm, the extracted netlists with the check against the kit's timing tables, and the strike-time window study. The locked limits of the last two, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`, are in `signoff/`, and no configuration includes them until their parts are built. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
