@@ -434,10 +434,11 @@ struct Storage<'a> {
 impl<'a> Storage<'a> {
     fn new(subckt: &'a Subckt, clock: &str, held: &BTreeMap<String, bool>) -> Result<Storage<'a>> {
         let mut graph = Graph::new(subckt)?;
-        for pin in std::iter::once(clock).chain(held.keys().map(String::as_str)) {
-            if !subckt.pins.iter().any(|p| p == pin) {
-                bail!("{}: no port {pin}", subckt.name);
-            }
+        if !subckt.pins.iter().any(|p| p == clock) {
+            bail!("{}: no clock port {clock}", subckt.name);
+        }
+        if let Some(pin) = held.keys().find(|pin| !subckt.pins.contains(pin)) {
+            bail!("{}: no port {pin} to hold", subckt.name);
         }
         let clocked = graph.clock_nodes(clock);
 
@@ -779,7 +780,9 @@ MM5 y x VSS VSS nmos_rvt w=27n l=20n nfin=1
 
         // A held pin that is no port fails
         let err = find_latches(&s, "CLK", &BTreeMap::from([("SETn".to_string(), true)])).unwrap_err().to_string();
-        assert!(err.contains("no port SETn"), "{err}");
+        assert_eq!(err, "DHLx1_ASAP7_75t_R: no port SETn to hold");
+        let err = find_latches(&s, "CK", &BTreeMap::new()).unwrap_err().to_string();
+        assert_eq!(err, "DHLx1_ASAP7_75t_R: no clock port CK");
     }
 
     #[test]

@@ -4,6 +4,22 @@ These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone
 
 ## The set and reset flop and the DC clock gates
 
+The pass of commit 6533a13 characterised the six cells of the first release as before and, in the step `cells`, the CI sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of R at tt, fresh and aged, from an empty cache, warm from the committed baseline. It signed off all three configurations, each `SIGNOFF PASS`.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 1 s | as below |
+| build | 66 s | `cargo build --release --locked` |
+| tests | 242 s | `cargo test --release --locked`; the finder test now holds 99 cells |
+| characterise | 218 s | `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3`, 252 entries |
+| cells | 73 s | `moat-watch run --flavours R --cells DFFHQx4,SDFLx1,DFFASRHQNx1,ICGx2p67DC --corners tt --out build/qcrit-cells`, 68 entries: 136 pauses, 340 forks, 136 playback runs; `moved = 0`, `digits_changed = 0` |
+| flavours | 112 s | as before, 168 entries |
+| spread | 34 s | as before |
+| signoff | 358 s | `moat-watch`: lock 3 of 3, spec 28 of 28 in 115 s, faults 5 of 5 in 173 s, `SIGNOFF PASS`; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 31 s and 38 s, `SIGNOFF PASS` |
+| whole pass | 1,104 s | 18.4 minutes, inside the 60 |
+
+Its runs printed no stale provenance. The step `cells` took 73 s for 68 entries, against 40 to 50 s for the 40 entries of DFFHQx4 and SDFLx1 in the passes under "The kit's other storage cells"; "moat-watch architecture", section "The kit's other storage cells", estimates about 150 s for the sample of four cells and 60 s for its 136 bench playback runs, which the spec step holds.
+
 ### Full matrix of 33 cells
 
 `baseline/qcrit.csv` and `least.csv` hold all 33 cells of every flavour at tt, ff and ss, fresh and aged, 4,212 entries and 594 least values. The six cells added here, DFFASRHQNx1 and the five DC clock gates, come from one full run outside CI, with the shared engine and the downward probe of a cold start, on 6 workers of the 8-core machine, whose other two cores ran the test step for part of the time. The cache held every run of the 27 cells before them from the runs under "The kit's other storage cells", so those searches came from it, and every search of the six new cells ran cold.
@@ -14,7 +30,18 @@ These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone
 
 Against the committed files it replaced, the 3,672 rows of the 27 earlier cells differ in `bench_sha` alone, so the finder's new rules (a pull-up and a pull-down path for a drive, paths off at the held levels dropped) changed no deck of those cells. The run's 540 new entries cost 6 workers 1,612 s, with the 3,672 cached entries' playback and supply runs in the same time. "moat-watch architecture", section "The kit's other storage cells", estimates about 80 minutes on 8 cores for a first cold R matrix of all 33 cells.
 
-The committed files were then written again from the cache on the program of this commit, `moat-watch run --no-baseline --jobs 8 --out build/qcrit-final --cache build/cache` and `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final`, then `moat-watch baseline --from build/qcrit-final`: the run simulated no search run (115,698 from the cache) and made its 8,424 playback runs in about 400 s, and the spread took its 20,024 search runs from the cache and made 504 playback runs, `moved = 0`. Their rows differ from those of the first run in `bench_sha` alone.
+The committed files were then written again from the cache, on the program of commit 6533a13 and again on that of the commit after it, whose program words the finder's message for a missing clock or held port: each time `moat-watch run --no-baseline --jobs 8 --out build/qcrit-final --cache build/cache` and `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final`, then `moat-watch baseline --from build/qcrit-final`. The last run simulated no search run (115,698 from the cache) and made its 8,424 playback runs in 398 s on 8 workers, and the spread took its 20,024 search runs from the cache and made 504 playback runs in 26 s, `moved = 0`. Their rows differ from those of the first run in `bench_sha` alone.
+
+### Cost of the new cells
+
+A cold run of the CI sample's two new cells, DFFASRHQNx1 and ICGx2p67DC (A), was timed against the same run of the two first-release cells they are like, DFFHQNx1 and ICGx3 (B): each `moat-watch run --flavours R --corners tt --no-cache --no-baseline --jobs 2`, 28 entries, fresh and aged. The two ran in turn, A B A B, three counted pairs after one of each not counted, as whole processes held to two cores while a CI pass used two others.
+
+| Figure | A median | B median | A/B, min to max | A/B median |
+|---|---|---|---|---|
+| CPU seconds | 202.2 | 112.6 | 1.787 to 1.816 | 1.796 |
+| Wall seconds | 109.0 | 57.6 | 1.872 to 1.918 | 1.904 |
+
+Both made about the same search runs (716 and 699 in the last run), so the new cells cost 1.8 times as much per run. They hold 32 and 56 devices against 24 and 24, 1.83 times as many.
 
 ## The kit's other storage cells
 
