@@ -30,15 +30,14 @@ impl Stimulus<'_> {
         phases
     }
 
+    /// Levels of every driven pin: the held ones, as the finder takes them, with clock, data and scan input.
     fn inputs(&self, clock: bool, data: bool) -> BTreeMap<String, bool> {
-        let mut inputs = BTreeMap::from([(self.roles.clock.clone(), clock), (self.roles.data.clone(), data)]);
-        if let Some(se) = &self.roles.scan_enable {
-            inputs.insert(se.clone(), false);
-        }
+        let mut inputs = self.roles.held();
+        inputs.insert(self.roles.clock.clone(), clock);
+        inputs.insert(self.roles.data.clone(), data);
         if let Some(si) = &self.roles.scan_in {
             inputs.insert(si.clone(), !data);
         }
-        inputs.extend(self.roles.preset_clear.iter().cloned());
         inputs
     }
 

@@ -32,7 +32,7 @@ The step `cells` took 73 s for 68 entries, against 40 to 50 s for the 40 entries
 
 Against the committed files it replaced, the 3,672 rows of the 27 earlier cells differ in `bench_sha` alone, so the finder's new rules (a pull-up and a pull-down path for a drive, paths off at the held levels dropped) changed no deck of those cells. The run's 540 new entries cost 6 workers 1,612 s, with the 3,672 cached entries' playback and supply runs in the same time. "moat-watch architecture", section "The kit's other storage cells", estimates about 80 minutes on 8 cores for a first cold R matrix of all 33 cells.
 
-The committed files were then written again from the cache, on the program of commit 6533a13 and again on that of the commit after it, whose program words the finder's message for a missing clock or held port: each time `moat-watch run --no-baseline --jobs 8 --out build/qcrit-final --cache build/cache` and `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final`, then `moat-watch baseline --from build/qcrit-final`. The last run simulated no search run (115,698 from the cache) and made its 8,424 playback runs in 398 s on 8 workers, and the spread took its 20,024 search runs from the cache and made 504 playback runs in 26 s, `moved = 0`. Their rows differ from those of the first run in `bench_sha` alone.
+The committed files were then written again from the cache, on the program of commit 6533a13, on that of 0fe2669, whose program words the finder's message for a missing clock or held port, and last on that of the commit after 8ac6a54, whose stimulus takes its held pins from the one list that the finder takes: each time `moat-watch run --no-baseline --jobs 8 --out build/qcrit-final --cache build/cache` and `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final`, then `moat-watch baseline --from build/qcrit-final`. The last run simulated no search run (115,698 from the cache) and made its 8,424 playback runs in 356 s on 8 workers, and the spread took its 20,024 search runs from the cache and made 504 playback runs in 19 s, `moved = 0`. Their rows differ from those of the first run in `bench_sha` alone.
 
 ### Cost of the new cells
 
