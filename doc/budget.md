@@ -18,7 +18,7 @@ The pass of commit 6533a13 characterised the six cells of the first release as b
 | signoff | 358 s | `moat-watch`: lock 3 of 3, spec 28 of 28 in 115 s, faults 5 of 5 in 173 s, `SIGNOFF PASS`; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 31 s and 38 s, `SIGNOFF PASS` |
 | whole pass | 1,104 s | 18.4 minutes, inside the 60 |
 
-Its runs printed no stale provenance. A second pass, of commit 0fe2669, whose program words the finder's message for a missing clock or held port and which carries the baselines written again on it, passed alone on two cores in 1,217 s (20.3 minutes): build 91 s, tests 321 s, characterise 234 s, cells 90 s, flavours 115 s, spread 36 s, and signoff 329 s with spec 28 of 28 in 113 s and faults 5 of 5 in 161 s for `moat-watch`, spec 8 of 8 in 28 s and 26 s for `moat-watch-l` and `moat-watch-sl`, all three `SIGNOFF PASS`, and no stale provenance.
+Its runs printed no stale provenance. A second pass, of commit 0fe2669, whose program words the finder's message for a missing clock or held port and which carries the baselines written again on it, passed alone on two cores in 1,217 s (20.3 minutes): build 91 s, tests 321 s, characterise 234 s, cells 90 s, flavours 115 s, spread 36 s, and signoff 329 s with spec 28 of 28 in 113 s and faults 5 of 5 in 161 s for `moat-watch`, spec 8 of 8 in 28 s and 26 s for `moat-watch-l` and `moat-watch-sl`, all three `SIGNOFF PASS`, and no stale provenance. A third pass, of commit c7ee6ab, whose stimulus takes its held pins from the roles' one list and which carries the baselines written again on it, passed alone on two cores in 1,200 s (20.0 minutes): build 86 s, tests 266 s, characterise 216 s, cells 83 s, flavours 124 s, spread 38 s, and signoff 385 s with spec 28 of 28 in 122 s and faults 5 of 5 in 181 s for `moat-watch`, spec 8 of 8 in 36 s and 44 s for `moat-watch-l` and `moat-watch-sl`, all three `SIGNOFF PASS`, and no stale provenance.
 
 The step `cells` took 73 s for 68 entries, against 40 to 50 s for the 40 entries of DFFHQx4 and SDFLx1 in the passes under "The kit's other storage cells"; "moat-watch architecture", section "The kit's other storage cells", estimates about 150 s for the sample of four cells and 60 s for its 136 bench playback runs, which the spec step holds.
 
