@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), and the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards), and the eleventh the repairs of the sixth review (Q1 to Q9). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -507,6 +507,61 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - The reader stops with the cell, line and function named.
      - ``kit::tests::broken_cells_name_file_cell_and_line`` (TWOPINRESET, NORESETPIN; SETRESET reads an active-low ``preset`` and an active-high ``clear``)
+
+.. list-table:: Repairs of the sixth review
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1
+     - A one-line mutant of a mutation draw survived every test: the spread's ``charge_error_pct`` taken with ``.min`` over the samples in place of ``.max``. In the review's run of the mutant the spread of DHLx1 at tt printed 0.0000 in place of 0.0644, and the locked row ``spread_charge`` still passed.
+     - serious
+     - The tally of an entry's samples into values, problems and figures is the function ``spread::tally``, and a case holds two samples of unequal charge error and resolution in both orders, a worse figure of an earlier entry that must stay, and a failed and an unconverged sample counted apart. The mutant, applied to a copy of the working tree, fails the case.
+     - ``spread::tests::charge_error_and_resolution_are_the_worst_over_samples_in_either_order``
+   * - Q2
+     - A mutant that took ``sigma_over_mean`` from the groups whose age is not ``fresh`` survived. In the review's run of it DHLx1 at tt printed the aged group's 0.07979 in place of the fresh 0.09541.
+     - minor
+     - Each cell's least rows and the spread of its fresh ones are taken by the function ``spread::cell_least``. A case holds a fresh and an aged group of unequal spread, the fresh one narrower and then wider, and requires the fresh group's ratio alone; it also names the flavour and corner where the spread holds several, and gives a missed group no row. The mutant fails the case.
+     - ``spread::tests::sigma_over_mean_is_the_fresh_groups_in_either_order_of_spread``
+   * - Q3
+     - A mutant that filed the aged samples of a sample without a stress set under ``age: a - 1`` in place of ``a + 1`` survived, because no case ran a spread whose fresh sample's reference run failed.
+     - minor
+     - The aged searches of one sample are the function ``spread::aged_samples``, which takes the search as a closure. A case with two ages and no stress set requires each age to fail under its own index with the reason, nothing to be searched, and each outcome to be counted on the progress line; with a stress set, each age is searched with its own shift. The mutant fails the case.
+     - ``spread::tests::a_sample_without_a_stress_set_fails_every_age_under_its_own_age``
+   * - Q4
+     - A mutant of the Liberty reader that ended a simple value at the next word of the same line (``>=`` in place of ``>``) survived, because no case held a value of two words on one line.
+     - minor
+     - A case reads ``a : b c ;``, a value that ends at its line without ``;`` and a second two-word value, each whole and on its own line. The mutant fails the case.
+     - ``kit::tests::a_value_of_two_words_on_one_line_is_read_whole``
+   * - Q5
+     - A mutant that measured a word running to the end of the text as ``len + start`` in place of ``len - start`` survived, because no case held a Liberty that ends in a bare word with no newline.
+     - minor
+     - A case parses a header and a cell file cut short after a bare word, and each must fail with the file, the line and the word named, never with a panic. The mutant panics in the case.
+     - ``kit::tests::a_liberty_that_ends_in_a_bare_word_names_the_line``
+   * - Q6
+     - ``moat-watch spread`` cleared its run folder, made its pool and cache folder and, for aged entries, ran its threshold decks before it compared the nominal table with its own inputs, so a table made with other inputs stopped the spread only after those runs.
+     - minor
+     - Every entry of the selection is checked against the nominal table at every age first. The aged rows' ageing hash comes from the NBTI settings and needs no run; their threshold shift, which the check does not compare, is written into them once the threshold runs are made. On the spread of commit 3682293 the case failed at its first selection with ``cache`` and ``runs`` made.
+     - ``tests/variation.rs`` (``a_nominal_entry_made_with_other_options_stops_the_spread``: other options with fresh entries, other options with aged entries, and other NBTI settings in the aged rows alone; each stops with exit 2, no ``|Vth|`` line and no folder beside the nominal table)
+   * - Q7
+     - In the review's trial with ``maxstep_ps = 20`` the shared engine refused every entry of DHLx1 and DFFHQNx1 at tt with "the run did not pause between 598 and 600 ps, but at 600 ps", while the batch engine named the delivered charge and the max step. The program of commit 3682293 refused all four entries of DHLx1 at tt so here.
+     - minor
+     - The refusal gives the time step that reached the pause, and where that step is at least the 2 ps between the pause and the strike, it says that maxstep is too coarse for the shared engine and to give ``maxstep_ps`` below 2 or run with ``--engine batch``. A pause at the strike itself stays refused: accepting it was tried, and resumed from there ngspice 45 stopped each zero-charge fork of DHLx1 at tt with "Timestep too small". On the worker of commit 3682293 the command line case fails.
+     - ``worker::tests::a_pause_must_lie_after_the_pause_time_and_before_the_strike`` (a pause just inside and just past each end), ``worker::tests::a_step_over_the_pause_names_the_max_step`` (a step of exactly 2 ps names it, one of 1.99 ps does not), ``tests/cli.rs`` (``a_max_step_of_20_ps_is_named_by_either_engine``, both engines)
+   * - Q8
+     - With ``maxstep_ps = 2`` both engines wrote all four entries of DHLx1 at tt, and the least value differs by one lattice step (shared 0.70711, batch 0.70208 fC).
+     - minor
+     - None needed: the engines are held to outcomes, not digits, and a coarser step widens their difference. The guide records the four entries of both engines beside the engines' agreement and tells you to compare a changed max step under one engine.
+     - the two runs named in the guide, section "What the engine changes"
+   * - Q9
+     - Found while Q7 was repaired: with ``maxstep_ps = 20`` the batch engine fails DHLx1 net088 held 0 at tt at 1.03638 fC in the source polarity with ngspice's "Timestep too small", which does not name the max step.
+     - minor
+     - None: ngspice gives that message for other causes too (with ``abstol = 1e-15`` every reference run of DHLx1 stops with it), so the bench can't name the max step as its cause. The entry fails with its deck and log kept, and the other three entries of the run name the max step.
+     - the run named in the guide, section "What the engine changes"
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

@@ -983,6 +983,39 @@ mod tests {
         assert_eq!(err, format!("{}: the library header has no time_unit", path.display()));
     }
 
+    #[test]
+    fn a_value_of_two_words_on_one_line_is_read_whole() {
+        let text = "library (small) {\n  a : b c ;\n  d : e\n  f : g h\n  i : j;\n}\n";
+        let mut parser = Parser::new(text);
+        parser.open_library().unwrap();
+        let mut read = Vec::new();
+        while let Some(head) = parser.head().unwrap() {
+            match head.form {
+                Form::Simple(value) => read.push((head.name, head.line, value)),
+                _ => panic!("line {}: {} is no simple attribute", head.line, head.name),
+            }
+        }
+        eprintln!("read {read:?}");
+        let want = [("a", 2, "b c"), ("d", 3, "e"), ("f", 4, "g h"), ("i", 5, "j")];
+        assert_eq!(read.iter().map(|(n, l, v)| (*n, *l, v.as_str())).collect::<Vec<_>>(), want);
+    }
+
+    #[test]
+    fn a_liberty_that_ends_in_a_bare_word_names_the_line() {
+        let text = "library (small) {\n  time_unit : \"1ps\";\n  dangling";
+        let err = parse_liberty_header(text, Path::new("cut.lib")).unwrap_err().to_string();
+        eprintln!("header: {err}");
+        assert_eq!(err, "cut.lib: line 3: file ends after dangling");
+
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("cut.lib");
+        let cut = format!("{}  cell", SMALL_LIBRARY.trim_end().strip_suffix('}').unwrap());
+        std::fs::write(&path, &cut).unwrap();
+        let err = read_pin_roles(&path, "ABSENT").unwrap_err().to_string();
+        eprintln!("pin roles: {err}");
+        assert_eq!(err, format!("{}: line {}: file ends after cell", path.display(), cut.lines().count()));
+    }
+
     fn liberty_case(name: &str) -> PathBuf {
         Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/liberty")).join(name)
     }

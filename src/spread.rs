@@ -13,7 +13,7 @@ use crate::cell::{Cell, Entry};
 use crate::entry_deck::{CornerRun, Varied};
 use crate::oracle::{play_varied, search_varied, Sampled};
 use crate::stress::{shifts_of, AgeShift, Aged};
-use crate::nbti::FRESH;
+use crate::nbti::{self, FRESH};
 use crate::setup::Setup;
 use crate::table::{self, Key, Miss, Row};
 use crate::variation::{self, Fin, Stats, Variation};
@@ -341,6 +341,19 @@ impl Study<'_> {
             }
         }
         let searches = work.len() * ages.len() * samples as usize;
+
+        // Check every nominal value before a folder is made or a run simulated
+        let provenance = setup.provenance_by_corner();
+        let mut stamps = BTreeMap::new();
+        for job in &work {
+            for (age, name) in ages.iter().enumerate() {
+                let stamp = self.stamp(job, age, &provenance)?;
+                let key = job.entry.key(&setup.corners[job.corner].name, name);
+                let nominal = self.nominal_of(&key, &stamp)?;
+                stamps.insert((key, age), SpreadRow { nominal, ..stamp });
+            }
+        }
+
         if run_dir.exists() {
             std::fs::remove_dir_all(run_dir).with_context(|| format!("{}: cannot clear", run_dir.display()))?;
         }
@@ -355,16 +368,15 @@ impl Study<'_> {
             variation.seed
         );
 
-        // Check every nominal value before any search
+        // Measure each age's threshold shift and write it into the aged rows
         let shifts = setup.age_shifts(&pool)?;
-        let provenance = setup.provenance_by_corner();
-        let mut stamps = BTreeMap::new();
         for job in &work {
-            for (age, name) in ages.iter().enumerate() {
-                let stamp = self.stamp(job, age, &shifts, &provenance)?;
-                let key = job.entry.key(&setup.corners[job.corner].name, name);
-                let nominal = self.nominal_of(&key, &stamp)?;
-                stamps.insert((key, age), SpreadRow { nominal, ..stamp });
+            let corner = &setup.corners[job.corner].name;
+            let list = shifts_of(&shifts[job.corner], job.cell, corner)?;
+            for (age, name) in ages.iter().enumerate().skip(1) {
+                let shift = list.get(age - 1).with_context(|| format!("{}: no shift of age {name} at {corner}", job.cell.subckt.name))?;
+                let stamp = stamps.get_mut(&(job.entry.key(corner, name), age)).context("a stamp of every entry and age")?;
+                stamp.dvth_mv = shift.dvth_mv;
             }
         }
 
@@ -414,30 +426,7 @@ impl Study<'_> {
         let mut misses = Vec::new();
         let mut summaries: Vec<(&Group, Stats)> = Vec::new();
         for group in &groups {
-            let mut values = Vec::new();
-            let mut problems = Vec::new();
-            let mut failed = false;
-            for o in &group.samples {
-                match &o.result {
-                    Err(why) => {
-                        figures.failed += 1;
-                        failed = true;
-                        problems.push(format!("sample {}: {why}", o.sample));
-                    }
-                    Ok(s) => {
-                        figures.charge_error_pct = figures.charge_error_pct.max(s.charge_error_pct);
-                        if s.search.converged {
-                            values.push((o.sample, s.search.estimate));
-                            let w = figures.worst_resolution_pct.map_or(s.search.resolution_pct, |w| w.max(s.search.resolution_pct));
-                            figures.worst_resolution_pct = Some(w);
-                        } else {
-                            figures.unconverged += 1;
-                            let why = s.search.reason.clone().unwrap_or_else(|| "no reason given".to_string());
-                            problems.push(format!("sample {}: {why}", o.sample));
-                        }
-                    }
-                }
-            }
+            let (values, problems, failed) = tally(&group.samples, &mut figures);
             if !problems.is_empty() {
                 misses.push(Miss::new(&group.key, if failed { "failed" } else { "unconverged" }, problems.join("; ")));
                 continue;
@@ -486,30 +475,9 @@ impl Study<'_> {
 
         // Take each cell's least over its entries, sample by sample, where no entry missed
         let missed_groups: BTreeSet<table::Group> = misses.iter().map(Miss::group).collect();
-        let mut least_rows = Vec::new();
-        let mut plots = Vec::new();
-        for (g, entries) in &sample_values {
-            if missed_groups.contains(g) {
-                continue;
-            }
-            let per_sample = least_by_sample(entries, samples)?;
-            let stats = variation::summarise(&per_sample.iter().map(|(s, v, _)| (*s, *v)).collect::<Vec<_>>())?;
-            let giver = &rows[per_sample[stats.least_sample as usize].2];
-            let nominal_least = entries.iter().map(|(row, _)| rows[*row].nominal).fold(f64::INFINITY, f64::min);
-            least_rows.push(SpreadRow { kind: LEAST.to_string(), ..giver.with_stats(&stats, nominal_least) });
-            plots.push((g.clone(), per_sample.iter().map(|(_, v, _)| *v).collect::<Vec<f64>>(), nominal_least));
-            if g.age == FRESH && stats.mean > 0.0 {
-                // Name the flavour and corner only where the spread holds several
-                let mut name = g.cell.clone();
-                if setup.flavours.len() > 1 {
-                    name = format!("{name}_{}", g.flavour);
-                }
-                if setup.corners.len() > 1 {
-                    name = format!("{name}_{}", g.corner);
-                }
-                figures.sigma_over_mean.insert(name, stats.std / stats.mean);
-            }
-        }
+        let naming = Naming { flavour: setup.flavours.len() > 1, corner: setup.corners.len() > 1 };
+        let CellLeast { rows: mut least_rows, plots, sigma_over_mean } = cell_least(&rows, &sample_values, &missed_groups, samples, naming)?;
+        figures.sigma_over_mean = sigma_over_mean;
         let position = |list: &[String], name: &str| list.iter().position(|n| n == name).unwrap_or(usize::MAX);
         let corner_names: Vec<String> = setup.corners.iter().map(|c| c.name.clone()).collect();
         let cell_names: Vec<String> = setup.cells.iter().map(|c| short_name(&c.subckt.name).to_string()).collect();
@@ -539,17 +507,20 @@ impl Study<'_> {
     }
 
     /// Provenance columns of an entry's row at one age, with no values yet.
-    fn stamp(
-        &self,
-        job: &Job,
-        age: usize,
-        shifts: &[BTreeMap<String, Vec<AgeShift>>],
-        provenance: &BTreeMap<(String, String), Provenance>,
-    ) -> Result<SpreadRow> {
+    ///
+    /// An aged row's threshold shift needs a threshold run, so it stays NaN here and is written once the pool has measured it.
+    fn stamp(&self, job: &Job, age: usize, provenance: &BTreeMap<(String, String), Provenance>) -> Result<SpreadRow> {
         let setup = self.setup;
         let corner = &setup.corners[job.corner];
         let prov = provenance.get(&(corner.name.clone(), job.cell.subckt.name.clone())).context("provenance of the cell")?;
-        let shift = if age == 0 { None } else { Some(&shifts_of(&shifts[job.corner], job.cell, &corner.name)?[age - 1]) };
+        let aged = match age {
+            0 => None,
+            _ => {
+                let model = setup.ageing.as_ref().context("ages without an NBTI model")?;
+                let age = setup.ages.get(age - 1).context("an age of the setup")?;
+                Some((age.name.clone(), nbti::ageing_sha(model, age)))
+            }
+        };
         let e = job.entry;
         Ok(SpreadRow {
             kind: ENTRY.to_string(),
@@ -562,8 +533,8 @@ impl Study<'_> {
             corner: corner.name.clone(),
             vdd: corner.vdd,
             temp: corner.temp,
-            age: shift.map_or(FRESH.to_string(), |s| s.name.clone()),
-            dvth_mv: shift.map_or(0.0, |s| s.dvth_mv),
+            age: aged.as_ref().map_or(FRESH.to_string(), |(name, _)| name.clone()),
+            dvth_mv: if aged.is_some() { f64::NAN } else { 0.0 },
             nominal: f64::NAN,
             samples: 0,
             seed: self.variation.seed,
@@ -581,7 +552,7 @@ impl Study<'_> {
             options: setup.options.summary(),
             netlist_sha: prov.netlist_sha.clone(),
             pulse: setup.pulse.summary(),
-            ageing_sha: shift.map_or("none".to_string(), |s| s.ageing_sha.clone()),
+            ageing_sha: aged.map_or("none".to_string(), |(_, sha)| sha),
             variation_sha: self.variation.sha(),
             bench_sha: bench_sha(&setup.pulse, setup.engine.name()),
             deck: String::new(),
@@ -625,22 +596,12 @@ impl Study<'_> {
                 return outcomes;
             }
         };
-        for (a, shift) in shifts.iter().enumerate() {
-            let stressed = match &reference {
-                Some(v) => job.cell.stressed_devices(v, context.corner.vdd).map_err(|e| format!("{e:#}")),
-                None => Err("no stress set, because the fresh sample's reference run did not complete".to_string()),
-            };
-            let outcome = match stressed {
-                Ok(stressed) => {
-                    let aged = Aged { shift, stressed: stressed.clone() };
-                    let result = search_varied(context, job.cell, job.entry, Some(&aged), &varied, warm(a + 1)).map_err(|e| format!("{e:#}"));
-                    Outcome { job: j, age: a + 1, sample, stressed, result }
-                }
-                Err(why) => Outcome { job: j, age: a + 1, sample, stressed: Vec::new(), result: Err(why) },
-            };
-            done(&outcome);
-            outcomes.push(outcome);
-        }
+        let stressed = match &reference {
+            Some(v) => job.cell.stressed_devices(v, context.corner.vdd).map_err(|e| format!("{e:#}")),
+            None => Err("no stress set, because the fresh sample's reference run did not complete".to_string()),
+        };
+        let search = |a: usize, aged: &Aged| search_varied(context, job.cell, job.entry, Some(aged), &varied, warm(a)).map_err(|e| format!("{e:#}"));
+        outcomes.extend(aged_samples(j, sample, shifts, stressed, search, done));
         outcomes
     }
 
@@ -678,6 +639,113 @@ pub fn least_by_sample(entries: &[EntrySamples], samples: u32) -> Result<Vec<(u3
         least.push(best.context("no entry to take the least of")?);
     }
     Ok(least)
+}
+
+/// Sort one entry's samples into values and the problems that make it a miss, and add them to the figures.
+///
+/// Returns the converged values by sample, the problems, and whether a sample failed.
+fn tally(samples: &[&Outcome], figures: &mut SpreadFigures) -> (Vec<(u32, f64)>, Vec<String>, bool) {
+    let mut values = Vec::new();
+    let mut problems = Vec::new();
+    let mut failed = false;
+    for o in samples {
+        match &o.result {
+            Err(why) => {
+                figures.failed += 1;
+                failed = true;
+                problems.push(format!("sample {}: {why}", o.sample));
+            }
+            Ok(s) => {
+                figures.charge_error_pct = figures.charge_error_pct.max(s.charge_error_pct);
+                if s.search.converged {
+                    values.push((o.sample, s.search.estimate));
+                    let w = figures.worst_resolution_pct.map_or(s.search.resolution_pct, |w| w.max(s.search.resolution_pct));
+                    figures.worst_resolution_pct = Some(w);
+                } else {
+                    figures.unconverged += 1;
+                    let why = s.search.reason.clone().unwrap_or_else(|| "no reason given".to_string());
+                    problems.push(format!("sample {}: {why}", o.sample));
+                }
+            }
+        }
+    }
+    (values, problems, failed)
+}
+
+/// Which parts of a group the name of its figure holds besides the cell.
+#[derive(Clone, Copy)]
+struct Naming {
+    flavour: bool,
+    corner: bool,
+}
+
+/// Each cell's least rows, their histograms and the spread of the fresh ones.
+struct CellLeast {
+    rows: Vec<SpreadRow>,
+    plots: Vec<(table::Group, Vec<f64>, f64)>,
+    sigma_over_mean: BTreeMap<String, f64>,
+}
+
+/// Take each cell's least over its entries, sample by sample, for every group where no entry missed.
+///
+/// `sample_values` holds each group's entries as rows of `rows` with their values by sample.
+fn cell_least(
+    rows: &[SpreadRow],
+    sample_values: &BTreeMap<table::Group, Vec<EntrySamples>>,
+    missed: &BTreeSet<table::Group>,
+    samples: u32,
+    naming: Naming,
+) -> Result<CellLeast> {
+    let mut least = CellLeast { rows: Vec::new(), plots: Vec::new(), sigma_over_mean: BTreeMap::new() };
+    for (g, entries) in sample_values {
+        if missed.contains(g) {
+            continue;
+        }
+        let per_sample = least_by_sample(entries, samples)?;
+        let stats = variation::summarise(&per_sample.iter().map(|(s, v, _)| (*s, *v)).collect::<Vec<_>>())?;
+        let giver = &rows[per_sample[stats.least_sample as usize].2];
+        let nominal_least = entries.iter().map(|(row, _)| rows[*row].nominal).fold(f64::INFINITY, f64::min);
+        least.rows.push(SpreadRow { kind: LEAST.to_string(), ..giver.with_stats(&stats, nominal_least) });
+        least.plots.push((g.clone(), per_sample.iter().map(|(_, v, _)| *v).collect::<Vec<f64>>(), nominal_least));
+        if g.age == FRESH && stats.mean > 0.0 {
+            let mut name = g.cell.clone();
+            if naming.flavour {
+                name = format!("{name}_{}", g.flavour);
+            }
+            if naming.corner {
+                name = format!("{name}_{}", g.corner);
+            }
+            least.sigma_over_mean.insert(name, stats.std / stats.mean);
+        }
+    }
+    Ok(least)
+}
+
+/// Search one sample at each age with the stress set of its fresh reference run.
+///
+/// Without a stress set every age of the sample fails, each under its own age, with the reason.
+fn aged_samples(
+    job: usize,
+    sample: u32,
+    shifts: &[AgeShift],
+    stressed: std::result::Result<Vec<String>, String>,
+    search: impl Fn(usize, &Aged) -> std::result::Result<Sampled, String>,
+    done: impl Fn(&Outcome),
+) -> Vec<Outcome> {
+    let mut outcomes = Vec::new();
+    for (a, shift) in shifts.iter().enumerate() {
+        let outcome = match &stressed {
+            Ok(stressed) => {
+                let aged = Aged { shift, stressed: stressed.clone() };
+                let result = search(a + 1, &aged);
+                Outcome { job, age: a + 1, sample, stressed: stressed.clone(), result }
+            }
+            Err(why) => Outcome { job, age: a + 1, sample, stressed: Vec::new(), result: Err(why.clone()) },
+        };
+        done(&outcome);
+        outcomes.push(outcome);
+    }
+    outcomes
 }
 
 /// Move the staged spread outputs into the output folder, replacing an earlier spread's.
@@ -1136,6 +1204,113 @@ mod tests {
         }
         assert!(least_by_sample(&[(0, vec![(0, 0.7)])], 2).unwrap_err().to_string().contains("no sample 1"));
         assert!(least_by_sample(&[], 1).is_err());
+    }
+
+    /// A converged sample search with its estimate, charge error and resolution.
+    fn sampled(estimate: f64, charge_error_pct: f64, resolution_pct: f64) -> Sampled {
+        let search = crate::search::SearchResult {
+            polarity: Some(crate::search::Polarity::Sink),
+            lo: estimate * 0.996,
+            hi: estimate * 1.004,
+            estimate,
+            resolution_pct,
+            runs: 4,
+            evaluated: Vec::new(),
+            converged: true,
+            reason: None,
+            sides: Vec::new(),
+        };
+        Sampled { search, reference: BTreeMap::new(), charge_error_pct, window: 1 }
+    }
+
+    fn outcome(sample: u32, result: std::result::Result<Sampled, String>) -> Outcome {
+        Outcome { job: 0, age: 0, sample, stressed: Vec::new(), result }
+    }
+
+    #[test]
+    fn charge_error_and_resolution_are_the_worst_over_samples_in_either_order() {
+        let (small, large) = (outcome(0, Ok(sampled(0.70, 0.0121, 0.7146))), outcome(1, Ok(sampled(0.72, 0.0644, 0.7150))));
+        for order in [[&small, &large], [&large, &small]] {
+            let mut figures = SpreadFigures::default();
+            let (values, problems, failed) = tally(&order, &mut figures);
+            eprintln!("samples {:?}: charge error {}, resolution {:?}", values, figures.charge_error_pct, figures.worst_resolution_pct);
+            assert_eq!(figures.charge_error_pct, 0.0644);
+            assert_eq!(figures.worst_resolution_pct, Some(0.7150));
+            assert_eq!((values.len(), problems.len(), failed), (2, 0, false));
+        }
+
+        // A worse figure of an earlier entry stays
+        let mut figures = SpreadFigures { charge_error_pct: 0.09, worst_resolution_pct: Some(0.72), ..SpreadFigures::default() };
+        tally(&[&small, &large], &mut figures);
+        assert_eq!((figures.charge_error_pct, figures.worst_resolution_pct), (0.09, Some(0.72)));
+
+        // A failed and an unconverged sample are problems, counted apart
+        let mut unconverged = sampled(0.71, 0.03, 0.7146);
+        unconverged.search.converged = false;
+        unconverged.search.reason = Some("no flip below the ceiling".into());
+        let (failed_sample, open_sample) = (outcome(2, Err("ngspice failed".into())), outcome(3, Ok(unconverged)));
+        let mut figures = SpreadFigures::default();
+        let (values, problems, failed) = tally(&[&small, &failed_sample, &open_sample], &mut figures);
+        assert_eq!(values, [(0, 0.70)]);
+        assert_eq!(problems, ["sample 2: ngspice failed", "sample 3: no flip below the ceiling"]);
+        assert!(failed);
+        assert_eq!((figures.failed, figures.unconverged, figures.charge_error_pct), (1, 1, 0.03));
+    }
+
+    #[test]
+    fn sigma_over_mean_is_the_fresh_groups_in_either_order_of_spread() {
+        let fresh = row(ENTRY, "MH", 0.7, 0.6);
+        let aged = SpreadRow { age: "10y".into(), ..fresh.clone() };
+        let narrow = vec![(0, 0.70), (1, 0.71), (2, 0.72)];
+        let wide = vec![(0, 0.60), (1, 0.70), (2, 0.80)];
+        let ratio = |values: &[(u32, f64)]| {
+            let stats = variation::summarise(values).unwrap();
+            stats.std / stats.mean
+        };
+        let naming = Naming { flavour: false, corner: false };
+        for (fresh_values, aged_values) in [(&narrow, &wide), (&wide, &narrow)] {
+            let rows = vec![fresh.clone(), aged.clone()];
+            let values = BTreeMap::from([(fresh.group(), vec![(0, fresh_values.clone())]), (aged.group(), vec![(1, aged_values.clone())])]);
+            let least = cell_least(&rows, &values, &BTreeSet::new(), 3, naming).unwrap();
+            eprintln!("fresh {:.5}, aged {:.5}: figures {:?}", ratio(fresh_values), ratio(aged_values), least.sigma_over_mean);
+            assert_eq!(least.sigma_over_mean, BTreeMap::from([("DHLx1".to_string(), ratio(fresh_values))]));
+            assert_eq!(least.rows.len(), 2, "both groups get a least row");
+        }
+
+        // Several flavours and corners name both, and a missed group gets no row
+        let rows = vec![fresh.clone()];
+        let values = BTreeMap::from([(fresh.group(), vec![(0, narrow.clone())])]);
+        let named = cell_least(&rows, &values, &BTreeSet::new(), 3, Naming { flavour: true, corner: true }).unwrap();
+        assert_eq!(named.sigma_over_mean.keys().collect::<Vec<_>>(), ["DHLx1_R_tt"]);
+        let missed = cell_least(&rows, &values, &BTreeSet::from([fresh.group()]), 3, naming).unwrap();
+        assert!(missed.rows.is_empty() && missed.sigma_over_mean.is_empty());
+    }
+
+    #[test]
+    fn a_sample_without_a_stress_set_fails_every_age_under_its_own_age() {
+        let copy = crate::deck::ModelCopy { name: "pmos_rvt_nbti".into(), kind: "pmos".into(), params: Vec::new() };
+        let shift = |name: &str| AgeShift { name: name.into(), dvth_mv: 50.0, ageing_sha: "a".into(), base: "pmos_rvt".into(), copy: copy.clone() };
+        let shifts = [shift("5y"), shift("10y")];
+        let searched = Mutex::new(Vec::new());
+        let search = |age: usize, aged: &Aged| {
+            searched.lock().unwrap().push((age, aged.shift.name.clone(), aged.stressed.clone()));
+            Ok(sampled(0.6, 0.01, 0.7146))
+        };
+        let reported = Mutex::new(Vec::new());
+        let done = |o: &Outcome| reported.lock().unwrap().push(o.age);
+
+        let reason = "no stress set, because the fresh sample's reference run did not complete".to_string();
+        let failed = aged_samples(4, 5, &shifts, Err(reason.clone()), search, done);
+        assert_eq!(failed.iter().map(|o| (o.job, o.age, o.sample)).collect::<Vec<_>>(), [(4, 1, 5), (4, 2, 5)]);
+        assert!(failed.iter().all(|o| o.result.as_ref().err() == Some(&reason)));
+        assert!(searched.lock().unwrap().is_empty(), "nothing is searched without a stress set");
+        assert_eq!(*reported.lock().unwrap(), [1, 2]);
+
+        let stressed = vec!["MM10".to_string(), "MM11".to_string()];
+        let aged = aged_samples(4, 5, &shifts, Ok(stressed.clone()), search, done);
+        assert_eq!(aged.iter().map(|o| o.age).collect::<Vec<_>>(), [1, 2]);
+        assert!(aged.iter().all(|o| o.result.is_ok() && o.stressed == stressed));
+        assert_eq!(*searched.lock().unwrap(), [(1, "5y".to_string(), stressed.clone()), (2, "10y".to_string(), stressed)]);
     }
 
     #[test]

@@ -1,13 +1,4 @@
 //! libngspice worker
-//!
-//! One process of the shared engine. It loads `libngspice.so` once, and for each
-//! request runs the base deck of an entry to its pause before the strike, then forks
-//! once per charge. The child alters the strike, resumes to the window end, takes
-//! the deck's measures and hands their text back through a pipe.
-//!
-//! Hazard: fork is safe here only because the process has one thread. ngspice runs
-//! synchronously (never `bg_run`), with `num_threads=1`, and the pool starts the
-//! worker with `OMP_NUM_THREADS=1`.
 
 use crate::engine::{Answer, Request};
 use crate::measure::{split_measures, version_line};
@@ -178,16 +169,17 @@ impl Ngspice {
         Ok(())
     }
 
-    /// Last value of a real vector of the current plot.
-    fn last(&self, name: &str) -> Result<f64> {
+    /// Last two values of a real vector of the current plot, the earlier first.
+    fn last_two(&self, name: &str) -> Result<[f64; 2]> {
         let text = CString::new(name)?;
         // SAFETY: the returned struct belongs to the library and is read before the next command
         unsafe {
             let info = (self.vec_info)(text.as_ptr() as *mut c_char);
-            if info.is_null() || (*info).v_realdata.is_null() || (*info).v_length < 1 {
-                bail!("ngspice has no vector {name}");
+            if info.is_null() || (*info).v_realdata.is_null() || (*info).v_length < 2 {
+                bail!("ngspice has no vector {name} of two points");
             }
-            Ok(*(*info).v_realdata.add((*info).v_length as usize - 1))
+            let end = (*info).v_length as usize;
+            Ok([*(*info).v_realdata.add(end - 2), *(*info).v_realdata.add(end - 1)])
         }
     }
 }
@@ -265,18 +257,81 @@ fn pause(ngspice: &Ngspice, request: &Request) -> Result<()> {
     if let Some(line) = log.lines().find(|l| !notice(l) && crate::measure::is_problem(l)) {
         bail!("the run to the pause failed: {line}");
     }
-    let time_ps = ngspice.last("time")? * 1e12;
-    if !(time_ps > request.pause_ps && time_ps < request.strike_ps) {
-        bail!(
-            "the run did not pause between {} and {} ps, but at {time_ps} ps",
-            request.pause_ps,
-            request.strike_ps
-        );
+    let [before, at] = ngspice.last_two("time")?;
+    match pause_refusal(request.pause_ps, request.strike_ps, before * 1e12, at * 1e12) {
+        Some(why) => bail!(why),
+        None => Ok(()),
     }
-    Ok(())
+}
+
+/// Say why a run that paused at `at_ps`, after a time step from `before_ps`, can't be forked, or None
+/// where it paused after the pause time and before the strike.
+///
+/// A pause at the strike is refused too: resumed from there, ngspice 45 stopped every zero-charge fork of
+/// DHLx1 at tt with "Timestep too small". Only a step at least as long as the time between the pause and the strike can reach the strike
+/// without a point in between, and the deck's maxstep bounds every step, so such a step names maxstep.
+pub fn pause_refusal(pause_ps: f64, strike_ps: f64, before_ps: f64, at_ps: f64) -> Option<String> {
+    if at_ps > pause_ps && at_ps < strike_ps {
+        return None;
+    }
+    let ps = |v: f64| format!("{}", (v * 1e6).round() / 1e6);
+    let (step, gap) = (at_ps - before_ps, strike_ps - pause_ps);
+    let mut why = format!(
+        "the run did not pause between {} and {} ps, but at {} ps after a time step of {} ps",
+        ps(pause_ps),
+        ps(strike_ps),
+        ps(at_ps),
+        ps(step)
+    );
+    if step >= gap {
+        why.push_str(&format!(
+            "; maxstep is too coarse for the shared engine, which pauses {} ps before the strike: give maxstep_ps below {}, or run with --engine batch",
+            ps(gap),
+            ps(gap)
+        ));
+    }
+    Some(why)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_pause_must_lie_after_the_pause_time_and_before_the_strike() {
+        assert_eq!(pause_refusal(598.0, 600.0, 598.5, 599.2), None);
+        assert_eq!(pause_refusal(598.0, 600.0, 597.9, 598.000001), None);
+        assert_eq!(pause_refusal(598.0, 600.0, 598.2, 599.999999), None);
+
+        // Just past each end
+        for (before, at) in [(597.0, 598.0), (598.4, 600.0), (598.0, 600.0)] {
+            let why = pause_refusal(598.0, 600.0, before, at).unwrap_or_else(|| panic!("a pause at {at} ps is refused"));
+            eprintln!("pause at {at} ps after a step from {before} ps: {why}");
+            assert!(why.starts_with(&format!("the run did not pause between 598 and 600 ps, but at {at} ps")), "{why}");
+        }
+    }
+
+    #[test]
+    fn a_step_over_the_pause_names_the_max_step() {
+        let why = pause_refusal(598.0, 600.0, 580.0, 600.0000000000001).unwrap();
+        eprintln!("{why}");
+        assert_eq!(
+            why,
+            "the run did not pause between 598 and 600 ps, but at 600 ps after a time step of 20 ps; maxstep is too coarse for the shared engine, \
+             which pauses 2 ps before the strike: give maxstep_ps below 2, or run with --engine batch"
+        );
+
+        // A step of exactly the gap names it, one just shorter does not
+        assert!(pause_refusal(598.0, 600.0, 598.0, 600.0).unwrap().contains("maxstep is too coarse"));
+        let short = pause_refusal(598.0, 600.0, 598.01, 600.0).unwrap();
+        assert!(short.ends_with("after a time step of 1.99 ps"), "{short}");
+    }
 }
 
 /// Fork the paused run, finish it in the child with the request's commands, and return the child's log.
+///
+/// Hazard: fork is safe here only because the process has one thread. ngspice runs synchronously
+/// (never `bg_run`), with `num_threads=1`, and the pool starts the worker with `OMP_NUM_THREADS=1`.
 fn fork(ngspice: &Ngspice, request: &Request) -> Result<String> {
     let mut ends = [0; 2];
     // SAFETY: plain descriptor calls; the child only calls the library and _exit

@@ -88,6 +88,35 @@ fn abstol_1e15_fails_naming_the_deck_and_writes_no_value() {
     assert_eq!(std::fs::read_dir(&cache).unwrap().count(), 0, "a failed run leaves nothing in the cache");
 }
 
+/// A user's option set with a max step of 20 ps: either engine must name the max step as the cause.
+#[test]
+fn a_max_step_of_20_ps_is_named_by_either_engine() {
+    let options = project("tests/cases/options/maxstep_20_ps.toml");
+    for engine in ["batch", "shared"] {
+        eprintln!("maxstep 20 ps under the {engine} engine");
+        let dir = tempfile::tempdir().unwrap();
+        let out = dir.path().join("qcrit");
+        let result = moat_watch(&[
+            "run", "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--options", options.to_str().unwrap(),
+            "--engine", engine, "--no-cache", "--jobs", "2", "--out", out.to_str().unwrap(),
+        ]);
+        let stderr = String::from_utf8_lossy(&result.stderr);
+        assert_eq!(result.status.code(), Some(1), "{stderr}");
+        let table = std::fs::read_to_string(out.join("table.csv")).unwrap();
+        assert_eq!(table.lines().count(), 1, "no entry is written: {table}");
+
+        let misses = std::fs::read_to_string(out.join("misses.csv")).unwrap();
+        let row = misses.lines().find(|l| l.starts_with("DHLx1,R,latch,MH,0,")).unwrap_or_else(|| panic!("MH held 0 is a miss: {misses}"));
+        eprintln!("{engine}: {row}");
+        assert!(row.contains(",failed,") && row.contains("maxstep") && row.contains("too coarse"), "{row}");
+        if engine == "shared" {
+            let failed: Vec<&str> = misses.lines().skip(1).collect();
+            assert_eq!(failed.len(), 4, "{misses}");
+            assert!(failed.iter().all(|l| l.contains("give maxstep_ps below 2")), "{misses}");
+        }
+    }
+}
+
 #[test]
 fn garbled_signoff_header_fails_naming_the_line() {
     let dir = tempfile::tempdir().unwrap();

@@ -291,23 +291,44 @@ fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
     assert_eq!(found[0], found[1], "both engines end on the same pair");
 }
 
+/// Give every aged row of a table another ageing hash, as if made with other NBTI settings.
+fn other_ageing(table: &str) -> String {
+    let header = table.lines().find(|l| l.starts_with("cell,")).unwrap();
+    let column = header.split(',').position(|f| f == "ageing_sha").unwrap();
+    let aged = table.lines().find(|l| l.contains(",10y,")).unwrap();
+    let sha = aged.split(',').nth(column).unwrap();
+    table.replace(sha, &"0".repeat(64))
+}
+
+/// A nominal table made with other inputs stops the spread before it makes a folder or runs a deck,
+/// also where only its aged rows differ, which need their threshold runs before they can be searched.
 #[test]
 fn a_nominal_entry_made_with_other_options_stops_the_spread() {
-    let dir = tempfile::tempdir().unwrap();
-    let nominal = dir.path().join("nominal");
-    std::fs::create_dir_all(&nominal).unwrap();
-    let table = std::fs::read_to_string(project("baseline/qcrit.csv")).unwrap().replace("reltol=1e-4", "reltol=1e-3");
-    std::fs::write(nominal.join("qcrit.csv"), table).unwrap();
-    std::fs::copy(project("baseline/least.csv"), nominal.join("least.csv")).unwrap();
-
-    let (out, cache) = (dir.path().join("qcrit"), dir.path().join("cache"));
-    let args = [
-        "--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--ages", "fresh", "--nominal", nominal.to_str().unwrap(), "--out", out.to_str().unwrap(),
-        "--cache", cache.to_str().unwrap(),
+    let other_options = |table: &str| table.replace("reltol=1e-4", "reltol=1e-3");
+    let cases: [(&[&str], fn(&str) -> String, &str); 3] = [
+        (&["--ages", "fresh"], other_options, "fresh was made with other inputs (options differ)"),
+        (&[], other_options, "fresh was made with other inputs (options differ)"),
+        (&[], other_ageing, "10y was made with other inputs (ageing_sha differ)"),
     ];
-    let (code, _, stderr) = spread(&args, dir.path());
-    eprint!("{stderr}");
-    assert_eq!(code, Some(2));
-    assert!(stderr.contains("was made with other inputs (options differ)"), "{stderr}");
-    assert!(!out.join("spread.csv").exists());
+    for (ages, edit, words) in cases {
+        eprintln!("nominal table made with other inputs, ages {ages:?}: expecting \"{words}\"");
+        let dir = tempfile::tempdir().unwrap();
+        let nominal = dir.path().join("nominal");
+        std::fs::create_dir_all(&nominal).unwrap();
+        let table = std::fs::read_to_string(project("baseline/qcrit.csv")).unwrap();
+        std::fs::write(nominal.join("qcrit.csv"), edit(&table)).unwrap();
+        std::fs::copy(project("baseline/least.csv"), nominal.join("least.csv")).unwrap();
+
+        let (out, cache) = (dir.path().join("qcrit"), dir.path().join("cache"));
+        let mut args = vec!["--cells", "DHLx1", "--flavours", "R", "--corners", "tt", "--nominal", nominal.to_str().unwrap()];
+        args.extend(ages);
+        args.extend(["--out", out.to_str().unwrap(), "--cache", cache.to_str().unwrap()]);
+        let (code, _, stderr) = spread(&args, dir.path());
+        eprint!("{stderr}");
+        assert_eq!(code, Some(2));
+        assert!(stderr.contains(words), "{stderr}");
+        assert!(!stderr.contains("|Vth|"), "no threshold run was made: {stderr}");
+        let made: Vec<String> = std::fs::read_dir(dir.path()).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
+        assert_eq!(made, ["nominal"], "no output, run or cache folder is made");
+    }
 }

@@ -33,7 +33,7 @@ This release characterises all 33 of the kit's storage cells: the flip-flops DFF
 | `--dry-run` | Prints the entries and workers of the run, and simulates nothing |
 | `--baseline DIR` | Diffs against and starts warm from the baseline in DIR (default `baseline`) |
 | `--no-baseline` | Starts every search cold at 0.1 fC, aged ones too, probes below each pair for a flip band, and diffs nothing |
-| `--engine shared` or `batch` | Forks each search run at the strike in a libngspice worker (default), or runs every deck with `ngspice -b` |
+| `--engine shared` or `batch` | Forks each search run at the strike in a libngspice worker (default), or runs every deck with `ngspice -b`; the shared engine pauses 2 ps before the strike, so with `maxstep_ps` of 2 or more an entry can fail with a message that names the max step |
 | `--ngspice-library FILE` | Loads FILE as `libngspice.so` for the shared engine (default: the one the system loader finds) |
 
 `moat-watch check --header H --netlist N` is the sign-off bench: one corner, every cell of the netlist in the flavour its name ends with, figures on standard output, the diff against its corner's baseline rows. It takes `--flavours`, `--jobs`, `--baseline`, `--cache`, `--no-cache`, `--engine` and `--ngspice-library` too. `moat-watch playback DECK --scale 1.05` runs one written playback deck at a scaled charge.
@@ -47,7 +47,7 @@ This release characterises all 33 of the kit's storage cells: the flip-flops DFF
 | `--config DIR` | Takes the stimulus settings of reruns from DIR/pulse.toml (default `config`) |
 | `--jobs N`, `--cache DIR`, `--no-cache`, `--engine`, `--ngspice-library` | As for `run`, for the reruns that settle a cause |
 
-`moat-watch spread` takes `--samples N` and `--seed S` in place of those of `config/variation.toml`, and `--cells`, `--flavours`, `--corners`, `--ages`, `--jobs`, `--config`, `--out`, `--cache`, `--no-cache`, `--engine` and `--ngspice-library` as `run` does. It reads each entry's nominal Qcrit from the table of the last run (`--nominal DIR`, default `build/qcrit`) and diffs against `--baseline DIR` (default `baseline`). `moat-watch check --spread` runs the spread of `config/variation.toml` as a sign-off bench.
+`moat-watch spread` takes `--samples N` and `--seed S` in place of those of `config/variation.toml`, and `--cells`, `--flavours`, `--corners`, `--ages`, `--jobs`, `--config`, `--out`, `--cache`, `--no-cache`, `--engine` and `--ngspice-library` as `run` does. It reads each entry's nominal Qcrit from the table of the last run (`--nominal DIR`, default `build/qcrit`), refuses a table made with other inputs before it makes a folder or runs a deck, and diffs against `--baseline DIR` (default `baseline`). `moat-watch check --spread` runs the spread of `config/variation.toml` as a sign-off bench.
 
 `moat-watch baseline` takes `--from DIR` (default `build/qcrit`) and `--to DIR` (default `baseline`). It takes the run's table where `run.toml` lies in DIR, and the spread where `spread.toml` does.
 

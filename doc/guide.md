@@ -214,7 +214,7 @@ An engine runs the reference, search and supply runs. Playback runs and threshol
 Every search run of an entry repeats the same history up to the strike, because the strike source gives no current before it whatever its charge. The shared engine runs that history once per entry:
 
 1. The pool starts one worker per pool worker, in that worker's run folder. The worker loads `libngspice.so` once, and ngspice reads the folder's `.spiceinit`, which loads the device model, as for `ngspice -b`. It runs ngspice synchronously, with `num_threads=1` and `OMP_NUM_THREADS=1`, so it has one thread when it forks.
-2. For an entry, the worker loads the base deck: the search deck at 1 fC in the sink polarity, without its `.measure` lines. It sets `stop when time > T` with T 2 ps before the strike and runs the transient, which pauses there. A pause that does not land between T and the strike fails the deck.
+2. For an entry, the worker loads the base deck: the search deck at 1 fC in the sink polarity, without its `.measure` lines. It sets `stop when time > T` with T 2 ps before the strike and runs the transient, which pauses there. A pause that does not land after T and before the strike fails the deck, and the message gives the time step that reached it. A step of 2 ps or more can reach the strike itself, and only a `maxstep_ps` of 2 or more allows one, so such a message tells you that maxstep is too coarse for the shared engine and to give `maxstep_ps` below 2 or run with `--engine batch`. A pause at the strike itself is refused too, although the pulse carries no current yet there: resumed from it, ngspice 45 stopped each zero-charge fork of DHLx1 at tt with "Timestep too small".
 3. For each charge, the worker forks. The child sets the strike amplitude with `alter @istrike[exp]`, negative for the source polarity, deletes the stop, resumes to the window end, takes the search deck's own measures with `meas` and hands their text back through a pipe. The parent keeps the paused run for the next charge of the same base deck.
 4. The pool parses the child's text as it parses an `ngspice -b` log, with the same checks, and negates the delivered charge of the source polarity.
 
@@ -257,6 +257,21 @@ On the program of commit ce70b39 (`cargo test --release --test engine engines_ag
 | Stress sets | equal for all 14 aged entries |
 
 On these entries the engine moved one value by one step of the bisection, 0.75% of Qcrit, at a charge that lies within the engines' small difference of the threshold.
+
+A coarser max step widens the engines' difference. With `maxstep_ps = 2` (`tests/cases/options/maxstep_2_ps.toml`), both engines wrote all four entries of DHLx1 at tt, fresh, and three of them lie one lattice step apart.
+
+| DHLx1 at tt, fresh, `maxstep_ps = 2` | shared | batch | default option set, baseline |
+|---|---|---|---|
+| MH held 0 | 0.707111 fC | 0.702076 fC | 0.702076 fC |
+| MH held 1 | 0.86374 fC | 0.85759 fC | 0.85759 fC |
+| net088 held 0 | 1.04755 fC | 1.040091 fC | 1.040091 fC |
+| net088 held 1 | 0.882456 fC | 0.882456 fC | 0.876173 fC |
+| Least value | 0.70711 fC | 0.70208 fC | 0.70208 fC |
+| `charge_error_pct` | 0.6100 | 0.4036 | |
+
+These are the tables of `moat-watch run --cells DHLx1 --flavours R --corners tt --ages fresh --options tests/cases/options/maxstep_2_ps.toml --engine shared` and of the same command with `--engine batch`, each with `--no-cache --jobs 1`, on the program of commit 3682293. Both played every entry back and count no supply deviation. The shared engine's least value lies one step, 0.72%, above the batch engine's, which equals the baseline's at the default 1 ps. Keep the default max step when you compare engines, and compare a changed max step under one engine.
+
+With `maxstep_ps = 20` (`tests/cases/options/maxstep_20_ps.toml`) no entry is written under either engine. The batch engine fails MH held 0, MH held 1 and net088 held 1 on their delivered charge, 2.80% to 6.98% off, with "the window is too short or maxstep too coarse". It fails net088 held 0 at 1.03638 fC in the source polarity with ngspice's "Timestep too small", which does not name the max step, because that message has other causes too. The shared engine refuses all four pauses with the max step named. The test `a_max_step_of_20_ps_is_named_by_either_engine` of `tests/cli.rs` holds MH held 0 under both engines and all four entries under the shared one.
 
 The progress line of the shared engine adds three counts: base decks run to their pause, forks, and workers restarted.
 
@@ -348,7 +363,7 @@ A missing, empty or garbled file, an A_Vt that is not positive, zero samples and
 
 ### Running a spread
 
-Run `moat-watch run` first. The spread reads its nominal Qcrit from the run's `build/qcrit/table.csv` and refuses an entry that the table lacks or that was made with another card, netlist, device model, ngspice, option set, pulse, supply, temperature or age. Each sample's search starts warm from that nominal value.
+Run `moat-watch run` first. The spread reads its nominal Qcrit from the run's `build/qcrit/table.csv` and refuses an entry that the table lacks or that was made with another card, netlist, device model, ngspice, option set, pulse, supply, temperature or age. It checks every entry of the selection, aged ones too, before it makes a folder or runs a deck, so a wrong table costs you no threshold run and leaves no run, cache or output folder behind. Each sample's search starts warm from that nominal value.
 
 ```
 ./target/release/moat-watch run --cells DHLx1 --flavours R --corners tt
