@@ -558,9 +558,9 @@ The first table holds the findings of the review made before any design work (F1
      - None needed: the engines are held to outcomes, not digits, and a coarser step widens their difference. The guide records the four entries of both engines beside the engines' agreement and tells you to compare a changed max step under one engine.
      - the two runs named in the guide, section "What the engine changes"
    * - Q9
-     - Found while Q7 was repaired: with ``maxstep_ps = 20`` the batch engine fails DHLx1 net088 held 0 at tt at 1.03638 fC in the source polarity with ngspice's "Timestep too small", which does not name the max step.
+     - Found while Q7 was repaired: with ``maxstep_ps = 20`` some entries fail with ngspice's "Timestep too small", which does not name the max step. Under the batch engine that is DHLx1 net088 held 0 at tt, at 1.03638 fC in the source polarity, and eight of the ten entries of DFFHQNx1 at tt; under the shared engine, three slave entries of DFFHQNx1, one in a fork and two in the run to the pause.
      - minor
-     - None: ngspice gives that message for other causes too (with ``abstol = 1e-15`` every reference run of DHLx1 stops with it), so the bench can't name the max step as its cause. The entry fails with its deck and log kept, and the other three entries of the run name the max step.
+     - None: ngspice gives that message for other causes too (with ``abstol = 1e-15`` every reference run of DHLx1 stops with it), so the bench can't name the max step as its cause. Each such entry fails with its deck and log kept and no value, and the guide says which entries name the max step under each engine.
      - the run named in the guide, section "What the engine changes"
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names

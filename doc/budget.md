@@ -2,6 +2,33 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Repairs of the sixth review
+
+The repairs add cases and no search, so the simulating steps run the decks of before. The pass of commit e077d66, `bash .ci/run` in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, while the baseline run below used the other six cores. Its baselines were those of the earlier program, so each simulating step printed every row as stale in `bench_sha` and none as moved.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 1 s | as below |
+| build | 99 s | `cargo build --release --locked` |
+| tests | 326 s | `cargo test --release --locked`, with the new cases of the sixth review |
+| characterise | 257 s | as below |
+| cells | 104 s | as below |
+| flavours | 152 s | as below |
+| spread | 42 s | as below |
+| signoff | 380 s | `moat-watch`: lock 3 of 3, spec 28 of 28 in 128 s, faults 5 of 5 in 182 s; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8; all three `SIGNOFF PASS` |
+| whole pass | 1,361 s | 22.7 minutes, inside the 60 |
+
+### Baseline on this program
+
+The committed files were written again for the program of commit e077d66, outside CI, from an empty cache, with the shared engine, warm from the files they replace. The cache of the cold runs that made the values was not at hand, and a cold run of all 4,212 entries costs about 23 runs an entry more.
+
+| Run | Time | Runs |
+|---|---|---|
+| `taskset -c 2-7 moat-watch run --jobs 6 --out build/qcrit-final --cache build/cache` | 1,771 s (29.5 minutes) | 8,424 pauses, 21,060 forks, 9 threshold runs, 8,424 playback runs; all 4,212 entries converged on their baseline pairs, `moved = 0`, `digits_changed = 0`, `playback_misses = 0`, `supply_deviations = 0`, `charge_error_pct = 0.1191` |
+| `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final --jobs 8`, then `moat-watch baseline --from build/qcrit-final` | 406 s | 2,016 pauses, 20,021 forks, 504 playback runs; `moved = 0` against the spread baseline |
+
+Against the files they replaced, the 594 least values are equal, the 288 spread rows differ in `bench_sha` alone, and the 4,212 entry rows differ in `bench_sha` and in `runs`, which now counts 3 search runs for every entry, the warm search's pair and its other polarity, where it counted 22 to 28 runs of the cold run. Every value is that of the cold runs under "The set and reset flop and the DC clock gates" and "The kit's other storage cells", so a warm run from the committed files writes them digit for digit on every entry of the matrix.
+
 ## The set and reset flop and the DC clock gates
 
 The pass of commit 6533a13 characterised the six cells of the first release as before and, in the step `cells`, the CI sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of R at tt, fresh and aged, from an empty cache, warm from the committed baseline. It signed off all three configurations, each `SIGNOFF PASS`.

@@ -196,7 +196,7 @@ Every search starts with a reference run at zero charge, which must be intact. T
 
 Each polarity expands at most 16 times. The ceiling point is `floor(97 log2 ceiling)`, 9.98379 fC for the 10 fC ceiling, and a polarity still intact there is settled as "no flip below the ceiling". No lattice point runs twice in one search.
 
-The cold probe costs 13 runs and catches a flip band wider than about 5% that the doubling jumped over. A band narrower than the probe's stride can still pass between its points: with a band from 0.710 to 0.740 fC and a second flip above 1.30 fC, a cold search reports 1.298 fC. That case is a listed miss, and it stands in `signoff/pending` until it passes. A warm search trusts the band of its baseline value: it checks only its own pair, so a run warm from a baseline made above a flip band finds the upper band again. For that reason the committed baseline is made by a cold run, `moat-watch run --no-baseline`.
+The cold probe costs 13 runs and catches a flip band wider than about 5% that the doubling jumped over. A band narrower than the probe's stride can still pass between its points: with a band from 0.710 to 0.740 fC and a second flip above 1.30 fC, a cold search reports 1.298 fC. That case is a listed miss, and it stands in `signoff/pending` until it passes. A warm search trusts the band of its baseline value: it checks only its own pair, so a run warm from a baseline made above a flip band finds the upper band again. For that reason the committed values come from a cold run, `moat-watch run --no-baseline`. When only the program changes, the files are written again by a run warm from them, which keeps every value and records its own run counts (`doc/budget.md`, "Repairs of the sixth review").
 
 A search that runs out of expansions, meets a run that stays undecided, finds the outcome not monotonic, or sees no flip in either polarity below the ceiling is unconverged, and its reason is named in `misses.csv`. No value is ever filled in for it.
 
@@ -269,9 +269,11 @@ A coarser max step widens the engines' difference. With `maxstep_ps = 2` (`tests
 | Least value | 0.70711 fC | 0.70208 fC | 0.70208 fC |
 | `charge_error_pct` | 0.6100 | 0.4036 | |
 
-These are the tables of `moat-watch run --cells DHLx1 --flavours R --corners tt --ages fresh --options tests/cases/options/maxstep_2_ps.toml --engine shared` and of the same command with `--engine batch`, each with `--no-cache --jobs 1`, on the program of commit 3682293. Both played every entry back and count no supply deviation. The shared engine's least value lies one step, 0.72%, above the batch engine's, which equals the baseline's at the default 1 ps. Keep the default max step when you compare engines, and compare a changed max step under one engine.
+These are the tables of `moat-watch run --cells DHLx1 --flavours R --corners tt --ages fresh --options tests/cases/options/maxstep_2_ps.toml --engine shared` and of the same command with `--engine batch`, each with `--no-cache --jobs 1`, on the program of commit e077d66. Both played every entry back and count no supply deviation. The shared engine's least value lies one step, 0.72%, above the batch engine's, which equals the baseline's at the default 1 ps. Keep the default max step when you compare engines, and compare a changed max step under one engine.
 
-With `maxstep_ps = 20` (`tests/cases/options/maxstep_20_ps.toml`) no entry is written under either engine. The batch engine fails MH held 0, MH held 1 and net088 held 1 on their delivered charge, 2.80% to 6.98% off, with "the window is too short or maxstep too coarse". It fails net088 held 0 at 1.03638 fC in the source polarity with ngspice's "Timestep too small", which does not name the max step, because that message has other causes too. The shared engine refuses all four pauses with the max step named. The test `a_max_step_of_20_ps_is_named_by_either_engine` of `tests/cli.rs` holds MH held 0 under both engines and all four entries under the shared one.
+With `maxstep_ps = 20` (`tests/cases/options/maxstep_20_ps.toml`) the same two commands on the same program write no entry under either engine. The batch engine fails MH held 0, MH held 1 and net088 held 1 on their delivered charge, 2.80% to 6.98% off, with "the window is too short or maxstep too coarse". It fails net088 held 0 at 1.03638 fC in the source polarity with ngspice's "Timestep too small", which does not name the max step, because that message has other causes too. The shared engine refuses all four pauses with the max step named. The test `a_max_step_of_20_ps_is_named_by_either_engine` of `tests/cli.rs` holds MH held 0 under both engines and all four entries under the shared one.
+
+On DFFHQNx1 at tt, fresh, the same option set (`--jobs 4`, same program) leaves more entries with ngspice's message alone. The batch engine names the max step for master MH held 0 and held 1, on their delivered charge, and fails the other eight entries with "Timestep too small". The shared engine names it for seven entries, the six master entries by their refused pause and slave SS held 0 on its delivered charge, and fails slave SH held 0 in a fork at 0.84240 fC and SH and SS held 1 in the run to the pause at 615 ps with "Timestep too small". When you see that message after you changed the option set, run the same entries with the default option set, which finishes every one of them, before you look for another cause.
 
 The progress line of the shared engine adds three counts: base decks run to their pause, forks, and workers restarted.
 
