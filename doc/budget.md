@@ -18,6 +18,8 @@ The repairs add cases and no search, so the simulating steps run the decks of be
 | signoff | 380 s | `moat-watch`: lock 3 of 3, spec 28 of 28 in 128 s, faults 5 of 5 in 182 s; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8; all three `SIGNOFF PASS` |
 | whole pass | 1,361 s | 22.7 minutes, inside the 60 |
 
+A second pass, of commit 8ea5654, which carries the baselines written again below, passed alone on two cores in 1,144 s (19.1 minutes): build 69 s, tests 254 s, characterise 201 s, cells 86 s, flavours 120 s, spread 40 s, and signoff 373 s with spec 28 of 28 in 112 s and faults 5 of 5 in 188 s for `moat-watch`, spec 8 of 8 in 34 s and 37 s for `moat-watch-l` and `moat-watch-sl`, all three `SIGNOFF PASS`, `moved = 0` and `digits_changed = 0` in every step, and no stale provenance.
+
 ### Baseline on this program
 
 The committed files were written again for the program of commit e077d66, outside CI, from an empty cache, with the shared engine, warm from the files they replace. The cache of the cold runs that made the values was not at hand, and a cold run of all 4,212 entries costs about 23 runs an entry more.
