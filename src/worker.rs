@@ -267,10 +267,11 @@ fn pause(ngspice: &Ngspice, request: &Request) -> Result<()> {
 /// Say why a run that paused at `at_ps`, after a time step from `before_ps`, can't be forked, or None
 /// where it paused after the pause time and before the strike.
 ///
-/// A pause at the strike is refused too: resumed from there, ngspice 45 stopped every zero-charge fork of
-/// DHLx1 at tt with "Timestep too small". Only a step at least as long as the time between the pause and the strike can reach the strike
-/// without a point in between, and the deck's maxstep bounds every step, so such a step names maxstep.
-pub fn pause_refusal(pause_ps: f64, strike_ps: f64, before_ps: f64, at_ps: f64) -> Option<String> {
+/// A pause at the strike is refused too: resumed from there, ngspice 45 stopped every zero-charge fork
+/// of DHLx1 at tt with "Timestep too small". Only a step at least as long as the time between the pause
+/// and the strike can reach the strike without a point in between, and the deck's maxstep bounds every
+/// step, so such a step names maxstep.
+fn pause_refusal(pause_ps: f64, strike_ps: f64, before_ps: f64, at_ps: f64) -> Option<String> {
     if at_ps > pause_ps && at_ps < strike_ps {
         return None;
     }
@@ -291,41 +292,6 @@ pub fn pause_refusal(pause_ps: f64, strike_ps: f64, before_ps: f64, at_ps: f64) 
         ));
     }
     Some(why)
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn a_pause_must_lie_after_the_pause_time_and_before_the_strike() {
-        assert_eq!(pause_refusal(598.0, 600.0, 598.5, 599.2), None);
-        assert_eq!(pause_refusal(598.0, 600.0, 597.9, 598.000001), None);
-        assert_eq!(pause_refusal(598.0, 600.0, 598.2, 599.999999), None);
-
-        // Just past each end
-        for (before, at) in [(597.0, 598.0), (598.4, 600.0), (598.0, 600.0)] {
-            let why = pause_refusal(598.0, 600.0, before, at).unwrap_or_else(|| panic!("a pause at {at} ps is refused"));
-            eprintln!("pause at {at} ps after a step from {before} ps: {why}");
-            assert!(why.starts_with(&format!("the run did not pause between 598 and 600 ps, but at {at} ps")), "{why}");
-        }
-    }
-
-    #[test]
-    fn a_step_over_the_pause_names_the_max_step() {
-        let why = pause_refusal(598.0, 600.0, 580.0, 600.0000000000001).unwrap();
-        eprintln!("{why}");
-        assert_eq!(
-            why,
-            "the run did not pause between 598 and 600 ps, but at 600 ps after a time step of 20 ps; maxstep is too coarse for the shared engine, \
-             which pauses 2 ps before the strike: give maxstep_ps below 2, or run with --engine batch"
-        );
-
-        // A step of exactly the gap names it, one just shorter does not
-        assert!(pause_refusal(598.0, 600.0, 598.0, 600.0).unwrap().contains("maxstep is too coarse"));
-        let short = pause_refusal(598.0, 600.0, 598.01, 600.0).unwrap();
-        assert!(short.ends_with("after a time step of 1.99 ps"), "{short}");
-    }
 }
 
 /// Fork the paused run, finish it in the child with the request's commands, and return the child's log.
@@ -392,4 +358,39 @@ fn finish(ngspice: &Ngspice, request: &Request, pipe: OwnedFd) -> c_int {
 pub fn main(library: Option<&Path>) -> Result<()> {
     let name = library.map_or(crate::engine::SYSTEM_LIBRARY.to_string(), |p| p.display().to_string());
     serve(&name)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_pause_must_lie_after_the_pause_time_and_before_the_strike() {
+        assert_eq!(pause_refusal(598.0, 600.0, 598.5, 599.2), None);
+        assert_eq!(pause_refusal(598.0, 600.0, 597.9, 598.000001), None);
+        assert_eq!(pause_refusal(598.0, 600.0, 598.2, 599.999999), None);
+
+        // Just past each end
+        for (before, at) in [(597.0, 598.0), (598.4, 600.0), (598.0, 600.0)] {
+            let why = pause_refusal(598.0, 600.0, before, at).unwrap_or_else(|| panic!("a pause at {at} ps is refused"));
+            eprintln!("pause at {at} ps after a step from {before} ps: {why}");
+            assert!(why.starts_with(&format!("the run did not pause between 598 and 600 ps, but at {at} ps")), "{why}");
+        }
+    }
+
+    #[test]
+    fn a_step_over_the_pause_names_the_max_step() {
+        let why = pause_refusal(598.0, 600.0, 580.0, 600.0000000000001).unwrap();
+        eprintln!("{why}");
+        assert_eq!(
+            why,
+            "the run did not pause between 598 and 600 ps, but at 600 ps after a time step of 20 ps; maxstep is too coarse for the shared engine, \
+             which pauses 2 ps before the strike: give maxstep_ps below 2, or run with --engine batch"
+        );
+
+        // A step of exactly the gap names it, one just shorter does not
+        assert!(pause_refusal(598.0, 600.0, 598.0, 600.0).unwrap().contains("maxstep is too coarse"));
+        let short = pause_refusal(598.0, 600.0, 598.01, 600.0).unwrap();
+        assert!(short.ends_with("after a time step of 1.99 ps"), "{short}");
+    }
 }
