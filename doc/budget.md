@@ -31,6 +31,8 @@ The committed files were written again for the program of commit e077d66, outsid
 
 Against the files they replaced, the 594 least values are equal, the 288 spread rows differ in `bench_sha` alone, and the 4,212 entry rows differ in `bench_sha` and in `runs`, which now counts 3 search runs for every entry, the warm search's pair and its other polarity, where it counted 22 to 28 runs of the cold run. Every value is that of the cold runs under "The set and reset flop and the DC clock gates" and "The kit's other storage cells", so a warm run from the committed files writes them digit for digit on every entry of the matrix.
 
+The files were written once more on the program of commit 58fc86b, whose worker places its tests at the end of the file, from the cache of those runs: `moat-watch run --jobs 8 --out build/qcrit-final --cache build/cache` simulated no search run (21,069 from the cache) and made its 8,424 playback runs in 382 s on 8 workers, with `moved = 0` and `digits_changed = 0`, and the spread of the same cells took its 20,024 search runs from the cache and made 504 playback runs in 27 s, `moved = 0`. Their rows differ from those of commit 8ea5654 in `bench_sha` alone.
+
 ## The set and reset flop and the DC clock gates
 
 The pass of commit 6533a13 characterised the six cells of the first release as before and, in the step `cells`, the CI sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of R at tt, fresh and aged, from an empty cache, warm from the committed baseline. It signed off all three configurations, each `SIGNOFF PASS`.
