@@ -33,6 +33,8 @@ Against the files they replaced, the 594 least values are equal, the 288 spread 
 
 The files were written once more on the program of commit 58fc86b, whose worker places its tests at the end of the file, from the cache of those runs: `moat-watch run --jobs 8 --out build/qcrit-final --cache build/cache` simulated no search run (21,069 from the cache) and made its 8,424 playback runs in 382 s on 8 workers, with `moved = 0` and `digits_changed = 0`, and the spread of the same cells took its 20,024 search runs from the cache and made 504 playback runs in 27 s, `moved = 0`. Their rows differ from those of commit 8ea5654 in `bench_sha` alone.
 
+A third pass, of commit 0bde7dd, which carries these files, passed alone on two cores in 1,190 s (19.8 minutes): build 85 s, tests 252 s, characterise 217 s, cells 89 s, flavours 130 s, spread 38 s, and signoff 378 s with spec 28 of 28 in 131 s and faults 5 of 5 in 178 s for `moat-watch`, spec 8 of 8 in 30 s and 36 s for `moat-watch-l` and `moat-watch-sl`, all three `SIGNOFF PASS`, `moved = 0` and `digits_changed = 0` in every step, and no stale provenance.
+
 ## The set and reset flop and the DC clock gates
 
 The pass of commit 6533a13 characterised the six cells of the first release as before and, in the step `cells`, the CI sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of R at tt, fresh and aged, from an empty cache, warm from the committed baseline. It signed off all three configurations, each `SIGNOFF PASS`.
