@@ -4,10 +4,14 @@ use crate::config::Pulse;
 use crate::deck;
 use crate::finder::{find_latches, joined_nodes, Graph, Latch};
 use crate::kit::{CellKind, PinRoles};
+use crate::layout::Layout;
 use crate::nbti::FRESH;
 use crate::netlist::Subckt;
 use crate::stimulus::Stimulus;
 use crate::table::Key;
+use crate::view::View;
+use std::collections::BTreeMap;
+use std::sync::Arc;
 use anyhow::{bail, Context, Result};
 
 /// One cell ready to simulate.
@@ -21,6 +25,9 @@ pub struct Cell {
     pub probes: Vec<String>,
     /// SHA-256 of the subcircuit as read from the netlist, before the bench uses it
     pub netlist_sha: String,
+    pub view: View,
+    /// The extraction that the decks simulate in the extracted view
+    pub layout: Option<Arc<Layout>>,
 }
 
 impl Cell {
@@ -43,7 +50,63 @@ impl Cell {
             .collect();
         probes.sort();
         probes.dedup();
-        Ok(Cell { subckt, roles, latches, joined, probes, netlist_sha })
+        Ok(Cell { subckt, roles, latches, joined, probes, netlist_sha, view: View::Plain, layout: None })
+    }
+
+    /// Build a cell in the extracted view: the finder works on the merged graph under plain names.
+    pub fn extracted(layout: Layout, roles: PinRoles) -> Result<Cell> {
+        let mut cell = Cell::new(layout.merged.clone(), roles)?;
+        cell.netlist_sha = layout.sha.clone();
+        cell.view = View::Extracted;
+        cell.layout = Some(Arc::new(layout));
+        Ok(cell)
+    }
+
+    /// Write the cell subcircuit as the decks simulate it, with extra inner nets as ports, the
+    /// named devices pointed at other models and given extra instance parameters.
+    pub fn subckt_text(
+        &self,
+        extra: &[String],
+        models: &BTreeMap<String, String>,
+        params: &BTreeMap<String, String>,
+    ) -> Result<String> {
+        match &self.layout {
+            None => Ok(self.subckt.text_with_models(extra, models, params)),
+            Some(layout) => layout.text(extra, models, params),
+        }
+    }
+
+    /// Deck name at which a net is read, given the ports of the cell's instance.
+    pub fn read_node(&self, net: &str, ports: &[String]) -> Result<String> {
+        if ports.iter().any(|p| p == net) {
+            return Ok(net.to_string());
+        }
+        match &self.layout {
+            None => Ok(format!("xcell.{net}")),
+            Some(layout) => Ok(format!("xcell.{}", layout.terminal(net)?)),
+        }
+    }
+
+    /// Deck names that hold a net's level at the operating point: every terminal of the net in
+    /// the extracted view, so the RC nodes between them follow through its resistors.
+    pub fn seed_nodes(&self, net: &str, ports: &[String]) -> Result<Vec<String>> {
+        let Some(layout) = &self.layout else {
+            return Ok(vec![self.read_node(net, ports)?]);
+        };
+        let exposed = ports.iter().any(|p| p == net);
+        let pin = self.subckt.pins.iter().any(|p| p.eq_ignore_ascii_case(net));
+        let at_port = if exposed && !pin { Some(layout.terminal(net)?) } else { None };
+        let mut names = Vec::new();
+        if exposed {
+            names.push(net.to_string());
+        }
+        for t in layout.terminals(net)? {
+            let is_port = Some(t.as_str()) == at_port || self.subckt.pins.iter().any(|p| p.eq_ignore_ascii_case(t));
+            if !is_port {
+                names.push(format!("xcell.{t}"));
+            }
+        }
+        Ok(names)
     }
 
     /// Build the four entries of every latch, and two for each switch-joined node.
@@ -82,6 +145,7 @@ impl Cell {
                     }
                     entries.push(Entry {
                         cell: self.subckt.name.clone(),
+                        view: self.view,
                         latch: latch.name.clone(),
                         node: node.to_string(),
                         held,
@@ -108,6 +172,7 @@ impl Cell {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Entry {
     pub cell: String,
+    pub view: View,
     pub latch: String,
     pub node: String,
     pub held: bool,

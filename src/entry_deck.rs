@@ -82,12 +82,19 @@ impl CornerRun<'_> {
         let params: BTreeMap<String, String> = varied
             .map(|v| v.delvtrand.iter().map(|(d, shift)| (d.clone(), format!("delvtrand={shift:e}"))).collect())
             .unwrap_or_default();
-        let subckt = cell.subckt.text_with_models(&cell.probes, &models, &params);
+        let subckt = cell.subckt_text(&cell.probes, &models, &params)?;
 
-        // Name inner nodes through the instance
-        let deck_name = |n: &String| if ports.contains(n) { n.clone() } else { format!("xcell.{n}") };
-        let nodeset = entry.nodeset.iter().map(|(n, bit)| (deck_name(n), if *bit { c.corner.vdd } else { 0.0 })).collect();
-        let nodes = if charge == 0.0 { cell.pmos_nodes().iter().map(deck_name).collect() } else { Vec::new() };
+        // Name inner nodes through the instance; an extracted net is seeded on every terminal
+        let mut nodeset = Vec::new();
+        for (net, bit) in &entry.nodeset {
+            let level = if *bit { c.corner.vdd } else { 0.0 };
+            nodeset.extend(cell.seed_nodes(net, &ports)?.into_iter().map(|name| (name, level)));
+        }
+        let nodes = if charge == 0.0 {
+            cell.pmos_nodes().iter().map(|n| cell.read_node(n, &ports)).collect::<Result<Vec<_>>>()?
+        } else {
+            Vec::new()
+        };
         let aged_deck = aged.map(|a| AgedDeck {
             age: a.shift.name.clone(),
             dvth_mv: a.shift.dvth_mv,

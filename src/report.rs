@@ -306,6 +306,7 @@ mod tests {
     fn result(qcrit: f64, playback: [Outcome; 2], converged: bool) -> EntryResult {
         let entry = Entry {
             cell: "DHLx1_ASAP7_75t_R".into(),
+            view: crate::view::View::Plain,
             latch: "latch".into(),
             node: "MH".into(),
             held: false,

@@ -132,7 +132,7 @@ mod tests {
     fn two_pmos() -> Cell {
         let text = ".SUBCKT TWO g1 g2 n2 VDD VSS\nMM1 n1 g1 VDD VDD pmos_rvt w=27n l=20n nfin=1\nMM2 n2 g2 n1 VDD pmos_rvt w=27n l=20n nfin=1\nMM3 n2 g2 VSS VSS nmos_rvt w=27n l=20n nfin=1\n.ENDS\n";
         let subckt = crate::netlist::parse_subckt(text, "TWO").unwrap();
-        Cell { netlist_sha: subckt.sha256(), subckt, roles: roles(), latches: Vec::new(), joined: Vec::new(), probes: Vec::new() }
+        Cell { netlist_sha: subckt.sha256(), subckt, roles: roles(), latches: Vec::new(), joined: Vec::new(), probes: Vec::new(), view: crate::view::View::Plain, layout: None }
     }
 
     fn roles() -> PinRoles {
