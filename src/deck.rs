@@ -25,6 +25,7 @@ fn templates() -> &'static Environment<'static> {
             ("capacitor.sp.j2", include_str!("../decks/capacitor.sp.j2")),
             ("model.sp.j2", include_str!("../decks/model.sp.j2")),
             ("vth.sp.j2", include_str!("../decks/vth.sp.j2")),
+            ("arc.sp.j2", include_str!("../decks/arc.sp.j2")),
         ] {
             env.add_template(name, text).expect("deck templates parse");
         }
@@ -284,6 +285,16 @@ pub struct CapacitorDeck<'a> {
 pub fn render_capacitor(deck: &CapacitorDeck) -> Result<Deck> {
     let text = templates().get_template("capacitor.sp.j2")?.render(minijinja::value::Serde(deck))? + "\n";
     Ok(Deck::new(format!("capacitor {} fC {}", deck.strike.charge, deck.strike.polarity), text, vec!["end_0".into(), "qdel".into()]))
+}
+
+/// Render the deck of one arc edge, which measures when its input and output cross their thresholds.
+pub fn render_arc(label: String, deck: &impl Serialize) -> Result<Deck> {
+    let text = templates()
+        .get_template("arc.sp.j2")?
+        .render(minijinja::value::Serde(deck))
+        .with_context(|| format!("rendering deck {label}"))?
+        + "\n";
+    Ok(Deck::new(label, text, vec!["input_at".into(), "output_at".into()]))
 }
 
 /// Replace the charge scale of a written playback deck.

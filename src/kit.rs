@@ -231,25 +231,25 @@ impl<'a> Lexer<'a> {
 }
 
 // Liberty statements
-enum Form<'a> {
+pub(crate) enum Form<'a> {
     Simple(String),
     Complex(Vec<&'a str>),
     Group(Vec<&'a str>),
 }
 
-struct Head<'a> {
-    name: &'a str,
-    line: usize,
-    form: Form<'a>,
+pub(crate) struct Head<'a> {
+    pub(crate) name: &'a str,
+    pub(crate) line: usize,
+    pub(crate) form: Form<'a>,
 }
 
-struct Statement<'a> {
-    head: Head<'a>,
-    body: Vec<Statement<'a>>,
+pub(crate) struct Statement<'a> {
+    pub(crate) head: Head<'a>,
+    pub(crate) body: Vec<Statement<'a>>,
 }
 
 impl<'a> Statement<'a> {
-    fn simple(&self, name: &str) -> Option<&str> {
+    pub(crate) fn simple(&self, name: &str) -> Option<&str> {
         self.body.iter().find_map(|s| match &s.head.form {
             Form::Simple(value) if s.head.name == name => Some(value.as_str()),
             _ => None,
@@ -260,20 +260,20 @@ impl<'a> Statement<'a> {
         self.simple(name).is_some_and(|value| value.eq_ignore_ascii_case("true"))
     }
 
-    fn groups<'s>(&'s self, name: &'s str) -> impl Iterator<Item = &'s Statement<'a>> + 's {
+    pub(crate) fn groups<'s>(&'s self, name: &'s str) -> impl Iterator<Item = &'s Statement<'a>> + 's {
         self.body
             .iter()
             .filter(move |s| s.head.name == name && matches!(s.head.form, Form::Group(_)))
     }
 }
 
-struct Parser<'a> {
+pub(crate) struct Parser<'a> {
     lexer: Lexer<'a>,
     peeked: Option<Lexeme<'a>>,
 }
 
 impl<'a> Parser<'a> {
-    fn new(text: &'a str) -> Self {
+    pub(crate) fn new(text: &'a str) -> Self {
         Parser { lexer: Lexer::new(text), peeked: None }
     }
 
@@ -299,7 +299,7 @@ impl<'a> Parser<'a> {
     }
 
     /// Read the head of the next statement, or None at a closing brace or the end of the text.
-    fn head(&mut self) -> Result<Option<Head<'a>>> {
+    pub(crate) fn head(&mut self) -> Result<Option<Head<'a>>> {
         let (name, line) = match self.peek()? {
             None | Some(Lexeme { token: Token::Mark('}'), .. }) => return Ok(None),
             Some(Lexeme { token: Token::Word(word), line }) => (word, line),
@@ -362,7 +362,7 @@ impl<'a> Parser<'a> {
     }
 
     /// Read statements up to the closing brace of the current group and consume it.
-    fn body(&mut self, group: &str, line: usize) -> Result<Vec<Statement<'a>>> {
+    pub(crate) fn body(&mut self, group: &str, line: usize) -> Result<Vec<Statement<'a>>> {
         let mut statements = Vec::new();
         while let Some(head) = self.head()? {
             let body = match head.form {
@@ -376,7 +376,7 @@ impl<'a> Parser<'a> {
     }
 
     /// Pass over the rest of the current group without keeping it.
-    fn skip_body(&mut self, line: usize) -> Result<()> {
+    pub(crate) fn skip_body(&mut self, line: usize) -> Result<()> {
         let mut depth = 1usize;
         while depth > 0 {
             match self.next()? {
@@ -389,7 +389,7 @@ impl<'a> Parser<'a> {
         Ok(())
     }
 
-    fn open_library(&mut self) -> Result<()> {
+    pub(crate) fn open_library(&mut self) -> Result<()> {
         match self.head()? {
             Some(Head { name: "library", form: Form::Group(_), .. }) => Ok(()),
             Some(head) => {
@@ -528,7 +528,7 @@ fn same_unit(a: &Unit, b: &Unit) -> bool {
 }
 
 /// Parse a Liberty unit such as "1ps" or "100uA" whose last letter is `symbol`.
-fn parse_unit(text: &str, symbol: char) -> Result<Unit> {
+pub(crate) fn parse_unit(text: &str, symbol: char) -> Result<Unit> {
     let split = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(text.len());
     let (number, suffix) = text.split_at(split);
     let scale: f64 =

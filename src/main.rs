@@ -4,11 +4,13 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 use moat_watch::baseline::{self, Baseline, Coverage};
 use moat_watch::engine::{self, Engine};
+use moat_watch::kit_check;
 use moat_watch::playback::play_file;
 use moat_watch::pool::Pool;
 use moat_watch::setup::{self, diff_tables, kit_cards, osdi_path, write_unbaselined, Setup};
 use moat_watch::spread;
 use moat_watch::variation::{read_variation, Variation};
+use moat_watch::view::View;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -172,6 +174,33 @@ enum Command {
         cache: CacheArgs,
         #[command(flatten)]
         engine: EngineArgs,
+    },
+    /// Simulate the clock-to-output arcs of the cells and compare each delay with the kit's NLDM table
+    Kit {
+        /// Cells to check, by short name (default: the six of the first release)
+        #[arg(long, value_delimiter = ',')]
+        cells: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "R")]
+        flavours: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "plain,extracted")]
+        views: Vec<String>,
+        #[arg(long, value_delimiter = ',', default_value = "tt,ff,ss")]
+        corners: Vec<String>,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// Output folder (default: build/kit, or $SIGNOFF_DIR/kit with --signoff)
+        #[arg(long)]
+        out: Option<PathBuf>,
+        #[command(flatten)]
+        cache: CacheArgs,
+        #[arg(long, default_value = "config")]
+        config: PathBuf,
+        /// Sign-off bench: the extracted view at $SIGNOFF_CORNER, and the plain view too at tt
+        #[arg(long, conflicts_with_all = ["views", "corners"])]
+        signoff: bool,
+        /// Sign-off header that gives the corner's card, supply and temperature (default: $SIGNOFF_HEADER)
+        #[arg(long, requires = "signoff")]
+        header: Option<PathBuf>,
     },
     /// Diff two tables and name the cause of every moved row
     Diff {
@@ -348,6 +377,27 @@ impl Command {
                 }
                 // Unconverged searches, misses and moved entries are judged by their figures
                 Ok(if done.figures.failed == 0 { ExitCode::SUCCESS } else { ExitCode::FAILURE })
+            }
+            Command::Kit { cells, flavours, views, corners, jobs, out, cache, config, signoff, header } => {
+                let request = if signoff {
+                    kit_check::Request::signoff(config, cells, flavours, header, out)?
+                } else {
+                    let views = views.iter().map(|v| View::parse(v)).collect::<Result<Vec<_>>>()?;
+                    let out = out.unwrap_or(PathBuf::from("build/kit"));
+                    kit_check::Request { config, cells, flavours, views, corners, header: None, out }
+                };
+                let outcome = kit_check::run(&request, jobs, cache.folder())?;
+                if !outcome.failures.is_empty() {
+                    for failure in &outcome.failures {
+                        eprintln!("moat-watch kit: failed {failure}");
+                    }
+                    anyhow::bail!("{} of the arc edges failed", outcome.failures.len());
+                }
+                let corner = signoff.then(|| request.corners[0].as_str());
+                for line in kit_check::figure_lines(&outcome.summary, corner)? {
+                    println!("{line}");
+                }
+                Ok(ExitCode::SUCCESS)
             }
             Command::Diff { new, old, pair, out, config, jobs, cache, engine } => {
                 let moved = diff_tables(&new, &old, &pair, &out, &config, jobs, cache.folder(), &engine.engine()?)?;

@@ -50,6 +50,18 @@ impl Stimulus<'_> {
         levels
     }
 
+    /// Levels of every node after each phase of the stimulus, from the start to the last edge.
+    pub fn phase_levels(&self, graph: &Graph, timing: &Timing, held: bool) -> Vec<BTreeMap<String, Level>> {
+        let mut levels = BTreeMap::new();
+        self.input_phases(timing, held)
+            .iter()
+            .map(|phase| {
+                graph.settle(phase, &mut levels);
+                levels.clone()
+            })
+            .collect()
+    }
+
     /// Levels of every signal node at time zero, where the switch-level model knows them.
     ///
     /// Every known node is given, stack nodes too, not just the judged ones: with
