@@ -1,6 +1,9 @@
 * moat-watch {{ kind }} deck: {{ cell }} {{ latch }} {{ node }} held {{ held }} clock {{ clock }} corner {{ corner }}
 * card {{ card }} sha256 {{ provenance.card_sha }}
 * netlist {{ cell }} sha256 {{ provenance.netlist_sha }}
+{%- if view_note %}
+* {{ view_note }}
+{%- endif %}
 * osdi {{ osdi }} sha256 {{ provenance.osdi_sha }}
 * {{ provenance.ngspice }}
 * engine {{ engine }}

@@ -51,10 +51,17 @@ pub struct Coverage {
     pub command: String,
     /// Cells by full kit name, which ends in the flavour
     pub cells: Vec<String>,
+    /// Views of every cell; a coverage written before the views covers the plain view
+    #[serde(default = "plain_only")]
+    pub views: Vec<String>,
     pub corners: Vec<String>,
     pub ages: Vec<String>,
     /// Entries per cell, by full kit name, at each corner and age
     pub entries: BTreeMap<String, usize>,
+}
+
+fn plain_only() -> Vec<String> {
+    vec![crate::view::DEFAULT.name().to_string()]
 }
 
 impl Coverage {
@@ -87,7 +94,9 @@ impl Coverage {
         for cell in &self.cells {
             for corner in &self.corners {
                 for age in &self.ages {
-                    groups.insert(Group::new(short_name(cell), flavour_name(cell), corner, age));
+                    for view in &self.views {
+                        groups.insert(Group::new(short_name(cell), flavour_name(cell), view, corner, age));
+                    }
                 }
             }
         }
@@ -106,7 +115,9 @@ impl Coverage {
 }
 
 fn sorted_rows(mut rows: Vec<Row>) -> Vec<Row> {
-    rows.sort_by(|a, b| (&a.corner, &a.cell, &a.flavour, &a.age).cmp(&(&b.corner, &b.cell, &b.flavour, &b.age)).then(a.key().cmp(&b.key())));
+    rows.sort_by(|a, b| {
+        (&a.corner, &a.cell, &a.flavour, &a.view, &a.age).cmp(&(&b.corner, &b.cell, &b.flavour, &b.view, &b.age)).then(a.key().cmp(&b.key()))
+    });
     rows
 }
 
@@ -203,6 +214,7 @@ mod tests {
         Coverage {
             command: "moat-watch run --cells DHLx1 --corners tt".into(),
             cells: cells.iter().map(|c| format!("{c}_ASAP7_75t_R")).collect(),
+            views: vec!["plain".into()],
             corners: corners.iter().map(|c| c.to_string()).collect(),
             ages: vec!["fresh".into()],
             entries: cells.iter().map(|c| (format!("{c}_ASAP7_75t_R"), per_cell)).collect(),
@@ -271,8 +283,8 @@ mod tests {
         coverage.cells = vec!["DHLx1_ASAP7_75t_L".into()];
         coverage.entries = BTreeMap::from([("DHLx1_ASAP7_75t_L".to_string(), 2)]);
         coverage.write(&run).unwrap();
-        assert_eq!(coverage.groups(), BTreeSet::from([Group::new("DHLx1", "L", "tt", "fresh")]));
-        assert_eq!(coverage.entries_of(&Group::new("DHLx1", "R", "tt", "fresh")), 0, "R was not covered");
+        assert_eq!(coverage.groups(), BTreeSet::from([Group::new("DHLx1", "L", "plain", "tt", "fresh")]));
+        assert_eq!(coverage.entries_of(&Group::new("DHLx1", "R", "plain", "tt", "fresh")), 0, "R was not covered");
 
         let lines = update(&run, &base).unwrap();
         assert!(lines.contains(&"replaced DHLx1 L tt fresh: 0 rows by 2".to_string()), "{lines:?}");
@@ -294,6 +306,7 @@ mod tests {
         let miss = table::Miss {
             cell: "DHLx1".into(),
             flavour: "R".into(),
+            view: "plain".into(),
             latch: "latch".into(),
             node: "MS".into(),
             held: 1,

@@ -53,6 +53,11 @@ impl Cell {
         Ok(Cell { subckt, roles, latches, joined, probes, netlist_sha, view: View::Plain, layout: None })
     }
 
+    /// Name of the cell in its view.
+    pub fn id(&self) -> String {
+        crate::view::cell_id(&self.subckt.name, self.view)
+    }
+
     /// Build a cell in the extracted view: the finder works on the merged graph under plain names.
     pub fn extracted(layout: Layout, roles: PinRoles) -> Result<Cell> {
         let mut cell = Cell::new(layout.merged.clone(), roles)?;
@@ -187,21 +192,29 @@ pub struct Entry {
 }
 
 impl Entry {
+    /// Name of the entry's cell in its view.
+    pub fn cell_id(&self) -> String {
+        crate::view::cell_id(&self.cell, self.view)
+    }
+
     pub fn label(&self, corner: &str) -> String {
-        format!("{} {} {} held {} clock {} {corner}", self.cell, self.latch, self.node, self.held as u8, self.clock as u8)
+        let view = if self.view == View::Plain { String::new() } else { format!(" {}", self.view) };
+        format!("{}{view} {} {} held {} clock {} {corner}", self.cell, self.latch, self.node, self.held as u8, self.clock as u8)
     }
 
     /// Key of the entry at a corner and age, as the table and the diff name it.
     pub fn key(&self, corner: &str, age: &str) -> Key {
         let cell = crate::netlist::short_name(&self.cell);
         let flavour = crate::flavour::flavour_name(&self.cell);
-        Key::new(cell, flavour, &self.latch, &self.node, self.held as u8, self.clock as u8, corner, age)
+        Key::new(cell, flavour, self.view.name(), &self.latch, &self.node, self.held as u8, self.clock as u8, corner, age)
     }
 
     pub fn file_stem(&self, corner: &str, age: &str) -> String {
         let cell = crate::netlist::short_name(&self.cell);
         let flavour = crate::flavour::flavour_name(&self.cell);
-        let stem = format!("{corner}_{cell}_{flavour}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8);
+        // Keep the plain view's names as they were before the views
+        let view = if self.view == View::Plain { String::new() } else { format!("_{}", self.view) };
+        let stem = format!("{corner}_{cell}_{flavour}{view}_{}_{}_h{}", self.latch.replace(' ', "-"), self.node, self.held as u8);
         if age == FRESH {
             stem
         } else {

@@ -146,6 +146,7 @@ struct PulseFile {
 struct CellsFile {
     cells: Vec<String>,
     flavours: Option<Vec<String>>,
+    views: Option<Vec<String>>,
 }
 
 /// Cells to characterise, by short name, and the flavours to characterise them in.
@@ -153,6 +154,8 @@ struct CellsFile {
 pub struct CellList {
     pub cells: Vec<String>,
     pub flavours: Vec<Flavour>,
+    /// Views that a run without `--views` simulates
+    pub views: Vec<crate::view::View>,
 }
 
 /// Read the list of cells to characterise; without `flavours` it is R alone.
@@ -163,7 +166,7 @@ pub fn read_cells(path: &Path) -> Result<CellList> {
 }
 
 pub fn parse_cells(text: &str, name: &str) -> Result<CellList> {
-    let file: CellsFile = deserialize_keyed(text, name, &["cells", "flavours"])?;
+    let file: CellsFile = deserialize_keyed(text, name, &["cells", "flavours", "views"])?;
     if file.cells.is_empty() {
         bail!("{name}:{}: the cell list is empty", key_line(text, "cells"));
     }
@@ -182,7 +185,12 @@ pub fn parse_cells(text: &str, name: &str) -> Result<CellList> {
         Some(list) if list.is_empty() => bail!("{name}:{}: the flavour list is empty", key_line(text, "flavours")),
         Some(list) => parse_list(list).map_err(|e| anyhow::anyhow!("{name}:{}: {e}", key_line(text, "flavours")))?,
     };
-    Ok(CellList { cells: file.cells, flavours })
+    let views = match &file.views {
+        None => vec![crate::view::DEFAULT],
+        Some(list) if list.is_empty() => bail!("{name}:{}: the view list is empty", key_line(text, "views")),
+        Some(list) => crate::view::parse_list(list).map_err(|e| anyhow::anyhow!("{name}:{}: {e}", key_line(text, "views")))?,
+    };
+    Ok(CellList { cells: file.cells, flavours, views })
 }
 
 pub fn read_options(path: &Path) -> Result<Options> {
@@ -535,6 +543,7 @@ mod tests {
     fn a_cell_list_without_flavours_is_r() {
         let list = parse_cells("cells = [\"DHLx1\"]\n", "cells.toml").unwrap();
         assert_eq!(list.flavours, [Flavour::R]);
+        assert_eq!(list.views, [crate::view::View::Plain]);
         let list = parse_cells("cells = [\"DHLx1\"]\nflavours = [\"SL\", \"L\"]\n", "cells.toml").unwrap();
         assert_eq!(list.flavours, [Flavour::SL, Flavour::L]);
     }
@@ -552,6 +561,8 @@ mod tests {
         fails("cells = [\"DHLx1\"]\nflavours = []\n", "cells.toml:2: the flavour list is empty");
         fails("cells = [\"DHLx1\"]\nflavours = [\"R\", \"XL\"]\n", "cells.toml:2: no flavour XL");
         fails("cells = [\"DHLx1\"]\nflavours = [\"L\", \"L\"]\n", "cells.toml:2: flavour L is given twice");
+        fails("cells = [\"DHLx1\"]\nviews = []\n", "cells.toml:2: the view list is empty");
+        fails("cells = [\"DHLx1\"]\nviews = [\"plain\", \"layout\"]\n", "cells.toml:2: no view layout");
         fails("cells = [\"DHLx1\"]\nflavour = [\"L\"]\n", "cells.toml:2");
         fails("cells = \"DHLx1\"\n", "cells.toml:1:9: cannot read cells");
     }

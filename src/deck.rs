@@ -227,6 +227,8 @@ pub struct CellDeck<'a> {
     pub variation: Option<String>,
     /// Nodes measured before the strike, in the zero-charge reference deck only
     pub nodes: Vec<String>,
+    /// What the extracted view changed in the netlist; none in the plain view
+    pub view_note: Option<String>,
 }
 
 pub fn measure_names(judged: usize, nodes: usize) -> Vec<String> {

@@ -161,6 +161,8 @@ pub struct Scope {
     pub corners: BTreeSet<String>,
     /// Cells to compare, by short name and flavour; empty means every cell of either table
     pub cells: BTreeSet<(String, String)>,
+    /// Views to compare; empty means every view of either table
+    pub views: BTreeSet<String>,
     /// Ages to compare; empty means every age of either table
     pub ages: BTreeSet<String>,
     /// New corner to baseline corner, for corners of their own names
@@ -208,8 +210,9 @@ fn old_corner<'a>(scope: &'a Scope, corner: &'a str) -> &'a str {
 }
 
 fn in_scope(scope: &Scope, group: &Group, new_corners: &BTreeSet<String>) -> bool {
-    let Group { cell, flavour, corner, age } = group;
+    let Group { cell, flavour, view, corner, age } = group;
     (scope.cells.is_empty() || scope.cells.contains(&(cell.clone(), flavour.clone())))
+        && (scope.views.is_empty() || scope.views.contains(view))
         && (scope.ages.is_empty() || scope.ages.contains(age))
         && new_corners.contains(corner)
 }
@@ -356,7 +359,7 @@ fn diff_least(
     let mut old_by_group = BTreeMap::new();
     for corner in new_corners {
         for least in old_least.iter().filter(|l| l.corner == old_corner(scope, corner)) {
-            let group = Group::new(&least.cell, &least.flavour, corner, &least.age);
+            let group = Group::new(&least.cell, &least.flavour, &least.view, corner, &least.age);
             if in_scope(scope, &group, new_corners) {
                 old_by_group.insert(group, least);
             }
@@ -493,12 +496,12 @@ pub fn render(diff: &Diff, title: &str, unit: &str) -> String {
             );
         }
         for m in &diff.least_moved {
-            let Group { cell, flavour, corner, age } = &m.group;
+            let Group { cell, flavour, view, corner, age } = &m.group;
             let mark = if diff.extrapolated.contains_key(corner) { " (extrapolated)" } else { "" };
             let _ = writeln!(
                 s,
                 "{:<52} {:>10.5} {:>10.5} {:>+8.2} {:>8.2}  {}{mark}",
-                format!("least {cell} {flavour} {corner} {age}"),
+                format!("least {cell} {flavour}{} {corner} {age}", crate::table::shown_view(view)),
                 m.old,
                 m.new,
                 shift_pct(m.new, m.old),
@@ -619,7 +622,7 @@ mod tests {
 
         // An L row beside an R baseline of the same cell is a group with no baseline, not a move
         let d = run_diff(&[flavoured("L", 0.5)], &[flavoured("R", 0.7)], &Fake::new(&[]));
-        assert_eq!(d.unbaselined, [Group::new("DHLx1", "L", "tt", "fresh")]);
+        assert_eq!(d.unbaselined, [Group::new("DHLx1", "L", "plain", "tt", "fresh")]);
         assert_eq!((d.compared, d.moved.len(), d.removed.len(), d.least_removed.len(), d.count()), (0, 0, 1, 1, 2));
         assert_eq!(d.removed[0].flavour, "R");
 
@@ -630,7 +633,7 @@ mod tests {
         let d = diff((&new, &least_of(&new)), (&old, &least_of(&old)), &scope, &KitCards::new(), &Fake::new(&[])).unwrap();
         assert_eq!((d.compared, d.moved.len(), d.removed.len(), d.least_moved.len()), (1, 1, 0, 1));
         assert_eq!(d.moved[0].key.flavour, "L");
-        assert_eq!(d.least_moved[0].group, Group::new("DHLx1", "L", "tt", "fresh"));
+        assert_eq!(d.least_moved[0].group, Group::new("DHLx1", "L", "plain", "tt", "fresh"));
 
         // A miss of the L entry excuses the L least value only
         let all = Scope::default();
@@ -641,7 +644,7 @@ mod tests {
         assert_eq!((d.removed.len(), d.least_removed.len()), (1, 1), "without the miss the L row and least value are removed");
         assert_eq!((excused.missed.len(), excused.removed.len(), excused.least_removed.len(), excused.count()), (1, 0, 0, 0));
         let missed_r = Scope { missed: BTreeSet::from([flavoured("R", 0.7).key()]), ..Scope::default() };
-        assert_eq!(run(&missed_r).least_removed, [Group::new("DHLx1", "L", "tt", "fresh")], "an R miss does not excuse L");
+        assert_eq!(run(&missed_r).least_removed, [Group::new("DHLx1", "L", "plain", "tt", "fresh")], "an R miss does not excuse L");
     }
 
     #[test]
@@ -824,7 +827,7 @@ mod tests {
         hot.corner = "hot".into();
         let d = run_diff(&[hot], &old, &Fake::new(&[]));
         assert_eq!(d.count(), 0);
-        assert_eq!(d.unbaselined, [Group::new("DHLx1", "R", "hot", "fresh")]);
+        assert_eq!(d.unbaselined, [Group::new("DHLx1", "R", "plain", "hot", "fresh")]);
     }
 
     #[test]

@@ -113,7 +113,7 @@ impl CornerRun<'_> {
             corner: &c.corner.name,
             card: c.corner.card.display().to_string(),
             osdi: c.osdi.display().to_string(),
-            provenance: &c.provenance[&cell.subckt.name],
+            provenance: &c.provenance[&cell.id()],
             options: c.options,
             temp: c.corner.temp,
             vdd: c.corner.vdd,
@@ -130,6 +130,9 @@ impl CornerRun<'_> {
             aged: aged_deck,
             variation: varied.map(|v| v.label.clone()),
             nodes,
+            view_note: cell.layout.as_ref().map(|l| {
+                format!("extracted view of {}: {} resistors below 1 milliohm written as 0 V sources", l.file.display(), l.shorted)
+            }),
         };
         let age = aged.map_or(FRESH, |a| a.shift.name.as_str());
         let mut label = format!("{} {age} q={charge:.5} {} window x{window}", entry.label(&c.corner.name), polarity.name());

@@ -62,6 +62,11 @@ impl Flavour {
         pdk_root.join(format!("asap7/netlist/asap7sc7p5t_28_{}.cdl", self.name()))
     }
 
+    /// The flavour's netlist of every cell as extracted from its layout.
+    pub fn extracted(self, pdk_root: &Path) -> PathBuf {
+        pdk_root.join(format!("asap7/netlist/asap7sc7p5t_28_{}.sp", self.name()))
+    }
+
     /// The flavour's sequential Liberty of one kit corner (TT, FF or SS).
     pub fn liberty(self, flow_home: &Path, corner: &str) -> PathBuf {
         flow_home.join(format!("platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_{}_{corner}_nldm_220123.lib", self.liberty_tag()))

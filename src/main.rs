@@ -62,6 +62,9 @@ struct Selection {
     /// Flavours to run, of R, L and SL (default: every configured flavour)
     #[arg(long, value_delimiter = ',')]
     flavours: Vec<String>,
+    /// Views to run, of plain and extracted (default: the views of cells.toml)
+    #[arg(long, value_delimiter = ',')]
+    views: Vec<String>,
     /// Corners to run (default: every corner of the corner list)
     #[arg(long, value_delimiter = ',')]
     corners: Vec<String>,
@@ -75,6 +78,7 @@ impl Selection {
         setup::Selection {
             cells: self.cells.clone(),
             flavours: self.flavours.clone(),
+            views: self.views.clone(),
             corners: self.corners.clone(),
             ages: self.ages.clone(),
         }
@@ -152,6 +156,12 @@ enum Command {
         /// Flavours of the netlist's cells to check, of R, L and SL (default: every flavour it holds)
         #[arg(long, value_delimiter = ',')]
         flavours: Vec<String>,
+        /// Views to check, of plain and extracted; the extracted view reads the kit's layout netlist
+        #[arg(long, value_delimiter = ',', default_value = "plain")]
+        views: Vec<String>,
+        /// Ages to check, fresh or those of ageing.toml (default: fresh and every age)
+        #[arg(long, value_delimiter = ',')]
+        ages: Vec<String>,
         #[arg(long)]
         jobs: Option<usize>,
         #[arg(long, default_value = "config")]
@@ -321,12 +331,13 @@ impl Command {
                 let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join("spread");
                 spread_and_diff(&setup, &variation, &nominal, &runs, &out, &baseline, jobs, cache.folder())
             }
-            Command::Check { header, netlist, corner, flavours, jobs, config, out, baseline, spread, nominal, cache, engine } => {
+            Command::Check { header, netlist, corner, flavours, views, ages, jobs, config, out, baseline, spread, nominal, cache, engine } => {
                 let corner = match corner {
                     Some(c) => c,
                     None => std::env::var("SIGNOFF_CORNER").context("give --corner or set SIGNOFF_CORNER")?,
                 };
-                let mut setup = Setup::for_check(&header, &netlist, &corner, &flavours, &config)?;
+                let views = moat_watch::view::parse_list(&views)?;
+                let mut setup = Setup::for_check(&header, &netlist, &corner, &flavours, &views, &ages, &config)?;
                 setup.engine = engine.engine()?;
                 let base = match std::env::var_os("SIGNOFF_DIR") {
                     Some(dir) => PathBuf::from(dir),
@@ -345,6 +356,13 @@ impl Command {
                 match &stored {
                     Some(b) => setup.compare(&done, b, &out, &runs, jobs, cache.folder()).map(|_| ())?,
                     None => write_unbaselined(&done, &out)?,
+                }
+                // Record the extracted view against the baseline's plain view
+                if setup.views.contains(&moat_watch::view::View::Extracted) {
+                    let stored = stored.as_ref().context("the extracted view's ratio needs the baseline's plain least values")?;
+                    for (cell, ratio) in moat_watch::report::view_ratios(&done.least, &stored.least)? {
+                        println!("ratio_{cell} = {ratio:.4}");
+                    }
                 }
                 // Unconverged searches, misses and moved entries are judged by their figures
                 Ok(if done.figures.failed == 0 { ExitCode::SUCCESS } else { ExitCode::FAILURE })

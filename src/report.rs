@@ -100,10 +100,11 @@ pub fn sort_results(
             continue;
         }
         let Some(corner) = corners.iter().find(|c| c.name == r.corner) else { continue };
-        let Some(prov) = provenance.get(&(corner.name.clone(), e.cell.clone())) else { continue };
+        let Some(prov) = provenance.get(&(corner.name.clone(), e.cell_id())) else { continue };
         rows.push(Row {
             cell: short(&e.cell),
             flavour: crate::flavour::flavour_name(&e.cell).to_string(),
+            view: e.view.name().to_string(),
             latch: e.latch.clone(),
             node: e.node.clone(),
             held: e.held as u8,
@@ -142,15 +143,27 @@ pub fn sort_results(
 /// Compute the figures from the results and the written rows.
 ///
 /// A run of one flavour names each cell's figures by its short name; a run of several adds the flavour, as `DHLx1_L`.
-pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[String]) -> Figures {
-    let mut flavours: Vec<&str> = cells.iter().map(|c| crate::flavour::flavour_name(c)).collect();
+pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[(String, String)]) -> Figures {
+    let mut flavours: Vec<&str> = cells.iter().map(|(c, _)| crate::flavour::flavour_name(c)).collect();
     flavours.sort();
     flavours.dedup();
-    let several = flavours.len() > 1;
-    let name = |cell: &str, flavour: &str| if several { format!("{cell}_{flavour}") } else { cell.to_string() };
+    let mut views: Vec<&String> = cells.iter().map(|(_, v)| v).collect();
+    views.sort();
+    views.dedup();
+    let (several, several_views) = (flavours.len() > 1, views.len() > 1);
+    let name = |cell: &str, flavour: &str, view: &str| {
+        let mut name = cell.to_string();
+        if several {
+            name.push_str(&format!("_{flavour}"));
+        }
+        if several_views {
+            name.push_str(&format!("_{view}"));
+        }
+        name
+    };
     let mut f = Figures::default();
-    for cell in cells {
-        f.entries.insert(name(&short(cell), crate::flavour::flavour_name(cell)), 0);
+    for (cell, view) in cells {
+        f.entries.insert(name(&short(cell), crate::flavour::flavour_name(cell), view), 0);
     }
     for r in results {
         f.charge_error_pct = f.charge_error_pct.max(r.charge_error_pct);
@@ -170,15 +183,30 @@ pub fn figures(results: &[EntryResult], rows: &[Row], least: &[Least], cells: &[
         }
     }
     for row in rows {
-        *f.entries.entry(name(&row.cell, &row.flavour)).or_default() += 1;
+        *f.entries.entry(name(&row.cell, &row.flavour, &row.view)).or_default() += 1;
         let worst = f.worst_resolution_pct.map_or(row.resolution_pct, |w| w.max(row.resolution_pct));
         f.worst_resolution_pct = Some(worst);
     }
     for l in least.iter().filter(|l| l.age == "fresh") {
-        let q = f.least_fc.entry(name(&l.cell, &l.flavour)).or_insert(f64::INFINITY);
+        let q = f.least_fc.entry(name(&l.cell, &l.flavour, &l.view)).or_insert(f64::INFINITY);
         *q = q.min(l.qcrit);
     }
     f
+}
+
+/// Least fresh Qcrit of each extracted cell over that of its plain view in the baseline, by short cell name.
+///
+/// A cell whose plain value the baseline lacks gets no ratio and is named in the error.
+pub fn view_ratios(new: &[Least], baseline: &[Least]) -> Result<BTreeMap<String, f64>> {
+    let mut ratios = BTreeMap::new();
+    for l in new.iter().filter(|l| l.age == crate::nbti::FRESH && l.view == crate::view::View::Extracted.name()) {
+        let plain = baseline
+            .iter()
+            .find(|b| b.view == crate::view::View::Plain.name() && (&b.cell, &b.flavour, &b.corner, &b.age) == (&l.cell, &l.flavour, &l.corner, &l.age))
+            .with_context(|| format!("the baseline has no plain least value of {} {} {} fresh to compare the extracted view with", l.cell, l.flavour, l.corner))?;
+        ratios.insert(l.cell.clone(), l.qcrit / plain.qcrit);
+    }
+    Ok(ratios)
 }
 
 /// Path of the plot of least values in an output folder.
@@ -236,6 +264,7 @@ fn supply_rows(results: &[EntryResult]) -> Vec<SupplyRow> {
             Some(SupplyRow {
                 cell: short(&e.cell),
                 flavour: crate::flavour::flavour_name(&e.cell).to_string(),
+                view: e.view.name().to_string(),
                 latch: e.latch.clone(),
                 node: e.node.clone(),
                 held: e.held as u8,
@@ -402,7 +431,7 @@ mod tests {
         let dir = tempfile::tempdir().unwrap();
         let least = write(dir.path(), "fC", &rows, &misses, &[]).unwrap();
         assert!(least.is_empty());
-        let f = figures(&[good, missed, unconverged], &rows, &least, &["DHLx1_ASAP7_75t_R".to_string()]);
+        let f = figures(&[good, missed, unconverged], &rows, &least, &plain(&["DHLx1_ASAP7_75t_R"]));
         assert_eq!((f.unconverged, f.playback_misses, f.entries["DHLx1"]), (1, 1, 1));
         assert!(f.least_fc.is_empty());
         assert!(!f.clean());
@@ -445,7 +474,7 @@ mod tests {
         let l = Row { flavour: "L".into(), qcrit: 0.80, ..r.clone() };
         let rows = [r.clone(), l.clone(), Row { node: "net088".into(), qcrit: 1.04, ..r.clone() }];
         let least = crate::table::least(&rows, &BTreeSet::new());
-        let both = ["DHLx1_ASAP7_75t_R".to_string(), "DHLx1_ASAP7_75t_L".to_string()];
+        let both = plain(&["DHLx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_L"]);
         let f = figures(&[], &rows, &least, &both);
         assert_eq!(f.entries, BTreeMap::from([("DHLx1_L".to_string(), 1), ("DHLx1_R".to_string(), 2)]));
         assert_eq!(f.least_fc, BTreeMap::from([("DHLx1_L".to_string(), 0.80), ("DHLx1_R".to_string(), 0.70)]));
@@ -453,13 +482,53 @@ mod tests {
         // One flavour keeps the short names that the sign-off rows use, however many cells it runs
         let f = figures(&[], &[l.clone()], &crate::table::least(&[l], &BTreeSet::new()), &both[1..]);
         assert_eq!((f.entries["DHLx1"], f.least_fc["DHLx1"]), (1, 0.80));
-        let two = ["DHLx1_ASAP7_75t_R".to_string(), "DLLx2_ASAP7_75t_R".to_string()];
+        let two = plain(&["DHLx1_ASAP7_75t_R", "DLLx2_ASAP7_75t_R"]);
         let f = figures(&[], &[r.clone()], &[], &two);
         assert_eq!(f.entries, BTreeMap::from([("DHLx1".to_string(), 1), ("DLLx2".to_string(), 0)]));
 
         // A cell of several flavours with no written row still gets its own zero
-        let f = figures(&[], &[r], &[], &["DHLx1_ASAP7_75t_L".to_string(), "DHLx1_ASAP7_75t_SL".to_string(), "DHLx1_ASAP7_75t_R".to_string()]);
+        let f = figures(&[], &[r], &[], &plain(&["DHLx1_ASAP7_75t_L", "DHLx1_ASAP7_75t_SL", "DHLx1_ASAP7_75t_R"]));
         assert_eq!(f.entries, BTreeMap::from([("DHLx1_L".to_string(), 0), ("DHLx1_R".to_string(), 1), ("DHLx1_SL".to_string(), 0)]));
+    }
+
+    #[test]
+    fn the_view_ratio_is_extracted_over_plain_and_needs_the_plain_value() {
+        let least = |view: &str, q: f64| Least {
+            cell: "DHLx1".into(),
+            flavour: "R".into(),
+            view: view.into(),
+            corner: "tt".into(),
+            age: "fresh".into(),
+            qcrit: q,
+            latch: "latch".into(),
+            node: "MH".into(),
+            held: 0,
+            clock: 1,
+        };
+        // 1.112 / 0.701 by hand: 1.58631
+        let ratios = view_ratios(&[least("extracted", 1.112)], &[least("plain", 0.701), least("extracted", 2.0)]).unwrap();
+        assert!((ratios["DHLx1"] - 1.58631).abs() < 1e-5, "{ratios:?}");
+        let aged = Least { age: "10y".into(), ..least("plain", 0.5) };
+        let err = view_ratios(&[least("extracted", 1.112)], &[least("extracted", 1.0), aged]).unwrap_err().to_string();
+        assert!(err.contains("no plain least value of DHLx1 R tt"), "{err}");
+    }
+
+    fn plain(cells: &[&str]) -> Vec<(String, String)> {
+        cells.iter().map(|c| (c.to_string(), "plain".to_string())).collect()
+    }
+
+    #[test]
+    fn figures_of_two_views_name_the_view_and_one_view_keeps_the_short_names() {
+        let r = crate::table::tests::row("DHLx1", "MH", 0.70);
+        let x = Row { view: "extracted".into(), qcrit: 1.11, ..r.clone() };
+        let rows = [r.clone(), x.clone()];
+        let least = crate::table::least(&rows, &BTreeSet::new());
+        let cells = [("DHLx1_ASAP7_75t_R".to_string(), "plain".to_string()), ("DHLx1_ASAP7_75t_R".to_string(), "extracted".to_string())];
+        let f = figures(&[], &rows, &least, &cells);
+        assert_eq!(f.entries, BTreeMap::from([("DHLx1_extracted".to_string(), 1), ("DHLx1_plain".to_string(), 1)]));
+        assert_eq!(f.least_fc, BTreeMap::from([("DHLx1_extracted".to_string(), 1.11), ("DHLx1_plain".to_string(), 0.70)]));
+        let f = figures(&[], &[x.clone()], &crate::table::least(&[x], &BTreeSet::new()), &cells[1..]);
+        assert_eq!((f.entries["DHLx1"], f.least_fc["DHLx1"]), (1, 1.11));
     }
 
     #[test]

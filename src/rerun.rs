@@ -6,7 +6,10 @@ use crate::digest::file_sha;
 use crate::diff::{Cause, Rerun, RerunJob, Rerunner};
 use crate::engine::Engine;
 use crate::kit::{read_pin_roles, ChargeUnit};
-use crate::flavour::flavour_name;
+use crate::flavour::{flavour_name, Flavour};
+use crate::layout::Layout;
+use crate::netlist::Subckt;
+use crate::view::View;
 use crate::netlist::{read_subckt, short_name, subckt_names};
 use crate::pool::{ngspice_version, Pool};
 use crate::card::read_model;
@@ -65,6 +68,23 @@ fn full_name(netlist: &Path, cell: &str, flavour: &str) -> Result<String> {
         .with_context(|| format!("{}: no subcircuit for cell {cell} of flavour {flavour}", netlist.display()))
 }
 
+/// Read a row's cell from a recorded netlist in the row's view, without its pin roles yet.
+///
+/// An extracted row records the layout netlist, which is matched with the flavour's plain
+/// netlist of the kit, as the run that wrote the row matched it.
+fn read_view(netlist: &Path, cell: &str, flavour: &str, view: &str) -> Result<(String, Subckt, Option<Layout>)> {
+    let name = full_name(netlist, cell, flavour)?;
+    match View::parse(view)? {
+        View::Plain => Ok((name.clone(), read_subckt(netlist, &name)?, None)),
+        View::Extracted => {
+            let pdk = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set, so the plain netlist of an extracted row can't be found")?;
+            let plain = read_subckt(&Flavour::parse(flavour)?.netlist(Path::new(&pdk)), &name)?;
+            let layout = Layout::read(netlist, &plain)?;
+            Ok((name, plain, Some(layout)))
+        }
+    }
+}
+
 impl BenchRerunner {
     /// Take the new row's inputs and put one candidate back to its baseline value.
     fn inputs(&self, job: &RerunJob, ngspice: &str) -> Result<Inputs> {
@@ -105,8 +125,9 @@ impl BenchRerunner {
             }
             Cause::Netlist => {
                 let netlist = PathBuf::from(&old.netlist);
-                let subckt = read_subckt(&netlist, &full_name(&netlist, &old.cell, &old.flavour)?)?;
-                if subckt.sha256() != old.netlist_sha {
+                let (_, subckt, layout) = read_view(&netlist, &old.cell, &old.flavour, &old.view)?;
+                let sha = layout.map_or_else(|| subckt.sha256(), |l| l.sha);
+                if sha != old.netlist_sha {
                     bail!("the recorded netlist {} no longer holds the recorded cell", netlist.display());
                 }
                 inputs.netlist = netlist;
@@ -122,10 +143,13 @@ impl BenchRerunner {
     /// Search one entry with the given inputs, starting warm from the baseline value.
     fn search(&self, job: &RerunJob, inputs: &Inputs, pool: &Pool) -> Result<Rerun> {
         let (new, old) = (job.new, job.old);
-        let name = full_name(&inputs.netlist, &new.cell, &new.flavour)?;
-        let subckt = read_subckt(&inputs.netlist, &name)?;
+        let (name, subckt, layout) = read_view(&inputs.netlist, &new.cell, &new.flavour, &new.view)?;
         let liberty = self.libraries.get(&new.flavour).with_context(|| format!("no Liberty of flavour {} for {name}", new.flavour))?;
-        let cell = Cell::new(subckt, read_pin_roles(liberty, &name)?)?;
+        let roles = read_pin_roles(liberty, &name)?;
+        let cell = match layout {
+            None => Cell::new(subckt, roles)?,
+            Some(layout) => Cell::extracted(layout, roles)?,
+        };
         let entry = cell
             .entries(&inputs.pulse)?
             .into_iter()
@@ -150,7 +174,7 @@ impl BenchRerunner {
             options: &inputs.options,
             pulse: &inputs.pulse,
             osdi: &inputs.osdi,
-            provenance: BTreeMap::from([(name, provenance)]),
+            provenance: BTreeMap::from([(cell.id(), provenance)]),
             pool,
             deck_dir: self.run_dir.join("decks"),
             ages: BTreeMap::new(),

@@ -24,6 +24,8 @@ use crate::entry_deck::CornerRun;
 use crate::nbti::FRESH;
 use crate::run::run_all;
 use crate::stress::{pmos_model, AgeShift};
+use crate::layout::Layout;
+use crate::view::{self, View};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -127,6 +129,8 @@ pub fn select<'a>(configured: &'a [String], wanted: &[String], what: &str) -> Re
 pub struct Selection {
     pub cells: Vec<String>,
     pub flavours: Vec<String>,
+    /// Views by name; empty takes the configured ones
+    pub views: Vec<String>,
     pub corners: Vec<String>,
     pub ages: Vec<String>,
 }
@@ -142,6 +146,8 @@ pub struct Setup {
     pub provenance: Vec<BTreeMap<String, Provenance>>,
     /// Flavours of the cells, in run order
     pub flavours: Vec<Flavour>,
+    /// Views of the cells, in run order within each flavour
+    pub views: Vec<View>,
     /// Kit Liberty that gives each flavour's pin roles, by flavour name
     pub libraries: BTreeMap<String, PathBuf>,
     /// Ageing model and the ages run after each fresh entry
@@ -217,12 +223,30 @@ fn cells_and_provenance(
     liberty: &Path,
     corners: &[Corner],
     common: &Common,
+    views: &[View],
+    extracted: &Path,
 ) -> Result<FlavourCells> {
     let mut cells = Vec::new();
-    for name in names {
-        let subckt = read_subckt(netlist, name)?;
-        let roles = read_pin_roles(liberty, name)?;
-        cells.push(Cell::new(subckt, roles)?);
+    let mut files = BTreeMap::new();
+    for view in views {
+        let layout_text = match view {
+            View::Plain => None,
+            View::Extracted => Some(
+                std::fs::read_to_string(extracted)
+                    .with_context(|| format!("{}: cannot read the extracted netlist", extracted.display()))?,
+            ),
+        };
+        for name in names {
+            let subckt = read_subckt(netlist, name)?;
+            let roles = read_pin_roles(liberty, name)?;
+            let cell = match &layout_text {
+                None => Cell::new(subckt, roles)?,
+                Some(text) => Cell::extracted(Layout::parse(text, extracted, &subckt)?, roles)?,
+            };
+            let file = if cell.layout.is_some() { extracted } else { netlist };
+            files.insert(cell.id(), file.display().to_string());
+            cells.push(cell);
+        }
     }
     let mut provenance = Vec::new();
     for corner in corners {
@@ -231,10 +255,10 @@ fn cells_and_provenance(
             .iter()
             .map(|c| {
                 (
-                    c.subckt.name.clone(),
+                    c.id(),
                     Provenance {
                         card_sha: card_sha.clone(),
-                        netlist: netlist.display().to_string(),
+                        netlist: files[&c.id()].clone(),
                         netlist_sha: c.netlist_sha.clone(),
                         osdi_sha: common.osdi_sha.clone(),
                         ngspice: common.ngspice.clone(),
@@ -271,6 +295,10 @@ impl Setup {
         let configured = read_cells(&config.join("cells.toml"))?;
         let names = select_cells(&configured.cells, &selection.cells)?;
         let flavours = select_flavours(&configured.flavours, &selection.flavours)?;
+        let views = match selection.views.is_empty() {
+            true => configured.views.clone(),
+            false => view::parse_list(&selection.views)?,
+        };
         let (pdk, flow) = (&common.pdk, &common.flow);
 
         let listed = run_corners(config, &common, &flavours)?;
@@ -287,7 +315,7 @@ impl Setup {
             let full: Vec<String> = names.iter().map(|n| flavour.cell(n)).collect();
             let full: Vec<&String> = full.iter().collect();
             let liberty = &libraries[flavour.name()];
-            parts.push(cells_and_provenance(&flavour.netlist(pdk), &full, liberty, &selected, &common)?);
+            parts.push(cells_and_provenance(&flavour.netlist(pdk), &full, liberty, &selected, &common, &views, &flavour.extracted(pdk))?);
         }
         let (cells, provenance) = join_flavours(parts, selected.len());
         Setup::assemble(common, selected, cells, provenance, flavours, libraries, &selection.ages)
@@ -343,7 +371,14 @@ impl Setup {
                 pmos.push(cards);
             }
         }
+        let mut views = Vec::new();
+        for cell in &cells {
+            if !views.contains(&cell.view) {
+                views.push(cell.view);
+            }
+        }
         Ok(Setup {
+            views,
             options: common.options,
             pulse: common.pulse,
             osdi: common.osdi,
@@ -424,7 +459,17 @@ impl Setup {
     }
 
     /// Read one corner from a signoff header and every cell of its netlist, each in the flavour its name gives.
-    pub fn for_check(header: &Path, netlist: &Path, corner: &str, wanted: &[String], config: &Path) -> Result<Setup> {
+    ///
+    /// The extracted view reads each cell's layout netlist from the kit and matches it with the cell of `netlist`.
+    pub fn for_check(
+        header: &Path,
+        netlist: &Path,
+        corner: &str,
+        wanted: &[String],
+        views: &[View],
+        ages: &[String],
+        config: &Path,
+    ) -> Result<Setup> {
         let common = Common::read(config, None)?;
         let spice = read_spice_header(header)?;
         if !kit_corners(&common.pdk, &common.flow, flavour::DEFAULT).iter().any(|k| k.name == corner) {
@@ -462,10 +507,11 @@ impl Setup {
         let mut parts = Vec::new();
         for flavour in &flavours {
             let own: Vec<&String> = names.iter().filter(|n| Flavour::of_cell(n) == Some(*flavour)).collect();
-            parts.push(cells_and_provenance(netlist, &own, &libraries[flavour.name()], &corners, &common)?);
+            let extracted = flavour.extracted(&common.pdk);
+            parts.push(cells_and_provenance(netlist, &own, &libraries[flavour.name()], &corners, &common, views, &extracted)?);
         }
         let (cells, provenance) = join_flavours(parts, corners.len());
-        Setup::assemble(common, corners, cells, provenance, flavours, libraries, &[])
+        Setup::assemble(common, corners, cells, provenance, flavours, libraries, ages)
     }
 
     /// Provenance of every cell at every corner, by corner and cell name.
@@ -596,7 +642,7 @@ impl Setup {
         }
         std::fs::rename(&staging, out).with_context(|| format!("{}: cannot write", out.display()))?;
 
-        let names: Vec<String> = self.cells.iter().map(|c| c.subckt.name.clone()).collect();
+        let names: Vec<(String, String)> = self.cells.iter().map(|c| (c.subckt.name.clone(), c.view.name().to_string())).collect();
         let figures = report::figures(&results, &rows, &least, &names);
         for miss in &misses {
             eprintln!("miss {}: {} {}", miss.key(), miss.kind, miss.measured);
@@ -617,7 +663,8 @@ impl Setup {
         let command = std::iter::once(program).chain(args.iter().skip(1).cloned()).collect::<Vec<_>>().join(" ");
         Coverage {
             command,
-            cells: self.cells.iter().map(|c| c.subckt.name.clone()).collect(),
+            cells: self.cells.iter().filter(|c| c.view == self.views[0]).map(|c| c.subckt.name.clone()).collect(),
+            views: self.views.iter().map(|v| v.name().to_string()).collect(),
             corners: self.corners.iter().map(|c| c.name.clone()).collect(),
             ages: self.age_names(),
             entries: self.cells.iter().zip(lists).map(|(c, list)| (c.subckt.name.clone(), list.len())).collect(),
@@ -646,6 +693,7 @@ impl Setup {
         let scope = Scope {
             corners: self.corners.iter().map(|c| c.name.clone()).collect(),
             cells: self.cells.iter().map(|c| flavour::cell_and_flavour(&c.subckt.name)).collect(),
+            views: self.views.iter().map(|v| v.name().to_string()).collect(),
             ages: self.age_names().into_iter().collect(),
             pairs: BTreeMap::new(),
             missed: done.misses.iter().map(Miss::key).collect(),
@@ -733,14 +781,16 @@ pub fn diff_tables(
     let missed = if misses.is_file() { table::read_misses(&misses)?.iter().map(Miss::key).collect() } else { Default::default() };
     // Compare the cells, corners and ages that the new run covered, else those its table holds
     let coverage = Coverage::path(new_table.parent().unwrap_or(Path::new(".")));
-    let (cells, corners, ages) = if coverage.is_file() {
+    let (cells, views, corners, ages) = if coverage.is_file() {
         let c = Coverage::read(new_table.parent().unwrap_or(Path::new(".")))?;
-        (c.cells.iter().map(|n| flavour::cell_and_flavour(n)).collect(), c.corners.into_iter().collect(), c.ages.into_iter().collect())
+        let cells = c.cells.iter().map(|n| flavour::cell_and_flavour(n)).collect();
+        (cells, c.views.into_iter().collect(), c.corners.into_iter().collect(), c.ages.into_iter().collect())
     } else {
         let column = |f: fn(&Row) -> &String| new_rows.iter().map(|r| f(r).clone()).collect();
-        (new_rows.iter().map(|r| (r.cell.clone(), r.flavour.clone())).collect(), column(|r| &r.corner), column(|r| &r.age))
+        let cells = new_rows.iter().map(|r| (r.cell.clone(), r.flavour.clone())).collect();
+        (cells, column(|r| &r.view), column(|r| &r.corner), column(|r| &r.age))
     };
-    let scope = Scope { corners, cells, ages, pairs, missed };
+    let scope = Scope { corners, cells, views, ages, pairs, missed };
 
     let run_dir = out.parent().unwrap_or(Path::new(".")).join("runs").join("diff");
     let rerunner = BenchRerunner {

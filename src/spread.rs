@@ -10,6 +10,7 @@ use crate::plot::{self, Histogram, PLOTS};
 use crate::pool::{pool_size, Pool};
 use crate::report::{self, round_charge};
 use crate::cell::{Cell, Entry};
+use crate::view::View;
 use crate::entry_deck::{CornerRun, Varied};
 use crate::oracle::{play_varied, search_varied, Sampled};
 use crate::stress::{shifts_of, AgeShift, Aged};
@@ -41,6 +42,7 @@ pub struct SpreadRow {
     pub kind: String,
     pub cell: String,
     pub flavour: String,
+    pub view: String,
     /// For a least row, the entry that gave the least sample value
     pub latch: String,
     pub node: String,
@@ -77,7 +79,7 @@ pub struct SpreadRow {
 }
 
 pub const SPREAD_FIELDS: &[&str] = &[
-    "kind", "cell", "flavour", "latch", "node", "held", "clock", "corner", "vdd", "temp", "age", "dvth_mv", "nominal", "samples",
+    "kind", "cell", "flavour", "view", "latch", "node", "held", "clock", "corner", "vdd", "temp", "age", "dvth_mv", "nominal", "samples",
     "seed", "mean", "std", "least", "greatest", "least_sample", "least_lo", "least_hi", "card", "card_sha", "osdi_sha",
     "ngspice", "options", "netlist_sha", "pulse", "ageing_sha", "variation_sha", "bench_sha", "deck",
 ];
@@ -86,9 +88,9 @@ impl SpreadRow {
     /// Kind and key; a least row's key names only its cell, flavour, corner and age.
     pub fn id(&self) -> (String, Key) {
         if self.kind == LEAST {
-            (self.kind.clone(), Key::new(&self.cell, &self.flavour, "", "", 0, 0, &self.corner, &self.age))
+            (self.kind.clone(), Key::new(&self.cell, &self.flavour, &self.view, "", "", 0, 0, &self.corner, &self.age))
         } else {
-            (self.kind.clone(), Key::new(&self.cell, &self.flavour, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age))
+            (self.kind.clone(), Key::new(&self.cell, &self.flavour, &self.view, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age))
         }
     }
 
@@ -102,7 +104,7 @@ impl SpreadRow {
     }
 
     pub fn group(&self) -> table::Group {
-        table::Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
+        table::Group::new(&self.cell, &self.flavour, &self.view, &self.corner, &self.age)
     }
 
     /// The row with the statistics of its samples and its nominal value.
@@ -124,6 +126,7 @@ impl SpreadRow {
         Row {
             cell: self.cell.clone(),
             flavour: self.flavour.clone(),
+            view: self.view.clone(),
             latch: self.latch.clone(),
             node: self.node.clone(),
             held: self.held,
@@ -492,9 +495,11 @@ impl Study<'_> {
         write_spread(&staging.join(SPREAD_CSV), None, &unit, &rows)?;
         table::write_misses(&staging.join(SPREAD_MISSES), &misses)?;
         setup.coverage(&lists).write_file(&staging.join(SPREAD_COVERAGE), "moat-watch spread")?;
-        for (table::Group { cell, flavour, corner, age }, values, nominal_least) in &plots {
-            let title = format!("{cell} {flavour} {corner} {age}: least Qcrit over {samples} samples, seed {}", variation.seed);
-            let path = staging.join(PLOTS).join(format!("{cell}_{flavour}_{corner}_{age}.svg"));
+        for (table::Group { cell, flavour, view, corner, age }, values, nominal_least) in &plots {
+            // Keep the plain view's names as they were before the views
+            let (shown, stem) = if view == View::Plain.name() { (String::new(), String::new()) } else { (format!(" {view}"), format!("_{view}")) };
+            let title = format!("{cell} {flavour}{shown} {corner} {age}: least Qcrit over {samples} samples, seed {}", variation.seed);
+            let path = staging.join(PLOTS).join(format!("{cell}_{flavour}{stem}_{corner}_{age}.svg"));
             plot::write_svg(&path, &Histogram { title: &title, unit: &unit, values, nominal: *nominal_least })?;
         }
         place(&staging, out)?;
@@ -512,7 +517,7 @@ impl Study<'_> {
     fn stamp(&self, job: &Job, age: usize, provenance: &BTreeMap<(String, String), Provenance>) -> Result<SpreadRow> {
         let setup = self.setup;
         let corner = &setup.corners[job.corner];
-        let prov = provenance.get(&(corner.name.clone(), job.cell.subckt.name.clone())).context("provenance of the cell")?;
+        let prov = provenance.get(&(corner.name.clone(), job.cell.id())).context("provenance of the cell")?;
         let aged = match age {
             0 => None,
             _ => {
@@ -526,6 +531,7 @@ impl Study<'_> {
             kind: ENTRY.to_string(),
             cell: short_name(&e.cell).to_string(),
             flavour: crate::flavour::flavour_name(&e.cell).to_string(),
+            view: e.view.name().to_string(),
             latch: e.latch.clone(),
             node: e.node.clone(),
             held: e.held as u8,
@@ -816,6 +822,7 @@ impl SpreadDiff {
 pub struct SpreadScope {
     /// Cells by short name and flavour
     pub cells: BTreeSet<(String, String)>,
+    pub views: BTreeSet<String>,
     pub corners: BTreeSet<String>,
     pub ages: BTreeSet<String>,
     /// Groups with a miss, whose rows are left out
@@ -824,7 +831,10 @@ pub struct SpreadScope {
 
 impl SpreadScope {
     fn covers(&self, row: &SpreadRow) -> bool {
-        self.cells.contains(&(row.cell.clone(), row.flavour.clone())) && self.corners.contains(&row.corner) && self.ages.contains(&row.age)
+        self.cells.contains(&(row.cell.clone(), row.flavour.clone()))
+            && self.views.contains(&row.view)
+            && self.corners.contains(&row.corner)
+            && self.ages.contains(&row.age)
     }
 }
 
@@ -949,6 +959,7 @@ pub fn compare(done: &SpreadDone, setup: &Setup, baseline: &Path, out: &Path, ki
     }
     let scope = SpreadScope {
         cells: setup.cells.iter().map(|c| crate::flavour::cell_and_flavour(&c.subckt.name)).collect(),
+        views: setup.views.iter().map(|v| v.name().to_string()).collect(),
         corners: setup.corners.iter().map(|c| c.name.clone()).collect(),
         ages: setup.age_names().into_iter().collect(),
         missed: done.misses.iter().map(Miss::group).collect(),
@@ -1010,7 +1021,7 @@ pub fn update_baseline(run: &Path, dir: &Path) -> Result<Vec<String>> {
     lines.push(format!("replaced {} groups of the spread baseline; kept {} rows of other groups", covered.len(), kept.len()));
     let mut merged: Vec<SpreadRow> = kept.into_iter().chain(rows).collect();
     merged.sort_by(|a, b| {
-        (&a.corner, &a.cell, &a.flavour, &a.age, &a.kind).cmp(&(&b.corner, &b.cell, &b.flavour, &b.age, &b.kind)).then(a.id().cmp(&b.id()))
+        (&a.corner, &a.cell, &a.flavour, &a.view, &a.age, &a.kind).cmp(&(&b.corner, &b.cell, &b.flavour, &b.view, &b.age, &b.kind)).then(a.id().cmp(&b.id()))
     });
     std::fs::create_dir_all(dir).with_context(|| format!("{}: cannot make the folder", dir.display()))?;
     let note = format!("written by moat-watch baseline from the spread `{}`", coverage.command);
@@ -1028,6 +1039,7 @@ mod tests {
             kind: kind.into(),
             cell: "DHLx1".into(),
             flavour: "R".into(),
+            view: "plain".into(),
             latch: "latch".into(),
             node: node.into(),
             held: 0,
@@ -1078,6 +1090,7 @@ mod tests {
     fn scope() -> SpreadScope {
         SpreadScope {
             cells: [("DHLx1".to_string(), "R".to_string())].into(),
+            views: ["plain".to_string()].into(),
             corners: ["tt".to_string()].into(),
             ages: ["fresh".to_string()].into(),
             missed: BTreeSet::new(),
@@ -1162,7 +1175,7 @@ mod tests {
 
         // A group with a miss reports its absent rows as missed, not removed
         let mut missed = scope();
-        missed.missed.insert(table::Group::new("DHLx1", "R", "tt", "fresh"));
+        missed.missed.insert(table::Group::new("DHLx1", "R", "plain", "tt", "fresh"));
         let d = diff_spread(&new[..1], &old, &missed, &KitCards::new());
         assert_eq!((d.removed.len(), d.missed.len()), (0, 2));
 
@@ -1352,6 +1365,7 @@ mod tests {
         Coverage {
             command: "moat-watch spread --cells DHLx1 --corners tt --ages fresh".into(),
             cells: vec!["DHLx1_ASAP7_75t_R".into()],
+            views: vec!["plain".into()],
             corners: vec!["tt".into()],
             ages: vec!["fresh".into()],
             entries: BTreeMap::from([("DHLx1_ASAP7_75t_R".to_string(), per_cell)]),
@@ -1386,6 +1400,7 @@ mod tests {
         let miss = Miss {
             cell: "DHLx1".into(),
             flavour: "R".into(),
+            view: "plain".into(),
             latch: "latch".into(),
             node: "MS".into(),
             held: 0,

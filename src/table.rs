@@ -11,6 +11,7 @@ use std::path::{Path, PathBuf};
 pub struct Row {
     pub cell: String,
     pub flavour: String,
+    pub view: String,
     pub latch: String,
     pub node: String,
     pub held: u8,
@@ -43,11 +44,21 @@ pub struct Row {
     pub deck: String,
 }
 
-/// Cell, flavour, latch, node, held, clock, corner and age: what the diff keys an entry by.
+/// Name a view after the flavour in messages; the plain view, which every table held before the views, goes unnamed.
+pub fn shown_view(view: &str) -> String {
+    if view == crate::view::DEFAULT.name() {
+        String::new()
+    } else {
+        format!(" {view}")
+    }
+}
+
+/// Cell, flavour, view, latch, node, held, clock, corner and age: what the diff keys an entry by.
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Key {
     pub cell: String,
     pub flavour: String,
+    pub view: String,
     pub latch: String,
     pub node: String,
     pub held: u8,
@@ -58,21 +69,22 @@ pub struct Key {
 
 impl std::fmt::Display for Key {
     fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
-        write!(f, "{} {} {} {} held {} clock {} {} {}", self.cell, self.flavour, self.latch, self.node, self.held, self.clock, self.corner, self.age)
+        write!(f, "{} {}{} {} {} held {} clock {} {} {}", self.cell, self.flavour, shown_view(&self.view), self.latch, self.node, self.held, self.clock, self.corner, self.age)
     }
 }
 
 impl Key {
     /// Cell, flavour, corner and age of the entry.
     pub fn group(&self) -> Group {
-        Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
+        Group::new(&self.cell, &self.flavour, &self.view, &self.corner, &self.age)
     }
 
     #[allow(clippy::too_many_arguments)]
-    pub fn new(cell: &str, flavour: &str, latch: &str, node: &str, held: u8, clock: u8, corner: &str, age: &str) -> Key {
+    pub fn new(cell: &str, flavour: &str, view: &str, latch: &str, node: &str, held: u8, clock: u8, corner: &str, age: &str) -> Key {
         Key {
             cell: cell.to_string(),
             flavour: flavour.to_string(),
+            view: view.to_string(),
             latch: latch.to_string(),
             node: node.to_string(),
             held,
@@ -83,24 +95,25 @@ impl Key {
     }
 }
 
-/// Cell, flavour, corner and age: the entries that one least value covers.
+/// Cell, flavour, view, corner and age: the entries that one least value covers.
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Group {
     pub cell: String,
     pub flavour: String,
+    pub view: String,
     pub corner: String,
     pub age: String,
 }
 
 impl Group {
-    pub fn new(cell: &str, flavour: &str, corner: &str, age: &str) -> Group {
-        Group { cell: cell.to_string(), flavour: flavour.to_string(), corner: corner.to_string(), age: age.to_string() }
+    pub fn new(cell: &str, flavour: &str, view: &str, corner: &str, age: &str) -> Group {
+        Group { cell: cell.to_string(), flavour: flavour.to_string(), view: view.to_string(), corner: corner.to_string(), age: age.to_string() }
     }
 }
 
 impl std::fmt::Display for Group {
     fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
-        write!(f, "{} {} {} {}", self.cell, self.flavour, self.corner, self.age)
+        write!(f, "{} {}{} {} {}", self.cell, self.flavour, shown_view(&self.view), self.corner, self.age)
     }
 }
 
@@ -139,12 +152,12 @@ impl Row {
     }
 
     pub fn key(&self) -> Key {
-        Key::new(&self.cell, &self.flavour, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
+        Key::new(&self.cell, &self.flavour, &self.view, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }
 
     /// Cell, flavour, corner and age: the group that one least value covers.
     pub fn group(&self) -> Group {
-        Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
+        Group::new(&self.cell, &self.flavour, &self.view, &self.corner, &self.age)
     }
 }
 
@@ -153,6 +166,7 @@ impl Row {
 pub struct Least {
     pub cell: String,
     pub flavour: String,
+    pub view: String,
     pub corner: String,
     pub age: String,
     pub qcrit: f64,
@@ -164,12 +178,12 @@ pub struct Least {
 
 impl Least {
     pub fn group(&self) -> Group {
-        Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
+        Group::new(&self.cell, &self.flavour, &self.view, &self.corner, &self.age)
     }
 
     /// Key of the entry that gave the least value.
     pub fn entry_key(&self) -> Key {
-        Key::new(&self.cell, &self.flavour, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
+        Key::new(&self.cell, &self.flavour, &self.view, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }
 }
 
@@ -178,6 +192,7 @@ impl Least {
 pub struct Miss {
     pub cell: String,
     pub flavour: String,
+    pub view: String,
     pub latch: String,
     pub node: String,
     pub held: u8,
@@ -194,6 +209,7 @@ impl Miss {
         Miss {
             cell: key.cell.clone(),
             flavour: key.flavour.clone(),
+            view: key.view.clone(),
             latch: key.latch.clone(),
             node: key.node.clone(),
             held: key.held,
@@ -206,12 +222,12 @@ impl Miss {
     }
 
     pub fn key(&self) -> Key {
-        Key::new(&self.cell, &self.flavour, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
+        Key::new(&self.cell, &self.flavour, &self.view, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }
 
     /// Cell, flavour, corner and age, whose least value the miss withholds.
     pub fn group(&self) -> Group {
-        Group::new(&self.cell, &self.flavour, &self.corner, &self.age)
+        Group::new(&self.cell, &self.flavour, &self.view, &self.corner, &self.age)
     }
 }
 
@@ -220,6 +236,7 @@ impl Miss {
 pub struct SupplyRow {
     pub cell: String,
     pub flavour: String,
+    pub view: String,
     pub latch: String,
     pub node: String,
     pub held: u8,
@@ -261,6 +278,7 @@ pub fn least(rows: &[Row], withheld: &BTreeSet<Group>) -> Vec<Least> {
         .map(|r| Least {
             cell: r.cell.clone(),
             flavour: r.flavour.clone(),
+            view: r.view.clone(),
             corner: r.corner.clone(),
             age: r.age.clone(),
             qcrit: r.qcrit,
@@ -309,14 +327,14 @@ pub(crate) fn write_csv_after<T: Serialize>(path: &Path, first: Option<&str>, fi
 }
 
 pub const ROW_FIELDS: &[&str] = &[
-    "cell", "flavour", "latch", "node", "held", "node_level", "clock", "corner", "card", "vdd", "temp", "extrapolated", "age",
+    "cell", "flavour", "view", "latch", "node", "held", "node_level", "clock", "corner", "card", "vdd", "temp", "extrapolated", "age",
     "dvth_mv", "qcrit", "lo", "hi", "resolution_pct", "polarity", "runs", "converged", "card_sha", "osdi",
     "osdi_sha", "ngspice", "options", "netlist", "netlist_sha", "pulse", "ageing_sha", "bench_sha", "deck",
 ];
-pub const LEAST_FIELDS: &[&str] = &["cell", "flavour", "corner", "age", "qcrit", "latch", "node", "held", "clock"];
-pub const MISS_FIELDS: &[&str] = &["cell", "flavour", "latch", "node", "held", "clock", "corner", "age", "kind", "measured"];
+pub const LEAST_FIELDS: &[&str] = &["cell", "flavour", "view", "corner", "age", "qcrit", "latch", "node", "held", "clock"];
+pub const MISS_FIELDS: &[&str] = &["cell", "flavour", "view", "latch", "node", "held", "clock", "corner", "age", "kind", "measured"];
 pub const SUPPLY_FIELDS: &[&str] = &[
-    "cell", "flavour", "latch", "node", "held", "clock", "corner", "age", "vdd", "lo", "hi", "outcome", "raised_lo", "raised_hi", "verdict",
+    "cell", "flavour", "view", "latch", "node", "held", "clock", "corner", "age", "vdd", "lo", "hi", "outcome", "raised_lo", "raised_hi", "verdict",
 ];
 
 /// Rows as written, with recorded paths under a root in `$ROOT/` form.
@@ -374,12 +392,16 @@ pub(crate) fn read_csv<T: DeserializeOwned>(path: &Path, fields: &[&str]) -> Res
     };
     // Count the header's line here: csv gives the line where the skipped comments began
     let line = text.lines().take_while(|l| l.starts_with('#')).count() + 1;
-    // Name a table written before the flavours, whose header lacks only that column
-    let unflavoured: Vec<&str> = fields.iter().copied().filter(|f| *f != "flavour").collect();
-    if unflavoured.len() < fields.len() {
-        if let Some(old_unit) = header_unit(&header, &unflavoured) {
-            if header.iter().eq(header_with_unit(&unflavoured, &old_unit).iter().map(String::as_str)) {
-                bail!("{name}:{line}: the table has no flavour column, so it was written before the flavours; write it again with this program");
+    // Name a table written before the views, or before the flavours, by the columns it lacks
+    let older = [(&["view"][..], "view", "views"), (&["flavour", "view"][..], "flavour", "flavours")];
+    for (missing, column, release) in older {
+        let kept: Vec<&str> = fields.iter().copied().filter(|f| !missing.contains(f)).collect();
+        if kept.len() + missing.len() != fields.len() {
+            continue;
+        }
+        if let Some(old_unit) = header_unit(&header, &kept) {
+            if header.iter().eq(header_with_unit(&kept, &old_unit).iter().map(String::as_str)) {
+                bail!("{name}:{line}: the table has no {column} column, so it was written before the {release}; write it again with this program");
             }
         }
     }
@@ -487,6 +509,7 @@ pub mod tests {
         Row {
             cell: cell.into(),
             flavour: "R".into(),
+            view: "plain".into(),
             latch: "master".into(),
             node: node.into(),
             held: 0,
@@ -548,7 +571,7 @@ pub mod tests {
         }
 
         // A miss withholds the least of its own flavour only
-        let l = least(&rows, &BTreeSet::from([Group::new("A", "L", "tt", "fresh")]));
+        let l = least(&rows, &BTreeSet::from([Group::new("A", "L", "plain", "tt", "fresh")]));
         assert_eq!(l.iter().map(|x| (x.flavour.as_str(), x.qcrit)).collect::<Vec<_>>(), [("R", 0.9)]);
     }
 
@@ -560,7 +583,7 @@ pub mod tests {
 
     #[test]
     fn least_is_withheld_for_a_cell_with_a_miss() {
-        let withheld = BTreeSet::from([Group::new("A", "R", "tt", "fresh")]);
+        let withheld = BTreeSet::from([Group::new("A", "R", "plain", "tt", "fresh")]);
         let l = least(&[row("A", "MH", 1.2), row("B", "MH", 0.5)], &withheld);
         assert_eq!(l.len(), 1);
         assert_eq!(l[0].cell, "B");
@@ -671,7 +694,8 @@ mod reading {
         let (path, text) = written(dir.path());
         fails(&path, &text.replacen("qcrit_fC", "qcrit", 1), ":2: the header is not");
         fails(&path, &text.replacen(",bench_sha,", ",bench,", 1), ":2: the header is not");
-        fails(&path, &text.replacen("cell,flavour,", "cell,", 1), ":2: the table has no flavour column");
+        fails(&path, &text.replacen("cell,flavour,view,", "cell,", 1), ":2: the table has no flavour column");
+        fails(&path, &text.replacen("cell,flavour,view,", "cell,flavour,", 1), ":2: the table has no view column, so it was written before the views");
         let lines: Vec<&str> = text.lines().collect();
         let repeated = [lines[1], lines[2], lines[2]].join("\n") + "\n";
         fails(&path, &repeated, ":3: repeats DHLx1 R master MH held 0 clock 1 tt fresh, first on line 2");

@@ -32,6 +32,27 @@ impl View {
     }
 }
 
+/// Read a list of views, each given once.
+pub fn parse_list(names: &[String]) -> Result<Vec<View>> {
+    let mut list = Vec::new();
+    for name in names {
+        let view = View::parse(name)?;
+        if list.contains(&view) {
+            bail!("view {name} is given twice");
+        }
+        list.push(view);
+    }
+    Ok(list)
+}
+
+/// Name of a cell in one view, as provenance and progress name it: the plain view keeps the kit name.
+pub fn cell_id(cell: &str, view: View) -> String {
+    match view {
+        View::Plain => cell.to_string(),
+        _ => format!("{cell} {view}"),
+    }
+}
+
 impl std::fmt::Display for View {
     fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
         f.write_str(self.name())
@@ -48,5 +69,13 @@ mod tests {
         assert_eq!(View::parse("extracted").unwrap(), View::Extracted);
         assert!(View::parse("Extracted").is_err());
         assert!(View::parse("").is_err());
+    }
+
+    #[test]
+    fn a_view_list_keeps_its_order_and_refuses_a_repeat() {
+        let list = |names: &[&str]| parse_list(&names.iter().map(|n| n.to_string()).collect::<Vec<_>>());
+        assert_eq!(list(&["extracted", "plain"]).unwrap(), [View::Extracted, View::Plain]);
+        assert_eq!(list(&["plain", "plain"]).unwrap_err().to_string(), "view plain is given twice");
+        assert_eq!(list(&["plain", "layout"]).unwrap_err().to_string(), "no view layout: a view is plain or extracted");
     }
 }

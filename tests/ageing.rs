@@ -17,7 +17,7 @@ fn project(relative: &str) -> PathBuf {
 
 fn setup(corners: &[&str]) -> Setup {
     let corners: Vec<String> = corners.iter().map(|c| c.to_string()).collect();
-    Setup::for_run(&project("config"), None, &Selection { cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: corners.to_vec(), ages: Vec::new() }).unwrap()
+    Setup::for_run(&project("config"), None, &Selection { views: Vec::new(), cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: corners.to_vec(), ages: Vec::new() }).unwrap()
 }
 
 #[derive(Serialize)]
@@ -70,7 +70,7 @@ fn aged_pmos_carries_less_current_at_full_gate_drive() {
 
 /// Drive one fin of a flavour's PMOS model and of its aged copy, which must carry less current.
 fn aged_pmos_of(flavour: &str, pmos: &str) {
-    let selection = Selection { cells: vec!["DHLx1".into()], flavours: vec![flavour.into()], corners: vec!["tt".into()], ages: Vec::new() };
+    let selection = Selection { views: Vec::new(), cells: vec!["DHLx1".into()], flavours: vec![flavour.into()], corners: vec!["tt".into()], ages: Vec::new() };
     let setup = Setup::for_run(&project("config"), None, &selection).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let pool = Pool::new(dir.path(), 1, &setup.osdi, 1).unwrap();
@@ -162,7 +162,7 @@ fn one_age_shifts_each_kit_corner_by_its_own_oxide() {
 
 #[test]
 fn one_age_shifts_each_flavour_by_its_own_threshold() {
-    let selection = Selection { cells: vec!["DHLx1".into()], flavours: Vec::new(), corners: vec!["tt".into(), "ff".into(), "ss".into()], ages: Vec::new() };
+    let selection = Selection { views: Vec::new(), cells: vec!["DHLx1".into()], flavours: Vec::new(), corners: vec!["tt".into(), "ff".into(), "ss".into()], ages: Vec::new() };
     let setup = Setup::for_run(&project("config"), None, &selection).unwrap();
     let dir = tempfile::tempdir().unwrap();
     let pool = Pool::new(dir.path(), 1, &setup.osdi, 1).unwrap();

@@ -28,7 +28,7 @@ fn reference_deck(setup: &Setup, cell: &str, entry: usize) -> Deck {
 }
 
 fn dhl_tt() -> Setup {
-    Setup::for_run(&project("config"), None, &Selection { cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: Vec::new() }).unwrap()
+    Setup::for_run(&project("config"), None, &Selection { views: Vec::new(), cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: Vec::new() }).unwrap()
 }
 
 #[test]
@@ -92,10 +92,10 @@ fn check_renders_the_decks_that_run_renders() {
     for (flavour, models, netlist, cells, decks) in flavours {
         for corner in ["tt", "ff", "ss"] {
             eprintln!("run and check: flavour {flavour} at {corner}");
-            let check = Setup::for_check(&fixture(&format!("signoff_header_{corner}.spice")), &fixture(netlist), corner, &[], &config).unwrap();
+            let check = Setup::for_check(&fixture(&format!("signoff_header_{corner}.spice")), &fixture(netlist), corner, &[], &[moat_watch::view::View::Plain], &[], &config).unwrap();
             let shorts: Vec<String> = check.cells.iter().map(|c| moat_watch::netlist::short_name(&c.subckt.name).to_string()).collect();
             assert_eq!(shorts.len(), cells, "signoff's netlist of flavour {flavour}");
-            let selection = Selection { cells: shorts, flavours: vec![flavour.into()], corners: vec![corner.into()], ages: Vec::new() };
+            let selection = Selection { views: Vec::new(), cells: shorts, flavours: vec![flavour.into()], corners: vec![corner.into()], ages: Vec::new() };
             let run = Setup::for_run(&config, None, &selection).unwrap();
             compare_decks(&run, &check, corner, &format!("pmos_{models}"), decks);
         }

@@ -28,7 +28,7 @@ fn shared(library: Option<&Path>) -> Engine {
 
 fn setup(cells: &[&str]) -> Setup {
     let cells: Vec<String> = cells.iter().map(|c| c.to_string()).collect();
-    Setup::for_run(&project("config"), None, &Selection { cells: cells.to_vec(), flavours: vec!["R".into()], corners: vec!["tt".into()], ages: Vec::new() }).unwrap()
+    Setup::for_run(&project("config"), None, &Selection { views: Vec::new(), cells: cells.to_vec(), flavours: vec!["R".into()], corners: vec!["tt".into()], ages: Vec::new() }).unwrap()
 }
 
 /// Contexts of one pool at tt, with the ages of ageing.toml.

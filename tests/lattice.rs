@@ -12,7 +12,7 @@ use std::path::PathBuf;
 #[test]
 fn dhlx1_mh_ends_on_one_pair_from_every_start() {
     let config = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("config");
-    let setup = Setup::for_run(&config, None, &Selection { cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: vec!["fresh".into()] }).unwrap();
+    let setup = Setup::for_run(&config, None, &Selection { views: Vec::new(), cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: vec!["fresh".into()] }).unwrap();
     let cell = &setup.cells[0];
     let entries = cell.entries(&setup.pulse).unwrap();
     let entry = entries.iter().find(|e| e.node == "MH" && !e.held).expect("DHLx1 has MH held 0");

@@ -22,7 +22,7 @@ fn project(relative: &str) -> PathBuf {
 
 #[test]
 fn monte_carlo_sigma_of_dhlx1_mh_matches_single_device_shifts() {
-    let setup = Setup::for_run(&project("config"), None, &Selection { cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: vec!["fresh".into()] }).unwrap();
+    let setup = Setup::for_run(&project("config"), None, &Selection { views: Vec::new(), cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: vec!["fresh".into()] }).unwrap();
     let mut variation = read_variation(&project("config/variation.toml")).unwrap();
     variation.samples = SAMPLES;
     let cell = &setup.cells[0];

@@ -18,7 +18,7 @@ fn project(relative: &str) -> PathBuf {
 }
 
 fn setup(corner: &str) -> Setup {
-    Setup::for_run(&project("config"), None, &Selection { cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec![corner.to_string()], ages: vec!["fresh".into()] }).unwrap()
+    Setup::for_run(&project("config"), None, &Selection { views: Vec::new(), cells: vec!["DHLx1".into()], flavours: vec!["R".into()], corners: vec![corner.to_string()], ages: vec!["fresh".into()] }).unwrap()
 }
 
 #[derive(Serialize)]
@@ -249,7 +249,7 @@ fn a_sample_run_that_ngspice_cannot_finish_fails_and_gives_no_value() {
     // doubled its upper warm point 1.12 b to that charge; the lattice search runs no such charge,
     // so the charge is run on its own.
     let failing = 2.0 * (1.12 * 1.036708);
-    let setup = Setup::for_run(&project("config"), None, &Selection { cells: vec!["SDFHx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: Vec::new() }).unwrap();
+    let setup = Setup::for_run(&project("config"), None, &Selection { views: Vec::new(), cells: vec!["SDFHx1".into()], flavours: vec!["R".into()], corners: vec!["tt".into()], ages: Vec::new() }).unwrap();
     let variation = read_variation(&project("config/variation.toml")).unwrap();
     assert_eq!(variation.seed, 1, "the case was found with seed 1");
     let cell = &setup.cells[0];
