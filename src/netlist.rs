@@ -180,7 +180,7 @@ pub fn parse_subckt(text: &str, cell: &str) -> Result<Subckt> {
     Ok(Subckt { name: cell.to_string(), pins, devices })
 }
 
-fn parse_device(words: &[&str]) -> Result<Device> {
+pub(crate) fn parse_device(words: &[&str]) -> Result<Device> {
     let name = words[0];
     let lead = name.chars().next().unwrap_or(' ').to_ascii_uppercase();
     if lead != 'M' && lead != 'N' {
