@@ -196,14 +196,17 @@ fn an_extrapolated_corner_runs_and_is_marked() {
     // Report each entry at 150 C beside tt
     let table = std::fs::read_to_string(out.join("table.csv")).unwrap();
     let rows: Vec<Vec<&str>> = table.lines().skip(1).map(|l| l.split(',').collect()).collect();
+    let header: Vec<&str> = table.lines().next().unwrap().split(',').collect();
+    let column = |name: &str| header.iter().position(|h| *h == name).unwrap();
+    let (corner, extrapolated, qcrit) = (column("corner"), column("extrapolated"), column("qcrit_fC"));
+    let (latch, node, held) = (column("latch"), column("node"), column("held"));
     let mut pairs = 0;
-    // Columns: cell, flavour, latch, node, held, node_level, clock, corner (7), ..., extrapolated (11), age, dvth_mv, qcrit (14)
-    for hot in rows.iter().filter(|r| r[7] == "hot") {
-        assert_eq!(hot[11], "true", "hot rows are extrapolated");
-        let tt = rows.iter().find(|r| r[7] == "tt" && r[1..7] == hot[1..7]).unwrap();
-        assert_eq!(tt[11], "false");
-        let (q_hot, q_tt): (f64, f64) = (hot[14].parse().unwrap(), tt[14].parse().unwrap());
-        eprintln!("DHLx1 {} {} held {}: tt {q_tt:.5} fC, hot (150 C) {q_hot:.5} fC, {:+.2}%", hot[2], hot[3], hot[4], 100.0 * (q_hot - q_tt) / q_tt);
+    for hot in rows.iter().filter(|r| r[corner] == "hot") {
+        assert_eq!(hot[extrapolated], "true", "hot rows are extrapolated");
+        let tt = rows.iter().find(|r| r[corner] == "tt" && r[1..corner] == hot[1..corner]).unwrap();
+        assert_eq!(tt[extrapolated], "false");
+        let (q_hot, q_tt): (f64, f64) = (hot[qcrit].parse().unwrap(), tt[qcrit].parse().unwrap());
+        eprintln!("DHLx1 {} {} held {}: tt {q_tt:.5} fC, hot (150 C) {q_hot:.5} fC, {:+.2}%", hot[latch], hot[node], hot[held], 100.0 * (q_hot - q_tt) / q_tt);
         pairs += 1;
     }
     assert_eq!(pairs, 4);
