@@ -9,7 +9,6 @@ use crate::engine::Engine;
 use crate::finder::{Graph, Level};
 use crate::flavour::{self, Flavour};
 use crate::kit::{read_spice_header, CellKind};
-use crate::layout::Layout;
 use crate::liberty_tables::{read_library, select_group, timing_types, CellTiming, Edge, Library, Pin, COMBINATIONAL};
 use crate::nbti::FRESH;
 use crate::netlist::short_name;
@@ -618,37 +617,21 @@ fn env_path(name: &str) -> Result<PathBuf> {
     std::env::var_os(name).map(PathBuf::from).with_context(|| format!("{name} is not set"))
 }
 
-/// The kit's layout extraction of a flavour's cells.
-pub fn extraction(pdk_root: &Path, flavour: Flavour) -> PathBuf {
-    flavour.netlist(pdk_root).with_extension("sp")
-}
-
-/// Build the cells of one view from the plain cells of the setup.
-fn view_cells(setup: &Setup, view: View, pdk_root: &Path) -> Result<Vec<Cell>> {
-    match view {
-        View::Plain => Ok(setup.cells.clone()),
-        View::Extracted => setup
-            .cells
-            .iter()
-            .map(|plain| {
-                let flavour = Flavour::of_cell(&plain.subckt.name).context("a configured cell has a flavour")?;
-                let sp = extraction(pdk_root, flavour);
-                let layout = Layout::read(&sp, &plain.subckt).with_context(|| format!("{}: {} extracted", sp.display(), plain.subckt.name))?;
-                Cell::extracted(layout, plain.roles.clone())
-            })
-            .collect(),
-    }
-}
-
 /// Plan every arc edge of the request, simulate them and write kit.csv and kit_summary.csv.
 pub fn run(request: &Request, jobs: Option<usize>, cache: Option<&Path>) -> Result<Outcome> {
     let cells = if request.cells.is_empty() { FIRST_RELEASE.iter().map(|c| c.to_string()).collect() } else { request.cells.clone() };
     if let Some(corner) = request.corners.iter().find(|c| !KIT_CORNERS.contains(&c.as_str())) {
         bail!("corner {corner} is no kit corner: the kit's tables are those of tt, ff and ss");
     }
-    let selection = Selection { cells, flavours: request.flavours.clone(), corners: request.corners.clone(), ages: vec![FRESH.to_string()] };
+    let selection = Selection {
+        cells,
+        flavours: request.flavours.clone(),
+        views: request.views.iter().map(|v| v.name().to_string()).collect(),
+        corners: request.corners.clone(),
+        ages: vec![FRESH.to_string()],
+    };
     let mut setup = Setup::for_run(&request.config, None, &selection)?;
-    let (pdk_root, flow_home) = (env_path("PDK_ROOT")?, env_path("FLOW_HOME")?);
+    let flow_home = env_path("FLOW_HOME")?;
 
     // Take the sign-off header's card, supply and temperature for its one corner
     if let Some(header) = &request.header {
@@ -686,41 +669,24 @@ pub fn run(request: &Request, jobs: Option<usize>, cache: Option<&Path>) -> Resu
     // Plan every arc edge, and stop before any run where one can't be planned
     let mut plans = Vec::new();
     let mut problems = Vec::new();
-    for view in &request.views {
-        let cells = match view_cells(&setup, *view, &pdk_root) {
-            Ok(cells) => cells,
-            Err(e) => {
-                problems.push(format!("{view} view: {e:#}"));
-                continue;
-            }
-        };
-        for (corner, provenance) in setup.corners.iter().zip(&setup.provenance) {
-            let card_sha = file_sha(&corner.card)?;
-            for cell in &cells {
-                let flavour = Flavour::of_cell(&cell.subckt.name).context("a configured cell has a flavour")?;
-                let plain = provenance.get(&cell.subckt.name).context("every configured cell has its provenance")?;
-                let provenance = match view {
-                    View::Plain => Provenance { card_sha: card_sha.clone(), ..plain.clone() },
-                    View::Extracted => Provenance {
-                        card_sha: card_sha.clone(),
-                        netlist: extraction(&pdk_root, flavour).display().to_string(),
-                        netlist_sha: cell.netlist_sha.clone(),
-                        ..plain.clone()
-                    },
-                };
-                let context = CellRun {
-                    cell,
-                    corner,
-                    provenance: &provenance,
-                    library: &libraries[&(flavour, corner.name.clone())],
-                    options: &setup.options,
-                    osdi: &setup.osdi,
-                };
-                for plan in context.plans() {
-                    match plan {
-                        Ok(plan) => plans.push(plan),
-                        Err(e) => problems.push(format!("{e:#}")),
-                    }
+    for (corner, provenance) in setup.corners.iter().zip(&setup.provenance) {
+        let card_sha = file_sha(&corner.card)?;
+        for cell in &setup.cells {
+            let flavour = Flavour::of_cell(&cell.subckt.name).context("a configured cell has a flavour")?;
+            let recorded = provenance.get(&cell.id()).context("every configured cell has its provenance")?;
+            let provenance = Provenance { card_sha: card_sha.clone(), ..recorded.clone() };
+            let context = CellRun {
+                cell,
+                corner,
+                provenance: &provenance,
+                library: &libraries[&(flavour, corner.name.clone())],
+                options: &setup.options,
+                osdi: &setup.osdi,
+            };
+            for plan in context.plans() {
+                match plan {
+                    Ok(plan) => plans.push(plan),
+                    Err(e) => problems.push(format!("{e:#}")),
                 }
             }
         }
