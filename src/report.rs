@@ -527,7 +527,7 @@ mod tests {
         let f = figures(&[], &rows, &least, &cells);
         assert_eq!(f.entries, BTreeMap::from([("DHLx1_extracted".to_string(), 1), ("DHLx1_plain".to_string(), 1)]));
         assert_eq!(f.least_fc, BTreeMap::from([("DHLx1_extracted".to_string(), 1.11), ("DHLx1_plain".to_string(), 0.70)]));
-        let f = figures(&[], &[x.clone()], &crate::table::least(&[x], &BTreeSet::new()), &cells[1..]);
+        let f = figures(&[], std::slice::from_ref(&x), &crate::table::least(std::slice::from_ref(&x), &BTreeSet::new()), &cells[1..]);
         assert_eq!((f.entries["DHLx1"], f.least_fc["DHLx1"]), (1, 1.11));
     }
 

@@ -44,16 +44,16 @@ fn config_with_corners(dir: &Path, corners: &str) -> PathBuf {
     config
 }
 
-/// Rows of a written table, leaving out those of one cell and flavour at one corner and age.
+/// Rows of a written table, leaving out those of one cell and flavour in the plain view at one corner and age.
 fn lines_without<'a>(text: &'a str, (cell, flavour): (&str, &str), corner: &str, age: &str) -> Vec<&'a str> {
     let mut lines = text.lines().skip(1);
     let header: Vec<&str> = lines.next().unwrap().split(',').collect();
     let at = |name: &str| header.iter().position(|h| *h == name).unwrap();
-    let (c, f, k, a) = (at("cell"), at("flavour"), at("corner"), at("age"));
+    let (c, f, v, k, a) = (at("cell"), at("flavour"), at("view"), at("corner"), at("age"));
     lines
         .filter(|l| {
             let fields: Vec<&str> = l.split(',').collect();
-            !(fields[c] == cell && fields[f] == flavour && fields[k] == corner && fields[a] == age)
+            !(fields[c] == cell && fields[f] == flavour && fields[v] == "plain" && fields[k] == corner && fields[a] == age)
         })
         .collect()
 }
@@ -75,7 +75,7 @@ fn a_partial_run_keeps_every_other_row_of_the_committed_baseline() {
     eprint!("{said}");
     assert!(update.status.success(), "{said}");
     assert!(said.contains("replaced DHLx1 R tt fresh: 4 rows by 4") && !said.contains("replaced DHLx1 R tt 10y"), "{said}");
-    assert!(said.contains("kept 4208 rows"), "{said}");
+    assert!(said.contains("kept 4460 rows"), "{said}");
 
     // Every other row and least value stays as committed
     for name in ["qcrit.csv", "least.csv"] {
@@ -101,7 +101,7 @@ fn a_bad_baseline_stops_the_diff_and_the_run_naming_file_and_line() {
     let cases = [
         ("garbled", garbled, "qcrit.csv:6:"),
         ("truncated", committed[..committed.len() / 2].to_string(), "the last line has no line end"),
-        ("cut at a line end", lines[..20].join("\n") + "\n", "qcrit.csv:1: the first line counts 4212 rows, the file holds 18"),
+        ("cut at a line end", lines[..20].join("\n") + "\n", "qcrit.csv:1: the first line counts 4464 rows, the file holds 18"),
         ("empty", String::new(), "qcrit.csv:1: the file is empty"),
     ];
     for (what, body, words) in cases {
@@ -154,7 +154,7 @@ fn the_committed_baseline_diffs_clean_against_itself() {
     assert_eq!(diff.status.code(), Some(0), "{}", text(&diff.stderr));
     assert_eq!(text(&diff.stdout), "moved = 0\ndigits_changed = 0\n");
     let written = std::fs::read_to_string(&report).unwrap();
-    assert!(written.contains("compared 4212 entries and 594 least values"), "{written}");
+    assert!(written.contains("compared 4464 entries and 630 least values"), "{written}");
 }
 
 #[test]
@@ -247,11 +247,19 @@ fn the_committed_baseline_records_each_corners_own_files() {
             .clone()
     };
     // Hash each cell's subcircuit as read from the kit netlist
-    let (cell, flavour, netlist, netlist_sha) = (column("cell"), column("flavour"), column("netlist"), column("netlist_sha"));
+    let (cell, flavour, view, netlist, netlist_sha) = (column("cell"), column("flavour"), column("view"), column("netlist"), column("netlist_sha"));
     let mut read = std::collections::BTreeMap::new();
     let mut cell_sha = |path: &str, name: &str, flavour: &str| -> String {
-        read.entry(format!("{name}_ASAP7_75t_{flavour}"))
-            .or_insert_with_key(|full| moat_watch::netlist::read_subckt(Path::new(path), full).unwrap().sha256())
+        read.entry((path.to_string(), format!("{name}_ASAP7_75t_{flavour}")))
+            .or_insert_with_key(|(path, full)| {
+                // Hash an extracted cell as the layout reader does, matched with its plain cell
+                let plain_path = path.replace(".sp", ".cdl");
+                let plain = moat_watch::netlist::read_subckt(Path::new(&plain_path), full).unwrap();
+                match path.ends_with(".sp") {
+                    true => moat_watch::layout::Layout::read(Path::new(path), &plain).unwrap().sha,
+                    false => plain.sha256(),
+                }
+            })
             .clone()
     };
     // Read each kit path in its $PDK_ROOT form, so that the baseline holds under another kit root
@@ -266,7 +274,8 @@ fn the_committed_baseline_records_each_corners_own_files() {
         let (card_path, osdi_path, netlist_path) = (expand(row[card]), expand(row[osdi]), expand(row[netlist]));
         assert_eq!(row[card_sha], sha(&card_path), "{} {}", row[corner], row[card]);
         assert_eq!(row[osdi_sha], sha(&osdi_path), "{}", row[osdi]);
-        assert!(netlist_path.ends_with(&format!("asap7sc7p5t_28_{}.cdl", row[flavour])), "{} {}: {}", row[cell], row[flavour], row[netlist]);
+        let suffix = if row[view] == "extracted" { "sp" } else { "cdl" };
+        assert!(netlist_path.ends_with(&format!("asap7sc7p5t_28_{}.{suffix}", row[flavour])), "{} {} {}: {}", row[cell], row[flavour], row[view], row[netlist]);
         assert_eq!(row[netlist_sha], cell_sha(&netlist_path, row[cell], row[flavour]), "{} {} {}", row[cell], row[flavour], row[netlist]);
         cards.insert(row[corner].to_string(), row[card_sha].to_string());
     }

@@ -106,7 +106,7 @@ fn a_max_step_of_20_ps_is_named_by_either_engine() {
         assert_eq!(table.lines().count(), 1, "no entry is written: {table}");
 
         let misses = std::fs::read_to_string(out.join("misses.csv")).unwrap();
-        let row = misses.lines().find(|l| l.starts_with("DHLx1,R,latch,MH,0,")).unwrap_or_else(|| panic!("MH held 0 is a miss: {misses}"));
+        let row = misses.lines().find(|l| l.starts_with("DHLx1,R,plain,latch,MH,0,")).unwrap_or_else(|| panic!("MH held 0 is a miss: {misses}"));
         eprintln!("{engine}: {row}");
         assert!(row.contains(",failed,") && row.contains("maxstep") && row.contains("too coarse"), "{row}");
         if engine == "shared" {

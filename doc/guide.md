@@ -134,6 +134,87 @@ The least Qcrit of each cell, in fC, at tt fresh and at ss `10y`, as the committ
 
 A lower threshold raises Qcrit: against R, the least value of every cell is 6.6% to 24.8% higher in L and 9.0% to 49.2% higher in SL, at every corner and age. The 27 cells of the first release's topologies keep to 9.7% to 19.6% and 17.9% to 36.9%; DFFASRHQNx1 gains least (6.6% to 14.5% and 9.0% to 19.6%) and the DC clock gates most (12.1% to 24.8% and 24.8% to 49.2%). Ageing lowers the low-threshold flavours less in percent, although the same stress shifts their PMOS by more (53.55 and 56.31 mV at tt against 50.67 mV): `10y` changes the least values of the 27 cells by −20.4% to −7.6% in R, −17.5% to −6.2% in L and −16.4% to −5.6% in SL, and those of all 33 by −22.7% to −0.7% in R, −20.4% to −2.1% in L and −19.9% to −2.8% in SL. DFFASRHQNx1 ages least, by −0.7% to −6.2%: its least entry holds MH low, where the NMOS stack of its keeper restores the node and NBTI shifts only the PMOS.
 
+## Extracted view
+
+The kit ships each cell twice: the plain schematic netlist (`.cdl`) and the netlist extracted from its layout (`asap7sc7p5t_28_{R,L,SL}.sp`), from which the kit characterised its Liberty tables. The plain netlist carries no wiring, so every plain-view Qcrit leaves out the capacitance of the nets that the strike charges. A view is `plain` or `extracted`. `views` in `config/cells.toml` names what a run without `--views` simulates (plain alone in the project's file), and `--views plain,extracted` selects on `run`, `spread` and `check`. The view is a column of every table, after the flavour, and the entry key, the least value's group, the diff and the baseline hold it as they hold the flavour, so an extracted entry is only ever compared with an extracted one. Messages and deck names name the view when it is not plain, as `tt_DHLx1_R_extracted_latch_MH_h0.sp`, so the plain view's names are those it had before the views.
+
+| Step | What `src/layout.rs` does |
+|---|---|
+| Read | Takes the cell's subcircuit from the `.sp` file with the RC subcircuits of its nets (`PM_<cell>%<net>`) and its coupling capacitors (`cc_`), drops `$` comments and joins continuation lines. Devices are written as in the plain view (prefixed N, `w` dropped, `l` and `nfin` kept). |
+| Short | Writes every resistor below 1 milliohm as a 0 V source, an exact short. DHLx1 holds three of 1e-5 ohm. The deck header counts them. |
+| Collapse | Makes each RC subcircuit instance one net, named after its subcircuit (`%8`), with its ports but the ground reference as the net's terminals. A device terminal that no instance names is a net of its own, such as `noxref_15` of the scan multiplexer. |
+| Merge | Merges fingers with the same model, length, gate, bulk and pair of channel nets into one device with the fins summed. DFFLQx4 has 34 devices in the `.sp` and 26 in the `.cdl`, 70 fins on each side. |
+| Match | Matches the merged graph with the plain graph of the same cell, anchored on the pins and rails and labelled by model and fins, so every net and device takes its plain name. MH of DHLx1 is the net `%8`. Where the match has several solutions, the first in device-number order is taken. |
+
+The finder then works on the merged graph as on a plain netlist. A cell whose graphs do not match stops the run, naming the cell and the first device left unmatched. The test `first_release_cells_match_and_find_the_same_latches` requires the match and the finder's table of latches, joined nodes and probes of the six first-release cells, in all three flavours, to be the same in both views. ICGx3's two identical stacks on CLK and MH match either way, and `icgx3_solutions_give_the_same_storage_names` requires both solutions to name every storage net alike.
+
+| Point | Rule in the extracted view |
+|---|---|
+| Strike terminal | One terminal per net for both polarities, the drain or source on that net of the device with the most fins, NMOS before PMOS, then the lowest device number. The shared engine forks the other polarity as a negative amplitude of the same source, so a terminal that changed with the polarity would strike another node in the forks than in the deck text. |
+| Judged voltages | A pin is read at the pin, every other net at its strike terminal. The deck names the net by its plain name, because the subcircuit takes the terminal as an extra port. |
+| Seeds | The switch-level level of each net is held on every terminal of the net in the operating point, and the RC nodes inside the net follow through its resistors. |
+| Ageing and spread | Every finger of a stressed device gets the aged model, and every finger of a device gets its sample's threshold shift. The stress rule reads the merged device's terminals. |
+| Provenance | `netlist` names the `.sp` file and `netlist_sha` is the SHA-256 of the cell's text in it, its subcircuit and the RC subcircuits it instantiates. |
+
+The kit's other storage cells follow once the match holds them. SDFLx1 to SDFLx3 do not match: the layout stacks the scan-in branch as VSS, SE, SI, where the plain netlist has VSS, SI, SE, so a run of SDFL cells in the extracted view stops with that message.
+
+### Extracted Qcrit
+
+The least Qcrit of the six first-release cells of R in the extracted view, in fC, with the ratio to the plain view's least value in brackets. These come from the cold run `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --no-baseline --jobs 5` on the program of commit 7379921 (see `doc/budget.md`, "Extracted view"). All 252 entries converged on a 0.7146% bracket, passed playback and held the supply rule.
+
+| Cell | tt fresh | tt 10y | ff fresh | ff 10y | ss fresh | ss 10y |
+|---|---|---|---|---|---|---|
+| DFFHQNx1 | 0.876 (1.56) | 0.770 (1.59) | 1.208 (1.41) | 0.996 (1.44) | 0.626 (1.76) | 0.571 (1.80) |
+| DFFLQx4 | 0.895 (1.55) | 0.787 (1.59) | 1.235 (1.41) | 1.011 (1.44) | 0.644 (1.76) | 0.587 (1.80) |
+| SDFHx1 | 0.882 (1.57) | 0.782 (1.61) | 1.217 (1.42) | 1.004 (1.45) | 0.635 (1.78) | 0.579 (1.82) |
+| DHLx1 | 1.109 (1.58) | 1.004 (1.61) | 1.508 (1.44) | 1.289 (1.47) | 0.816 (1.80) | 0.754 (1.82) |
+| DLLx2 | 1.280 (1.48) | 1.109 (1.44) | 1.790 (1.42) | 1.466 (1.37) | 0.934 (1.70) | 0.816 (1.70) |
+| ICGx3 | 1.244 (1.64) | 1.133 (1.65) | 1.679 (1.46) | 1.466 (1.48) | 0.921 (1.88) | 0.839 (1.85) |
+
+The wiring raises every cell's least value by 37% to 88%. The ratio is largest at ss and smallest at ff for every cell. `10y` lowers the extracted least values by 7.6% to 18.1%, against 7.6% to 19.9% in the plain view. For DHLx1 at tt, the extraction puts 0.19 fF to ground and 0.34 fF of coupling on MH, and MH held 0 rises from 0.702 to 1.109 fC.
+
+Every plain-view Qcrit in this guide therefore lies below the cell as laid out. The plain netlists are also 37% to 50% fast against the kit's own timing tables (section "Kit check"), while the extracted ones lie within a few percent. Size a hardened block on the extracted view.
+
+## Kit check
+
+The kit characterised its Liberty tables from the extracted netlists, so those tables are a reference for the bench's own decks that the project did not make. `moat-watch kit` simulates the clock-to-output arcs that the kit's SEQ Liberty gives for each selected cell's output, in each selected view and corner, and compares every delay with the table. It checks that the card, device model, options, supply, temperature, thresholds and the reading of the extraction reproduce the cells as the kit characterised them. The Qcrit tables have no kit table of their own, and playback against direct runs of the same netlist holds them.
+
+| Cell | Arcs | Edges |
+|---|---|---|
+| DFFHQNx1, SDFHx1 | CLK `rising_edge` to QN | rise, fall |
+| DFFLQx4 | CLK `falling_edge` to Q | rise, fall |
+| DHLx1 | D to Q while transparent (`combinational`), CLK `rising_edge` to Q | rise, fall of each |
+| DLLx2 | D to Q while transparent (`combinational`), CLK `falling_edge` to Q | rise, fall of each |
+| ICGx3 | CLK to GCLK, the unconditional `combinational` group | rise, fall |
+
+That is 16 arc edges per view and corner for the six first-release cells.
+
+| Point | Rule |
+|---|---|
+| Table point | The input transition of 20 ps and the load of 2.88 fF, found by value in each table's own indices in its template's order. The load grids start at 0.72, 1.44 or 2.88 fF, so a fixed position would read 11.52 fF for DFFLQx4. A value off a table's grid is an error. |
+| Timing group | Where a pin has several groups for the same related pin and type, the one whose `when` holds at the stimulus's levels, else the unconditional one. No match, or more than one, is an error. |
+| Input | The Liberty's normalized driver waveform for the transition (`PreDriver20.5`) as a PWL source, or a linear ramp whose 10% to 90% time is the transition where the library defines none. |
+| Stimulus | The switch-level model picks the stimulus that moves the output through the wanted edge. A flop or a latch's clock arc captures one bit, flips the data and captures again, and a latch's data arc holds the latch open and flips D once. |
+| Start | The switch-level levels as `.ic`, as in the Qcrit decks, with scan enable low and scan input the inverse of the data. Without them DFFHQNx1's rising QN arc at ff found no operating point in either view. |
+| Load and thresholds | The load as a capacitor on the output, the delay between the input and output thresholds of the Liberty header, and a maximum step of 1 ps. |
+
+`moat-watch kit` takes `--cells` (default the six first-release cells), `--flavours` (default R), `--views` (default plain and extracted), `--corners` (default tt, ff and ss), `--jobs`, `--config`, `--out` (default `build/kit`), `--cache` and `--no-cache`. Its decks go through the result cache, so a second run and the sign-off bench simulate nothing. It writes `kit.csv`, one row per arc edge with the cell, flavour, view, corner, related pin, pin, timing type, edge, transition, load, simulated and tabled delay in ps and their error in percent (simulated over tabled, minus one), and `kit_summary.csv` with the median and worst error magnitude per view and corner, and prints those as figures. A missing arc, an unreadable table, a run without an operating point or an output that never crosses stops the check with a message that names the arc, and no figure is printed. With `--signoff` it is the bench `kit`: the extracted view at `$SIGNOFF_CORNER`, the plain view too at tt, the corner's card, supply and temperature from `$SIGNOFF_HEADER`, and the figures `arcs_extracted`, `median_error_pct_extracted`, `worst_error_pct_extracted` and, at tt, `median_error_pct_plain`.
+
+These are the figures of `moat-watch kit --views extracted` and `moat-watch kit --views plain` on the program of commit 48a50d2, the six R cells at tt, ff and ss. Every arc edge ran in both views at every corner.
+
+| View | Corner | Arc edges | Median error | Worst error | Errors |
+|---|---|---|---|---|---|
+| extracted | tt | 16 | 5.67% | 6.87% | +4.9% to +6.9% |
+| extracted | ff | 16 | 4.79% | 5.69% | +4.0% to +5.7% |
+| extracted | ss | 16 | 7.45% | 8.84% | +6.7% to +8.8% |
+| plain | tt | 16 | 38.47% | 46.14% | −46.1% to −24.8% |
+| plain | ff | 16 | 36.47% | 43.39% | −43.4% to −24.1% |
+| plain | ss | 16 | 39.30% | 48.89% | −48.9% to −25.2% |
+
+The extracted view must hold a median of at most 10% at every kit corner, the specification's bound for extracted netlists against the kit's tables, and the locked row `kit_median_extracted` judges it. The plain view's median is recorded and gates nothing. The specification's bounds for the kit's tables are written for timing models, and the project writes none. The plain netlists' clock arcs lie 33% to 49% below the tables, and their data arcs, the latches' D to Q and the clock gate's, 24% to 36% below. The plain median, 36% to 39%, lies past the specification's 25% for plain netlists at every corner. The measured reason is the missing wiring, because the extracted netlists of the same arcs lie 4.0% to 8.8% above the tables. The plan's probes had put the plain median at 43.8% and the worst arc at 49.8%, beyond even a doubled bound. These decks give less, within the doubled 50%, and the plain figure still gates nothing, because the project writes no timing model. Read every plain-view Qcrit in this guide with that in mind.
+
+Two checks of the project's own hold the kit check. `kit_tables_give_the_values_of_the_file_at_20_ps_and_2p88_ff` requires the reader to return values read from the kit's TT RVT Liberty file into the test: DFFHQNx1 QN `cell_rise` 64.6866 ps (third load of its grid), DFFLQx4 Q `cell_rise` 79.3378 ps (first load of its grid), and ICGx3 GCLK rise 22.7699 ps and fall 22.9026 ps from its unconditional group. `tests/kit_check.rs` measures DFFHQNx1's rising QN arc at tt a second time from a deck written in the test, with its own device lines, no `.ic`, a 0.5 ps step and its own `.measure` lines: 37.651 ps against the command's 37.683 ps, 0.08% apart. Rerunning three plain decks at a 0.2 ps step moved their delays by up to 0.4% (ICGx3 fall at ff, 13.292 to 13.239 ps), more than the 0.03% that the plan's probes measured, and far below the errors above.
+
 ## Stimulus
 
 The clock walks the data through every latch ahead of the one under test, closes it, and stays at the storing level. Edges are 200 ps apart with a 10 ps ramp, and `time_scale` in `config/pulse.toml` multiplies all of these times.
@@ -485,7 +566,7 @@ For every converged entry the program writes a standalone playback deck in `deck
 
 | Column | Meaning |
 |---|---|
-| cell, flavour, latch, node | cell by short name, its flavour (R, L or SL), latch, struck node |
+| cell, flavour, view, latch, node | cell by short name, its flavour (R, L or SL), its view (plain or extracted), latch, struck node |
 | held, node_level, clock | held bit, the node's own level, storing clock level |
 | corner, card, vdd, temp, extrapolated | corner, and whether its temperature lies outside -40 to 125 C |
 | age, dvth_mv | `fresh` or the age's name, and the threshold shift in mV (0 when fresh) |
@@ -503,8 +584,9 @@ These figures are printed by `run` and `check`.
 | `playback_misses` | playback points that did not stay intact or flip |
 | `charge_error_pct` | largest error of the delivered charge over all runs |
 | `supply_deviations` | entries whose Qcrit fell with the higher supply, or whose check could not decide |
-| `entries_CELL` | entries written for the cell, fresh and aged; `entries_CELL_FLAVOUR` in a run of several flavours |
-| `least_fc_CELL` | least fresh Qcrit of the cell over the corners, printed only when none of its entries missed; `least_fc_CELL_FLAVOUR` in a run of several flavours |
+| `entries_CELL` | entries written for the cell, fresh and aged; `entries_CELL_FLAVOUR` in a run of several flavours, and `_VIEW` after it in a run of both views |
+| `least_fc_CELL` | least fresh Qcrit of the cell over the corners, printed only when none of its entries missed; named as `entries_CELL` |
+| `ratio_CELL` | printed by `check --views extracted` alone: the cell's least fresh Qcrit over the plain view's in the baseline, at the bench's corner |
 | `moved` | rows that moved against the baseline, added or removed, entries and least values together |
 | `digits_changed` | compared entries whose value differs at all from the baseline, moved or not; a reported figure that no limit judges |
 
@@ -512,7 +594,7 @@ These figures are printed by `run` and `check`.
 
 Progress goes to standard error, as a bar on a terminal and as one line per finished entry otherwise, which starts with the entry's number and the run's count, such as `done 145/4212`. Each gives the ngspice runs simulated, the runs answered by the cache, the playback runs and the failed runs so far, and under the shared engine the base decks run to their pause, the forks and the restarted workers.
 
-The least fresh Qcrit of each R cell, in fC, as the committed baseline holds it. The baseline was written by `moat-watch baseline` after the full cold run named in `doc/budget.md`, "The kit's other storage cells". A run that starts warm from the baseline ends on the same lattice pairs when nothing changed, so it prints these values digit for digit. The aged values are in the section "Ageing", and those of L and SL in "Flavours".
+The least fresh Qcrit of each R cell in the plain view, in fC, as the committed baseline holds it. The plain netlists carry no wiring: their clock-to-output delays lie 36% to 39% (median) below the kit's tables, against 4.8% to 7.5% above for the extracted netlists (section "Kit check"), and the extracted view raises these least values by 37% to 88% (section "Extracted view"). The baseline was written by `moat-watch baseline` after the full cold run named in `doc/budget.md`, "The kit's other storage cells". A run that starts warm from the baseline ends on the same lattice pairs when nothing changed, so it prints these values digit for digit. The aged values are in the section "Ageing", and those of L and SL in "Flavours".
 
 | Cell | tt | ff | ss | Entry that gives it |
 |---|---|---|---|---|
@@ -570,7 +652,7 @@ A run with `--cells DHLx1 --flavours R --corners tt` followed by `moat-watch bas
 
 `moat-watch run` diffs the entries it ran against `baseline/`, writes `diff.txt` beside the table, prints it on standard error and prints `moved = N` and `digits_changed = N` on standard output. On the lattice a run warm from the baseline with nothing changed writes `digits_changed = 0`. `moat-watch check` does the same for its corner. `moat-watch diff NEW OLD` diffs two written tables. Each of NEW and OLD is a table file or its folder, and `least.csv` sits beside it.
 
-An entry is keyed by cell, flavour, latch, node, held, clock, corner and age, so an entry is compared only with the same flavour's. It has moved when it differs from the baseline by more than 5% of the baseline value, or by more than the wider of its two brackets where that is larger. Least values are diffed against the stored `least.csv` by the same rule, with the brackets of the entries that gave them, and are never recomputed from the entries. An entry or least value that appears or vanishes is named as added or removed. All of these count in `moved`. An entry that the new run missed is listed apart and not counted, because `unconverged` and `playback_misses` count it already. A cell, corner and age with no baseline row at all, such as a corner you just added, is listed as not compared.
+An entry is keyed by cell, flavour, view, latch, node, held, clock, corner and age, so an entry is compared only with the same flavour's and view's. It has moved when it differs from the baseline by more than 5% of the baseline value, or by more than the wider of its two brackets where that is larger. Least values are diffed against the stored `least.csv` by the same rule, with the brackets of the entries that gave them, and are never recomputed from the entries. An entry or least value that appears or vanishes is named as added or removed. All of these count in `moved`. An entry that the new run missed is listed apart and not counted, because `unconverged` and `playback_misses` count it already. A cell, corner and age with no baseline row at all, such as a corner you just added, is listed as not compared.
 
 Each moved row names one cause from its provenance.
 
@@ -632,7 +714,7 @@ Where a row reads `undetermined`, the section "Candidates of undetermined rows" 
 
 ## Planted faults
 
-Five bugs are planted in copies of the project to show that a real bench bug moves Qcrit past the limit and that the diff says so. Each is a patch in `tests/faults/` whose first lines say it is a deliberate test bug, and `signoff run` applies it to a copy, rebuilds the program there with `cargo build --release --locked`, and judges it. Nothing in the product switches a fault on.
+Six bugs are planted in copies of the project to show that a real bench bug moves Qcrit past the limit and that the diff says so. Each is a patch in `tests/faults/` whose first lines say it is a deliberate test bug, and `signoff run` applies it to a copy, rebuilds the program there with `cargo build --release --locked`, and judges it. Nothing in the product switches a fault on.
 
 | Fault | Patch | Judged by |
 |---|---|---|
@@ -641,6 +723,7 @@ Five bugs are planted in copies of the project to show that a real bench bug mov
 | NBTI sign | `nbti_sign.patch`: the aged model copy lowers `dvtshift` by dVth instead of raising it | the same command, which runs DHLx1 fresh and aged |
 | Charge unit | `charge_unit.patch`: Qcrit and its bracket are written in pC under an fC header | the same command |
 | Least reduction | `least_reduction.patch`: `least.csv` keeps the greatest Qcrit of a cell instead of the least | the same command |
+| Coupling dropped | `coupling_dropped.patch`: the extracted view leaves out every coupling capacitor of the cell | `moat-watch run --cells DHLx1 --flavours R --corners tt --views extracted --ages fresh` exits 3 and prints `Moved rows` |
 
 Every fault is judged on one fixed cell, flavour and corner, DHLx1 of R at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The charge-unit fault scales every value that the command writes, and the least fault picks net088 held 0 in place of MH held 0 for both least values of DHLx1. Those two leave every deck alone, so their command takes its searches from the cache and makes only its 16 playback runs.
 
@@ -666,8 +749,14 @@ Since the charge lattice, the charge-unit and least faults are judged by the one
 | Charge unit | all 8 DHLx1 entries at tt, fresh and aged, and both least values | −99.90% each | Each value is 1/1000 of the baseline's, for example MH held 0 from 0.70208 to 0.00070 fC. |
 | Least reduction | both least values of DHLx1 at tt, no entry | +48.15% fresh, +67.28% aged | Each least value is DHLx1's greatest entry at that age, net088 held 0 at 1.04009 fC, in place of MH held 0 (0.70208 and 0.62177 fC). |
 
+The coupling fault takes 0.34 of the 0.53 fF that the extraction puts on MH of DHLx1. It was run with its own command on a patched copy of commit 7379921, against a baseline that held the extracted rows of the cold run under "Extracted view", with 3 workers; its decks differ from the baseline's, so every search ran.
+
+| Fault | Moved | Shift | What physics predicts |
+|---|---|---|---|
+| Coupling dropped | all four extracted DHLx1 entries at tt, fresh, and the least value, `bench` | MH held 0 −25.9% (1.109 to 0.822 fC), MH held 1 −24.9%, net088 held 0 −15.2%, net088 held 1 −20.4% | The plan's probes put MH held 0 at 0.818 to 0.820 fC without the coupling, about −26%. Less capacitance on a node lowers the charge that flips it, so every entry falls. |
+
 `doc/design_review.rst` keeps these runs with the findings they answer (F4, F5, C7).
 
 ## Not built yet
 
-The parts that are not built stand in `signoff/pending`, a row each: spread studies on Slurm, the extracted netlists with the check against the kit's timing tables, and the strike-time window study. The locked limits of the last two, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`, are in `signoff/`, and no configuration includes them until their parts are built. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
+The parts that are not built stand in `signoff/pending`, a row each: spread studies on Slurm and the strike-time window study. The locked limits of the window, `signoff/moat-watch-window.limits.toml`, are in `signoff/`, and no configuration includes them until that part is built. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
