@@ -630,8 +630,8 @@ The first table holds the findings of the review made before any design work (F1
    * - J12
      - The diff's entry column is 52 characters wide, and the label of an extracted net088 entry of DHLx1 is 54, so its row stands two characters out of line.
      - cosmetic
-     - None yet: a wider column would reflow every diff and the guide's example.
-     - the coupling fault's run, guide, section "Planted faults"
+     - The column takes the width of its longest label, and never less than the 52 characters of before, so a diff of plain rows reads as it did.
+     - ``diff::tests::a_label_past_the_column_widens_it_for_every_row``
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

@@ -171,6 +171,9 @@ pub struct Scope {
     pub missed: BTreeSet<Key>,
 }
 
+/// Width of the label column of moved rows; a longer label widens it for the whole table
+pub const LABEL_WIDTH: usize = 52;
+
 /// The result of a diff.
 #[derive(Clone, Debug, Default)]
 pub struct Diff {
@@ -473,9 +476,12 @@ pub fn render(diff: &Diff, title: &str, unit: &str) -> String {
 
     if !diff.moved.is_empty() || !diff.least_moved.is_empty() {
         let _ = writeln!(s, "\nMoved rows\n");
+        let least_label = |g: &Group| format!("least {} {}{} {} {}", g.cell, g.flavour, crate::table::shown_view(&g.view), g.corner, g.age);
+        let labels = diff.moved.iter().map(|m| m.key.to_string()).chain(diff.least_moved.iter().map(|m| least_label(&m.group)));
+        let width = labels.map(|l| l.chars().count()).max().unwrap_or(0).max(LABEL_WIDTH);
         let _ = writeln!(
             s,
-            "{:<52} {:>10} {:>10} {:>8} {:>8}  cause",
+            "{:<width$} {:>10} {:>10} {:>8} {:>8}  cause",
             "entry",
             format!("old {unit}"),
             format!("new {unit}"),
@@ -486,7 +492,7 @@ pub fn render(diff: &Diff, title: &str, unit: &str) -> String {
             let mark = if m.extrapolated { " (extrapolated)" } else { "" };
             let _ = writeln!(
                 s,
-                "{:<52} {:>10.5} {:>10.5} {:>+8.2} {:>8.2}  {}{mark}",
+                "{:<width$} {:>10.5} {:>10.5} {:>+8.2} {:>8.2}  {}{mark}",
                 m.key.to_string(),
                 m.old,
                 m.new,
@@ -496,12 +502,11 @@ pub fn render(diff: &Diff, title: &str, unit: &str) -> String {
             );
         }
         for m in &diff.least_moved {
-            let Group { cell, flavour, view, corner, age } = &m.group;
-            let mark = if diff.extrapolated.contains_key(corner) { " (extrapolated)" } else { "" };
+            let mark = if diff.extrapolated.contains_key(&m.group.corner) { " (extrapolated)" } else { "" };
             let _ = writeln!(
                 s,
-                "{:<52} {:>10.5} {:>10.5} {:>+8.2} {:>8.2}  {}{mark}",
-                format!("least {cell} {flavour}{} {corner} {age}", crate::table::shown_view(view)),
+                "{:<width$} {:>10.5} {:>10.5} {:>+8.2} {:>8.2}  {}{mark}",
+                least_label(&m.group),
                 m.old,
                 m.new,
                 shift_pct(m.new, m.old),
@@ -924,6 +929,24 @@ mod tests {
         let line = text.lines().find(|l| l.starts_with("DHLx1 R master MH")).unwrap();
         let words: Vec<&str> = line.split_whitespace().collect();
         assert_eq!(&words[words.len() - 5..], ["0.70000", "0.75000", "+7.14", "5.00", "pulse"]);
+    }
+
+    #[test]
+    fn a_label_past_the_column_widens_it_for_every_row() {
+        let long = |qcrit: f64| Row { view: "extracted".into(), node: "net088".into(), latch: "latch".into(), ..row("DHLx1", "MH", qcrit) };
+        let old = vec![long(1.0), row("DHLx1", "MH", 0.7)];
+        let mut new = vec![long(1.2), row("DHLx1", "MH", 0.8)];
+        for r in &mut new {
+            r.pulse = "tau_rise=2ps tau_fall=40ps".into();
+        }
+        let text = render(&run_diff(&new, &old, &Fake::new(&[])), "test", "fC");
+        eprintln!("{text}");
+        let label = "DHLx1 R extracted latch net088 held 0 clock 1 tt fresh";
+        assert!(label.len() > LABEL_WIDTH);
+        let rows: Vec<&str> = text.lines().filter(|l| l.starts_with("entry") || l.starts_with("DHLx1") || l.starts_with("least")).collect();
+        assert!(rows.iter().any(|l| l.starts_with(label)), "{text}");
+        let columns: Vec<usize> = rows.iter().map(|l| l.find("  cause").map_or_else(|| l.rfind("pulse").unwrap(), |c| c + 2)).collect();
+        assert!(rows.len() >= 3 && columns.iter().all(|c| *c == columns[0]), "{columns:?}\n{text}");
     }
 
     #[test]

@@ -31,7 +31,7 @@ pub const KIT_CORNERS: [&str; 3] = ["tt", "ff", "ss"];
 pub const TRANSITION_PS: f64 = 20.0;
 pub const LOAD_FF: f64 = 2.88;
 
-/// Largest time step, ps. Delays at 1 ps and 0.2 ps agreed within 0.03%.
+/// Largest time step, ps. Three plain decks run again at 0.2 ps moved by at most 0.4%.
 pub const MAX_STEP_PS: f64 = 1.0;
 
 /// Spacing of the stimulus edges, and the time the output has after the measured edge, ps

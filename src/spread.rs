@@ -908,12 +908,13 @@ pub fn render_diff(diff: &SpreadDiff, title: &str, unit: &str) -> String {
     );
     if !diff.moved.is_empty() {
         let _ = writeln!(s, "\nMoved rows\n");
-        let _ = writeln!(s, "{:<52} {:<6} {:>10} {:>10} {:>8} {:>8}  cause", "row", "value", format!("old {unit}"), format!("new {unit}"), "shift %", "limit %");
+        let width = diff.moved.iter().map(|m| m.label.chars().count()).max().unwrap_or(0).max(diff::LABEL_WIDTH);
+        let _ = writeln!(s, "{:<width$} {:<6} {:>10} {:>10} {:>8} {:>8}  cause", "row", "value", format!("old {unit}"), format!("new {unit}"), "shift %", "limit %");
         for m in &diff.moved {
             for (what, old, new, limit) in &m.what {
                 let _ = writeln!(
                     s,
-                    "{:<52} {:<6} {old:>10.5} {new:>10.5} {:>+8.2} {:>8.2}  {}",
+                    "{:<width$} {:<6} {old:>10.5} {new:>10.5} {:>+8.2} {:>8.2}  {}",
                     m.label,
                     what,
                     100.0 * (new - old) / old,
