@@ -138,24 +138,38 @@ pub struct Request {
     pub corners: Vec<String>,
     /// Sign-off header whose card, supply and temperature replace those of the one corner
     pub header: Option<PathBuf>,
+    /// Sign-off netlist, whose cells replace the kit's plain cells and anchor the extraction's match
+    pub netlist: Option<PathBuf>,
     pub out: PathBuf,
 }
 
 impl Request {
     /// The sign-off request: the corner of $SIGNOFF_CORNER in the extracted view, and at tt in the
-    /// plain view too, with the card of the sign-off header, written under $SIGNOFF_DIR/kit.
-    pub fn signoff(config: PathBuf, cells: Vec<String>, flavours: Vec<String>, header: Option<PathBuf>, out: Option<PathBuf>) -> Result<Request> {
+    /// plain view too, with the card of the sign-off header and the cells of the sign-off netlist,
+    /// written under $SIGNOFF_DIR/kit.
+    pub fn signoff(
+        config: PathBuf,
+        cells: Vec<String>,
+        flavours: Vec<String>,
+        header: Option<PathBuf>,
+        netlist: Option<PathBuf>,
+        out: Option<PathBuf>,
+    ) -> Result<Request> {
         let corner = std::env::var("SIGNOFF_CORNER").context("--signoff needs SIGNOFF_CORNER")?;
         let header = match header {
             Some(h) => h,
             None => PathBuf::from(std::env::var_os("SIGNOFF_HEADER").context("--signoff needs --header or SIGNOFF_HEADER")?),
+        };
+        let netlist = match netlist {
+            Some(n) => n,
+            None => PathBuf::from(std::env::var_os("SIGNOFF_NETLIST").context("--signoff needs --netlist or SIGNOFF_NETLIST")?),
         };
         let out = match out {
             Some(o) => o,
             None => PathBuf::from(std::env::var_os("SIGNOFF_DIR").context("--signoff needs --out or SIGNOFF_DIR")?).join("kit"),
         };
         let views = if corner == "tt" { vec![View::Plain, View::Extracted] } else { vec![View::Extracted] };
-        Ok(Request { config, cells, flavours, views, corners: vec![corner], header: Some(header), out })
+        Ok(Request { config, cells, flavours, views, corners: vec![corner], header: Some(header), netlist: Some(netlist), out })
     }
 }
 
@@ -630,11 +644,22 @@ pub fn run(request: &Request, jobs: Option<usize>, cache: Option<&Path>) -> Resu
         corners: request.corners.clone(),
         ages: vec![FRESH.to_string()],
     };
-    let mut setup = Setup::for_run(&request.config, None, &selection)?;
+    let mut setup = match (&request.header, &request.netlist) {
+        // Take the sign-off netlist's cells and header's corner, as the Qcrit bench does
+        (Some(header), Some(netlist)) => {
+            let [corner] = request.corners.as_slice() else { bail!("a sign-off header serves one corner") };
+            let setup = Setup::for_check(header, netlist, corner, &request.flavours, &request.views, &selection.ages, &request.config)?;
+            if let Some(cell) = setup.cells.iter().find(|c| !selection.cells.iter().any(|s| s == short_name(&c.subckt.name))) {
+                bail!("{}: cell {} is not one the kit check was asked for", netlist.display(), cell.subckt.name);
+            }
+            setup
+        }
+        _ => Setup::for_run(&request.config, None, &selection)?,
+    };
     let flow_home = env_path("FLOW_HOME")?;
 
     // Take the sign-off header's card, supply and temperature for its one corner
-    if let Some(header) = &request.header {
+    if let (Some(header), None) = (&request.header, &request.netlist) {
         let spice = read_spice_header(header)?;
         let [corner] = setup.corners.as_mut_slice() else { bail!("a sign-off header serves one corner") };
         if (&spice.card, spice.vdd, spice.temperature) != (&corner.card, corner.vdd, corner.temp) {

@@ -211,6 +211,9 @@ enum Command {
         /// Sign-off header that gives the corner's card, supply and temperature (default: $SIGNOFF_HEADER)
         #[arg(long, requires = "signoff")]
         header: Option<PathBuf>,
+        /// Sign-off netlist whose plain cells the check simulates and matches the extraction with (default: $SIGNOFF_NETLIST)
+        #[arg(long, requires = "signoff")]
+        netlist: Option<PathBuf>,
     },
     /// Diff two tables and name the cause of every moved row
     Diff {
@@ -396,13 +399,13 @@ impl Command {
                 // Unconverged searches, misses and moved entries are judged by their figures
                 Ok(if done.figures.failed == 0 { ExitCode::SUCCESS } else { ExitCode::FAILURE })
             }
-            Command::Kit { cells, flavours, views, corners, jobs, out, cache, config, signoff, header } => {
+            Command::Kit { cells, flavours, views, corners, jobs, out, cache, config, signoff, header, netlist } => {
                 let request = if signoff {
-                    kit_check::Request::signoff(config, cells, flavours, header, out)?
+                    kit_check::Request::signoff(config, cells, flavours, header, netlist, out)?
                 } else {
                     let views = views.iter().map(|v| View::parse(v)).collect::<Result<Vec<_>>>()?;
                     let out = out.unwrap_or(PathBuf::from("build/kit"));
-                    kit_check::Request { config, cells, flavours, views, corners, header: None, out }
+                    kit_check::Request { config, cells, flavours, views, corners, header: None, netlist: None, out }
                 };
                 let outcome = kit_check::run(&request, jobs, cache.folder())?;
                 if !outcome.failures.is_empty() {

@@ -127,3 +127,49 @@ fn a_deck_of_the_tests_own_agrees_with_the_kit_command_on_dffhqnx1_rising_qn() {
     eprintln!("kit command {:.3} ps, own deck {own_ps:.3} ps, {differ:+.3}%", row.simulated_ps);
     assert!(differ.abs() < 1.0, "the own deck gives {own_ps:.3} ps, the kit command {:.3} ps", row.simulated_ps);
 }
+
+/// Run `moat-watch kit --signoff` at tt on DFFHQNx1 with the given sign-off netlist.
+fn signoff_run(dir: &Path, netlist: &Path) -> std::process::Output {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    Command::new(env!("CARGO_BIN_EXE_moat-watch"))
+        .current_dir(root)
+        .args(["kit", "--signoff", "--cells", "DFFHQNx1", "--jobs", "2", "--cache"])
+        .arg(dir.join("cache"))
+        .env("SIGNOFF_CORNER", "tt")
+        .env("SIGNOFF_HEADER", root.join("tests/fixtures/signoff_header_tt.spice"))
+        .env("SIGNOFF_NETLIST", netlist)
+        .env("SIGNOFF_DIR", dir)
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn the_signoff_bench_takes_the_cells_of_its_netlist_and_prints_four_figures() {
+    let dir = tempfile::tempdir().unwrap();
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+
+    // Write DFFHQNx1 alone from the bench's fixture netlist
+    let cell = moat_watch::netlist::read_subckt(&root.join("tests/fixtures/signoff_cells.spice"), "DFFHQNx1_ASAP7_75t_R").unwrap();
+    let netlist = dir.path().join("cells.spice");
+    std::fs::write(&netlist, cell.canonical_text()).unwrap();
+    eprintln!("kit --signoff at tt on {}", netlist.display());
+    let output = signoff_run(dir.path(), &netlist);
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    eprint!("{}", String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "{stdout}");
+    let names: Vec<&str> = stdout.lines().map(|l| l.split(" = ").next().unwrap()).collect();
+    assert_eq!(names, ["arcs_extracted", "median_error_pct_extracted", "worst_error_pct_extracted", "median_error_pct_plain"], "{stdout}");
+    assert!(stdout.contains("arcs_extracted = 2\n"), "{stdout}");
+    assert!(dir.path().join("kit/kit.csv").is_file());
+
+    // A netlist of another cell is refused, naming the netlist and the cell
+    let cell = moat_watch::netlist::read_subckt(&root.join("tests/fixtures/signoff_cells_other.spice"), "DFFHQx4_ASAP7_75t_R").unwrap();
+    let other = dir.path().join("other.spice");
+    std::fs::write(&other, cell.canonical_text()).unwrap();
+    eprintln!("kit --signoff at tt on {}", other.display());
+    let output = signoff_run(dir.path(), &other);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    eprint!("{stderr}");
+    assert!(!output.status.success());
+    assert!(stderr.contains("other.spice: cell DFFHQx4_ASAP7_75t_R is not one the kit check was asked for"), "{stderr}");
+}
