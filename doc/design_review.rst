@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards),, the eleventh the repairs of the sixth review (Q1 to Q9), and the twelfth the findings of the review of the extracted view and the kit check (J1 to J8) with those made while it was built (J9 to J12). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards), the eleventh the repairs of the sixth review (Q1 to Q9), and the twelfth the findings of the review of the extracted view and the kit check (J1 to J8) with those made while it was built (J9 to J12). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -573,19 +573,19 @@ The first table holds the findings of the review made before any design work (F1
      - Fix, or reason for none
      - Covered by
    * - J1
-     - The plan's kit check read the wrong table point for three of the six cells: DFFLQx4's third load is 11.52 fF, so a fixed position compared a delay at 2.88 fF with the table at 11.52 fF. ICGx3's GCLK has two ``combinational_fall`` groups with ``when`` ahead of its unconditional group.
+     - The kit check as "moat-watch architecture", section "Extracted netlists and the kit's timing tables", first stood read the wrong table point for three of the six cells: DFFLQx4's third load is 11.52 fF, so a fixed position compared a delay at 2.88 fF with the table at 11.52 fF. ICGx3's GCLK has two ``combinational_fall`` groups with ``when`` ahead of its unconditional group.
      - serious
      - The point is found by value (20 ps, 2.88 fF) in each table's own indices in its template's order, and a value off the grid is an error. The group whose ``when`` holds at the stimulus is taken, else the unconditional one; no match or two is an error.
      - ``liberty_tables::tests::kit_tables_give_the_values_of_the_file_at_20_ps_and_2p88_ff`` (DFFHQNx1 QN 64.6866 ps at the third load, DFFLQx4 Q 79.3378 ps at the first, ICGx3 GCLK 22.7699 and 22.9026 ps), ``a_table_is_read_in_its_template_order_and_a_load_off_its_grid_fails``, ``the_group_whose_when_holds_is_taken_and_two_that_hold_fail``, ``kit_check::tests::a_load_off_the_grid_names_the_arc``, ``two_groups_whose_when_holds_name_the_arc``
    * - J2
-     - The plan's kit decks had no operating-point start, and DFFHQNx1's rising QN arc at ff found no operating point in either view.
+     - The kit decks of the first draft of that section had no operating-point start, and DFFHQNx1's rising QN arc at ff found no operating point in either view.
      - serious
      - Kit decks start from the switch-level levels as ``.ic``, with scan enable low and scan input the inverse of the data, and an arc that still fails is an error that names it.
      - CI's step ``kit`` (``moat-watch kit``): every arc edge of the six cells in both views at tt, ff and ss, 96 runs, none failed on commit 48a50d2; ``kit_check::tests::an_output_that_never_crosses_names_the_arc``
    * - J3
      - The specification bounds the median delay error against the kit's tables at 25% for plain netlists, and the plain netlists lie well below the tables.
      - serious
-     - The plain median is recorded (stretch row ``kit_median_plain``) and gates nothing, because the specification's kit-table bounds are written for timing models and the project writes none. The extracted view carries the 10% gate at every corner. The guide states the plain figure beside the plain-view Qcrit. Measured here, the plain median is 36.5% to 39.3% per corner (the plan's probes said 43.8%), within a doubled bound, so the reason for not gating is the first one alone.
+     - The plain median is recorded (stretch row ``kit_median_plain``) and gates nothing, because the specification's kit-table bounds are written for timing models and the project writes none. The extracted view carries the 10% gate at every corner. The guide states the plain figure beside the plain-view Qcrit. Measured here, the plain median is 36.5% to 39.3% per corner (the probes behind that section said 43.8%), within a doubled bound, so the reason for not gating is the first one alone.
      - locked rows ``kit_median_extracted`` and ``kit_median_plain``; guide, sections "Kit check" and "Results"
    * - J4
      - A strike terminal chosen by polarity would strike an NMOS terminal in the shared engine's forks and a PMOS terminal in the deck text and playback.
@@ -603,17 +603,17 @@ The first table holds the findings of the review made before any design work (F1
      - The first solution in device-number order is taken, and every solution must name the storage nets alike.
      - ``icgx3_solutions_give_the_same_storage_names`` (two solutions in each flavour)
    * - J7
-     - The plan drove the kit decks' input with a linear ramp, where the Liberty gives the normalized driver waveform ``PreDriver20.5``.
+     - The first draft of that section drove the kit decks' input with a linear ramp, where the Liberty gives the normalized driver waveform ``PreDriver20.5``.
      - minor
      - The kit decks use that table as a PWL source, and a linear ramp only where a library defines none.
      - ``kit_tables_give_the_values_of_the_file_at_20_ps_and_2p88_ff`` (17 points of ``PreDriver20.5`` at 20 ps), ``kit_check::tests::a_good_liberty_plans_four_edges_with_a_linear_ramp``
    * - J8
-     - The plan's budget for the extracted view was estimated from probes.
+     - The budget of that section for the extracted view was estimated from probes.
      - minor
      - Measured on this program: an extracted DHLx1 run at tt costs 1.67 times the plain one in CPU (median of three pairs), the cold extracted R study of the six cells took 740 s on 5 workers, and the kit check 96 runs.
      - ``doc/budget.md``, "Extracted view"
    * - J9
-     - The plan says that the operating point of DHLx1 at tt fails with the three 1e-5 ohm resistors of the extraction. A deck of DHLx1 with them kept converged here, operating point and transient, with the same node voltages as with them shorted (MH 2.375e-7 against 2.377e-7 V).
+     - "moat-watch architecture", section "Extracted netlists and the kit's timing tables", says that the operating point of DHLx1 at tt fails with the three 1e-5 ohm resistors of the extraction. A deck of DHLx1 with them kept converged here, operating point and transient, with the same node voltages as with them shorted (MH 2.375e-7 against 2.377e-7 V).
      - minor
      - The resistors below 1 milliohm are still written as 0 V sources, an exact short, and the deck header counts them. No test claims that the shorts are what makes the deck converge.
      - ``layout::tests::resistors_either_side_of_a_milliohm``, ``extracted_dhlx1_runs_in_ngspice``
@@ -623,7 +623,7 @@ The first table holds the findings of the review made before any design work (F1
      - None in this part, whose cells are the six of the first release. A run of those cells in the extracted view stops with the message that names the first unmatched device. The kit's other cells in the extracted view belong to a later part.
      - a scratch match of every cell of the three ``.sp`` files, made while the reader was built and not committed (180 of 208 cells match in each flavour)
    * - J11
-     - The kit check's figures differ from the plan's probes: the extracted median is 5.7% over all three corners (probes 4.3%), the worst +8.8% at ss (probes +8.0%), over 16 arc edges a corner (probes 17). A delay at a 0.2 ps step moved by up to 0.4% against 1 ps (plain ICGx3 fall at ff), where the plan measured 0.03%.
+     - The kit check's figures differ from the probes behind that section: the extracted median is 5.7% over all three corners (probes 4.3%), the worst +8.8% at ss (probes +8.0%), over 16 arc edges a corner (probes 17). A delay at a 0.2 ps step moved by up to 0.4% against 1 ps (plain ICGx3 fall at ff), where those probes measured 0.03%.
      - minor
      - None: the figures are measured and recorded, and the 10% gate holds at every corner with the worst corner at 7.45%. Nothing was tuned to the probes.
      - guide, section "Kit check"
@@ -663,5 +663,5 @@ The first table holds the findings of the review made before any design work (F1
      - ``moat-watch run --cells DHLx1 --corners tt --jobs 1`` on commit 62b7847 with the lattice baseline and its cache, exit 3, 0 runs simulated, 41 from the cache, 16 playback runs; judged by the fault's own command in ``signoff run`` (E1)
    * - coupling dropped
      - DHLx1 in the extracted view at tt, fresh: MH held 0, 1.109 to 0.822 fC (−25.9%), MH held 1 −24.9%, net088 held 0 −15.2%, net088 held 1 −20.4%, and the least value −25.9%, all ``bench``.
-     - Without the coupling capacitors MH keeps 0.19 of its 0.53 fF. The plan's probes put MH held 0 at 0.818 to 0.820 fC without them, about −26%.
+     - Without the coupling capacitors MH keeps 0.19 of its 0.53 fF. The probes behind "moat-watch architecture", section "Extracted netlists and the kit's timing tables", put MH held 0 at 0.818 to 0.820 fC without them, about −26%.
      - ``moat-watch run --cells DHLx1 --flavours R --corners tt --views extracted --ages fresh --jobs 3`` on a patched copy of commit 7379921, exit 3; judged by the fault's own command in ``signoff run``

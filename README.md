@@ -85,10 +85,11 @@ A missing, empty or garbled input stops the run with a message that names the fi
 | `build/qcrit/plots/least.svg` | The least Qcrit of every cell and flavour of the run, a row each, sorted with the least at the top, a dot for each corner and age; use it to pick the cells of a hardened block |
 | `build/qcrit/plots/CELL_FLAVOUR_CORNER_AGE.svg` | Histogram of a cell's least Qcrit over the samples, with the nominal value marked |
 | `build/qcrit/decks/spread/CORNER/*.sp` | The playback deck of each entry's least sample |
+| `build/kit/kit.csv`, `kit_summary.csv`, `decks/` | The kit check: each arc edge's simulated and tabled delay and their error, the median and worst error per view and corner, and each arc deck |
 | `build/runs/qcrit/` | Worker folders, each with the log of its libngspice worker, and every failed deck with its log under `failed/` |
 | `build/cache/` | One JSON file of parsed measures per simulated reference, search, supply or threshold deck, named by the SHA-256 of the deck text |
 
-Figures go to standard output as `name = value` lines. Progress goes to standard error, a line per finished entry with its number of the run's entries (`done 145/4212 ...`) and the counts of runs simulated, answered by the cache, played back and failed; on a terminal it is a bar. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. A supply deviation leaves the exit code alone; the figure `supply_deviations` and the sign-off row `supply` judge it. `moat-watch diff` exits 3 when a row moved. `moat-watch spread` exits 3 when a spread row moved, else 1 when a sample failed or did not converge or a least sample missed playback.
+Figures go to standard output as `name = value` lines. Progress goes to standard error, a line per finished entry with its number of the run's entries (`done 145/4212 ...`) and the counts of runs simulated, answered by the cache, played back and failed; on a terminal it is a bar. `moat-watch run` exits 0 only when every entry converged, passed playback and did not move against the baseline. It exits 3 when a row moved, else 1 when an entry did not converge or pass playback, and 2 when an input, the baseline or a cache file is wrong. A supply deviation leaves the exit code alone; the figure `supply_deviations` and the sign-off row `supply` judge it. `moat-watch diff` exits 3 when a row moved. `moat-watch kit` exits 2 and prints no figure when an arc can't be planned or simulated, naming the arc. `moat-watch spread` exits 3 when a spread row moved, else 1 when a sample failed or did not converge or a least sample missed playback.
 
 ## Sign-off
 

@@ -2,6 +2,53 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Extracted view
+
+The extracted view adds two steps to CI, `extracted` (DHLx1 and DFFHQNx1 of R at tt, fresh, from the extracted netlists, 14 entries) and `kit` (the 16 arc edges of the six cells in both views at tt, ff and ss, 96 runs), and two benches and one planted fault to `signoff/moat-watch.toml`.
+
+The pass of commit f1e647c, `bash .ci/run` in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, alone on the machine.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 1 s | as below |
+| build | 82 s | `cargo build --release --locked` |
+| tests | 275 s | `cargo test --release --locked`, with the match, layout, kit and view cases |
+| characterise | 211 s | as below |
+| cells | 81 s | as below |
+| flavours | 118 s | as below |
+| extracted | 18 s | `moat-watch run --flavours R --cells DHLx1,DFFHQNx1 --corners tt --ages fresh --views extracted`, 14 entries warm from the baseline; `moved = 0`, `digits_changed = 0` |
+| kit | 20 s | `moat-watch kit`, 96 arc decks, all simulated, since the step `characterise` empties the cache; medians 5.67%, 4.79% and 7.45% extracted, 38.47%, 36.47% and 39.30% plain, at tt, ff and ss |
+| spread | 30 s | as below |
+| signoff | 447 s | `moat-watch`: lock 3 of 3, spec 38 of 38 in 114 s, faults 6 of 6 in 263 s; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 36 s and 32 s; all three `SIGNOFF PASS` |
+| whole pass | 1,283 s | 21.4 minutes, inside the 60 |
+
+Every simulating step printed `moved = 0` and `digits_changed = 0`, and none printed stale provenance. "moat-watch architecture", section "Extracted netlists and the kit's timing tables", estimates 70 to 85 s for the CI sample cold and about 70 s for 64 kit decks; the sample runs warm from the committed extracted rows, and the kit step runs 96 decks.
+
+A first pass, of commit f18e858, ran every step in the times below and failed sign-off on the bench `kit` alone, whose command did not read `$SIGNOFF_NETLIST`: build 84 s, tests 283 s, characterise 232 s, cells 85 s, flavours 113 s, extracted 24 s, kit 30 s, spread 50 s, and signoff 492 s with spec 36 of 38 in 136 s and faults 6 of 6 in 292 s for `moat-watch`, and `SIGNOFF PASS` for `moat-watch-l` and `moat-watch-sl`, 1,394 s in all. Commit 40706e6 makes the bench take the netlist's cells.
+
+### Extracted study of the six cells
+
+The extracted rows of `baseline/qcrit.csv` and `least.csv` come from one cold run outside CI, on the program of commit 7379921, with the shared engine and the downward probe of a cold start, on 5 workers of the 8-core machine while a second task used up to 3 others.
+
+| Run | Time | Runs |
+|---|---|---|
+| `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --no-baseline --jobs 5 --out build/qcrit-extracted-cold` | 740 s wall, 2,567 s of user CPU | 496 pauses, 6,862 forks, 113 runs from the cache, 504 playback runs; 252 entries, all converged on a 0.7146% bracket, `playback_misses = 0`, `supply_deviations = 0`, `charge_error_pct = 0.0644` |
+
+"moat-watch architecture", section "Extracted netlists and the kit's timing tables", estimates about 19,000 s of one core and 40 minutes on 8 cores for this study. It took 2,567 s of CPU, 27.2 search runs per entry.
+
+The committed files were then written on the program of commit 40706e6 from the cache: `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --jobs 8 --out build/qcrit-final-x`, `moat-watch run --jobs 8 --out build/qcrit-final` and `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final --jobs 8`, then `moat-watch baseline` from each folder, the extracted one first. The extracted run took its 1,263 search runs from the cache and made 504 playback runs, the plain run simulated no search run (21,069 from the cache) and made its 8,424 playback runs in 398 s on 8 workers, and the spread took its 20,024 search runs from the cache and made 504 playback runs in 20 s, each with `moved = 0`. Every plain row differs from those of commit 454a4f9 in `bench_sha` and in the new `view` column alone, and every extracted row from the cold run's in `bench_sha` and in `runs`, which counts the warm search's 3 runs in place of the cold search's.
+
+### Cost of an extracted run
+
+A cold run of the extracted DHLx1 at tt, fresh (A), was timed against the same run of the plain DHLx1 (B): each `moat-watch run --cells DHLx1 --flavours R --corners tt --ages fresh --views V --no-cache --no-baseline --jobs 2`, in turn A B A B, three counted pairs after one of each not counted, as whole processes held to two cores.
+
+| Figure | A median | B median | A/B, min to max | A/B median |
+|---|---|---|---|---|
+| CPU seconds | 18.43 | 13.08 | 1.410 to 1.863 | 1.673 |
+| Wall seconds | 9.54 | 7.42 | 1.286 to 1.838 | 1.596 |
+
+The runs were made on the program of commit 7379921. "moat-watch architecture", section "Extracted netlists and the kit's timing tables", estimates 1.3 to 2.1 times a plain run for DHLx1. The kit check's 96 decks ran cold in 20.9 s on 3 workers (`moat-watch kit --no-cache --jobs 3` on commit 48a50d2), and in 20 s and 30 s on CI's two cores.
+
 ## Repairs of the sixth review
 
 The repairs add cases and no search, so the simulating steps run the decks of before. The pass of commit e077d66, `bash .ci/run` in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, while the baseline run below used the other six cores. Its baselines were those of the earlier program, so each simulating step printed every row as stale in `bench_sha` and none as moved.

@@ -11,6 +11,8 @@ moat-watch is one Rust program that drives ngspice through a rayon pool, as `ngs
 | Kit reader | `src/kit.rs` | Liberty header and cell groups, signoff's corner header | supply, temperature, units, pin roles |
 | Model card reader | `src/card.rs` | the corner's model card | parameters of the cells' PMOS model, and its aged copy |
 | Netlist reader | `src/netlist.rs` | `.cdl` or signoff's copy | devices in one canonical ngspice form |
+| Views | `src/view.rs`, `config/cells.toml`, `--views` | the views selected | plain or extracted for each cell |
+| Layout reader | `src/layout.rs` | the kit's extracted `.sp` and the plain cell | the merged graph under plain names, strike terminals, the extracted subcircuit text |
 | Storage finder | `src/finder.rs` | devices | latches, storage pairs, keepers, storing clock level, switch-joined nodes |
 | Entries | `src/cell.rs`, `src/stimulus.rs` | latches, pin roles, pulse | the entries of each cell, with the stimulus and the levels it sets |
 | Deck generator | `src/deck.rs`, `src/entry_deck.rs`, `decks/*.sp.j2` | entry, pulse, options | deck text with `.measure` lines |
@@ -27,6 +29,7 @@ moat-watch is one Rust program that drives ngspice through a rayon pool, as `ngs
 | Corner list | `src/corners.rs` | `config/corners.toml`, kit corners | card, supply and temperature of each corner |
 | Baseline | `src/baseline.rs` | the last run's output, `baseline/` | `baseline/qcrit.csv`, `baseline/least.csv` |
 | Diff | `src/diff.rs`, `src/rerun.rs` | new table, baseline | moved rows with their causes, `diff.txt`, `moved` |
+| Kit check | `src/kit_check.rs`, `src/liberty_tables.rs`, `decks/arc.sp.j2` | cells in each view, the kit's SEQ Liberty tables | `kit.csv`, `kit_summary.csv`, the delay error figures |
 
 The charge unit is the Liberty current unit times its time unit, 1 mA times 1 ps, which is 1 fC.
 
@@ -173,6 +176,8 @@ The least Qcrit of the six first-release cells of R in the extracted view, in fC
 
 The wiring raises every cell's least value by 37% to 88%. The ratio is largest at ss and smallest at ff for every cell. `10y` lowers the extracted least values by 7.6% to 18.1%, against 7.6% to 19.9% in the plain view. For DHLx1 at tt, the extraction puts 0.19 fF to ground and 0.34 fF of coupling on MH, and MH held 0 rises from 0.702 to 1.109 fC.
 
+CI runs the extracted sample, DHLx1 and DFFHQNx1 of R at tt, fresh (the step `extracted` of `.ci/run`), and the bench `extracted` of `signoff/moat-watch.toml` then runs `moat-watch check --views extracted --ages fresh` on the same cells from the cache. Its figures are those of the bench `qcrit` under the name `extracted`, judged by the locked `signoff/moat-watch-extracted.limits.toml` at tt, and it records `extracted.ratio_DHLx1`, DHLx1's least value in the extracted view over the plain one, 1.5799 in the two-core CI pass of commit f18e858.
+
 Every plain-view Qcrit in this guide therefore lies below the cell as laid out. The plain netlists are also 37% to 50% fast against the kit's own timing tables (section "Kit check"), while the extracted ones lie within a few percent. Size a hardened block on the extracted view.
 
 ## Kit check
@@ -211,9 +216,9 @@ These are the figures of `moat-watch kit --views extracted` and `moat-watch kit 
 | plain | ff | 16 | 36.47% | 43.39% | −43.4% to −24.1% |
 | plain | ss | 16 | 39.30% | 48.89% | −48.9% to −25.2% |
 
-The extracted view must hold a median of at most 10% at every kit corner, the specification's bound for extracted netlists against the kit's tables, and the locked row `kit_median_extracted` judges it. The plain view's median is recorded and gates nothing. The specification's bounds for the kit's tables are written for timing models, and the project writes none. The plain netlists' clock arcs lie 33% to 49% below the tables, and their data arcs, the latches' D to Q and the clock gate's, 24% to 36% below. The plain median, 36% to 39%, lies past the specification's 25% for plain netlists at every corner. The measured reason is the missing wiring, because the extracted netlists of the same arcs lie 4.0% to 8.8% above the tables. The plan's probes had put the plain median at 43.8% and the worst arc at 49.8%, beyond even a doubled bound. These decks give less, within the doubled 50%, and the plain figure still gates nothing, because the project writes no timing model. Read every plain-view Qcrit in this guide with that in mind.
+The extracted view must hold a median of at most 10% at every kit corner, the specification's bound for extracted netlists against the kit's tables, and the locked row `kit_median_extracted` judges it. The plain view's median is recorded and gates nothing. The specification's bounds for the kit's tables are written for timing models, and the project writes none. The plain netlists' clock arcs lie 33% to 49% below the tables, and their data arcs, the latches' D to Q and the clock gate's, 24% to 36% below. The plain median, 36% to 39%, lies past the specification's 25% for plain netlists at every corner. The measured reason is the missing wiring, because the extracted netlists of the same arcs lie 4.0% to 8.8% above the tables. The probes behind "moat-watch architecture", section "Extracted netlists and the kit's timing tables", had put the plain median at 43.8% and the worst arc at 49.8%, beyond even a doubled bound. These decks give less, within the doubled 50%, and the plain figure still gates nothing, because the project writes no timing model. Read every plain-view Qcrit in this guide with that in mind.
 
-Two checks of the project's own hold the kit check. `kit_tables_give_the_values_of_the_file_at_20_ps_and_2p88_ff` requires the reader to return values read from the kit's TT RVT Liberty file into the test: DFFHQNx1 QN `cell_rise` 64.6866 ps (third load of its grid), DFFLQx4 Q `cell_rise` 79.3378 ps (first load of its grid), and ICGx3 GCLK rise 22.7699 ps and fall 22.9026 ps from its unconditional group. `tests/kit_check.rs` measures DFFHQNx1's rising QN arc at tt a second time from a deck written in the test, with its own device lines, no `.ic`, a 0.5 ps step and its own `.measure` lines: 37.651 ps against the command's 37.683 ps, 0.08% apart. Rerunning three plain decks at a 0.2 ps step moved their delays by up to 0.4% (ICGx3 fall at ff, 13.292 to 13.239 ps), more than the 0.03% that the plan's probes measured, and far below the errors above.
+Two checks of the project's own hold the kit check. `kit_tables_give_the_values_of_the_file_at_20_ps_and_2p88_ff` requires the reader to return values read from the kit's TT RVT Liberty file into the test: DFFHQNx1 QN `cell_rise` 64.6866 ps (third load of its grid), DFFLQx4 Q `cell_rise` 79.3378 ps (first load of its grid), and ICGx3 GCLK rise 22.7699 ps and fall 22.9026 ps from its unconditional group. `tests/kit_check.rs` measures DFFHQNx1's rising QN arc at tt a second time from a deck written in the test, with its own device lines, no `.ic`, a 0.5 ps step and its own `.measure` lines: 37.651 ps against the command's 37.683 ps, 0.08% apart. Rerunning three plain decks at a 0.2 ps step moved their delays by up to 0.4% (ICGx3 fall at ff, 13.292 to 13.239 ps), more than the 0.03% that the architecture's probes measured, and far below the errors above.
 
 ## Stimulus
 
@@ -753,7 +758,7 @@ The coupling fault takes 0.34 of the 0.53 fF that the extraction puts on MH of D
 
 | Fault | Moved | Shift | What physics predicts |
 |---|---|---|---|
-| Coupling dropped | all four extracted DHLx1 entries at tt, fresh, and the least value, `bench` | MH held 0 −25.9% (1.109 to 0.822 fC), MH held 1 −24.9%, net088 held 0 −15.2%, net088 held 1 −20.4% | The plan's probes put MH held 0 at 0.818 to 0.820 fC without the coupling, about −26%. Less capacitance on a node lowers the charge that flips it, so every entry falls. |
+| Coupling dropped | all four extracted DHLx1 entries at tt, fresh, and the least value, `bench` | MH held 0 −25.9% (1.109 to 0.822 fC), MH held 1 −24.9%, net088 held 0 −15.2%, net088 held 1 −20.4% | The probes of "moat-watch architecture", section "Extracted netlists and the kit's timing tables", put MH held 0 at 0.818 to 0.820 fC without the coupling, about −26%. Less capacitance on a node lowers the charge that flips it, so every entry falls. |
 
 `doc/design_review.rst` keeps these runs with the findings they answer (F4, F5, C7).
 
