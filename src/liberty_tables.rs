@@ -762,6 +762,13 @@ mod tests {
         let err = format!("{:#}", library.delay(group.table("cell_rise").unwrap(), 20.0, 1.44).unwrap_err());
         eprintln!("off the grid: {err}");
         assert!(err.contains("total_output_net_capacitance 1.44 load units is not on its grid (2.88, 5.76)"), "{err}");
+
+        // Take a load within a millionth of a grid value, and refuse one just past it
+        let table = group.table("cell_rise").unwrap();
+        assert_eq!(library.delay(table, 20.0, 2.88 * (1.0 + 0.9e-6)).unwrap(), 12.0);
+        assert_eq!(library.delay(table, 20.0 * (1.0 - 0.9e-6), 2.88).unwrap(), 12.0);
+        assert!(library.delay(table, 20.0, 2.88 * (1.0 + 1.1e-6)).is_err());
+        assert!(library.delay(table, 20.0 * (1.0 - 1.1e-6), 2.88).is_err());
     }
 
     #[test]
