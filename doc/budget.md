@@ -24,6 +24,8 @@ The pass of commit f1e647c, `bash .ci/run` in a clean clone with an empty HOME, 
 
 Every simulating step printed `moved = 0` and `digits_changed = 0`, and none printed stale provenance. "moat-watch architecture", section "Extracted netlists and the kit's timing tables", estimates 70 to 85 s for the CI sample cold and about 70 s for 64 kit decks; the sample runs warm from the committed extracted rows, and the kit step runs 96 decks.
 
+A third pass, of commit b93e1a9, which carries the files written again on the program of commit c284ac7 (below), passed alone on two cores in 1,255 s (20.9 minutes): build 88 s, tests 263 s, characterise 210 s, cells 76 s, flavours 113 s, extracted 20 s, kit 23 s, spread 32 s, and signoff 430 s with spec 38 of 38 in 117 s and faults 6 of 6 in 254 s for `moat-watch`, spec 8 of 8 in 29 s for each of `moat-watch-l` and `moat-watch-sl`, all three `SIGNOFF PASS`, `moved = 0` and `digits_changed = 0` in every step, and no stale provenance.
+
 A first pass, of commit f18e858, ran every step in the times below and failed sign-off on the bench `kit` alone, whose command did not read `$SIGNOFF_NETLIST`: build 84 s, tests 283 s, characterise 232 s, cells 85 s, flavours 113 s, extracted 24 s, kit 30 s, spread 50 s, and signoff 492 s with spec 36 of 38 in 136 s and faults 6 of 6 in 292 s for `moat-watch`, and `SIGNOFF PASS` for `moat-watch-l` and `moat-watch-sl`, 1,394 s in all. Commit 40706e6 makes the bench take the netlist's cells.
 
 ### Extracted study of the six cells
@@ -36,7 +38,7 @@ The extracted rows of `baseline/qcrit.csv` and `least.csv` come from one cold ru
 
 "moat-watch architecture", section "Extracted netlists and the kit's timing tables", estimates about 19,000 s of one core and 40 minutes on 8 cores for this study. It took 2,567 s of CPU, 27.2 search runs per entry.
 
-The committed files were then written on the program of commit 40706e6 from the cache: `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --jobs 8 --out build/qcrit-final-x`, `moat-watch run --jobs 8 --out build/qcrit-final` and `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final --jobs 8`, then `moat-watch baseline` from each folder, the extracted one first. The extracted run took its 1,263 search runs from the cache and made 504 playback runs, the plain run simulated no search run (21,069 from the cache) and made its 8,424 playback runs in 398 s on 8 workers, and the spread took its 20,024 search runs from the cache and made 504 playback runs in 20 s, each with `moved = 0`. Every plain row differs from those of commit 454a4f9 in `bench_sha` and in the new `view` column alone, and every extracted row from the cold run's in `bench_sha` and in `runs`, which counts the warm search's 3 runs in place of the cold search's.
+The committed files were then written on the program of commit 40706e6 from the cache: `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --jobs 8 --out build/qcrit-final-x`, `moat-watch run --jobs 8 --out build/qcrit-final` and `moat-watch spread --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --flavours R --out build/qcrit-final --nominal build/qcrit-final --jobs 8`, then `moat-watch baseline` from each folder, the extracted one first. The extracted run took its 1,263 search runs from the cache and made 504 playback runs, the plain run simulated no search run (21,069 from the cache) and made its 8,424 playback runs in 398 s on 8 workers, and the spread took its 20,024 search runs from the cache and made 504 playback runs in 20 s, each with `moved = 0`. Every plain row differs from those of commit 454a4f9 in `bench_sha` and in the new `view` column alone, and every extracted row from the cold run's in `bench_sha` and in `runs`, which counts the warm search's 3 runs in place of the cold search's. The files were written once more the same way on the program of commit c284ac7, whose kit check adds the cases of a table point just inside and just past the grid tolerance: no search run was simulated, the plain run made its 8,424 playback runs in 366 s on 8 workers and the spread its 504 in 20 s, each with `moved = 0`, and the rows differ from those of commit f1e647c in `bench_sha` alone.
 
 ### Cost of an extracted run
 
