@@ -7,7 +7,10 @@
 * osdi {{ osdi }} sha256 {{ provenance.osdi_sha }}
 * {{ provenance.ngspice }}
 * engine {{ engine }}
-* expect vdd={{ vdd }} judged={{ judged | join(",") }} levels={{ expected | join(",") }}
+{%- if strike_note %}
+* strike {{ strike_note }}
+{%- endif %}
+* expect vdd={{ vdd }} judged={{ judged | join(",") }} levels={{ expected | join(",") }}{% if unchecked %} unchecked={{ unchecked | join(",") }}{% endif %}
 {%- if kind == "playback" %}
 .control
 pre_osdi {{ osdi }}

@@ -160,6 +160,8 @@ impl Cell {
                         judged,
                         expected,
                         nodeset: initial,
+                        strike_offset: None,
+                        unchecked: Vec::new(),
                     });
                 }
             }
@@ -170,6 +172,26 @@ impl Cell {
     /// The stimulus of the cell's entries.
     pub fn stimulus(&self) -> Stimulus<'_> {
         Stimulus { roles: &self.roles, latches: &self.latches }
+    }
+
+    /// The entry struck `offset` ps after the start of its last clock edge, for the window study.
+    ///
+    /// Every latch behind the one under test starts as if it had captured the held bit in the
+    /// cycle before, since one seeded as at power-up would hold the same value for both held bits
+    /// while the window's edge comes. A clock gate's output follows the clock, so it is judged at
+    /// the end of the run only.
+    pub fn window_entry(&self, entry: &Entry, offset: f64, pulse: &Pulse) -> Result<Entry> {
+        let graph = Graph::new(&self.subckt)?;
+        let timing = deck::timing(entry.depth, entry.clock, pulse, 1);
+        let nodeset = self
+            .stimulus()
+            .window_levels(&graph, &timing, entry.held, entry.depth)
+            .with_context(|| format!("{}: the window deck of the {} held at {}", self.subckt.name, entry.latch, entry.held as u8))?;
+        let unchecked = match self.roles.kind {
+            CellKind::ClockGate => vec![self.roles.output.clone()],
+            _ => Vec::new(),
+        };
+        Ok(Entry { nodeset, strike_offset: Some(offset), unchecked, ..entry.clone() })
     }
 }
 
@@ -189,6 +211,10 @@ pub struct Entry {
     pub expected: Vec<bool>,
     /// Known levels at time zero, given to the operating point as a start
     pub nodeset: Vec<(String, bool)>,
+    /// Strike time in ps after the start of the last clock edge, before the time scale; None strikes in the held state
+    pub strike_offset: Option<f64>,
+    /// Judged nodes left out of the check before the strike
+    pub unchecked: Vec<String>,
 }
 
 impl Entry {

@@ -123,6 +123,23 @@ pub fn timing(depth: usize, storing_clock: bool, pulse: &Pulse, window: u32) -> 
     }
 }
 
+/// Times of an entry struck `offset` ps (times the scale) after the start of its last clock edge;
+/// with no offset, the entry is struck in its held state.
+pub fn timing_at(depth: usize, storing_clock: bool, pulse: &Pulse, window: u32, offset: Option<f64>) -> Timing {
+    let mut t = timing(depth, storing_clock, pulse, window);
+    if let Some(offset) = offset {
+        let run_on = t.stop - t.strike;
+        t.strike = last_edge(&t) + offset * pulse.time_scale;
+        t.stop = t.strike + run_on;
+    }
+    t
+}
+
+/// Start of the ramp of the stimulus's last clock edge, which begins the storing phase of the latch under test.
+pub fn last_edge(timing: &Timing) -> f64 {
+    timing.clock_edges.last().map_or(0.0, |&(t, _)| t)
+}
+
 #[derive(Clone, Debug, Serialize)]
 pub struct Strike {
     pub node: String,
@@ -230,6 +247,10 @@ pub struct CellDeck<'a> {
     pub nodes: Vec<String>,
     /// What the extracted view changed in the netlist; none in the plain view
     pub view_note: Option<String>,
+    /// Strike time against the closing clock edge, in a window deck only
+    pub strike_note: Option<String>,
+    /// Judged nodes left out of the check before the strike, in a window deck only
+    pub unchecked: Vec<String>,
 }
 
 pub fn measure_names(judged: usize, nodes: usize) -> Vec<String> {
@@ -350,6 +371,20 @@ mod tests {
         assert_eq!(t.clock_edges, vec![(200.0, true), (400.0, false)]);
         assert_eq!((t.data_flip, t.strike), (600.0, 800.0));
         assert_eq!(t.stop, 800.0 + 1000.0);
+    }
+
+    #[test]
+    fn a_strike_offset_counts_from_the_last_edge_and_keeps_the_run_on() {
+        let mut p = pulse();
+        let master = timing_at(0, true, &p, 1, Some(-5.0));
+        assert_eq!((master.strike, master.stop), (195.0, 695.0));
+        let slave = timing_at(1, false, &p, 2, Some(6.0));
+        assert_eq!((slave.strike, slave.stop), (406.0, 1406.0));
+        assert_eq!(timing_at(1, false, &p, 2, None), timing(1, false, &p, 2));
+        // The offset scales with the stimulus
+        p.time_scale = 2.0;
+        let slow = timing_at(0, true, &p, 1, Some(10.0));
+        assert_eq!((slow.strike, slow.data_flip), (420.0, 800.0));
     }
 
     #[test]

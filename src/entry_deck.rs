@@ -71,7 +71,7 @@ impl CornerRun<'_> {
         window: u32,
     ) -> Result<deck::Deck> {
         let c = self;
-        let timing = deck::timing(entry.depth, entry.clock, c.pulse, window);
+        let timing = deck::timing_at(entry.depth, entry.clock, c.pulse, window, entry.strike_offset);
         let mut ports = cell.subckt.pins.clone();
         ports.extend(cell.probes.iter().cloned());
 
@@ -133,9 +133,12 @@ impl CornerRun<'_> {
             view_note: cell.layout.as_ref().map(|l| {
                 format!("extracted view of {}: {} resistors below 1 milliohm written as 0 V sources", l.file.display(), l.shorted)
             }),
+            strike_note: entry.strike_offset.map(|offset| strike_note(&timing, offset)),
+            unchecked: entry.unchecked.clone(),
         };
         let age = aged.map_or(FRESH, |a| a.shift.name.as_str());
-        let mut label = format!("{} {age} q={charge:.5} {} window x{window}", entry.label(&c.corner.name), polarity.name());
+        let at = entry.strike_offset.map_or(String::new(), |o| format!(" at {o:+} ps"));
+        let mut label = format!("{} {age}{at} q={charge:.5} {} window x{window}", entry.label(&c.corner.name), polarity.name());
         if let Some(v) = varied {
             label.push_str(&format!(" {}", v.label));
         }
@@ -147,6 +150,14 @@ impl CornerRun<'_> {
         }
         Ok(rendered)
     }
+}
+
+/// Say where a window deck strikes: the offset, the edge it counts from and its direction.
+fn strike_note(timing: &deck::Timing, offset: f64) -> String {
+    let edge = deck::last_edge(timing);
+    let rises = timing.clock_edges.last().is_some_and(|&(_, level)| level);
+    let sense = if rises { "rise" } else { "fall" };
+    format!("at {}p, {offset:+} ps after the clock {sense} that starts at {edge}p", timing.strike)
 }
 
 /// Describe a search deck as a fork: its base deck, the same deck at the base charge in the

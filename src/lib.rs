@@ -37,4 +37,5 @@ pub mod supply;
 pub mod table;
 pub mod variation;
 pub mod view;
+pub mod window;
 pub mod worker;

@@ -11,6 +11,7 @@ use moat_watch::setup::{self, diff_tables, kit_cards, osdi_path, write_unbaselin
 use moat_watch::spread;
 use moat_watch::variation::{read_variation, Variation};
 use moat_watch::view::View;
+use moat_watch::window;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -146,6 +147,28 @@ enum Command {
         #[command(flatten)]
         engine: EngineArgs,
     },
+    /// Search every entry again at strike times around its closing clock edge and write window.csv
+    Window {
+        #[command(flatten)]
+        select: Selection,
+        #[arg(long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "config")]
+        config: PathBuf,
+        /// Output folder of the study
+        #[arg(long, default_value = "build/window")]
+        out: PathBuf,
+        /// Folder of the held-state table, whose pair starts each entry's window and closes it
+        #[arg(long, default_value = "build/qcrit")]
+        nominal: PathBuf,
+        /// Folder of the committed baseline, whose window.csv the study is diffed against
+        #[arg(long, default_value = "baseline")]
+        baseline: PathBuf,
+        #[command(flatten)]
+        cache: CacheArgs,
+        #[command(flatten)]
+        engine: EngineArgs,
+    },
     /// Sign-off bench: one corner from a signoff header, every cell of the netlist
     Check {
         #[arg(long)]
@@ -175,9 +198,12 @@ enum Command {
         #[arg(long, default_value = "baseline")]
         baseline: PathBuf,
         /// Run the spread of config/variation.toml in place of the Qcrit table
-        #[arg(long)]
+        #[arg(long, conflicts_with = "window")]
         spread: bool,
-        /// Folder of the nominal table for --spread
+        /// Run the strike-time window study in place of the Qcrit table
+        #[arg(long)]
+        window: bool,
+        /// Folder of the nominal table for --spread and --window
         #[arg(long, default_value = "build/qcrit")]
         nominal: PathBuf,
         #[command(flatten)]
@@ -236,9 +262,9 @@ enum Command {
         #[command(flatten)]
         engine: EngineArgs,
     },
-    /// Copy the last run's table, least values and spread into the baseline
+    /// Copy the last run's table, least values, spread or window study into the baseline
     Baseline {
-        /// Output folder of the run and the spread
+        /// Output folder of the run and the spread, or of the window study
         #[arg(long, default_value = "build/qcrit")]
         from: PathBuf,
         /// Baseline folder
@@ -279,6 +305,26 @@ fn read_study_variation(config: &Path, samples: Option<u32>, seed: Option<u64>) 
         variation.seed = s;
     }
     Ok(variation)
+}
+
+/// Run a window study, diff it against the baseline's window and print the figures.
+///
+/// Exit 3 when a row moved, 1 when an entry missed or failed.
+fn window_and_diff(setup: &Setup, nominal: &Path, runs: &Path, out: &Path, baseline: &Path, jobs: Option<usize>, cache: Option<&Path>) -> Result<ExitCode> {
+    let nominal = window::read_nominal(nominal)?;
+    let study = window::Study { setup, nominal: &nominal };
+    let mut done = study.execute(runs, out, jobs, cache)?;
+    done.figures.moved = window::compare(&done, setup, baseline, out, &kit_cards()?)?;
+    for line in done.figures.lines() {
+        println!("{line}");
+    }
+    Ok(if done.figures.moved.is_some_and(|m| m > 0) {
+        ExitCode::from(3)
+    } else if done.figures.clean() {
+        ExitCode::SUCCESS
+    } else {
+        ExitCode::FAILURE
+    })
 }
 
 /// Run a spread, diff it against the baseline's spread and print the figures.
@@ -363,7 +409,14 @@ impl Command {
                 let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join("spread");
                 spread_and_diff(&setup, &variation, &nominal, &runs, &out, &baseline, jobs, cache.folder())
             }
-            Command::Check { header, netlist, corner, flavours, views, ages, jobs, config, out, baseline, spread, nominal, cache, engine } => {
+            Command::Window { select, jobs, config, out, nominal, baseline, cache, engine } => {
+                let mut setup = Setup::for_run(&config, None, &select.setup())?;
+                setup.engine = engine.engine()?;
+                let name = out.file_name().context("--out must name a folder")?;
+                let runs = out.parent().unwrap_or(Path::new(".")).join("runs").join(name);
+                window_and_diff(&setup, &nominal, &runs, &out, &baseline, jobs, cache.folder())
+            }
+            Command::Check { header, netlist, corner, flavours, views, ages, jobs, config, out, baseline, spread, window, nominal, cache, engine } => {
                 let corner = match corner {
                     Some(c) => c,
                     None => std::env::var("SIGNOFF_CORNER").context("give --corner or set SIGNOFF_CORNER")?,
@@ -375,6 +428,10 @@ impl Command {
                     Some(dir) => PathBuf::from(dir),
                     None => PathBuf::from("build/check").join(&corner),
                 };
+                if window {
+                    let out = out.unwrap_or(base.join("window"));
+                    return window_and_diff(&setup, &nominal, &base.join("runs"), &out, &baseline, jobs, cache.folder());
+                }
                 if spread {
                     let variation = read_study_variation(&config, None, None)?;
                     let out = out.unwrap_or(base.join("spread"));
@@ -426,8 +483,9 @@ impl Command {
             }
             Command::Baseline { from, to } => {
                 let (table, spread) = (Coverage::path(&from).is_file(), from.join(spread::SPREAD_COVERAGE).is_file());
-                if !table && !spread {
-                    anyhow::bail!("{} holds neither a run (run.toml) nor a spread (spread.toml)", from.display());
+                let window = from.join(window::WINDOW_COVERAGE).is_file();
+                if !table && !spread && !window {
+                    anyhow::bail!("{} holds no run (run.toml), spread (spread.toml) or window study (window.toml)", from.display());
                 }
                 // Say what each part wrote before the next can refuse
                 let say = |lines: Vec<String>| lines.iter().for_each(|line| eprintln!("baseline: {line}"));
@@ -436,6 +494,9 @@ impl Command {
                 }
                 if spread {
                     say(spread::update_baseline(&from, &to)?);
+                }
+                if window {
+                    say(window::update_baseline(&from, &to)?);
                 }
                 Ok(ExitCode::SUCCESS)
             }

@@ -68,7 +68,8 @@ impl<'a> EntryOracle<'a> {
         self.charge_error_pct = self.charge_error_pct.max(error);
 
         // Check that the stimulus set the held state
-        if classify(&values, "pre", &self.entry.expected, vdd)? != Outcome::Intact {
+        let entry = self.entry;
+        if playback::classify_before(&values, &entry.judged, &entry.expected, &entry.unchecked, vdd)? != Outcome::Intact {
             bail!(
                 "deck {}: the stimulus did not set the held state before the strike ({})",
                 deck.label,

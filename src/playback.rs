@@ -30,6 +30,25 @@ pub fn classify(values: &BTreeMap<String, f64>, prefix: &str, expected: &[bool],
     })
 }
 
+/// Judge the levels before the strike, leaving out the judged nodes named in `unchecked`.
+pub fn classify_before(values: &BTreeMap<String, f64>, judged: &[String], expected: &[bool], unchecked: &[String], vdd: f64) -> Result<Outcome> {
+    if let Some(node) = unchecked.iter().find(|n| !judged.contains(n)) {
+        bail!("{node} is left out of the check before the strike, but is not judged");
+    }
+    let mut kept = BTreeMap::new();
+    let mut levels = Vec::new();
+    for (k, (node, &level)) in judged.iter().zip(expected).enumerate() {
+        if unchecked.contains(node) {
+            continue;
+        }
+        let name = format!("pre_{k}");
+        let v = *values.get(&name).with_context(|| format!("measure {name} is missing"))?;
+        kept.insert(format!("pre_{}", levels.len()), v);
+        levels.push(level);
+    }
+    classify(&kept, "pre", &levels, vdd)
+}
+
 pub fn levels_text(values: &BTreeMap<String, f64>, prefix: &str, judged: &[String]) -> String {
     judged
         .iter()
@@ -45,6 +64,8 @@ pub struct Expectation {
     pub vdd: f64,
     pub judged: Vec<String>,
     pub levels: Vec<bool>,
+    /// Judged nodes left out of the check before the strike
+    pub unchecked: Vec<String>,
 }
 
 pub fn read_expectation(text: &str) -> Result<Expectation> {
@@ -69,7 +90,11 @@ pub fn read_expectation(text: &str) -> Result<Expectation> {
         })
         .collect::<Result<Vec<bool>>>()?;
     anyhow::ensure!(judged.len() == levels.len(), "expect line names {} nodes and {} levels", judged.len(), levels.len());
-    Ok(Expectation { vdd, judged, levels })
+    let unchecked: Vec<String> = fields.get("unchecked").map_or(Vec::new(), |list| list.split(',').map(str::to_string).collect());
+    if let Some(node) = unchecked.iter().find(|n| !judged.contains(n)) {
+        bail!("expect unchecked names {node}, which is not judged");
+    }
+    Ok(Expectation { vdd, judged, levels, unchecked })
 }
 
 /// Run a written playback deck at a scaled charge, uncached.
@@ -82,7 +107,7 @@ pub fn play_file(pool: &Pool, path: &Path, scale: f64) -> Result<(Outcome, BTree
         deck::declared_measures(&text),
     );
     let values = pool.simulate_playback(&deck)?;
-    if classify(&values, "pre", &expect.levels, expect.vdd)? != Outcome::Intact {
+    if classify_before(&values, &expect.judged, &expect.levels, &expect.unchecked, expect.vdd)? != Outcome::Intact {
         bail!("{}: the held state was not set before the strike", path.display());
     }
     Ok((classify(&values, "end", &expect.levels, expect.vdd)?, values))
@@ -177,6 +202,25 @@ mod tests {
         assert!(read_expectation("* expect vdd=0.7 judged=MH,MS levels=0,2\n").is_err());
         assert!(read_expectation("* expect vdd=0.7 judged=MH,MS levels=0\n").is_err());
         assert!(read_expectation("* no line\n").is_err());
+        assert!(e.unchecked.is_empty());
+    }
+
+    #[test]
+    fn a_window_deck_leaves_its_clock_gated_output_out_of_the_check_before_the_strike() {
+        let e = read_expectation("* expect vdd=0.7 judged=MH,MS,GCLK levels=1,0,1 unchecked=GCLK\n").unwrap();
+        assert_eq!(e.unchecked, ["GCLK"]);
+        assert!(read_expectation("* expect vdd=0.7 judged=MH,MS levels=1,0 unchecked=GCLK\n").is_err());
+
+        // GCLK still low before the clock rises: intact with it left out, undecided with it judged
+        let before = values("pre", &[0.7, 0.0, 0.0]);
+        let judge = |unchecked: &[String]| classify_before(&before, &e.judged, &e.levels, unchecked, 0.7).unwrap();
+        assert_eq!(judge(&e.unchecked), Outcome::Intact);
+        assert_eq!(judge(&[]), Outcome::Undecided);
+        // A pair node off its level still fails, whichever node is left out
+        let off = values("pre", &[0.3, 0.0, 0.7]);
+        assert_eq!(classify_before(&off, &e.judged, &e.levels, &e.unchecked, 0.7).unwrap(), Outcome::Undecided);
+        assert!(classify_before(&before, &e.judged, &e.levels, &["Q".to_string()], 0.7).is_err());
+        assert!(classify_before(&values("pre", &[0.7]), &e.judged, &e.levels, &e.unchecked, 0.7).is_err());
     }
 
     #[test]

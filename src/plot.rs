@@ -1,6 +1,8 @@
-//! Qcrit plots: spread histograms and the least value of every cell
+//! Qcrit plots: spread histograms, the least value of every cell and the strike-time window
 
 use anyhow::{bail, Context, Result};
+use plotters::coord::Shift;
+use plotters::element::DashedPathElement;
 use plotters::prelude::*;
 use std::path::Path;
 
@@ -249,6 +251,161 @@ fn render_dots(title: &str, unit: &str, dots: &[Dot], rows: &[(String, f64)]) ->
     Ok(text)
 }
 
+/// One panel of the window plot: a cell's least entry, its Qcrit at each strike offset and its held-state value.
+#[derive(Clone, Debug, PartialEq)]
+pub struct WindowCurve {
+    /// Panel caption, such as `DHLx1 R ss fresh: latch MH held 0`
+    pub title: String,
+    /// (offset in ps, Qcrit) of every strike time that gave a value, in any order
+    pub points: Vec<(f64, f64)>,
+    /// Qcrit of the entry in the held state, drawn as a level line
+    pub held: f64,
+    /// Offset and Qcrit of the least time, marked on the curve
+    pub least: (f64, f64),
+}
+
+const PANEL_WIDTH: u32 = 420;
+const PANEL_HEIGHT: u32 = 260;
+const CAPTION_HEIGHT: u32 = 40;
+const CURVE: RGBColor = BAR;
+const HELD: RGBColor = RED;
+const RING: RGBColor = BLACK;
+
+/// Write the window plot: one panel per curve, in a grid of `columns` panels a row.
+pub fn write_window_svg(path: &Path, title: &str, unit: &str, columns: usize, curves: &[WindowCurve]) -> Result<()> {
+    check_window(columns, curves).with_context(|| format!("{}: cannot plot \"{title}\"", path.display()))?;
+    let text = render_window(title, unit, columns.min(curves.len()), curves)
+        .with_context(|| format!("{}: cannot draw the window plot", path.display()))?;
+    write_atomic(path, &text)
+}
+
+/// Refuse an empty plot, an empty panel, a value that is not finite and a least point off its curve.
+fn check_window(columns: usize, curves: &[WindowCurve]) -> Result<()> {
+    if curves.is_empty() {
+        bail!("no curves to plot");
+    }
+    if columns == 0 {
+        bail!("0 panels a row, at least 1 is needed");
+    }
+    for (k, curve) in curves.iter().enumerate() {
+        let panel = format!("panel {} \"{}\"", k + 1, curve.title);
+        if curve.points.is_empty() {
+            bail!("{panel} has no points");
+        }
+        let unfinished = curve.points.iter().enumerate().find(|(_, (x, y))| !x.is_finite() || !y.is_finite());
+        if let Some((i, (x, y))) = unfinished {
+            bail!("{panel}: point {} of {} is ({x}, {y}), not a pair of finite numbers", i + 1, curve.points.len());
+        }
+        if !curve.held.is_finite() {
+            bail!("{panel}: the held value is {}, not a finite number", curve.held);
+        }
+        let (x, y) = curve.least;
+        if !x.is_finite() || !y.is_finite() {
+            bail!("{panel}: the least point ({x}, {y}) is not a pair of finite numbers");
+        }
+        if !curve.points.contains(&curve.least) {
+            bail!("{panel}: the least point ({x}, {y}) is not one of its points");
+        }
+    }
+    Ok(())
+}
+
+/// Sort a curve's points by offset, then by Qcrit, in the order the line joins them.
+fn curve_line(points: &[(f64, f64)]) -> Vec<(f64, f64)> {
+    let mut line = points.to_vec();
+    line.sort_by(|a, b| a.0.total_cmp(&b.0).then_with(|| a.1.total_cmp(&b.1)));
+    line
+}
+
+/// Widen a span by the fractions `below` and `above` of its width.
+///
+/// A span of one value gets 1% of it each side, or 1e-3 about zero.
+fn padded(low: f64, high: f64, below: f64, above: f64) -> Result<(f64, f64)> {
+    let (low, high) = if high > low {
+        let width = high - low;
+        (low - below * width, high + above * width)
+    } else {
+        let half = if low == 0.0 { 1e-3 } else { 0.01 * low.abs() };
+        (low - half, high + half)
+    };
+    if !(high - low).is_finite() || high <= low {
+        bail!("cannot form a range from {low} to {high}");
+    }
+    Ok((low, high))
+}
+
+/// Draw the caption and one panel per curve, row by row, into an SVG string.
+fn render_window(title: &str, unit: &str, columns: usize, curves: &[WindowCurve]) -> Result<String> {
+    let rows = curves.len().div_ceil(columns);
+    let mut text = String::new();
+    {
+        let size = (PANEL_WIDTH * columns as u32, CAPTION_HEIGHT + PANEL_HEIGHT * rows as u32);
+        let root = SVGBackend::with_string(&mut text, size).into_drawing_area();
+        root.fill(&WHITE)?;
+        let (top, body) = root.split_vertically(CAPTION_HEIGHT);
+        top.titled(title, ("sans-serif", 20))?;
+
+        for (panel, curve) in body.split_evenly((rows, columns)).iter().zip(curves) {
+            draw_window_panel(panel, unit, curve)?;
+        }
+        root.present()?;
+    }
+    Ok(text)
+}
+
+/// Draw one curve with its held-state level and its least point.
+fn draw_window_panel(panel: &DrawingArea<SVGBackend, Shift>, unit: &str, curve: &WindowCurve) -> Result<()> {
+    let line = curve_line(&curve.points);
+
+    // Span the offsets, and the Qcrit values with the held value
+    let (left, right) = padded(line[0].0, line[line.len() - 1].0, 0.03, 0.03)?;
+    let low = line.iter().fold(curve.held, |a, p| a.min(p.1));
+    let high = line.iter().fold(curve.held, |a, p| a.max(p.1));
+    // Leave headroom above the values for the legend
+    let (bottom, top) = padded(low, high, 0.08, 0.6)?;
+
+    let mut chart = ChartBuilder::on(panel)
+        .margin(8)
+        .caption(&curve.title, ("sans-serif", 14))
+        .x_label_area_size(40)
+        .y_label_area_size(56)
+        .build_cartesian_2d(left..right, bottom..top)?;
+    chart
+        .configure_mesh()
+        .x_labels(6)
+        .y_labels(5)
+        .label_style(("sans-serif", 11))
+        .axis_desc_style(("sans-serif", 12))
+        .x_desc("strike offset (ps)")
+        .y_desc(format!("Qcrit ({unit})"))
+        .draw()?;
+
+    // Draw the held-state level across the panel
+    chart
+        .draw_series(std::iter::once(DashedPathElement::new(
+            vec![(left, curve.held), (right, curve.held)],
+            6,
+            4,
+            HELD.stroke_width(2),
+        )))?
+        .label(format!("held state {:.4} {unit}", curve.held))
+        .legend(|(x, y)| PathElement::new(vec![(x, y), (x + 20, y)], HELD.stroke_width(2)));
+
+    // Join the points in offset order and dot each one
+    chart.draw_series(std::iter::once(PathElement::new(line.clone(), CURVE.stroke_width(2))))?;
+    chart.draw_series(line.iter().map(|&p| Circle::new(p, 3, CURVE.filled())))?;
+
+    // Ring the least time
+    let (offset, charge) = curve.least;
+    chart
+        .draw_series(std::iter::once(Circle::new(curve.least, 7, RING.stroke_width(2))))?
+        .label(format!("least {charge:.4} {unit} at {offset} ps"))
+        .legend(|(x, y)| Rectangle::new([(x + 6, y - 4), (x + 14, y + 4)], RING.stroke_width(2)));
+
+    draw_legend(&mut chart)?;
+    Ok(())
+}
+
 /// Draw the series labels in a boxed legend at the upper right.
 fn draw_legend<'a, CT: CoordTranslate>(chart: &mut ChartContext<'a, SVGBackend<'a>, CT>) -> Result<()> {
     chart
@@ -410,6 +567,108 @@ mod tests {
         ];
         for (case, h, problem) in cases {
             let e = write_svg(&path, &h).expect_err(case);
+            let message = format!("{e:#}");
+            eprintln!("  {case}: {message}");
+            assert!(message.contains(&path.display().to_string()), "{case}: {message}");
+            assert!(message.contains(problem), "{case}: {message}");
+            assert_no_file(dir.path());
+        }
+    }
+
+    fn window_curve(title: &str, points: &[(f64, f64)], held: f64, least: (f64, f64)) -> WindowCurve {
+        WindowCurve { title: title.into(), points: points.to_vec(), held, least }
+    }
+
+    fn two_curves() -> Vec<WindowCurve> {
+        vec![
+            window_curve(
+                "DHLx1 R ss fresh: latch MH held 0",
+                &[(20.0, 0.66), (-10.0, 0.49), (0.0, 0.41), (10.0, 0.52), (-20.0, 0.58)],
+                0.63,
+                (0.0, 0.41),
+            ),
+            window_curve(
+                "SDFLx1 R tt 10y: master held 1",
+                &[(-15.0, 0.71), (5.0, 0.55), (25.0, 0.68)],
+                0.74,
+                (5.0, 0.55),
+            ),
+        ]
+    }
+
+    #[test]
+    fn curve_line_joins_the_points_by_offset_in_either_order() {
+        eprintln!("curve_line: rising and falling offsets both come out rising");
+        let want = vec![(-10.0, 0.49), (0.0, 0.41), (5.0, 0.44), (20.0, 0.66)];
+        let falling: Vec<(f64, f64)> = want.iter().rev().copied().collect();
+        assert_eq!(curve_line(&want), want);
+        assert_eq!(curve_line(&falling), want);
+        let shuffled = [(5.0, 0.44), (-10.0, 0.49), (20.0, 0.66), (0.0, 0.41)];
+        assert_eq!(curve_line(&shuffled), want);
+    }
+
+    #[test]
+    fn window_svg_holds_the_title_and_every_caption() {
+        eprintln!("write_window_svg: two panels a row hold the title, both captions, the axes and a dot per point");
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("plots").join("window.svg");
+        let curves = two_curves();
+        write_window_svg(&path, "Strike-time window, least entries", "fC", 2, &curves).unwrap();
+
+        let svg = std::fs::read_to_string(&path).unwrap();
+        assert!(svg.starts_with("<svg"), "starts with {:?}", &svg[..svg.len().min(40)]);
+        assert!(svg.contains("Strike-time window, least entries"));
+        for curve in &curves {
+            assert!(svg.contains(&curve.title), "caption {:?}", curve.title);
+        }
+        assert!(svg.contains("strike offset (ps)") && svg.contains("Qcrit (fC)"));
+        assert!(svg.contains("held state 0.6300 fC") && svg.contains("held state 0.7400 fC"));
+        assert!(svg.contains("least 0.4100 fC at 0 ps") && svg.contains("least 0.5500 fC at 5 ps"));
+
+        // Count a dot per point and a ring per panel
+        let points: usize = curves.iter().map(|c| c.points.len()).sum();
+        assert_eq!(svg.matches("<circle").count(), points + curves.len());
+        assert!(svg.contains("width=\"840\" height=\"300\""), "{}", &svg[..svg.len().min(120)]);
+
+        let names: Vec<_> =
+            std::fs::read_dir(path.parent().unwrap()).unwrap().map(|e| e.unwrap().file_name()).collect();
+        assert_eq!(names, vec![std::ffi::OsString::from("window.svg")]);
+    }
+
+    #[test]
+    fn window_columns_are_clamped_to_the_curves() {
+        eprintln!("write_window_svg: 5 columns for 2 curves give one row of 2, 1 column gives 2 rows");
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("window.svg");
+        for (columns, size) in [(5, "width=\"840\" height=\"300\""), (1, "width=\"420\" height=\"560\"")] {
+            write_window_svg(&path, "window", "fC", columns, &two_curves()).unwrap();
+            let svg = std::fs::read_to_string(&path).unwrap();
+            assert!(svg.contains(size), "{columns} columns: {}", &svg[..svg.len().min(120)]);
+        }
+    }
+
+    #[test]
+    fn bad_window_input_fails_with_its_reason_and_writes_nothing() {
+        eprintln!("write_window_svg: each bad input fails, names the file and leaves nothing");
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("window.svg");
+        let with = |change: &dyn Fn(&mut WindowCurve)| {
+            let mut curves = two_curves();
+            change(&mut curves[1]);
+            curves
+        };
+        let cases: Vec<(&str, usize, Vec<WindowCurve>, &str)> = vec![
+            ("no curves", 2, vec![], "no curves to plot"),
+            ("no columns", 0, two_curves(), "0 panels a row"),
+            ("no points", 2, with(&|c| c.points.clear()), "panel 2 \"SDFLx1 R tt 10y: master held 1\" has no points"),
+            ("NaN offset", 2, with(&|c| c.points[2].0 = f64::NAN), "point 3 of 3 is (NaN, 0.68), not a pair of finite"),
+            ("infinite Qcrit", 2, with(&|c| c.points[0].1 = f64::INFINITY), "point 1 of 3 is (-15, inf)"),
+            ("NaN held value", 2, with(&|c| c.held = f64::NAN), "the held value is NaN, not a finite number"),
+            ("infinite least", 2, with(&|c| c.least = (5.0, f64::NEG_INFINITY)), "least point (5, -inf) is not a pair"),
+            ("least off the curve", 2, with(&|c| c.least = (5.0, 0.5500001)), "0.5500001) is not one of its points"),
+        ];
+        for (case, columns, curves, problem) in cases {
+            let e = write_window_svg(&path, "window", "fC", columns, &curves).expect_err(case);
             let message = format!("{e:#}");
             eprintln!("  {case}: {message}");
             assert!(message.contains(&path.display().to_string()), "{case}: {message}");

@@ -345,6 +345,8 @@ mod tests {
             judged: vec!["MH".into(), "net088".into(), "Q".into()],
             expected: vec![true, false, false],
             nodeset: Vec::new(),
+            strike_offset: None,
+            unchecked: Vec::new(),
         };
         let search = SearchResult {
             polarity: Some(Polarity::Sink),

@@ -68,27 +68,48 @@ impl Stimulus<'_> {
     /// only the pair and output set, ngspice found no operating point at ff for
     /// DFFLQx4 (node QN), SDFHx1 (the scan multiplexer) and ICGx3 (gclkn).
     pub fn initial_levels(&self, graph: &Graph, timing: &Timing, held: bool) -> Vec<(String, bool)> {
+        self.seeded_levels(graph, timing, held, &BTreeMap::new()).expect("a power-up seed is always known")
+    }
+
+    /// Levels at time zero of a window deck, where every latch behind the one at `depth` holds
+    /// what it captures from the held bit by the end of the stimulus.
+    pub fn window_levels(&self, graph: &Graph, timing: &Timing, held: bool, depth: usize) -> anyhow::Result<Vec<(String, bool)>> {
+        let captured = self.settle(graph, timing, held);
+        let mut seeds = BTreeMap::new();
+        for latch in self.latches.iter().filter(|l| l.depth > depth) {
+            for node in latch.pair() {
+                let level = captured.get(node).copied().unwrap_or(Level::Unknown);
+                anyhow::ensure!(level.bit().is_some(), "the stimulus leaves {node} of the {} unknown at its end", latch.name);
+                seeds.insert(node.to_string(), level);
+            }
+        }
+        self.seeded_levels(graph, timing, held, &seeds)
+    }
+
+    /// Levels at time zero, with a latch that nothing has written yet seeded from `seeds`, else as at power-up.
+    fn seeded_levels(&self, graph: &Graph, timing: &Timing, held: bool, seeds: &BTreeMap<String, Level>) -> anyhow::Result<Vec<(String, bool)>> {
         let mut levels = BTreeMap::new();
         let phases = self.input_phases(timing, held);
-        let Some(first) = phases.first() else { return Vec::new() };
+        let Some(first) = phases.first() else { return Ok(Vec::new()) };
         graph.settle(first, &mut levels);
 
-        // Seed a latch that nothing has written yet, as at power-up; the stimulus writes it later
+        // Seed a latch that nothing has written yet; the stimulus writes it later
         for latch in self.latches {
             if latch.pair().iter().all(|n| levels.get(*n).copied().unwrap_or(Level::Unknown) == Level::Unknown) {
-                levels.insert(latch.keeper_node.clone(), Level::Low);
-                levels.insert(latch.partner.clone(), Level::High);
+                let seed = |node: &str, power_up: Level| seeds.get(node).copied().unwrap_or(power_up);
+                levels.insert(latch.keeper_node.clone(), seed(&latch.keeper_node, Level::Low));
+                levels.insert(latch.partner.clone(), seed(&latch.partner, Level::High));
             }
         }
         graph.settle(first, &mut levels);
         let stacks = graph.stack_levels(&levels);
-        graph
+        Ok(graph
             .signals
             .iter()
             .filter(|n| !first.contains_key(*n))
             .filter_map(|n| levels.get(n).and_then(|l| l.bit()).map(|bit| (n.clone(), bit)))
             .chain(stacks.into_iter().filter_map(|(n, l)| l.bit().map(|bit| (n, bit))))
-            .collect()
+            .collect())
     }
 
     /// Sources of the stimulus for one entry.

@@ -291,8 +291,8 @@ pub fn least(rows: &[Row], withheld: &BTreeSet<Group>) -> Vec<Least> {
 }
 
 /// Columns that hold a charge, whose header names the unit
-const CHARGE_COLUMNS: [&str; 12] =
-    ["qcrit", "lo", "hi", "raised_lo", "raised_hi", "nominal", "mean", "std", "least", "greatest", "least_lo", "least_hi"];
+const CHARGE_COLUMNS: [&str; 13] =
+    ["qcrit", "lo", "hi", "raised_lo", "raised_hi", "nominal", "mean", "std", "least", "greatest", "least_lo", "least_hi", "held_qcrit"];
 
 /// Rename the charge columns so the header names the unit.
 fn header_with_unit(fields: &[&str], unit: &str) -> Vec<String> {
