@@ -52,6 +52,8 @@ pub struct Counts {
     pub paused: AtomicU64,
     pub forked: AtomicU64,
     pub restarted: AtomicU64,
+    /// Shared engine: decks run whole because their fork failed
+    pub whole: AtomicU64,
 }
 
 /// A worker of the shared engine and the base deck it holds paused.
@@ -166,10 +168,11 @@ impl Pool {
         );
         if let Engine::Shared(_) = self.engine {
             text.push_str(&format!(
-                ", paused {}, forked {}, restarted {}",
+                ", paused {}, forked {}, restarted {}, whole {}",
                 count(&self.counts.paused),
                 count(&self.counts.forked),
-                count(&self.counts.restarted)
+                count(&self.counts.restarted),
+                count(&self.counts.whole)
             ));
         }
         text
@@ -300,6 +303,7 @@ impl Pool {
             self.counts.forked.fetch_add(1, Ordering::Relaxed);
         }
         std::fs::write(dir.join("fork.log"), &log)?;
+        let resumed = error.is_none();
         let parsed = match error {
             None => parse_log(&log, &deck.measures, Some(0)),
             Some(e) => Err(anyhow::anyhow!(e)),
@@ -312,6 +316,15 @@ impl Pool {
                     }
                 }
                 Ok(values)
+            }
+            // Run the deck whole where its fork failed after a clean pause. ngspice 45 stopped the
+            // forks of DFFHQNx1 and SDFHx1 SH held 0 at ff, struck 20 ps before the edge with 4.3 and
+            // 6.0 fC, with "Timestep too small" 3 ps after the strike, where whole runs of the same
+            // decks finished. A base deck that could not pause fails here with its reason.
+            Err(e) if resumed => {
+                self.counts.whole.fetch_add(1, Ordering::Relaxed);
+                eprintln!("moat-watch: the fork of {} failed ({e:#}); running the deck whole", deck.label);
+                self.run_in(&dir, deck).with_context(|| format!("deck {} failed as a fork ({e:#}), and whole", deck.label))
             }
             Err(e) => {
                 let kept = self.fail(deck, &log)?;

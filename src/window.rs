@@ -748,7 +748,7 @@ impl Study<'_> {
 
         // Take each cell's least over its entries, where no entry missed
         let missed: BTreeSet<Group> = misses.iter().map(Miss::group).collect();
-        let least_rows = least_rows(&rows, &work, &missed)?;
+        let least_rows = least_rows(&rows, &work, &missed);
         for row in &least_rows {
             figures.least_ratio.insert(naming.name(&row.group()), row.ratio);
         }
@@ -861,8 +861,7 @@ impl Study<'_> {
         let aged = match job.age {
             0 => None,
             a => {
-                let held_state = reference_run(context, job.cell, job.entry, None, None).context("the held-state reference run")?;
-                let stressed = job.cell.stressed_devices(&node_voltages(job.cell, &held_state)?, context.corner.vdd)?;
+                let stressed = held_state_stress(context, job.cell, job.entry)?;
                 outcome.stressed = stressed.clone();
                 let shift = shifts.get(a - 1).context("a shift of every age")?;
                 Some(Aged { shift, stressed })
@@ -893,6 +892,16 @@ impl Study<'_> {
         outcome.charge_error_pct = outcome.charge_error_pct.max(charge_error);
         Ok(())
     }
+}
+
+/// The PMOS devices that an entry's held state stresses, from its fresh held-state zero-charge reference.
+///
+/// Every aged strike time takes this one set: NBTI stress comes from the bias the cell holds for
+/// years, not from the bias at the moment of the strike.
+pub fn held_state_stress(context: &CornerRun, cell: &Cell, entry: &Entry) -> Result<Vec<String>> {
+    anyhow::ensure!(entry.strike_offset.is_none(), "the stress set comes from the held-state deck, not a window deck");
+    let held_state = reference_run(context, cell, entry, None, None).context("the held-state reference run")?;
+    cell.stressed_devices(&node_voltages(cell, &held_state)?, context.corner.vdd)
 }
 
 /// Figure names of each group: the cell, with its flavour, view, corner and age where the study holds several.
@@ -997,14 +1006,18 @@ fn ratio(q: f64, held: f64) -> f64 {
 
 /// The least row of each group whose entries all have a row: the least window value, the
 /// earlier entry on a tie, against the least held-state value of the group's entries.
-fn least_rows(rows: &[WindowRow], work: &[Job], missed: &BTreeSet<Group>) -> Result<Vec<WindowRow>> {
-    let mut held_least: BTreeMap<Group, f64> = BTreeMap::new();
+fn least_rows(rows: &[WindowRow], work: &[Job], missed: &BTreeSet<Group>) -> Vec<WindowRow> {
+    let mut held: BTreeMap<Group, f64> = BTreeMap::new();
     let mut expected: BTreeMap<Group, usize> = BTreeMap::new();
     for job in work {
-        let q = held_least.entry(job.key.group()).or_insert(f64::INFINITY);
+        let q = held.entry(job.key.group()).or_insert(f64::INFINITY);
         *q = q.min(job.nominal.qcrit);
         *expected.entry(job.key.group()).or_default() += 1;
     }
+    pick_least(rows, &held, &expected, missed)
+}
+
+fn pick_least(rows: &[WindowRow], held: &BTreeMap<Group, f64>, expected: &BTreeMap<Group, usize>, missed: &BTreeSet<Group>) -> Vec<WindowRow> {
     let mut least: BTreeMap<Group, &WindowRow> = BTreeMap::new();
     let mut counts: BTreeMap<Group, usize> = BTreeMap::new();
     for row in rows {
@@ -1021,10 +1034,10 @@ fn least_rows(rows: &[WindowRow], work: &[Job], missed: &BTreeSet<Group>) -> Res
         if missed.contains(&group) || counts.get(&group) != expected.get(&group) {
             continue;
         }
-        let held = held_least[&group];
+        let Some(&held) = held.get(&group) else { continue };
         out.push(WindowRow { kind: LEAST.to_string(), held_qcrit: held, ratio: ratio(row.qcrit, held), ..row.clone() });
     }
-    Ok(out)
+    out
 }
 
 /// A moved window row, with what it moved to and the cause.
@@ -1512,5 +1525,194 @@ mod tests {
         assert!(matches!(&w.verdict, Verdict::Miss { kind, .. } if *kind == OPEN), "{:?}", w.verdict);
         assert_eq!(flat.searched.len(), COARSE_PS.len() + 4);
         assert!(w.times.iter().all(|t| t.search.runs == 3), "{:?}", w.times.iter().map(|t| t.search.runs).collect::<Vec<_>>());
+    }
+
+    /// A written entry row of DHLx1 at tt, fresh.
+    fn row(node: &str, held: u8, qcrit: f64, held_qcrit: f64) -> WindowRow {
+        WindowRow {
+            kind: ENTRY.into(),
+            cell: "DHLx1".into(),
+            flavour: "R".into(),
+            view: "plain".into(),
+            latch: "latch".into(),
+            node: node.into(),
+            held,
+            clock: 0,
+            corner: "tt".into(),
+            vdd: 0.7,
+            temp: 25.0,
+            age: FRESH.into(),
+            dvth_mv: 0.0,
+            edge: "fall".into(),
+            edge_ps: 200.0,
+            offset_ps: 7,
+            qcrit,
+            lo: qcrit * 0.99643,
+            hi: qcrit * 1.00357,
+            resolution_pct: 0.7146,
+            polarity: "sink".into(),
+            held_qcrit,
+            ratio: ratio(qcrit, held_qcrit),
+            times: 20,
+            runs: 125,
+            converged: true,
+            card: "/kit/7nm_TT.pm".into(),
+            card_sha: "c".into(),
+            osdi_sha: "o".into(),
+            ngspice: "ngspice-45".into(),
+            options: "reltol=1e-4".into(),
+            netlist_sha: "n".into(),
+            pulse: "tau".into(),
+            ageing_sha: "none".into(),
+            bench_sha: "b".into(),
+            deck: String::new(),
+        }
+    }
+
+    /// Least rows of rows whose held-state values are given by entry, with every entry expected.
+    fn least_of_rows(rows: &[WindowRow]) -> Vec<WindowRow> {
+        let mut expected = BTreeMap::new();
+        let mut held = BTreeMap::new();
+        for r in rows {
+            *expected.entry(r.group()).or_insert(0) += 1;
+            let q = held.entry(r.group()).or_insert(f64::INFINITY);
+            *q = f64::min(*q, r.held_qcrit);
+        }
+        pick_least(rows, &held, &expected, &BTreeSet::new())
+    }
+
+    #[test]
+    fn the_least_row_takes_the_least_entry_in_both_orders_against_the_least_held_value() {
+        // DHLx1 at tt: MH held 0 0.663067 fC at +7 ps against its 0.702076 held, net088 held 0 1.003586 against 1.040091
+        let mh = row("MH", 0, 0.663067, 0.702076);
+        let net = row("net088", 0, 1.003586, 1.040091);
+        for rows in [vec![mh.clone(), net.clone()], vec![net.clone(), mh.clone()]] {
+            let least = least_of_rows(&rows);
+            assert_eq!(least.len(), 1);
+            assert_eq!((least[0].node.as_str(), least[0].qcrit, least[0].held_qcrit), ("MH", 0.663067, 0.702076));
+            // By hand: 0.663067 / 0.702076 = 0.94444
+            assert_eq!(least[0].ratio, 0.9444);
+            assert_eq!(least[0].kind, LEAST);
+        }
+        // The least held value may come from another entry than the least window value
+        let low_held = row("net088", 1, 0.70, 0.65);
+        let least = least_of_rows(&[mh.clone(), low_held.clone()]);
+        assert_eq!((least[0].node.as_str(), least[0].held_qcrit), ("MH", 0.65));
+        assert_eq!(least[0].ratio, 1.0201, "0.663067 / 0.65");
+        // A tie keeps the first entry, in either order
+        let twin = row("net088", 1, 0.663067, 0.9);
+        assert_eq!(least_of_rows(&[mh.clone(), twin.clone()])[0].node, "MH");
+        assert_eq!(least_of_rows(&[twin, mh.clone()])[0].node, "net088");
+    }
+
+    #[test]
+    fn a_group_with_a_miss_or_a_missing_entry_gets_no_least_row() {
+        let rows = [row("MH", 0, 0.663067, 0.702076), row("net088", 0, 1.003586, 1.040091)];
+        let group = rows[0].group();
+        let mut expected = BTreeMap::from([(group.clone(), 2)]);
+        let held = BTreeMap::from([(group.clone(), 0.702076)]);
+        assert_eq!(pick_least(&rows, &held, &expected, &BTreeSet::new()).len(), 1);
+        assert!(pick_least(&rows, &held, &expected, &BTreeSet::from([group.clone()])).is_empty());
+        expected.insert(group, 3);
+        assert!(pick_least(&rows, &held, &expected, &BTreeSet::new()).is_empty());
+    }
+
+    fn scope(misses: Vec<Miss>) -> WindowScope {
+        WindowScope {
+            cells: BTreeSet::from([("DHLx1".to_string(), "R".to_string())]),
+            views: BTreeSet::from(["plain".to_string()]),
+            corners: BTreeSet::from(["tt".to_string()]),
+            ages: BTreeSet::from([FRESH.to_string()]),
+            misses,
+        }
+    }
+
+    #[test]
+    fn a_row_moves_past_five_percent_either_way_and_names_its_cause() {
+        let old = row("MH", 0, 0.663067, 0.702076);
+        // Just inside and just past 5% in both directions
+        for (factor, moved) in [(1.0499, false), (1.0501, true), (0.9501, false), (0.9499, true)] {
+            let new = WindowRow { qcrit: old.qcrit * factor, lo: old.lo * factor, hi: old.hi * factor, ..old.clone() };
+            let d = diff_window(&[new], std::slice::from_ref(&old), &scope(Vec::new()), &KitCards::new());
+            eprintln!("window diff at x{factor}: moved {}, digits changed {}", d.moved.len(), d.digits_changed);
+            assert_eq!((d.moved.len() == 1, d.digits_changed, d.compared), (moved, 1, 1), "x{factor}");
+        }
+        // A moved row names the provenance that differs
+        let new = WindowRow { qcrit: 0.75, card_sha: "other".into(), ..old.clone() };
+        let d = diff_window(&[new], std::slice::from_ref(&old), &scope(Vec::new()), &KitCards::new());
+        assert_eq!((d.moved[0].cause.as_str(), d.moved[0].fields.clone()), ("model", vec!["card_sha"]));
+        assert!(render_diff(&d, "t", "fC").contains("Moved rows"));
+        // A row that did not move but differs in its bench is stale, not moved
+        let same = WindowRow { bench_sha: "newer".into(), ..old.clone() };
+        let d = diff_window(&[same], &[old], &scope(Vec::new()), &KitCards::new());
+        assert_eq!((d.count(), d.digits_changed, d.stale.get("bench_sha").copied()), (0, 0, Some(1)));
+    }
+
+    #[test]
+    fn a_baseline_row_whose_entry_now_misses_has_moved_and_says_why() {
+        let old = row("MH", 0, 0.663067, 0.702076);
+        let least = WindowRow { kind: LEAST.into(), ..old.clone() };
+        let miss = Miss::new(&old.key(), OPEN, "least 0.70 at -20 ps, the earliest time searched".into());
+        let d = diff_window(&[], &[old.clone(), least.clone()], &scope(vec![miss]), &KitCards::new());
+        assert_eq!(d.count(), 2);
+        assert!(d.moved.iter().all(|m| m.new.is_none()));
+        let text = render_diff(&d, "t", "fC");
+        eprintln!("{text}");
+        assert!(text.contains("Moved rows") && text.contains("window open before the edge") && text.contains("miss"), "{text}");
+        // Without a miss the same rows are removed
+        let d = diff_window(&[], &[old, least], &scope(Vec::new()), &KitCards::new());
+        assert_eq!((d.moved.len(), d.removed.len()), (0, 2));
+    }
+
+    #[test]
+    fn window_files_round_trip_and_a_garbled_one_fails() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join(WINDOW_CSV);
+        let rows = vec![row("MH", 0, 0.663067, 0.702076), WindowRow { kind: LEAST.into(), ..row("MH", 0, 0.663067, 0.702076) }];
+        write_window(&path, Some("a note"), "fC", &rows).unwrap();
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.lines().nth(1).unwrap().contains("qcrit_fC,lo_fC,hi_fC") && text.contains("held_qcrit_fC"), "{text}");
+        assert_eq!(read_window(&path).unwrap(), ("fC".to_string(), rows.clone()));
+        for (name, broken) in [
+            ("kind", text.replacen("\nleast,", "\nsmallest,", 1)),
+            ("count", text.replacen(", 2 rows", ", 3 rows", 1)),
+            ("repeat", format!("{}{}", text.replacen(", 2 rows", ", 3 rows", 1), text.lines().last().unwrap()) + "\n"),
+            ("offset", text.replacen(",7,", ",seven,", 1)),
+            ("truncated", text[..text.len() - 1].to_string()),
+        ] {
+            std::fs::write(&path, broken).unwrap();
+            let e = read_window(&path).unwrap_err().to_string();
+            eprintln!("garbled window.csv ({name}): {e}");
+            assert!(e.contains(WINDOW_CSV), "{name}: {e}");
+        }
+    }
+
+    #[test]
+    fn the_baseline_takes_a_whole_study_and_refuses_a_short_one() {
+        let dir = tempfile::tempdir().unwrap();
+        let (run, base) = (dir.path().join("window"), dir.path().join("baseline"));
+        std::fs::create_dir_all(&run).unwrap();
+        let coverage = Coverage {
+            command: "moat-watch window --cells DHLx1".into(),
+            cells: vec!["DHLx1_ASAP7_75t_R".into()],
+            views: vec!["plain".into()],
+            corners: vec!["tt".into()],
+            ages: vec![FRESH.into()],
+            entries: BTreeMap::from([("DHLx1_ASAP7_75t_R".to_string(), 2)]),
+        };
+        coverage.write_file(&run.join(WINDOW_COVERAGE), "moat-watch window").unwrap();
+        let entries = [row("MH", 0, 0.663067, 0.702076), row("net088", 0, 1.003586, 1.040091)];
+        let least = WindowRow { kind: LEAST.into(), ..entries[0].clone() };
+        table::write_misses(&run.join(WINDOW_MISSES), &[]).unwrap();
+        write_window(&run.join(WINDOW_CSV), None, "fC", &[entries[0].clone(), entries[1].clone(), least.clone()]).unwrap();
+        let said = update_baseline(&run, &base).unwrap();
+        eprintln!("{}", said.join("\n"));
+        assert_eq!(read_window(&base.join(WINDOW_CSV)).unwrap().1.len(), 3);
+
+        // One entry short, or no least row, is refused
+        write_window(&run.join(WINDOW_CSV), None, "fC", &[entries[0].clone(), least]).unwrap();
+        assert!(update_baseline(&run, &base).unwrap_err().to_string().contains("has 1 of its 2 entries"));
+        write_window(&run.join(WINDOW_CSV), None, "fC", &entries).unwrap();
+        assert!(update_baseline(&run, &base).unwrap_err().to_string().contains("no least row"));
     }
 }

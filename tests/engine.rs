@@ -273,3 +273,46 @@ fn a_library_of_another_version_than_the_recorded_ngspice_fails() {
     assert!(message.contains("loaded ngspice-") && message.contains("is ngspice-nokit"), "{message}");
     assert!(Worker::start(&engine, dir.path(), &moat_watch::pool::ngspice_version().unwrap()).is_ok());
 }
+
+#[test]
+fn a_fork_that_fails_is_run_whole_and_a_deck_that_fails_whole_too_fails() {
+    let setup = setup(&["DHLx1"]);
+    let dir = tempfile::tempdir().unwrap();
+    let pool = Pool::with_engine(dir.path(), 1, &setup.osdi, 1, None, &shared(None)).unwrap();
+    let mut deck = forked_deck(&setup, &pool, dir.path(), 0.5);
+    deck.fork.as_mut().unwrap().alter = "alter @nosuch[exp] = [ 0 1 ]".into();
+
+    // The fork's alter is refused, so the deck runs whole and gives the batch engine's answer
+    let values = pool.simulate(&deck).unwrap();
+    let counts = |p: &Pool| (p.counts.whole.load(Ordering::Relaxed), p.counts.failed.load(Ordering::Relaxed));
+    eprintln!("engine: a refused fork: {}", pool.summary());
+    assert_eq!(counts(&pool), (1, 0));
+    let batch_dir = tempfile::tempdir().unwrap();
+    let batch = Pool::with_engine(batch_dir.path(), 1, &setup.osdi, 1, None, &Engine::Batch).unwrap();
+    assert_eq!(batch.simulate(&deck).unwrap(), values);
+
+    // A deck whose whole run fails too fails, naming both and keeping the deck
+    deck.text = deck.text.replace(".tran 1p 1100.0p", ".tran 1p 100.0p");
+    let message = format!("{:#}", pool.simulate(&deck).unwrap_err());
+    eprintln!("engine: {message}");
+    assert!(message.contains("failed as a fork") && message.contains("and whole"), "{message}");
+    assert_eq!(counts(&pool), (2, 1));
+}
+
+#[test]
+fn the_fork_that_ngspice_stops_after_a_strike_before_the_edge_is_answered_whole() {
+    // DFFHQNx1 master SH held 0 at ff, struck 20 ps before the clock rises with 4.2657 fC
+    let setup = Setup::for_run(&project("config"), None, &Selection { views: Vec::new(), cells: vec!["DFFHQNx1".into()], flavours: vec!["R".into()], corners: vec!["ff".into()], ages: Vec::new() }).unwrap();
+    let cell = &setup.cells[0];
+    let entries = cell.entries(&setup.pulse).unwrap();
+    let e = entries.iter().find(|e| e.latch == "master" && e.node == "SH" && !e.held).unwrap();
+    let w = cell.window_entry(e, -20.0, &setup.pulse).unwrap();
+    let dir = tempfile::tempdir().unwrap();
+    let pool = Pool::with_engine(dir.path(), 1, &setup.osdi, 1, None, &shared(None)).unwrap();
+    let contexts = setup.contexts(&pool, dir.path());
+    let deck = contexts[0].render(cell, &w, None, "search", 4.26570295, Polarity::Source, 1).unwrap();
+    let values = pool.simulate(&deck).unwrap();
+    eprintln!("engine: {}: qdel {:.5}; {}", deck.label, values["qdel"], pool.summary());
+    assert_eq!(pool.counts.whole.load(Ordering::Relaxed), 1, "the fork failed and the deck ran whole");
+    assert!((values["qdel"] - 4.26570295).abs() < 0.01 * 4.26570295, "the whole run delivered {}", values["qdel"]);
+}
