@@ -31,6 +31,7 @@ pub mod run;
 pub mod search;
 pub mod setup;
 pub mod spread;
+pub mod study;
 pub mod stimulus;
 pub mod stress;
 pub mod supply;

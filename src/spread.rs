@@ -1,6 +1,5 @@
 //! Monte Carlo spread
 
-use crate::baseline::Coverage;
 use crate::card::read_model;
 use crate::deck::{bench_sha, Provenance};
 use crate::diff::{self, Cause, KitCards};
@@ -16,6 +15,7 @@ use crate::oracle::{play_varied, search_varied, Sampled};
 use crate::stress::{shifts_of, AgeShift, Aged};
 use crate::nbti::{self, FRESH};
 use crate::setup::Setup;
+use crate::study::{self, StudyRow};
 use crate::table::{self, Key, Miss, Row};
 use crate::variation::{self, Fin, Stats, Variation};
 use anyhow::{bail, Context, Result};
@@ -27,8 +27,7 @@ use std::path::{Path, PathBuf};
 use std::sync::Mutex;
 
 /// Row kinds of spread.csv
-pub const ENTRY: &str = "entry";
-pub const LEAST: &str = "least";
+pub use crate::study::{ENTRY, LEAST};
 
 /// Files of a spread, beside the table of the run
 pub const SPREAD_CSV: &str = "spread.csv";
@@ -85,28 +84,6 @@ pub const SPREAD_FIELDS: &[&str] = &[
 ];
 
 impl SpreadRow {
-    /// Kind and key; a least row's key names only its cell, flavour, corner and age.
-    pub fn id(&self) -> (String, Key) {
-        if self.kind == LEAST {
-            (self.kind.clone(), Key::new(&self.cell, &self.flavour, &self.view, "", "", 0, 0, &self.corner, &self.age))
-        } else {
-            (self.kind.clone(), Key::new(&self.cell, &self.flavour, &self.view, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age))
-        }
-    }
-
-    pub fn label(&self) -> String {
-        let (kind, key) = self.id();
-        if kind == LEAST {
-            format!("least {}", self.group())
-        } else {
-            key.to_string()
-        }
-    }
-
-    pub fn group(&self) -> table::Group {
-        table::Group::new(&self.cell, &self.flavour, &self.view, &self.corner, &self.age)
-    }
-
     /// The row with the statistics of its samples and its nominal value.
     fn with_stats(&self, stats: &Stats, nominal: f64) -> SpreadRow {
         SpreadRow {
@@ -121,7 +98,40 @@ impl SpreadRow {
         }
     }
 
-    /// The provenance as a table row, to name causes as the table's diff does.
+}
+
+
+impl StudyRow for SpreadRow {
+    const FIELDS: &'static [&'static str] = SPREAD_FIELDS;
+
+    fn kind(&self) -> &str {
+        &self.kind
+    }
+    fn cell(&self) -> &str {
+        &self.cell
+    }
+    fn flavour(&self) -> &str {
+        &self.flavour
+    }
+    fn view(&self) -> &str {
+        &self.view
+    }
+    fn corner(&self) -> &str {
+        &self.corner
+    }
+    fn age(&self) -> &str {
+        &self.age
+    }
+    fn key(&self) -> Key {
+        Key::new(&self.cell, &self.flavour, &self.view, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
+    }
+    fn card(&self) -> &str {
+        &self.card
+    }
+    fn with_card(&self, card: String) -> SpreadRow {
+        SpreadRow { card, ..self.clone() }
+    }
+
     fn as_row(&self) -> Row {
         Row {
             cell: self.cell.clone(),
@@ -163,25 +173,12 @@ impl SpreadRow {
 
 /// Write spread.csv, with the card under its kit root.
 pub fn write_spread(path: &Path, note: Option<&str>, unit: &str, rows: &[SpreadRow]) -> Result<()> {
-    let roots = table::roots();
-    let rows: Vec<SpreadRow> = rows.iter().map(|r| SpreadRow { card: table::contract(&r.card, &roots), ..r.clone() }).collect();
-    let first = note.map(|n| format!("{n}, {} rows", rows.len()));
-    table::write_csv_after(path, first.as_deref(), SPREAD_FIELDS, unit, &rows)
+    study::write_rows(path, note, unit, rows)
 }
 
 /// Read spread.csv; every row's id is unique.
 pub fn read_spread(path: &Path) -> Result<(String, Vec<SpreadRow>)> {
-    let (unit, rows) = table::read_csv::<SpreadRow>(path, SPREAD_FIELDS)?;
-    let roots = table::roots();
-    let mut checked = Vec::new();
-    for (line, row) in rows {
-        if row.kind != ENTRY && row.kind != LEAST {
-            bail!("{}:{line}: kind {} is neither {ENTRY} nor {LEAST}", path.display(), row.kind);
-        }
-        let card = table::expand(&row.card, &roots).with_context(|| format!("{}:{line}", path.display()))?;
-        checked.push((line, SpreadRow { card, ..row }));
-    }
-    Ok((unit, table::check_unique(path, checked, |r| r.label())?))
+    study::read_rows(path)
 }
 
 /// The printed figures of one spread.
@@ -838,18 +835,10 @@ impl SpreadScope {
     }
 }
 
-/// Name the cause of a moved row from the provenance that differs; a spread row is never rerun.
+/// Name the cause of a moved row from the provenance that differs, with `variation` for the draw.
 fn spread_cause(new: &SpreadRow, old: &SpreadRow, kit_cards: &KitCards) -> (Vec<&'static str>, String) {
-    let mut fields = diff::differing_fields(&new.as_row(), &old.as_row(), kit_cards);
-    if new.variation_sha != old.variation_sha {
-        fields.push(("variation_sha", Cause::Variation));
-    }
-    let cause = match diff::candidates(&fields).as_slice() {
-        [] => "unexplained".to_string(),
-        [one] => one.name().to_string(),
-        several => format!("undetermined: {}", several.iter().map(|c| c.name()).collect::<Vec<_>>().join(", ")),
-    };
-    (fields.iter().map(|(name, _)| *name).collect(), cause)
+    let variation: &[(&'static str, Cause)] = if new.variation_sha != old.variation_sha { &[("variation_sha", Cause::Variation)] } else { &[] };
+    study::cause(new, old, kit_cards, variation)
 }
 
 /// Compare mean and least sample of each row with the table's moved rule.
@@ -974,66 +963,15 @@ pub fn compare(done: &SpreadDone, setup: &Setup, baseline: &Path, out: &Path, ki
 }
 
 /// Merge a spread into the baseline's spread.csv, replacing the groups it covered.
-///
-/// An entry with a miss has no row, and its cell gets no least row at that corner and age;
-/// every other entry of the group must be there.
 pub fn update_baseline(run: &Path, dir: &Path) -> Result<Vec<String>> {
-    let coverage = Coverage::read_file(&run.join(SPREAD_COVERAGE))?;
-    let misses = table::read_misses(&run.join(SPREAD_MISSES))?;
-    let (unit, rows) = read_spread(&run.join(SPREAD_CSV))?;
-    let covered = coverage.groups();
-    let mut counts: BTreeMap<table::Group, usize> = BTreeMap::new();
-    for row in rows.iter().filter(|r| r.kind == ENTRY) {
-        if !covered.contains(&row.group()) {
-            bail!("{}: row {} lies outside the spread's cells, corners and ages", run.join(SPREAD_CSV).display(), row.label());
-        }
-        *counts.entry(row.group()).or_default() += 1;
-    }
-    let mut lines = Vec::new();
-    for group in &covered {
-        let expected = coverage.entries_of(group);
-        let found = counts.get(group).copied().unwrap_or(0);
-        let missed: Vec<&Miss> = misses.iter().filter(|m| m.group() == *group).collect();
-        let least = rows.iter().any(|r| r.kind == LEAST && r.group() == *group);
-        if found + missed.len() != expected || expected == 0 {
-            bail!("refused: {group} has {found} of its {expected} entries in the spread and {} misses", missed.len());
-        }
-        match (missed.is_empty(), least) {
-            (true, false) => bail!("refused: {group} has no least row in the spread"),
-            (false, true) => bail!("refused: {group} has a least row beside a miss"),
-            _ => {}
-        }
-        for m in missed {
-            lines.push(format!("left out {}: {} ({}), with the least row of {group}", m.key(), m.kind, m.measured));
-        }
-    }
-
-    let path = dir.join(SPREAD_CSV);
-    let old = if path.exists() {
-        let (old_unit, old) = read_spread(&path)?;
-        if old_unit != unit {
-            bail!("refused: the spread baseline is in {old_unit}, the spread in {unit}");
-        }
-        old
-    } else {
-        Vec::new()
-    };
-    let kept: Vec<SpreadRow> = old.into_iter().filter(|r| !covered.contains(&r.group())).collect();
-    lines.push(format!("replaced {} groups of the spread baseline; kept {} rows of other groups", covered.len(), kept.len()));
-    let mut merged: Vec<SpreadRow> = kept.into_iter().chain(rows).collect();
-    merged.sort_by(|a, b| {
-        (&a.corner, &a.cell, &a.flavour, &a.view, &a.age, &a.kind).cmp(&(&b.corner, &b.cell, &b.flavour, &b.view, &b.age, &b.kind)).then(a.id().cmp(&b.id()))
-    });
-    std::fs::create_dir_all(dir).with_context(|| format!("{}: cannot make the folder", dir.display()))?;
-    let note = format!("written by moat-watch baseline from the spread `{}`", coverage.command);
-    write_spread(&path, Some(&note), &unit, &merged)?;
-    lines.push(format!("wrote {} spread rows to {}", merged.len(), path.display()));
-    Ok(lines)
+    let files = study::StudyFiles { coverage: SPREAD_COVERAGE, misses: SPREAD_MISSES, rows: SPREAD_CSV, name: "spread" };
+    study::update_baseline::<SpreadRow>(run, dir, &files)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::baseline::Coverage;
 
     fn row(kind: &str, node: &str, mean: f64, least: f64) -> SpreadRow {
         SpreadRow {

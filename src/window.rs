@@ -1,6 +1,5 @@
 //! Strike-time window
 
-use crate::baseline::Coverage;
 use crate::cell::{Cell, Entry};
 use crate::deck::{self, bench_sha, Provenance};
 use crate::diff::{self, KitCards};
@@ -16,6 +15,7 @@ use crate::report::{self, round_charge};
 use crate::search::{Lattice, SearchResult, Side, LATTICE_STEPS};
 use crate::setup::Setup;
 use crate::stress::{node_voltages, shifts_of, AgeShift, Aged};
+use crate::study::{self, StudyRow};
 use crate::supply::{supply_check, SupplyCheck};
 use crate::table::{self, Group, Key, Miss, Row};
 use anyhow::{bail, Context, Result};
@@ -45,8 +45,7 @@ pub const OPEN: &str = "window open before the edge";
 pub const AT_END: &str = "window least at the end of its fine range";
 
 /// Row kinds of window.csv
-pub const ENTRY: &str = "entry";
-pub const LEAST: &str = "least";
+pub use crate::study::{ENTRY, LEAST};
 
 /// Files of a window study
 pub const WINDOW_CSV: &str = "window.csv";
@@ -338,34 +337,37 @@ pub const WINDOW_FIELDS: &[&str] = &[
     "card_sha", "osdi_sha", "ngspice", "options", "netlist_sha", "pulse", "ageing_sha", "bench_sha", "deck",
 ];
 
-impl WindowRow {
-    /// Kind and key; a least row's key names only its cell, flavour, view, corner and age.
-    pub fn id(&self) -> (String, Key) {
-        if self.kind == LEAST {
-            (self.kind.clone(), Key::new(&self.cell, &self.flavour, &self.view, "", "", 0, 0, &self.corner, &self.age))
-        } else {
-            (self.kind.clone(), self.key())
-        }
-    }
+impl StudyRow for WindowRow {
+    const FIELDS: &'static [&'static str] = WINDOW_FIELDS;
 
-    /// Key of the entry; of a least row, the entry that gave the least.
-    pub fn key(&self) -> Key {
+    fn kind(&self) -> &str {
+        &self.kind
+    }
+    fn cell(&self) -> &str {
+        &self.cell
+    }
+    fn flavour(&self) -> &str {
+        &self.flavour
+    }
+    fn view(&self) -> &str {
+        &self.view
+    }
+    fn corner(&self) -> &str {
+        &self.corner
+    }
+    fn age(&self) -> &str {
+        &self.age
+    }
+    fn key(&self) -> Key {
         Key::new(&self.cell, &self.flavour, &self.view, &self.latch, &self.node, self.held, self.clock, &self.corner, &self.age)
     }
-
-    pub fn label(&self) -> String {
-        if self.kind == LEAST {
-            format!("least {}", self.group())
-        } else {
-            self.key().to_string()
-        }
+    fn card(&self) -> &str {
+        &self.card
+    }
+    fn with_card(&self, card: String) -> WindowRow {
+        WindowRow { card, ..self.clone() }
     }
 
-    pub fn group(&self) -> Group {
-        Group::new(&self.cell, &self.flavour, &self.view, &self.corner, &self.age)
-    }
-
-    /// The provenance as a table row, to name causes and check the nominal table as the table's diff does.
     fn as_row(&self) -> Row {
         Row {
             cell: self.cell.clone(),
@@ -437,25 +439,12 @@ pub const TIME_FIELDS: &[&str] = &[
 
 /// Write window.csv, with the card under its kit root.
 pub fn write_window(path: &Path, note: Option<&str>, unit: &str, rows: &[WindowRow]) -> Result<()> {
-    let roots = table::roots();
-    let rows: Vec<WindowRow> = rows.iter().map(|r| WindowRow { card: table::contract(&r.card, &roots), ..r.clone() }).collect();
-    let first = note.map(|n| format!("{n}, {} rows", rows.len()));
-    table::write_csv_after(path, first.as_deref(), WINDOW_FIELDS, unit, &rows)
+    study::write_rows(path, note, unit, rows)
 }
 
 /// Read window.csv; every row's id is unique and its kind known.
 pub fn read_window(path: &Path) -> Result<(String, Vec<WindowRow>)> {
-    let (unit, rows) = table::read_csv::<WindowRow>(path, WINDOW_FIELDS)?;
-    let roots = table::roots();
-    let mut checked = Vec::new();
-    for (line, row) in rows {
-        if row.kind != ENTRY && row.kind != LEAST {
-            bail!("{}:{line}: kind {} is neither {ENTRY} nor {LEAST}", path.display(), row.kind);
-        }
-        let card = table::expand(&row.card, &roots).with_context(|| format!("{}:{line}", path.display()))?;
-        checked.push((line, WindowRow { card, ..row }));
-    }
-    Ok((unit, table::check_unique(path, checked, |r| r.label())?))
+    study::read_rows(path)
 }
 
 pub fn write_times(path: &Path, unit: &str, rows: &[TimeRow]) -> Result<()> {
@@ -1102,17 +1091,6 @@ impl WindowScope {
     }
 }
 
-/// Name the cause of a moved row from the provenance that differs; a window row is never rerun.
-fn window_cause(new: &WindowRow, old: &WindowRow, kit_cards: &KitCards) -> (Vec<&'static str>, String) {
-    let fields = diff::differing_fields(&new.as_row(), &old.as_row(), kit_cards);
-    let cause = match diff::candidates(&fields).as_slice() {
-        [] => "unexplained".to_string(),
-        [one] => one.name().to_string(),
-        several => format!("undetermined: {}", several.iter().map(|c| c.name()).collect::<Vec<_>>().join(", ")),
-    };
-    (fields.iter().map(|(name, _)| *name).collect(), cause)
-}
-
 /// Compare every row with the baseline by the table's moved rule.
 ///
 /// A baseline row whose entry now misses has moved to no value: a window that closed before and
@@ -1136,7 +1114,7 @@ pub fn diff_window(new: &[WindowRow], old: &[WindowRow], scope: &WindowScope, ki
             out.digits_changed += 1;
         }
         let (new_width, old_width) = (row.hi - row.lo, base.hi - base.lo);
-        let (fields, cause) = window_cause(row, base, kit_cards);
+        let (fields, cause) = study::cause(*row, *base, kit_cards, &[]);
         if diff::has_moved(row.qcrit, new_width, base.qcrit, old_width) {
             out.moved.push(WindowMoved {
                 label: row.label(),
@@ -1265,66 +1243,15 @@ pub fn compare(done: &WindowDone, setup: &Setup, baseline: &Path, out: &Path, ki
 }
 
 /// Merge a study into the baseline's window.csv, replacing the groups it covered.
-///
-/// An entry with a miss has no row, and its cell gets no least row at that corner and age;
-/// every other entry of the group must be there.
 pub fn update_baseline(run: &Path, dir: &Path) -> Result<Vec<String>> {
-    let coverage = Coverage::read_file(&run.join(WINDOW_COVERAGE))?;
-    let misses = table::read_misses(&run.join(WINDOW_MISSES))?;
-    let (unit, rows) = read_window(&run.join(WINDOW_CSV))?;
-    let covered = coverage.groups();
-    let mut counts: BTreeMap<Group, usize> = BTreeMap::new();
-    for row in rows.iter().filter(|r| r.kind == ENTRY) {
-        if !covered.contains(&row.group()) {
-            bail!("{}: row {} lies outside the study's cells, corners and ages", run.join(WINDOW_CSV).display(), row.label());
-        }
-        *counts.entry(row.group()).or_default() += 1;
-    }
-    let mut lines = Vec::new();
-    for group in &covered {
-        let expected = coverage.entries_of(group);
-        let found = counts.get(group).copied().unwrap_or(0);
-        let missed: Vec<&Miss> = misses.iter().filter(|m| m.group() == *group).collect();
-        let least = rows.iter().any(|r| r.kind == LEAST && r.group() == *group);
-        if found + missed.len() != expected || expected == 0 {
-            bail!("refused: {group} has {found} of its {expected} entries in the window study and {} misses", missed.len());
-        }
-        match (missed.is_empty(), least) {
-            (true, false) => bail!("refused: {group} has no least row in the window study"),
-            (false, true) => bail!("refused: {group} has a least row beside a miss"),
-            _ => {}
-        }
-        for m in missed {
-            lines.push(format!("left out {}: {} ({}), with the least row of {group}", m.key(), m.kind, m.measured));
-        }
-    }
-
-    let path = dir.join(WINDOW_CSV);
-    let old = if path.exists() {
-        let (old_unit, old) = read_window(&path)?;
-        if old_unit != unit {
-            bail!("refused: the window baseline is in {old_unit}, the study in {unit}");
-        }
-        old
-    } else {
-        Vec::new()
-    };
-    let kept: Vec<WindowRow> = old.into_iter().filter(|r| !covered.contains(&r.group())).collect();
-    lines.push(format!("replaced {} groups of the window baseline; kept {} rows of other groups", covered.len(), kept.len()));
-    let mut merged: Vec<WindowRow> = kept.into_iter().chain(rows).collect();
-    merged.sort_by(|a, b| {
-        (&a.corner, &a.cell, &a.flavour, &a.view, &a.age, &a.kind).cmp(&(&b.corner, &b.cell, &b.flavour, &b.view, &b.age, &b.kind)).then(a.id().cmp(&b.id()))
-    });
-    std::fs::create_dir_all(dir).with_context(|| format!("{}: cannot make the folder", dir.display()))?;
-    let note = format!("written by moat-watch baseline from the window study `{}`", coverage.command);
-    write_window(&path, Some(&note), &unit, &merged)?;
-    lines.push(format!("wrote {} window rows to {}", merged.len(), path.display()));
-    Ok(lines)
+    let files = study::StudyFiles { coverage: WINDOW_COVERAGE, misses: WINDOW_MISSES, rows: WINDOW_CSV, name: "window study" };
+    study::update_baseline::<WindowRow>(run, dir, &files)
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::baseline::Coverage;
     use crate::search::{search, Oracle, Outcome, Polarity, Settings};
 
     /// A made-up entry: its threshold at each offset, None for no flip, and the offsets searched.
