@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards), the eleventh the repairs of the sixth review (Q1 to Q9), and the twelfth the findings of the review of the extracted view and the kit check (J1 to J8) with those made while it was built (J9 to J12). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards), the eleventh the repairs of the sixth review (Q1 to Q9), the twelfth the findings of the review of the extracted view and the kit check (J1 to J8) with those made while it was built (J9 to J12), and the thirteenth the findings of the review of the strike-time window (H1 to H8) with those made while it was built (H9 to H12). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -632,6 +632,76 @@ The first table holds the findings of the review made before any design work (F1
      - cosmetic
      - The column takes the width of its longest label, and never less than the 52 characters of before, so a diff of plain rows reads as it did.
      - ``diff::tests::a_label_past_the_column_widens_it_for_every_row``
+
+.. list-table:: Review of the strike-time window, and findings made while it was built
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The pre-strike check failed near the edge for 11 entries per corner and age: the slave of DFFHQNx1, opaque until the master's window edge, held its power-up seed, the same for both held bits, so for master MH held 1 QN read 0.70 V against 0 V held; ICGx3's GCLK stays low until the clock rises.
+     - serious
+     - A window deck seeds every latch behind the one under test with the level it captures from the held bit by the end of the stimulus (``Stimulus::window_levels``), and a clock gate's output is left out of the check before the strike and judged at the window end (the deck's ``* expect`` line names it as ``unchecked``). The held-state decks are unchanged, so their cache keys stand.
+     - ``every_entry_holds_its_state_before_the_strike_at_every_offset`` (the 42 entries of the six cells of R at tt, at -20, 0, +5 and +20 ps, 168 reference runs), ``playback::tests::a_window_deck_leaves_its_clock_gated_output_out_of_the_check_before_the_strike``; the full R study, in which no entry failed the check
+   * - H2
+     - Aged window times had no defined stress set; read at each strike time, DHLx1 MH held 0 at tt, 10y, would stress MM1, MM3, MM11 and MM13 at -5 ps against MM10, MM11 and MM12 in the held state.
+     - serious
+     - Every aged time of an entry takes the stress set of its fresh held-state zero-charge reference, derived once (``window::held_state_stress``), which refuses a window deck as its source.
+     - ``aged_window_decks_of_dhlx1_take_the_held_state_stress_set`` (NMM10, NMM11 and NMM12 at -5, +6 and +100 ps)
+   * - H3
+     - An open window could escape the open rule: with fine and extension times before -20 ps the least of a curve that keeps falling moved off -20 ps.
+     - serious
+     - No time before -20 ps is run, the window is open where its least lies at -20 ps, and a least still at an end of the fine range after the second extension is a miss.
+     - ``window::tests::a_curve_that_keeps_falling_towards_earlier_times_is_open``, ``a_minimum_at_minus_18_ps_is_not_open``, ``an_extension_towards_earlier_times_stops_at_minus_20_ps``, ``the_fine_range_is_extended_at_most_twice``
+   * - H4
+     - The cost per time was underestimated: near the edge neighbouring times lie 18 to 25 lattice steps apart.
+     - minor
+     - Fine times run outwards from the coarse least, the earlier side first, each warm from its inward neighbour's pair, else the coarse least's. The measured cost is in ``doc/budget.md``, "Strike-time window".
+     - ``window::tests::the_fine_range_is_extended_at_most_twice`` (the order of the fine times), ``doc/budget.md``
+   * - H5
+     - The CI total mixed two rates, and the test step had to come down to 500 s on 2 cores before the window was built.
+     - minor
+     - The test step already ran in 283 s on 2 cores in the pass of commit b93e1a9, before the window; the window's pass is recorded with its steps.
+     - ``doc/budget.md``, "Strike-time window"
+   * - H6
+     - The placement test left out a switch-joined entry, so a window that took the slave's edge for SH at CLK = 1 would pass.
+     - minor
+     - The test holds DFFHQNx1 master SH at CLK = 1 to the master's rising edge at 200 ps.
+     - ``window_decks_strike_the_offset_after_the_edge_that_begins_storing`` (DHLx1, DFFHQNx1 master, slave and SH, both held bits, five offsets)
+   * - H7
+     - The supply rule and the bracket of each search reached held-state entries only.
+     - minor
+     - ``window_times.csv`` writes every time's bracket, runs, status and converged flag, and the supply rule runs at the least time of every entry and counts in ``supply_deviations``.
+     - the window bench's figures, and the full R study (``doc/budget.md``)
+   * - H8
+     - A percentage was stated loosely: 0.701 against 0.671 fC is 4.3% below the held state, and the held state 4.5% above the least.
+     - minor
+     - Every table states the least over strike time as the ratio to the held state, and a percentage as the least's distance below it.
+     - guide, section "Strike-time window"
+   * - H9
+     - The tie rule walked the fine least of a plateau down to the earlier end of each range: DLLx2 net085 held 0 at tt is flat at its held-state value, 1.040 fC, from +48 to +100 ps, so after two extensions its least lay at the end of the range, +48 ps, and a closed, flat window would have been a miss, "window least at the end of its fine range".
+     - serious
+     - A least at an end of the range after the second extension that ties with its inward neighbour lies on a plateau and is taken; one strictly below its neighbour is still a miss. The extensions themselves are unchanged.
+     - ``window::tests::the_fine_range_is_extended_at_most_twice`` (a plateau taken at +48 ps, and the same curve 1 ps lower at its end a miss); a study of the other five cells at tt, fresh, on the program before the fix, listed the entry as that miss
+   * - H10
+     - "moat-watch architecture", section "Strike-time window", says that under the fault ``window_strike_time`` the least of DHLx1 at ss rises by about 7%. Under the rules every time then gives the held-state pair, the tie takes -20 ps, and every entry is a miss, "window open before the edge", with no row to compare.
+     - serious
+     - The window diff lists a baseline row whose entry now misses under "Moved rows", with the miss, and counts it in ``moved``: a window that closed before and is open now is a change that the diff must name. The table's diff keeps its rule, under which a miss is counted by ``unconverged`` and ``playback_misses`` and not compared.
+     - ``window::tests::a_baseline_row_whose_entry_now_misses_has_moved_and_says_why``, ``window::tests::a_flat_curve_ties_everywhere_and_is_open``; the fault ``window_strike_time`` of ``signoff run`` and its run on a patched copy (last table)
+   * - H11
+     - Under the shared engine ngspice 45 stopped the forks of DFFHQNx1 and SDFHx1 master SH held 0 at ff, fresh, struck 20 ps before the clock rises with 4.27 and 6.01 fC, with "Timestep too small" 3 ps after the strike, while ``ngspice -b`` finished the same decks. The first full R study, on the program of commit 9f7502e, failed both entries, and their cells had no least row at ff, fresh.
+     - serious
+     - A fork that fails after a clean pause is run whole, as the batch engine runs it, counted as ``whole`` in the progress line; a deck whose whole run fails too fails as before, and a base deck that can't pause still fails with its reason, so a coarse maxstep is still named.
+     - ``a_fork_that_fails_is_run_whole_and_a_deck_that_fails_whole_too_fails``, ``the_fork_that_ngspice_stops_after_a_strike_before_the_edge_is_answered_whole``, ``a_max_step_of_20_ps_is_named_by_either_engine``; the study of ``doc/budget.md`` ran 3 such decks whole, and all 252 entries were written
+   * - H12
+     - The window's figures differ from the probes behind that section: DHLx1 MH held 0 at tt has its least at +7 ps, 0.663 fC and 5.6% below the held state (probes +6 ps, 0.671 fC, 4.3%), and at ss at +8 ps, 6.9% below (probes about 9 ps, 6.7%). The study of 252 entries cost 117.6 search runs an entry against the estimated 113 run-equivalents, and took 15 minutes on 6 workers against the estimated 53 minutes on 8 cores.
+     - minor
+     - None: the figures are measured and recorded, and nothing was tuned to the probes. Every probe value lies within 0.5% of the study's at the same time, and the probes' least within one ps of the study's.
+     - guide, section "Strike-time window"; ``doc/budget.md``, "Strike-time window"
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

@@ -2,6 +2,27 @@
 
 These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone with an empty HOME and the process held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, as CI has. The machine has 8 cores, so the passes ran with the core count of a 2-core CI machine. When a later change moves a time by more than 50%, update this file.
 
+## Strike-time window
+
+The window adds the CI step `window` (DHLx1 of R at ss, fresh, 4 entries), the bench `window` and the planted fault `window_strike_time` to `signoff/moat-watch.toml`.
+
+CIPASS
+
+### Window study of the six cells
+
+`baseline/window.csv` comes from one full study outside CI, with the shared engine, on 6 workers of the 8-core machine: `moat-watch window --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --jobs 6 --nominal build/qcrit-final --out build/window-final --cache build/cache`, on the program of commit 9f7502e.
+
+| Run | Time | Runs |
+|---|---|---|
+| The study, 252 entries | 897 s wall, 5,037 s of CPU | 4,508 pauses, 29,141 forks, 5,963 runs from the cache, 500 playback runs; 250 entries written, 2 failed (H11 of the design review). The cached runs were made by two trial studies of the same decks, the 42 entries at tt, fresh, and by the held-state references of the aged entries |
+| The same study on the program of commit a49b6b8, which runs a failed fork whole, with the cache of the first | 19 s wall on 8 workers | 102 forks, 3 decks run whole, 35,102 runs from the cache, 504 playback runs; all 252 entries written |
+
+The 252 entries searched 5,181 strike times, 20.6 an entry, and made 29,642 search runs, 117.6 an entry, where "moat-watch architecture", section "Strike-time window", estimates 12 coarse and up to 8 fine times and about 113 run-equivalents an entry. It estimates about 26,000 s of one core, 53 minutes on 8 cores. The study took 5,037 s of CPU for 29,141 forks, 0.17 s a fork with its share of pauses and playback, so a study from an empty cache would take about 6,000 s of CPU, some 17 minutes on 6 workers.
+
+The committed file was written again from the cache on each later program, each time with `moat-watch baseline --from build/window-final` after the steps below.
+
+FINALRUN
+
 ## Extracted view
 
 The extracted view adds two steps to CI, `extracted` (DHLx1 and DFFHQNx1 of R at tt, fresh, from the extracted netlists, 14 entries) and `kit` (the 16 arc edges of the six cells in both views at tt, ff and ss, 96 runs), and two benches and one planted fault to `signoff/moat-watch.toml`.

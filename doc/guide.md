@@ -30,6 +30,7 @@ moat-watch is one Rust program that drives ngspice through a rayon pool, as `ngs
 | Baseline | `src/baseline.rs` | the last run's output, `baseline/` | `baseline/qcrit.csv`, `baseline/least.csv` |
 | Diff | `src/diff.rs`, `src/rerun.rs` | new table, baseline | moved rows with their causes, `diff.txt`, `moved` |
 | Kit check | `src/kit_check.rs`, `src/liberty_tables.rs`, `decks/arc.sp.j2` | cells in each view, the kit's SEQ Liberty tables | `kit.csv`, `kit_summary.csv`, the delay error figures |
+| Strike-time window | `src/window.rs` | entries, the held-state table | Qcrit at strike times around the closing clock edge, `window.csv`, `window_times.csv`, `window.svg` |
 
 The charge unit is the Liberty current unit times its time unit, 1 mA times 1 ps, which is 1 fC.
 
@@ -318,7 +319,9 @@ The zero-charge reference run is the fork at zero charge. Its measures include t
 
 The library's `Setup` and `Pool` take the same default engine, so the tests check the engine that you run. Their workers are the running program when it is `moat-watch`, else the `moat-watch` beside it or one folder up, which is where cargo builds it for its test programs. Where there is none, the first worker fails to start and the message names the path tried. Only the tests that compare the two engines name the batch engine, and `moat-watch playback` runs `ngspice -b`, as every playback does.
 
-A worker that dies in a request is started again and given the same request, once. A request that kills two workers fails: its deck and the base deck are kept under `failed/` beside the worker folders, with the worker log, and nothing is cached. A deck that ngspice can't finish fails as it does under the batch engine.
+A worker that dies in a request is started again and given the same request, once. A request that kills two workers fails: its deck and the base deck are kept under `failed/` beside the worker folders, with the worker log, and nothing is cached.
+
+A fork that ngspice can't finish after a clean pause is run again whole, as the batch engine runs it, and the progress line counts it under `whole`. The window study met two such forks: DFFHQNx1 and SDFHx1 master SH held 0 at ff, struck 20 ps before the clock rises with 4.27 and 6.01 fC, where ngspice 45 stopped the fork with "Timestep too small" 3 ps after the strike and `ngspice -b` finished the same deck. The whole run's answer is cached like any other, and a deck whose whole run fails too fails as it does under the batch engine. A base deck that can't pause is not run whole: it fails with its reason, such as a `maxstep_ps` too coarse to pause before the strike.
 
 ### What the engine changes
 
@@ -551,6 +554,132 @@ The second method, `monte_carlo_sigma_of_dhlx1_mh_matches_single_device_shifts`,
 
 These figures are the lines that `RAYON_NUM_THREADS=6 cargo test --release --test second_method -- --nocapture` printed on the program of commit 62b7847, with 6 workers. The test runs on the shared engine, the library's default as it is the command line's: its 441 search runs were forks of 49 paused base decks. CI runs the same test, which passes there, but cargo does not print a passing test's lines. Six devices carry all but one lattice step of `sigma_lin`: the keeper pull-up MM10 and MM11, the inverter MM6 and MM7 that drives net088, and the output inverter MM24 and MM25, whose shifts move Qcrit by 0.010 to 0.047 fC. Of the other ten, MM9 moves it by one lattice step, 0.005 fC, and nine leave it on the same lattice pair.
 
+## Strike-time window
+
+Every entry of the table is struck 400 ps after the clock edge that closed its latch, when its keeper has long settled. A strike near that edge meets a keeper that is still turning on, and a strike before it meets a latch that is still transparent, so a cell's least Qcrit over strike time can lie below every held-state value. A hardened block is sized on the least value, so the held-state table would overstate its margin. `moat-watch window` searches every selected entry again at strike times around the edge that begins its storing phase, the last clock edge of the entry's stimulus, and writes each entry's least over those times against its held-state value.
+
+The edge lies at 200 ps for single latches, masters and the masters' switch-joined SH entries, and at 400 ps for slaves, times `time_scale`. Offsets count from the start of that edge's ramp, in ps times `time_scale`, and every time is searched on the charge lattice with a reference run at zero charge, both polarities and the warm start below, as every entry is.
+
+| Step | Rule |
+|---|---|
+| Coarse times | +100, +60, +40, +30, +20, +15, +10, +5, 0, -5, -10 and -20 ps, in this order, each warm from the pair of the time before it, the first from the held-state pair |
+| Fine times | every 1 ps from c - 4 to c + 4 around the coarse time c of least Qcrit (the earlier one on a tie), none before -20 ps, outwards from c with the earlier side first, each warm from its inward neighbour's pair |
+| Extension | where the least fine time lies at an end of the fine range, 4 more ps on that side, at most twice and never before -20 ps |
+| No flip | a time with no flip below the ceiling is recorded as such and gives no least |
+| Least | the least Qcrit over all times, the earlier offset on a tie |
+| Unconverged | a time whose search does not converge stops the entry, which is a miss |
+| Closed window | the pair at +100 ps must lie within 2 lattice steps of the held-state pair, else the entry is a miss, "window not closed" |
+| Open window | a least at -20 ps is a miss, "window open before the edge"; a least still at an end of the fine range after the second extension is a miss, "window least at the end of its fine range", unless it ties with its inward neighbour |
+
+The last exception is a plateau. Where the curve is flat to the lattice's resolution, the tie rule walks the fine least to the earlier end of each range, and DLLx2 net085 held 0 at tt, flat at its held-state value from +48 to +100 ps, would otherwise be a miss. A least that ties with the time inside it lies on that plateau, not beyond the range, and is taken.
+
+A window deck differs from the entry's held-state deck in its strike time and in two points of its stimulus.
+
+- Every latch behind the latch under test starts at the level it captures from the held bit by the end of the stimulus, so the slave of a flop holds the held value while its master's window edge comes. Seeded as at power-up, it would hold the same value for both held bits, and the pre-strike check of DFFHQNx1 master MH held 1 would fail near the edge.
+- A clock gate's output (GCLK) follows the clock, so it is left out of the check before the strike and judged at the window end only. The deck's `* expect` line names it as `unchecked`, and `moat-watch playback` reads it there. Every other judged node must show the held state 1 ps before the strike.
+
+An aged time takes the stress set of the entry's held state at every offset, from the fresh held-state zero-charge reference, because NBTI stress comes from the bias that the cell holds for years, not from the bias at the moment of the strike. Each deck's header says where it strikes, such as `* strike at 206p, +6 ps after the clock fall that starts at 200p`.
+
+The least time of each entry is written as a playback deck and played back at 0.95 and 1.05 of its Qcrit with whole runs, which must stay intact and flip. A miss there leaves the entry out as in the table. The supply rule runs at the least time too: one run at `q_k` of its bracket at 1.05 times the supply must stay intact, and a flip counts in `supply_deviations`.
+
+### Running a window study
+
+Run `moat-watch run` first. The study reads each entry's held-state pair from the run's table and refuses an entry that the table lacks or that was made with another card, netlist, device model, ngspice, option set, pulse, supply, temperature or age, naming it, before it makes a folder or runs a deck.
+
+```
+./target/release/moat-watch run --cells DHLx1 --flavours R --corners ss
+./target/release/moat-watch window --cells DHLx1 --flavours R --corners ss --ages fresh
+```
+
+| Option | Does |
+|---|---|
+| `--cells`, `--flavours`, `--views`, `--corners`, `--ages` | Select as for `run` |
+| `--jobs N`, `--cache DIR`, `--no-cache`, `--engine`, `--ngspice-library` | As for `run` |
+| `--out DIR` | Writes the study to DIR (default `build/window`), replacing it |
+| `--nominal DIR` | Takes the held-state pairs from the table in DIR (default `build/qcrit`) |
+| `--baseline DIR` | Diffs against `DIR/window.csv` (default `baseline`) |
+
+Progress comes a line per entry and age, with the offset of its least or the miss. An entry's times run in order on one worker, so a study runs as many entries at once as it has workers.
+
+### Window results
+
+| File | Holds |
+|---|---|
+| `window.csv` | One `entry` row per entry, corner and age, then one `least` row per cell, flavour, view, corner and age |
+| `window_times.csv` | The search of every strike time of every entry: offset, strike time, status (`pair`, `no_flip` or `unconverged`), bracket, runs and converged flag |
+| `window_misses.csv` | Entries left out, with what was measured |
+| `diff.txt` | The diff against `baseline/window.csv` |
+| `window.toml` | The cells, views, corners and ages the study covered, for `moat-watch baseline` |
+| `window.svg` | Qcrit against strike offset for each cell's least entry, a panel per cell, flavour, view, corner and age, with the held-state value as a red line and the least time ringed |
+| `decks/window/CORNER/*.sp` | The playback deck of each entry's least time, named with its offset, such as `ss_DHLx1_R_latch_MH_h0_at+9ps.sp` |
+
+| Column | Meaning |
+|---|---|
+| `kind` | `entry`, or `least` for a cell's least over its entries |
+| `cell` to `clock`, `corner`, `vdd`, `temp`, `age`, `dvth_mv` | As in the table; for a least row, the entry that gave the least |
+| `edge`, `edge_ps` | The edge that begins the storing phase, `rise` or `fall`, and the start of its ramp |
+| `offset_ps` | The strike offset of the least |
+| `qcrit`, `lo`, `hi`, `resolution_pct`, `polarity` | The least time's estimate and bracket |
+| `held_qcrit` | The entry's held-state Qcrit; for a least row, the cell's least held-state Qcrit |
+| `ratio` | `qcrit` over `held_qcrit`, to four decimals |
+| `times`, `runs` | Strike times searched and search runs made |
+| `converged`, `card` to `bench_sha` | As in the table |
+| `deck` | The playback deck of the least time |
+
+| Figure | Meaning |
+|---|---|
+| `entries_CELL` | Entry rows of the cell, with `_FLAVOUR` and `_VIEW` where the study holds several |
+| `unconverged` | Strike times whose search did not converge |
+| `no_flip_times` | Strike times with no flip below the ceiling, which give no least |
+| `failed` | Entries whose runs failed |
+| `open` | Entries whose window did not close at +100 ps, whose least lies at -20 ps, or whose least stayed at an end of its fine range |
+| `playback_misses` | Playback points of least times that did not stay intact or flip |
+| `worst_resolution_pct`, `charge_error_pct` | Over every strike time |
+| `supply_deviations` | Least times whose Qcrit fell when the supply rose |
+| `moved` | Rows that moved against `baseline/window.csv`, when there is one |
+| `least_ratio_CELL` | The ratio of each least row, named as `entries_CELL`, with `_CORNER` and `_AGE` where the study holds several |
+
+The diff compares each row's `qcrit` with the baseline row by the table's moved rule, 5% of the baseline value or the wider bracket, names the cause from the provenance that differs, and prints `moved` and `digits_changed`. A window row is never rerun, so a row with two candidate causes reads undetermined. A baseline row whose entry now misses has moved to no value, and the diff lists it under "Moved rows" with the miss: a window that closed before and is open now is a change that you must see. The window exits 3 when a row moved, else 1 when an entry failed, a time did not converge, a window stayed open or a least time missed playback.
+
+`moat-watch baseline --from build/window` takes `window.csv` into `baseline/window.csv` when `window.toml` lies beside it, replacing only the groups that the study covered. An entry with a miss is left out with its cell's least row, and a group short of an entry that is neither written nor a miss is refused.
+
+### Window of the six first-release cells
+
+The committed `baseline/window.csv` holds every entry of the six first-release cells of R at tt, ff and ss, fresh and at 10y, 252 entry rows and 36 least rows, from the study named in `doc/budget.md`, "Strike-time window". Every entry closed its window, no time stayed unconverged or had no flip, every least time passed playback and none fell with the supply. Each cell reads its least Qcrit over strike time, its least held-state Qcrit, their ratio, and the entry and offset that gave the least.
+
+| Cell | tt fresh | ff fresh | ss fresh |
+|---|---|---|---|
+| DFFHQNx1 | 0.505 / 0.563 fC, 0.8984 (MH held 1 at +6 ps) | 0.787 / 0.858 fC, 0.9178 (MH held 1 at +6 ps) | 0.309 / 0.356 fC, 0.8668 (MH held 1 at +8 ps) |
+| DFFLQx4 | 0.461 / 0.579 fC, 0.7956 (MH held 0 at +8 ps) | 0.728 / 0.876 fC, 0.8304 (MH held 0 at +6 ps) | 0.285 / 0.366 fC, 0.7787 (MH held 0 at +9 ps) |
+| SDFHx1 | 0.509 / 0.563 fC, 0.9048 (MH held 1 at +6 ps) | 0.787 / 0.858 fC, 0.9178 (MH held 1 at +5 ps) | 0.313 / 0.356 fC, 0.8793 (MH held 1 at +7 ps) |
+| DHLx1 | 0.663 / 0.702 fC, 0.9444 (MH held 0 at +7 ps) | 1.011 / 1.048 fC, 0.9649 (MH held 0 at +6 ps) | 0.423 / 0.454 fC, 0.9310 (MH held 0 at +8 ps) |
+| DLLx2 | 0.864 / 0.864 fC, 1.0000 (MH held 0 at +31 ps) | 1.261 / 1.261 fC, 1.0000 (MH held 0 at +26 ps) | 0.535 / 0.551 fC, 0.9718 (net085 held 1 at +5 ps) |
+| ICGx3 | 0.702 / 0.759 fC, 0.9244 (MH held 1 at +6 ps) | 1.063 / 1.150 fC, 0.9244 (MH held 1 at +4 ps) | 0.451 / 0.491 fC, 0.9178 (MH held 1 at +9 ps) |
+
+| Cell | tt 10y | ff 10y | ss 10y |
+|---|---|---|---|
+| DFFHQNx1 | 0.471 / 0.484 fC, 0.9718 (MH held 1 at +7 ps) | 0.687 / 0.692 fC, 0.9929 (MH held 0 at +15 ps) | 0.292 / 0.318 fC, 0.9178 (MH held 1 at +8 ps) |
+| DFFLQx4 | 0.396 / 0.495 fC, 0.8013 (MH held 0 at +8 ps) | 0.583 / 0.702 fC, 0.8304 (MH held 0 at +8 ps) | 0.253 / 0.327 fC, 0.7732 (MH held 0 at +10 ps) |
+| SDFHx1 | 0.474 / 0.484 fC, 0.9788 (MH held 1 at +6 ps) | 0.687 / 0.692 fC, 0.9929 (MH held 0 at +15 ps) | 0.296 / 0.318 fC, 0.9310 (MH held 1 at +7 ps) |
+| DHLx1 | 0.591 / 0.622 fC, 0.9512 (MH held 0 at +8 ps) | 0.851 / 0.876 fC, 0.9718 (MH held 0 at +8 ps) | 0.385 / 0.414 fC, 0.9310 (MH held 0 at +9 ps) |
+| DLLx2 | 0.754 / 0.770 fC, 0.9788 (net085 held 1 at +9 ps) | 1.070 / 1.070 fC, 1.0000 (MH held 0 at +39 ps) | 0.471 / 0.481 fC, 0.9788 (net085 held 1 at +4 ps) |
+| ICGx3 | 0.631 / 0.687 fC, 0.9178 (MH held 1 at +5 ps) | 0.908 / 0.989 fC, 0.9178 (MH held 1 at +4 ps) | 0.414 / 0.454 fC, 0.9113 (MH held 1 at +8 ps) |
+
+The held-state table overstates the margin of every cell but DLLx2 at tt and ff. The flops lose most: DFFLQx4's least lies 17% to 23% below its held-state least, a few ps after its master closes, and DFFHQNx1's and SDFHx1's 3% to 13%. Where a cell's least comes from another entry than its held-state least, the ratio compares the two cell values, so an entry can fall further: DFFHQNx1 master MH held 1 at ss, 10y, falls from 0.454 to 0.292 fC, a ratio of 0.6421, the lowest of the 252 entries. The median entry ratio is 0.9512, and 20 entries keep their held-state value. Most leasts lie 4 to 10 ps after the edge starts, while its ramp of 10 ps is still running. The master and slave SH entries of the flops take theirs 1 to 15 ps before the edge, where the pass gate that joins SH to the master opens.
+
+For DHLx1 MH held 0 the window runs as the probes behind "moat-watch architecture", section "Strike-time window", found it: at tt, -5 ps 0.921, 0 ps 0.770, +3 ps 0.707, +6 ps 0.668, +10 ps 0.682, +30 ps 0.697 and +100 ps 0.697 fC, with the least 0.663 fC at +7 ps, 5.6% below the held state's 0.702 fC, where the probes found 0.671 fC at +6 ps. At ss the least is 0.423 fC at +8 ps, 6.9% below the held state (probes: about 9 ps and 6.7%). The sign-off bench records that ratio as `window.least_ratio_DHLx1`.
+
+### Checks of the window
+
+| Test | Holds |
+|---|---|
+| `every_entry_holds_its_state_before_the_strike_at_every_offset` | The zero-charge reference of each of the 42 entries of the six R cells at tt, at -20, 0, +5 and +20 ps, stays intact and shows the held state 1 ps before the strike |
+| `window_decks_strike_the_offset_after_the_edge_that_begins_storing` | In the rendered decks of DHLx1 (CLK falls at 200 ps), DFFHQNx1's master (rises at 200 ps), its slave (falls at 400 ps) and its SH entry at CLK = 1 (the master's edge), both held bits, at -20, -5, 0, +6 and +100 ps, the strike delay is the edge time plus the offset, and the last clock edge starts at that time and goes to the latch's storing level; a swapped edge or sense fails it |
+| `aged_window_decks_of_dhlx1_take_the_held_state_stress_set` | The aged decks of DHLx1 MH held 0 at tt at -5, +6 and +100 ps stress exactly NMM10, NMM11 and NMM12 (the kit's MM10 to MM12) |
+| `the_batch_engine_gives_the_window_pairs_of_dhlx1_at_ss` | DHLx1 MH held 0 at ss, fresh, searched at its least offset of the committed window and at -5 ps with the batch engine, lies on the shared engine's pair or one step from it, and the shared engine gives the committed least pair |
+| `window::tests` | The rules on made-up curves: open towards earlier times, a minimum at -18 ps that is not open, ties in both orders, at most two extensions, a plateau at the range's end, the closed window 2 and 3 steps from the held pair, a time with no flip, an unconverged time, and the least row's ratio by hand (0.663067 over 0.702076 fC is 0.9444) |
+| `a_missing_garbled_or_short_nominal_table_stops_the_window_before_any_run` | A missing, garbled or truncated nominal table, or one without an entry, stops the study with exit 2 before any folder is made |
+
 ## Result cache
 
 A reference, search, supply or threshold run is cached by the SHA-256 of its deck text. The cache holds one small JSON file of the parsed measures per deck in `build/cache/`, and nothing else. Each deck names the SHA-256 of the card, netlist and device model it includes, the ngspice version and the engine, so a changed card or netlist or the other engine gives another key, and a hit is the same simulation. A file is written under a temporary name and renamed, only after a clean parse, so a killed run leaves no half-written entry and a failed run leaves none at all. Playback runs are never cached.
@@ -719,7 +848,7 @@ Where a row reads `undetermined`, the section "Candidates of undetermined rows" 
 
 ## Planted faults
 
-Six bugs are planted in copies of the project to show that a real bench bug moves Qcrit past the limit and that the diff says so. Each is a patch in `tests/faults/` whose first lines say it is a deliberate test bug, and `signoff run` applies it to a copy, rebuilds the program there with `cargo build --release --locked`, and judges it. Nothing in the product switches a fault on.
+Seven bugs are planted in copies of the project to show that a real bench bug moves Qcrit past the limit and that the diff says so. Each is a patch in `tests/faults/` whose first lines say it is a deliberate test bug, and `signoff run` applies it to a copy, rebuilds the program there with `cargo build --release --locked`, and judges it. Nothing in the product switches a fault on.
 
 | Fault | Patch | Judged by |
 |---|---|---|
@@ -729,8 +858,9 @@ Six bugs are planted in copies of the project to show that a real bench bug move
 | Charge unit | `charge_unit.patch`: Qcrit and its bracket are written in pC under an fC header | the same command |
 | Least reduction | `least_reduction.patch`: `least.csv` keeps the greatest Qcrit of a cell instead of the least | the same command |
 | Coupling dropped | `coupling_dropped.patch`: the extracted view leaves out every coupling capacitor of the cell | `moat-watch run --cells DHLx1 --flavours R --corners tt --views extracted --ages fresh` exits 3 and prints `Moved rows` |
+| Window strike time | `window_strike_time.patch`: every window deck keeps its entry's held-state strike time | `moat-watch window --cells DHLx1 --flavours R --corners ss --ages fresh --nominal baseline` exits 3 and prints `Moved rows` |
 
-Every fault is judged on one fixed cell, flavour and corner, DHLx1 of R at tt, so that the command is short on one worker. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The charge-unit fault scales every value that the command writes, and the least fault picks net088 held 0 in place of MH held 0 for both least values of DHLx1. Those two leave every deck alone, so their command takes its searches from the cache and makes only its 16 playback runs.
+Every fault but the window's is judged on one fixed cell, flavour and corner, DHLx1 of R at tt, so that the command is short on one worker. The window fault runs DHLx1 of R at ss, fresh, where the window is deepest, and takes its held-state pairs from the committed baseline, so it needs no run of its own first. DHLx1 is the smallest cell whose pair nodes differ by more than 5% in one held state. The charge-unit fault scales every value that the command writes, and the least fault picks net088 held 0 in place of MH held 0 for both least values of DHLx1. Those two leave every deck alone, so their command takes its searches from the cache and makes only its 16 playback runs.
 
 These are the moved rows of each fault, from runs of the program of commit ecb8d79 with each patch applied, on copies of the project (`moat-watch run --cells DHLx1 --corners tt --jobs 1` for the first two, `moat-watch run --jobs 4` for the others). Every moved row names `bench`, because only the program differs from the baseline's.
 
@@ -764,4 +894,4 @@ The coupling fault takes 0.34 of the 0.53 fF that the extraction puts on MH of D
 
 ## Not built yet
 
-The parts that are not built stand in `signoff/pending`, a row each: spread studies on Slurm and the strike-time window study. The locked limits of the window, `signoff/moat-watch-window.limits.toml`, are in `signoff/`, and no configuration includes them until that part is built. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
+The parts that are not built stand in `signoff/pending`, a row each: spread studies on Slurm. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
