@@ -1168,14 +1168,24 @@ pub fn render_diff(diff: &WindowDiff, title: &str, unit: &str) -> String {
     if !diff.moved.is_empty() {
         let _ = writeln!(s, "\nMoved rows\n");
         let width = diff.moved.iter().map(|m| m.label.chars().count()).max().unwrap_or(0).max(diff::LABEL_WIDTH);
-        let _ = writeln!(s, "{:<width$} {:>10} {:>10} {:>8} {:>8} {:>10}  cause", "row", format!("old {unit}"), format!("new {unit}"), "shift %", "limit %", "offset ps");
+        let _ = writeln!(
+            s,
+            "{:<width$} {:>10} {:>10} {:>8} {:>8} {:>7} {:>7}  cause",
+            "row",
+            format!("old {unit}"),
+            format!("new {unit}"),
+            "shift %",
+            "limit %",
+            "old ps",
+            "new ps"
+        );
         for m in &diff.moved {
-            let offsets = format!("{:+}>{}", m.offsets.0, m.offsets.1.map_or("-".to_string(), |o| format!("{o:+}")));
+            let (old_at, new_at) = (format!("{:+}", m.offsets.0), m.offsets.1.map_or("miss".to_string(), |o| format!("{o:+}")));
             match m.new {
                 Some(new) => {
                     let _ = writeln!(
                         s,
-                        "{:<width$} {:>10.5} {new:>10.5} {:>+8.2} {:>8.2} {offsets:>10}  {}",
+                        "{:<width$} {:>10.5} {new:>10.5} {:>+8.2} {:>8.2} {old_at:>7} {new_at:>7}  {}",
                         m.label,
                         m.old,
                         100.0 * (new - m.old) / m.old,
@@ -1184,7 +1194,16 @@ pub fn render_diff(diff: &WindowDiff, title: &str, unit: &str) -> String {
                     );
                 }
                 None => {
-                    let _ = writeln!(s, "{:<width$} {:>10.5} {:>10} {:>8} {:>8.2} {offsets:>10}  {}", m.label, m.old, "miss", "", 100.0 * m.limit / m.old, m.cause);
+                    let _ = writeln!(
+                        s,
+                        "{:<width$} {:>10.5} {:>10} {:>8} {:>8.2} {old_at:>7} {new_at:>7}  {}",
+                        m.label,
+                        m.old,
+                        "miss",
+                        "",
+                        100.0 * m.limit / m.old,
+                        m.cause
+                    );
                 }
             }
             if !m.fields.is_empty() {
@@ -1586,6 +1605,8 @@ mod tests {
         let text = render_diff(&d, "t", "fC");
         eprintln!("{text}");
         assert!(text.contains("Moved rows") && text.contains("window open before the edge") && text.contains("miss"), "{text}");
+        let line = text.lines().find(|l| l.starts_with("DHLx1 R latch MH held 0")).unwrap();
+        assert!(line.contains(" 0.66307       miss ") && line.contains("     +7    miss  missed: "), "{line}");
         // Without a miss the same rows are removed
         let d = diff_window(&[], &[old, least], &scope(Vec::new()), &KitCards::new());
         assert_eq!((d.moved.len(), d.removed.len()), (0, 2));
