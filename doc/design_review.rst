@@ -735,3 +735,8 @@ The first table holds the findings of the review made before any design work (F1
      - DHLx1 in the extracted view at tt, fresh: MH held 0, 1.109 to 0.822 fC (−25.9%), MH held 1 −24.9%, net088 held 0 −15.2%, net088 held 1 −20.4%, and the least value −25.9%, all ``bench``.
      - Without the coupling capacitors MH keeps 0.19 of its 0.53 fF. The probes behind "moat-watch architecture", section "Extracted netlists and the kit's timing tables", put MH held 0 at 0.818 to 0.820 fC without them, about −26%.
      - ``moat-watch run --cells DHLx1 --flavours R --corners tt --views extracted --ages fresh --jobs 3`` on a patched copy of commit 7379921, exit 3; judged by the fault's own command in ``signoff run``
+   * - window strike time
+     - DHLx1 at ss, fresh: all four entries and the least value moved to a miss, "window open before the edge", ``moved = 5``; the diff names each row with its miss. MH held 0's least goes from 0.42271 fC at +8 ps to 0.45402 fC at -20 ps, +7.4%.
+     - Every window deck strikes 400 ps after the edge, as the held-state deck does, so every time gives the held-state pair (0.45402, 0.57889, 0.66782 and 0.53513 fC, the committed held-state values of the four entries), the tie takes the earliest time, and the window is open. "moat-watch architecture", section "Strike-time window", puts the rise of the least at about 7% (H10).
+     - ``moat-watch window --cells DHLx1 --flavours R --corners ss --ages fresh --nominal baseline --jobs 2`` on a patched copy of commit 2f01216, exit 3, 256 forks in 13 s; judged by the fault's own command in ``signoff run``
+

@@ -19,9 +19,21 @@ CIPASS
 
 The 252 entries searched 5,181 strike times, 20.6 an entry, and made 29,642 search runs, 117.6 an entry, where "moat-watch architecture", section "Strike-time window", estimates 12 coarse and up to 8 fine times and about 113 run-equivalents an entry. It estimates about 26,000 s of one core, 53 minutes on 8 cores. The study took 5,037 s of CPU for 29,141 forks, 0.17 s a fork with its share of pauses and playback, so a study from an empty cache would take about 6,000 s of CPU, some 17 minutes on 6 workers.
 
+### Cost of one window against one held-state entry
+
+Both commands were timed as whole processes on one pinned core, three runs each in turn after one run not counted, from no cache, on the program of commit 2f01216, with the medians quoted.
+
+| Command | Wall | CPU |
+|---|---|---|
+| `moat-watch window --cells DHLx1 --flavours R --corners ss --ages fresh --jobs 1 --no-cache --nominal baseline` | 52.6 s | 50.7 s |
+| `moat-watch run --cells DHLx1 --flavours R --corners ss --ages fresh --jobs 1 --no-cache`, warm from the baseline | 3.57 s | 3.56 s |
+| Ratio, window over run | 14.8 | 14.2 |
+
+The window of one DHLx1 entry at ss costs 12.7 s of one core, 14 times its warm held-state entry, where the estimate gives 100 s an entry at 0.9 s a run. The CI sample of 4 entries comes to about 26 s on 2 cores against the estimated 200 s, since each of its 80 strike times is a few forks of one paused deck.
+
 The committed file was written again from the cache on each later program, each time with `moat-watch baseline --from build/window-final` after the steps below.
 
-FINALRUN
+On the program of commit 3028535, which writes the window diff's offsets in columns of their own, all four committed files were written from the cache on 6 workers while a CI pass held the other two cores: `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --out build/qcrit-final-x` in 59 s, `moat-watch run --out build/qcrit-final` in 538 s (8,424 playback runs, no search run simulated), the spread of the six cells in 28 s and the window study in 24 s (35,204 runs from the cache, 504 playback runs, none simulated), each with `moved = 0`, then `moat-watch baseline` from each folder. Every row of `qcrit.csv`, `spread.csv` and `window.csv` differs from the one it replaced in `bench_sha` alone.
 
 ## Extracted view
 

@@ -645,7 +645,7 @@ The diff compares each row's `qcrit` with the baseline row by the table's moved 
 
 ### Window of the six first-release cells
 
-The committed `baseline/window.csv` holds every entry of the six first-release cells of R at tt, ff and ss, fresh and at 10y, 252 entry rows and 36 least rows, from the study named in `doc/budget.md`, "Strike-time window". Every entry closed its window, no time stayed unconverged or had no flip, every least time passed playback and none fell with the supply. Each cell reads its least Qcrit over strike time, its least held-state Qcrit, their ratio, and the entry and offset that gave the least.
+The committed `baseline/window.csv` holds every entry of the six first-release cells of R at tt, ff and ss, fresh and at 10y, 252 entry rows and 36 least rows. They come from `moat-watch window --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3`, run first on the program of commit 9f7502e, again with its cache on that of a49b6b8, which runs the two forks of finding H11 whole, and written last from the cache on the program of 3028535 (`doc/budget.md`, "Strike-time window"). Every entry closed its window, no time stayed unconverged or had no flip, every least time passed playback and none fell with the supply. Each cell reads its least Qcrit over strike time, its least held-state Qcrit, their ratio, and the entry and offset that gave the least.
 
 | Cell | tt fresh | ff fresh | ss fresh |
 |---|---|---|---|
@@ -668,6 +668,8 @@ The committed `baseline/window.csv` holds every entry of the six first-release c
 The held-state table overstates the margin of every cell but DLLx2 at tt and ff. The flops lose most: DFFLQx4's least lies 17% to 23% below its held-state least, a few ps after its master closes, and DFFHQNx1's and SDFHx1's 3% to 13%. Where a cell's least comes from another entry than its held-state least, the ratio compares the two cell values, so an entry can fall further: DFFHQNx1 master MH held 1 at ss, 10y, falls from 0.454 to 0.292 fC, a ratio of 0.6421, the lowest of the 252 entries. The median entry ratio is 0.9512, and 20 entries keep their held-state value. Most leasts lie 4 to 10 ps after the edge starts, while its ramp of 10 ps is still running. The master and slave SH entries of the flops take theirs 1 to 15 ps before the edge, where the pass gate that joins SH to the master opens.
 
 For DHLx1 MH held 0 the window runs as the probes behind "moat-watch architecture", section "Strike-time window", found it: at tt, -5 ps 0.921, 0 ps 0.770, +3 ps 0.707, +6 ps 0.668, +10 ps 0.682, +30 ps 0.697 and +100 ps 0.697 fC, with the least 0.663 fC at +7 ps, 5.6% below the held state's 0.702 fC, where the probes found 0.671 fC at +6 ps. At ss the least is 0.423 fC at +8 ps, 6.9% below the held state (probes: about 9 ps and 6.7%). The sign-off bench records that ratio as `window.least_ratio_DHLx1`.
+
+The study runs in the views you select, and the committed study holds the plain view. One run of DHLx1 in the extracted view at tt, fresh, `moat-watch window --cells DHLx1 --flavours R --corners tt --ages fresh --views extracted --nominal build/qcrit-final-x` on the program of commit 2f01216, wrote all four entries in 29 s on 4 workers. Its least, MH held 0 at +9 ps, is 0.948 fC against the extracted held state's 1.109 fC, a ratio of 0.8545, so the wiring deepens DHLx1's window from 5.6% to 14.5%. No committed test or baseline row covers the extracted window.
 
 ### Checks of the window
 
@@ -890,7 +892,13 @@ The coupling fault takes 0.34 of the 0.53 fF that the extraction puts on MH of D
 |---|---|---|---|
 | Coupling dropped | all four extracted DHLx1 entries at tt, fresh, and the least value, `bench` | MH held 0 −25.9% (1.109 to 0.822 fC), MH held 1 −24.9%, net088 held 0 −15.2%, net088 held 1 −20.4% | The probes of "moat-watch architecture", section "Extracted netlists and the kit's timing tables", put MH held 0 at 0.818 to 0.820 fC without the coupling, about −26%. Less capacitance on a node lowers the charge that flips it, so every entry falls. |
 
-`doc/design_review.rst` keeps these runs with the findings they answer (F4, F5, C7).
+The window fault was run with its own command on a patched copy of commit 2f01216, with 2 workers and an empty cache. Its 256 forks took 13 s.
+
+| Fault | Moved | Shift | What physics predicts |
+|---|---|---|---|
+| Window strike time | all four DHLx1 entries at ss, fresh, and the least value, each to a miss, "window open before the edge", `moved = 5` | MH held 0's least from 0.42271 fC at +8 ps to 0.45402 fC at -20 ps, +7.4% | Every deck strikes 400 ps after the edge, so every time gives the entry's held-state value, and the window loses its dip. The tie then takes -20 ps, so the rules call each window open and the diff names each row as moved to that miss (design review, H10). |
+
+`doc/design_review.rst` keeps these runs with the findings they answer (F4, F5, C7, H10).
 
 ## Not built yet
 
