@@ -242,7 +242,7 @@ fn walk_window<T: Times>(walk: &mut Walk<T>, held: f64, lattice: &Lattice) -> Re
     // Extend the fine range where its least lies at an end
     let mut extensions = 0;
     loop {
-        let (f, _) = walk.least_within(low, high).context("the fine range holds the coarse least")?;
+        let (f, least) = walk.least_within(low, high).context("the fine range holds the coarse least")?;
         let at_low = f == low && low > EARLIEST_PS;
         let at_high = f == high;
         if !at_low && !at_high {
@@ -250,7 +250,6 @@ fn walk_window<T: Times>(walk: &mut Walk<T>, held: f64, lattice: &Lattice) -> Re
         }
         if extensions == EXTENSIONS {
             // A least that ties with its inward neighbour lies on a plateau, not beyond the range
-            let least = walk.pair(f).unwrap_or(f64::NAN);
             let inward = if at_low { f + 1 } else { f - 1 };
             if walk.pair(inward) == Some(least) {
                 break;
