@@ -528,7 +528,6 @@ struct Outcome {
     playback: Option<Playback>,
     supply: Option<SupplyCheck>,
     deck: Option<PathBuf>,
-    stressed: Vec<String>,
     charge_error_pct: f64,
     failure: Option<String>,
 }
@@ -836,7 +835,7 @@ impl Study<'_> {
     /// Search one entry's window at one age, then play back and apply the supply rule at its least time.
     fn run_job(&self, context: &CornerRun, job: &Job, lattice: &Lattice) -> Outcome {
         let mut outcome =
-            Outcome { window: None, playback: None, supply: None, deck: None, stressed: Vec::new(), charge_error_pct: 0.0, failure: None };
+            Outcome { window: None, playback: None, supply: None, deck: None, charge_error_pct: 0.0, failure: None };
         if let Err(e) = self.window_of(context, job, lattice, &mut outcome) {
             outcome.failure = Some(format!("{e:#}"));
         }
@@ -850,7 +849,6 @@ impl Study<'_> {
             0 => None,
             a => {
                 let stressed = held_state_stress(context, job.cell, job.entry)?;
-                outcome.stressed = stressed.clone();
                 let shift = shifts.get(a - 1).context("a shift of every age")?;
                 Some(Aged { shift, stressed })
             }
