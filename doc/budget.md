@@ -6,6 +6,8 @@ These are the measured times of whole CI passes, `bash .ci/run` in a fresh clone
 
 The window adds the CI step `window` (DHLx1 of R at ss, fresh, 4 entries), the bench `window` and the planted fault `window_strike_time` to `signoff/moat-watch.toml`.
 
+A first pass, of commit 2f01216, `bash .ci/run` in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, while baseline runs used the other six cores, took 1,523 s (25.4 minutes): build 88 s, tests 302 s, characterise 213 s, cells 103 s, flavours 125 s, extracted 22 s, kit 23 s, window 30 s, spread 38 s and signoff 578 s. For `moat-watch`, lock passed 3 of 3 and spec 46 of 46 in 123 s, with `window.least_ratio_DHLx1` at 0.931, but faults passed 6 of 7 in 383 s: a `pkill` aimed at a baseline run on the other cores matched the program's path and killed the command of the fault `window_strike_time` (exit -15), so that pass is no sign-off. `moat-watch-l` and `moat-watch-sl` ended `SIGNOFF PASS`. The window step compared 5 rows, `moved = 0` and `digits_changed = 0`.
+
 CIPASS
 
 ### Window study of the six cells
@@ -33,7 +35,7 @@ The window of one DHLx1 entry at ss costs 12.7 s of one core, 14 times its warm 
 
 The committed file was written again from the cache on each later program, each time with `moat-watch baseline --from build/window-final` after the steps below.
 
-On the program of commit 3028535, which writes the window diff's offsets in columns of their own, all four committed files were written from the cache on 6 workers while a CI pass held the other two cores: `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --out build/qcrit-final-x` in 59 s, `moat-watch run --out build/qcrit-final` in 538 s (8,424 playback runs, no search run simulated), the spread of the six cells in 28 s and the window study in 24 s (35,204 runs from the cache, 504 playback runs, none simulated), each with `moved = 0`, then `moat-watch baseline` from each folder. Every row of `qcrit.csv`, `spread.csv` and `window.csv` differs from the one it replaced in `bench_sha` alone.
+On the program of commit 3028535, which writes the window diff's offsets in columns of their own, and again on that of 396686e after two small commits of the window code, all four committed files were written from the cache on 6 workers while a CI pass held the other two cores. On 396686e, `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --out build/qcrit-final-x` took 63 s, `moat-watch run --out build/qcrit-final` 532 s (8,424 playback runs, no search run simulated), the spread of the six cells 35 s and the window study 21 s (35,204 runs from the cache, 504 playback runs, none simulated), each with `moved = 0`, then `moat-watch baseline` from each folder. Every row of `qcrit.csv`, `spread.csv` and `window.csv` differs from the one it replaced in `bench_sha` alone.
 
 ## Extracted view
 
