@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards), the eleventh the repairs of the sixth review (Q1 to Q9), the twelfth the findings of the review of the extracted view and the kit check (J1 to J8) with those made while it was built (J9 to J12), and the thirteenth the findings of the review of the strike-time window (H1 to H8) with those made while it was built (H9 to H12). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards), the eleventh the repairs of the sixth review (Q1 to Q9), the twelfth the findings of the review of the extracted view and the kit check (J1 to J8) with those made while it was built (J9 to J12), and the thirteenth the findings of the review of the strike-time window (H1 to H8) with those made while it was built (H9 to H13). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -702,6 +702,11 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - None: the figures are measured and recorded, and nothing was tuned to the probes. Every probe value lies within 0.5% of the study's at the same time, and the probes' least within one ps of the study's.
      - guide, section "Strike-time window"; ``doc/budget.md``, "Strike-time window"
+   * - H13
+     - A run that failed inside a window, such as a fork and its whole run both stopped by ngspice, made the whole entry an error, so the times already searched were not written to ``window_times.csv``.
+     - minor
+     - A time whose runs fail stops the entry as a miss of kind ``failed``, counted in ``failed``, and the times before it are written with their brackets.
+     - ``window::tests::a_time_whose_runs_fail_stops_the_entry_and_keeps_the_times_before_it``
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

@@ -39,7 +39,8 @@ pub const EXTENSIONS: u32 = 2;
 /// Lattice steps that the pair at the latest offset may lie from the held-state pair
 pub const CLOSED_STEPS: i32 = 2;
 
-/// Miss kinds of the window rules
+/// Miss kinds of the window rules, and of a time whose runs failed
+pub const FAILED: &str = "failed";
 pub const NOT_CLOSED: &str = "window not closed";
 pub const OPEN: &str = "window open before the edge";
 pub const AT_END: &str = "window least at the end of its fine range";
@@ -148,9 +149,12 @@ impl<T: Times> Walk<'_, T> {
         self.done.iter().any(|t| t.offset == offset)
     }
 
-    /// Search one time; an unconverged one stops the entry.
+    /// Search one time; one that failed or did not converge stops the entry, and the times before it are kept.
     fn run(&mut self, offset: i32, warm: f64) -> Result<std::result::Result<(), Verdict>> {
-        let search = self.times.search(offset, warm)?;
+        let search = match self.times.search(offset, warm) {
+            Ok(search) => search,
+            Err(e) => return Ok(Err(Verdict::Miss { kind: FAILED, measured: format!("at {offset:+} ps: {e:#}") })),
+        };
         let status = Status::of(&search);
         let reason = search.reason.clone().unwrap_or_default();
         self.done.push(Time { offset, search, status });
@@ -711,6 +715,9 @@ impl Study<'_> {
                 Verdict::Miss { kind, measured } => {
                     if [NOT_CLOSED, OPEN, AT_END].contains(kind) {
                         figures.open += 1;
+                    }
+                    if *kind == FAILED {
+                        figures.failed += 1;
                     }
                     misses.push(Miss::new(&job.key, kind, measured.clone()));
                     continue;
@@ -1275,6 +1282,7 @@ mod tests {
         threshold: F,
         searched: Vec<i32>,
         undecided_at: Option<i32>,
+        failing_at: Option<i32>,
     }
 
     /// Flips in the sink polarity at or above a threshold; the source polarity never flips.
@@ -1295,13 +1303,16 @@ mod tests {
     impl<F: Fn(i32) -> Option<f64>> Times for Curve<F> {
         fn search(&mut self, offset: i32, warm: f64) -> Result<SearchResult> {
             self.searched.push(offset);
+            if self.failing_at == Some(offset) {
+                anyhow::bail!("ngspice stopped with \"Timestep too small\"");
+            }
             let settings = Settings { warm: Some(warm), ..Settings::new(10.0) };
             search(&mut Threshold((self.threshold)(offset), self.undecided_at == Some(offset)), Polarity::Sink, &settings)
         }
     }
 
     fn curve<F: Fn(i32) -> Option<f64>>(threshold: F) -> Curve<F> {
-        Curve { threshold, searched: Vec::new(), undecided_at: None }
+        Curve { threshold, searched: Vec::new(), undecided_at: None, failing_at: None }
     }
 
     fn lattice() -> Lattice {
@@ -1448,6 +1459,18 @@ mod tests {
         }
         assert_eq!(w.time(5).unwrap().status, Status::Unconverged);
         assert_eq!(c.searched.last(), Some(&5), "the entry stops at its unconverged time");
+    }
+
+    #[test]
+    fn a_time_whose_runs_fail_stops_the_entry_and_keeps_the_times_before_it() {
+        let mut c = curve(|_| Some(0.7));
+        c.failing_at = Some(10);
+        let w = window_of(&mut c);
+        match &w.verdict {
+            Verdict::Miss { kind, measured } => assert!(*kind == FAILED && measured == "at +10 ps: ngspice stopped with \"Timestep too small\"", "{measured}"),
+            other => panic!("{other:?}"),
+        }
+        assert_eq!(w.times.iter().map(|t| t.offset).collect::<Vec<_>>(), [100, 60, 40, 30, 20, 15]);
     }
 
     #[test]

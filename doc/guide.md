@@ -567,7 +567,7 @@ The edge lies at 200 ps for single latches, masters and the masters' switch-join
 | Extension | where the least fine time lies at an end of the fine range, 4 more ps on that side, at most twice and never before -20 ps |
 | No flip | a time with no flip below the ceiling is recorded as such and gives no least |
 | Least | the least Qcrit over all times, the earlier offset on a tie |
-| Unconverged | a time whose search does not converge stops the entry, which is a miss |
+| Unconverged or failed | a time whose search does not converge, or whose runs fail, stops the entry, which is a miss; the times before it are kept in `window_times.csv` |
 | Closed window | the pair at +100 ps must lie within 2 lattice steps of the held-state pair, else the entry is a miss, "window not closed" |
 | Open window | a least at -20 ps is a miss, "window open before the edge"; a least still at an end of the fine range after the second extension is a miss, "window least at the end of its fine range", unless it ties with its inward neighbour |
 
