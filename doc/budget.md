@@ -35,7 +35,7 @@ The window of one DHLx1 entry at ss costs 12.7 s of one core, 14 times its warm 
 
 The committed file was written again from the cache on each later program, each time with `moat-watch baseline --from build/window-final` after the steps below.
 
-On the program of commit 3028535, which writes the window diff's offsets in columns of their own, and again on that of 396686e after two small commits of the window code, all four committed files were written from the cache on 6 workers while a CI pass held the other two cores. On 396686e, `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --out build/qcrit-final-x` took 63 s, `moat-watch run --out build/qcrit-final` 532 s (8,424 playback runs, no search run simulated), the spread of the six cells 35 s and the window study 21 s (35,204 runs from the cache, 504 playback runs, none simulated), each with `moved = 0`, then `moat-watch baseline` from each folder. Every row of `qcrit.csv`, `spread.csv` and `window.csv` differs from the one it replaced in `bench_sha` alone.
+On the program of commit 3028535, which writes the window diff's offsets in columns of their own, on that of 396686e, and last on that of e4a8919, which keeps the times before a failed one, all four committed files were written from the cache on 6 workers. On e4a8919, `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --out build/qcrit-final-x` took 60 s, `moat-watch run --out build/qcrit-final` 535 s (8,424 playback runs, no search run simulated), the spread of the six cells 29 s and the window study 22 s (35,204 runs from the cache, 504 playback runs, none simulated), each with `moved = 0`, then `moat-watch baseline` from each folder. Every row of `qcrit.csv`, `spread.csv` and `window.csv` differs from the one it replaced in `bench_sha` alone.
 
 ## Extracted view
 

@@ -575,7 +575,7 @@ The last exception is a plateau. Where the curve is flat to the lattice's resolu
 
 A window deck differs from the entry's held-state deck in its strike time and in two points of its stimulus.
 
-- Every latch behind the latch under test starts at the level it captures from the held bit by the end of the stimulus, so the slave of a flop holds the held value while its master's window edge comes. Seeded as at power-up, it would hold the same value for both held bits, and the pre-strike check of DFFHQNx1 master MH held 1 would fail near the edge.
+- Every latch behind the latch under test starts at the level it captures from the held bit by the end of the stimulus, so the slave of a flop holds the held value while its master's window edge comes. Seeded as at power-up, it would hold the same value for both held bits, which made the pre-strike check of DFFHQNx1 master MH held 1 fail near the edge in the runs behind finding H1 of `doc/design_review.rst`.
 - A clock gate's output (GCLK) follows the clock, so it is left out of the check before the strike and judged at the window end only. The deck's `* expect` line names it as `unchecked`, and `moat-watch playback` reads it there. Every other judged node must show the held state 1 ps before the strike.
 
 An aged time takes the stress set of the entry's held state at every offset, from the fresh held-state zero-charge reference, because NBTI stress comes from the bias that the cell holds for years, not from the bias at the moment of the strike. Each deck's header says where it strikes, such as `* strike at 206p, +6 ps after the clock fall that starts at 200p`.
@@ -645,7 +645,7 @@ The diff compares each row's `qcrit` with the baseline row by the table's moved 
 
 ### Window of the six first-release cells
 
-The committed `baseline/window.csv` holds every entry of the six first-release cells of R at tt, ff and ss, fresh and at 10y, 252 entry rows and 36 least rows. They come from `moat-watch window --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3`, run first on the program of commit 9f7502e, again with its cache on that of a49b6b8, which runs the two forks of finding H11 whole, and written last from the cache on the program of 396686e (`doc/budget.md`, "Strike-time window"). Every entry closed its window, no time stayed unconverged or had no flip, every least time passed playback and none fell with the supply. Each cell reads its least Qcrit over strike time, its least held-state Qcrit, their ratio, and the entry and offset that gave the least.
+The committed `baseline/window.csv` holds every entry of the six first-release cells of R at tt, ff and ss, fresh and at 10y, 252 entry rows and 36 least rows. They come from `moat-watch window --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3`, run first on the program of commit 9f7502e, again with its cache on that of a49b6b8, which runs the two forks of finding H11 whole, and written last from the cache on the program of e4a8919 (`doc/budget.md`, "Strike-time window"). Every entry closed its window, no time stayed unconverged or had no flip, every least time passed playback and none fell with the supply. Each cell reads its least Qcrit over strike time, its least held-state Qcrit, their ratio, and the entry and offset that gave the least.
 
 | Cell | tt fresh | ff fresh | ss fresh |
 |---|---|---|---|
