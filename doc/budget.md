@@ -8,7 +8,26 @@ The window adds the CI step `window` (DHLx1 of R at ss, fresh, 4 entries), the b
 
 A first pass, of commit 2f01216, `bash .ci/run` in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, while baseline runs used the other six cores, took 1,523 s (25.4 minutes): build 88 s, tests 302 s, characterise 213 s, cells 103 s, flavours 125 s, extracted 22 s, kit 23 s, window 30 s, spread 38 s and signoff 578 s. For `moat-watch`, lock passed 3 of 3 and spec 46 of 46 in 123 s, with `window.least_ratio_DHLx1` at 0.931, but faults passed 6 of 7 in 383 s: a `pkill` aimed at a baseline run on the other cores matched the program's path and killed the command of the fault `window_strike_time` (exit -15), so that pass is no sign-off. `moat-watch-l` and `moat-watch-sl` ended `SIGNOFF PASS`. The window step compared 5 rows, `moved = 0` and `digits_changed = 0`.
 
-CIPASS
+The pass of commit 88b109d, which carries the final program (commit e4a8919) and the files written on it, in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, alone on the machine.
+
+| Step | Time | Notes |
+|---|---|---|
+| install | 0 s | as below |
+| build | 94 s | `cargo build --release --locked` |
+| tests | 314 s | `cargo test --release --locked`, with the window's rules, its 168 references at tt, its placement, stress and nominal-table tests and its second engine at ss |
+| characterise | 210 s | as below |
+| cells | 78 s | as below |
+| flavours | 130 s | as below |
+| extracted | 22 s | as below |
+| kit | 21 s | as below |
+| window | 28 s | `moat-watch window --cells DHLx1 --flavours R --corners ss --ages fresh`, 4 entries, every time simulated, warm from the held-state pairs of the step `characterise`; 5 rows compared, `moved = 0`, `digits_changed = 0` |
+| spread | 35 s | as below |
+| signoff | 528 s | `moat-watch`: lock 3 of 3, spec 46 of 46 in 118 s with `window.least_ratio_DHLx1` at 0.931, faults 7 of 7 in 352 s; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 27 s and 28 s; all three `SIGNOFF PASS` |
+| whole pass | 1,460 s | 24.3 minutes, inside the 60 |
+
+Every simulating step printed `moved = 0`, each table step `digits_changed = 0`, and none printed stale provenance. The window added 28 s of its own step and 7 s to the spec step, against the estimated 200 s and 90 s, and the tests step grew by 51 s against the pass of commit b93e1a9. The pass stays under 54 minutes, so no cut is named.
+
+
 
 ### Window study of the six cells
 
