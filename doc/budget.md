@@ -25,7 +25,7 @@ The pass of commit 88b109d, which carries the final program (commit e4a8919) and
 | signoff | 528 s | `moat-watch`: lock 3 of 3, spec 46 of 46 in 118 s with `window.least_ratio_DHLx1` at 0.931, faults 7 of 7 in 352 s; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 27 s and 28 s; all three `SIGNOFF PASS` |
 | whole pass | 1,460 s | 24.3 minutes, inside the 60 |
 
-Every simulating step printed `moved = 0`, each table step `digits_changed = 0`, and none printed stale provenance. The window added 28 s of its own step and 7 s to the spec step, against the estimated 200 s and 90 s, and the tests step grew by 51 s against the pass of commit b93e1a9. The pass stays under 54 minutes, so no cut is named.
+Every simulating step printed `moved = 0`, each table step `digits_changed = 0`, and none printed stale provenance. Against the pass of commit b93e1a9, the window added its own step of 28 s, where "moat-watch architecture", section "Strike-time window", estimates about 200 s, 1 s to the spec step (118 s against 117 s) and 98 s to the faults (352 s against 254 s) for the fault's build and run, estimated at about 90 s, and the tests step grew by 51 s. The pass stays under 54 minutes, so no cut is named.
 
 
 
