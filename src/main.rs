@@ -307,6 +307,17 @@ fn read_study_variation(config: &Path, samples: Option<u32>, seed: Option<u64>) 
     Ok(variation)
 }
 
+/// Exit 3 when a study's row moved, else 1 when it left something unconverged, failed or missed.
+fn study_exit(moved: Option<usize>, clean: bool) -> ExitCode {
+    if moved.is_some_and(|m| m > 0) {
+        ExitCode::from(3)
+    } else if clean {
+        ExitCode::SUCCESS
+    } else {
+        ExitCode::FAILURE
+    }
+}
+
 /// Run a window study, diff it against the baseline's window and print the figures.
 ///
 /// Exit 3 when a row moved, 1 when an entry missed or failed.
@@ -318,13 +329,7 @@ fn window_and_diff(setup: &Setup, nominal: &Path, runs: &Path, out: &Path, basel
     for line in done.figures.lines() {
         println!("{line}");
     }
-    Ok(if done.figures.moved.is_some_and(|m| m > 0) {
-        ExitCode::from(3)
-    } else if done.figures.clean() {
-        ExitCode::SUCCESS
-    } else {
-        ExitCode::FAILURE
-    })
+    Ok(study_exit(done.figures.moved, done.figures.clean()))
 }
 
 /// Run a spread, diff it against the baseline's spread and print the figures.
@@ -348,13 +353,7 @@ fn spread_and_diff(
     for line in done.figures.lines() {
         println!("{line}");
     }
-    Ok(if done.figures.moved.is_some_and(|m| m > 0) {
-        ExitCode::from(3)
-    } else if done.figures.clean() {
-        ExitCode::SUCCESS
-    } else {
-        ExitCode::FAILURE
-    })
+    Ok(study_exit(done.figures.moved, done.figures.clean()))
 }
 
 fn main() -> ExitCode {

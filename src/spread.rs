@@ -937,16 +937,7 @@ pub fn render_diff(diff: &SpreadDiff, title: &str, unit: &str) -> String {
 pub fn compare(done: &SpreadDone, setup: &Setup, baseline: &Path, out: &Path, kit_cards: &KitCards) -> Result<Option<usize>> {
     let path = baseline.join(SPREAD_CSV);
     let diff_path = out.join(SPREAD_DIFF);
-    if !path.exists() {
-        let text = format!("moat-watch spread diff: no {}, nothing compared\n", path.display());
-        eprint!("{text}");
-        std::fs::write(&diff_path, text).with_context(|| format!("{}: cannot write", diff_path.display()))?;
-        return Ok(None);
-    }
-    let (unit, old) = read_spread(&path)?;
-    if unit != done.unit {
-        bail!("{}: the spread baseline is in {unit}, the spread in {}", path.display(), done.unit);
-    }
+    let Some(old) = study::baseline_rows::<SpreadRow>(&path, &diff_path, &done.unit, "spread", "spread")? else { return Ok(None) };
     let scope = SpreadScope {
         cells: setup.cells.iter().map(|c| crate::flavour::cell_and_flavour(&c.subckt.name)).collect(),
         views: setup.views.iter().map(|v| v.name().to_string()).collect(),

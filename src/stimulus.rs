@@ -68,7 +68,7 @@ impl Stimulus<'_> {
     /// only the pair and output set, ngspice found no operating point at ff for
     /// DFFLQx4 (node QN), SDFHx1 (the scan multiplexer) and ICGx3 (gclkn).
     pub fn initial_levels(&self, graph: &Graph, timing: &Timing, held: bool) -> Vec<(String, bool)> {
-        self.seeded_levels(graph, timing, held, &BTreeMap::new()).expect("a power-up seed is always known")
+        self.seeded_levels(graph, timing, held, &BTreeMap::new())
     }
 
     /// Levels at time zero of a window deck, where every latch behind the one at `depth` holds
@@ -83,14 +83,14 @@ impl Stimulus<'_> {
                 seeds.insert(node.to_string(), level);
             }
         }
-        self.seeded_levels(graph, timing, held, &seeds)
+        Ok(self.seeded_levels(graph, timing, held, &seeds))
     }
 
     /// Levels at time zero, with a latch that nothing has written yet seeded from `seeds`, else as at power-up.
-    fn seeded_levels(&self, graph: &Graph, timing: &Timing, held: bool, seeds: &BTreeMap<String, Level>) -> anyhow::Result<Vec<(String, bool)>> {
+    fn seeded_levels(&self, graph: &Graph, timing: &Timing, held: bool, seeds: &BTreeMap<String, Level>) -> Vec<(String, bool)> {
         let mut levels = BTreeMap::new();
         let phases = self.input_phases(timing, held);
-        let Some(first) = phases.first() else { return Ok(Vec::new()) };
+        let Some(first) = phases.first() else { return Vec::new() };
         graph.settle(first, &mut levels);
 
         // Seed a latch that nothing has written yet; the stimulus writes it later
@@ -103,13 +103,13 @@ impl Stimulus<'_> {
         }
         graph.settle(first, &mut levels);
         let stacks = graph.stack_levels(&levels);
-        Ok(graph
+        graph
             .signals
             .iter()
             .filter(|n| !first.contains_key(*n))
             .filter_map(|n| levels.get(n).and_then(|l| l.bit()).map(|bit| (n.clone(), bit)))
             .chain(stacks.into_iter().filter_map(|(n, l)| l.bit().map(|bit| (n, bit))))
-            .collect())
+            .collect()
     }
 
     /// Sources of the stimulus for one entry.

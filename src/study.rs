@@ -91,6 +91,24 @@ pub fn cause<R: StudyRow>(new: &R, old: &R, kit_cards: &KitCards, more: &[(&'sta
     (fields.iter().map(|(name, _)| *name).collect(), cause)
 }
 
+/// Read the baseline file that a study is diffed against, in the study's unit, or say in the
+/// diff file that there is none and return None.
+///
+/// `what` names the diff in its first line, such as "spread"; `name` names the study in the unit message.
+pub fn baseline_rows<R: StudyRow>(path: &Path, diff_path: &Path, unit: &str, what: &str, name: &str) -> Result<Option<Vec<R>>> {
+    if !path.exists() {
+        let text = format!("moat-watch {what} diff: no {}, nothing compared\n", path.display());
+        eprint!("{text}");
+        std::fs::write(diff_path, text).with_context(|| format!("{}: cannot write", diff_path.display()))?;
+        return Ok(None);
+    }
+    let (old_unit, old) = read_rows::<R>(path)?;
+    if old_unit != unit {
+        bail!("{}: the {what} baseline is in {old_unit}, the {name} in {unit}", path.display());
+    }
+    Ok(Some(old))
+}
+
 /// The files of one study in its output folder, and the words that name it in messages.
 pub struct StudyFiles<'a> {
     pub coverage: &'a str,

@@ -1240,16 +1240,7 @@ pub fn render_diff(diff: &WindowDiff, title: &str, unit: &str) -> String {
 pub fn compare(done: &WindowDone, setup: &Setup, baseline: &Path, out: &Path, kit_cards: &KitCards) -> Result<Option<usize>> {
     let path = baseline.join(WINDOW_CSV);
     let diff_path = out.join(WINDOW_DIFF);
-    if !path.exists() {
-        let text = format!("moat-watch window diff: no {}, nothing compared\n", path.display());
-        eprint!("{text}");
-        std::fs::write(&diff_path, text).with_context(|| format!("{}: cannot write", diff_path.display()))?;
-        return Ok(None);
-    }
-    let (unit, old) = read_window(&path)?;
-    if unit != done.unit {
-        bail!("{}: the window baseline is in {unit}, the study in {}", path.display(), done.unit);
-    }
+    let Some(old) = study::baseline_rows::<WindowRow>(&path, &diff_path, &done.unit, "window", "study")? else { return Ok(None) };
     let scope = WindowScope {
         cells: setup.cells.iter().map(|c| crate::flavour::cell_and_flavour(&c.subckt.name)).collect(),
         views: setup.views.iter().map(|v| v.name().to_string()).collect(),
