@@ -8,7 +8,7 @@ The window adds the CI step `window` (DHLx1 of R at ss, fresh, 4 entries), the b
 
 A first pass, of commit 2f01216, `bash .ci/run` in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, while baseline runs used the other six cores, took 1,523 s (25.4 minutes): build 88 s, tests 302 s, characterise 213 s, cells 103 s, flavours 125 s, extracted 22 s, kit 23 s, window 30 s, spread 38 s and signoff 578 s. For `moat-watch`, lock passed 3 of 3 and spec 46 of 46 in 123 s, with `window.least_ratio_DHLx1` at 0.931, but faults passed 6 of 7 in 383 s: a `pkill` aimed at a baseline run on the other cores matched the program's path and killed the command of the fault `window_strike_time` (exit -15), so that pass is no sign-off. `moat-watch-l` and `moat-watch-sl` ended `SIGNOFF PASS`. The window step compared 5 rows, `moved = 0` and `digits_changed = 0`.
 
-The pass of commit 88b109d, which carries the final program (commit e4a8919) and the files written on it, in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, alone on the machine.
+The pass of commit 88b109d, which carries the program of commit e4a8919 and the files written on it, in a clean clone with an empty HOME, held to two cores by `taskset -c 0,1`, with a read-only copy of the shared lock folder beside the clone, alone on the machine.
 
 | Step | Time | Notes |
 |---|---|---|
@@ -54,7 +54,7 @@ The window of one DHLx1 entry at ss costs 12.7 s of one core, 14 times its warm 
 
 The committed file was written again from the cache on each later program, each time with `moat-watch baseline --from build/window-final` after the steps below.
 
-On the program of commit 3028535, which writes the window diff's offsets in columns of their own, on that of 396686e, and last on that of e4a8919, which keeps the times before a failed one, all four committed files were written from the cache on 6 workers. On e4a8919, `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --out build/qcrit-final-x` took 60 s, `moat-watch run --out build/qcrit-final` 535 s (8,424 playback runs, no search run simulated), the spread of the six cells 29 s and the window study 22 s (35,204 runs from the cache, 504 playback runs, none simulated), each with `moved = 0`, then `moat-watch baseline` from each folder. Every row of `qcrit.csv`, `spread.csv` and `window.csv` differs from the one it replaced in `bench_sha` alone.
+On the program of commit 3028535, which writes the window diff's offsets in columns of their own, on those of 396686e and e4a8919, and last on that of 3236746, which reads the two studies' diff baselines in one place, all four committed files were written from the cache. On 3236746, with 8 workers and nothing else on the machine, `moat-watch run --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3 --views extracted --out build/qcrit-final-x` took 41 s, `moat-watch run --out build/qcrit-final` 363 s (8,424 playback runs, no search run simulated), the spread of the six cells 19 s and the window study 15 s (35,204 runs from the cache, 504 playback runs, none simulated), each with `moved = 0`, then `moat-watch baseline` from each folder. Every row of `qcrit.csv`, `spread.csv` and `window.csv` differs from the one it replaced in `bench_sha` alone.
 
 ## Extracted view
 

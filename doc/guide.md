@@ -645,7 +645,7 @@ The diff compares each row's `qcrit` with the baseline row by the table's moved 
 
 ### Window of the six first-release cells
 
-The committed `baseline/window.csv` holds every entry of the six first-release cells of R at tt, ff and ss, fresh and at 10y, 252 entry rows and 36 least rows. They come from `moat-watch window --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3`, run first on the program of commit 9f7502e, again with its cache on that of a49b6b8, which runs the two forks of finding H11 whole, and written last from the cache on the program of e4a8919 (`doc/budget.md`, "Strike-time window"). Every entry closed its window, no time stayed unconverged or had no flip, every least time passed playback and none fell with the supply. Each cell reads its least Qcrit over strike time, its least held-state Qcrit, their ratio, and the entry and offset that gave the least.
+The committed `baseline/window.csv` holds every entry of the six first-release cells of R at tt, ff and ss, fresh and at 10y, 252 entry rows and 36 least rows. They come from `moat-watch window --flavours R --cells DFFHQNx1,DFFLQx4,SDFHx1,DHLx1,DLLx2,ICGx3`, run first on the program of commit 9f7502e, again with its cache on that of a49b6b8, which runs the two forks of finding H11 whole, and written last from the cache on the program of 3236746 (`doc/budget.md`, "Strike-time window"). Every entry closed its window, no time stayed unconverged or had no flip, every least time passed playback and none fell with the supply. Each cell reads its least Qcrit over strike time, its least held-state Qcrit, their ratio, and the entry and offset that gave the least.
 
 | Cell | tt fresh | ff fresh | ss fresh |
 |---|---|---|---|
