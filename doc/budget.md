@@ -25,7 +25,9 @@ The pass of commit 88b109d, which carries the program of commit e4a8919 and the 
 | signoff | 528 s | `moat-watch`: lock 3 of 3, spec 46 of 46 in 118 s with `window.least_ratio_DHLx1` at 0.931, faults 7 of 7 in 352 s; `moat-watch-l` and `moat-watch-sl`: lock 2 of 2, spec 8 of 8 in 27 s and 28 s; all three `SIGNOFF PASS` |
 | whole pass | 1,460 s | 24.3 minutes, inside the 60 |
 
-Every simulating step printed `moved = 0`, each table step `digits_changed = 0`, and none printed stale provenance. Against the pass of commit b93e1a9, the window added its own step of 28 s, where "moat-watch architecture", section "Strike-time window", estimates about 200 s, 1 s to the spec step (118 s against 117 s) and 98 s to the faults (352 s against 254 s) for the fault's build and run, estimated at about 90 s, and the tests step grew by 51 s. The pass stays under 54 minutes, so no cut is named.
+A last pass, of commit 8323392, which carries the final program (commit 3236746) and the files written on it, ran the same way alone on the machine and passed in 1,413 s (23.6 minutes): build 88 s, tests 296 s, characterise 200 s, cells 80 s, flavours 133 s, extracted 23 s, kit 22 s, window 27 s, spread 30 s, and signoff 513 s with lock 3 of 3, spec 46 of 46 in 111 s and faults 7 of 7 in 340 s for `moat-watch`, spec 8 of 8 in 31 s and 28 s for `moat-watch-l` and `moat-watch-sl`, all three `SIGNOFF PASS`, `moved = 0` and `digits_changed = 0` in every step, and no stale provenance.
+
+In the pass of 88b109d every simulating step printed `moved = 0`, each table step `digits_changed = 0`, and none printed stale provenance. Against the pass of commit b93e1a9, the window added its own step of 28 s, where "moat-watch architecture", section "Strike-time window", estimates about 200 s, 1 s to the spec step (118 s against 117 s) and 98 s to the faults (352 s against 254 s) for the fault's build and run, estimated at about 90 s, and the tests step grew by 51 s. The pass stays under 54 minutes, so no cut is named.
 
 
 
