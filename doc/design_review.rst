@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards), the eleventh the repairs of the sixth review (Q1 to Q9), the twelfth the findings of the review of the extracted view and the kit check (J1 to J8) with those made while it was built (J9 to J12), and the thirteenth the findings of the review of the strike-time window (H1 to H8) with those made while it was built (H9 to H13). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
+The first table holds the findings of the review made before any design work (F1 to F12). The second holds the cases of the second review of the specification (S1 to S4), each checked here against the project as built. The third holds the findings of the review of the changed plan (C1 to C7), the fourth the faults found while the cells, the diff, ageing, the spread and the shared engine were built (B1 onwards), with the repairs of the third review, the fifth the review of the next release's plan (D1 to D5), the sixth the review of the charge lattice and the kit's other storage cells (E1 to E5), with the weaknesses of the built lattice search found by reasoning (E6, E7), the seventh the faults found while the L and SL flavours were built (G1 to G8), the eighth the repairs of the fifth review (K1 to K5), the ninth the findings made while the kit's other storage cells were built (N1 to N3), the tenth those made while the set and reset flop and the DC clock gates were built (P1 onwards), the eleventh the repairs of the sixth review (Q1 to Q9), the twelfth the findings of the review of the extracted view and the kit check (J1 to J8) with those made while it was built (J9 to J12), the thirteenth the findings of the review of the strike-time window (H1 to H8) with those made while it was built (H9 to H13), and the fourteenth the finding on the unloaded output (U1). The last table records the run of each planted fault. A finding whose part is not built yet stays open and says so.
 
 .. list-table:: First review
    :header-rows: 1
@@ -423,7 +423,7 @@ The first table holds the findings of the review made before any design work (F1
      - ``config::tests::broken_cell_lists_name_file_and_line``, ``setup::tests::a_cell_is_selected_by_short_name_and_a_full_name_is_refused``, ``tests/cli.rs`` (``unknown_cell_flavour_or_corner_stops_before_any_simulation``)
 
    * - G8
-     - A helper made 37 one-line mutations of the new flavour code on its own copy of commit 5afce5b and ran the library tests on each. 17 survived. Twelve could change what you see: a suffix such as ``_LVT`` taken as L, a cooler LVT header let through, a wrong short name in the refusal of a flavoured cell, the check across flavours skipped past the second header, the refusal's files in the wrong order, figures of a one-flavour run named with the flavour, an unrun L cell left without its zero, every cell aged with the first PMOS model's shift, the later of two equal entries named as the least, an L miss not excusing the L least value, and a spread diff that ignored the flavour or the age.
+     - Of 37 one-line mutations of the new flavour code, each made on a copy of commit 5afce5b and run against the library tests, 17 survived. Twelve could change what you see: a suffix such as ``_LVT`` taken as L, a cooler LVT header let through, a wrong short name in the refusal of a flavoured cell, the check across flavours skipped past the second header, the refusal's files in the wrong order, figures of a one-flavour run named with the flavour, an unrun L cell left without its zero, every cell aged with the first PMOS model's shift, the later of two equal entries named as the least, an L miss not excusing the L least value, and a spread diff that ignored the flavour or the age.
      - serious
      - A test for each of the twelve; applied again one at a time to a copy of the working tree, every one of them fails the library tests. The check across flavours is now ``kit::agreed_header``, which the setup calls with every flavour's header. Of the other five, three fail an integration test (the dry run of ``tests/ageing.rs`` and the deck test of ``tests/cache.rs``), and two change nothing for any kit name (``split_once`` for ``rsplit_once`` on a name with one ``_ASAP7_75t_``, and a prefix match that the code does not make).
      - ``flavour::tests::a_cell_name_gives_its_flavour``, ``kit::tests::a_header_that_differs_between_flavours_names_both_files`` (both orders of every field), ``kit::tests::the_agreed_header_is_the_first_and_a_later_one_that_differs_stops_it``, ``config::tests::broken_cell_lists_name_file_and_line``, ``report::tests::figures_of_several_flavours_name_the_flavour``, ``stress::tests::each_cell_takes_the_ages_of_its_own_pmos_model``, ``table::tests::of_equal_values_the_first_row_keeps_the_least``, ``diff::tests::a_flavour_is_compared_only_with_itself``, ``spread::tests::a_spread_covers_its_own_cells_flavours_corners_and_ages``
@@ -707,6 +707,21 @@ The first table holds the findings of the review made before any design work (F1
      - minor
      - A time whose runs fail stops the entry as a miss of kind ``failed``, counted in ``failed``, and the times before it are written with their brackets.
      - ``window::tests::a_time_whose_runs_fail_stops_the_entry_and_keeps_the_times_before_it``
+
+.. list-table:: The unloaded output
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - The README and guide advised sizing hardened blocks on Qcrit without saying that every deck leaves the output unloaded.
+     - minor
+     - Section "Stimulus" of the guide says so, and each sizing advice repeats it.
+     - None: no deck loads an output
 
 .. list-table:: Planted faults, each run on a patched copy of the commit its row names
    :header-rows: 1

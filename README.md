@@ -86,7 +86,7 @@ A missing, empty or garbled input stops the run with a message that names the fi
 | `build/qcrit/run.toml` | The cells, corners and ages the run covered, for `moat-watch baseline` |
 | `build/qcrit/decks/CORNER/*.sp` | One standalone playback deck per written entry; an extracted entry's name carries `_extracted` after the flavour |
 | `build/qcrit/spread.csv`, `spread_misses.csv`, `spread_diff.txt`, `spread.toml` | The spread: one row per entry and per cell's least value, its misses, its diff and its coverage |
-| `build/qcrit/plots/least.svg` | The least Qcrit of every cell and flavour of the run, a row each, sorted with the least at the top, a dot for each corner and age; use it to pick the cells of a hardened block |
+| `build/qcrit/plots/least.svg` | The least Qcrit of every cell and flavour of the run, a row each, sorted with the least at the top, a dot for each corner and age; the values hold for an unloaded output (guide, section "Stimulus"), so a loaded latch or unbuffered flop flips at less charge |
 | `build/qcrit/plots/CELL_FLAVOUR_CORNER_AGE.svg` | Histogram of a cell's least Qcrit over the samples, with the nominal value marked |
 | `build/qcrit/decks/spread/CORNER/*.sp` | The playback deck of each entry's least sample |
 | `build/window/window.csv`, `window_times.csv`, `window_misses.csv`, `diff.txt`, `window.toml`, `window.svg` | The window study: each entry's least over strike time and each cell's least row, every strike time's search, its misses, its diff, its coverage and the plot of each cell's least entry against strike offset |

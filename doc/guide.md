@@ -179,7 +179,7 @@ The wiring raises every cell's least value by 37% to 88%. The ratio is largest a
 
 CI runs the extracted sample, DHLx1 and DFFHQNx1 of R at tt, fresh (the step `extracted` of `.ci/run`), and the bench `extracted` of `signoff/moat-watch.toml` then runs `moat-watch check --views extracted --ages fresh` on the same cells from the cache. Its figures are those of the bench `qcrit` under the name `extracted`, judged by the locked `signoff/moat-watch-extracted.limits.toml` at tt, and it records `extracted.ratio_DHLx1`, DHLx1's least value in the extracted view over the plain one, 1.5799 in the two-core CI pass of commit f18e858.
 
-Every plain-view Qcrit in this guide therefore lies below the cell as laid out. The plain netlists are also 37% to 50% fast against the kit's own timing tables (section "Kit check"), while the extracted ones lie within a few percent. Size a hardened block on the extracted view.
+Every plain-view Qcrit in this guide therefore lies below the cell as laid out. The plain netlists are also 37% to 50% fast against the kit's own timing tables (section "Kit check"), while the extracted ones lie within a few percent. Size a hardened block on the extracted view. Its values too hold for an unloaded output.
 
 ## Kit check
 
@@ -229,6 +229,8 @@ The clock walks the data through every latch ahead of the one under test, closes
 |---|---|---|---|
 | single latch, or master | transparent, closes at 200 ps | held bit until 400 ps, then its inverse | 600 ps |
 | slave | master transparent, slave opens at 200 ps and closes at 400 ps | held bit until 600 ps, then its inverse | 800 ps |
+
+Every deck leaves the cell's output (Q, QN or GCLK) unloaded and drives the inputs from ideal sources. A load on the output lowers the Qcrit of a node that the output inverter hangs on (MH of the DHL and DLL latches, SH of the flops whose output is not buffered), so the tables hold for an unloaded output.
 
 A switch-level model of the cell gives the held level of every judged node. The operating point is solved with the levels that this model knows at time zero held (`.ic`), for every signal node of the cell and every stack node between series devices, and the transient then starts from it with those nodes released. A stack node takes the level of a neighbour that a conducting device joins it to, and one that is cut off on every side takes the rail of its stack. A latch that nothing has written yet is seeded low on its keeper node, as at power-up, and the stimulus writes it before the strike. Every node that the model does not know, such as a stack node between two cut-off devices, is still solved by the operating point, so it sits at its leakage level when the clock starts.
 
@@ -556,7 +558,7 @@ These figures are the lines that `RAYON_NUM_THREADS=6 cargo test --release --tes
 
 ## Strike-time window
 
-Every entry of the table is struck 400 ps after the clock edge that closed its latch, when its keeper has long settled. A strike near that edge meets a keeper that is still turning on, and a strike before it meets a latch that is still transparent, so a cell's least Qcrit over strike time can lie below every held-state value. A hardened block is sized on the least value, so the held-state table would overstate its margin. `moat-watch window` searches every selected entry again at strike times around the edge that begins its storing phase, the last clock edge of the entry's stimulus, and writes each entry's least over those times against its held-state value.
+Every entry of the table is struck 400 ps after the clock edge that closed its latch, when its keeper has long settled. A strike near that edge meets a keeper that is still turning on, and a strike before it meets a latch that is still transparent, so a cell's least Qcrit over strike time can lie below every held-state value. A hardened block is sized on the least value, so the held-state table would overstate its margin. The window's decks leave the output unloaded too, so its least values also hold for an unloaded output. `moat-watch window` searches every selected entry again at strike times around the edge that begins its storing phase, the last clock edge of the entry's stimulus, and writes each entry's least over those times against its held-state value.
 
 The edge lies at 200 ps for single latches, masters and the masters' switch-joined SH entries, and at 400 ps for slaves, times `time_scale`. Offsets count from the start of that edge's ramp, in ps times `time_scale`, and every time is searched on the charge lattice with a reference run at zero charge, both polarities and the warm start below, as every entry is.
 
