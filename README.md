@@ -99,7 +99,7 @@ Figures go to standard output as `name = value` lines. Progress goes to standard
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` signs off the R flavour: it includes the locked `signoff/moat-watch.limits.toml`, `signoff/moat-watch-spread.limits.toml`, `signoff/moat-watch-cells.limits.toml` `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`, and defines the bench `qcrit`, which runs `moat-watch check` on the six cells of the first release at each corner, the bench `cells`, which runs it on the sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of the other cells at tt, the bench `spread`, which runs `moat-watch check --spread` on DHLx1 at tt, the bench `extracted`, which runs `moat-watch check --views extracted --ages fresh` on DHLx1 and DFFHQNx1 at tt, the bench `kit`, which runs `moat-watch kit --signoff` on the six cells, the extracted view at each corner and the plain view at tt, and the bench `window`, which runs `moat-watch check --window --ages fresh` on DHLx1 at ss. The signoff configurations list only cells of the CI sample; the full matrix runs outside CI. `signoff/moat-watch-l.toml` and `signoff/moat-watch-sl.toml` sign off the L and SL flavours: each includes the locked `signoff/moat-watch-flavour.limits.toml` and runs the bench `qcrit` on the fixed sample DFFHQNx1 and DHLx1 of its flavour, with its flavour's `.cdl` as schematic. Run the commands of the characterise, cells, flavours, extracted, kit, window and spread steps of `.ci/run` first (`moat-watch run` with no selection runs every cell): the benches then take every reference and search run from the cache. CI signs off all three configurations and fails when any of them fails. The seven planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet, and each listed miss with its measured error, stands in `signoff/pending`, a row each, and CI prints that list. The locked `signoff/moat-watch-window-previous.limits.toml` and `signoff/moat-watch-extracted-cells.limits.toml` specify parts that are not built yet, so no configuration includes them (guide, section "Not built yet"). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+The project needs the machine's `signoff` command, which judges what the project builds and is not part of it. `signoff/moat-watch.toml` signs off the R flavour: it includes the locked `signoff/moat-watch.limits.toml`, `signoff/moat-watch-spread.limits.toml`, `signoff/moat-watch-cells.limits.toml`, `signoff/moat-watch-extracted.limits.toml` and `signoff/moat-watch-window.limits.toml`, and defines the bench `qcrit`, which runs `moat-watch check` on the six cells of the first release at each corner, the bench `cells`, which runs it on the sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of the other cells at tt, the bench `spread`, which runs `moat-watch check --spread` on DHLx1 at tt, the bench `extracted`, which runs `moat-watch check --views extracted --ages fresh` on DHLx1 and DFFHQNx1 at tt, the bench `kit`, which runs `moat-watch kit --signoff` on the six cells, the extracted view at each corner and the plain view at tt, and the bench `window`, which runs `moat-watch check --window --ages fresh` on DHLx1 at ss. The signoff configurations list only cells of the CI sample; the full matrix runs outside CI. `signoff/moat-watch-l.toml` and `signoff/moat-watch-sl.toml` sign off the L and SL flavours: each includes the locked `signoff/moat-watch-flavour.limits.toml` and runs the bench `qcrit` on the fixed sample DFFHQNx1 and DHLx1 of its flavour, with its flavour's `.cdl` as schematic. Run the commands of the characterise, cells, flavours, extracted, kit, window and spread steps of `.ci/run` first (`moat-watch run` with no selection runs every cell): the benches then take every reference and search run from the cache. CI signs off all three configurations and fails when any of them fails. The seven planted faults of `tests/faults/` are `[[fault]]` entries there: `signoff run` applies each patch to a copy of the project, rebuilds the program and checks that the fault moves Qcrit past the limit (see "Planted faults" in the guide). What is not built yet, and each listed miss with its measured error, stands in `signoff/pending`, a row each, and CI prints that list. The locked `signoff/moat-watch-window-previous.limits.toml` and `signoff/moat-watch-extracted-cells.limits.toml` specify parts that are not built yet, so no configuration includes them (guide, section "Not built yet"). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands on the pending list.
 
 CI characterises the six R cells of the first release, and of L and SL only the sample DFFHQNx1 and DHLx1, fresh and aged at tt, ff and ss, the R sample DFFHQx4, SDFLx1, DFFASRHQNx1 and ICGx2p67DC of the other cells, fresh and aged at tt, the extracted view of R DHLx1 and DFFHQNx1 at tt, fresh, and the strike-time window of R DHLx1 at ss, fresh. It runs the kit check of the six R cells in the extracted view at tt, ff and ss and in the plain view at tt. The committed baseline also holds the extracted view of the six R cells at tt, ff and ss, fresh and aged, from the run named in `doc/budget.md`. The committed `baseline/qcrit.csv` holds all 33 cells of every flavour, 4,212 entries, from the full run named in `doc/budget.md`. CI runs the spread on its sample only, R DHLx1 at tt with the 8 samples of `config/variation.toml`. The spread is built for every cell and corner you can select, and the committed `baseline/spread.csv` holds the six R cells at tt, ff and ss, fresh and aged, from the full run named in `doc/budget.md` and in the guide, section "Monte Carlo spread". The committed `baseline/window.csv` holds the window of the six R cells at tt, ff and ss, fresh and aged, from the study named in `doc/budget.md` and in the guide, section "Strike-time window".
 

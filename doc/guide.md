@@ -558,7 +558,7 @@ These figures are the lines that `RAYON_NUM_THREADS=6 cargo test --release --tes
 
 ## Strike-time window
 
-Every entry of the table is struck 400 ps after the clock edge that closed its latch, when its keeper has long settled. A strike near that edge meets a keeper that is still turning on, and a strike before it meets a latch that is still transparent, so a cell's least Qcrit over strike time can lie below every held-state value. A hardened block is sized on the least value, so the held-state table would overstate its margin. The window's decks leave the output unloaded too, so its least values also hold for an unloaded output. `moat-watch window` searches every selected entry again at strike times around the edge that begins its storing phase, the last clock edge of the entry's stimulus, and writes each entry's least over those times against its held-state value.
+Every entry of the table is struck 400 ps after the clock edge that closed its latch, when its keeper has long settled. A strike near that edge meets a keeper that is still turning on, and a strike before it meets a latch that is still transparent, so a cell's least Qcrit over strike time can lie below every held-state value. A hardened block is sized on the least value, so the held-state table would overstate its margin. The window's decks leave the output unloaded too, so its least values hold for an unloaded output. `moat-watch window` searches every selected entry again at strike times around the edge that begins its storing phase, the last clock edge of the entry's stimulus, and writes each entry's least over those times against its held-state value.
 
 The edge lies at 200 ps for single latches, masters and the masters' switch-joined SH entries, and at 400 ps for slaves, times `time_scale`. Offsets count from the start of that edge's ramp, in ps times `time_scale`, and every time is searched on the charge lattice with a reference run at zero charge, both polarities and the warm start below, as every entry is.
 
