@@ -904,4 +904,4 @@ The window fault was run with its own command on a patched copy of commit 2f0121
 
 ## Not built yet
 
-The parts that are not built stand in `signoff/pending`, a row each. They are the window with both previous bits of the latches behind, the extracted view and kit check of every cell and flavour, the LET threshold, the extracted baseline of every cell, and spread, run, window and kit studies as shards on Slurm. The locked `signoff/moat-watch-window-previous.limits.toml` and `signoff/moat-watch-extracted-cells.limits.toml` specify the first two. They stand in `signoff/` unchanged, and no configuration includes them until their parts are built. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
+The parts that are not built stand in `signoff/pending`, a row each. They are the window with both previous bits of the latches behind, the extracted view and kit check of every cell and flavour, the LET threshold, the extracted baseline of every cell, and spread, run, window and kit studies as shards on Slurm. The list also names the listed miss of the cold search, a flip band narrower than the probe's stride (section "Search").
